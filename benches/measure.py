@@ -1,0 +1,129 @@
+"""Waveform measurements shared by the benches."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such table")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or not rows:
+        raise ValueError(f"{path}: empty table")
+    if any(len(row) != len(header) for row in rows):
+        raise ValueError(f"{path}: rows do not match the {len(header)} names of its header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds a value that is not finite")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def crossings(t, v, level, edge):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("crossings: time and value must be equal arrays of two or more points")
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"crossings: edge must be 'rise' or 'fall', not {edge!r}")
+    if index.size == 0:
+        raise ValueError(f"crossings: no {edge} through {level}")
+
+    # linear interpolation between the two samples
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _window(times, t_start, t_stop):
+    keep = np.ones(times.shape, dtype=bool)
+    if t_start is not None:
+        keep &= times >= t_start
+    if t_stop is not None:
+        keep &= times <= t_stop
+    return times[keep]
+
+
+def frequency(t, v, level, t_start=None, t_stop=None):
+    edges = _window(crossings(t, v, level, "rise"), t_start, t_stop)
+    if edges.size < 2:
+        raise ValueError("frequency: fewer than two rising edges in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edge_offsets(ref_times, div_times):
+    ref_times = np.asarray(ref_times, dtype=float)
+    div_times = np.asarray(div_times, dtype=float)
+    if ref_times.size == 0 or div_times.size == 0:
+        raise ValueError("edge_offsets: an edge list is empty")
+    position = np.clip(np.searchsorted(div_times, ref_times), 1, div_times.size - 1) if div_times.size > 1 \
+        else np.zeros(ref_times.size, dtype=int)
+    if div_times.size == 1:
+        return div_times[0] - ref_times
+    before = div_times[position - 1] - ref_times
+    after = div_times[position] - ref_times
+    return np.where(np.abs(before) <= np.abs(after), before, after)
+
+
+def spur_dbc(t, v, fref, kvco_hz_per_v, t_start, t_stop):
+    """Reference spur from the ripple on the control voltage (narrow-band FM)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("spur_dbc: time and value must be equal arrays of two or more points")
+    periods = int(np.floor((t_stop - t_start) * fref + 1e-9))
+    if periods < 1 or t_start < t[0] or t_start + periods / fref > t[-1] * (1 + 1e-12):
+        raise ValueError("spur_dbc: the window holds no whole reference period of data")
+    stop = t_start + periods / fref
+
+    # resample evenly, then take the fref component over whole periods
+    points = 256 * periods
+    grid = t_start + np.arange(points) * (stop - t_start) / points
+    samples = np.interp(grid, t, v)
+    phase = 2 * np.pi * fref * (grid - t_start)
+    component = 2 * np.mean(samples * np.exp(-1j * phase))
+    amplitude = abs(component)
+    if amplitude == 0:
+        return float("-inf")
+    return 20 * np.log10(kvco_hz_per_v * amplitude / (2 * fref))
+
+
+_ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|unknown subckt|"
+                         r"no such vector|timestep too small|simulation\(s\) aborted|measure .*failed",
+                         re.IGNORECASE | re.MULTILINE)
+
+
+def run_ngspice(deck_text, workdir, name, outputs=()):
+    os.makedirs(workdir, exist_ok=True)
+    deck = os.path.join(workdir, f"{name}.sp")
+    log = os.path.join(workdir, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(text)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice {deck} exited {result.returncode}; see {log}")
+    found = _ERROR_LINE.search(text)
+    if found:
+        raise RuntimeError(f"ngspice {deck}: '{found.group(0).strip()}'; see {log}")
+    for output in outputs:
+        if not os.path.isfile(os.path.join(workdir, output)):
+            raise RuntimeError(f"ngspice {deck} wrote no {output}; see {log}")
+    return text
