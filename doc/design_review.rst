@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding below was shown by a concrete case. The table keeps the case, how bad
+it is, what we changed and which test or run now covers it. A cover marked *pending* is listed in
+``signoff/pending`` and is not yet run.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With eight bands of 60 MHz and a search that keeps the band on one side of the target, the target can
+       sit 72 MHz from the band centre against a 45 MHz pull range, so tune rails and lock never comes, with no
+       ``cal_fail``.
+     - blocks the loop
+     - Sixteen bands of about 30 MHz, four binary steps and one count of the neighbour band keeping the
+       nearer, target at the spread centre when spreading, ``cal_fail`` when the final count misses by more
+       than 4. Band overlap row at 40 MHz.
+     - ``vco_band_overlap`` and ``vco_low_end``/``vco_high_end`` (vco bench); the logic bench case that
+       sweeps the target across one band step is *pending*.
+   * - 2
+     - A first-order accumulator leaves the upper sideband of every triangle level at exactly 30 times the
+       reference, inside the loop bandwidth for the low levels, so the peak reduction falls to about 10 dB.
+     - misses a row
+     - Residue DAC in the pump, charge k/16 of Icp for one oscillator period from the top four accumulator
+       bits, its gain following the trim and held within 20 %.
+     - DAC charge figures in the pump bench; the fraction run with the DAC on and off; ``spectral_reduction``
+       and its DAC-off model case are *pending* (model).
+   * - 3
+     - The varactors hang about 0.5 pF on tune, more than the planned C2, and the phase margin drops to 41 to
+       51 degrees.
+     - misses a row
+     - The tune port counts as the last capacitor. C1 48 pF, C2 1.5 pF, R1 7 kohm, R3 about 4 kohm,
+       600 uA nominal pump current in 33 uA units. The vco bench measures each band's tune-port capacitance.
+     - tune-port capacitance per band in the vco bench; ``phase_margin`` and ``model_agreement`` are
+       *pending* (model).
+   * - 4
+     - Unsynchronised gain counts of plus or minus one give plus or minus 2 on a difference of about 12, and
+       with a 20 % secant error the trimmed bandwidth spans 1.43 to 3.21 MHz.
+     - misses a row
+     - Both edges of div counted in windows that open on a div edge, staggered varactor bias so the local gain
+       stays within 10 % of the secant, C1/C2 = 32, five tune points a band.
+     - five tune points a band in the vco bench; ``loop_bandwidth`` and the worst-count-phase model case are
+       *pending*.
+   * - 5
+     - Lock from two equal 128-cycle windows resolves only 7800 ppm, so a loop railed 1667 ppm off reads as
+       locked and a slipping loop is never flagged.
+     - misses a row
+     - ``wide`` from the pfd when up or dn outlasts 1 ns, lock after 128 clean cycles, loss after 4 wide
+       cycles in 128 or a change of one in a Gray-coded div-minus-ref count.
+     - ``wide`` is built into the pfd; ``spread_tracking``, ``lock_time`` and the railed and slipping logic
+       cases are *pending*.
+   * - 6
+     - The oscillator reaches about 3.45 GHz at ff with tune at vdd, above the planned 3.3 GHz divider row.
+       A divider that drops edges makes div look slow and the loop latches in runaway.
+     - blocks the loop
+     - ``divider_speed`` at 3.5 GHz at every corner, ``divider_follows_vco`` with tune at vdd, BAND resets to
+       8, loss of lock parks tune and searches again.
+     - ``divider_speed`` (divider bench), ``divider_follows_vco`` (vco bench); the crossing runs are
+       *pending*.
+   * - 7
+     - The modulator changed p on the divider edge after which the divider takes it. Routed delay exceeds the
+       capture window and 29 to 30 flips two bits, so a split take gives 28 or 31.
+     - misses a row
+     - p and r launched on the falling edge of div, about 5 ns before the take. The divider bench alternates
+       29 and 30 every cycle from kit flip-flops clocked by its own output.
+     - ``divider_speed``, the modulator testbench (p and r change only after falling edges), ``lock_typical``;
+       the flow's timing of p against div is *pending*.
+   * - 8
+     - The register block accepted ratios that no band reaches, and without an acquire timeout the sequencer
+       neither locked nor failed. A trim override of 0 gave no pump current.
+     - blocks the loop
+     - Integer mode fixed at N = 30, ratios outside 29.5 to 30.3 refused and flagged, M of zero and trim
+       below 8 refused, a 10 us acquire timeout ending in ``cal_fail``.
+     - *pending* (logic bench cases for each refused setting and an unreachable target).
+   * - 9
+     - The divider clock stops in reset, when the oscillator fails to start or when the divider is overdriven,
+       so a toggle handshake never returns and div-domain state is stale or unknown.
+     - blocks the loop
+     - Div domain reset asynchronously and released through a synchroniser on div, p held at 0000 until the
+       modulator starts, a two-window reference-domain timeout on every div-domain wait.
+     - the modulator's reset test (no unknown output after reset); ``logic_reset`` and the stopped-div logic
+       cases are *pending*.
+   * - 10
+     - A transistor loop of about 230 devices at 3 GHz takes about 1.2 s a simulated nanosecond, so a loop
+       that settles from a phase error needs 34 to 52 minutes a corner.
+     - misses a row
+     - Two runs: a settling run with behavioural oscillator and divider fitted at that corner, and
+       transistor runs started in lock (50 cycles, and one modulator pattern at tt).
+     - ``settling``, ``lock_corners``, ``lock_typical``; each loop bench writes the CPU time per simulated
+       nanosecond in its log.
+   * - 11
+     - A band chosen cold that sits 33 MHz from its centre has 12 MHz left for drift, and the oscillator
+       drifts about 25 MHz by 125 C, so the loop rails while running.
+     - degrades margin
+     - Tune-window comparators at 0.25 and 0.75 vdd flag tune low and high, and with re-band enabled the
+       sequencer searches again.
+     - comparators built into the filter; the shifted-curve logic case and crossing runs are *pending*.
+
+Second review of the plan
+-------------------------
+
+These cases were found later by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - In lock the div and ref edges line up, so a Gray count on clk_div changes just as clk_ref samples it.
+       With clock skew near the counter's clock-to-output delay, jitter or the 333 ps spreading step makes the
+       sample alternate between n and n + 1, which the loss rule reads as loss of lock, and the sequencer
+       parks a healthy loop.
+     - blocks the loop
+     - The Gray count is updated on the falling edge of clk_div, half a cycle away from the sampling edge,
+       and the crossing delay is bounded in the flow's constraints.
+     - *pending* (lock detection is not built; its bench case sweeps skew between the clocks by 1 ns either
+       way with jitter).
+   * - 13
+     - With fractional mode on, spreading off and F = 512, the ratio 29.5 is accepted and the output should
+       be 2.950 GHz, but band search still targets 3.000 GHz, so the loop must pull 50 to 78 MHz and ends in
+       ``cal_fail`` although a lower band covers the frequency.
+     - blocks the loop
+     - The search target count is 8 times the configured mean ratio: 30 in integer mode, 29 + F/1024 in
+       fractional mode, 29 + (F - 60)/1024 with spreading.
+     - *pending* (band search is not built; its bench runs the lowest accepted F in both modes).
+   * - 14
+     - The pump rows can pass with the loop locked at mid-supply while band search leaves a real part locked
+       0.37 V from the band centre, near the ends of the control range, where the cascodes lose headroom and
+       the up and down currents differ.
+     - misses a row
+     - The pump bench locks the loop at 0.4 V, vdd/2 and vdd - 0.4 V and reports the worst phase error and
+       spur.
+     - ``static_phase_error``, ``static_phase_error_corners``, ``reference_spur`` (pump bench).

@@ -1,0 +1,44 @@
+# Modulator RTL: co-simulation build, testbenches, lint and synthesis read
+
+RTL_BUILD    := build/rtl
+COSIM_BUILD  := build/cosim
+RTL_SOURCES  := rtl/modulator.sv
+COSIM_VVP    := $(COSIM_BUILD)/modulator.vvp
+RTL_BENCHES  := modulator_tb modulator_reset_tb
+IVERILOG     ?= iverilog
+VVP          ?= vvp
+VERILATOR    ?= verilator
+YOSYS        ?= yosys
+
+.PHONY: rtl rtl-test rtl-lint rtl-synth-read
+
+rtl: $(COSIM_VVP) $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
+
+$(COSIM_VVP): $(RTL_SOURCES) rtl/modulator_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s modulator_cosim -o $@ $^
+
+$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $^
+
+# vvp -N makes a bench's $stop on a failure exit non-zero. The last line is
+# checked as well, so a bench that dies early can't pass.
+rtl-test: rtl rtl-lint rtl-synth-read
+	@for bench in $(RTL_BENCHES); do \
+	  $(VVP) -N $(RTL_BUILD)/$$bench.vvp > $(RTL_BUILD)/$$bench.log; status=$$?; \
+	  cat $(RTL_BUILD)/$$bench.log; \
+	  if [ $$status -ne 0 ] || ! tail -n 1 $(RTL_BUILD)/$$bench.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'; then \
+	    echo "$$bench failed"; exit 1; \
+	  fi; \
+	done
+
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module modulator $(RTL_SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module modulator_cosim $(RTL_SOURCES) rtl/modulator_cosim.sv
+
+# Yosys's abc can hang where TMPDIR is long, so point it at /tmp.
+rtl-synth-read:
+	@mkdir -p $(RTL_BUILD)
+	TMPDIR=/tmp $(YOSYS) -q -l $(RTL_BUILD)/yosys.log \
+	  -p 'read_slang $(RTL_SOURCES); synth -top modulator; check -assert'
