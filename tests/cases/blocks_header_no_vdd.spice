@@ -1,0 +1,3 @@
+* header without a supply
+.temp 27
+.param other=1
