@@ -1,0 +1,133 @@
+* pfd: tri-state phase-frequency detector with reset delay and wide-pulse flag
+
+.subckt pfd ref div en up upb dn dnb wide vdd vss
+
+* reference flip-flop, dynamic with D tied high
+xmu1 pcu ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; precharge while the clock is low
+xmu2 n1u rstu pcu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3 n1u rstu vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; reset discharge, must beat the precharge
+xmu4 n2u n1u vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmu5 n2u n1u bu vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmu6 bu ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; evaluate on the rising edge
+* keeper: n2u floats low for whole cycles during acquisition
+xmuk1 n2u x1u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak, overdriven by m4 and m5-m6
+xmuk2 n2u x1u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* up and upb drivers, TG matches the extra inverter
+xmui1p x1u n2u vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmui1n x1u n2u vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmui2p x3u x1u vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmui2n x3u x1u vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmui3p up x3u vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; drives the pump switch gates, about 150 fF
+xmui3n up x3u vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmutn x2u vdd x1u vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmutp x2u vss x1u vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmuibp upb x2u vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmuibn upb x2u vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* divider flip-flop, dynamic with D tied high
+xmd1 pcd div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; precharge while the clock is low
+xmd2 n1d rst pcd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3 n1d rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; reset discharge, must beat the precharge
+xmd4 n2d n1d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmd5 n2d n1d bd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmd6 bd div vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; evaluate on the rising edge
+* keeper: n2d floats low for whole cycles during acquisition
+xmdk1 n2d x1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak, overdriven by m4 and m5-m6
+xmdk2 n2d x1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dn and dnb drivers, TG matches the extra inverter
+xmdi1p x1d n2d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdi1n x1d n2d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdi2p x3d x1d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdi2n x3d x1d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdi3p dn x3d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; drives the pump switch gates, about 150 fF
+xmdi3n dn x3d vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdtn x2d vdd x1d vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdtp x2d vss x1d vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdibp dnb x2d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmdibn dnb x2d vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* reset: up and dn both high, delayed, or en low; taken early from x1 to shorten the overlap
+xmr1p rb0 x1u vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2p rb0 x1d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr1n rb0 x1u rn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2n rn x1d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset delay, four slow inverters, about 200 ps at tt
+xmdl1p rd1 rb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; long channel sets the delay
+xmdl1n rd1 rb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdl2p rd2 rd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdl2n rd2 rd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdl3p rd3 rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdl3n rd3 rd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdl4p rb rd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdl4n rb rd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr3p rst rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr4p rst en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr3n rst rb rm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr4n rm en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* up resets one pass gate later than dn, to make up for the net charge that the pump switches sink
+xmrtn rstu vdd rst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrtp rstu vss rst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wide: up or dn still high 1 ns after it rose sets a latch, sampled and cleared each reference cycle
+xwor up dn vss vss vdd vdd pb sky130_fd_sc_hd__nor2_1
+xwd1 pb vss vss vdd vdd pbd1 sky130_fd_sc_hd__dlygate4sd3_1
+xwd2 pbd1 vss vss vdd vdd pbd2 sky130_fd_sc_hd__dlygate4sd3_1
+xwd3 pbd2 vss vss vdd vdd pbd sky130_fd_sc_hd__dlygate4sd1_1
+xwset pb pbd vss vss vdd vdd sb sky130_fd_sc_hd__or2_1
+* set-dominant latch, so a pulse that spans the clear still sets it
+xwl1 q clrb vss vss vdd vdd lm sky130_fd_sc_hd__nand2_1
+xwl2 sb lm vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
+* clear pulse starts after the sampling edge to keep the flop's hold
+* ref reaches the flag logic through its own inverter; div gets the same inverter so both inputs load alike
+xmrinp refn ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrinn refn ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmdinp divn div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; dummy
+xmdinn divn div vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrin2p refi refn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrin2n refi refn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwc1 refi vss vss vdd vdd rf1 sky130_fd_sc_hd__buf_1
+xwc2 rf1 vss vss vdd vdd rf2 sky130_fd_sc_hd__dlygate4sd1_1
+xwc3 rf2 vss vss vdd vdd rf4 sky130_fd_sc_hd__inv_1
+xwc5 rf1 rf4 vss vss vdd vdd clrb sky130_fd_sc_hd__nand2_1
+xwff refi q en vss vss vdd vdd wide sky130_fd_sc_hd__dfrtp_1
+
+* est. wire
+cwn1u n1u vss 1f
+cwn2u n2u vss 1.5f
+cwpcu pcu vss 0.5f
+cwbu bu vss 0.5f
+cwx1u x1u vss 1.5f
+cwx2u x2u vss 1f
+cwx3u x3u vss 2f
+cwn1d n1d vss 1f
+cwn2d n2d vss 1.5f
+cwpcd pcd vss 0.5f
+cwbd bd vss 0.5f
+cwx1d x1d vss 1.5f
+cwx2d x2d vss 1f
+cwx3d x3d vss 2f
+cwrb0 rb0 vss 1f
+cwrn rn vss 0.5f
+cwrd1 rd1 vss 1f
+cwrd2 rd2 vss 1f
+cwrd3 rd3 vss 1f
+cwrb rb vss 1f
+cwrst rst vss 3f
+cwrstu rstu vss 2f
+cwrm rm vss 0.5f
+cwpb pb vss 2f
+cwpbd1 pbd1 vss 1f
+cwpbd2 pbd2 vss 1f
+cwpbd pbd vss 1f
+cwsb sb vss 1f
+cwlm lm vss 1f
+cwq q vss 1f
+cwrefn refn vss 1f
+cwdivn divn vss 1f
+cwrefi refi vss 2f
+cwrf1 rf1 vss 2f
+cwrf2 rf2 vss 1f
+cwrf4 rf4 vss 1f
+cwclrb clrb vss 1f
+
+.ends pfd

@@ -1,0 +1,199 @@
+* pump: current-steering charge pump with trim, off-branch buffer and residue DAC
+
+.subckt pump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 iref cp vdd vss
+
+* enable: off pulls every mirror gate to its rail
+xmeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmeoff1 iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeoff2 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmeoff3 vbpa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeoff4 vdac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* unit reference: 33 uA into a low-voltage cascode diode, iref is the mirror gate
+xmref refs iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; unit: 33 uA with about 0.12 V saturation, L = 1 for matching
+xmrefc iref vbnc refs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fixed biases, 33 uA each
+xmb1 vbpa iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb1p vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; PMOS unit for the buffer's sources
+xmb2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb2p vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; narrow diode leaves headroom for the PMOS mirror
+xmb3p vbnc vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter-width diode sets the NMOS cascode gate
+
+* trim bit gates: g<i> follows iref when t<i> is high, else vss
+xmti0p tb0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti0n tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtn0 g0 t0 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp0 g0 tb0 iref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtz0 g0 tb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti1p tb1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti1n tb1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtn1 g1 t1 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp1 g1 tb1 iref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtz1 g1 tb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti2p tb2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti2n tb2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtn2 g2 t2 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp2 g2 tb2 iref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtz2 g2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti3p tb3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti3n tb3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtn3 g3 t3 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp3 g3 tb3 iref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtz3 g3 tb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti4p tb4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti4n tb4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmtn4 g4 t4 iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtp4 g4 tb4 iref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtz4 g4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bank A: down current, code x 33 uA, two bank B devices a unit so the 2 : 1 holds
+xmna0 na g0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmna1 na g1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmna2 na g2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmna3 na g3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmna4 na g4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnac nd vbnc na vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=31 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; sized for 1.02 mA at code 31
+
+* bank B: code x 16.5 uA into the PMOS diode
+xmnb0 nb g0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb1 nb g1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb2 nb g2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb3 nb g3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb4 nb g4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnbc vbp vbnc nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=31 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS diode and up source, 1 : 2
+xmpd pd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=4 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; L = 1 for matching
+xmpdc vbp vbpc pd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpsc pu vbpc ps vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* steering switches, off branch to the buffer
+xmsu cp upb pu vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; about 60 mV at 600 uA
+xmsub vb up pu vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmsd cp dn nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsdb vb dnb nd vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* dummy gates: up, upb, dn and dnb each see one PMOS and one NMOS switch gate, so their delays match
+xmxu vb up vb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmxub vb upb vb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmxd vb dn vb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmxdb vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* Residue DAC. It sinks k/16 of Icp x 333 ps each reference cycle by steering k units into cp while up and dn
+* are both high. That window is the detector's reset overlap, about 460 ps at tt, so each unit carries
+* Icp/16 x 333/460 and the gain follows the trim through the PMOS diode. We chose the overlap over a delay of
+* our own because the overlap is there every cycle, needs no second pulse generator and starts only after both
+* branches are on. Its cost is that the gain follows the overlap over corners, which the DAC bench reports.
+* reference: code x 2.06 uA x 0.72 into the DAC diode
+xmpr prs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
+xmprc vdac vbpc prs vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.5 ad=4.205 as=4.205 pd=29.58 ps=29.58
+xmdd vdac vdac vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmri0p rb0 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri0n rb0 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrn0 gd0 r0 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp0 gd0 rb0 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrz0 gd0 rb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmda0 da gd0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmri1p rb1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri1n rb1 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrn1 gd1 r1 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp1 gd1 rb1 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrz1 gd1 rb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmda1 da gd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmri2p rb2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri2n rb2 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrn2 gd2 r2 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp2 gd2 rb2 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrz2 gd2 rb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmda2 da gd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmri3p rb3 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri3n rb3 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrn3 gd3 r3 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp3 gd3 rb3 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrz3 gd3 rb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmda3 da gd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdac dd vbnc da vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* window: up and dn both high
+xmw1p winb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmw2p winb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmw1n winb up wn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmw2n wn dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmwip win winb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwin win winb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsr cp win dd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsrb vb winb dd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* off-branch buffer: rail-to-rail folded cascode and PMOS output, in unity gain
+xmtn tn iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 33 uA tail
+xmi1n f2 cp tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmi2n f1 vb tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmtp tp vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 33 uA tail
+xmi1p e2 cp tp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmi2p e1 vb tp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmf1 f1 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmf2 f2 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmfc1 o1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmfc2 o2 vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmec1 o1 vbnc e1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmec2 o2 vbnc e2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xme1 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xme2 e2 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmo vb o2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; sources the DAC's off current, up to 1 mA
+xmos vb iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcc o2 ccr sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xrz ccr vb vss sky130_fd_pr__res_high_po w=1.41 l=2.5   ; nulling zero near 1/gm of the output device
+xcdec vb vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62   ; holds vb through the steering steps
+
+* est. wire
+cwenb enb vss 2f
+cwrefs refs vss 1f
+cwvbpa vbpa vss 5f
+cwvbpc vbpc vss 8f
+cwvbnc vbnc vss 8f
+cwtb0 tb0 vss 1f
+cwtb1 tb1 vss 1f
+cwtb2 tb2 vss 1f
+cwtb3 tb3 vss 1f
+cwtb4 tb4 vss 1f
+cwg0 g0 vss 4f
+cwg1 g1 vss 4f
+cwg2 g2 vss 4f
+cwg3 g3 vss 4f
+cwg4 g4 vss 4f
+cwna na vss 10f
+cwnd nd vss 5f
+cwnb nb vss 8f
+cwvbp vbp vss 10f
+cwpd pd vss 5f
+cwps ps vss 10f
+cwpu pu vss 5f
+cwvb vb vss 10f
+cwprs prs vss 1f
+cwvdac vdac vss 3f
+cwrb0 rb0 vss 1f
+cwrb1 rb1 vss 1f
+cwrb2 rb2 vss 1f
+cwrb3 rb3 vss 1f
+cwgd0 gd0 vss 2f
+cwgd1 gd1 vss 2f
+cwgd2 gd2 vss 2f
+cwgd3 gd3 vss 2f
+cwda da vss 3f
+cwdd dd vss 3f
+cwwinb winb vss 2f
+cwwn wn vss 0.5f
+cwwin win vss 2f
+cwtn tn vss 1f
+cwtp tp vss 1f
+cwf1 f1 vss 2f
+cwf2 f2 vss 2f
+cwe1 e1 vss 2f
+cwe2 e2 vss 2f
+cwo1 o1 vss 2f
+cwo2 o2 vss 3f
+cwccr ccr vss 1f
+
+.ends pump

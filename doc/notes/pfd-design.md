@@ -1,0 +1,23 @@
+# Phase-frequency detector
+
+The detector is the usual tri-state pair of flip-flops, here dynamic ones with D tied high. A rising edge of ref (or div) discharges n2 through the clocked stack, and up (or dn) goes high three inverters later. When both are high, a NAND of their early copies starts the reset. It passes a delay of four inverters with L = 0.18 um (213 ps at tt) and a second NAND that also takes en, so en low holds both outputs low. Each n2 node has a weak keeper, because during acquisition one output can stay high for many reference cycles.
+
+Both pump branches are on together for about 460 ps every cycle at tt. That overlap is longer than the time the switches need to turn fully on, so there is no dead zone, and the pump uses the same window for its residue DAC.
+
+| output | meaning |
+|---|---|
+| up, upb | ref edge came first, until the reset; upb is its complement through a transmission gate matched to an inverter |
+| dn, dnb | the same for div |
+| wide | high for the reference cycle after up or dn stayed high longer than about 1 ns |
+
+## Symmetry
+
+The static phase error depends on the two halves being alike, so ref and div each drive exactly one flip-flop and one small inverter. Only the ref copy feeds the flag logic, and the div copy is a dummy. The pump puts the same gate load on all four outputs (see pump-design.md).
+
+The pump's switches sink a little more charge than they source when both branches switch together (about 11 fC at code 18). The up flip-flop therefore takes its reset through one always-on pass gate (n 1 um, p 2 um), which holds up high a few picoseconds longer than dn. With ref and div aligned and cp held, the remaining imbalance at tt corresponds to -12, +3 and -3 ps of phase error at cp = 0.4, 0.9 and 1.4 V.
+
+## Wide flag
+
+up or dn (a NOR) is delayed by three kit delay cells, about 1 ns. When the pulse and its delayed copy are high together, the pulse has outlasted the window, and this sets a set-dominant NAND latch. A kit flip-flop samples the latch on the next ref rising edge and holds wide for that cycle. A short pulse about 0.4 ns after the ref edge clears the latch, late enough to keep the flop's hold time. A latch that is set throughout the clear (up stuck high when the loop is far off) stays set.
+
+At tt, with a reset overlap of 0.49 ns in that test, a phase offset of 0.5 ns (a 0.99 ns pulse) leaves wide low and 0.6 ns (1.09 ns) sets it, in either direction.

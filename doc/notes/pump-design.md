@@ -1,0 +1,31 @@
+# Charge pump
+
+The pump steers two cascoded currents. The up source (PMOS, 1 : 2 from a PMOS diode) and the down sink (NMOS bank A) run all the time, and each reaches cp only while its switch is on. Otherwise it flows into vb, which a unity-gain buffer holds at cp, so the switch and cascode nodes stay at the cp voltage and no charge is shared when a branch turns on.
+
+## Currents and trim
+
+The bias cell sources 33 uA into a low-voltage cascode diode at iref. The trim bits select binary groups of 1, 2, 4, 8 and 16 units in two NMOS banks that share their gate switches. Bank A carries code x 33 uA to the down switch. Bank B carries half of that into the PMOS diode, which the up source mirrors 1 : 2. Bank A uses two bank B devices for each unit, so the 2 : 1 ratio is a device count and survives the corners.
+
+| code | Icp |
+|---|---|
+| 8 | 264 uA |
+| 18 (nominal) | 594 uA (605 uA up, 609 uA down measured at tt) |
+| 31 | 1.02 mA |
+
+The mirrors have L = 1 um and W chosen for about 0.12 V of saturation voltage, so both branches work from cp = 0.4 V to vdd - 0.4 V. At tt the up current is within 0.8 % of dn over that range (0.4 to 1.3 V; at 1.4 V it is 1.05 % low).
+
+## Buffer
+
+The buffer is a folded cascode with both NMOS (lvt) and PMOS input pairs, because cp spans 0.4 V to vdd - 0.4 V and neither pair alone covers it with the kit's thresholds. A PMOS output stage sources the DAC's off current, up to about 1 mA. Miller compensation of 2 pF with a nulling resistor and 2 pF on vb give 16 to 20 MHz of unity-gain frequency and 77 to 79 degrees of margin over the whole cp range at tt.
+
+## Residue DAC
+
+The DAC sinks k/16 x Icp x 333 ps from cp each reference cycle. It steers k units into cp while up and dn are both high, which is the detector's reset overlap (about 460 ps at tt). Each unit is Icp/16 x 333/460, taken from the PMOS diode, so the gain follows the trim. When k is 0 no unit carries current, and the steering switches only toggle.
+
+## Load symmetry
+
+Every line from the detector (up, upb, dn, dnb) drives one 80 um PMOS gate and one 12 um NMOS gate, partly as switches and partly as dummies with their channels at vb. Without the dummies up ran 35 ps behind dn.
+
+## Budget
+
+The pump, buffer, DAC reference and biases draw 1.34 mA from vdd with both branches off at code 18 (2.4 mW at 1.8 V). The detector adds little at 100 MHz. The total is inside the 3.4 mW allowed for detector, pump, buffer and DAC.
