@@ -1,0 +1,643 @@
+"""Closed loop at one corner: settling run with a behavioural oscillator and divider, then every block on transistors."""
+
+import concurrent.futures
+import math
+import os
+import re
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from behavioural import vcodiv_model  # noqa: E402
+from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
+from measure import crossings, edge_offsets, read_table, run_ngspice  # noqa: E402
+import vco  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+FREF = 100e6
+PERIOD = 1 / FREF
+R1 = 7e3
+UNIT_CURRENT = 33e-6
+TARGET_BANDWIDTH = 2.1e6
+INTEGER_MODULUS = 30
+FRACTION_WORD = 1008
+PATTERN = 64
+FRACTION_RATIO = 29 + FRACTION_WORD / 1024
+
+# Settled: the mean offset over a window (20 cycles, or one modulator pattern) moves by less
+# than this from the window before. The behavioural divider's edges carry a few ps of step noise.
+SETTLED_PS = 5
+
+CONTROLS = ["en", "hold", "vsel0", "vsel1", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
+            "r0", "r1", "r2", "r3", "p0", "p1", "p2", "p3"]
+PLL_PORTS = ["ref", "clk_out", "div", "wide", "low", "high"] + CONTROLS + ["vdd", "vss"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Measurements
+
+def pick_band(curves, tunes, target_hz):
+    """Band and tune voltage for target_hz, preferring the band whose tune sits nearest the middle."""
+    tunes = np.asarray(tunes, dtype=float)
+    if not curves:
+        raise ValueError("pick_band: no oscillator curves")
+    middle = 0.5 * (tunes[0] + tunes[-1])
+    best = None
+    for band, freqs in sorted(curves.items()):
+        freqs = np.asarray(freqs, dtype=float)
+        if freqs.shape != tunes.shape:
+            raise ValueError(f"pick_band: band {band} has {freqs.size} points for {tunes.size} tune voltages")
+        if np.any(np.diff(freqs) <= 0):
+            raise ValueError(f"pick_band: band {band} does not rise with tune")
+        if not freqs[0] <= target_hz <= freqs[-1]:
+            continue
+        tune = float(np.interp(target_hz, freqs, tunes))
+        if best is None or abs(tune - middle) < abs(best[1] - middle):
+            best = (band, tune)
+    if best is None:
+        raise ValueError(f"pick_band: no band reaches {target_hz / 1e9:.4f} GHz")
+    return best
+
+
+def secant_gain(tunes, freqs, vdd):
+    """Oscillator gain between 0.33 and 0.67 vdd, in Hz/V, as the trim logic counts it."""
+    low, high = 0.33 * vdd, 0.67 * vdd
+    if low < tunes[0] or high > tunes[-1]:
+        raise ValueError("secant_gain: the curve does not span 0.33 to 0.67 vdd")
+    return float((np.interp(high, tunes, freqs) - np.interp(low, tunes, freqs)) / (high - low))
+
+
+def trim_code(gain_hz_per_volt, modulus=INTEGER_MODULUS):
+    """Pump code 8..31 whose current gives the nearest bandwidth to 2.1 MHz."""
+    if not gain_hz_per_volt > 0:
+        raise ValueError(f"trim_code: gain must be positive, not {gain_hz_per_volt}")
+    codes = np.arange(8, 32)
+    bandwidth = codes * UNIT_CURRENT * R1 * gain_hz_per_volt / (2 * math.pi * modulus)
+    return int(codes[np.argmin(np.abs(bandwidth - TARGET_BANDWIDTH))])
+
+
+def settled_from(offsets, window, tolerance):
+    """Cycles until the mean offset over each window stays within tolerance of the window before it."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 * window:
+        raise ValueError("settled_from: fewer offsets than two windows")
+    means = np.convolve(offsets, np.ones(window) / window, mode="valid")
+    moving = np.abs(means[window:] - means[:-window]) > tolerance
+    if not moving.any():
+        return 2 * window
+    return int(np.nonzero(moving)[0][-1]) + 2 * window
+
+
+def count_frequency(osc_times, start, stop):
+    """Oscillator cycles counted between two edges, over the time between them."""
+    osc_times = np.asarray(osc_times, dtype=float)
+    if not stop > start:
+        raise ValueError("count_frequency: the window is empty")
+    inside = np.count_nonzero((osc_times >= start) & (osc_times < stop))
+    if inside == 0:
+        raise ValueError("count_frequency: no oscillator edge in the window")
+    return inside / (stop - start)
+
+
+def cycle_counts(osc_times, div_times):
+    """Oscillator edges within each divider cycle."""
+    osc_times = np.asarray(osc_times, dtype=float)
+    div_times = np.asarray(div_times, dtype=float)
+    if div_times.size < 2:
+        raise ValueError("cycle_counts: fewer than two divider edges")
+    return np.array([np.count_nonzero((osc_times >= a) & (osc_times < b))
+                     for a, b in zip(div_times[:-1], div_times[1:])])
+
+
+def pattern_stats(offsets):
+    """rms about the mean and peak-to-peak of an offset pattern."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2:
+        raise ValueError("pattern_stats: fewer than two offsets")
+    return float(np.std(offsets)), float(np.ptp(offsets))
+
+
+def capacitor_nodes(netlist_text, cell):
+    """Inner nodes of a cell that touch a MIM capacitor (the filter's capacitor tops)."""
+    body = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*?)^\s*\.ends", netlist_text,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError(f"capacitor_nodes: no subckt {cell}")
+    lines = body.group(0).strip().replace("\n+", " ").splitlines()
+    ports = [name.lower() for name in lines[0].split()[2:] if "=" not in name]
+    nodes = []
+    for line in lines[1:]:
+        words = re.split(r";|\s\$", line)[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [word.lower() for word in words[1:] if "=" not in word]
+        if plain and plain[-1] == "sky130_fd_pr__cap_mim_m3_1":
+            for node in plain[:-1]:
+                if node not in ports and node not in ("0", "vss") and node not in nodes:
+                    nodes.append(node)
+    return nodes
+
+
+# Oscillator curves
+
+def oscillator_curves(header, netlist, workdir, bands, tunes):
+    """{band: frequencies at tunes} from the oscillator bench, two bands at a time."""
+    curves = {}
+    for first in range(0, len(bands), 2):
+        pair = bands[first:first + 2]
+        found = vco.measure_curves(header, netlist, os.path.join(workdir, "_".join(map(str, pair))), pair, tunes)
+        for band in pair:
+            curves[band] = [found[band, tune] for tune in tunes]
+    return curves
+
+
+def find_band(header, netlist, workdir, target_hz, vdd, log):
+    """Band and tune for target_hz: both end bands at mid tune give a guess, then bands are
+    stepped through until the tune sits inside 0.33 to 0.67 vdd."""
+    middle = 0.5 * vdd
+    ends = oscillator_curves(header, netlist, os.path.join(workdir, "ends"), [0, 15], [middle])
+    fastest, slowest = ends[0][0], ends[15][0]
+    log(f"band 0 {fastest / 1e6:.1f} MHz, band 15 {slowest / 1e6:.1f} MHz at {middle:.3f} V")
+    guess = min(15.0, max(0.0, 15 * (fastest - target_hz) / (fastest - slowest)))
+    nearest = int(round(guess))
+    wanted = sorted({nearest, min(15, nearest + 1) if guess > nearest else max(0, nearest - 1)})
+
+    tunes = vco.standard_tunes(vdd)
+    curves = {}
+    picked = None
+    while wanted:
+        curves.update(oscillator_curves(header, netlist, os.path.join(workdir, "curves"), wanted, tunes))
+        for band in wanted:
+            log(f"band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in curves[band]) + " MHz at "
+                + " ".join(f"{t:.3f}" for t in tunes) + " V")
+        try:
+            picked = pick_band(curves, tunes, target_hz)
+        except ValueError:
+            picked = None
+        if picked is not None and 0.33 * vdd <= picked[1] <= 0.67 * vdd:
+            break
+
+        # A band that reaches the target at low tune is too fast, so look one band slower.
+        if picked is not None:
+            step = 1 if picked[1] < 0.5 * vdd else -1
+            following = picked[0] + step
+        else:
+            low, high = min(curves), max(curves)
+            following = high + 1 if curves[high][0] > target_hz else low - 1
+        wanted = [following] if 0 <= following <= 15 and following not in curves else []
+    if picked is None:
+        raise BenchError(f"no band reaches {target_hz / 1e6:.1f} MHz")
+    return picked + (tunes, curves)
+
+
+# Deck pieces
+
+def levels(vdd):
+    """Bench supply and the two static control levels, each from a kit buffer."""
+    return f"""\
+vbench vddb 0 {vdd}
+vhigh_src high_src 0 {vdd}
+xhigh high_src 0 0 vddb vddb hi sky130_fd_sc_hd__buf_4
+xlow 0 0 0 vddb vddb lo sky130_fd_sc_hd__buf_4
+"""
+
+
+def reference(delay, vdd, name="ref"):
+    """100 MHz from a pulse source, 50 ohm and two kit buffers."""
+    return f"""\
+v{name}_src {name}_src 0 pulse(0 {vdd} {delay:.6e} 40p 40p 4.96n 10n)
+r{name}_src {name}_src {name}_drive 50
+x{name}_buf1 {name}_drive 0 0 vddb vddb {name}_mid sky130_fd_sc_hd__buf_2
+x{name}_buf2 {name}_mid 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2
+"""
+
+
+def control_levels(band, code, modulus, residue=0):
+    """Static level of every digital control: hi or lo."""
+    value = {"en": 1, "hold": 0, "vsel0": 0, "vsel1": 0}
+    for bit in range(4):
+        value[f"b{bit}"] = band >> bit & 1
+        value[f"r{bit}"] = residue >> bit & 1
+        value[f"p{bit}"] = (modulus - 16) >> bit & 1
+    for bit in range(5):
+        value[f"t{bit}"] = code >> bit & 1
+    return {name: "hi" if value[name] else "lo" for name in CONTROLS}
+
+
+def wire_loads(nets):
+    """The top level's estimated wire loads on the given nets."""
+    lines = []
+    with open(os.path.join(ROOT, "circuits", "pll.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 4 and words[0].lower().startswith("cw_") and words[1] in nets:
+                lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    return "\n".join(lines) + "\n"
+
+
+def modulator_instance(workdir, clock, moduli, residues):
+    """The modulator through d_cosim, compiled into the run folder, and the mode levels it needs."""
+    vvp = os.path.join(os.path.abspath(workdir), "modulator.vvp")
+    if not os.path.isfile(vvp):
+        os.makedirs(workdir, exist_ok=True)
+        status = os.system(f"iverilog -g2012 -o {vvp} {ROOT}/rtl/modulator.sv {ROOT}/rtl/modulator_cosim.sv")
+        if status != 0 or not os.path.isfile(vvp):
+            raise BenchError("iverilog could not compile the modulator")
+    with open(os.path.join(ROOT, "benches", "cosim", "modulator_cosim.spice")) as handle:
+        wrapper = handle.read()
+    if "$ROOT/build/cosim/modulator.vvp" not in wrapper:
+        raise BenchError("modulator_cosim.spice no longer names $ROOT/build/cosim/modulator.vvp")
+    wrapper = wrapper.replace("$ROOT/build/cosim/modulator.vvp", vvp).replace("$ROOT", ROOT)
+
+    # Six quick clocks flush the modulator's reset and run synchronisers before the
+    # divider first takes p, so the loop never sees the N = 16 of the stopped state.
+    # They are XOR'ed with div, because div may start high or low.
+    return wrapper + f"""
+vrst_src rst_src 0 pwl(0 0 50p 0 90p {{vdd}})
+xrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
+vflush_src flush_src 0 pulse(0 {{vdd}} 200p 40p 40p 150p 350p 6)
+xflush flush_src 0 0 vddb vddb flush sky130_fd_sc_hd__buf_2
+xclock {clock} flush 0 0 vddb vddb clk_mod sky130_fd_sc_hd__xor2_1
+xmod clk_mod rst_n hi hi lo lo {' '.join(moduli)} {' '.join(residues)} vddb 0 modulator_cosim frac_word={FRACTION_WORD} mod_word=104
+"""
+
+
+def tran(stop, step, outputs, file):
+    return f"""\
+.options method=trap xtrtol=7
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {file} {' '.join(outputs)}
+rusage all
+.endc
+.end
+"""
+
+
+def analysis_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    if not found:
+        raise BenchError("ngspice printed no analysis time")
+    return float(found[-1])
+
+
+def edges(table, name, vdd, edge="rise"):
+    if name not in table:
+        raise BenchError(f"no vector {name} in the run's table")
+    return crossings(table["time"], table[name], 0.5 * vdd, edge)
+
+
+# Settling run
+
+def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=True):
+    vdd = bench["vdd"]
+    lines = [f"* loop settling run, {mode}", f".include {bench['header']}", f".include {bench['netlist']}"]
+    tunes, freqs = bench["curve"]
+    if mode == "integer":
+        lines.append(vcodiv_model("oscdiv", tunes, freqs, INTEGER_MODULUS))
+        oscillator = "xoscdiv tune div vdd 0 oscdiv"
+        modulus = INTEGER_MODULUS
+    else:
+        lines.append(vcodiv_fraction_model("oscdiv", tunes, freqs, workdir))
+        oscillator = "xoscdiv tune p0 p1 p2 p3 div vdd 0 oscdiv"
+        modulus = 30
+    wiring = control_levels(band, code, modulus)
+    if mode == "fraction":
+        for name in ["p0", "p1", "p2", "p3"] + (["r0", "r1", "r2", "r3"] if dac_on else []):
+            wiring[name] = name
+
+    def wired(text):
+        return " ".join(wiring.get(word, word) for word in text.split())
+
+    lines += [f"vsupply vdd 0 {vdd}", levels(vdd), reference(delay, vdd)]
+    lines.append(wired("xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd 0 bias"))
+    lines.append(wired("xpfd ref div en_pfd up upb dn dnb wide vdd 0 pfd"))
+    lines.append(wired("xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp vdd 0 pump"))
+    lines.append(wired("xfilter cp tune hold vset vwlo vwhi low high vdd 0 filter"))
+    lines.append(wired(oscillator))
+    lines.append(f"ctune_port tune 0 {bench['tune_farads']:.4e}")
+
+    # unused bias outputs into diodes like their blocks' own
+    for net in ("ivco", "idiv", "ibuf"):
+        lines.append(f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1")
+    lines.append(wire_loads({"up", "upb", "dn", "dnb", "cp", "tune", "ivco", "idiv", "ibuf", "icp",
+                             "vset", "vwlo", "vwhi", "ref", "div", "wide", "low", "high"}))
+
+    if mode == "fraction":
+        lines.append(modulator_instance(workdir, "div", ["p0", "p1", "p2", "p3"],
+                                        ["r0", "r1", "r2", "r3"] if dac_on else ["rm0", "rm1", "rm2", "rm3"]))
+
+    # The detector's flip-flops come out of the operating point in any state, so it is
+    # held in reset for the first 300 ps.
+    lines.append(f"ven_pfd_src en_pfd_src 0 pwl(0 0 300p 0 340p {vdd})")
+    lines.append("xen_pfd en_pfd_src 0 0 vddb vddb en_pfd sky130_fd_sc_hd__buf_2")
+    ic = [f"v(cp)={tune:.6f}", f"v(tune)={tune:.6f}"]
+    ic += [f"v(xfilter.{node})={tune:.6f}" for node in bench["filter_nodes"]]
+    lines.append(".ic " + " ".join(ic))
+    outputs = ["v(ref)", "v(div)", "v(tune)", "v(cp)"] + [f"v(xfilter.{node})" for node in bench["filter_nodes"]]
+    lines.append(tran(stop, 100e-12, outputs, "settle.txt"))
+    return "\n".join(lines)
+
+
+def first_edge(deck, workdir, name, output, vdd):
+    """Time of the divider's first rising edge in a run whose reference is held low."""
+    run_ngspice(deck, workdir, name, outputs=(output,))
+    return float(edges(read_table(os.path.join(workdir, output)), "v(div)", vdd)[0])
+
+
+def chain_delay(bench, workdir):
+    """Reference source to pfd input, through the bench's buffers into the pfd's own input."""
+    vdd = bench["vdd"]
+    deck = "\n".join([
+        "* reference chain", f".include {bench['header']}", f".include {bench['netlist']}",
+        f"vsupply vdd 0 {vdd}", levels(vdd), reference(1e-9, vdd),
+        "xpfd ref lo hi up upb dn dnb wide vdd 0 pfd", wire_loads({"ref"}),
+        tran(4e-9, 2e-12, ["v(ref)"], "chain.txt")])
+    run_ngspice(deck, workdir, "chain", outputs=("chain.txt",))
+    table = read_table(os.path.join(workdir, "chain.txt"))
+    return float(edges(table, "v(ref)", vdd)[0]) - (1e-9 + 20e-12)
+
+
+def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True):
+    vdd = bench["vdd"]
+    probe = settling_deck(bench, tune, band, code, 1.0, 30e-9, mode, workdir, dac_on)
+    start = first_edge(probe, workdir, "settle_start", "settle.txt", vdd)
+    delay = start + error - bench["chain_delay"]
+    if delay < 0:
+        delay += PERIOD
+    deck = settling_deck(bench, tune, band, code, delay, (cycles + 0.5) * PERIOD + delay, mode, workdir, dac_on)
+    text = run_ngspice(deck, workdir, "settle", outputs=("settle.txt",))
+    table = read_table(os.path.join(workdir, "settle.txt"))
+    ref_times = edges(table, "v(ref)", vdd)
+    div_times = edges(table, "v(div)", vdd)
+    offsets = edge_offsets(ref_times, div_times)
+    final = {"cp": float(table["v(cp)"][-1]), "tune": float(table["v(tune)"][-1]),
+             "offset": float(np.mean(offsets[-PATTERN if mode == "fraction" else -20:]))}
+    for node in bench["filter_nodes"]:
+        final[node] = float(table[f"v(xfilter.{node})"][-1])
+    return {"ref": ref_times, "offsets": offsets, "final": final, "table": table,
+            "cpu": analysis_seconds(text), "stop": table["time"][-1]}
+
+
+# Transistor run
+
+def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, handover=None):
+    vdd = bench["vdd"]
+    modulus = INTEGER_MODULUS
+    wiring = control_levels(band, code, modulus)
+    ports = dict((name, name) for name in PLL_PORTS)
+    ports["vss"] = "0"
+    driven = set()
+    if mode == "fraction":
+        driven = {"p0", "p1", "p2", "p3"} | ({"r0", "r1", "r2", "r3"} if dac_on else set())
+    for name in CONTROLS:
+        if name not in driven:
+            ports[name] = wiring[name]
+    lines = [f"* loop on transistors, {mode}", f".include {bench['header']}", f".include {bench['netlist']}",
+             f".include {ROOT}/circuits/pll.spice",
+             f"vsupply vdd 0 {vdd}", levels(vdd), reference(delay, vdd),
+             "xpll " + " ".join(ports[name] for name in PLL_PORTS) + " pll",
+             "cload clk_out 0 100f"]
+    if mode == "fraction":
+        lines.append(modulator_instance(workdir, "div", ["pm0", "pm1", "pm2", "pm3"], ["rm0", "rm1", "rm2", "rm3"]))
+
+        # The divider may take its first modulus within 3 ns, before the modulator can
+        # give one, so p and r hold their integer levels through kit muxes until the
+        # handover, which falls inside the first whole divider cycle.
+        switch = f"pwl(0 0 {handover:.6e} 0 {handover + 40e-12:.6e} {vdd})" if handover else "0"
+        lines.append(f"vgo_src go_src 0 {switch}")
+        lines.append("xgo go_src 0 0 vddb vddb go sky130_fd_sc_hd__buf_2")
+        for bit in range(4):
+            lines.append(f"xmux_p{bit} {wiring[f'p{bit}']} pm{bit} go 0 0 vddb vddb p{bit} sky130_fd_sc_hd__mux2_1")
+            if dac_on:
+                lines.append(f"xmux_r{bit} {wiring[f'r{bit}']} rm{bit} go 0 0 vddb vddb r{bit} sky130_fd_sc_hd__mux2_1")
+
+    # The tank starts from a small differential kick, so the run needs no start-up time.
+    # The detector's outputs are not forced, because that made the operating point fail
+    # once the real divider was in.
+    ic = [f"v(xpll.cp)={state['cp']:.6f}", f"v(xpll.tune)={state['tune']:.6f}",
+          f"v(xpll.outp)={vdd + 0.025:.4f}", f"v(xpll.outn)={vdd - 0.025:.4f}"]
+    ic += [f"v(xpll.xfilter.{node})={state[node]:.6f}" for node in bench["filter_nodes"]]
+    lines.append(".ic " + " ".join(ic))
+    outputs = ["v(ref)", "v(div)", "v(xpll.tune)", "v(xpll.outp)", "v(xpll.outn)", "i(vsupply)"]
+    lines.append(tran(stop, 1 / (3e9 * 50), outputs, "lock.txt"))
+    return "\n".join(lines)
+
+
+def free_running(bench, band, code, state, mode, workdir, dac_on):
+    """First divider edge and oscillator frequency of a transistor run whose reference is held low."""
+    deck = transistor_deck(bench, band, code, state, 1.0, 25e-9, mode, workdir, dac_on)
+    run_ngspice(deck, workdir, "lock_start", outputs=("lock.txt",))
+    table = read_table(os.path.join(workdir, "lock.txt"))
+    start = float(edges(table, "v(div)", bench["vdd"])[0])
+    osc = crossings(table["time"], table["v(xpll.outp)"] - table["v(xpll.outn)"], 0.0, "rise")
+    osc = osc[(osc > 1e-9) & (osc < start)]
+    if osc.size < 5:
+        raise BenchError(f"the oscillator makes {osc.size} cycles between 1 ns and the first divider edge")
+    return start, (osc.size - 1) / (osc[-1] - osc[0])
+
+
+def run_transistors(bench, mode, band, code, state, step, cycles, workdir, target_hz, log, dac_on=True):
+    vdd = bench["vdd"]
+
+    # The behavioural curve comes from the oscillator bench, whose loads differ a little
+    # from the top level's, so the whole filter state is moved once by the frequency
+    # difference seen before the loop closes.
+    start, measured = free_running(bench, band, code, state, mode, workdir, dac_on)
+    tunes, freqs = bench["curve"]
+    slope = float(np.interp(state["tune"], tunes, np.gradient(freqs, tunes)))
+    shift = (target_hz - measured) / slope
+    log(f"transistor oscillator {measured / 1e6:.2f} MHz at tune {state['tune']:.4f} V, "
+        f"{(measured / target_hz - 1) * 1e6:.0f} ppm from the settled frequency; filter state moved by {shift * 1e3:.1f} mV")
+    state = dict(state)
+    for node in ["cp", "tune"] + bench["filter_nodes"]:
+        state[node] += shift
+    start, measured = free_running(bench, band, code, state, mode, workdir, dac_on)
+    log(f"transistor oscillator {measured / 1e6:.2f} MHz after the move, first divider edge at {start * 1e9:.3f} ns")
+    delay = start - state["offset"] + step - bench["chain_delay"]
+    if delay < 0:
+        raise BenchError(f"the divider's first edge at {start * 1e9:.3f} ns comes before the reference can")
+    stop = delay + bench["chain_delay"] + (cycles - 0.5) * PERIOD
+    deck = transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on, start + 2e-9)
+    text = run_ngspice(deck, workdir, "lock", outputs=("lock.txt",))
+    table = read_table(os.path.join(workdir, "lock.txt"))
+    ref_times = edges(table, "v(ref)", vdd)
+    div_times = edges(table, "v(div)", vdd)
+    osc = table["v(xpll.outp)"] - table["v(xpll.outn)"]
+    osc_times = crossings(table["time"], osc, 0.0, "rise")
+    return {"ref": ref_times, "div": div_times, "osc": osc_times, "offsets": edge_offsets(ref_times, div_times),
+            "table": table, "cpu": analysis_seconds(text), "stop": float(table["time"][-1])}
+
+
+# Bench
+
+def write_trace(path, run):
+    table = run["table"]
+    keep = slice(None, None, max(1, table["time"].size // 4000))
+    with open(path + "_tune.txt", "w") as handle:
+        handle.write("time tune\n")
+        for t, v in zip(table["time"][keep], table["v(tune)"][keep]):
+            handle.write(f"{t:.6e} {v:.6f}\n")
+    with open(path + "_offset.txt", "w") as handle:
+        handle.write("time offset\n")
+        for t, v in zip(run["ref"], run["offsets"]):
+            handle.write(f"{t:.6e} {v:.6e}\n")
+
+
+def prepare(target_hz, log):
+    bench = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+             "vdd": float(os.environ["SIGNOFF_VDD"])}
+    rundir = os.environ["SIGNOFF_DIR"]
+    vdd = bench["vdd"]
+    with open(bench["netlist"]) as handle:
+        bench["filter_nodes"] = capacitor_nodes(handle.read(), "filter")
+
+    # band, tune and pump code for the target
+    band, tune, tunes, curves = find_band(bench["header"], bench["netlist"], os.path.join(rundir, "vco"),
+                                          target_hz, vdd, log)
+    bench["curve"] = (tunes, curves[band])
+    bench["tune_farads"] = vco.tune_capacitance(bench["header"], bench["netlist"],
+                                                os.path.join(rundir, "vco", "port"), [band])[band]
+    gain = secant_gain(tunes, curves[band], vdd)
+    code = trim_code(gain)
+    log(f"band {band}, tune {tune:.4f} V for {target_hz / 1e6:.4f} MHz, gain {gain / 1e6:.2f} MHz/V, "
+        f"pump code {code} ({code * UNIT_CURRENT * 1e6:.0f} uA), tune port {bench['tune_farads'] * 1e15:.0f} fF")
+    bench["chain_delay"] = chain_delay(bench, os.path.join(rundir, "chain"))
+    log(f"reference chain delay {bench['chain_delay'] * 1e12:.1f} ps")
+    return bench, band, tune, code, gain
+
+
+def integer(log):
+    rundir = os.environ["SIGNOFF_DIR"]
+    bench, band, tune, code, gain = prepare(INTEGER_MODULUS * FREF, log)
+    print(f"trim_code = {code}")
+    print(f"kvco_mhz_v = {gain / 1e6:.3f}")
+
+    # settling run
+    limit = 200
+    settling = settle(bench, "integer", band, tune, code, 1e-9, limit, os.path.join(rundir, "settle"))
+    offsets = settling["offsets"]
+    log(f"settling run: first offset {offsets[0] * 1e12:.1f} ps, {offsets.size} reference edges, "
+        f"ngspice {settling['cpu']:.1f} s for {settling['stop'] * 1e9:.0f} ns")
+    since = settled_from(offsets, 20, SETTLED_PS * 1e-12)
+    write_trace(os.path.join(rundir, "settle"), settling)
+    unsettled = since > offsets.size - 20
+    if unsettled:
+        log(f"failed: the settling run has not settled within {limit} reference cycles; "
+            f"the transistor run still starts from its end state")
+    else:
+        print(f"settle_cycles = {since}")
+        print(f"settle_error_ps = {np.max(np.abs(offsets[-20:])) * 1e12:.2f}")
+    log("settling run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
+    log("settled state: " + " ".join(f"{k} {v:.5g}" for k, v in settling["final"].items()))
+
+    # transistor run from lock
+    lock = run_transistors(bench, "integer", band, code, settling["final"], 200e-12, 50, os.path.join(rundir, "lock"),
+                           INTEGER_MODULUS * FREF, log)
+    offsets = lock["offsets"]
+    if offsets.size < 50:
+        raise BenchError(f"the transistor run holds {offsets.size} reference edges, not 50")
+    counts = cycle_counts(lock["osc"], lock["div"])
+    log("transistor run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
+    log("oscillator cycles a divider cycle: " + " ".join(str(c) for c in counts))
+    if abs(offsets[1]) >= abs(offsets[0]):
+        log("note: the first correction does not shrink the 200 ps step")
+    table = lock["table"]
+    last = table["time"] >= lock["ref"][-11]
+    if np.count_nonzero(last) < 100:
+        raise BenchError("the transistor run holds too few points over its last 10 cycles for the power")
+    power = -np.trapz(table["i(vsupply)"][last], table["time"][last]) / np.ptp(table["time"][last]) * bench["vdd"]
+    log(f"transistor run: ngspice {lock['cpu']:.0f} s for {lock['stop'] * 1e9:.0f} ns, "
+        f"{lock['cpu'] / (lock['stop'] * 1e9):.2f} s a simulated ns")
+    print(f"count_errors = {int(np.count_nonzero(counts[-10:] != INTEGER_MODULUS))}")
+    print(f"lock_error_ps = {np.max(np.abs(offsets[-10:])) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    if unsettled:
+        raise BenchError("the settling run did not settle")
+
+
+def fraction(log):
+    rundir = os.environ["SIGNOFF_DIR"]
+    target = FRACTION_RATIO * FREF
+    bench, band, tune, code, gain = prepare(target, log)
+    print(f"trim_code = {code}")
+    print(f"kvco_mhz_v = {gain / 1e6:.3f}")
+
+    # settling runs, residue DAC on and off
+    limit = 5 * PATTERN
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {dac: pool.submit(settle, bench, "fraction", band, tune, code, 1e-9, limit,
+                                    os.path.join(rundir, f"settle_dac_{dac}"), dac == "on")
+                   for dac in ("on", "off")}
+        settling = {dac: future.result() for dac, future in futures.items()}
+    unsettled = []
+    for dac, run in settling.items():
+        offsets = run["offsets"]
+        since = settled_from(offsets, PATTERN, SETTLED_PS * 1e-12)
+        log(f"settling run, DAC {dac}, offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
+        if since > offsets.size - PATTERN:
+            log(f"failed: the settling run with the DAC {dac} has not settled within {limit} reference cycles")
+            unsettled.append(dac)
+            continue
+        rms, spread = pattern_stats(offsets[-PATTERN:])
+        log(f"settling run, DAC {dac}: settled at cycle {since}, pattern {rms * 1e12:.1f} ps rms, "
+            f"{spread * 1e12:.1f} ps peak to peak (behavioural oscillator and divider)")
+        print(f"pattern_{dac}_behavioural_rms_ps = {rms * 1e12:.2f}")
+        print(f"pattern_{dac}_behavioural_pp_ps = {spread * 1e12:.2f}")
+    write_trace(os.path.join(rundir, "settle"), settling["on"])
+    final = settling["on"]["final"]
+    log("settled state: " + " ".join(f"{k} {v:.5g}" for k, v in final.items()))
+
+    # transistor run over one pattern, DAC on
+    cycles = 10 + PATTERN
+    lock = run_transistors(bench, "fraction", band, code, final, 0.0, cycles, os.path.join(rundir, "lock"), target, log)
+    div_times = lock["div"]
+    if div_times.size < cycles:
+        raise BenchError(f"the transistor run holds {div_times.size} divider edges, not {cycles}")
+    start, stop = div_times[-PATTERN - 1], div_times[-1]
+    measured = count_frequency(lock["osc"], start, stop)
+    counts = cycle_counts(lock["osc"], div_times)
+    log("oscillator cycles a divider cycle: " + " ".join(str(c) for c in counts))
+    log(f"transistor run: ngspice {lock['cpu']:.0f} s for {lock['stop'] * 1e9:.0f} ns, "
+        f"{lock['cpu'] / (lock['stop'] * 1e9):.2f} s a simulated ns")
+    rms, spread = pattern_stats(lock["offsets"][-PATTERN:])
+    print(f"pattern_on_rms_ps = {rms * 1e12:.2f}")
+    print(f"pattern_on_pp_ps = {spread * 1e12:.2f}")
+    print(f"vco_mhz = {measured / 1e6:.4f}")
+    print(f"vco_error_ppm = {(measured / target - 1) * 1e6:.2f}")
+    if unsettled:
+        raise BenchError("a settling run did not settle")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("integer", "fraction"):
+        sys.exit("usage: loop.py integer|fraction")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            sys.exit(f"loop.py: {name} is not set")
+    started = time.time()
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], f"loop_{sys.argv[1]}.log"), "w") as handle:
+        def log(text):
+            handle.write(text + "\n")
+            handle.flush()
+            print(f"# {text}", flush=True)
+        try:
+            (integer if sys.argv[1] == "integer" else fraction)(log)
+        except (BenchError, RuntimeError, ValueError) as error:
+            log(f"failed: {error}")
+            sys.exit(1)
+        log(f"wall time {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

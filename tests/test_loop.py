@@ -1,0 +1,160 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import loop  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+TUNES = [0.4, 0.65, 0.9, 1.15, 1.4]
+
+
+def line(f0, gain):
+    return [f0 + gain * (t - 0.9) for t in TUNES]
+
+
+# band choice
+
+def test_pick_band_interpolates_the_tune_voltage():
+    band, tune = loop.pick_band({3: line(2.98e9, 100e6)}, TUNES, 3.0e9)
+    assert band == 3
+    assert tune == pytest.approx(1.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(5, 6), (6, 5)])
+def test_pick_band_prefers_the_tune_nearest_the_middle(order):
+    curves = {5: line(3.04e9, 100e6), 6: line(3.01e9, 100e6)}
+    band, tune = loop.pick_band({b: curves[b] for b in order}, TUNES, 3.0e9)
+    assert band == 6
+    assert tune == pytest.approx(0.8, abs=1e-9)
+
+
+def test_pick_band_fails_when_no_band_reaches():
+    with pytest.raises(ValueError, match="no band reaches"):
+        loop.pick_band({0: line(3.2e9, 100e6)}, TUNES, 3.0e9)
+
+
+def test_pick_band_refuses_a_falling_curve():
+    with pytest.raises(ValueError, match="does not rise"):
+        loop.pick_band({0: line(3.0e9, -100e6)}, TUNES, 3.0e9)
+
+
+def test_pick_band_refuses_a_short_curve():
+    with pytest.raises(ValueError, match="points"):
+        loop.pick_band({0: [2.9e9, 3.1e9]}, TUNES, 3.0e9)
+
+
+# gain and trim
+
+def test_secant_gain_of_a_straight_curve():
+    assert loop.secant_gain(TUNES, line(3.0e9, 80e6), 1.8) == pytest.approx(80e6, rel=1e-9)
+
+
+def test_secant_gain_needs_the_whole_span():
+    with pytest.raises(ValueError, match="span"):
+        loop.secant_gain([0.7, 0.9, 1.1], [2.99e9, 3.0e9, 3.01e9], 1.8)
+
+
+@pytest.mark.parametrize("gain, code", [(100e6, 17), (200e6, 9), (50e6, 31), (20e9, 8)])
+def test_trim_code_gives_the_nearest_bandwidth(gain, code):
+    assert loop.trim_code(gain) == code
+
+
+def test_trim_code_bandwidth_is_near_target():
+    code = loop.trim_code(100e6)
+    bandwidth = code * 33e-6 * 7e3 * 100e6 / (2 * math.pi * 30)
+    assert bandwidth == pytest.approx(2.083e6, rel=1e-3)
+
+
+def test_trim_code_refuses_a_negative_gain():
+    with pytest.raises(ValueError, match="positive"):
+        loop.trim_code(-100e6)
+
+
+# settling
+
+def test_settled_from_a_step_in_the_mean():
+    offsets = np.where(np.arange(200) < 100, 50e-12, 0.0)
+    # windows 99..118 (2.5 ps mean) and 119..138 (0) are the last pair more than 2 ps apart
+    assert loop.settled_from(offsets, 20, 2e-12) == 139
+
+
+def test_settled_from_ignores_a_pattern_within_the_window():
+    cycles = np.arange(6 * 64)
+    offsets = 50e-12 * ((cycles % 64) / 64.0) + np.where(cycles < 128, 100e-12, 0.0)
+    since = loop.settled_from(offsets, 64, 2e-12)
+    # the last moving pair starts at 126, with two of its cycles before the step (3.1 ps)
+    assert since == 126 + 2 * 64
+
+
+def test_settled_from_an_alternating_offset():
+    offsets = 53e-12 + 3e-12 * (-1.0) ** np.arange(100)
+    assert loop.settled_from(offsets, 20, 2e-12) == 40
+
+
+def test_settled_from_a_run_still_moving():
+    offsets = np.linspace(100e-12, 0, 60)
+    assert loop.settled_from(offsets, 20, 2e-12) == 60
+
+
+def test_settled_from_needs_two_windows():
+    with pytest.raises(ValueError, match="two windows"):
+        loop.settled_from(np.zeros(100), 64, 1e-12)
+
+
+# frequency and counts
+
+def test_count_frequency_between_divider_edges():
+    osc = np.arange(4000) / 2998.4375e6 + 10e-12
+    start, stop = osc[100] - 1e-12, osc[100 + 1919] - 1e-12
+    assert loop.count_frequency(osc, start, stop) == pytest.approx(2998.4375e6, rel=1e-9)
+
+
+def test_count_frequency_refuses_an_empty_window():
+    with pytest.raises(ValueError, match="empty"):
+        loop.count_frequency([1e-9, 2e-9], 5e-9, 5e-9)
+    with pytest.raises(ValueError, match="no oscillator edge"):
+        loop.count_frequency([1e-9, 2e-9], 5e-9, 6e-9)
+
+
+def test_cycle_counts_reads_each_modulus():
+    osc = np.arange(200) * 1e-9
+    div = osc[[0, 30, 59, 89]]
+    assert list(loop.cycle_counts(osc, div)) == [30, 29, 30]
+
+
+def test_cycle_counts_needs_two_edges():
+    with pytest.raises(ValueError, match="two divider edges"):
+        loop.cycle_counts([0.0, 1.0], [0.5])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pattern_stats_of_a_sawtooth(reverse):
+    offsets = 10e-12 + 64e-12 * np.arange(64) / 64
+    if reverse:
+        offsets = offsets[::-1]
+    rms, spread = loop.pattern_stats(offsets)
+    assert spread == pytest.approx(63e-12)
+    assert rms == pytest.approx(64e-12 * math.sqrt((64 ** 2 - 1) / 12) / 64)
+
+
+def test_pattern_stats_needs_two_offsets():
+    with pytest.raises(ValueError, match="two offsets"):
+        loop.pattern_stats([1e-12])
+
+
+# netlist reading
+
+def test_capacitor_nodes_finds_the_filter_inner_nodes():
+    with open(os.path.join(CASES, "loop_filter.spice")) as handle:
+        text = handle.read()
+    assert loop.capacitor_nodes(text, "filter") == ["cz", "mid"]
+
+
+def test_capacitor_nodes_of_a_missing_cell():
+    with pytest.raises(ValueError, match="no subckt pump"):
+        loop.capacitor_nodes("* nothing\n", "pump")
