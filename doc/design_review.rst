@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the
-requirements and the plan. Each finding below was shown by a concrete case. The table keeps the case, how bad
-it is, what we changed and which test or run now covers it. A cover marked *pending* is listed in
+The findings below come from a design review of the plan held before any design work, by readers who had no
+part in the plan and were given only the requirements and the plan. Each finding was shown by a concrete case.
+The table keeps the case, how bad it is, what we changed and which test or run now covers it. A cover marked *pending* is listed in
 ``signoff/pending`` and is not yet run.
 
 Findings on the plan
