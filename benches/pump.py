@@ -24,17 +24,24 @@ TVCO = 1 / 3.0e9
 CODES = range(8, 32)
 NOMINAL_CODE = 18
 
-# oscillator gain: one band at the trim logic's two counting points
-GAIN_BAND = 8
+# oscillator gain: the band nearest the target at the trim logic's two counting points
+GAIN_TARGET = 3.0e9
 GAIN_POINTS = (0.33, 0.67)
-PLACEHOLDER_KVCO = 90e6
+FIRST_BAND = 8
+BAND_STEP = 30e6
+GAIN_RANGE = (30e6, 300e6)
+BANDS = range(16)
 
 # loop runs, counted in reference cycles
-FIRST_CYCLES = 50
-LONGEST_CYCLES = 150
-SETTLE_CYCLES = 10
+PROBE_CYCLES = 8
+PROBE_SKIP = 2
+SETTLE_SKIP = 10
+WINDOW = 6
+WINDOWS = 2
 SETTLE_PS = 1.0
-SPUR_CYCLES = 20
+NEAR_PS = 1.5
+ATTEMPTS = 2
+SPUR_CYCLES = 12
 LOOP_STEP = 500e-12
 TUNE_PORT_F = 0.5e-12
 
@@ -42,7 +49,7 @@ TUNE_PORT_F = 0.5e-12
 DAC_CODES = (1, 8, 15)
 DAC_CYCLES = 8
 DAC_SKIP = 3
-DAC_LEAD = 2e-9
+DAC_LAG = 2e-9
 DAC_STEP = 10e-12
 
 EDGE = 50e-12
@@ -83,16 +90,83 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def settled_error(offsets, cycles=SETTLE_CYCLES, tolerance=SETTLE_PS * 1e-12):
-    """Mean offset over the last cycles once its trend over them stays under the tolerance, else None."""
+def settled_error(offsets, charges, icp, window=WINDOW, windows=WINDOWS, tolerance=SETTLE_PS * 1e-12,
+                  near=NEAR_PS * 1e-12):
+    """Offset at which the loop's pump charge balances over the last window, once it is settled, else None.
+
+    Settled means that the balance offsets of the last windows agree within the tolerance and that the
+    loop sits within near of the last one. The balance offset, unlike the mean offset, does not wait for
+    the slow tail of the C1 zero, which moves the phase by a few ps over tens of cycles."""
     offsets = np.asarray(offsets, dtype=float)
-    if offsets.size < cycles:
-        raise ValueError(f"only {offsets.size} edge offsets, need {cycles} to judge settling")
-    tail = offsets[-cycles:]
-    slope = np.polyfit(np.arange(cycles), tail, 1)[0]
-    if abs(slope * (cycles - 1)) >= tolerance:
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape:
+        raise ValueError("settled_error: needs one charge for each offset")
+    if offsets.size < window * windows:
+        raise ValueError(f"only {offsets.size} edge offsets, need {window * windows} to judge settling")
+    first = offsets.size - window * windows
+    spans = [slice(first + index * window, first + (index + 1) * window) for index in range(windows)]
+    balances = np.array([balance_offset(offsets[span], charges[span], icp) for span in spans])
+    if np.ptp(balances) >= tolerance or abs(np.mean(offsets[spans[-1]]) - balances[-1]) >= near:
         return None
-    return float(np.mean(tail))
+    return float(balances[-1])
+
+
+def balance_offset(offsets, charges, icp):
+    """Offset at which the pump's net charge per cycle would be zero, from cycles near it.
+
+    The net charge grows by Icp for each second that div comes later, so a few cycles at a known
+    offset and charge give the balance point without waiting for the loop's slow tail."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size == 0 or offsets.shape != charges.shape:
+        raise ValueError("balance_offset: needs one charge for each offset")
+    if not icp > 0:
+        raise ValueError(f"balance_offset: pump current must be positive, not {icp}")
+    return float(np.mean(offsets) - np.mean(charges) / icp)
+
+
+def cycle_charges(t, current, edges):
+    """Charge that the current carries between consecutive edges."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise ValueError("cycle_charges: fewer than two edges")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("cycle_charges: an edge lies outside the waveform")
+    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    return np.diff(np.interp(edges, t, accumulated))
+
+
+def nearest_band(curves, target=GAIN_TARGET):
+    """The measured band whose middle (mean of its two points) lies nearest the target."""
+    if not curves:
+        raise ValueError("nearest_band: no band measured")
+    return min(curves, key=lambda band: abs(np.mean(curves[band]) - target))
+
+
+def next_band(curves, target=GAIN_TARGET, step=BAND_STEP):
+    """The band to measure next in the search for the target, or None once the nearest one is known.
+
+    Higher bands are slower. The search jumps by the frequency step per band, taken from the
+    measured bands once there are two, and stops when the nearest band lies within a third of a
+    step of the target or its neighbour on the target's side is measured or does not exist."""
+    nearest = nearest_band(curves, target)
+    middle = np.mean(curves[nearest])
+    if len(curves) >= 2:
+        bands = sorted(curves)
+        slope = (np.mean(curves[bands[0]]) - np.mean(curves[bands[-1]])) / (bands[-1] - bands[0])
+        if slope > 0:
+            step = slope
+    if abs(middle - target) < step / 3:
+        return None
+    toward = nearest + (1 if middle > target else -1)
+    if toward not in BANDS or toward in curves:
+        return None
+    jump = nearest + int(round((middle - target) / step))
+    if jump in BANDS and jump not in curves and (jump - nearest) * (toward - nearest) > 0:
+        return jump
+    return toward
 
 
 def worst(values):
@@ -165,38 +239,46 @@ def _filter(cells):
             "xr3 cp tune vss sky130_fd_pr__res_high_po w=1.41 l=16.16\n")
 
 
-def loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles):
-    """pfd, pump and filter on transistors, oscillator and divider behavioural, locked at tune."""
+def loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles, offset=0.0):
+    """pfd, pump and filter on transistors, oscillator and divider behavioural, locked at tune, div
+    starting offset after ref. Every filter node starts at tune, as in lock."""
     fosc = MODULUS * FREF
     tunes = [0.0, vdd]
     freqs = [fosc + kvco * (v - tune) for v in tunes]
     if min(freqs) <= 0:
         raise ValueError(f"gain {kvco:.3g} Hz/V leaves no positive frequency over 0 to {vdd} V")
     stop = (cycles + 0.5) / FREF
+    # d_osc starts low, so its first rising edge comes half a period in. The reference never shares
+    # that instant, because an XSPICE event on a source's breakpoint stops the run (timestep too small).
+    if abs(offset) < 1e-12:
+        offset = -1e-12
+    c1_node = "xfilter.cz" if "filter" in cells else "cz"
     text = _head(f"pump loop, tune {tune:.3f} V", header, netlist)
     text += behavioural.vcodiv_model("vcodiv", tunes, freqs, MODULUS)
-    # d_osc starts low, so its first rising edge comes half a period in. The reference follows it by
-    # 1 ps because an XSPICE event on a source's breakpoint stops the run (timestep too small).
-    text += "\n" + _reference(0.5 / FREF + 1e-12) + _controls(vdd, code, 0) + _bias(cells, vdd) + _filter(cells)
+    text += "\n" + _reference(0.5 / FREF - offset) + _controls(vdd, code, 0) + _bias(cells, vdd) + _filter(cells)
     text += ("xpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n"
-             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp vdd vss pump\n"
+             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp_pump vdd vss pump\n"
+             "vmeter cp_pump cp 0\n"
              "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
              f"ctune tune vss {TUNE_PORT_F:.3e}   ; oscillator tune port\n"
              "xosc tune div vdd vss vcodiv\n"
-             f".ic v(cp)={tune:.4f} v(tune)={tune:.4f}\n"
+             f".ic v(cp)={tune:.4f} v(tune)={tune:.4f} v({c1_node})={tune:.4f}\n"
+             # No xtrtol here: with the tolerance back at 7 the settled offset moved by 6 to 7 ps and
+             # jumped between cycles (see the run-time note).
              ".options method=trap klu xmu=0.49\n"
              ".control\nset wr_singlescale\nset wr_vecnames\n"
+             "save v(ref) v(div) v(tune) i(vmeter)\n"
              f"tran {LOOP_STEP:.3e} {stop:.6e}\n"
-             "wrdata loop.txt v(ref) v(div) v(tune) v(cp)\n.endc\n.end\n")
+             "wrdata loop.txt v(ref) v(div) v(tune) i(vmeter)\n.endc\n.end\n")
     return text
 
 
-def dac_deck(header, netlist, cells, vdd, code, residue, lead, cp_volts=None):
-    """Detector and pump with cp held (at vdd/2 unless given); div late by lead, the DAC at residue."""
+def dac_deck(header, netlist, cells, vdd, code, residue, lag, cp_volts=None):
+    """Detector and pump with cp held (at vdd/2 unless given); div late by lag, the DAC at residue."""
     stop = (DAC_CYCLES + 1.5) / FREF
     text = _head(f"residue DAC, k = {residue}", header, netlist)
     text += _reference(1 / FREF)
-    text += (f"vdiv div_src 0 pulse(0 {{vdd}} {1 / FREF + lead:.6e} {EDGE:.3e} {EDGE:.3e} "
+    text += (f"vdiv div_src 0 pulse(0 {{vdd}} {1 / FREF + lag:.6e} {EDGE:.3e} {EDGE:.3e} "
              f"{0.5 / FREF - EDGE:.6e} {1 / FREF:.6e})\n"
              "xdivbuf div_src vss vss vdd vdd div sky130_fd_sc_hd__buf_2\n")
     text += _controls(vdd, code, residue) + _bias(cells, vdd)
@@ -229,12 +311,12 @@ def charge_per_cycle(t, current, ref, vdd):
 
 def run_dac(header, netlist, cells, vdd, code, workdir, workers):
     """(Icp, {k: delivered charge over k/16 Icp Tvco}), Icp measured through a 2 ns longer up pulse."""
-    cases = [("lead", 0, DAC_LEAD), ("k0", 0, 0.0)] + [(f"k{k}", k, 0.0) for k in DAC_CODES]
+    cases = [("lag", 0, DAC_LAG), ("k0", 0, 0.0)] + [(f"k{k}", k, 0.0) for k in DAC_CODES]
 
     def charge(case):
-        name, residue, lead = case
+        name, residue, lag = case
         folder = os.path.join(workdir, f"dac_{name}")
-        measure.run_ngspice(dac_deck(header, netlist, cells, vdd, code, residue, lead), folder, "dac",
+        measure.run_ngspice(dac_deck(header, netlist, cells, vdd, code, residue, lag), folder, "dac",
                             outputs=("dac.txt",))
         data = measure.read_table(os.path.join(folder, "dac.txt"))
         return name, charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
@@ -244,59 +326,100 @@ def run_dac(header, netlist, cells, vdd, code, workdir, workers):
     return dac_figures(charges)
 
 
-def dac_figures(charges, lead=DAC_LEAD):
+def dac_figures(charges, lag=DAC_LAG):
     """Icp and each DAC code's sunk charge over k/16 Icp Tvco, from charges per cycle into cp."""
-    missing = {"lead", "k0"} - set(charges)
+    missing = {"lag", "k0"} - set(charges)
     if missing:
         raise ValueError(f"dac_figures: no charge for {', '.join(sorted(missing))}")
-    # div late by lead, so up stays on that much longer each cycle
-    icp = (charges["lead"] - charges["k0"]) / lead
+    # div late by lag, so up stays on that much longer each cycle
+    icp = (charges["lag"] - charges["k0"]) / lag
     if icp <= 0:
         raise ValueError(f"measured pump current {icp:.3g} A is not positive")
     gains = {}
-    for name in sorted(set(charges) - {"lead", "k0"}):
+    for name in sorted(set(charges) - {"lag", "k0"}):
         k = int(name[1:])
         sunk = charges["k0"] - charges[name]
         gains[k] = sunk / (k / 16 * icp * TVCO)
     return icp, gains
 
 
+def cycle_record(path, vdd):
+    """Reference edges after the start, div's offset from each, and the charge that the pump gave
+    in each cycle from that edge on."""
+    data = measure.read_table(path)
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    div = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
+    ref = ref[ref > 1.5 / FREF]
+    if ref.size < 2:
+        raise ValueError(f"{path}: only {ref.size} reference edges after the start")
+    offsets = measure.edge_offsets(ref, div)
+    charges = cycle_charges(t, data["i(vmeter)"], ref)
+    return data, ref, offsets[:-1], charges
+
+
 def run_loop(header, netlist, cells, vdd, kvco, code, tune, workdir):
-    """(phase error in s, spur in dBc, wall seconds a simulated ns) in lock at tune."""
-    simulated, started = 0.0, time.time()
-    for cycles in (FIRST_CYCLES, LONGEST_CYCLES):
-        measure.run_ngspice(loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles), workdir, "loop",
-                            outputs=("loop.txt",))
+    """(phase error in s, spur in dBc, simulated seconds) in lock at tune.
+
+    A short probe from aligned edges gives the balance offset, and the loop then starts there, so the
+    slow tail of the C1 zero is hardly excited and a few windows show the settled offset."""
+    def loop(name, cycles, offset):
+        folder = os.path.join(workdir, name)
+        measure.run_ngspice(loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles, offset), folder,
+                            "loop", outputs=("loop.txt",))
+        record = cycle_record(os.path.join(folder, "loop.txt"), vdd)
+        largest = np.max(np.abs(record[2]))
+        if largest > 0.25 / FREF:
+            raise ValueError(f"tune {tune:.3f} V: the loop slipped, largest offset {largest:.3g} s")
+        return record
+
+    _, _, offsets, charges = loop("probe", PROBE_CYCLES, 0.0)
+    estimate = balance_offset(offsets[PROBE_SKIP:], charges[PROBE_SKIP:], code * UNIT)
+    simulated = (PROBE_CYCLES + 0.5) / FREF
+    for attempt in range(ATTEMPTS):
+        cycles = SETTLE_SKIP + WINDOW * WINDOWS + 2
+        data, ref, offsets, charges = loop(f"settle{attempt}", cycles, estimate)
         simulated += (cycles + 0.5) / FREF
-        data = measure.read_table(os.path.join(workdir, "loop.txt"))
-        t = data["time"]
-        ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-        div = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
-        ref = ref[ref > 1.5 / FREF]
-        offsets = measure.edge_offsets(ref, div)
-        if np.any(np.abs(offsets) > 0.25 / FREF):
-            raise ValueError(f"tune {tune:.3f} V: the loop slipped, largest offset {np.max(np.abs(offsets)):.3g} s")
-        error = settled_error(offsets)
+        error = settled_error(offsets, charges, code * UNIT)
         if error is not None:
             start = ref[-SPUR_CYCLES - 1]
-            spur = measure.spur_dbc(t, data["v(tune)"], FREF, kvco, start, start + SPUR_CYCLES / FREF)
-            return error, spur, (time.time() - started) / (simulated * 1e9)
-    raise ValueError(f"tune {tune:.3f} V: the phase error did not settle within {LONGEST_CYCLES} cycles "
-                     f"(last offsets {np.round(offsets[-SETTLE_CYCLES:] * 1e12, 2).tolist()} ps)")
+            spur = measure.spur_dbc(data["time"], data["v(tune)"], FREF, kvco, start, start + SPUR_CYCLES / FREF)
+            return error, spur, simulated
+        estimate = balance_offset(offsets[-WINDOW:], charges[-WINDOW:], code * UNIT)
+    means = offsets[-WINDOW * WINDOWS:].reshape(WINDOWS, WINDOW).mean(axis=1)
+    balances = [balance_offset(offsets[-WINDOW * (index + 1):len(offsets) - WINDOW * index],
+                               charges[-WINDOW * (index + 1):len(charges) - WINDOW * index], code * UNIT)
+                for index in reversed(range(WINDOWS))]
+    raise ValueError(f"tune {tune:.3f} V: the phase error did not settle in {ATTEMPTS} runs "
+                     f"(window means {np.round(means * 1e12, 2).tolist()} ps, "
+                     f"balance offsets {np.round(np.array(balances) * 1e12, 2).tolist()} ps)")
 
 
 def measured_gain(header, netlist, cells, vdd, workdir):
-    """Oscillator gain in Hz/V from the transistor oscillator, or None without it."""
+    """(band, secant gain in Hz/V) of the transistor oscillator's band nearest the target."""
     if "vco" not in cells:
-        return None
-    try:
-        import vco
-    except ImportError:
-        return None
+        raise ValueError("the netlist holds no vco cell, and the loop needs the oscillator's measured gain")
+    import vco
+
     points = [round(share * vdd, 4) for share in GAIN_POINTS]
-    curves = vco.measure_curves(header, netlist, os.path.join(workdir, "vco"), [GAIN_BAND], points)
-    low, high = curves[GAIN_BAND, points[0]], curves[GAIN_BAND, points[1]]
-    return (high - low) / (points[1] - points[0])
+    curves = {}
+    band = FIRST_BAND
+    while band is not None:
+        found = vco.measure_curves(header, netlist, os.path.join(workdir, "vco"), [band], points)
+        curves[band] = (found[band, points[0]], found[band, points[1]])
+        band = next_band(curves)
+    band = nearest_band(curves)
+    low, high = curves[band]
+    gain = (high - low) / (points[1] - points[0])
+    return band, plausible_gain(gain, band), len(curves)
+
+
+def plausible_gain(gain, band):
+    """The gain, unless it lies outside what a band of this oscillator can have."""
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise ValueError(f"band {band} tunes by {gain / 1e6:.2f} MHz/V between {GAIN_POINTS[0]} and "
+                         f"{GAIN_POINTS[1]} vdd, outside {GAIN_RANGE[0] / 1e6:.0f} to {GAIN_RANGE[1] / 1e6:.0f} MHz/V")
+    return gain
 
 
 def _cpu_seconds():
@@ -334,10 +457,8 @@ def main():
     started, cpu_before = time.time(), _cpu_seconds()
 
     # the oscillator first, then the three loops side by side
-    kvco = measured_gain(header, netlist, cells, vdd, workdir)
-    placeholder = kvco is None
-    if placeholder:
-        kvco = PLACEHOLDER_KVCO
+    band, kvco, searched = measured_gain(header, netlist, cells, vdd, workdir)
+    gain_cpu = _cpu_seconds() - cpu_before
     code = trim_code(kvco)
     tunes = {"lo": 0.4, "mid": vdd / 2, "hi": vdd - 0.4}
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
@@ -346,25 +467,22 @@ def main():
                 for name, tune in tunes.items()}
         results = {name: job.result() for name, job in jobs.items()}
 
-    # figures that rest on the gain are printed only when it was measured
-    suffix = "_placeholder_kvco" if placeholder else ""
-    if placeholder:
-        print("note: no transistor oscillator in this run, gain is the 90 MHz/V placeholder")
-    else:
-        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"trim_code{suffix} = {code}")
+    print(f"kvco_band = {band}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"trim_code = {code}")
     for name in tunes:
         error, spur, _ = results[name]
-        print(f"phase_error_ps_{name}{suffix} = {error * 1e12:.3f}")
-        print(f"spur_dbc_{name}{suffix} = {spur:.2f}")
-    print(f"phase_error_ps{suffix} = {worst(r[0] for r in results.values()) * 1e12:.3f}")
-    print(f"spur_dbc{suffix} = {max(r[1] for r in results.values()):.2f}")
+        print(f"phase_error_ps_{name} = {error * 1e12:.3f}")
+        print(f"spur_dbc_{name} = {spur:.2f}")
+    print(f"phase_error_ps = {worst(r[0] for r in results.values()) * 1e12:.3f}")
+    print(f"spur_dbc = {max(r[1] for r in results.values()):.2f}")
 
-    # one thread a run, so a loop run's wall time is its CPU time
-    print(f"loop_s_per_ns = {max(r[2] for r in results.values()):.3f}")
-    print(f"bench_cpu_s = {_cpu_seconds() - cpu_before:.1f}")
+    cpu = _cpu_seconds() - cpu_before
+    print(f"gain_bands_run = {searched}")
+    print(f"gain_cpu_s = {gain_cpu:.1f}")
+    print(f"loop_cpu_s_per_ns = {(cpu - gain_cpu) / (sum(r[2] for r in results.values()) * 1e9):.3f}")
+    print(f"bench_cpu_s = {cpu:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
-
 
 if __name__ == "__main__":
     try:

@@ -64,14 +64,21 @@ xmr3p rst rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xmr4p rst en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr3n rst rb rm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr4n rm en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* up resets one pass gate later than dn, to make up for the net charge that the pump switches sink
-xmrtn rstu vdd rst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrtp rstu vss rst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* up resets one pass gate later than dn, to make up for the net charge that the pump switches sink.
+* Its width sets the skew (n 2 um, p 4 um centres the offset over the control range).
+xmrtn rstu vdd rst vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrtp rstu vss rst vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wide: up or dn still high 1 ns after it rose sets a latch, sampled and cleared each reference cycle
 xwor up dn vss vss vdd vdd pb sky130_fd_sc_hd__nor2_1
-xwd1 pb vss vss vdd vdd pbd1 sky130_fd_sc_hd__dlygate4sd3_1
-xwd2 pbd1 vss vss vdd vdd pbd2 sky130_fd_sc_hd__dlygate4sd3_1
+* Three dlygate4sd2 stand in for each dlygate4sd3 (375 ps at tt), whose 0.42/0.5 um hvt PMOS bin
+* fails the model's parameter check at ss and 125 C.
+xwd1a pb vss vss vdd vdd pbd1a sky130_fd_sc_hd__dlygate4sd2_1
+xwd1b pbd1a vss vss vdd vdd pbd1b sky130_fd_sc_hd__dlygate4sd2_1
+xwd1c pbd1b vss vss vdd vdd pbd1 sky130_fd_sc_hd__dlygate4sd2_1
+xwd2a pbd1 vss vss vdd vdd pbd2a sky130_fd_sc_hd__dlygate4sd2_1
+xwd2b pbd2a vss vss vdd vdd pbd2b sky130_fd_sc_hd__dlygate4sd2_1
+xwd2c pbd2b vss vss vdd vdd pbd2 sky130_fd_sc_hd__dlygate4sd2_1
 xwd3 pbd2 vss vss vdd vdd pbd sky130_fd_sc_hd__dlygate4sd1_1
 xwset pb pbd vss vss vdd vdd sb sky130_fd_sc_hd__or2_1
 * set-dominant latch, so a pulse that spans the clear still sets it
@@ -116,7 +123,11 @@ cwrst rst vss 3f
 cwrstu rstu vss 2f
 cwrm rm vss 0.5f
 cwpb pb vss 2f
+cwpbd1a pbd1a vss 1f
+cwpbd1b pbd1b vss 1f
 cwpbd1 pbd1 vss 1f
+cwpbd2a pbd2a vss 1f
+cwpbd2b pbd2b vss 1f
 cwpbd2 pbd2 vss 1f
 cwpbd pbd vss 1f
 cwsb sb vss 1f

@@ -14,10 +14,10 @@ Both pump branches are on together for about 460 ps every cycle at tt. That over
 
 The static phase error depends on the two halves being alike, so ref and div each drive exactly one flip-flop and one small inverter. Only the ref copy feeds the flag logic, and the div copy is a dummy. The pump puts the same gate load on all four outputs (see pump-design.md).
 
-The pump's switches sink a little more charge than they source when both branches switch together (about 11 fC at code 18). The up flip-flop therefore takes its reset through one always-on pass gate (n 1 um, p 2 um), which holds up high a few picoseconds longer than dn. With ref and div aligned and cp held, the remaining imbalance at tt corresponds to -12, +3 and -3 ps of phase error at cp = 0.4, 0.9 and 1.4 V.
+The up flip-flop takes its reset through one always-on pass gate (n 2 um, p 4 um), which holds up high a few picoseconds longer than dn. Its width centres the static phase error over the control range. In the pump bench at tt (code 14) the loop settles at -12.0, +3.7 and -10.8 ps with tune at 0.4, 0.9 and 1.4 V.
 
 ## Wide flag
 
-up or dn (a NOR) is delayed by three kit delay cells, about 1 ns. When the pulse and its delayed copy are high together, the pulse has outlasted the window, and this sets a set-dominant NAND latch. A kit flip-flop samples the latch on the next ref rising edge and holds wide for that cycle. A short pulse about 0.4 ns after the ref edge clears the latch, late enough to keep the flop's hold time. A latch that is set throughout the clear (up stuck high when the loop is far off) stays set.
+up or dn (a NOR) is delayed by seven kit delay cells (six dlygate4sd2_1 and one dlygate4sd1_1, see pfd-ss-delay-cells.md), about 1 ns. When the pulse and its delayed copy are high together, the pulse has outlasted the window, and this sets a set-dominant NAND latch. A kit flip-flop samples the latch on the next ref rising edge and holds wide for that cycle. A short pulse about 0.4 ns after the ref edge clears the latch, late enough to keep the flop's hold time. A latch that is set throughout the clear (up stuck high when the loop is far off) stays set.
 
-At tt, with a reset overlap of 0.49 ns in that test, a phase offset of 0.5 ns (a 0.99 ns pulse) leaves wide low and 0.6 ns (1.09 ns) sets it, in either direction.
+At tt, with a reset overlap of 0.49 ns in that test and the earlier dlygate4sd3_1 cells, a phase offset of 0.5 ns (a 0.99 ns pulse) left wide low and 0.6 ns (1.09 ns) set it, in either direction. With the present cells the window is about 50 ps longer.

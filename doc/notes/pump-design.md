@@ -1,6 +1,6 @@
 # Charge pump
 
-The pump steers two cascoded currents. The up source (PMOS, 1 : 2 from a PMOS diode) and the down sink (NMOS bank A) run all the time, and each reaches cp only while its switch is on. Otherwise it flows into vb, which a unity-gain buffer holds at cp, so the switch and cascode nodes stay at the cp voltage and no charge is shared when a branch turns on.
+The pump steers two cascoded currents. The up source (PMOS, 1 : 2 from a PMOS diode) and the down sink (NMOS bank A) run all the time, and each reaches cp only while its switch is on. Otherwise it flows into vb, which a unity-gain buffer holds at cp, so the switch and cascode nodes stay near the cp voltage when a branch turns on. The buffer is slow against a switch edge, though, so vb and cp still differ by tens of millivolts during the pulse unless the switches' gate charge is taken back (see below).
 
 ## Currents and trim
 
@@ -20,11 +20,23 @@ The buffer is a folded cascode with both NMOS (lvt) and PMOS input pairs, becaus
 
 ## Residue DAC
 
-The DAC sinks k/16 x Icp x 333 ps from cp each reference cycle. It steers k units into cp while up and dn are both high, which is the detector's reset overlap (about 460 ps at tt). Each unit is Icp/16 x 333/460, taken from the PMOS diode, so the gain follows the trim. When k is 0 no unit carries current, and the steering switches only toggle.
+The DAC sinks k/16 x Icp x 333 ps from cp each reference cycle. It steers k units into cp while up and dn are both high, which is the detector's reset overlap (about 460 ps at tt). Each unit is Icp/16 x 333/460, taken from the PMOS diode, so the gain follows the trim. When k is 0 no unit carries current, and the steering switches only toggle. Because the window is the overlap, the gain falls at ff (pump-dac-corners.md).
 
-## Load symmetry
+## Switches and load symmetry
 
-Every line from the detector (up, upb, dn, dnb) drives one 80 um PMOS gate and one 12 um NMOS gate, partly as switches and partly as dummies with their channels at vb. Without the dummies up ran 35 ps behind dn.
+The dn switches are lvt NMOS of 24 um, the up switches 80 um PMOS. Every switch on cp and on vb has a half-size dummy with both ends on that node, driven by the complementary line, so the gate charge of a switch edge is taken back on the same edge (see pump-switch-charge.md). Every line from the detector (up, upb, dn and dnb) drives the same gates, one 80 um and one 40 um PMOS and one 24 um and one 12 um lvt NMOS, partly as switches and partly as dummies with their channels at vb or cp. Without the load dummies up ran 35 ps behind dn.
+
+## Bench
+
+The pump bench first finds the oscillator band nearest 3.000 GHz and measures its secant gain between 0.33 and 0.67 vdd, as the trim logic counts it, and picks the trim code for 2.1 MHz from that gain. It then closes the loop of the transistor detector, pump, filter and bias cell around a behavioural oscillator and divider of that gain, at 0.4 V, vdd/2 and vdd - 0.4 V (pump-bench-run-time.md describes the probe and the settling rule).
+
+| figure | meaning |
+|---|---|
+| kvco_band, kvco_mhz_per_v, trim_code | the band, its gain and the code the loops use |
+| phase_error_ps_lo, _mid, _hi | div-minus-ref offset at which the settled loop's pump charge balances, at each tune voltage |
+| phase_error_ps | the one of largest magnitude, sign kept |
+| spur_dbc_lo, _mid, _hi, spur_dbc | reference spur from the tune ripple and the gain, and the highest |
+| gain_bands_run, gain_cpu_s, loop_cpu_s_per_ns, bench_cpu_s, bench_wall_s | cost of the run |
 
 ## Budget
 
