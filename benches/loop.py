@@ -32,7 +32,7 @@ FRACTION_RATIO = 29 + FRACTION_WORD / 1024
 # than this from the window before. The behavioural divider's edges carry a few ps of step noise.
 SETTLED_PS = 5
 
-CONTROLS = ["en", "hold", "vsel0", "vsel1", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
+CONTROLS = ["en", "en_detect", "hold", "vsel0", "vsel1", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
             "r0", "r1", "r2", "r3", "p0", "p1", "p2", "p3"]
 PLL_PORTS = ["ref", "clk_out", "div", "wide", "low", "high"] + CONTROLS + ["vdd", "vss"]
 
@@ -93,6 +93,44 @@ def settled_from(offsets, window, tolerance):
     if not moving.any():
         return 2 * window
     return int(np.nonzero(moving)[0][-1]) + 2 * window
+
+
+def settled_patterns(offsets, pattern, tolerance):
+    """Cycles until the mean over each whole pattern stays within tolerance of the pattern before,
+    with patterns counted back from the last offset; None while the last two still differ."""
+    offsets = np.asarray(offsets, dtype=float)
+    count = offsets.size // pattern
+    if count < 2:
+        raise ValueError("settled_patterns: fewer offsets than two patterns")
+    skip = offsets.size - count * pattern
+    means = offsets[skip:].reshape(count, pattern).mean(axis=1)
+    moving = np.abs(np.diff(means)) > tolerance
+    if moving[-1]:
+        return None
+    first = int(np.nonzero(moving)[0][-1]) + 1 if moving.any() else 0
+    return skip + (first + 2) * pattern
+
+
+def mean_value(times, values):
+    """Time-weighted mean of a waveform by the trapezoid rule."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.size < 2 or not times[-1] > times[0]:
+        raise ValueError("mean_value: need two or more points over a rising time")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0]))
+
+
+def deviation_rms(times, values, start, stop):
+    """rms of a waveform about its own mean between start and stop, time-weighted."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape:
+        raise ValueError("deviation_rms: time and value differ in length")
+    if not stop > start or start < times[0] or stop > times[-1]:
+        raise ValueError("deviation_rms: the window is empty or outside the waveform")
+    grid = np.linspace(start, stop, 4001)
+    sampled = np.interp(grid, times, values)
+    return float(np.std(sampled))
 
 
 def count_frequency(osc_times, start, stop):
@@ -221,7 +259,7 @@ x{name}_buf2 {name}_mid 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_2
 
 def control_levels(band, code, modulus, residue=0):
     """Static level of every digital control: hi or lo."""
-    value = {"en": 1, "hold": 0, "vsel0": 0, "vsel1": 0}
+    value = {"en": 1, "en_detect": 1, "hold": 0, "vsel0": 0, "vsel1": 0}
     for bit in range(4):
         value[f"b{bit}"] = band >> bit & 1
         value[f"r{bit}"] = residue >> bit & 1
@@ -269,14 +307,14 @@ xmod clk_mod rst_n hi hi lo lo {' '.join(moduli)} {' '.join(residues)} vddb 0 mo
 """
 
 
-def tran(stop, step, outputs, file):
+def tran(stop, step, outputs, file, uic=False):
     return f"""\
 .options method=trap xtrtol=7
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
+tran {step:.4e} {stop:.6e} 0 {step:.4e}{" uic" if uic else ""}
 wrdata {file} {' '.join(outputs)}
 rusage all
 .endc
@@ -391,15 +429,31 @@ def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True):
 
 # Transistor run
 
-def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, handover=None):
+# The tank starts 2 x KICK apart, which sets unequal coil currents in the operating point.
+KICK = 0.01
+FREE_STOP = 16e-9
+
+# A 20 ps step limit (about 17 steps an oscillator cycle) takes the transistor runs from 5.9 to
+# 2.2 s a simulated ns. Trap then runs the tank about 0.9 % slow at tt. The free-running
+# pre-run uses the same step, so the filter state is moved by what it measures, and the locked
+# frequency is counted from the simulated cycles, never inferred.
+TRANSISTOR_STEP = 20e-12
+# rshunt values tried in turn until the operating point converges
+SHUNTS = (1e13, 1e12, 1e14)
+# The run is lined up on the first divider edge after this, so the reference chain fits ahead of it.
+EARLIEST_EDGE = 2e-9
+
+
+def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, handover=None, release=None,
+                    shunt=SHUNTS[0]):
     vdd = bench["vdd"]
     modulus = INTEGER_MODULUS
     wiring = control_levels(band, code, modulus)
     ports = dict((name, name) for name in PLL_PORTS)
     ports["vss"] = "0"
-    driven = set()
+    driven = {"en_detect"}
     if mode == "fraction":
-        driven = {"p0", "p1", "p2", "p3"} | ({"r0", "r1", "r2", "r3"} if dac_on else set())
+        driven |= {"p0", "p1", "p2", "p3"} | ({"r0", "r1", "r2", "r3"} if dac_on else set())
     for name in CONTROLS:
         if name not in driven:
             ports[name] = wiring[name]
@@ -422,29 +476,49 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
             if dac_on:
                 lines.append(f"xmux_r{bit} {wiring[f'r{bit}']} rm{bit} go 0 0 vddb vddb r{bit} sky130_fd_sc_hd__mux2_1")
 
-    # The tank starts from a small differential kick, so the run needs no start-up time.
-    # The detector's outputs are not forced, because that made the operating point fail
-    # once the real divider was in.
+    # The detector stays in reset through its own enable until shortly before the divider edge
+    # that the run is lined up on, so it starts with up and dn low. Without a release time the
+    # loop stays open, which gives the free-running oscillator.
+    enable = f"pwl(0 0 {release:.6e} 0 {release + 40e-12:.6e} {vdd})" if release else "0"
+    lines.append(f"ven_detect_src en_detect_src 0 {enable}")
+    lines.append("xen_detect en_detect_src 0 0 vddb vddb en_detect sky130_fd_sc_hd__buf_2")
+
+    # ngspice finds the operating point of the oscillator and the divider together only with
+    # a shunt on every node and the tank nodeset at vdd. The shunt stays far above the
+    # varactor model's 1 H charge inductor (19 Gohm at 3 GHz); 1 Gohm detuned the tank by 4 %.
+    lines.append(f".options rshunt={shunt:.0e}")
+    lines.append(f".nodeset v(xpll.outp)={vdd} v(xpll.outn)={vdd}")
     ic = [f"v(xpll.cp)={state['cp']:.6f}", f"v(xpll.tune)={state['tune']:.6f}",
-          f"v(xpll.outp)={vdd + 0.025:.4f}", f"v(xpll.outn)={vdd - 0.025:.4f}"]
+          f"v(xpll.outp)={vdd + KICK:.4f}", f"v(xpll.outn)={vdd - KICK:.4f}"]
     ic += [f"v(xpll.xfilter.{node})={state[node]:.6f}" for node in bench["filter_nodes"]]
     lines.append(".ic " + " ".join(ic))
     outputs = ["v(ref)", "v(div)", "v(xpll.tune)", "v(xpll.outp)", "v(xpll.outn)", "i(vsupply)"]
-    lines.append(tran(stop, 1 / (3e9 * 50), outputs, "lock.txt"))
+    lines.append(tran(stop, TRANSISTOR_STEP, outputs, "lock.txt"))
     return "\n".join(lines)
 
 
-def free_running(bench, band, code, state, mode, workdir, dac_on):
-    """First divider edge and oscillator frequency of a transistor run whose reference is held low."""
-    deck = transistor_deck(bench, band, code, state, 1.0, 25e-9, mode, workdir, dac_on)
-    run_ngspice(deck, workdir, "lock_start", outputs=("lock.txt",))
+def free_running(bench, band, code, state, mode, workdir, dac_on, shunt=None):
+    """Divider edge to line the run up on, oscillator frequency and the rshunt that converged,
+    with the detector held in reset."""
+    for tried in ([shunt] if shunt else SHUNTS):
+        deck = transistor_deck(bench, band, code, state, 1.0, FREE_STOP, mode, workdir, dac_on, shunt=tried)
+        try:
+            run_ngspice(deck, workdir, "lock_start", outputs=("lock.txt",))
+        except RuntimeError:
+            if shunt or tried == SHUNTS[-1]:
+                raise
+            continue
+        break
     table = read_table(os.path.join(workdir, "lock.txt"))
-    start = float(edges(table, "v(div)", bench["vdd"])[0])
+    found = edges(table, "v(div)", bench["vdd"])
+    found = found[found >= EARLIEST_EDGE]
+    if found.size == 0:
+        raise BenchError(f"the divider makes no edge between {EARLIEST_EDGE * 1e9:.0f} and {FREE_STOP * 1e9:.0f} ns")
     osc = crossings(table["time"], table["v(xpll.outp)"] - table["v(xpll.outn)"], 0.0, "rise")
-    osc = osc[(osc > 1e-9) & (osc < start)]
-    if osc.size < 5:
-        raise BenchError(f"the oscillator makes {osc.size} cycles between 1 ns and the first divider edge")
-    return start, (osc.size - 1) / (osc[-1] - osc[0])
+    osc = osc[osc > 1e-9]
+    if osc.size < 10:
+        raise BenchError(f"the oscillator makes {osc.size} cycles after 1 ns in the free-running run")
+    return float(found[0]), (osc.size - 1) / (osc[-1] - osc[0]), tried
 
 
 def run_transistors(bench, mode, band, code, state, step, cycles, workdir, target_hz, log, dac_on=True):
@@ -453,7 +527,7 @@ def run_transistors(bench, mode, band, code, state, step, cycles, workdir, targe
     # The behavioural curve comes from the oscillator bench, whose loads differ a little
     # from the top level's, so the whole filter state is moved once by the frequency
     # difference seen before the loop closes.
-    start, measured = free_running(bench, band, code, state, mode, workdir, dac_on)
+    start, measured, shunt = free_running(bench, band, code, state, mode, workdir, dac_on)
     tunes, freqs = bench["curve"]
     slope = float(np.interp(state["tune"], tunes, np.gradient(freqs, tunes)))
     shift = (target_hz - measured) / slope
@@ -462,13 +536,15 @@ def run_transistors(bench, mode, band, code, state, step, cycles, workdir, targe
     state = dict(state)
     for node in ["cp", "tune"] + bench["filter_nodes"]:
         state[node] += shift
-    start, measured = free_running(bench, band, code, state, mode, workdir, dac_on)
-    log(f"transistor oscillator {measured / 1e6:.2f} MHz after the move, first divider edge at {start * 1e9:.3f} ns")
+    start, measured, shunt = free_running(bench, band, code, state, mode, workdir, dac_on, shunt)
+    log(f"transistor oscillator {measured / 1e6:.2f} MHz after the move, first divider edge at {start * 1e9:.3f} ns, "
+        f"rshunt {shunt:.0e} ohm")
     delay = start - state["offset"] + step - bench["chain_delay"]
     if delay < 0:
         raise BenchError(f"the divider's first edge at {start * 1e9:.3f} ns comes before the reference can")
     stop = delay + bench["chain_delay"] + (cycles - 0.5) * PERIOD
-    deck = transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on, start + 2e-9)
+    deck = transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on, start + 2e-9,
+                           max(0.3e-9, start - 1.5e-9), shunt)
     text = run_ngspice(deck, workdir, "lock", outputs=("lock.txt",))
     table = read_table(os.path.join(workdir, "lock.txt"))
     ref_times = edges(table, "v(ref)", vdd)
@@ -556,7 +632,7 @@ def integer(log):
     last = table["time"] >= lock["ref"][-11]
     if np.count_nonzero(last) < 100:
         raise BenchError("the transistor run holds too few points over its last 10 cycles for the power")
-    power = -np.trapz(table["i(vsupply)"][last], table["time"][last]) / np.ptp(table["time"][last]) * bench["vdd"]
+    power = -mean_value(table["time"][last], table["i(vsupply)"][last]) * bench["vdd"]
     log(f"transistor run: ngspice {lock['cpu']:.0f} s for {lock['stop'] * 1e9:.0f} ns, "
         f"{lock['cpu'] / (lock['stop'] * 1e9):.2f} s a simulated ns")
     print(f"count_errors = {int(np.count_nonzero(counts[-10:] != INTEGER_MODULUS))}")
@@ -574,26 +650,37 @@ def fraction(log):
     print(f"kvco_mhz_v = {gain / 1e6:.3f}")
 
     # settling runs, residue DAC on and off
-    limit = 5 * PATTERN
+    # Started without a phase error: this run only sets the state the transistor run starts from.
+    limit = 4 * PATTERN
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {dac: pool.submit(settle, bench, "fraction", band, tune, code, 1e-9, limit,
+        futures = {dac: pool.submit(settle, bench, "fraction", band, tune, code, 0.0, limit,
                                     os.path.join(rundir, f"settle_dac_{dac}"), dac == "on")
                    for dac in ("on", "off")}
         settling = {dac: future.result() for dac, future in futures.items()}
+    # The DAC cancels the pump charge of each cycle, not the edge timing, so the offsets of a
+    # settled run still carry the pattern's sawtooth. Settling is judged on whole-pattern means,
+    # and the tune voltage's ripple over the last pattern shows the cancellation.
     unsettled = []
     for dac, run in settling.items():
         offsets = run["offsets"]
-        since = settled_from(offsets, PATTERN, SETTLED_PS * 1e-12)
+        since = settled_patterns(offsets, PATTERN, SETTLED_PS * 1e-12)
         log(f"settling run, DAC {dac}, offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
-        if since > offsets.size - PATTERN:
+        means = [np.mean(offsets[first:first + PATTERN]) * 1e12
+                 for first in range(offsets.size % PATTERN, offsets.size, PATTERN)]
+        log(f"settling run, DAC {dac}, pattern means (ps): " + " ".join(f"{v:.1f}" for v in means))
+        rms, spread = pattern_stats(offsets[-PATTERN:])
+        ripple = deviation_rms(run["table"]["time"], run["table"]["v(tune)"], run["ref"][-PATTERN - 1], run["ref"][-1])
+        log(f"settling run, DAC {dac}: last pattern {rms * 1e12:.1f} ps rms, {spread * 1e12:.1f} ps peak to peak, "
+            f"mean {means[-1]:.1f} ps, tune {ripple * 1e3:.2f} mV rms (behavioural oscillator and divider)")
+        if since is None:
             log(f"failed: the settling run with the DAC {dac} has not settled within {limit} reference cycles")
             unsettled.append(dac)
             continue
-        rms, spread = pattern_stats(offsets[-PATTERN:])
-        log(f"settling run, DAC {dac}: settled at cycle {since}, pattern {rms * 1e12:.1f} ps rms, "
-            f"{spread * 1e12:.1f} ps peak to peak (behavioural oscillator and divider)")
+        log(f"settling run, DAC {dac}: settled at cycle {since}")
         print(f"pattern_{dac}_behavioural_rms_ps = {rms * 1e12:.2f}")
         print(f"pattern_{dac}_behavioural_pp_ps = {spread * 1e12:.2f}")
+        print(f"pattern_{dac}_behavioural_mean_ps = {means[-1]:.2f}")
+        print(f"pattern_{dac}_tune_rms_mv = {ripple * 1e3:.3f}")
     write_trace(os.path.join(rundir, "settle"), settling["on"])
     final = settling["on"]["final"]
     log("settled state: " + " ".join(f"{k} {v:.5g}" for k, v in final.items()))
@@ -611,7 +698,10 @@ def fraction(log):
     log(f"transistor run: ngspice {lock['cpu']:.0f} s for {lock['stop'] * 1e9:.0f} ns, "
         f"{lock['cpu'] / (lock['stop'] * 1e9):.2f} s a simulated ns")
     rms, spread = pattern_stats(lock["offsets"][-PATTERN:])
+    table = lock["table"]
+    ripple = deviation_rms(table["time"], table["v(xpll.tune)"], start, stop)
     print(f"pattern_on_rms_ps = {rms * 1e12:.2f}")
+    print(f"pattern_on_tune_rms_mv = {ripple * 1e3:.3f}")
     print(f"pattern_on_pp_ps = {spread * 1e12:.2f}")
     print(f"vco_mhz = {measured / 1e6:.4f}")
     print(f"vco_error_ppm = {(measured / target - 1) * 1e6:.2f}")

@@ -1,10 +1,11 @@
-.subckt pll ref clk_out div wide low high en hold vsel0 vsel1 b0 b1 b2 b3 t0 t1 t2 t3 t4 r0 r1 r2 r3 p0 p1 p2 p3 vdd vss
+.subckt pll ref clk_out div wide low high en en_detect hold vsel0 vsel1 b0 b1 b2 b3 t0 t1 t2 t3 t4 r0 r1 r2 r3 p0 p1 p2 p3 vdd vss
 
 * references and bias currents
 xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd vss bias
 
 * detector, pump and filter
-xpfd ref div en up upb dn dnb wide vdd vss pfd
+* The detector has its own enable, so the logic can hold it in reset while the loop starts.
+xpfd ref div en_detect up upb dn dnb wide vdd vss pfd
 xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp vdd vss pump
 xfilter cp tune hold vset vwlo vwhi low high vdd vss filter
 
@@ -49,6 +50,7 @@ cw_clk_out clk_out vss 10f
 
 * est. wire: controls from the logic
 cw_en en vss 25f
+cw_en_detect en_detect vss 10f
 cw_hold hold vss 5f
 cw_vsel0 vsel0 vss 5f
 cw_vsel1 vsel1 vss 5f

@@ -106,6 +106,59 @@ def test_settled_from_needs_two_windows():
         loop.settled_from(np.zeros(100), 64, 1e-12)
 
 
+def test_settled_patterns_after_a_step_in_the_mean():
+    cycles = np.arange(5 * 64 + 1)
+    offsets = 50e-12 * ((cycles % 64) / 64.0) + np.where(cycles < 129, 100e-12, 0.0)
+    # patterns start at 1; the step falls in the third, so the fourth and fifth agree
+    assert loop.settled_patterns(offsets, 64, 2e-12) == 1 + 4 * 64
+
+
+def test_settled_patterns_of_a_settled_sawtooth():
+    cycles = np.arange(3 * 64)
+    offsets = 150e-12 + 300e-12 * ((cycles % 64) / 64.0)
+    assert loop.settled_patterns(offsets, 64, 2e-12) == 2 * 64
+
+
+def test_settled_patterns_of_a_run_still_moving():
+    offsets = np.linspace(100e-12, 0, 4 * 64)
+    assert loop.settled_patterns(offsets, 64, 2e-12) is None
+
+
+def test_settled_patterns_needs_two_patterns():
+    with pytest.raises(ValueError, match="two patterns"):
+        loop.settled_patterns(np.zeros(100), 64, 1e-12)
+
+
+def test_mean_value_weighs_time():
+    # 1 for the first second, ramping to 0 over the next, 0 for two more
+    assert loop.mean_value([0.0, 1.0, 2.0, 4.0], [1.0, 1.0, 0.0, 0.0]) == pytest.approx(1.5 / 4)
+
+
+def test_mean_value_refuses_one_point():
+    with pytest.raises(ValueError, match="two or more"):
+        loop.mean_value([1.0], [2.0])
+
+
+def test_deviation_rms_of_a_sine():
+    times = np.linspace(0, 1e-6, 20001)
+    values = 0.9 + 4e-3 * np.sin(2 * math.pi * 10e6 * times)
+    assert loop.deviation_rms(times, values, 0.2e-6, 0.8e-6) == pytest.approx(4e-3 / math.sqrt(2), rel=1e-3)
+
+
+def test_deviation_rms_of_a_step_weighs_time():
+    times = np.array([0.0, 1.0, 1.0 + 1e-9, 4.0])
+    values = np.array([1.0, 1.0, 0.0, 0.0])
+    # one quarter at 1, three quarters at 0
+    assert loop.deviation_rms(times, values, 0.0, 4.0) == pytest.approx(math.sqrt(3) / 4, rel=1e-2)
+
+
+def test_deviation_rms_refuses_a_window_outside():
+    with pytest.raises(ValueError, match="outside"):
+        loop.deviation_rms([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+    with pytest.raises(ValueError, match="length"):
+        loop.deviation_rms([0.0, 1.0], [0.0], 0.0, 1.0)
+
+
 # frequency and counts
 
 def test_count_frequency_between_divider_edges():
@@ -158,3 +211,20 @@ def test_capacitor_nodes_finds_the_filter_inner_nodes():
 def test_capacitor_nodes_of_a_missing_cell():
     with pytest.raises(ValueError, match="no subckt pump"):
         loop.capacitor_nodes("* nothing\n", "pump")
+
+
+def test_top_level_ports_match_the_bench():
+    with open(os.path.join(loop.ROOT, "circuits", "pll.spice")) as handle:
+        head = next(line for line in handle if line.lower().startswith(".subckt pll "))
+    assert head.split()[2:] == loop.PLL_PORTS
+
+
+def test_transistor_deck_holds_the_detector_until_release():
+    bench = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "filter_nodes": ["cz"]}
+    state = {"cp": 0.9, "tune": 0.91, "cz": 0.92}
+    held = loop.transistor_deck(bench, 6, 14, state, 1.0, 20e-9, "integer", "/tmp")
+    released = loop.transistor_deck(bench, 6, 14, state, 1.0, 20e-9, "integer", "/tmp", release=3e-9)
+    assert "ven_detect_src en_detect_src 0 0\n" in held
+    assert "pwl(0 0 3.000000e-09 0 3.040000e-09 1.8)" in released
+    assert "v(xpll.outp)=1.8100 v(xpll.outn)=1.7900" in released
+    assert "v(xpll.xfilter.cz)=0.920000" in released
