@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lock test unit bench signoff pending clean
+.PHONY: all setup lock loop-corners test unit bench signoff pending clean
 
 all: rtl
 
@@ -15,10 +15,17 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+LOOP    := benches/loop.toml
+
 # typical-corner lock: the settling and transistor runs, then the fractional run
 lock: setup rtl
-	signoff sim $(CONFIG) loop --corner tt
-	signoff sim $(CONFIG) fraction --corner tt
+	signoff sim $(LOOP) loop --corner tt
+	signoff sim $(LOOP) fraction --corner tt
+
+# the integer loop at the slow and fast corners
+loop-corners: setup rtl
+	signoff sim $(LOOP) loop --corner ss
+	signoff sim $(LOOP) loop --corner ff
 
 test: setup unit rtl-test
 
@@ -27,7 +34,7 @@ unit: setup
 
 # one bench at one corner: make bench BENCH=vco CORNER=ss
 bench: setup rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(LOOP) $(BENCH) --corner $(CORNER)
 
 signoff: setup rtl
 	signoff run $(CONFIG)
