@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+from measure import header_vdd  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -125,14 +126,6 @@ def worst_deviation(values, target):
 
 
 # decks
-
-def header_vdd(header):
-    with open(header) as handle:
-        found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", handle.read())
-    if not found:
-        raise ValueError(f"{header}: sets no vdd parameter")
-    return float(found[-1])
-
 
 def deck_head(title, header, netlist):
     with open(header) as handle:

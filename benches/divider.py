@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+from measure import header_vdd  # noqa: E402
 
 # search grid in GHz
 LOWEST = 3.0
@@ -39,14 +40,6 @@ CASES = {
 }
 
 LOGIC = "sky130_fd_sc_hd"
-
-
-def header_vdd(header):
-    with open(header) as handle:
-        found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", handle.read())
-    if not found:
-        raise ValueError(f"{header}: sets no vdd parameter")
-    return float(found[-1])
 
 
 def settle_time(moduli, fin):

@@ -7,6 +7,20 @@ import subprocess
 import numpy as np
 
 
+def header_vdd(header):
+    """The supply that the corner's header sets."""
+    with open(header) as handle:
+        found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", handle.read())
+    if not found:
+        raise ValueError(f"{header}: sets no vdd parameter")
+    return float(found[-1])
+
+
+def defined_cells(netlist):
+    with open(netlist) as handle:
+        return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read())}
+
+
 def read_table(path):
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such table")

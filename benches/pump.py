@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import behavioural  # noqa: E402
 import measure  # noqa: E402
+from measure import defined_cells, header_vdd  # noqa: E402
 
 FREF = 100e6
 MODULUS = 30
@@ -55,19 +56,6 @@ DAC_STEP = 10e-12
 EDGE = 50e-12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def header_vdd(header):
-    with open(header) as handle:
-        found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", handle.read())
-    if not found:
-        raise ValueError(f"{header}: sets no vdd parameter")
-    return float(found[-1])
-
-
-def defined_cells(netlist):
-    with open(netlist) as handle:
-        return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read())}
 
 
 def kit_include(header):

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+from measure import defined_cells, header_vdd  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COIL = os.path.join(ROOT, "circuits", "coil.spice")
@@ -42,20 +43,6 @@ MMD_INPUT_F = 25e-15
 OUTBUF_INPUT_F = 20e-15
 
 LEAST_SWING = 0.1
-
-
-def header_vdd(header):
-    """The supply that the corner's header sets."""
-    with open(header) as handle:
-        found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", handle.read())
-    if not found:
-        raise ValueError(f"{header}: sets no vdd parameter")
-    return float(found[-1])
-
-
-def defined_cells(netlist):
-    with open(netlist) as handle:
-        return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read())}
 
 
 def standard_tunes(vdd):
