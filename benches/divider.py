@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Divider bench: highest input frequency at which the mmd counts 16 and an alternating 29, 30 right."""
 
-import concurrent.futures
 import os
 import re
 import resource
@@ -235,10 +234,7 @@ def main():
     vdd = header_vdd(header)
     started = time.time()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        futures = {case: pool.submit(search, header, netlist, case, vdd, os.path.join(root, case))
-                   for case in CASES}
-        results = {case: future.result() for case, future in futures.items()}
+    results = {case: search(header, netlist, case, vdd, os.path.join(root, case)) for case in CASES}
 
     failed = False
     for case, (fmax, runs) in results.items():

@@ -21,6 +21,20 @@ def defined_cells(netlist):
         return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read())}
 
 
+def wire_loads(nets):
+    """The top level's estimated wire loads on the given nets, to ground."""
+    lines = []
+    with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "circuits", "pll.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 4 and words[0].lower().startswith("cw_") and words[1] in nets:
+                lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    missing = set(nets) - {line.split()[1] for line in lines}
+    if missing:
+        raise ValueError(f"pll.spice gives no wire load for {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
 def read_table(path):
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such table")

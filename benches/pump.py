@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Detector and pump bench: static phase error and reference spur in lock, residue DAC gain."""
 
-import concurrent.futures
 import math
 import os
 import re
@@ -297,7 +296,7 @@ def charge_per_cycle(t, current, ref, vdd):
     return (ends[1] - ends[0]) / (edges.size - 1)
 
 
-def run_dac(header, netlist, cells, vdd, code, workdir, workers):
+def run_dac(header, netlist, cells, vdd, code, workdir):
     """(Icp, {k: delivered charge over k/16 Icp Tvco}), Icp measured through a 2 ns longer up pulse."""
     cases = [("lag", 0, DAC_LAG), ("k0", 0, 0.0)] + [(f"k{k}", k, 0.0) for k in DAC_CODES]
 
@@ -309,8 +308,7 @@ def run_dac(header, netlist, cells, vdd, code, workdir, workers):
         data = measure.read_table(os.path.join(folder, "dac.txt"))
         return name, charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        charges = dict(pool.map(charge, cases))
+    charges = dict(charge(case) for case in cases)
     return dac_figures(charges)
 
 
@@ -426,7 +424,7 @@ def main_dac():
         raise SystemExit(f"pump bench: the netlist lacks {', '.join(sorted(missing))}")
     vdd = header_vdd(header)
     started = time.time()
-    icp, gains = run_dac(header, netlist, cells, vdd, NOMINAL_CODE, workdir, 3)
+    icp, gains = run_dac(header, netlist, cells, vdd, NOMINAL_CODE, workdir)
     print(f"icp_ua_code{NOMINAL_CODE} = {icp * 1e6:.1f}")
     for k, gain in gains.items():
         print(f"dac_gain_k{k} = {gain:.3f}")
@@ -444,16 +442,13 @@ def main():
     vdd = header_vdd(header)
     started, cpu_before = time.time(), _cpu_seconds()
 
-    # the oscillator first, then the three loops side by side
+    # the oscillator first, then the three loops
     band, kvco, searched = measured_gain(header, netlist, cells, vdd, workdir)
     gain_cpu = _cpu_seconds() - cpu_before
     code = trim_code(kvco)
     tunes = {"lo": 0.4, "mid": vdd / 2, "hi": vdd - 0.4}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {name: pool.submit(run_loop, header, netlist, cells, vdd, kvco, code, tune,
-                                  os.path.join(workdir, f"loop_{name}"))
-                for name, tune in tunes.items()}
-        results = {name: job.result() for name, job in jobs.items()}
+    results = {name: run_loop(header, netlist, cells, vdd, kvco, code, tune, os.path.join(workdir, f"loop_{name}"))
+               for name, tune in tunes.items()}
 
     print(f"kvco_band = {band}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")

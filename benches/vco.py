@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Oscillator bench: tuning curves of the 16 bands, tune-port capacitance, divider at the top band."""
 
-import concurrent.futures
 import os
 import re
 import resource
@@ -17,7 +16,6 @@ from measure import defined_cells, header_vdd  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COIL = os.path.join(ROOT, "circuits", "coil.spice")
 BANDS = range(16)
-WORKERS = 4
 
 # Each tune level is its own transient from the operating point, so the varactor gates and the
 # bias ladder start settled; a step in one run would need tens of ns to settle (see the design notes).
@@ -110,6 +108,7 @@ def deck(header, netlist, band, runs, step, modulus_bits="0000", saves=(), mmd_l
 
     # loads as in the loop
     lines.append("* loads")
+    lines.append(measure.wire_loads({"outp", "outn"}).rstrip())
     if "mmd" in cells and mmd_load:
         farads, siemens = mmd_load
         lines.append("* mmd input, its equivalent at this corner from an AC run of the mmd cell")
@@ -318,11 +317,9 @@ def _band_runs(header, netlist, workdir, band, tunes, cap_tune=None, mmd_load=No
     return band, result
 
 
-def _each_band(header, netlist, workdir, bands, tunes, cap_tune, workers=WORKERS):
+def _each_band(header, netlist, workdir, bands, tunes, cap_tune):
     load = mmd_input(header, netlist, workdir) if "mmd" in defined_cells(netlist) else None
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        done = pool.map(lambda band: _band_runs(header, netlist, workdir, band, tunes, cap_tune, load), bands)
-        return dict(done)
+    return dict(_band_runs(header, netlist, workdir, band, tunes, cap_tune, load) for band in bands)
 
 
 def measure_curves(header, netlist, workdir, bands, tunes):
@@ -374,16 +371,10 @@ def main():
     has_divider = "mmd" in defined_cells(netlist)
     started, cpu_before = time.time(), _cpu_seconds()
 
-    # the divider runs are the longest, so they start first
     load = mmd_input(header, netlist, workdir) if has_divider else None
     if load:
         print(f"mmd_input_ff = {load[0] * 1e15:.2f}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        dividers = [pool.submit(divider_run, header, netlist, workdir, modulus)
-                    for modulus in (DIVIDER_MODULI if has_divider else ())]
-        bands = [pool.submit(_band_runs, header, netlist, workdir, band, tunes, tunes[2], load) for band in BANDS]
-        concurrent.futures.wait(dividers + bands)
-    results = dict(job.result() for job in bands)
+    results = dict(_band_runs(header, netlist, workdir, band, tunes, tunes[2], load) for band in BANDS)
     simulated = sum(result["simulated"] for result in results.values())
 
     # tuning curves
@@ -408,9 +399,9 @@ def main():
     problems = []
     if has_divider:
         total, tops = 0, []
-        for job in dividers:
+        for modulus in DIVIDER_MODULI:
             try:
-                modulus, slips, cycles, top, stop = job.result()
+                modulus, slips, cycles, top, stop = divider_run(header, netlist, workdir, modulus)
             except ValueError as problem:
                 problems.append(str(problem))
                 continue

@@ -90,3 +90,14 @@ def test_read_table_refuses_missing_and_garbled_files(tmp_path):
     empty.write_text("")
     with pytest.raises(ValueError):
         measure.read_table(str(empty))
+
+
+def test_wire_loads_of_the_tank():
+    lines = measure.wire_loads({"outp", "outn"}).split("\n")
+    assert "cw_outp outp 0 12f" in lines
+    assert "cw_outn outn 0 12f" in lines
+
+
+def test_wire_loads_refuse_an_unknown_net():
+    with pytest.raises(ValueError, match="no wire load for nonet"):
+        measure.wire_loads({"outp", "nonet"})
