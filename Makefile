@@ -15,17 +15,15 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-LOOP    := benches/loop.toml
-
-# typical-corner lock: the settling and transistor runs, then the fractional run
+# typical-corner lock: the fractional transistor run, the row that the first loop closes on
 lock: setup rtl
-	signoff sim $(LOOP) loop --corner tt
-	signoff sim $(LOOP) fraction --corner tt
+	signoff sim $(CONFIG) fraction --corner tt
 
-# the integer loop at the slow and fast corners
+# the integer loop at every corner
 loop-corners: setup rtl
-	signoff sim $(LOOP) loop --corner ss
-	signoff sim $(LOOP) loop --corner ff
+	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner ss
+	signoff sim $(CONFIG) loop --corner ff
 
 test: setup unit rtl-test
 
@@ -34,7 +32,7 @@ unit: setup
 
 # one bench at one corner: make bench BENCH=vco CORNER=ss
 bench: setup rtl
-	signoff sim $(LOOP) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: setup rtl
 	signoff run $(CONFIG)

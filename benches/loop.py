@@ -1,9 +1,9 @@
 """Closed loop at one corner: settling run with a behavioural oscillator and divider, then every block on transistors."""
 
-import concurrent.futures
 import math
 import os
 import re
+import resource
 import sys
 import time
 
@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
-from measure import crossings, edge_offsets, read_table, run_ngspice  # noqa: E402
+from measure import crossings, edge_offsets, read_table, run_ngspice, wire_loads  # noqa: E402
 import vco  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,12 +21,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FREF = 100e6
 PERIOD = 1 / FREF
 R1 = 7e3
+C1_FARADS = 48e-12
+C2_FARADS = 1.5e-12
 UNIT_CURRENT = 33e-6
 TARGET_BANDWIDTH = 2.1e6
 INTEGER_MODULUS = 30
 FRACTION_WORD = 1008
 PATTERN = 64
 FRACTION_RATIO = 29 + FRACTION_WORD / 1024
+
+# The modulator's reset and run synchronisers take the first four falls of its clock.
+SYNC_EDGES = 4
 
 # Settled: the mean offset over a window (20 cycles, or one modulator pattern) moves by less
 # than this from the window before. The behavioural divider's edges carry a few ps of step noise.
@@ -154,6 +159,68 @@ def cycle_counts(osc_times, div_times):
                      for a, b in zip(div_times[:-1], div_times[1:])])
 
 
+def modulus_errors(counts, moduli):
+    """Divider cycles whose oscillator count is none of the allowed moduli."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise ValueError("modulus_errors: no divider cycle to check")
+    return int(np.count_nonzero(~np.isin(counts, list(moduli))))
+
+
+def pattern_count_errors(counts, pattern=PATTERN, short=29, long=30):
+    """Divider cycles that break a pattern of one short count every `pattern` cycles, the rest long."""
+    counts = np.asarray(counts)
+    if counts.size < pattern:
+        raise ValueError(f"pattern_count_errors: fewer than {pattern} divider cycles")
+    first = np.nonzero(counts[:pattern] == short)[0]
+    expected = np.full(counts.size, long)
+    if first.size:
+        expected[first[0]::pattern] = short
+    return int(np.count_nonzero(counts != expected)) + (0 if first.size else 1)
+
+
+def corrects_toward(offsets, settled):
+    """Whether the first cycle after a step moves the offset back toward the settled offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2:
+        raise ValueError("corrects_toward: fewer than two offsets")
+    error = offsets[0] - settled
+    if error == 0:
+        raise ValueError("corrects_toward: the run starts with no phase error")
+    return bool((offsets[1] - offsets[0]) * error < 0)
+
+
+def modulator_updates(clock_falls, release, times):
+    """Accumulator updates made before each time: the modulator's clock falls after its reset
+    is released, less the four that its reset and run synchronisers take."""
+    clock_falls = np.asarray(clock_falls, dtype=float)
+    clock_falls = clock_falls[clock_falls > release]
+    if clock_falls.size < SYNC_EDGES:
+        raise ValueError(f"modulator_updates: {clock_falls.size} clock falls after reset, fewer than the synchronisers take")
+    counted = np.searchsorted(clock_falls, np.asarray(times, dtype=float), side="left")
+    return np.maximum(counted - SYNC_EDGES, 0)
+
+
+def matching_edge(div_times, updates, wanted, pattern, latest):
+    """Index of the last divider edge before latest whose update count equals wanted in the pattern."""
+    div_times = np.asarray(div_times, dtype=float)
+    updates = np.asarray(updates)
+    if div_times.shape != updates.shape:
+        raise ValueError("matching_edge: edges and update counts differ in length")
+    found = np.nonzero((div_times < latest) & (updates % pattern == wanted % pattern))[0]
+    if found.size == 0:
+        raise ValueError(f"matching_edge: no divider edge at pattern point {wanted % pattern}")
+    return int(found[-1])
+
+
+def nearest_offset(ref_times, time):
+    """A divider edge's offset from the nearest reference edge."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    if ref_times.size == 0:
+        raise ValueError("nearest_offset: no reference edge")
+    return float(time - ref_times[np.argmin(np.abs(ref_times - time))])
+
+
 def pattern_stats(offsets):
     """rms about the mean and peak-to-peak of an offset pattern."""
     offsets = np.asarray(offsets, dtype=float)
@@ -269,17 +336,6 @@ def control_levels(band, code, modulus, residue=0):
     return {name: "hi" if value[name] else "lo" for name in CONTROLS}
 
 
-def wire_loads(nets):
-    """The top level's estimated wire loads on the given nets."""
-    lines = []
-    with open(os.path.join(ROOT, "circuits", "pll.spice")) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 4 and words[0].lower().startswith("cw_") and words[1] in nets:
-                lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
-    return "\n".join(lines) + "\n"
-
-
 def modulator_instance(workdir, clock, moduli, residues):
     """The modulator through d_cosim, compiled into the run folder, and the mode levels it needs."""
     vvp = os.path.join(os.path.abspath(workdir), "modulator.vvp")
@@ -382,7 +438,9 @@ def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=Tr
     ic = [f"v(cp)={tune:.6f}", f"v(tune)={tune:.6f}"]
     ic += [f"v(xfilter.{node})={tune:.6f}" for node in bench["filter_nodes"]]
     lines.append(".ic " + " ".join(ic))
-    outputs = ["v(ref)", "v(div)", "v(tune)", "v(cp)"] + [f"v(xfilter.{node})" for node in bench["filter_nodes"]]
+    outputs = ["v(ref)", "v(div)"] + list(filter_columns(bench, "").values())
+    if mode == "fraction":
+        outputs += ["v(clk_mod)", "v(rst_n)"]
     lines.append(tran(stop, 100e-12, outputs, "settle.txt"))
     return "\n".join(lines)
 
@@ -416,35 +474,69 @@ def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True):
     deck = settling_deck(bench, tune, band, code, delay, (cycles + 0.5) * PERIOD + delay, mode, workdir, dac_on)
     text = run_ngspice(deck, workdir, "settle", outputs=("settle.txt",))
     table = read_table(os.path.join(workdir, "settle.txt"))
-    ref_times = edges(table, "v(ref)", vdd)
-    div_times = edges(table, "v(div)", vdd)
-    offsets = edge_offsets(ref_times, div_times)
-    final = {"cp": float(table["v(cp)"][-1]), "tune": float(table["v(tune)"][-1]),
-             "offset": float(np.mean(offsets[-PATTERN if mode == "fraction" else -20:]))}
-    for node in bench["filter_nodes"]:
-        final[node] = float(table[f"v(xfilter.{node})"][-1])
-    return {"ref": ref_times, "offsets": offsets, "final": final, "table": table,
-            "cpu": analysis_seconds(text), "stop": table["time"][-1]}
+    run = {"ref": edges(table, "v(ref)", vdd), "div": edges(table, "v(div)", vdd), "table": table,
+           "cpu": analysis_seconds(text), "stop": table["time"][-1]}
+    run["offsets"] = edge_offsets(run["ref"], run["div"])
+    if mode == "fraction":
+        release = float(edges(table, "v(rst_n)", vdd)[0])
+        run["updates"] = modulator_updates(edges(table, "v(clk_mod)", vdd, "fall"), release, run["div"])
+    else:
+        run["updates"] = np.zeros(run["div"].size, dtype=int)
+    return run
+
+
+def handoff(bench, run, mode, point, lead):
+    """Filter state of a settling run lead before its last divider edge at the given point of the
+    modulator's pattern (any edge in integer mode), with that edge's offset."""
+    pattern = PATTERN if mode == "fraction" else 1
+    index = matching_edge(run["div"], run["updates"], point, pattern, run["ref"][-1] + 0.25 * PERIOD)
+    edge = run["div"][index]
+    table = run["table"]
+    state = {"offset": nearest_offset(run["ref"], edge), "edge": float(edge)}
+    for node, column in filter_columns(bench, "").items():
+        state[node] = float(np.interp(edge - lead, table["time"], table[column]))
+    return state
+
+
+def filter_columns(bench, prefix):
+    """The filter's state nodes and their vectors, with the instance prefix of the deck."""
+    columns = {"cp": f"v({prefix}cp)", "tune": f"v({prefix}tune)"}
+    columns.update({node: f"v({prefix}xfilter.{node})" for node in bench["filter_nodes"]})
+    return columns
 
 
 # Transistor run
 
 # The tank starts 2 x KICK apart, which sets unequal coil currents in the operating point.
 KICK = 0.01
-FREE_STOP = 16e-9
 
-# A 20 ps step limit (about 17 steps an oscillator cycle) takes the transistor runs from 5.9 to
-# 2.2 s a simulated ns. Trap then runs the tank about 0.9 % slow at tt. The free-running
-# pre-run uses the same step, so the filter state is moved by what it measures, and the locked
-# frequency is counted from the simulated cycles, never inferred.
-TRANSISTOR_STEP = 20e-12
+# The transistor runs take the oscillator bench's step and method (trap, 50 steps an oscillator
+# cycle), so the behavioural oscillator, fitted to that bench's curves, runs where the transistor
+# tank does. Trap runs a 3 GHz tank about 0.13 % slow at this step; at 20 ps it was 1 %.
+TRANSISTOR_STEP = vco.STEP
+
 # rshunt values tried in turn until the operating point converges
 SHUNTS = (1e13, 1e12, 1e14)
-# The run is lined up on the first divider edge after this, so the reference chain fits ahead of it.
-EARLIEST_EDGE = 2e-9
+
+# As the swing builds up, the varactors' mean charge puts a few mV on C2, which then runs into C1,
+# so the loop is closed only on the first divider edge after EARLIEST_EDGE. The free-running
+# pre-runs match the filter state LEAD before that edge to the settling run's, and compare the
+# oscillator with the behavioural one over FREE_WINDOW before it.
+EARLIEST_EDGE = 12e-9
+FREE_STOP = 18e-9
+LEAD = 2e-9
+FREE_WINDOW = 8e-9
+HELD_WINDOW = 1e-9
+# The modulator's flush is through by then.
+HANDOVER = 2.6e-9
+# Pre-runs at most, and what counts as matched. A frequency count over FREE_WINDOW is good to
+# about 50 ppm. C2 runs into C1 within 10 ns, so cp may miss by more than cz.
+PRE_RUNS = 3
+MATCHED_PPM = 50
+MATCHED_VOLTS = {"cp": 2e-3, "cz": 0.5e-3}
 
 
-def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, handover=None, release=None,
+def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, release=None,
                     shunt=SHUNTS[0]):
     vdd = bench["vdd"]
     modulus = INTEGER_MODULUS
@@ -465,11 +557,9 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
     if mode == "fraction":
         lines.append(modulator_instance(workdir, "div", ["pm0", "pm1", "pm2", "pm3"], ["rm0", "rm1", "rm2", "rm3"]))
 
-        # The divider may take its first modulus within 3 ns, before the modulator can
-        # give one, so p and r hold their integer levels through kit muxes until the
-        # handover, which falls inside the first whole divider cycle.
-        switch = f"pwl(0 0 {handover:.6e} 0 {handover + 40e-12:.6e} {vdd})" if handover else "0"
-        lines.append(f"vgo_src go_src 0 {switch}")
+        # The divider may take its first modulus within 3 ns, before the modulator is out of
+        # its flush, so p and r hold their integer levels through kit muxes until then.
+        lines.append(f"vgo_src go_src 0 pwl(0 0 {HANDOVER:.6e} 0 {HANDOVER + 40e-12:.6e} {vdd})")
         lines.append("xgo go_src 0 0 vddb vddb go sky130_fd_sc_hd__buf_2")
         for bit in range(4):
             lines.append(f"xmux_p{bit} {wiring[f'p{bit}']} pm{bit} go 0 0 vddb vddb p{bit} sky130_fd_sc_hd__mux2_1")
@@ -492,14 +582,20 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
           f"v(xpll.outp)={vdd + KICK:.4f}", f"v(xpll.outn)={vdd - KICK:.4f}"]
     ic += [f"v(xpll.xfilter.{node})={state[node]:.6f}" for node in bench["filter_nodes"]]
     lines.append(".ic " + " ".join(ic))
-    outputs = ["v(ref)", "v(div)", "v(xpll.tune)", "v(xpll.outp)", "v(xpll.outn)", "i(vsupply)"]
+    outputs = ["v(ref)", "v(div)", "v(xpll.outp)", "v(xpll.outn)", "i(vsupply)"]
+    outputs += list(filter_columns(bench, "xpll.").values())
+    if mode == "fraction":
+        outputs += ["v(clk_mod)", "v(rst_n)"]
     lines.append(tran(stop, TRANSISTOR_STEP, outputs, "lock.txt"))
     return "\n".join(lines)
 
 
-def free_running(bench, band, code, state, mode, workdir, dac_on, shunt=None):
-    """Divider edge to line the run up on, oscillator frequency and the rshunt that converged,
-    with the detector held in reset."""
+def free_running(bench, band, code, state, mode, workdir, dac_on, moved=0.0, shunt=None):
+    """The pre-run with the detector held in reset: the divider edge to line up on, the filter state
+    LEAD before it, the oscillator's frequency over the window before it against the behavioural
+    one's along the same tune less the move, the modulator's updates at that edge, and the rshunt
+    that converged."""
+    vdd = bench["vdd"]
     for tried in ([shunt] if shunt else SHUNTS):
         deck = transistor_deck(bench, band, code, state, 1.0, FREE_STOP, mode, workdir, dac_on, shunt=tried)
         try:
@@ -510,49 +606,101 @@ def free_running(bench, band, code, state, mode, workdir, dac_on, shunt=None):
             continue
         break
     table = read_table(os.path.join(workdir, "lock.txt"))
-    found = edges(table, "v(div)", bench["vdd"])
+    found = edges(table, "v(div)", vdd)
     found = found[found >= EARLIEST_EDGE]
     if found.size == 0:
         raise BenchError(f"the divider makes no edge between {EARLIEST_EDGE * 1e9:.0f} and {FREE_STOP * 1e9:.0f} ns")
+    start = float(found[0])
     osc = crossings(table["time"], table["v(xpll.outp)"] - table["v(xpll.outn)"], 0.0, "rise")
-    osc = osc[osc > 1e-9]
+    osc = osc[(osc >= start - LEAD - FREE_WINDOW) & (osc <= start - LEAD)]
     if osc.size < 10:
-        raise BenchError(f"the oscillator makes {osc.size} cycles after 1 ns in the free-running run")
-    return float(found[0]), (osc.size - 1) / (osc[-1] - osc[0]), tried
-
-
-def run_transistors(bench, mode, band, code, state, step, cycles, workdir, target_hz, log, dac_on=True):
-    vdd = bench["vdd"]
-
-    # The behavioural curve comes from the oscillator bench, whose loads differ a little
-    # from the top level's, so the whole filter state is moved once by the frequency
-    # difference seen before the loop closes.
-    start, measured, shunt = free_running(bench, band, code, state, mode, workdir, dac_on)
+        raise BenchError(f"the oscillator makes {osc.size} cycles in the free-running window")
+    measured = (osc.size - 1) / (osc[-1] - osc[0])
+    inside = (table["time"] >= osc[0]) & (table["time"] <= osc[-1])
     tunes, freqs = bench["curve"]
-    slope = float(np.interp(state["tune"], tunes, np.gradient(freqs, tunes)))
-    shift = (target_hz - measured) / slope
-    log(f"transistor oscillator {measured / 1e6:.2f} MHz at tune {state['tune']:.4f} V, "
-        f"{(measured / target_hz - 1) * 1e6:.0f} ppm from the settled frequency; filter state moved by {shift * 1e3:.1f} mV")
-    state = dict(state)
-    for node in ["cp", "tune"] + bench["filter_nodes"]:
-        state[node] += shift
-    start, measured, shunt = free_running(bench, band, code, state, mode, workdir, dac_on, shunt)
-    log(f"transistor oscillator {measured / 1e6:.2f} MHz after the move, first divider edge at {start * 1e9:.3f} ns, "
-        f"rshunt {shunt:.0e} ohm")
-    delay = start - state["offset"] + step - bench["chain_delay"]
-    if delay < 0:
-        raise BenchError(f"the divider's first edge at {start * 1e9:.3f} ns comes before the reference can")
+    behavioural = mean_value(table["time"][inside], np.interp(table["v(xpll.tune)"][inside] - moved, tunes, freqs))
+    # tune carries the varactors' ripple at twice the oscillator frequency, so the state is a mean
+    around = (table["time"] >= start - LEAD - HELD_WINDOW) & (table["time"] <= start - LEAD)
+    held = {node: mean_value(table["time"][around], table[column][around])
+            for node, column in filter_columns(bench, "xpll.").items()}
+    updates = None
+    if mode == "fraction":
+        release = float(edges(table, "v(rst_n)", vdd)[0])
+        updates = int(modulator_updates(edges(table, "v(clk_mod)", vdd, "fall"), release, [start])[0])
+    return {"start": start, "held": held, "measured": measured, "behavioural": behavioural,
+            "updates": updates, "shunt": tried}
+
+
+def initial_state(state, target, held, start):
+    """Next initial filter state from a pre-run that held `held` where `target` was wanted: the
+    charge is moved by what the pre-run missed, and the cp to cz difference too, scaled up by its
+    decay through R1 over the pre-run."""
+    total = C1_FARADS + C2_FARADS
+    decay = math.exp(-(start - LEAD) / (R1 * C1_FARADS * C2_FARADS / total))
+    error = {node: target[node] - held[node] for node in ("cp", "cz")}
+    common = (C2_FARADS * error["cp"] + C1_FARADS * error["cz"]) / total
+    difference = (error["cp"] - error["cz"]) / decay
+    moved = dict(state)
+    moved["cz"] = state["cz"] + common - C2_FARADS / total * difference
+    moved["cp"] = state["cp"] + common + C1_FARADS / total * difference
+    moved["tune"] = moved["cp"]
+    return moved
+
+
+def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, log, dac_on=True):
+    vdd = bench["vdd"]
+    tunes, freqs = bench["curve"]
+
+    # Pre-runs: the oscillator bench's loads differ a little from the top level's, so the filter
+    # state is moved by the frequency difference to the behavioural oscillator, and the start
+    # state is set so that the state LEAD before the lined-up edge is the settling run's.
+    state = handoff(bench, settling, mode, 0, LEAD)
+    shift, shunt = 0.0, None
+    for attempt in range(1, PRE_RUNS + 1):
+        pre = free_running(bench, band, code, state, mode, workdir, dac_on, shift, shunt)
+        shunt, start = pre["shunt"], pre["start"]
+        target = handoff(bench, settling, mode, pre["updates"] or 0, LEAD)
+        slope = float(np.interp(target["tune"], tunes, np.gradient(freqs, tunes)))
+        shift += (pre["behavioural"] - pre["measured"]) / slope
+        wanted = {node: target[node] + shift for node in pre["held"]}
+        ppm = (pre["measured"] / pre["behavioural"] - 1) * 1e6
+        misses = {node: pre["held"][node] - wanted[node] for node in MATCHED_VOLTS}
+        log(f"pre-run {attempt}: oscillator {pre['measured'] / 1e6:.2f} MHz against {pre['behavioural'] / 1e6:.2f} MHz "
+            f"behavioural ({ppm:+.0f} ppm), edge at {start * 1e9:.3f} ns"
+            + (f" after {pre['updates']} modulator updates" if mode == "fraction" else "")
+            + ", held " + " ".join(f"{node} {pre['held'][node]:.5f}" for node in wanted)
+            + " V against " + " ".join(f"{wanted[node]:.5f}" for node in wanted)
+            + f" V, total move {shift * 1e3:.2f} mV, rshunt {shunt:.0e} ohm")
+        if abs(ppm) <= MATCHED_PPM and all(abs(misses[node]) <= MATCHED_VOLTS[node] for node in misses):
+            break
+        if attempt == PRE_RUNS:
+            log(f"note: the pre-runs left the start {ppm:+.0f} ppm from the behavioural oscillator, "
+                + ", ".join(f"{node} {misses[node] * 1e3:+.2f} mV" for node in misses) + " from the settled state")
+            break
+        state = initial_state(state, wanted, pre["held"], start)
+
+    delay = start - target["offset"] + step - bench["chain_delay"]
     stop = delay + bench["chain_delay"] + (cycles - 0.5) * PERIOD
-    deck = transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on, start + 2e-9,
-                           max(0.3e-9, start - 1.5e-9), shunt)
+    deck = transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on, start - 1.5e-9, shunt)
     text = run_ngspice(deck, workdir, "lock", outputs=("lock.txt",))
     table = read_table(os.path.join(workdir, "lock.txt"))
     ref_times = edges(table, "v(ref)", vdd)
     div_times = edges(table, "v(div)", vdd)
+    div_times = div_times[div_times >= start - 0.5 * PERIOD]
+    if abs(div_times[0] - start) > 5e-12:
+        raise BenchError(f"the closed run's first divider edge came at {div_times[0] * 1e9:.4f} ns, "
+                         f"not at the pre-run's {start * 1e9:.4f} ns")
+    if mode == "fraction":
+        release = float(edges(table, "v(rst_n)", vdd)[0])
+        updates = int(modulator_updates(edges(table, "v(clk_mod)", vdd, "fall"), release, [start])[0])
+        if updates != pre["updates"]:
+            raise BenchError(f"the modulator had made {updates} updates at the lined-up edge, "
+                             f"not the pre-run's {pre['updates']}")
     osc = table["v(xpll.outp)"] - table["v(xpll.outn)"]
     osc_times = crossings(table["time"], osc, 0.0, "rise")
     return {"ref": ref_times, "div": div_times, "osc": osc_times, "offsets": edge_offsets(ref_times, div_times),
-            "table": table, "cpu": analysis_seconds(text), "stop": float(table["time"][-1])}
+            "settled": target["offset"], "table": table, "cpu": analysis_seconds(text),
+            "stop": float(table["time"][-1])}
 
 
 # Bench
@@ -577,6 +725,8 @@ def prepare(target_hz, log):
     vdd = bench["vdd"]
     with open(bench["netlist"]) as handle:
         bench["filter_nodes"] = capacitor_nodes(handle.read(), "filter")
+    if bench["filter_nodes"] != ["cz"]:
+        raise BenchError(f"the filter's inner capacitor nodes are {bench['filter_nodes']}; the bench moves C1 at cz")
 
     # band, tune and pump code for the target
     band, tune, tunes, curves = find_band(bench["header"], bench["netlist"], os.path.join(rundir, "vco"),
@@ -615,19 +765,15 @@ def integer(log):
         print(f"settle_cycles = {since}")
         print(f"settle_error_ps = {np.max(np.abs(offsets[-20:])) * 1e12:.2f}")
     log("settling run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
-    log("settled state: " + " ".join(f"{k} {v:.5g}" for k, v in settling["final"].items()))
 
-    # transistor run from lock
-    lock = run_transistors(bench, "integer", band, code, settling["final"], 200e-12, 50, os.path.join(rundir, "lock"),
-                           INTEGER_MODULUS * FREF, log)
+    # transistor run from lock, the reference 200 ps late
+    lock = run_transistors(bench, "integer", band, code, settling, 200e-12, 50, os.path.join(rundir, "lock"), log)
     offsets = lock["offsets"]
     if offsets.size < 50:
         raise BenchError(f"the transistor run holds {offsets.size} reference edges, not 50")
     counts = cycle_counts(lock["osc"], lock["div"])
     log("transistor run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
     log("oscillator cycles a divider cycle: " + " ".join(str(c) for c in counts))
-    if abs(offsets[1]) >= abs(offsets[0]):
-        log("note: the first correction does not shrink the 200 ps step")
     table = lock["table"]
     last = table["time"] >= lock["ref"][-11]
     if np.count_nonzero(last) < 100:
@@ -635,11 +781,20 @@ def integer(log):
     power = -mean_value(table["time"][last], table["i(vsupply)"][last]) * bench["vdd"]
     log(f"transistor run: ngspice {lock['cpu']:.0f} s for {lock['stop'] * 1e9:.0f} ns, "
         f"{lock['cpu'] / (lock['stop'] * 1e9):.2f} s a simulated ns")
-    print(f"count_errors = {int(np.count_nonzero(counts[-10:] != INTEGER_MODULUS))}")
+    errors = modulus_errors(counts, [INTEGER_MODULUS])
+    print(f"count_errors = {errors}")
     print(f"lock_error_ps = {np.max(np.abs(offsets[-10:])) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    failures = []
+    if errors:
+        failures.append(f"{errors} divider cycles of the transistor run did not count {INTEGER_MODULUS}")
+    if not corrects_toward(offsets, lock["settled"]):
+        failures.append(f"the first correction moved the offset from {offsets[0] * 1e12:.1f} to {offsets[1] * 1e12:.1f} ps, "
+                        f"away from the settled {lock['settled'] * 1e12:.1f} ps")
     if unsettled:
-        raise BenchError("the settling run did not settle")
+        failures.append("the settling run did not settle")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 def fraction(log):
@@ -652,11 +807,9 @@ def fraction(log):
     # settling runs, residue DAC on and off
     # Started without a phase error: this run only sets the state the transistor run starts from.
     limit = 4 * PATTERN
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {dac: pool.submit(settle, bench, "fraction", band, tune, code, 0.0, limit,
-                                    os.path.join(rundir, f"settle_dac_{dac}"), dac == "on")
-                   for dac in ("on", "off")}
-        settling = {dac: future.result() for dac, future in futures.items()}
+    settling = {dac: settle(bench, "fraction", band, tune, code, 0.0, limit, os.path.join(rundir, f"settle_dac_{dac}"),
+                            dac == "on")
+                for dac in ("on", "off")}
     # The DAC cancels the pump charge of each cycle, not the edge timing, so the offsets of a
     # settled run still carry the pattern's sawtooth. Settling is judged on whole-pattern means,
     # and the tune voltage's ripple over the last pattern shows the cancellation.
@@ -682,31 +835,37 @@ def fraction(log):
         print(f"pattern_{dac}_behavioural_mean_ps = {means[-1]:.2f}")
         print(f"pattern_{dac}_tune_rms_mv = {ripple * 1e3:.3f}")
     write_trace(os.path.join(rundir, "settle"), settling["on"])
-    final = settling["on"]["final"]
-    log("settled state: " + " ".join(f"{k} {v:.5g}" for k, v in final.items()))
 
-    # transistor run over one pattern, DAC on
+    # transistor run over one pattern, DAC on, continuing the settling run's pattern
     cycles = 10 + PATTERN
-    lock = run_transistors(bench, "fraction", band, code, final, 0.0, cycles, os.path.join(rundir, "lock"), target, log)
+    lock = run_transistors(bench, "fraction", band, code, settling["on"], 0.0, cycles, os.path.join(rundir, "lock"), log)
     div_times = lock["div"]
-    if div_times.size < cycles:
-        raise BenchError(f"the transistor run holds {div_times.size} divider edges, not {cycles}")
+    if div_times.size < cycles + 1:
+        raise BenchError(f"the transistor run holds {div_times.size} divider edges, not {cycles + 1}")
     start, stop = div_times[-PATTERN - 1], div_times[-1]
     measured = count_frequency(lock["osc"], start, stop)
     counts = cycle_counts(lock["osc"], div_times)
+    log("transistor run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in lock["offsets"]))
     log("oscillator cycles a divider cycle: " + " ".join(str(c) for c in counts))
     log(f"transistor run: ngspice {lock['cpu']:.0f} s for {lock['stop'] * 1e9:.0f} ns, "
         f"{lock['cpu'] / (lock['stop'] * 1e9):.2f} s a simulated ns")
     rms, spread = pattern_stats(lock["offsets"][-PATTERN:])
     table = lock["table"]
     ripple = deviation_rms(table["time"], table["v(xpll.tune)"], start, stop)
+    errors = pattern_count_errors(counts)
+    print(f"count_errors = {errors}")
     print(f"pattern_on_rms_ps = {rms * 1e12:.2f}")
     print(f"pattern_on_tune_rms_mv = {ripple * 1e3:.3f}")
     print(f"pattern_on_pp_ps = {spread * 1e12:.2f}")
     print(f"vco_mhz = {measured / 1e6:.4f}")
     print(f"vco_error_ppm = {(measured / target - 1) * 1e6:.2f}")
+    failures = []
+    if errors:
+        failures.append(f"{errors} divider cycles of the transistor run broke the pattern of one 29 in {PATTERN}")
     if unsettled:
-        raise BenchError("a settling run did not settle")
+        failures.append("a settling run did not settle")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 def main():
@@ -726,7 +885,8 @@ def main():
         except (BenchError, RuntimeError, ValueError) as error:
             log(f"failed: {error}")
             sys.exit(1)
-        log(f"wall time {time.time() - started:.0f} s")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log(f"wall time {time.time() - started:.0f} s, ngspice CPU {(usage.ru_utime + usage.ru_stime) / 60:.1f} minutes")
 
 
 if __name__ == "__main__":

@@ -147,3 +147,58 @@ These cases were found later by reading the plan and the specification.
      - The pump bench locks the loop at 0.4 V, vdd/2 and vdd - 0.4 V and reports the worst phase error and
        spur.
      - ``static_phase_error``, ``static_phase_error_corners``, ``reference_spur`` (pump bench).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a designer reads it, and the plan was revised. These are the cases
+that the revision was checked against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A transistor run cut to ten cycles after a small step, or a fractional run moved to another triangle
+       level, no longer measures what ``lock_corners`` and ``lock_typical`` define.
+     - misses a row
+     - The integer transistor run is 50 reference cycles after a 200 ps step at every corner, and the
+       fractional run holds F = 1008 with t = 0 over 10 plus 64 cycles at tt. Both loop benches run in the
+       sign-off.
+     - ``lock_corners``, ``power`` (loop bench), ``lock_typical`` (fraction bench).
+   * - 16
+     - At a 20 ps step trap runs the tank about 1 % slow, so a behavioural oscillator fitted at another step
+       hands the transistor run a large frequency error, and over a 64-cycle window 30 ppm is only 19 ps.
+     - misses a row
+     - The transistor runs use the oscillator bench's step and method (6.6 ps, trap), and the pre-runs
+       move the filter state by the measured difference to the behavioural oscillator and match the state
+       2 ns before the lined-up edge to the settling run's.
+     - ``lock_typical``, ``lock_corners``; each pre-run's frequency difference and state are in the bench log.
+   * - 17
+     - The modulator restarts from reset in the transistor run, so a hand-off through N = 16, or from another
+       point of the pattern than the settling run ended on, throws the loop out of lock.
+     - blocks the loop
+     - p and r hold integer levels until the modulator is through its flush. The bench counts the
+       modulator's updates at the lined-up edge and takes the settling run's state and offset at the last
+       edge at the same point of the pattern. Any cycle that breaks the pattern of one 29 in 64 fails the
+       bench, and so does an integer cycle that is not 30 or a first correction of the wrong sign.
+     - ``lock_typical`` and the fraction bench's count check; ``lock_corners`` and the loop bench's count and
+       sign checks.
+   * - 18
+     - With 460 ps of reset overlap the static phase error under mismatch reaches -79 ps at 3 sigma.
+     - misses a row
+     - Overlap bounded to 150 to 200 ps at tt and 300 ps at any corner, source devices of larger area, error
+       and spur found by charge balance.
+     - *pending* (``static_phase_error`` is listed as unmet).
+   * - 19
+     - A whole-pattern mean cancels every periodic error, so ``vco_error_ppm`` cannot tell a right residue
+       DAC from a reversed, late or absent one, and the DAC's gain follows the detector's overlap.
+     - degrades margin
+     - The DAC timed by a divider window (``dwin``), a row on its charge at every corner, and the fraction
+       run's slope of net pump charge against residue.
+     - *pending* (the DAC's gain over corners is listed).

@@ -228,3 +228,119 @@ def test_transistor_deck_holds_the_detector_until_release():
     assert "pwl(0 0 3.000000e-09 0 3.040000e-09 1.8)" in released
     assert "v(xpll.outp)=1.8100 v(xpll.outn)=1.7900" in released
     assert "v(xpll.xfilter.cz)=0.920000" in released
+
+
+# transistor run checks
+
+def test_modulus_errors_counts_each_wrong_cycle():
+    assert loop.modulus_errors([30, 30, 31, 30, 15], [30]) == 2
+    assert loop.modulus_errors([29, 30, 30, 29], [29, 30]) == 0
+
+
+def test_modulus_errors_needs_a_cycle():
+    with pytest.raises(ValueError, match="no divider cycle"):
+        loop.modulus_errors([], [30])
+
+
+def test_pattern_count_errors_of_the_shipped_pattern():
+    counts = np.full(74, 30)
+    counts[7::64] = 29
+    assert loop.pattern_count_errors(counts) == 0
+
+
+def test_pattern_count_errors_of_a_misplaced_short_cycle():
+    counts = np.full(74, 30)
+    counts[[7, 40]] = 29
+    # 40 is one too many and 71 is missing
+    assert loop.pattern_count_errors(counts) == 2
+
+
+def test_pattern_count_errors_of_a_lost_short_cycle():
+    counts = np.full(74, 30)
+    counts[7] = 29
+    assert loop.pattern_count_errors(counts) == 1
+    assert loop.pattern_count_errors(np.full(74, 30)) == 1
+
+
+def test_pattern_count_errors_of_a_sixteen():
+    counts = np.full(74, 30)
+    counts[7::64] = 29
+    counts[3] = 16
+    assert loop.pattern_count_errors(counts) == 1
+
+
+def test_pattern_count_errors_needs_a_pattern():
+    with pytest.raises(ValueError, match="fewer than 64"):
+        loop.pattern_count_errors(np.full(63, 30))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_corrects_toward_the_settled_offset(sign):
+    assert loop.corrects_toward(sign * np.array([-200e-12, -170e-12, -120e-12]), sign * 10e-12)
+    assert not loop.corrects_toward(sign * np.array([-200e-12, -230e-12]), sign * 10e-12)
+
+
+def test_corrects_toward_needs_a_step():
+    with pytest.raises(ValueError, match="no phase error"):
+        loop.corrects_toward([5e-12, 3e-12], 5e-12)
+    with pytest.raises(ValueError, match="fewer than two"):
+        loop.corrects_toward([5e-12], 0.0)
+
+
+def test_modulator_updates_skip_reset_and_synchronisers():
+    falls = [0.1e-9, 0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, 7e-9, 17e-9]
+    # the first fall is in reset, the next four fill the synchronisers
+    updates = loop.modulator_updates(falls, 0.3e-9, [2.2e-9, 3e-9, 10e-9, 20e-9])
+    assert list(updates) == [0, 1, 2, 3]
+
+
+def test_modulator_updates_need_the_synchronisers_through():
+    with pytest.raises(ValueError, match="fewer than the synchronisers"):
+        loop.modulator_updates([1e-9, 2e-9, 3e-9], 0.0, [4e-9])
+
+
+def test_matching_edge_takes_the_last_at_the_pattern_point():
+    div = np.arange(200) * 10e-9
+    updates = np.arange(200) + 3
+    index = loop.matching_edge(div, updates, 5, 64, div[-1] + 1e-9)
+    assert updates[index] % 64 == 5
+    assert index == 194
+    assert loop.matching_edge(div, updates, 5, 64, div[150]) == 130
+
+
+def test_matching_edge_refuses_unequal_lists():
+    with pytest.raises(ValueError, match="differ in length"):
+        loop.matching_edge([1.0, 2.0], [0], 0, 64, 3.0)
+    with pytest.raises(ValueError, match="pattern point"):
+        loop.matching_edge([1.0, 2.0], [0, 1], 7, 64, 3.0)
+
+
+def test_nearest_offset_signs():
+    refs = [10e-9, 20e-9, 30e-9]
+    assert loop.nearest_offset(refs, 20.03e-9) == pytest.approx(30e-12)
+    assert loop.nearest_offset(refs, 29.96e-9) == pytest.approx(-40e-12)
+    with pytest.raises(ValueError, match="no reference edge"):
+        loop.nearest_offset([], 1e-9)
+
+
+def test_initial_state_moves_the_charge():
+    state = {"cp": 0.9, "cz": 0.9, "tune": 0.9, "offset": 1e-12}
+    held = {"cp": 0.905, "cz": 0.905, "tune": 0.905}
+    target = {"cp": 0.91, "cz": 0.91, "tune": 0.91}
+    moved = loop.initial_state(state, target, held, 32e-9)
+    assert moved["cz"] == pytest.approx(0.905)
+    assert moved["cp"] == pytest.approx(0.905)
+    assert moved["offset"] == 1e-12
+
+
+def test_initial_state_scales_the_difference_by_its_decay():
+    state = {"cp": 0.9, "cz": 0.9, "tune": 0.9}
+    held = {"cp": 0.9, "cz": 0.9, "tune": 0.9}
+    target = {"cp": 0.902, "cz": 0.9, "tune": 0.902}
+    moved = loop.initial_state(state, target, held, 12e-9)
+    tau = 7e3 * 48e-12 * 1.5e-12 / 49.5e-12
+    difference = 0.002 / math.exp(-10e-9 / tau)
+    assert moved["cp"] - moved["cz"] == pytest.approx(difference, rel=1e-6)
+    # the charge is the held one plus the target's
+    charge = 1.5e-12 * (moved["cp"] - 0.9) + 48e-12 * (moved["cz"] - 0.9)
+    assert charge == pytest.approx(1.5e-12 * 0.002, rel=1e-6)

@@ -1,0 +1,15 @@
+# Time step of the transistor loop runs
+
+## What was seen
+
+With a 20 ps step limit, the transistor run of the integer loop at tt moved the filter state by 254 mV before it closed the loop and then locked at tune 1.19 V, where the settling run had settled at 0.94 V. At ss the oscillator started 1600 ppm low after the move, the loop was still pulling it in at the end of the run, and `lock_error_ps` read 202 ps. The fractional run at tt read 72.2 ppm against 30, because the loop had not absorbed the start before the pattern window opened.
+
+## Cause
+
+Trap integration runs an LC tank slow by about (2πf·h)²/12. At 20 ps that is 1.2 % at 3 GHz, while the behavioural oscillator of the settling run was fitted to the oscillator bench, which runs at 6.6 ps (0.13 %). The two runs therefore disagreed by about 1 % in frequency, and every hand-off began with a large move of the filter state.
+
+## Fix
+
+The transistor runs now take the oscillator bench's own step and method (`vco.STEP`, 6.6 ps, trap, 50 steps an oscillator cycle), so the behavioural oscillator is fitted at exactly the step that the transistor run uses. A trial of the integer deck at tt then cost 3.4 s of ngspice a simulated ns (240 s for 70 ns), so the 50-cycle run takes about 30 minutes and the 74-cycle fractional run about 45.
+
+What remained between the two oscillators was the top level's loading. In the first pre-run at tt the transistor oscillator ran 1029 ppm below the behavioural one at the same tune, because the oscillator bench left out the 12 fF of estimated wire on each of outp and outn. The oscillator bench now carries the same wire loads as `circuits/pll.spice`.
