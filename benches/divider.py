@@ -2,8 +2,6 @@
 """Divider bench: highest input frequency at which the mmd counts 16 and an alternating 29, 30 right."""
 
 import os
-import re
-import resource
 import sys
 import time
 
@@ -11,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from measure import header_vdd  # noqa: E402
+from measure import child_cpu_seconds, header_vdd  # noqa: E402
 
 # search grid in GHz
 LOWEST = 3.0
@@ -246,7 +244,7 @@ def main():
     for line in figures({case: fmax for case, (fmax, _) in results.items()}, results["n29_30"][1][0]):
         print(line)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = child_cpu_seconds()
     simulated = sum(run[3] for _, runs in results.values() for run in runs)
     count = sum(len(runs) for _, runs in results.values())
     print(f"{count} runs, {cpu:.0f} s of ngspice CPU for {simulated * 1e9:.0f} simulated ns "

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import sys
 import time
 
@@ -13,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
-from measure import crossings, edge_offsets, read_table, run_ngspice, wire_loads  # noqa: E402
+from measure import child_cpu_seconds, crossings, edge_offsets, read_table, run_ngspice, wire_loads  # noqa: E402
 import vco  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -885,8 +884,7 @@ def main():
         except (BenchError, RuntimeError, ValueError) as error:
             log(f"failed: {error}")
             sys.exit(1)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log(f"wall time {time.time() - started:.0f} s, ngspice CPU {(usage.ru_utime + usage.ru_stime) / 60:.1f} minutes")
+        log(f"wall time {time.time() - started:.0f} s, ngspice CPU {child_cpu_seconds() / 60:.1f} minutes")
 
 
 if __name__ == "__main__":

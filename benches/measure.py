@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -14,6 +15,12 @@ def header_vdd(header):
     if not found:
         raise ValueError(f"{header}: sets no vdd parameter")
     return float(found[-1])
+
+
+def child_cpu_seconds():
+    """CPU time of the finished child processes (the ngspice runs) so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def defined_cells(netlist):

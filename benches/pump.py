@@ -3,8 +3,6 @@
 
 import math
 import os
-import re
-import resource
 import sys
 import time
 
@@ -408,11 +406,6 @@ def plausible_gain(gain, band):
     return gain
 
 
-def _cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main_dac():
     """Residue DAC gain at k = 1, 8 and 15, code 18, cp held at vdd/2."""
     header = os.environ["SIGNOFF_HEADER"]
@@ -440,11 +433,11 @@ def main():
     if missing:
         raise SystemExit(f"pump bench: the netlist lacks {', '.join(sorted(missing))}")
     vdd = header_vdd(header)
-    started, cpu_before = time.time(), _cpu_seconds()
+    started, cpu_before = time.time(), measure.child_cpu_seconds()
 
     # the oscillator first, then the three loops
     band, kvco, searched = measured_gain(header, netlist, cells, vdd, workdir)
-    gain_cpu = _cpu_seconds() - cpu_before
+    gain_cpu = measure.child_cpu_seconds() - cpu_before
     code = trim_code(kvco)
     tunes = {"lo": 0.4, "mid": vdd / 2, "hi": vdd - 0.4}
     results = {name: run_loop(header, netlist, cells, vdd, kvco, code, tune, os.path.join(workdir, f"loop_{name}"))
@@ -460,7 +453,7 @@ def main():
     print(f"phase_error_ps = {worst(r[0] for r in results.values()) * 1e12:.3f}")
     print(f"spur_dbc = {max(r[1] for r in results.values()):.2f}")
 
-    cpu = _cpu_seconds() - cpu_before
+    cpu = measure.child_cpu_seconds() - cpu_before
     print(f"gain_bands_run = {searched}")
     print(f"gain_cpu_s = {gain_cpu:.1f}")
     print(f"loop_cpu_s_per_ns = {(cpu - gain_cpu) / (sum(r[2] for r in results.values()) * 1e9):.3f}")

@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import sys
 import time
 
@@ -357,11 +356,6 @@ def divider_run(header, netlist, workdir, modulus):
     return modulus, slips, cycles, measure.frequency(t, vd, 0.0, settle, t[-1]), stop
 
 
-def _cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -369,7 +363,7 @@ def main():
     vdd = header_vdd(header)
     tunes = standard_tunes(vdd)
     has_divider = "mmd" in defined_cells(netlist)
-    started, cpu_before = time.time(), _cpu_seconds()
+    started, cpu_before = time.time(), measure.child_cpu_seconds()
 
     load = mmd_input(header, netlist, workdir) if has_divider else None
     if load:
@@ -426,7 +420,7 @@ def main():
             for index, tune in enumerate(tunes):
                 handle.write(f"{band},{tune:.5f},{freq[band, index]:.6e}\n")
 
-    cpu = _cpu_seconds() - cpu_before
+    cpu = measure.child_cpu_seconds() - cpu_before
     print(f"ngspice cpu {cpu:.0f} s for {simulated * 1e9:.0f} ns simulated, "
           f"{cpu / (simulated * 1e9):.3f} s per ns; wall {time.time() - started:.0f} s")
     return 0
