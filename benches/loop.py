@@ -509,6 +509,12 @@ def filter_columns(bench, prefix):
 # The tank starts 2 x KICK apart, which sets unequal coil currents in the operating point.
 KICK = 0.01
 
+# Divider start state, in units of vdd. While its clock is low a TSPC flop holds its output on the
+# node's own capacitance, so at DC only leakage and gmin set it. At ff and -40 C that left ngspice
+# without an operating point, so the .ic holds these outputs. The levels put ck2 and ck3 low like
+# ck1, which leaves exactly these nodes floating.
+DIVIDER_START = {"a1": 0, "b1n": 0, "m1n": 1, "a2": 0, "b2n": 0, "m2n": 1, "a3": 0, "b3n": 0, "m3n": 1}
+
 # The transistor runs take the oscillator bench's step and method (trap, 50 steps an oscillator
 # cycle), so the behavioural oscillator, fitted to that bench's curves, runs where the transistor
 # tank does. Trap runs a 3 GHz tank about 0.13 % slow at this step; at 20 ps it was 1 %.
@@ -580,6 +586,7 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
     ic = [f"v(xpll.cp)={state['cp']:.6f}", f"v(xpll.tune)={state['tune']:.6f}",
           f"v(xpll.outp)={vdd + KICK:.4f}", f"v(xpll.outn)={vdd - KICK:.4f}"]
     ic += [f"v(xpll.xfilter.{node})={state[node]:.6f}" for node in bench["filter_nodes"]]
+    ic += [f"v(xpll.xmmd.{node})={level * vdd:.4f}" for node, level in DIVIDER_START.items()]
     lines.append(".ic " + " ".join(ic))
     outputs = ["v(ref)", "v(div)", "v(xpll.outp)", "v(xpll.outn)", "i(vsupply)"]
     outputs += list(filter_columns(bench, "xpll.").values())

@@ -228,6 +228,8 @@ def test_transistor_deck_holds_the_detector_until_release():
     assert "pwl(0 0 3.000000e-09 0 3.040000e-09 1.8)" in released
     assert "v(xpll.outp)=1.8100 v(xpll.outn)=1.7900" in released
     assert "v(xpll.xfilter.cz)=0.920000" in released
+    assert "v(xpll.xmmd.a2)=0.0000" in released
+    assert "v(xpll.xmmd.m3n)=1.8000" in released
 
 
 # transistor run checks
