@@ -528,12 +528,11 @@ SHUNTS = (1e13, 1e12, 1e14)
 # pre-runs match the filter state LEAD before that edge to the settling run's, and compare the
 # oscillator with the behavioural one over FREE_WINDOW before it.
 EARLIEST_EDGE = 12e-9
-FREE_STOP = 18e-9
+# long enough for one whole divider cycle after EARLIEST_EDGE
+FREE_STOP = 24e-9
 LEAD = 2e-9
 FREE_WINDOW = 8e-9
 HELD_WINDOW = 1e-9
-# The modulator's flush is through by then.
-HANDOVER = 2.6e-9
 # Pre-runs at most, and what counts as matched. A frequency count over FREE_WINDOW is good to
 # about 50 ppm. C2 runs into C1 within 10 ns, so cp may miss by more than cz.
 PRE_RUNS = 3
@@ -560,16 +559,10 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
              "xpll " + " ".join(ports[name] for name in PLL_PORTS) + " pll",
              "cload clk_out 0 100f"]
     if mode == "fraction":
-        lines.append(modulator_instance(workdir, "div", ["pm0", "pm1", "pm2", "pm3"], ["rm0", "rm1", "rm2", "rm3"]))
-
-        # The divider may take its first modulus within 3 ns, before the modulator is out of
-        # its flush, so p and r hold their integer levels through kit muxes until then.
-        lines.append(f"vgo_src go_src 0 pwl(0 0 {HANDOVER:.6e} 0 {HANDOVER + 40e-12:.6e} {vdd})")
-        lines.append("xgo go_src 0 0 vddb vddb go sky130_fd_sc_hd__buf_2")
-        for bit in range(4):
-            lines.append(f"xmux_p{bit} {wiring[f'p{bit}']} pm{bit} go 0 0 vddb vddb p{bit} sky130_fd_sc_hd__mux2_1")
-            if dac_on:
-                lines.append(f"xmux_r{bit} {wiring[f'r{bit}']} rm{bit} go 0 0 vddb vddb r{bit} sky130_fd_sc_hd__mux2_1")
+        # The divider may count its first cycles at N = 16 before the modulator is out of its
+        # flush. They fall in the free-running start, long before the loop closes.
+        lines.append(modulator_instance(workdir, "div", ["p0", "p1", "p2", "p3"],
+                                        ["r0", "r1", "r2", "r3"] if dac_on else ["rm0", "rm1", "rm2", "rm3"]))
 
     # The detector stays in reset through its own enable until shortly before the divider edge
     # that the run is lined up on, so it starts with up and dn low. Without a release time the

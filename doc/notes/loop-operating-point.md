@@ -14,7 +14,7 @@ The same construction rules out a start with `uic` from node voltages solved els
 
 ## Fix
 
-The transistor decks use a shunt of 10 Tohm (`.options rshunt=1e13`), 500 times the inductor's reactance, with outp and outn nodeset at vdd. The varactors then lose less than 0.2 % of their Q to the shunt. The full loop's operating point converges in gmin stepping, and the oscillator runs at 2997 MHz at tune 0.937 V (band 6, tt), which matches the oscillator bench. The convergence still depends on the deck: at 100 Tohm the integer deck converged and the fractional deck (with the modulator and the muxes) did not, while 10 Tohm and 1 Tohm converged the fractional deck. The free-running pre-run therefore tries 10, 1 and 100 Tohm in turn, and the run that closes the loop uses the value that worked, so that both start from the same operating point.
+The transistor decks use a shunt of 10 Tohm (`.options rshunt=1e13`), 500 times the inductor's reactance, with outp and outn nodeset at vdd. The varactors then lose less than 0.2 % of their Q to the shunt. The full loop's operating point converges in gmin stepping, and the oscillator runs at 2997 MHz at tune 0.937 V (band 6, tt), which matches the oscillator bench. The convergence still depends on the deck: at 100 Tohm the integer deck converged and the fractional deck (with the modulator and the kit muxes it had then) did not, while 10 Tohm and 1 Tohm converged the fractional deck. The free-running pre-run therefore tries 10, 1 and 100 Tohm in turn, and the run that closes the loop uses the value that worked, so that both start from the same operating point.
 
 The top level has a second enable, `en_detect`, for the detector alone. It is held low through the operating point, so the detector starts in reset. The bench releases it 1.5 ns before the divider edge that the run is lined up on, or at 300 ps if that edge comes sooner. The free-running pre-runs keep it low, so the loop stays open while they measure the oscillator and find that edge.
 
