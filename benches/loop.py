@@ -535,7 +535,7 @@ FREE_WINDOW = 8e-9
 HELD_WINDOW = 1e-9
 # Pre-runs at most, and what counts as matched. A frequency count over FREE_WINDOW is good to
 # about 50 ppm. C2 runs into C1 within 10 ns, so cp may miss by more than cz.
-PRE_RUNS = 3
+PRE_RUNS = 4
 MATCHED_PPM = 50
 MATCHED_VOLTS = {"cp": 2e-3, "cz": 0.5e-3}
 
@@ -630,12 +630,28 @@ def free_running(bench, band, code, state, mode, workdir, dac_on, moved=0.0, shu
             "updates": updates, "shunt": tried}
 
 
-def initial_state(state, target, held, start):
+def difference_decay(start, tune_farads):
+    """How much of a cp to cz difference set at the start is left LEAD before the lined-up edge:
+    C2 and the tune port discharge into C1 through R1."""
+    near = C2_FARADS + tune_farads
+    return math.exp(-(start - LEAD) / (R1 * C1_FARADS * near / (C1_FARADS + near)))
+
+
+def measured_decay(before, after, held_before, held_after):
+    """The decay of the cp to cz difference seen between two pre-runs, or None where the start
+    difference hardly moved or the answer is not a decay."""
+    moved = (after["cp"] - after["cz"]) - (before["cp"] - before["cz"])
+    if abs(moved) < 1e-3:
+        return None
+    decay = ((held_after["cp"] - held_after["cz"]) - (held_before["cp"] - held_before["cz"])) / moved
+    return decay if 0.02 < decay < 1 else None
+
+
+def initial_state(state, target, held, decay):
     """Next initial filter state from a pre-run that held `held` where `target` was wanted: the
     charge is moved by what the pre-run missed, and the cp to cz difference too, scaled up by its
-    decay through R1 over the pre-run."""
+    decay over the pre-run."""
     total = C1_FARADS + C2_FARADS
-    decay = math.exp(-(start - LEAD) / (R1 * C1_FARADS * C2_FARADS / total))
     error = {node: target[node] - held[node] for node in ("cp", "cz")}
     common = (C2_FARADS * error["cp"] + C1_FARADS * error["cz"]) / total
     difference = (error["cp"] - error["cz"]) / decay
@@ -654,7 +670,7 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
     # state is moved by the frequency difference to the behavioural oscillator, and the start
     # state is set so that the state LEAD before the lined-up edge is the settling run's.
     state = handoff(bench, settling, mode, 0, LEAD)
-    shift, shunt = 0.0, None
+    shift, shunt, previous = 0.0, None, None
     for attempt in range(1, PRE_RUNS + 1):
         pre = free_running(bench, band, code, state, mode, workdir, dac_on, shift, shunt)
         shunt, start = pre["shunt"], pre["start"]
@@ -676,7 +692,11 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
             log(f"note: the pre-runs left the start {ppm:+.0f} ppm from the behavioural oscillator, "
                 + ", ".join(f"{node} {misses[node] * 1e3:+.2f} mV" for node in misses) + " from the settled state")
             break
-        state = initial_state(state, wanted, pre["held"], start)
+        decay = difference_decay(start, bench["tune_farads"])
+        if previous:
+            decay = measured_decay(previous[0], state, previous[1], pre["held"]) or decay
+        previous = (state, pre["held"])
+        state = initial_state(state, wanted, pre["held"], decay)
 
     delay = start - target["offset"] + step - bench["chain_delay"]
     stop = delay + bench["chain_delay"] + (cycles - 0.5) * PERIOD

@@ -329,7 +329,7 @@ def test_initial_state_moves_the_charge():
     state = {"cp": 0.9, "cz": 0.9, "tune": 0.9, "offset": 1e-12}
     held = {"cp": 0.905, "cz": 0.905, "tune": 0.905}
     target = {"cp": 0.91, "cz": 0.91, "tune": 0.91}
-    moved = loop.initial_state(state, target, held, 32e-9)
+    moved = loop.initial_state(state, target, held, 0.3)
     assert moved["cz"] == pytest.approx(0.905)
     assert moved["cp"] == pytest.approx(0.905)
     assert moved["offset"] == 1e-12
@@ -339,10 +339,29 @@ def test_initial_state_scales_the_difference_by_its_decay():
     state = {"cp": 0.9, "cz": 0.9, "tune": 0.9}
     held = {"cp": 0.9, "cz": 0.9, "tune": 0.9}
     target = {"cp": 0.902, "cz": 0.9, "tune": 0.902}
-    moved = loop.initial_state(state, target, held, 12e-9)
-    tau = 7e3 * 48e-12 * 1.5e-12 / 49.5e-12
-    difference = 0.002 / math.exp(-10e-9 / tau)
-    assert moved["cp"] - moved["cz"] == pytest.approx(difference, rel=1e-6)
+    moved = loop.initial_state(state, target, held, 0.25)
+    assert moved["cp"] - moved["cz"] == pytest.approx(0.008, rel=1e-6)
     # the charge is the held one plus the target's
     charge = 1.5e-12 * (moved["cp"] - 0.9) + 48e-12 * (moved["cz"] - 0.9)
     assert charge == pytest.approx(1.5e-12 * 0.002, rel=1e-6)
+
+
+def test_difference_decay_through_r1():
+    tau = 7e3 * 48e-12 * 2e-12 / 50e-12
+    assert loop.difference_decay(12e-9, 0.5e-12) == pytest.approx(math.exp(-10e-9 / tau), rel=1e-9)
+    assert loop.difference_decay(22e-9, 0.5e-12) < loop.difference_decay(12e-9, 0.5e-12)
+
+
+def test_measured_decay_between_two_pre_runs():
+    before, after = {"cp": 0.90, "cz": 0.90}, {"cp": 0.93, "cz": 0.90}
+    held_before, held_after = {"cp": 0.90, "cz": 0.91}, {"cp": 0.91, "cz": 0.91}
+    assert loop.measured_decay(before, after, held_before, held_after) == pytest.approx(1 / 3)
+    # swapped runs give the same slope
+    assert loop.measured_decay(after, before, held_after, held_before) == pytest.approx(1 / 3)
+
+
+def test_measured_decay_refuses_what_is_no_decay():
+    same = {"cp": 0.90, "cz": 0.90}
+    assert loop.measured_decay(same, same, same, same) is None
+    before, after = {"cp": 0.90, "cz": 0.90}, {"cp": 0.93, "cz": 0.90}
+    assert loop.measured_decay(before, after, {"cp": 0.91, "cz": 0.91}, {"cp": 0.90, "cz": 0.91}) is None
