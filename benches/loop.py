@@ -451,7 +451,9 @@ def first_edge(deck, workdir, name, output, vdd):
 
 
 def chain_delay(bench, workdir):
-    """Reference source to pfd input, through the bench's buffers into the pfd's own input."""
+    """From the start of the reference source's edge to its crossing at the pfd input, through the
+    source's own rise, the bench's buffers and the pfd's input load. A reference whose source starts
+    at delay crosses at delay plus this."""
     vdd = bench["vdd"]
     deck = "\n".join([
         "* reference chain", f".include {bench['header']}", f".include {bench['netlist']}",
@@ -460,7 +462,7 @@ def chain_delay(bench, workdir):
         tran(4e-9, 2e-12, ["v(ref)"], "chain.txt")])
     run_ngspice(deck, workdir, "chain", outputs=("chain.txt",))
     table = read_table(os.path.join(workdir, "chain.txt"))
-    return float(edges(table, "v(ref)", vdd)[0]) - (1e-9 + 20e-12)
+    return float(edges(table, "v(ref)", vdd)[0]) - 1e-9
 
 
 def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True):
