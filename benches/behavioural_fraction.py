@@ -40,7 +40,15 @@ aosc tune osc {name}_osc
 + duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 aread [p3 p2 p1 p0 vss] [p3_d p2_d p1_d p0_d clear] {name}_read
 .model {name}_read adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1e-12 fall_delay=1e-12)
-acount [p3_d p2_d p1_d p0_d] osc clear [raw] {name}_count
+* The transistor divider sets each count from the p it took in the count before, so p is
+* latched on the output's rise, starting at N = 30.
+alatch3 p3_d raw null null p3_q null {name}_one
+alatch2 p2_d raw null null p2_q null {name}_one
+alatch1 p1_d raw null null p1_q null {name}_one
+alatch0 p0_d raw null null p0_q null {name}_zero
+.model {name}_one d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=1)
+.model {name}_zero d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)
+acount [p3_q p2_q p1_q p0_q] osc clear [raw] {name}_count
 .model {name}_count d_state(clk_delay=1e-12 reset_delay=1e-12 state_file="{table}" reset_state=0)
 abridge [raw] [soft] {name}_bridge
 .model {name}_bridge dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}}

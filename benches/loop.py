@@ -212,6 +212,17 @@ def matching_edge(div_times, updates, wanted, pattern, latest):
     return int(found[-1])
 
 
+def short_points(div_times, updates, pattern=PATTERN):
+    """Pattern points (update counts at the cycle's first edge, modulo the pattern) of the divider
+    cycles that count 29, told by their length."""
+    div_times = np.asarray(div_times, dtype=float)
+    updates = np.asarray(updates)
+    if div_times.size < 2 or div_times.shape != updates.shape:
+        raise ValueError("short_points: need two or more edges, each with its update count")
+    short = np.diff(div_times) < 29.5 / FRACTION_RATIO * PERIOD
+    return sorted({int(point) % pattern for point in updates[:-1][short]})
+
+
 def nearest_offset(ref_times, time):
     """A divider edge's offset from the nearest reference edge."""
     ref_times = np.asarray(ref_times, dtype=float)
@@ -481,6 +492,8 @@ def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True):
     if mode == "fraction":
         release = float(edges(table, "v(rst_n)", vdd)[0])
         run["updates"] = modulator_updates(edges(table, "v(clk_mod)", vdd, "fall"), release, run["div"])
+        last = run["div"] >= run["div"][-1] - PATTERN * PERIOD - 0.5 * PERIOD
+        run["short_points"] = short_points(run["div"][last], run["updates"][last])
     else:
         run["updates"] = np.zeros(run["div"].size, dtype=int)
     return run
@@ -701,7 +714,7 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
         state = initial_state(state, wanted, pre["held"], decay)
 
     delay = start - target["offset"] + step - bench["chain_delay"]
-    stop = delay + bench["chain_delay"] + (cycles - 0.5) * PERIOD
+    stop = delay + bench["chain_delay"] + (cycles + 0.5) * PERIOD
     deck = transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on, start - 1.5e-9, shunt)
     text = run_ngspice(deck, workdir, "lock", outputs=("lock.txt",))
     table = read_table(os.path.join(workdir, "lock.txt"))
@@ -720,7 +733,7 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
     osc = table["v(xpll.outp)"] - table["v(xpll.outn)"]
     osc_times = crossings(table["time"], osc, 0.0, "rise")
     return {"ref": ref_times, "div": div_times, "osc": osc_times, "offsets": edge_offsets(ref_times, div_times),
-            "settled": target["offset"], "table": table, "cpu": analysis_seconds(text),
+            "settled": target["offset"], "updates": pre["updates"], "table": table, "cpu": analysis_seconds(text),
             "stop": float(table["time"][-1])}
 
 
@@ -827,7 +840,7 @@ def fraction(log):
 
     # settling runs, residue DAC on and off
     # Started without a phase error: this run only sets the state the transistor run starts from.
-    limit = 4 * PATTERN
+    limit = 3 * PATTERN
     settling = {dac: settle(bench, "fraction", band, tune, code, 0.0, limit, os.path.join(rundir, f"settle_dac_{dac}"),
                             dac == "on")
                 for dac in ("on", "off")}
@@ -875,6 +888,9 @@ def fraction(log):
     ripple = deviation_rms(table["time"], table["v(xpll.tune)"], start, stop)
     errors = pattern_count_errors(counts)
     print(f"count_errors = {errors}")
+    transistor_points = sorted({(lock["updates"] + cycle) % PATTERN for cycle in np.nonzero(counts == 29)[0]})
+    log(f"short cycles at pattern points {transistor_points} on transistors, {settling['on']['short_points']} "
+        "in the settling run")
     print(f"pattern_on_rms_ps = {rms * 1e12:.2f}")
     print(f"pattern_on_tune_rms_mv = {ripple * 1e3:.3f}")
     print(f"pattern_on_pp_ps = {spread * 1e12:.2f}")
@@ -883,6 +899,8 @@ def fraction(log):
     failures = []
     if errors:
         failures.append(f"{errors} divider cycles of the transistor run broke the pattern of one 29 in {PATTERN}")
+    if transistor_points != settling["on"]["short_points"]:
+        failures.append("the transistor divider counts 29 at another point of the pattern than the behavioural one")
     if unsettled:
         failures.append("a settling run did not settle")
     if failures:

@@ -365,3 +365,21 @@ def test_measured_decay_refuses_what_is_no_decay():
     assert loop.measured_decay(same, same, same, same) is None
     before, after = {"cp": 0.90, "cz": 0.90}, {"cp": 0.93, "cz": 0.90}
     assert loop.measured_decay(before, after, {"cp": 0.91, "cz": 0.91}, {"cp": 0.90, "cz": 0.91}) is None
+
+
+def test_short_points_finds_the_29_cycle():
+    lengths = np.full(70, 30 / 2998.4375e6)
+    lengths[[5, 69]] = 29 / 2998.4375e6
+    div = np.concatenate(([0.0], np.cumsum(lengths)))
+    updates = np.arange(div.size) + 60
+    assert loop.short_points(div, updates) == [1]
+
+
+def test_short_points_of_an_integer_run():
+    div = np.arange(80) * 10e-9
+    assert loop.short_points(div, np.arange(80)) == []
+
+
+def test_short_points_refuses_unequal_lists():
+    with pytest.raises(ValueError, match="update count"):
+        loop.short_points([0.0, 10e-9, 20e-9], [0, 1])
