@@ -530,9 +530,8 @@ KICK = 0.01
 # ck1, which leaves exactly these nodes floating.
 DIVIDER_START = {"a1": 0, "b1n": 0, "m1n": 1, "a2": 0, "b2n": 0, "m2n": 1, "a3": 0, "b3n": 0, "m3n": 1}
 
-# The transistor runs take the oscillator bench's step and method (trap, 50 steps an oscillator
-# cycle), so the behavioural oscillator, fitted to that bench's curves, runs where the transistor
-# tank does. Trap runs a 3 GHz tank about 0.13 % slow at this step; at 20 ps it was 1 %.
+# The transistor runs take the oscillator bench's step and method (trap, 8 ps), so the behavioural
+# oscillator, fitted to that bench's curves, runs where the transistor tank does.
 TRANSISTOR_STEP = vco.STEP
 
 # rshunt values tried in turn until the operating point converges

@@ -20,7 +20,8 @@ BANDS = range(16)
 # bias ladder start settled; a step in one run would need tens of ns to settle (see the design notes).
 KICK = 0.3e-9
 WINDOW = (7e-9, 10e-9)
-STEP = 6.6e-12
+# Trap runs a 3 GHz tank (2 pi f h)^2 / 12 slow, 0.19 % at this step. The loop's transistor runs use it too.
+STEP = 8e-12
 
 # tune-port capacitance: a small step after the frequency window, charge counted until it settles
 CAP_STEP_V = 0.05

@@ -10,6 +10,6 @@ Trap integration runs an LC tank slow by about (2πf·h)²/12. At 20 ps that is 
 
 ## Fix
 
-The transistor runs now take the oscillator bench's own step and method (`vco.STEP`, 6.6 ps, trap, 50 steps an oscillator cycle), so the behavioural oscillator is fitted at exactly the step that the transistor run uses. A trial of the integer deck at tt then cost 3.4 s of ngspice a simulated ns (240 s for 70 ns), so the 50-cycle run takes about 30 minutes and the 74-cycle fractional run about 45.
+The transistor runs now take the oscillator bench's own step and method (`vco.STEP`, trap), so the behavioural oscillator is fitted at exactly the step that the transistor run uses. A trial of the integer deck at tt cost 3.4 s of ngspice a simulated ns at 6.6 ps (240 s for 70 ns), so the 50-cycle run took about 30 minutes and the 74-cycle fractional run about 50. With the fractional bench the longest of the sign-off and starting only after the pump's mismatch samples, the step of both benches is now 8 ps, where trap runs a 3 GHz tank 0.19 % slow, inside the 0.2 % we allow, for about a sixth less time.
 
 What remained between the two was the top level's loading. In the first pre-run at tt the transistor oscillator ran 1041 ppm below the behavioural one at the same tune, because the oscillator bench left out the 12 fF of estimated wire on each of outp and outn, which alone is worth about 2300 ppm. The oscillator bench now carries the same wire loads as `circuits/pll.spice`, and the first fractional pre-run at tt then found the transistor oscillator 1229 ppm above the behavioural one. That rest comes from the divider's input, which the oscillator bench takes as its small-signal equivalent at 3 GHz. The pre-runs measure it and move the filter state by about 30 mV, and the second pre-run came within 100 ppm.
