@@ -185,8 +185,10 @@ that the revision was checked against.
      - blocks the loop
      - p and r hold integer levels until the modulator is through its flush. The bench counts the
        modulator's updates at the lined-up edge and takes the settling run's state and offset at the last
-       edge at the same point of the pattern. Any cycle that breaks the pattern of one 29 in 64 fails the
-       bench, and so does an integer cycle that is not 30 or a first correction of the wrong sign.
+       edge at the same point of the pattern. The behavioural divider takes p a count ahead, as the
+       transistor divider does, and the bench fails when the two count 29 at different points of the
+       pattern. Any cycle that breaks the pattern of one 29 in 64 fails the bench, and so does an integer
+       cycle that is not 30 or a first correction of the wrong sign.
      - ``lock_typical`` and the fraction bench's count check; ``lock_corners`` and the loop bench's count and
        sign checks.
    * - 18
