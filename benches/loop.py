@@ -893,7 +893,7 @@ def fraction(log):
     ripple = deviation_rms(table["time"], table["v(xpll.tune)"], start, stop)
     errors = pattern_count_errors(counts)
     print(f"count_errors = {errors}")
-    transistor_points = sorted({(lock["updates"] + cycle) % PATTERN for cycle in np.nonzero(counts == 29)[0]})
+    transistor_points = sorted({int(lock["updates"] + cycle) % PATTERN for cycle in np.nonzero(counts == 29)[0]})
     log(f"short cycles at pattern points {transistor_points} on transistors, {settling['on']['short_points']} "
         "in the settling run")
     print(f"pattern_on_rms_ps = {rms * 1e12:.2f}")

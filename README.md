@@ -21,24 +21,43 @@ counter. With the shipped setting (F = 1008, M = 104) the output sweeps from 299
 
 ## Results
 
-Figures are from the schematic with estimated wire loads; nothing is drawn yet. "CI" means the sign-off run
-of `.ci/run` (`signoff run signoff/pilotspread.toml`); the loop rows come from `make lock`, which CI does not
-run. `signoff/pending` lists every row not met and every part not yet built.
+Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
+one sign-off run of `.ci/run` in a fresh clone (`signoff run signoff/pilotspread.toml`, 8 cores). The loop rows
+come from the loop and fraction benches: the settling run has a behavioural oscillator and divider with every
+other block on transistors, and the transistor runs have every block on transistors. `signoff/pending` lists
+every row not met and every part not yet built.
 
-| row | limit | tt | ss | ff | run |
+| row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| vco_low_end, lowest frequency (GHz) | ≤ 2.95 | 2.756 | 2.626 | 2.904 | CI, vco bench |
-| vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.214 | 3.064 | 3.368 | CI, vco bench |
-| vco_band_overlap (MHz) | ≥ 40 | 75.6 | 53.0 | 89.7 | CI, vco bench |
-| divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | CI, vco bench |
-| divider_speed (GHz) | ≥ 3.5 | 5.0, top of search | 4.9 | 5.0, top of search | CI, divider bench |
-| reference_spur (dBc) | ≤ -40, stretch -45 at tt | -80.0 | -77.5 | -82.6 | CI, pump bench |
-| static_phase_error_corners (ps) | ±40 | -11.9 | -24.3 | +5.8 | CI, pump bench |
-| static_phase_error, 30 samples (ps) | mean ± 3 sigma within ±40 | +58.7 / -79.0, not met | | | CI, pump bench, 27 samples settled |
-| settling (ps) | ≤ 50 | 8.2 | not run | not run | loop bench at tt, behavioural oscillator and divider, the rest schematic |
-| lock_corners (ps) | ≤ 50 | 47.8 | not run | not run | transistor run of the loop bench at tt with a 6.67 ps step, before the change to 20 ps |
-| power (mW) | ≤ 35 | 15.4 | | | the same transistor run |
-| lock_typical (ppm) | ≤ 30 | no figure yet | | | the fractional transistor run has not yet run to the end (`make lock`) |
+| vco_low_end, lowest frequency (GHz) | ≤ 2.95 | 2.749 | 2.620 | 2.896 | vco |
+| vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.204 | 3.055 | 3.357 | vco |
+| vco_band_overlap (MHz) | ≥ 40 | 75.1 | 52.7 | 89.0 | vco |
+| divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco |
+| divider_speed (GHz) | ≥ 3.5 | 5.0, top of search | 4.9 | 5.0, top of search | divider |
+| reference_spur (dBc) | ≤ -40, stretch -45 at tt | -80.1 | -77.4 | -82.5 | pump |
+| static_phase_error_corners (ps) | ±40 | -12.2 | -24.3 | +5.7 | pump |
+| static_phase_error, 30 samples (ps) | mean ± 3 sigma within ±40 | -11.0 mean, +56.6 / -78.6 at 3 sigma over 27 samples, not met | | | pump |
+| settling (ps) | ≤ 50 | 2.6 | 10.4 | 10.9 | loop, settling run |
+| lock_corners (ps) | ≤ 50 | 41.8 | 39.4 | 41.2 | loop, transistor run, 200 ps step |
+| power (mW) | ≤ 35 | 15.4 | 14.1 | 17.8 | loop, transistor run (bound at tt) |
+| lock_typical (ppm) | ≤ 30 | 11.8, see below | | | fraction, transistor run, F = 1008 |
+
+The lock_typical figure is the mean oscillator frequency over one whole modulator pattern of the fractional
+transistor run, 2998.4729 MHz against 2998.4375 MHz, every cycle counting 29 or 30 in the pattern of the
+settling run. The fraction bench printed it in that sign-off run and then exited non-zero, because its
+settling run with the residue DAC off, which only gives unbound figures, had not settled in three patterns
+(pattern means 1.9, -7.4 and -2.2 ps). That run now has four patterns and no longer fails the bench. The
+whole sign-off has not been rerun since.
+
+In the fractional settling run at tt the residue DAC brings the tune ripple over a pattern from 25.5 mV rms
+(DAC off, last of three patterns) to 6.3 mV rms (DAC on), with a behavioural oscillator and divider and the
+rest schematic. The static phase error under mismatch is taken from the figures that the 27 settled samples
+printed, because signoff gives no statistic while three runs have no value. The oscillator bench's tuning
+curves and the tune-port capacitance of each band are printed as unbound figures. The pumpdac, bias, filter and
+outbuf benches have no row, so signoff does not run them (`make bench BENCH=pumpdac` runs one).
+
+That sign-off run took 94 minutes on 8 cores and 437 CPU minutes. signoff starts the benches in the order of
+the rows, so the fraction bench, the longest at about 70 minutes, starts only after the pump's 33 runs.
 
 The model, the rest of the logic, the noise budget, the layout of the divider and the bring-up code are not
 built yet, so their rows stand in `signoff/pending`.
@@ -50,14 +69,21 @@ SKY130 kit under `$PDK_ROOT`):
 
 | command | what it does |
 |---|---|
-| `make lock` | the typical-corner lock: the loop bench (block measurement, settling run, transistor run from lock) and the fractional transistor run with the modulator in the loop, about 1.5 hours |
-| `make test` | unit tests of the measurements and the modulator testbench |
+| `make lock` | the typical-corner lock: the fractional loop bench at tt, with its block measurements, settling runs with the residue DAC on and off, and 10 + 64 reference cycles on transistors with the modulator through d_cosim, about 70 minutes |
+| `make test` | unit tests of the measurements and the modulator testbenches |
 
-`make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop at
-ss and ff. The loop benches live in `benches/loop.toml`, which adds them to the sign-off configuration, because
-a transistor loop run takes 30 to 60 minutes a corner under CI's load. `.ci/run` is what CI runs: it installs the
-Python packages, builds the modulator from source, runs `make test` and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+`make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop
+bench at tt, ss and ff, about 40 minutes a corner. `.ci/run` is what CI runs: it installs the packages, builds
+the modulator from source, runs `make test` and then `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
+and samples over the cores.
+
+The loop is shown in two runs. The settling run has the oscillator and divider behavioural, fitted to the
+loop bench's own measurement of them at that corner, and settles from a preset band and tune with a 1 ns
+phase error. The transistor run then starts from that state, every block on transistors, at the oscillator
+bench's 8 ps step. Free-running pre-runs with the detector held in reset move the filter state until the
+transistor oscillator matches the behavioural one and the state matches the settling run's at the same point
+of the modulator's pattern, and the loop closes on the first divider edge after 12 ns.
 
 The project needs the `signoff` command installed on the machine. It runs the benches at the typical, slow
 and fast corners and holds each figure to the specification. Its last line is the verdict, and only

@@ -11,3 +11,7 @@ The test compared the mean over a sliding window of 64 cycles with the window 64
 ## Fix
 
 The bench now takes whole 64-cycle pattern means, counted back from the last reference edge. A run has settled when the last two pattern means agree within 5 ps, and the settling runs last 320 cycles (five patterns). For each DAC setting the bench also prints the last pattern's mean offset and the rms of the tune voltage about its mean over that pattern (`pattern_on_tune_rms_mv`, `pattern_off_tune_rms_mv`). The tune ripple is where the DAC's cancellation shows.
+
+## Three patterns, then four for the DAC-off run
+
+To shorten the sign-off's longest path the settling runs were cut to three patterns. In the next sign-off run the DAC-on run settled at cycle 129 (pattern means 173.0, 172.8 and 172.9 ps), but the DAC-off run had not (1.9, -7.4 and -2.2 ps), and the bench failed after it had printed `vco_error_ppm`. Without the DAC the loop's slow tail still moves the pattern mean by about 5 ps after three patterns. The DAC-off run now has four patterns. It only gives unbound figures, so when it has not settled the bench says so in its log, prints none of its figures and goes on. The DAC-on run, whose state the transistor run starts from, must still settle.
