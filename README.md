@@ -47,11 +47,12 @@ transistor run, 2998.4729 MHz against 2998.4375 MHz, every cycle counting 29 or 
 settling run. The fraction bench printed it in that sign-off run and then exited non-zero, because its
 settling run with the residue DAC off, which only gives unbound figures, had not settled in three patterns
 (pattern means 1.9, -7.4 and -2.2 ps). That run now has four patterns and no longer fails the bench. The
-whole sign-off has not been rerun since.
+same deck run by hand to four patterns settled (fourth pattern mean -3.8 ps), but the whole sign-off has not
+been rerun since.
 
-In the fractional settling run at tt the residue DAC brings the tune ripple over a pattern from 25.5 mV rms
-(DAC off, last of three patterns) to 6.3 mV rms (DAC on), with a behavioural oscillator and divider and the
-rest schematic. The static phase error under mismatch is taken from the figures that the 27 settled samples
+In the fractional settling run at tt the residue DAC brings the tune ripple over a pattern from 25.7 mV rms
+(DAC off, fourth pattern of that hand run) to 6.3 mV rms (DAC on, sign-off run), with a behavioural oscillator
+and divider and the rest schematic. The static phase error under mismatch is taken from the figures that the 27 settled samples
 printed, because signoff gives no statistic while three runs have no value. The oscillator bench's tuning
 curves and the tune-port capacitance of each band are printed as unbound figures. The pumpdac, bias, filter and
 outbuf benches have no row, so signoff does not run them (`make bench BENCH=pumpdac` runs one).

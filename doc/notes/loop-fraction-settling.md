@@ -14,4 +14,4 @@ The bench now takes whole 64-cycle pattern means, counted back from the last ref
 
 ## Three patterns, then four for the DAC-off run
 
-To shorten the sign-off's longest path the settling runs were cut to three patterns. In the next sign-off run the DAC-on run settled at cycle 129 (pattern means 173.0, 172.8 and 172.9 ps), but the DAC-off run had not (1.9, -7.4 and -2.2 ps), and the bench failed after it had printed `vco_error_ppm`. Without the DAC the loop's slow tail still moves the pattern mean by about 5 ps after three patterns. The DAC-off run now has four patterns. It only gives unbound figures, so when it has not settled the bench says so in its log, prints none of its figures and goes on. The DAC-on run, whose state the transistor run starts from, must still settle.
+To shorten the sign-off's longest path the settling runs were cut to three patterns. In the next sign-off run the DAC-on run settled at cycle 129 (pattern means 173.0, 172.8 and 172.9 ps), but the DAC-off run had not (1.9, -7.4 and -2.2 ps), and the bench failed after it had printed `vco_error_ppm`. Without the DAC the loop's slow tail still moves the pattern mean by about 5 ps after three patterns. The DAC-off run now has four patterns, and its deck from that sign-off run, run by hand to four patterns, settled (fourth pattern mean -3.8 ps, tune ripple 25.7 mV rms). It only gives unbound figures, so when it has not settled the bench says so in its log, prints none of its figures and goes on. The DAC-on run, whose state the transistor run starts from, must still settle.
