@@ -15,7 +15,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# typical-corner lock: the fractional transistor run, the row that the first loop closes on
+# typical-corner lock: the fractional loop bench at tt
 lock: setup rtl
 	signoff sim $(CONFIG) fraction --corner tt
 
