@@ -907,7 +907,7 @@ def fraction(log):
     if transistor_points != settling["on"]["short_points"]:
         failures.append("the transistor divider counts 29 at another point of the pattern than the behavioural one")
     if unsettled:
-        failures.append("a settling run did not settle")
+        failures.append("the settling run with the DAC on did not settle")
     if failures:
         raise BenchError("; ".join(failures))
 
