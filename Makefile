@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lock loop-corners test unit bench signoff pending clean
+.PHONY: all setup lock loop-corners phase-noise tune-ripple test unit bench signoff pending clean
 
 all: rtl
 
@@ -24,6 +24,14 @@ loop-corners: setup rtl
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) loop --corner ss
 	signoff sim $(CONFIG) loop --corner ff
+
+# phase noise by source at tt, from the loop of the last sign-off run: doc/plots/phase_noise_tt.png
+phase-noise: setup
+	$(PYTHON) benches/plot_phase_noise.py
+
+# tune node at twice the oscillator frequency, with and without a decoupling MIM
+tune-ripple: setup
+	$(PYTHON) benches/tune_ripple.py
 
 test: setup unit rtl-test
 

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import vco  # noqa: E402
 from measure import defined_cells, header_vdd  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -46,6 +47,12 @@ KICK_STEP_CYCLES = 0.794
 START = 8e-9
 OSC_STEP = 8e-12
 BIAS_POINTS = 16
+
+# Slow tail noise reaches the phase through the mean of the tail's ISF, which is small and carries the
+# kicks' settling error, so a pushing run (2 % more tail current in one copy) checks it, and the larger
+# of the two is taken.
+PUSH_A = 2e-6
+PUSH_STOP = 20e-9
 HARMONICS = 3
 
 # Accumulation varactors swing their capacitance over about 0.3 V either side of zero bias, so the
@@ -367,15 +374,16 @@ def suffixed_wire_loads(nets, suffix):
     return lines
 
 
-def filter_block(netlist_text, suffix, tune_volts, loads=True):
-    """The filter with hold low and cp held at the locked voltage through a noiseless 1 Gohm, so it
-    starts settled and the loop's pump, an open current source, is not replaced by a low impedance."""
-    nets = {port: f"{port}{suffix}" for port in subckt_ports(netlist_text, "filter")}
+def filter_block(netlist_text, suffix, tune_volts, loads=True, cell="filter"):
+    """The filter with hold low and cp held at the locked voltage through a noiseless 10 Mohm, so it
+    starts settled and the loop's pump, an open current source, is not replaced by a low impedance.
+    Not higher, because the operating-point help's gmin of 1e-10 would then pull cp down."""
+    nets = {port: f"{port}{suffix}" for port in subckt_ports(netlist_text, cell)}
     nets.update(vdd="vdd", vss="0")
     lines = static_levels({"hold": False}, suffix)
     lines += [f"vcp{suffix} cpsrc{suffix} 0 {tune_volts:.6g}",
-              f"rcp{suffix} cpsrc{suffix} cp{suffix} 1e9 noisy=0",
-              instance(netlist_text, "filter", f"filter{suffix}", nets)]
+              f"rcp{suffix} cpsrc{suffix} cp{suffix} 1e7 noisy=0",
+              instance(netlist_text, cell, f"filter{suffix}", nets)]
     for flag in ("low", "high"):
         if flag in nets:
             lines.append(f"x{flag}load{suffix} {flag}{suffix} 0 0 vdd vdd {flag}x{suffix} sky130_fd_sc_hd__buf_1")
@@ -384,17 +392,17 @@ def filter_block(netlist_text, suffix, tune_volts, loads=True):
     return lines
 
 
-def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells):
+def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, filter_cell="filter", tap="vdd"):
     """Bias, filter, oscillator with its tail brought out, coil and the loop's loads on the outputs."""
     lines = [f"* oscillator copy {suffix}"]
     lines += bias_block(netlist_text, suffix, keep=("ivco", "ibuf"))
     lines += static_levels({f"b{bit}": level for bit, level in enumerate(band_levels(loop["band"]).values())},
                            suffix)
-    lines += filter_block(netlist_text, suffix, loop["tune"])
+    lines += filter_block(netlist_text, suffix, loop["tune"], cell=filter_cell)
     nets = {port: f"{port}{suffix}" for port in subckt_ports(netlist_text, "vco") + ["tail"]}
     nets.update(vdd="vdd", vss="0", ibias=f"ivco{suffix}")
     lines.append(instance(netlist_text + "\n" + with_tail_port(netlist_text), "vco_tail", f"osc{suffix}", nets))
-    lines.append(f"xcoil{suffix} outp{suffix} outn{suffix} vdd coil")
+    lines.append(f"xcoil{suffix} outp{suffix} outn{suffix} {tap} coil")
     lines += suffixed_wire_loads(("outp", "outn"), suffix)
     if mmd_load:
         farads, siemens = mmd_load
@@ -420,10 +428,10 @@ def kick_times(count, period, first):
     return first + spacing * np.arange(count)
 
 
-def oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop):
+def oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop, op_options=None):
     cells = defined_cells(netlist)
     lines = head("noise budget: impulse sensitivity of the oscillator", header, netlist)
-    lines += [with_tail_port(netlist_text), f'.include "{COIL}"', ".option method=trap", ""]
+    lines += [with_tail_port(netlist_text), f'.include "{COIL}"', ".option method=trap", op_options, ""]
     for suffix in ("a", "b"):
         lines += oscillator_copy(netlist_text, suffix, loop, mmd_load, cells) + [""]
 
@@ -442,6 +450,34 @@ def oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop):
               f"tran {OSC_STEP:.4g} {stop:.6e} 0 {OSC_STEP:.4g}", f"wrdata oscillator.txt {vectors}",
               ".endc", ".end", ""]
     return "\n".join(line for line in lines if line is not None)
+
+
+def pushing_deck(header, netlist, netlist_text, loop, mmd_load, stop, op_options=None):
+    """Two copies of the oscillator, copy a with PUSH_A more into its bias diode, coil taps metered."""
+    cells = defined_cells(netlist)
+    lines = head("noise budget: frequency pushing by the tail current", header, netlist)
+    lines += [with_tail_port(netlist_text), f'.include "{COIL}"', ".option method=trap", op_options, ""]
+    for suffix in ("a", "b"):
+        lines += oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, tap=f"tap{suffix}")
+        lines += [f"vtap{suffix} vdd tap{suffix} 0", ""]
+    lines.append(f"ipush vdd ivcoa {PUSH_A:.4g}")
+    vectors = "v(outpa) v(outna) v(outpb) v(outnb) i(vtapa) i(vtapb)"
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+              f"tran {OSC_STEP:.4g} {stop:.6e} 0 {OSC_STEP:.4g}", f"wrdata pushing.txt {vectors}",
+              ".endc", ".end", ""]
+    return "\n".join(line for line in lines if line is not None)
+
+
+def pushing(t, pushed, free, tap_pushed, tap_free, start, stop):
+    """Frequency change over tail current change (Hz/A) between two copies, over a window."""
+    inside = (np.asarray(t) >= start) & (np.asarray(t) <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError("pushing: too few samples in the window")
+    change = vco.mean_over(t, np.asarray(tap_pushed) - np.asarray(tap_free), start, stop)
+    if abs(change) < 1e-7:
+        raise ValueError(f"pushing: the tail current moved by only {change:.3g} A")
+    step = measure.frequency(t, pushed, 0.0, start, stop) - measure.frequency(t, free, 0.0, start, stop)
+    return step / change
 
 
 def noise_run(name, output, lines):
@@ -586,12 +622,12 @@ def budget(header, netlist, workdir, loop, log=print):
     # impulse sensitivity, one transient
     mmd_load = None
     if "mmd" in cells:
-        import vco
         mmd_load = vco.mmd_input(header, netlist, workdir)
     kicks = kick_times(KICKS_PER_NODE * len(KICK_NODES), period, START + 2e-9)
     stop = kicks[-1] + (KICK_SPACING_CYCLES - 0.5) * period
-    measure.run_ngspice(oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop),
-                        workdir, "oscillator", outputs=("oscillator.txt",))
+    # the oscillator bench's operating-point help, tried in turn
+    vco.run_deck(lambda options: oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop, options),
+                 workdir, "oscillator", ("oscillator.txt",))
     wave = measure.read_table(os.path.join(workdir, "oscillator.txt"))
     t = wave["time"]
     free = wave["v(outpb)"] - wave["v(outnb)"]
@@ -606,6 +642,19 @@ def budget(header, netlist, workdir, loop, log=print):
         if gap > 0.35 * 2 * np.pi:
             raise RuntimeError(f"the kicks at {node} leave {gap / (2 * np.pi):.2f} of the cycle unsampled")
         isf[node] = fit_isf(phases[index::len(KICK_NODES)], shifts[index::len(KICK_NODES)] / KICK_CHARGE)
+    vco.run_deck(lambda options: pushing_deck(header, netlist, netlist_text, loop, mmd_load, PUSH_STOP, options),
+                 workdir, "pushing", ("pushing.txt",))
+    push = measure.read_table(os.path.join(workdir, "pushing.txt"))
+    # vtap carries the tail's current from vdd into the coil's tap
+    pushed = pushing(push["time"], push["v(outpa)"] - push["v(outna)"], push["v(outpb)"] - push["v(outnb)"],
+                     push["i(vtapa)"], push["i(vtapb)"], START, PUSH_STOP)
+    kick_mean = isf["tail"][0]
+    push_mean = -2 * np.pi * pushed
+    log(f"# tail ISF mean {kick_mean * 1e-12:+.4f} rad/pC from the kicks, {push_mean * 1e-12:+.4f} rad/pC "
+        f"from pushing ({pushed * 1e-6:+.3f} MHz/mA)")
+    if abs(push_mean) > abs(kick_mean):
+        isf["tail"] = isf["tail"].copy()
+        isf["tail"][0] = push_mean
     points, _ = bias_points(t, wave["v(outpb)"], wave["v(outnb)"], wave["v(tailb)"], kicks[0])
     x = 2 * np.pi * np.arange(len(points)) / len(points)
     h = {node: isf_value(isf[node], x) for node in KICK_NODES}
@@ -675,4 +724,4 @@ def budget(header, netlist, workdir, loop, log=print):
             "phase_noise_dbc": {name: dbc(value) for name, value in phase.items()},
             "total_dbc": dbc(total), "free_oscillator_dbc": {name: dbc(value) for name, value in free_psd.items()},
             "free_oscillator_1mhz_dbc": at_1mhz, "tune_ripple_2f0_v": tune_ripple,
-            "isf_per_coulomb": isf, "cpu_minutes": cpu}
+            "isf_per_coulomb": isf, "tail_pushing_hz_per_a": pushed, "cpu_minutes": cpu}

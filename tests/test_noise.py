@@ -220,3 +220,41 @@ def test_coil_halves_are_read():
     series, inductance = noise.coil_series()
     assert series == pytest.approx(1.885)
     assert inductance == pytest.approx(1e-9)
+
+
+def test_pushing_takes_frequency_over_current_with_its_sign():
+    t = np.arange(0, 20e-9, 1e-12)
+    fast = np.sin(2 * np.pi * 3.0003e9 * t)
+    slow = np.sin(2 * np.pi * 3.0e9 * t)
+    more, less = np.full(t.size, 3.3e-3), np.full(t.size, 3.2e-3)
+    assert noise.pushing(t, fast, slow, more, less, 8e-9, 20e-9) == pytest.approx(3e9, rel=1e-3)
+    assert noise.pushing(t, slow, fast, more, less, 8e-9, 20e-9) == pytest.approx(-3e9, rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.pushing(t, fast, slow, more, more, 8e-9, 20e-9)
+
+
+# tune node at twice the carrier
+
+def test_beat_response_gives_the_frequency_deviation():
+    import tune_ripple
+    carrier, beat, peak = 3e9, 250e6, 0.004
+    t = np.arange(0, 20e-9, 0.5e-12)
+    free = np.sin(2 * np.pi * carrier * t)
+    pushed = np.sin(2 * np.pi * carrier * t + peak * np.sin(2 * np.pi * beat * t))
+    found = tune_ripple.beat_response(t, free, pushed, 2 * carrier + beat, 8e-9, 20e-9)
+    assert found[0] == pytest.approx(carrier, rel=1e-6)
+    assert found[1] == pytest.approx(beat, rel=1e-3)
+    assert found[2] == pytest.approx(peak * beat, rel=1e-2)
+    with pytest.raises(ValueError):
+        tune_ripple.beat_response(t, free, pushed, 1.5 * carrier, 8e-9, 20e-9)
+
+
+def test_tone_component_keeps_amplitude_and_phase():
+    import tune_ripple
+    tone = 6.25e9
+    t = np.arange(0, 10e-9, 0.5e-12)
+    v = 0.002 * np.sin(2 * np.pi * tone * (t - 1e-9) + 0.3)
+    component = tune_ripple.tone_component(t, v, tone, 2e-9, 8e-9, 1e-9)
+    impedance = component / (20e-6 * np.exp(-0.5j * np.pi))
+    assert abs(impedance) == pytest.approx(100.0, rel=1e-3)
+    assert impedance.real == pytest.approx(100.0 * np.cos(0.3), rel=1e-3)

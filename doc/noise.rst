@@ -1,0 +1,142 @@
+Phase-noise budget
+==================
+
+The specification binds the integrated jitter from 100 kHz to 50 MHz in integer mode at the typical corner
+to 1.5 ps rms. ngspice has no periodic noise analysis, and its devices are silent in a transient, so we cannot
+simulate the jitter. ``benches/noise.py`` estimates it instead. It takes the noise of each source from
+``.noise`` runs of the schematic, turns the oscillator's device noise into phase noise with the oscillator's
+impulse sensitivity function (ISF), shapes every source with the loop's transfer functions and integrates.
+Every figure it gives is an estimate from the schematic, never a measured jitter.
+
+How the estimate is made
+------------------------
+
+**Oscillator.** One transient runs two identical copies of the oscillator at the locked band and tune
+voltage, each with its own bias cell, loop filter, coil, output buffer with 100 fF, the divider's input
+load and the top level's wire loads. One copy gets 30 small charge kicks (20 fC, 16 ps wide), ten each into
+``outp``, ``outn`` and the tail node, about nine cycles apart and at spread phases of the cycle. The phase
+that each kick leaves in the kicked copy against the kick-free one, divided by the charge, gives the
+sensitivity h(x) in rad/C at that phase, and a Fourier fit up to the third harmonic gives the ISF of each
+node. A charge kick into ``outp`` gives an rms sensitivity of about 0.41 rad/pC, which is what an ideal
+tank of 1.41 pF with 0.65 V of differential swing gives (0.38 rad/pC).
+
+The noise of each source is taken at the cycle's own bias points. Sixteen points of the kick-free copy's
+last cycle before the first kick give the drain, gate and source voltages of each pair device, and a
+``.noise`` run of one pair device at each point gives its drain current noise there. The tail current's
+noise, which includes the bias cell's ``ivco`` mirrored 32 times, comes from a ``.noise`` run of the
+oscillator cell with its tank held at vdd. The coil's series resistance reaches its node through the coil's
+reactance near the carrier. The varactor gates pick up the thermal noise of their 8 kohm bias resistors and
+of the ladder, which moves the frequency like tune noise does; the groups whose tap lies within 0.3 V of the
+tune voltage share the oscillator's gain equally.
+
+A noise current i at a node with sensitivity h moves the phase by h i. Noise near DC (flicker, and the
+mirrored bias noise) reaches the phase through the mean of h times the noise's own modulation over the
+cycle, noise near the carrier and its harmonics through the rest of h. A pair device's noise leaves its
+drain and enters the tail, so its sensitivity is h(tail) - h(drain).
+
+**Pump and bias.** A ``.noise`` run of the bias cell and the pump, with up and down both on and ``cp`` held
+at the locked tune voltage, gives the output current noise while both branches are on. Outside the
+detector's reset overlap the pump's sources steer into the off-branch buffer, so the mean noise into the
+loop is that of a current let through for the overlap's share of every reference period. Its low-frequency
+part (flicker included) is scaled by the square of the share, and the noise at each reference harmonic folds
+down with that harmonic's weight in the gate.
+
+**Filter.** A ``.noise`` run of the filter cell, ``cp`` held only through a noiseless 10 Mohm (the pump is a
+current source) and ``tune`` loaded by the measured tune-port capacitance, gives the voltage noise at tune.
+
+**Detector and divider.** We assume a white floor of -160 dBc/Hz at the detector input. The kT/C jitter of
+the dozen kit-cell edges in the divider's output path and the detector, about 20 fs an edge at 10 fF and
+36 V/ns, comes to about -169 dBc/Hz, and we carry 9 dB more.
+
+**Reference.** We assume a white floor of -150 dBc/Hz at the 100 MHz reference.
+
+**Loop.** The loop is the type-II third-order loop of the filter with the tune port as C3, and half a
+reference period of sampling delay. Reference, detector and divider noise reach the output through
+N·A/(1+A), pump current through (2π/Icp)·N·A/(1+A), the free oscillator through 1/(1+A) and tune voltage
+noise through (Kvco/f)/(1+A), with A the open-loop gain.
+
+Figures at tt
+-------------
+
+``make phase-noise`` runs the budget with the loop that the last sign-off run's integer loop bench locked at
+tt (band 6, tune 0.9376 V for 3.000 GHz, 124.1 MHz/V, pump code 14 at 462 µA, tune port 546 fF), with
+R1 = 7 kohm, C1 = 48 pF, C2 = 1.5 pF and R3 = 4 kohm, and writes ``doc/plots/phase_noise_tt.png``. The
+loop's equations give 2.06 MHz and 61.7° for that setting. The run took 3.0 CPU minutes. The figures below
+come from that run, estimated from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Planned (ps rms)
+     - Estimate (ps rms)
+   * - oscillator
+     - 0.15
+     - 0.279
+   * - pump and bias, flicker included (460 ps overlap)
+     - 0.25
+     - 0.209
+   * - filter resistors
+     - 0.15
+     - 0.083
+   * - detector and divider (assumed floor)
+     - 0.10
+     - 0.047
+   * - reference (assumed floor)
+     - 0.05
+     - 0.150
+   * - total, against 1.5
+     - 0.35
+     - 0.391
+
+.. image:: plots/phase_noise_tt.png
+
+The free-running oscillator comes to -106.5 dBc/Hz at 1 MHz, against the -115 dBc/Hz the plan assumed.
+Its parts at 1 MHz are the tail current at -106.8 dBc/Hz, the pair at -121.7, the varactor bias network at
+-122.6 and the coil at -124.4. The tail dominates through the flicker and bias noise that the mean of its ISF
+turns into phase noise. That mean is only 7 % of the tail ISF's rms (-0.019 against 0.26 rad/pC), and the
+kicks leave a slow phase drift for a few nanoseconds as the amplitude and the varactor gates settle, so this
+part carries the largest error of the budget. Even if it were four times larger, the loop's high-pass would
+keep the total under 1 ps.
+
+The reference floor sits 29.5 dB higher at the output (N = 30) and inside the 2 MHz bandwidth, which is why
+it takes 0.15 ps and not the 0.05 ps of the plan.
+
+What the estimate leaves out
+----------------------------
+
+* Thermal noise of the band switches and of the varactor bias resistors near the carrier, which add to the
+  tank's loss noise. The coil's own loss noise is 0.3 ps's smallest part.
+* The buffers, the divider's load and the detector's dead time as noise sources of their own.
+* The pump's static phase offset, which keeps one branch on a little longer than the other.
+* Correlation between the sources, which are added in power.
+
+Using the budget
+----------------
+
+The model bench calls ``budget(header, netlist, workdir, loop, log)`` at tt with the corner's
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. ``loop`` holds, in SI units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - fref, modulus
+     - reference frequency (Hz) and N = 30
+   * - icp, kvco
+     - pump current (A) and oscillator gain (Hz/V) at the locked point
+   * - r1, c1, c2, r3, c3
+     - the filter, with c3 the tune port's measured capacitance (F)
+   * - band, tune
+     - the locked band and tune voltage (V)
+   * - overlap (optional)
+     - the detector's reset overlap (s), 460 ps if not given
+   * - trim_code (optional)
+     - the pump code, else Icp over the 33 µA unit
+
+It runs three ngspice decks one after another in ``workdir`` (the ISF transient, the pair's bias points and
+the other ``.noise`` runs), about 3 CPU minutes, logs its CPU minutes through ``log``, and returns
+``jitter_ps`` with the phase noise by source over the offset grid (``offset_hz``, ``phase_noise_dbc``), the
+jitter by source and the free oscillator's parts. It raises on a missing or garbled loop value, a failed
+simulation, a sweep file that is missing or unreadable, or kicks that leave part of the cycle unsampled.
