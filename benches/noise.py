@@ -651,7 +651,7 @@ def budget(header, netlist, workdir, loop, log=print):
     kick_mean = isf["tail"][0]
     push_mean = -2 * np.pi * pushed
     log(f"# tail ISF mean {kick_mean * 1e-12:+.4f} rad/pC from the kicks, {push_mean * 1e-12:+.4f} rad/pC "
-        f"from pushing ({pushed * 1e-6:+.3f} MHz/mA)")
+        f"from pushing ({pushed * 1e-9:+.3f} MHz/mA)")
     if abs(push_mean) > abs(kick_mean):
         isf["tail"] = isf["tail"].copy()
         isf["tail"][0] = push_mean

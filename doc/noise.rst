@@ -61,7 +61,7 @@ Figures at tt
 ``make phase-noise`` runs the budget with the loop that the last sign-off run's integer loop bench locked at
 tt (band 6, tune 0.9376 V for 3.000 GHz, 124.1 MHz/V, pump code 14 at 462 µA, tune port 546 fF), with
 R1 = 7 kohm, C1 = 48 pF, C2 = 1.5 pF and R3 = 4 kohm, and writes ``doc/plots/phase_noise_tt.png``. The
-loop's equations give 2.06 MHz and 61.7° for that setting. The run took 3.0 CPU minutes. The figures below
+loop's equations give 2.06 MHz and 61.7° for that setting. The run took 2.8 CPU minutes. The figures below
 come from that run, estimated from the schematic.
 
 .. list-table::
@@ -72,7 +72,7 @@ come from that run, estimated from the schematic.
      - Estimate (ps rms)
    * - oscillator
      - 0.15
-     - 0.279
+     - 0.276
    * - pump and bias, flicker included (460 ps overlap)
      - 0.25
      - 0.209
@@ -87,17 +87,20 @@ come from that run, estimated from the schematic.
      - 0.150
    * - total, against 1.5
      - 0.35
-     - 0.391
+     - 0.389
 
 .. image:: plots/phase_noise_tt.png
 
-The free-running oscillator comes to -106.5 dBc/Hz at 1 MHz, against the -115 dBc/Hz the plan assumed.
-Its parts at 1 MHz are the tail current at -106.8 dBc/Hz, the pair at -121.7, the varactor bias network at
--122.6 and the coil at -124.4. The tail dominates through the flicker and bias noise that the mean of its ISF
-turns into phase noise. That mean is only 7 % of the tail ISF's rms (-0.019 against 0.26 rad/pC), and the
-kicks leave a slow phase drift for a few nanoseconds as the amplitude and the varactor gates settle, so this
-part carries the largest error of the budget. Even if it were four times larger, the loop's high-pass would
-keep the total under 1 ps.
+The free-running oscillator comes to -106.6 dBc/Hz at 1 MHz, against the -115 dBc/Hz the plan assumed.
+Its parts at 1 MHz are the tail current at -106.9 dBc/Hz, the pair at -121.7, the varactor bias network at
+-122.6 and the coil at -124.4. The tail dominates through its slow noise (flicker, and the bias cell's noise
+mirrored 32 times, 2.1 nA/√Hz at 1 MHz), which the mean of the tail's ISF turns into phase noise. That mean is
+small beside the ISF's rms (-0.019 against 0.26 rad/pC), and the kicks leave a phase drift for a few
+nanoseconds while the amplitude and the varactor gates settle, so it carries the largest error of the budget.
+The budget therefore checks it with a pushing run, two copies of the oscillator with 2 % more tail current in
+one. A slow tail current moves the frequency by 2π times the mean of the tail's ISF, and the run gives
+1.02 MHz/mA, a mean of -0.0064 rad/pC with the same sign. The budget takes the larger of the two, here the
+kicks' figure, so the tail's part is more likely high than low.
 
 The reference floor sits 29.5 dB higher at the output (N = 30) and inside the 2 MHz bandwidth, which is why
 it takes 0.15 ps and not the 0.05 ps of the plan.
@@ -106,7 +109,9 @@ What the estimate leaves out
 ----------------------------
 
 * Thermal noise of the band switches and of the varactor bias resistors near the carrier, which add to the
-  tank's loss noise. The coil's own loss noise is 0.3 ps's smallest part.
+  tank's loss noise. The coil's own part is the smallest of the oscillator's.
+* The 2f0 ripple on tune and the noise it converts, which sit 32 dB under the oscillator's own at 1 MHz
+  (``doc/notes/filter-tune-ripple.md``).
 * The buffers, the divider's load and the detector's dead time as noise sources of their own.
 * The pump's static phase offset, which keeps one branch on a little longer than the other.
 * Correlation between the sources, which are added in power.
@@ -135,8 +140,8 @@ The model bench calls ``budget(header, netlist, workdir, loop, log)`` at tt with
    * - trim_code (optional)
      - the pump code, else Icp over the 33 µA unit
 
-It runs three ngspice decks one after another in ``workdir`` (the ISF transient, the pair's bias points and
-the other ``.noise`` runs), about 3 CPU minutes, logs its CPU minutes through ``log``, and returns
+It runs four ngspice decks one after another in ``workdir`` (the ISF transient, the pushing run, the pair's
+bias points and the other ``.noise`` runs) after the divider's input load, about 3 CPU minutes, logs its CPU minutes through ``log``, and returns
 ``jitter_ps`` with the phase noise by source over the offset grid (``offset_hz``, ``phase_noise_dbc``), the
 jitter by source and the free oscillator's parts. It raises on a missing or garbled loop value, a failed
 simulation, a sweep file that is missing or unreadable, or kicks that leave part of the cycle unsampled.

@@ -60,8 +60,10 @@ outbuf benches have no row, so signoff does not run them (`make bench BENCH=pump
 That sign-off run took 94 minutes on 8 cores and 437 CPU minutes. signoff starts the benches in the order of
 the rows, so the fraction bench, the longest at about 70 minutes, starts only after the pump's 33 runs.
 
-The model, the rest of the logic, the noise budget, the layout of the divider and the bring-up code are not
-built yet, so their rows stand in `signoff/pending`.
+The model, the rest of the logic, the layout of the divider and the bring-up code are not built yet, so their
+rows stand in `signoff/pending`. The phase-noise budget (`benches/noise.py`, see `doc/noise.rst`) is built and
+estimates 0.39 ps rms of integrated jitter at tt from the schematic, against 1.5 ps, but the jitter row waits for
+the model bench to call it.
 
 ## Use
 
@@ -72,6 +74,8 @@ SKY130 kit under `$PDK_ROOT`):
 |---|---|
 | `make lock` | the typical-corner lock: the fractional loop bench at tt, with its block measurements, settling runs with the residue DAC on and off, and 10 + 64 reference cycles on transistors with the modulator through d_cosim, about 70 minutes |
 | `make test` | unit tests of the measurements and the modulator testbenches |
+| `make phase-noise` | the phase-noise budget at tt with the loop of the last sign-off run, and `doc/plots/phase_noise_tt.png`, about 4 CPU minutes |
+| `make tune-ripple` | the oscillator's frequency, gain and 2f0 conversion at tune with and without a decoupling MIM, about 5 CPU minutes |
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop
 bench at tt, ss and ff, about 40 minutes a corner. `.ci/run` is what CI runs: it installs the packages, builds
