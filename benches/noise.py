@@ -1,9 +1,9 @@
 """Phase-noise budget of the integer-mode loop: an estimate from .noise and the oscillator's impulse sensitivity."""
 
+import numbers
 import os
 import re
 import sys
-import time
 
 import numpy as np
 
@@ -74,7 +74,7 @@ def check_loop(loop):
         raise ValueError(f"loop: missing {', '.join(missing)}")
     for key in LOOP_KEYS:
         value = loop[key]
-        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not np.isfinite(value) or value <= 0:
             raise ValueError(f"loop: {key} must be a positive number, not {value!r}")
     if not 1 <= loop["modulus"] <= 1000:
         raise ValueError(f"loop: modulus {loop['modulus']} is not a divider ratio")
@@ -314,8 +314,8 @@ def with_tail_port(netlist_text):
 def head(title, header, netlist):
     with open(header) as handle:
         has_logic = "sky130_fd_sc_hd.spice" in handle.read()
-    logic = None if has_logic else \
-        f'.include "{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"'
+    library = f'{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+    logic = None if has_logic else f'.include "{library}"'
     return [f"* {title}", f'.include "{header}"', logic, f'.include "{netlist}"', "vsup vdd 0 {vdd}"]
 
 
@@ -404,11 +404,12 @@ def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, filter_cell="fi
     lines.append(instance(netlist_text + "\n" + with_tail_port(netlist_text), "vco_tail", f"osc{suffix}", nets))
     lines.append(f"xcoil{suffix} outp{suffix} outn{suffix} {tap} coil")
     lines += suffixed_wire_loads(("outp", "outn"), suffix)
-    if mmd_load:
-        farads, siemens = mmd_load
-        lines += [f"cmmdp{suffix} outp{suffix} 0 {farads:.4g}", f"cmmdn{suffix} outn{suffix} 0 {farads:.4g}"]
-        if siemens > 0:
-            lines += [f"rmmdp{suffix} outp{suffix} 0 {1 / siemens:.4g}", f"rmmdn{suffix} outn{suffix} 0 {1 / siemens:.4g}"]
+    if not mmd_load:
+        raise ValueError("no input load of the mmd cell, the oscillator's load")
+    farads, siemens = mmd_load
+    lines += [f"cmmdp{suffix} outp{suffix} 0 {farads:.4g}", f"cmmdn{suffix} outn{suffix} 0 {farads:.4g}"]
+    if siemens > 0:
+        lines += [f"rmmdp{suffix} outp{suffix} 0 {1 / siemens:.4g}", f"rmmdn{suffix} outn{suffix} 0 {1 / siemens:.4g}"]
     if "outbuf" in cells:
         nets = {"inp": f"outp{suffix}", "inn": f"outn{suffix}", "en": f"en{suffix}", "ibuf": f"ibuf{suffix}",
                 "out": f"clk{suffix}", "vdd": "vdd", "vss": "0"}
@@ -608,12 +609,16 @@ def budget(header, netlist, workdir, loop, log=print):
     for key in ("band", "tune"):
         if key not in loop:
             raise ValueError(f"loop: missing {key}, the locked oscillator setting")
+    if not isinstance(loop["band"], numbers.Integral) or not 0 <= loop["band"] <= 15:
+        raise ValueError(f"loop: band {loop['band']!r} is not one of the 16")
     os.makedirs(workdir, exist_ok=True)
     cpu_before = measure.child_cpu_seconds()
     with open(netlist) as handle:
         netlist_text = handle.read()
     cells = defined_cells(netlist)
     vdd = header_vdd(header)
+    if not isinstance(loop["tune"], numbers.Real) or not 0 < loop["tune"] < vdd:
+        raise ValueError(f"loop: tune {loop['tune']!r} V is not inside the supply")
     kelvin = header_temperature(header) + KELVIN
     carrier = loop["modulus"] * loop["fref"]
     period = 1 / carrier

@@ -4,7 +4,6 @@
 import os
 import re
 import sys
-import time
 
 import numpy as np
 

@@ -61,7 +61,7 @@ Figures at tt
 ``make phase-noise`` runs the budget with the loop that the last sign-off run's integer loop bench locked at
 tt (band 6, tune 0.9376 V for 3.000 GHz, 124.1 MHz/V, pump code 14 at 462 µA, tune port 546 fF), with
 R1 = 7 kohm, C1 = 48 pF, C2 = 1.5 pF and R3 = 4 kohm, and writes ``doc/plots/phase_noise_tt.png``. The
-loop's equations give 2.06 MHz and 61.7° for that setting. The run took 2.8 CPU minutes. The figures below
+loop's equations give 2.06 MHz and 61.7° for that setting. The last run took 2.0 CPU minutes, and earlier runs of the same decks 2.8 to 3.0 on the shared machine. The figures below
 come from that run, estimated from the schematic.
 
 .. list-table::

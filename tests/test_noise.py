@@ -195,7 +195,8 @@ def test_loop_refuses_a_garbled_or_missing_value(change):
 
 def test_budget_needs_the_locked_setting(tmp_path):
     with pytest.raises(ValueError, match="band"):
-        noise.budget(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), dict(LOOP, tune=0.94))
+        noise.budget(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path),
+                     dict(LOOP, tune=0.94))
 
 
 def test_noise_sweep_files_must_be_whole(tmp_path):
