@@ -58,11 +58,11 @@ noise through (Kvco/f)/(1+A), with A the open-loop gain.
 Figures at tt
 -------------
 
-``make phase-noise`` runs the budget with the loop that the last sign-off run's integer loop bench locked at
-tt (band 6, tune 0.9376 V for 3.000 GHz, 124.1 MHz/V, pump code 14 at 462 µA, tune port 546 fF), with
-R1 = 7 kohm, C1 = 48 pF, C2 = 1.5 pF and R3 = 4 kohm, and writes ``doc/plots/phase_noise_tt.png``. The
-loop's equations give 2.06 MHz and 61.7° for that setting. The last run took 2.0 CPU minutes, and earlier runs of the same decks 2.8 to 3.0 on the shared machine. The figures below
-come from that run, estimated from the schematic.
+``make phase-noise`` runs the budget with the loop that the last sign-off run's integer loop bench locked at tt
+(band 6, tune 0.9376 V for 3.000 GHz, 124.1 MHz/V, pump code 14 at 462 µA, tune port 546 fF), with R1 = 7 kohm,
+C1 = 48 pF, C2 = 1.5 pF and R3 = 4 kohm, and writes ``doc/plots/phase_noise_tt.png``. The loop's equations give
+2.06 MHz and 61.7° for that setting. The last run took 2.0 CPU minutes, and earlier runs of the same decks 2.8
+to 3.0 on the shared machine. The figures below come from that run, estimated from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,9 @@ The model bench calls ``budget(header, netlist, workdir, loop, log)`` at tt with
    * - trim_code (optional)
      - the pump code, else Icp over the 33 µA unit
 
-It runs four ngspice decks one after another in ``workdir`` (the ISF transient, the pushing run, the pair's
-bias points and the other ``.noise`` runs) after the divider's input load, about 3 CPU minutes, logs its CPU minutes through ``log``, and returns
-``jitter_ps`` with the phase noise by source over the offset grid (``offset_hz``, ``phase_noise_dbc``), the
-jitter by source and the free oscillator's parts. It raises on a missing or garbled loop value, a failed
-simulation, a sweep file that is missing or unreadable, or kicks that leave part of the cycle unsampled.
+It runs four ngspice decks one after another in ``workdir`` (the ISF transient, the pushing run, the pair's bias
+points and the other ``.noise`` runs) after the divider's input load, about 3 CPU minutes, logs its CPU minutes
+through ``log``, and returns ``jitter_ps`` with the phase noise by source over the offset grid (``offset_hz``,
+``phase_noise_dbc``), the jitter by source and the free oscillator's parts. It raises on a missing or garbled
+loop value, a failed simulation, a sweep file that is missing or unreadable, or kicks that leave part of the
+cycle unsampled.

@@ -75,7 +75,7 @@ SKY130 kit under `$PDK_ROOT`):
 | `make lock` | the typical-corner lock: the fractional loop bench at tt, with its block measurements, settling runs with the residue DAC on and off, and 10 + 64 reference cycles on transistors with the modulator through d_cosim, about 70 minutes |
 | `make test` | unit tests of the measurements and the modulator testbenches |
 | `make phase-noise` | the phase-noise budget at tt with the loop of the last sign-off run, and `doc/plots/phase_noise_tt.png`, about 3 CPU minutes |
-| `make tune-ripple` | the oscillator's frequency, gain and 2f0 conversion at tune with and without a decoupling MIM, about 5 CPU minutes |
+| `make tune-ripple` | the oscillator's frequency, gain and 2f0 conversion at tune with and without a decoupling MIM, about 2 CPU minutes |
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop
 bench at tt, ss and ff, about 40 minutes a corner. `.ci/run` is what CI runs: it installs the packages, builds

@@ -1,10 +1,10 @@
 # Second harmonic on the tune node
 
 The eight varactors of the oscillator meet at the tune node. Their fundamental currents cancel there, because
-each group has one varactor on each side of the tank, but their second-harmonic currents add, so tune carries
-a ripple at twice the oscillator frequency. In the integer loop bench's transistor run at tt, tune carries 45 mV
-at 6 GHz against 1.25 mV at 100 MHz. At 6 GHz the node is held by the varactors' own path and its wire (about 40 ohm), not by R3
-and C2, so the ripple stays whatever the loop does.
+each group has one varactor on each side of the tank, but their second-harmonic currents add, so tune carries a
+ripple at twice the oscillator frequency. In the integer loop bench's transistor run at tt, tune carries 45 mV
+at 6 GHz against 1.25 mV at 100 MHz. At 6 GHz the node is held by the varactors' own path and its wire (about 40
+ohm), not by R3 and C2, so the ripple stays whatever the loop does.
 
 We checked whether the ripple costs margin, and it does not, so the filter is unchanged.
 
