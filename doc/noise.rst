@@ -18,7 +18,8 @@ load and the top level's wire loads. One copy gets 30 small charge kicks (20 fC,
 that each kick leaves in the kicked copy against the kick-free one, divided by the charge, gives the
 sensitivity h(x) in rad/C at that phase, and a Fourier fit up to the third harmonic gives the ISF of each
 node. A charge kick into ``outp`` gives an rms sensitivity of about 0.41 rad/pC, which is what an ideal
-tank of 1.41 pF with 0.65 V of differential swing gives (0.38 rad/pC).
+tank of 1.41 pF with 0.65 V of differential swing gives (0.38 rad/pC). The kicks are small enough to be linear. The
+same budget run by hand with 10 fC kicks gave the three ISFs' rms within 0.2 % and a total of 0.396 ps.
 
 The noise of each source is taken at the cycle's own bias points. Sixteen points of the kick-free copy's
 last cycle before the first kick give the drain, gate and source voltages of each pair device, and a
