@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lock loop-corners test unit bench signoff pending clean
+.PHONY: all setup lock loop-corners tuning-curves crossings test unit bench signoff pending clean
 
 all: rtl
 
@@ -24,6 +24,24 @@ loop-corners: setup rtl
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) loop --corner ss
 	signoff sim $(CONFIG) loop --corner ff
+
+# five-point tuning curves of every band at tt and their plot, outside CI
+tuning-curves: setup
+	signoff sim benches/tuning.toml tuning --corner tt -j 1 --out build/tuning
+	$(PYTHON) benches/plot_tuning.py build/tuning/spec/tuning/tt/tuning.csv doc/plots/tuning_tt.png
+
+# each block's shortest bench at the corner crossings, one simulation at a time, outside CI;
+# every run is made, and the target fails at the end if any did
+CROSSING_BENCHES := bias filter outbuf vco divider pumpdac
+CROSSING_CORNERS := ss_cold ff_hot
+
+crossings: setup
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench-$$corner \
+	    || failed="$$failed $$bench-$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 test: setup unit rtl-test
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Oscillator bench: tuning curves of the 16 bands, tune-port capacitance, divider at the top band."""
+"""Oscillator decks and measurements for the loop bench, and the five-point tuning curves (make tuning-curves).
+
+The sign-off bench itself is benches/vco.sp with benches/vco_post.py."""
 
 import os
 import re
@@ -34,7 +36,6 @@ CAP_TAIL = (18e-9, 25e-9)
 DIVIDER_MODULI = {16: "0000", 30: "1110"}
 DIVIDER_SETTLE = 2
 DIVIDER_CYCLES = 8
-DIVIDER_STEP = 5.5e-12
 
 # stand-in loads while a neighbouring cell is not there yet
 MMD_INPUT_F = 25e-15
@@ -335,38 +336,16 @@ def tune_capacitance(header, netlist, workdir, bands):
     return {band: results[band]["cap"] for band in bands}
 
 
-def divider_run(header, netlist, workdir, modulus):
-    vdd = header_vdd(header)
-    settle = WINDOW[0]
-    stop = settle + (DIVIDER_SETTLE + DIVIDER_CYCLES + 1) * modulus / 3.0e9
-    folder = os.path.join(workdir, f"divide{modulus}")
-    run_deck(lambda options: deck(header, netlist, 0, [("divide.txt", vdd, 0.0, stop)], DIVIDER_STEP,
-                                  modulus_bits=DIVIDER_MODULI[modulus], saves=("v(div)",), op_options=options),
-             folder, "divide", ("divide.txt",))
-    data = measure.read_table(os.path.join(folder, "divide.txt"))
-    t = data["time"]
-    vd = data["v(outp)"] - data["v(outn)"]
-    osc = measure.crossings(t, vd, 0.0, "rise")
-    try:
-        div = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
-    except ValueError:
-        raise ValueError(f"no divider output at N = {modulus}") from None
-    slips, cycles = count_slips(osc, div[div > settle], modulus)
-    if cycles < DIVIDER_CYCLES // 2:
-        raise ValueError(f"the divider gave only {cycles} whole cycles at N = {modulus}")
-    return modulus, slips, cycles, measure.frequency(t, vd, 0.0, settle, t[-1]), stop
-
-
 def main():
+    """Five tune points of every band and the tune-port capacitance at 0.5 vdd, for make tuning-curves."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "vco"))
     vdd = header_vdd(header)
     tunes = standard_tunes(vdd)
-    has_divider = "mmd" in defined_cells(netlist)
     started, cpu_before = time.time(), measure.child_cpu_seconds()
 
-    load = mmd_input(header, netlist, workdir) if has_divider else None
+    load = mmd_input(header, netlist, workdir) if "mmd" in defined_cells(netlist) else None
     if load:
         print(f"mmd_input_ff = {load[0] * 1e15:.2f}")
     results = dict(_band_runs(header, netlist, workdir, band, tunes, tunes[2], load) for band in BANDS)
@@ -390,30 +369,6 @@ def main():
     print(f"f_high_ghz = {high / 1e9:.4f}")
     print(f"overlap_mhz = {overlap / 1e6:.2f}")
 
-    # divider at the top band, tune at vdd
-    problems = []
-    if has_divider:
-        total, tops = 0, []
-        for modulus in DIVIDER_MODULI:
-            try:
-                modulus, slips, cycles, top, stop = divider_run(header, netlist, workdir, modulus)
-            except ValueError as problem:
-                problems.append(str(problem))
-                continue
-            simulated += stop
-            total += slips
-            tops.append(top)
-            print(f"divider_cycles_n{modulus} = {cycles}")
-            print(f"divider_slips_n{modulus} = {slips}")
-        if tops:
-            print(f"f_top_vdd_ghz = {max(tops) / 1e9:.4f}")
-        if not problems:
-            print(f"divider_slips = {total}")
-    else:
-        print("divider_slips not measured: the mmd cell is not there yet")
-    for problem in problems:
-        print(f"divider_slips not printed: {problem}")
-
     # tuning table for the plot
     with open(os.path.join(workdir, "tuning.csv"), "w") as handle:
         handle.write("band,tune_v,freq_hz\n")
@@ -424,6 +379,7 @@ def main():
     cpu = measure.child_cpu_seconds() - cpu_before
     print(f"ngspice cpu {cpu:.0f} s for {simulated * 1e9:.0f} ns simulated, "
           f"{cpu / (simulated * 1e9):.3f} s per ns; wall {time.time() - started:.0f} s")
+    print(f"cpu_min = {cpu / 60:.2f}")
     return 0
 
 

@@ -41,8 +41,8 @@ Findings on the plan
        51 degrees.
      - misses a row
      - The tune port counts as the last capacitor. C1 48 pF, C2 1.5 pF, R1 7 kohm, R3 about 4 kohm,
-       600 uA nominal pump current in 33 uA units. The vco bench measures each band's tune-port capacitance.
-     - tune-port capacitance per band in the vco bench; ``phase_margin`` and ``model_agreement`` are
+       600 uA nominal pump current in 33 uA units. The loop bench measures the tune-port capacitance of the band it locks in, ``make tuning-curves`` that of every band.
+     - tune-port capacitance in the loop bench and, for every band, in ``make tuning-curves``; ``phase_margin`` and ``model_agreement`` are
        *pending* (model).
    * - 4
      - Unsynchronised gain counts of plus or minus one give plus or minus 2 on a difference of about 12, and
@@ -50,7 +50,7 @@ Findings on the plan
      - misses a row
      - Both edges of div counted in windows that open on a div edge, staggered varactor bias so the local gain
        stays within 10 % of the secant, C1/C2 = 32, five tune points a band.
-     - five tune points a band in the vco bench; ``loop_bandwidth`` and the worst-count-phase model case are
+     - five tune points of the loop's bands in the loop bench and of every band in ``make tuning-curves``; ``loop_bandwidth`` and the worst-count-phase model case are
        *pending*.
    * - 5
      - Lock from two equal 128-cycle windows resolves only 7800 ppm, so a loop railed 1667 ppm off reads as

@@ -7,9 +7,6 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import blocks  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
 def square(duty, frequency=1e9, cycles=10, points=400):
     t = np.linspace(0, cycles / frequency, cycles * points + 1)
     phase = (t * frequency) % 1.0
@@ -117,17 +114,23 @@ def test_worst_deviation_in_both_orders():
         blocks.worst_deviation([], 50.0)
 
 
-# logs and headers
+# inputs
 
-def test_printed_value_must_be_there_once():
-    log = "-i(vl_icp) = 3.3e-05\n-i(vr1) = 1.4e-04\n"
-    assert blocks.printed(log, "-i(vl_icp)") == pytest.approx(3.3e-5)
-    with pytest.raises(ValueError):
-        blocks.printed(log, "-i(vl_ivco)")
-    with pytest.raises(ValueError):
-        blocks.printed(log + log, "-i(vr1)")
+def test_supply_from_the_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    assert blocks.supply() == pytest.approx(1.71)
 
 
-def test_header_without_a_supply_fails():
+@pytest.mark.parametrize("text", ["", "vdd", "0", "18"])
+def test_supply_refuses_a_missing_or_garbled_value(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
     with pytest.raises(ValueError):
-        blocks.header_vdd(os.path.join(CASES, "blocks_header_no_vdd.spice"))
+        blocks.supply()
+
+
+def test_cpu_minutes_from_the_run_log(tmp_path):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 30\nTotal elapsed time (seconds) = 99\nTotal analysis time (seconds) = 60.000 \n")
+    assert blocks.cpu_minutes(str(tmp_path)) == pytest.approx(1.5)
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 80\n")
+    with pytest.raises(ValueError):
+        blocks.cpu_minutes(str(tmp_path))

@@ -101,3 +101,8 @@ def test_wire_loads_of_the_tank():
 def test_wire_loads_refuse_an_unknown_net():
     with pytest.raises(ValueError, match="no wire load for nonet"):
         measure.wire_loads({"outp", "nonet"})
+
+
+def test_header_without_a_supply_fails():
+    with pytest.raises(ValueError):
+        measure.header_vdd(os.path.join(CASES, "header_no_vdd.spice"))

@@ -1,0 +1,125 @@
+* vco bench: divider at the top band, band ends at both ends of the control window
+
+.include ../circuits/coil.spice
+
+* default for a run by hand; signoff sets vdd
+.param vdd=1.8
+
+.option method=trap
+.nodeset v(outp)={vdd} v(outn)={vdd}
+
+vsup vdd 0 {vdd}
+
+* band 0 and enable, through kit buffers
+vb0 b0_src 0 0
+xbuf_b0 b0_src 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+vb1 b1_src 0 0
+xbuf_b1 b1_src 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+vb2 b2_src 0 0
+xbuf_b2 b2_src 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+vb3 b3_src 0 0
+xbuf_b3 b3_src 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+ven en_src 0 {vdd}
+xbuf_en en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+* bias, pump reference into a diode like the pump's own
+vsel0 sel0_src 0 0
+xbuf_sel0 sel0_src 0 0 vdd vdd vsel0 sky130_fd_sc_hd__buf_2
+vsel1 sel1_src 0 0
+xbuf_sel1 sel1_src 0 0 vdd vdd vsel1 sky130_fd_sc_hd__buf_2
+xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd 0 bias
+xpumpdiode icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* oscillator and coil, tune at vdd
+vtune tune_src 0 {vdd}
+rtune tune_src tune 100
+xdut tune b0 b1 b2 b3 en ivco outp outn vdd 0 vco
+xcoil outp outn vdd coil
+
+* About 0.3 V of differential kick at 0.3 ns, so the tank starts near its final swing.
+ikickp 0 outp pwl(0 0 0.3n 0 0.35n 2m 0.6n 2m 0.65n 0)
+ikickn outn 0 pwl(0 0 0.3n 0 0.35n 2m 0.6n 2m 0.65n 0)
+
+* top-level wire, as cw_outp and cw_outn in pll.spice
+cw_outp outp 0 12f
+cw_outn outn 0 12f
+
+* divider, modulus through kit buffers, its output into a kit buffer as in the loop
+vp0 p0_src 0 0
+xbuf_p0 p0_src 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_2
+vp1 p1_src 0 0
+xbuf_p1 p1_src 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_2
+vp2 p2_src 0 0
+xbuf_p2 p2_src 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
+vp3 p3_src 0 0
+xbuf_p3 p3_src 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
+xmmd outp outn p0 p1 p2 p3 idiv div vdd 0 mmd
+xdivload div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_2
+
+* output buffer into its 100 fF
+xoutbuf outp outn en ibuf clk vdd 0 outbuf
+cclk clk 0 100f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* divider runs: N = 16 (p = 0000), then N = 30 (p = 1110), 60 steps a cycle
+save v(vdd) v(outp) v(outn) v(div)
+tran 5.5p 65.667n 0 5.5p
+wrdata divide_16 v(outp) v(outn) v(div)
+meas tran supply find v(vdd) at=1n
+set supply = $&supply
+alter vp1 dc = $supply
+alter vp2 dc = $supply
+alter vp3 dc = $supply
+tran 5.5p 117n 0 5.5p
+wrdata divide_30 v(outp) v(outn) v(div)
+rusage time
+
+* The band runs and the mmd's input load need other circuits, and a quiescent mmd copy would
+* triple the cost of every band run, so each is its own circuit after this corner's header.
+shell sh $ROOT/benches/vco_circuit.sh $ROOT/benches/vco_mmd_input.cir mmd_input.cir
+source mmd_input.cir
+ac lin 1 3e9 3e9
+let admittance = -i(vinp) / 0.5
+let mmd_farads = imag(admittance) / (2 * pi * 3e9)
+let mmd_siemens = real(admittance)
+let mmd_input_ff = mmd_farads * 1e15
+print mmd_input_ff
+set mmd_farads = $&mmd_farads
+set mmd_siemens = $&mmd_siemens
+rusage time
+
+* band runs: every band at 0.4 V and vdd - 0.4 V, each from its own operating point
+shell sh $ROOT/benches/vco_circuit.sh $ROOT/benches/vco_bands.cir bands.cir
+source bands.cir
+alter cmmdp = $mmd_farads
+alter cmmdn = $mmd_farads
+if $mmd_siemens > 1e-9
+  alter rmmdp = 1 / $mmd_siemens
+  alter rmmdn = 1 / $mmd_siemens
+end
+save v(outp) v(outn)
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = $band
+  let bit0 = code - 2 * floor(code / 2)
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit2 = floor(code / 4) - 2 * floor(code / 8)
+  let bit3 = floor(code / 8)
+  alter vb0 dc = bit0 * $supply
+  alter vb1 dc = bit1 * $supply
+  alter vb2 dc = bit2 * $supply
+  alter vb3 dc = bit3 * $supply
+  alter vtune dc = 0.4
+  tran 8p 10n 0 8p
+  wrdata low_$band v(outp) v(outn)
+  let top = $supply - 0.4
+  alter vtune dc = top
+  tran 8p 10n 0 8p
+  wrdata high_$band v(outp) v(outn)
+end
+rusage time
+.endc
+
+.end

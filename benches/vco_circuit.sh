@@ -1,0 +1,12 @@
+#!/bin/sh
+# vco_circuit.sh BODY OUT: a second circuit of the vco bench in its run folder. It takes the
+# corner's header and cells from the deck that signoff wrote there (run.sp, up to its
+# .include cells.spice), then the coil and BODY. OUT is only written whole.
+set -e
+root=$(dirname "$0")/..
+rm -f "$2"
+printf '* %s\n' "$(basename "$1")" > "$2.part"
+sed -n '2,/^\.include cells\.spice$/p' run.sp >> "$2.part"
+grep -q '^\.include cells\.spice$' "$2.part"
+cat "$root/circuits/coil.spice" "$1" >> "$2.part"
+mv "$2.part" "$2"

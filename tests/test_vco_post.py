@@ -1,0 +1,67 @@
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+sys.path.insert(0, BENCHES)
+import vco_post  # noqa: E402
+
+
+def divider_table(path, modulus, swallow_at=None, step=5e-12, stop=70e-9):
+    """Oscillator at 3.1 GHz and a divider output rising every modulus cycles, one cycle late at swallow_at."""
+    t = np.arange(0, stop, step)
+    phase = 3.1e9 * t
+    outp = 1.8 + 0.3 * np.sin(2 * np.pi * phase)
+    outn = 1.8 - 0.3 * np.sin(2 * np.pi * phase)
+    count = np.floor(phase + 0.25)
+    if swallow_at is not None:
+        count = np.where(t > swallow_at, count - 1, count)
+    div = np.where((count % modulus) < modulus / 2, 1.8, 0.0)
+    with open(path, "w") as handle:
+        handle.write("time v(outp) v(outn) v(div)\n")
+        for row in zip(t, outp, outn, div):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_divider_figures_of_a_clean_divider(tmp_path):
+    divider_table(tmp_path / "divide_16", 16)
+    slips, cycles, top = vco_post.divider_figures(str(tmp_path), 16, 1.8)
+    assert slips == 0 and cycles >= 8
+    assert top == pytest.approx(3.1e9, rel=1e-3)
+
+
+def test_divider_figures_count_a_swallowed_cycle(tmp_path):
+    divider_table(tmp_path / "divide_16", 16, swallow_at=40e-9)
+    slips, _, _ = vco_post.divider_figures(str(tmp_path), 16, 1.8)
+    assert slips == 1
+
+
+def test_divider_figures_refuse_a_dead_divider(tmp_path):
+    divider_table(tmp_path / "divide_30", 30)
+    text = (tmp_path / "divide_30").read_text().split("\n")
+    flat = [text[0]] + [" ".join(line.split()[:3] + ["0"]) for line in text[1:] if line]
+    (tmp_path / "divide_30").write_text("\n".join(flat) + "\n")
+    with pytest.raises(ValueError, match="no divider output"):
+        vco_post.divider_figures(str(tmp_path), 30, 1.8)
+    with pytest.raises(ValueError):
+        vco_post.divider_figures(str(tmp_path), 16, 1.8)
+
+
+def test_cpu_seconds_sum_the_circuits():
+    log = "Total analysis time (seconds) = 300\nTotal elapsed time (seconds) = 9\nTotal analysis time (seconds) = 21.5 \n"
+    assert vco_post.cpu_seconds(log) == pytest.approx(321.5)
+    with pytest.raises(ValueError):
+        vco_post.cpu_seconds("Total elapsed time (seconds) = 321.5\n")
+
+
+def test_deck_carries_the_top_level_wire_loads():
+    def loads(path):
+        with open(path) as handle:
+            return dict(re.findall(r"(?m)^(cw_outp|cw_outn) +\S+ +\S+ +(\S+)", handle.read()))
+    deck = loads(os.path.join(BENCHES, "vco.sp"))
+    top = loads(os.path.join(BENCHES, "..", "circuits", "pll.spice"))
+    assert set(deck) == {"cw_outp", "cw_outn"}
+    assert deck == top
