@@ -33,8 +33,8 @@ foreach amp 0.4 0.8 1.0 1.2
   reset
   tran 6.6667p 9n 0 6.6667p
   wrdata outbuf_$amp v(out) i(vbuf)
+  rusage time
 end
-rusage totcputime
 .endc
 
 .end
