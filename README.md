@@ -53,9 +53,11 @@ been rerun since.
 In the fractional settling run at tt the residue DAC brings the tune ripple over a pattern from 25.7 mV rms
 (DAC off, fourth pattern of that hand run) to 6.3 mV rms (DAC on, sign-off run), with a behavioural oscillator
 and divider and the rest schematic. The static phase error under mismatch is taken from the figures that the 27 settled samples
-printed, because signoff gives no statistic while three runs have no value. The oscillator bench's tuning
-curves and the tune-port capacitance of each band are printed as unbound figures. The pumpdac, bias, filter and
-outbuf benches have no row, so signoff does not run them (`make bench BENCH=pumpdac` runs one).
+printed, because signoff gives no statistic while three runs have no value. The oscillator bench measures
+only the band ends and the divider; the five-point tuning curves and the tune-port capacitance of each band
+are `make tuning-curves`. The bias, filter and outbuf benches are held by rows of the project's own (bias
+currents, the pump reference's tracking of R1 and vdd, hold settling, the output's duty cycle and swing). The
+pumpdac bench has no row, so signoff does not run it (`make bench BENCH=pumpdac` runs it).
 
 That sign-off run took 94 minutes on 8 cores and 437 CPU minutes. signoff starts the benches in the order of
 the rows, so the fraction bench, the longest at about 70 minutes, starts only after the pump's 33 runs.
@@ -74,7 +76,9 @@ SKY130 kit under `$PDK_ROOT`):
 | `make test` | unit tests of the measurements and the modulator testbenches |
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop
-bench at tt, ss and ff, about 40 minutes a corner. `.ci/run` is what CI runs: it installs the packages, builds
+bench at tt, ss and ff, about 40 minutes a corner. `make tuning-curves` runs the five-point tuning curves of
+every band at tt and redraws `doc/plots/tuning_tt.png`, and `make crossings` runs each block's shortest bench at
+the corner crossings of `benches/crossings.toml` (doc/crossings.rst has the last results). `.ci/run` is what CI runs: it installs the packages, builds
 the modulator from source, runs `make test` and then `signoff run` on every configuration in `signoff/`, and
 prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
 and samples over the cores.

@@ -19,7 +19,7 @@ With en low the core, the reference loop and the buffer are off, the ladder head
 
 ## Results
 
-Bench `bias` (`python3 benches/blocks.py bias`, schematic). Currents are into NMOS diodes like the consumers' own, vset is read at the end of each code window.
+Bench `bias` (`benches/bias.sp`, with `benches/blocks.py bias` as its post script for the start-up time), schematic. Currents are into NMOS diodes like the consumers' own, vset is read at the end of each code window, and a second copy of the cell with its outputs held at 0.5 V and 0.9 V gives the compliance. The deck gave the same figures as the Python bench before it at every corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -32,3 +32,5 @@ Bench `bias` (`python3 benches/blocks.py bias`, schematic). Currents are into NM
 | output change from 0.5 V to 0.9 V load (%) | 0.04 | 0.03 | 0.06 |
 | start-up to 2 % (us) | 1.10 | 1.27 | 0.94 |
 | supply power, output currents included (mW) | 0.69 | 0.66 | 0.77 |
+
+Three rows of the sign-off hold these figures at every corner: ivco within 10 % of 100 uA (bias_oscillator_tail), icp inside the 19.4 to 75 uA over which the trim codes 8 to 31 still reach 600 uA (bias_pump_unit), and Icp x R1 / vdd within 15 % of its design value of 0.128 (bias_pump_tracking).

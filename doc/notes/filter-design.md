@@ -16,7 +16,7 @@ Two comparators watch tune. The low one has a PMOS pair because vwlo is at 0.45 
 
 ## Results
 
-Bench `filter` (`python3 benches/blocks.py filter`, filter and bias on transistors, a 0.5 pF capacitor standing in for the tune port). The zero and poles come from a fit of v(tune) for a unit current into cp. Settling is to 1 % of the step on cp and cz together, through the bias cell's buffer. Comparator thresholds are taken on a triangle of 0.06 mV/ns, so the spread between the two directions includes the comparator delay.
+Bench `filter` (`benches/filter.sp`, with `benches/blocks.py filter` as its post script for the fit, the settling times and the thresholds), filter and bias on transistors, a 0.5 pF capacitor standing in for the tune port. The deck holds three copies of the filter, one for each test, because a netlist `.if` breaks the kit's models (vco-bench-deck.md). It gave the same figures as the Python bench before it at every corner. The zero and poles come from a fit of v(tune) for a unit current into cp. Settling is to 1 % of the step on cp and cz together, through the bias cell's buffer. Comparator thresholds are taken on a triangle of 0.06 mV/ns, so the spread between the two directions includes the comparator delay.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -30,4 +30,4 @@ Bench `filter` (`python3 benches/blocks.py filter`, filter and bias on transisto
 | low / high spread between directions (mV) | 12.4 / 2.8 | 14.1 / 4.5 | 10.4 / 2.4 |
 | comparator supply power (uW) | 35 | 27 | 46 |
 
-The high comparator's offset of up to -41 mV at ff is systematic (second-stage current ratio) and not yet trimmed.
+The high comparator's offset of up to -41 mV at ff is systematic (second-stage current ratio) and not yet trimmed. The row filter_hold_settling holds the hold settling to the 0.8 us that the lock-time budget gives each gain count.

@@ -13,11 +13,12 @@ With en low the tail mirror is pulled down, the divider for the input bias opens
 
 ## Results
 
-Bench `outbuf` (`python3 benches/blocks.py outbuf`, schematic). The inputs are 3 GHz sines around vdd behind 100 ohm, at 0.8, 1.0 and 1.2 V peak differential, and ibuf is an ideal 50 uA. Power is the cell's own supply over whole output cycles.
+Bench `outbuf` (`benches/outbuf.sp`, with `benches/blocks.py outbuf` as its post script), schematic. The inputs are 3 GHz sines around vdd behind 100 ohm, at 0.4, 0.8, 1.0 and 1.2 V peak differential, and ibuf is an ideal 50 uA. The oscillator's smallest swing over its bands is 0.43 V at ss (vco bench), so 0.4 V is the lowest input the buffer meets in the loop. Power is the cell's own supply over whole output cycles. Figures from the deck at each corner:
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| duty cycle at 1.0 V (%) | 51.6 | 50.3 | 53.0 |
-| worst duty error over the three amplitudes (%) | 2.1 | 0.8 | 3.2 |
-| supply power at 1.0 V with 100 fF (mW) | 3.37 | 2.99 | 3.78 |
-| output low / high (V) | -0.03 / 1.85 | -0.02 / 1.72 | -0.02 / 1.95 |
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| duty cycle at 0.4 / 1.0 V (%) | 53.3 / 51.6 | 50.3 / 50.3 | 54.0 / 52.9 | |
+| worst duty error over the four amplitudes (%) | 3.3 | 0.8 | 4.0 | 5 or less (outbuf_duty) |
+| supply power at 1.0 V with 100 fF (mW) | 3.37 | 2.99 | 3.78 | |
+| output low / high (V) | -0.03 / 1.85 | -0.02 / 1.72 | -0.02 / 1.95 | |
+| swing over vdd (%) | 104.1 | 101.2 | 104.2 | 80 or more (outbuf_swing) |

@@ -29,7 +29,7 @@ The tank holds about 2.45 pF per side at band 0 and 3.3 pF at band 15. The varac
 
 ## Tuning at the three corners
 
-Figures from the vco bench (`python3 benches/vco.py`), schematic, with the bias, mmd and outbuf cells. Tune points are 0.4 V, 0.33, 0.5 and 0.67 vdd, and vdd - 0.4 V.
+Figures from an earlier run of the five-point bench (`python3 benches/vco.py`, schematic, with the bias, mmd and outbuf cells). Tune points are 0.4 V, 0.33, 0.5 and 0.67 vdd, and vdd - 0.4 V. The sign-off deck's own figures are under The bench.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -47,8 +47,6 @@ The tuning curves at tt are in `doc/plots/tuning_tt.png`.
 
 ## The bench
 
-Each band runs in one ngspice process. Every tune level is its own transient from the operating point, kicked at 0.3 ns, and the frequency is the mean over whole cycles from 7 to 10 ns. Stepping tune inside one run would need tens of ns of settling for each step (see the tune-settling note). The tune-port capacitance comes from a 50 mV step at 0.5 vdd with the oscillator running: the charge that the tune source delivers is averaged over whole oscillator cycles, and the last part of the settling is fitted as an exponential. This is the capacitance that the loop sees below about 20 MHz.
+The sign-off bench (`benches/vco.sp`, vco-bench-deck.md) measures what the rows need: every band at 0.4 V and vdd - 0.4 V, and the divider at band 0 with tune at vdd. Each tune level is its own transient from the operating point, kicked at 0.3 ns, and the frequency is the mean over whole cycles from 7 to 10 ns. Stepping tune inside one run would need tens of ns of settling for each step (see the tune-settling note). The band runs carry the mmd as its small-signal input load (about 34 fF and 30 kohm a side at tt), measured by an AC run of the mmd cell at the same corner, because the mmd's devices triple the cost of a band run. That load reads band 0 about 3 to 4 MHz lower and band 15 about 1 to 2 MHz lower than the cell itself at tt. The divider runs use the mmd cell itself at N = 16 (p = 0000) and N = 30 (p = 1110) and count the oscillator cycles between rising edges of div. The outbuf and bias cells and the top level's wire loads on outp and outn are in every run.
 
-The divider runs use band 0 with tune at vdd and the mmd cell itself, at N = 16 (p = 0000) and N = 30 (p = 1110), and count the oscillator cycles between rising edges of div. The band runs carry the mmd as its small-signal input load (about 34 fF and 30 kohm a side at tt), measured by an AC run of the mmd cell at the same corner. The divider costs three quarters of the CPU time of a band run otherwise. That load reads band 0 about 3 to 4 MHz lower and band 15 about 1 to 2 MHz lower than the cell itself at tt. The outbuf and bias cells are in every run.
-
-`benches/vco.py` also offers `measure_curves` and `tune_capacitance` to the other benches. Both take the corner's header and netlist and build the same decks.
+The five-point curves, the gain, the tune-port capacitance and the swing of every band come from `make tuning-curves` (`python3 benches/vco.py` through signoff at tt), which also draws `doc/plots/tuning_tt.png`. The tune-port capacitance comes from a 50 mV step at 0.5 vdd with the oscillator running: the charge that the tune source delivers is averaged over whole oscillator cycles, and the last part of the settling is fitted as an exponential. This is the capacitance that the loop sees below about 20 MHz. `benches/vco.py` also offers `measure_curves` and `tune_capacitance` to the loop and pump benches. Both take the corner's header and netlist and build the same decks.
