@@ -49,4 +49,19 @@ The tuning curves at tt are in `doc/plots/tuning_tt.png`.
 
 The sign-off bench (`benches/vco.sp`, vco-bench-deck.md) measures what the rows need: every band at 0.4 V and vdd - 0.4 V, and the divider at band 0 with tune at vdd. Each tune level is its own transient from the operating point, kicked at 0.3 ns, and the frequency is the mean over whole cycles from 7 to 10 ns. Stepping tune inside one run would need tens of ns of settling for each step (see the tune-settling note). The band runs carry the mmd as its small-signal input load (about 34 fF and 30 kohm a side at tt), measured by an AC run of the mmd cell at the same corner, because the mmd's devices triple the cost of a band run. That load reads band 0 about 3 to 4 MHz lower and band 15 about 1 to 2 MHz lower than the cell itself at tt. The divider runs use the mmd cell itself at N = 16 (p = 0000) and N = 30 (p = 1110) and count the oscillator cycles between rising edges of div. The outbuf and bias cells and the top level's wire loads on outp and outn are in every run.
 
+Figures of the deck through `signoff sim` at each corner (schematic), with ngspice's analysis time:
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| f_low_ghz (band 15, 0.4 V) | 2.7494 | 2.6203 | 2.8961 | 2.95 or less |
+| f_high_ghz (band 0, vdd - 0.4 V) | 3.2037 | 3.0553 | 3.3565 | 3.03 or more |
+| overlap_mhz | 75.08 | 52.70 | 89.00 | 40 or more |
+| divider_slips (N = 16 and 30) | 0 | 0 | 0 | 0 |
+| f_top_vdd_ghz (band 0, tune at vdd, mmd cell) | 3.2303 | 3.0699 | 3.3981 | below 3.5 planned |
+| smallest differential swing of the band runs (V) | 0.544 | 0.428 | 0.695 | |
+| mmd input capacitance (fF) | 34.3 | 34.3 | 33.9 | |
+| CPU minutes | 6.98 | 5.46 | 6.17 | |
+
+The coverage and divider figures equal those of the last sign-off run of the Python bench. The divider runs take about 5 of those minutes at tt, because the mmd's devices run at 5.5 ps for 183 ns; the 32 band runs take about 2 (tt).
+
 The five-point curves, the gain, the tune-port capacitance and the swing of every band come from `make tuning-curves` (`python3 benches/vco.py` through signoff at tt), which also draws `doc/plots/tuning_tt.png`. The tune-port capacitance comes from a 50 mV step at 0.5 vdd with the oscillator running: the charge that the tune source delivers is averaged over whole oscillator cycles, and the last part of the settling is fitted as an exponential. This is the capacitance that the loop sees below about 20 MHz. `benches/vco.py` also offers `measure_curves` and `tune_capacitance` to the loop and pump benches. Both take the corner's header and netlist and build the same decks.
