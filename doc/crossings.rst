@@ -55,8 +55,9 @@ The shortest bench of each block is the one below. The detector and the pump sha
        no divider slips, smallest swing 0.386 V, 5.6 CPU minutes
      - f_high 3.0553 GHz at ss is the closest at the sign-off corners
    * - mmd, ``divider``
-     - DIVIDER_SS_COLD
-     - DIVIDER_FF_HOT
+     - runs; fmax 3.7 GHz (4.2 GHz at N = 16, 3.7 GHz for the 29, 30 pattern), above the 3.5 GHz of
+       ``divider_speed``; 2.31 mW
+     - runs; fmax 5.0 GHz, the top of the search; 2.66 mW
      - fmax 4.9 to 5.0 GHz
    * - pfd and pump, ``pumpdac``
      - runs; residue DAC gain 1.504, 1.436 and 1.292 at k = 1, 8 and 15, outside the 0.8 to 1.2 the
@@ -67,8 +68,8 @@ The shortest bench of each block is the one below. The detector and the pump sha
 Runs
 ----
 
-All runs were made on the schematic of this branch with ``signoff sim benches/crossings.toml BENCH --corner
-CORNER -j 1``. CPU time of each, from ``/usr/bin/time`` around signoff:
+Every run used the circuits as they stand beside this file, through ``signoff sim benches/crossings.toml BENCH
+--corner CORNER -j 1``. CPU time of each, from ``/usr/bin/time`` around signoff:
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,7 @@ CORNER -j 1``. CPU time of each, from ``/usr/bin/time`` around signoff:
      - ss_cold (s)
      - ff_hot (s)
    * - bias
-     - 14
+     - 15
      - 6
    * - filter
      - 32
@@ -89,8 +90,8 @@ CORNER -j 1``. CPU time of each, from ``/usr/bin/time`` around signoff:
      - 490, stopped
      - 340
    * - divider
-     - DIVIDER_SS_COLD_CPU
-     - DIVIDER_FF_HOT_CPU
+     - 390
+     - 91
    * - pumpdac
      - 329
      - 347
@@ -108,8 +109,8 @@ follows vset within 0.1 us.
 
 The oscillator bench's divider circuit found no operating point at ss_cold. A copy of that deck with only an
 operating point and the junction gmin options of the older bench (``gmin=1e-10 gminsteps=100
-srcsteps=100``) had not finished after 150 s either. OPB_RESULT The block may well work there; the bench
-cannot tell.
+srcsteps=100``) had not finished after 150 s either, nor had one with ``itl1=1000 gminsteps=50``. The
+block may well work there; the bench cannot tell.
 
 These three stand in ``signoff/pending`` as ``crossing_bias``, ``crossing_outbuf`` and ``crossing_vco``, and
 the DAC's gain at ss_cold as ``crossing_pump``, beside ``dac_gain_corners``.

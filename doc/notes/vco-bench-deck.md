@@ -17,4 +17,4 @@ A single netlist with every part in it costs too much. A 10 ns band run at tt to
 
 ## Operating point of the divider circuit
 
-The older bench tried the divider decks plainly and, where the operating point failed, again with `gmin=1e-10 gminsteps=100 srcsteps=100`. Set from the start in the deck, those options kept the divider circuit at tt in ngspice's transient operating point for 12.5 CPU minutes without an end, so we stopped it. Without them a 20 ns trial of the divider circuit reached its operating point directly at tt, and at ff through the transient fallback after gmin and source stepping failed (signoff prints a note when that happens). The deck therefore sets no options.
+The older bench tried the divider decks plainly and, where the operating point failed, again with `gmin=1e-10 gminsteps=100 srcsteps=100`. Set from the start in the deck, those options kept the divider circuit at tt in ngspice's transient operating point for 12.5 CPU minutes without an end, so we stopped it. Without them a 20 ns trial of the divider circuit reached its operating point directly at tt, and at ff through the transient fallback after gmin and source stepping failed (signoff prints a note when that happens). The deck therefore sets no options. In the full runs the divider circuit converged directly at tt and ss, and at the ff_hot crossing, and through the transient fallback for both divider runs at ff. At the ss_cold crossing the transient fallback had not finished after 8 CPU minutes, and the old options did no better in 150 s (doc/crossings.rst).
