@@ -66,8 +66,9 @@ Findings on the plan
      - blocks the loop
      - ``divider_speed`` at 3.5 GHz at every corner, ``divider_follows_vco`` with tune at vdd, BAND resets to
        8, loss of lock parks tune and searches again.
-     - ``divider_speed`` (divider bench), ``divider_follows_vco`` (vco bench); the crossing runs are
-       *pending*.
+     - ``divider_speed`` (divider bench), ``divider_follows_vco`` (vco bench); at the crossings
+       (doc/crossings.rst) the divider counts to 3.7 GHz at ss_cold and 5.0 GHz at ff_hot, and the vco
+       bench found no operating point at ss_cold (*pending*).
    * - 7
      - The modulator changed p on the divider edge after which the divider takes it. Routed delay exceeds the
        capture window and 29 to 30 flips two bits, so a split take gives 28 or 31.
@@ -105,7 +106,9 @@ Findings on the plan
      - degrades margin
      - Tune-window comparators at 0.25 and 0.75 vdd flag tune low and high, and with re-band enabled the
        sequencer searches again.
-     - comparators built into the filter; the shifted-curve logic case and crossing runs are *pending*.
+     - comparators built into the filter; the shifted-curve logic case is *pending*, and at the crossings
+       (doc/crossings.rst) the oscillator at ff_hot reaches 2.593 to 3.035 GHz and the vco bench found no
+       operating point at ss_cold (*pending*).
 
 Second review of the plan
 -------------------------
