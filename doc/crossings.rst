@@ -3,8 +3,10 @@ Corner crossings
 
 The sign-off corners pair slow transistors with a hot die and fast ones with a cold die, at the supply that
 suits each. The specification's ranges allow two more crossings, and each block's shortest bench was run
-once at both, outside CI, through ``benches/crossings.toml`` (``make crossings``). Every figure here is from
-the schematic with estimated wire loads, one simulation at a time on one thread.
+once at both, outside CI, through ``benches/crossings.toml``. ``make crossings`` runs the same twelve
+``signoff sim`` commands; the runs below were started one by one with those commands rather than through the
+target. Every figure here is from the schematic with estimated wire loads, one simulation at a time on one
+thread.
 
 .. list-table:: Crossing corners
    :header-rows: 1
