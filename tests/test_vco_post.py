@@ -57,11 +57,11 @@ def test_cpu_seconds_sum_the_circuits():
         vco_post.cpu_seconds("Total elapsed time (seconds) = 321.5\n")
 
 
-def test_deck_carries_the_top_level_wire_loads():
+def test_decks_carry_the_top_level_wire_loads():
     def loads(path):
         with open(path) as handle:
             return dict(re.findall(r"(?m)^(cw_outp|cw_outn) +\S+ +\S+ +(\S+)", handle.read()))
-    deck = loads(os.path.join(BENCHES, "vco.sp"))
     top = loads(os.path.join(BENCHES, "..", "circuits", "pll.spice"))
-    assert set(deck) == {"cw_outp", "cw_outn"}
-    assert deck == top
+    assert set(top) == {"cw_outp", "cw_outn"}
+    for name in ("vco.sp", "vco_bands.cir"):
+        assert loads(os.path.join(BENCHES, name)) == top, name
