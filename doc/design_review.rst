@@ -41,8 +41,8 @@ Findings on the plan
        51 degrees.
      - misses a row
      - The tune port counts as the last capacitor. C1 48 pF, C2 1.5 pF, R1 7 kohm, R3 about 4 kohm,
-       600 uA nominal pump current in 33 uA units. The vco bench measures each band's tune-port capacitance.
-     - tune-port capacitance per band in the vco bench; ``phase_margin`` and ``model_agreement`` are
+       600 uA nominal pump current in 33 uA units. The loop bench measures the tune-port capacitance of the band it locks in, ``make tuning-curves`` that of every band.
+     - tune-port capacitance in the loop bench and, for every band, in ``make tuning-curves``; ``phase_margin`` and ``model_agreement`` are
        *pending* (model).
    * - 4
      - Unsynchronised gain counts of plus or minus one give plus or minus 2 on a difference of about 12, and
@@ -50,7 +50,7 @@ Findings on the plan
      - misses a row
      - Both edges of div counted in windows that open on a div edge, staggered varactor bias so the local gain
        stays within 10 % of the secant, C1/C2 = 32, five tune points a band.
-     - five tune points a band in the vco bench; ``loop_bandwidth`` and the worst-count-phase model case are
+     - five tune points of the loop's bands in the loop bench and of every band in ``make tuning-curves``; ``loop_bandwidth`` and the worst-count-phase model case are
        *pending*.
    * - 5
      - Lock from two equal 128-cycle windows resolves only 7800 ppm, so a loop railed 1667 ppm off reads as
@@ -66,8 +66,9 @@ Findings on the plan
      - blocks the loop
      - ``divider_speed`` at 3.5 GHz at every corner, ``divider_follows_vco`` with tune at vdd, BAND resets to
        8, loss of lock parks tune and searches again.
-     - ``divider_speed`` (divider bench), ``divider_follows_vco`` (vco bench); the crossing runs are
-       *pending*.
+     - ``divider_speed`` (divider bench), ``divider_follows_vco`` (vco bench); at the crossings
+       (doc/crossings.rst) the divider counts to 3.7 GHz at ss_cold and 5.0 GHz at ff_hot, and the vco
+       bench found no operating point at ss_cold (*pending*).
    * - 7
      - The modulator changed p on the divider edge after which the divider takes it. Routed delay exceeds the
        capture window and 29 to 30 flips two bits, so a split take gives 28 or 31.
@@ -105,7 +106,9 @@ Findings on the plan
      - degrades margin
      - Tune-window comparators at 0.25 and 0.75 vdd flag tune low and high, and with re-band enabled the
        sequencer searches again.
-     - comparators built into the filter; the shifted-curve logic case and crossing runs are *pending*.
+     - comparators built into the filter; the shifted-curve logic case is *pending*, and at the crossings
+       (doc/crossings.rst) the oscillator at ff_hot reaches 2.593 to 3.035 GHz and the vco bench found no
+       operating point at ss_cold (*pending*).
 
 Second review of the plan
 -------------------------
