@@ -1,66 +1,42 @@
 #!/usr/bin/env python3
-"""Detector and pump bench: static phase error and reference spur in lock, residue DAC gain."""
+"""Post script of the pump bench (benches/pump.sp): trim check, charge balance, spur and reset overlap."""
 
 import math
 import os
+import re
 import sys
-import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import behavioural  # noqa: E402
 import measure  # noqa: E402
-from measure import defined_cells, header_vdd  # noqa: E402
 
 FREF = 100e6
 MODULUS = 30
 R1 = 7e3
 UNIT = 33e-6
 TARGET_FC = 2.1e6
-TVCO = 1 / 3.0e9
 CODES = range(8, 32)
-NOMINAL_CODE = 18
 
-# oscillator gain: the band nearest the target at the trim logic's two counting points
+# oscillator gain, as the deck measures it
 GAIN_TARGET = 3.0e9
-GAIN_POINTS = (0.33, 0.67)
-FIRST_BAND = 8
+GAIN_SHARES = (0.33, 0.67)
 BAND_STEP = 30e6
 GAIN_RANGE = (30e6, 300e6)
 BANDS = range(16)
+SEARCH_LIMIT = 4
 
-# loop runs, counted in reference cycles
-PROBE_CYCLES = 8
-PROBE_SKIP = 2
-SETTLE_SKIP = 10
-WINDOW = 6
-WINDOWS = 2
-SETTLE_PS = 1.0
-NEAR_PS = 1.5
-ATTEMPTS = 2
-SPUR_CYCLES = 12
-LOOP_STEP = 500e-12
-TUNE_PORT_F = 0.5e-12
-
-# residue DAC runs
-DAC_CODES = (1, 8, 15)
-DAC_CYCLES = 8
-DAC_SKIP = 3
-DAC_LAG = 2e-9
-DAC_STEP = 10e-12
-
-EDGE = 50e-12
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def kit_include(header):
-    """The logic cells, unless the header already brings them."""
-    with open(header) as handle:
-        if "sky130_fd_sc_hd.spice" in handle.read():
-            return ""
-    return f".include {os.path.expandvars(KIT_CELLS)}\n"
+# charge runs: tune points in the deck's order, cycles counted from the first ref edge
+TUNES = ("lo", "mid", "hi")
+SKIP_CYCLES = 2
+CYCLES = 2
+BEFORE_EDGE = 2e-9
+# Near balance the charge grows by less than the pump current per second of offset, because the reset
+# comes earlier the earlier div leads; outside this share of code x 33 uA the runs or the pump are wrong.
+SLOPE_RANGE = (0.2, 1.5)
+# the deck's own offsets and charges against ours from its tables
+AGREE_PS = 0.5
+AGREE_FC = 0.2
 
 
 def trim_code(kvco_hz_per_v):
@@ -71,44 +47,115 @@ def trim_code(kvco_hz_per_v):
     return min(CODES, key=lambda code: abs(code * UNIT - wanted))
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
+def nearest_band(curves, target=GAIN_TARGET):
+    """The measured band whose middle (mean of its two points) lies nearest the target."""
+    if not curves:
+        raise ValueError("nearest_band: no band measured")
+    return min(curves, key=lambda band: abs(np.mean(curves[band]) - target))
 
 
-def settled_error(offsets, charges, icp, window=WINDOW, windows=WINDOWS, tolerance=SETTLE_PS * 1e-12,
-                  near=NEAR_PS * 1e-12):
-    """Offset at which the loop's pump charge balances over the last window, once it is settled, else None.
+def next_band(curves, target=GAIN_TARGET, step=BAND_STEP):
+    """The band to measure next in the search for the target, or None once the nearest one is known.
 
-    Settled means that the balance offsets of the last windows agree within the tolerance and that the
-    loop sits within near of the last one. The balance offset, unlike the mean offset, does not wait for
-    the slow tail of the C1 zero, which moves the phase by a few ps over tens of cycles."""
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.shape != charges.shape:
-        raise ValueError("settled_error: needs one charge for each offset")
-    if offsets.size < window * windows:
-        raise ValueError(f"only {offsets.size} edge offsets, need {window * windows} to judge settling")
-    first = offsets.size - window * windows
-    spans = [slice(first + index * window, first + (index + 1) * window) for index in range(windows)]
-    balances = np.array([balance_offset(offsets[span], charges[span], icp) for span in spans])
-    if np.ptp(balances) >= tolerance or abs(np.mean(offsets[spans[-1]]) - balances[-1]) >= near:
+    Higher bands are slower. The search jumps by the frequency step per band, taken from the
+    measured bands once there are two, and stops when the nearest band lies within half a step of
+    the target or its neighbour on the target's side is measured or does not exist."""
+    nearest = nearest_band(curves, target)
+    middle = np.mean(curves[nearest])
+    if len(curves) >= 2:
+        bands = sorted(curves)
+        slope = (np.mean(curves[bands[0]]) - np.mean(curves[bands[-1]])) / (bands[-1] - bands[0])
+        if slope > 0:
+            step = slope
+    if abs(middle - target) < step / 2:
         return None
-    return float(balances[-1])
+    toward = nearest + (1 if middle > target else -1)
+    if toward not in BANDS or toward in curves:
+        return None
+    jump = nearest + int(math.floor((middle - target) / step + 0.5))
+    if jump in BANDS and jump not in curves and (jump - nearest) * (toward - nearest) > 0:
+        return jump
+    return toward
 
 
-def balance_offset(offsets, charges, icp):
-    """Offset at which the pump's net charge per cycle would be zero, from cycles near it.
+def plausible_gain(gain, band):
+    """The gain, unless it lies outside what a band of this oscillator can have."""
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise ValueError(f"band {band} tunes by {gain / 1e6:.2f} MHz/V between {GAIN_SHARES[0]} and "
+                         f"{GAIN_SHARES[1]} vdd, outside {GAIN_RANGE[0] / 1e6:.0f} to {GAIN_RANGE[1] / 1e6:.0f} MHz/V")
+    return gain
 
-    The net charge grows by Icp for each second that div comes later, so a few cycles at a known
-    offset and charge give the balance point without waiting for the loop's slow tail."""
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.size == 0 or offsets.shape != charges.shape:
-        raise ValueError("balance_offset: needs one charge for each offset")
-    if not icp > 0:
-        raise ValueError(f"balance_offset: pump current must be positive, not {icp}")
-    return float(np.mean(offsets) - np.mean(charges) / icp)
 
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = list(values)
+    if not values:
+        raise ValueError("worst: no values")
+    return max(values, key=abs)
+
+
+# reading the deck's files
+
+def read_search(path):
+    """[(band, low Hz, high Hz)] in the order the deck measured them."""
+    rows = []
+    table = measure.read_table(path)
+    for band, low, high in zip(table["band"], table["low_hz"], table["high_hz"]):
+        if band != int(band) or int(band) not in BANDS:
+            raise ValueError(f"{path}: {band} is no band")
+        if not (low > 0 and high > 0):
+            raise ValueError(f"{path}: band {int(band)} has no frequency")
+        rows.append((int(band), float(low), float(high)))
+    return rows
+
+
+def read_trim(path):
+    """{'band': n, 'code': n} as the deck chose them."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.fullmatch(r"\s*(band|code)\s+(-?\d+(?:\.0*)?)\s*", line)
+            if not match:
+                raise ValueError(f"{path}: unreadable line {line.strip()!r}")
+            found[match[1]] = int(float(match[2]))
+    if set(found) != {"band", "code"}:
+        raise ValueError(f"{path}: needs a band and a code")
+    return found
+
+
+def checked_trim(search, chosen, vdd):
+    """(band, gain in Hz/V, code) once the deck's band search and code agree with the trim logic's.
+
+    Each band the deck went on to must be the one next_band gives, and the search must end where it
+    does, so the control-language search cannot drift from the tested one."""
+    if not search:
+        raise ValueError("the deck measured no band")
+    curves = {}
+    for index, (band, low, high) in enumerate(search):
+        if band in curves:
+            raise ValueError(f"the deck measured band {band} twice")
+        curves[band] = (low, high)
+        wanted = next_band(curves)
+        following = search[index + 1][0] if index + 1 < len(search) else None
+        if index + 1 == SEARCH_LIMIT and following is None:
+            break
+        if wanted != following:
+            raise ValueError(f"after band {band} the deck went on to {following}, the search to {wanted}")
+    band = nearest_band(curves)
+    if band != chosen["band"]:
+        raise ValueError(f"the deck chose band {chosen['band']}, the nearest measured is {band}")
+    low, high = curves[band]
+    gain = plausible_gain((high - low) / ((GAIN_SHARES[1] - GAIN_SHARES[0]) * vdd), band)
+    code = trim_code(gain)
+    if code != chosen["code"]:
+        raise ValueError(f"the deck trimmed to code {chosen['code']}, the trim logic picks {code} for "
+                         f"{gain / 1e6:.2f} MHz/V")
+    return band, gain, code
+
+
+# charge balance
 
 def cycle_charges(t, current, edges):
     """Charge that the current carries between consecutive edges."""
@@ -123,349 +170,210 @@ def cycle_charges(t, current, edges):
     return np.diff(np.interp(edges, t, accumulated))
 
 
-def nearest_band(curves, target=GAIN_TARGET):
-    """The measured band whose middle (mean of its two points) lies nearest the target."""
-    if not curves:
-        raise ValueError("nearest_band: no band measured")
-    return min(curves, key=lambda band: abs(np.mean(curves[band]) - target))
+def measured_cycles(ref_edges, skip=SKIP_CYCLES, cycles=CYCLES, before=BEFORE_EDGE):
+    """Window bounds of the measured cycles: each opens before a ref edge and closes before the next."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < skip + cycles:
+        raise ValueError(f"only {ref_edges.size} reference edges, need {skip + cycles}")
+    opening = ref_edges[skip:skip + cycles] - before
+    period = np.mean(np.diff(ref_edges))
+    return np.append(opening, opening[-1] + period)
 
 
-def next_band(curves, target=GAIN_TARGET, step=BAND_STEP):
-    """The band to measure next in the search for the target, or None once the nearest one is known.
-
-    Higher bands are slower. The search jumps by the frequency step per band, taken from the
-    measured bands once there are two, and stops when the nearest band lies within a third of a
-    step of the target or its neighbour on the target's side is measured or does not exist."""
-    nearest = nearest_band(curves, target)
-    middle = np.mean(curves[nearest])
-    if len(curves) >= 2:
-        bands = sorted(curves)
-        slope = (np.mean(curves[bands[0]]) - np.mean(curves[bands[-1]])) / (bands[-1] - bands[0])
-        if slope > 0:
-            step = slope
-    if abs(middle - target) < step / 3:
-        return None
-    toward = nearest + (1 if middle > target else -1)
-    if toward not in BANDS or toward in curves:
-        return None
-    jump = nearest + int(round((middle - target) / step))
-    if jump in BANDS and jump not in curves and (jump - nearest) * (toward - nearest) > 0:
-        return jump
-    return toward
+def balance_run(t, ref, div, current, vdd):
+    """(mean div-minus-ref offset, mean net charge into cp per cycle, cycle bounds) of one run."""
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    bounds = measured_cycles(ref_edges)
+    inside = ref_edges[(ref_edges > bounds[0]) & (ref_edges < bounds[-1])]
+    offsets = measure.edge_offsets(inside, div_edges)
+    charges = cycle_charges(t, current, bounds)
+    return float(np.mean(offsets)), float(np.mean(charges)), bounds
 
 
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = list(values)
-    if not values:
-        raise ValueError("worst: no values")
-    return max(values, key=abs)
+def nearest_pair(offsets, charges):
+    """Indices of the two runs that the balance is taken between: the closest pair on either side of
+    zero charge, else the two whose charge lies nearest zero."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    pairs = [(first, second) for first in range(offsets.size) for second in range(first + 1, offsets.size)
+             if charges[first] * charges[second] <= 0 and offsets[first] != offsets[second]
+             and (charges[second] - charges[first]) * (offsets[second] - offsets[first]) > 0]
+    if pairs:
+        return list(min(pairs, key=lambda pair: abs(offsets[pair[1]] - offsets[pair[0]])))
+    order = np.argsort(np.abs(charges), kind="stable")
+    return sorted(order[:2].tolist())
 
 
-# deck pieces
+def balance_offset(offsets, charges, icp):
+    """(offset at which the net charge per cycle is zero, slope) along the line through the two runs
+    that nearest_pair picks.
 
-def _driven(name, node, level):
-    """A static logic level through a kit buffer."""
-    return (f"v{name} {name}_src 0 {level}\n"
-            f"x{name} {name}_src vss vss vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
-
-
-def _head(title, header, netlist):
-    return (f"* {title}\n.include {header}\n{kit_include(header)}.include {netlist}\n\n"
-            "vdd vdd 0 {vdd}\nvss vss 0 0\n\n")
-
-
-def _reference(delay):
-    return (f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{0.5 / FREF - EDGE:.6e} {1 / FREF:.6e})\n"
-            "xrefbuf ref_src vss vss vdd vdd ref sky130_fd_sc_hd__buf_2\n")
-
-
-def _controls(vdd, code, residue):
-    """Static controls from one kit buffer for each level; the detector's enable rises before the first edge."""
-    text = _driven("tiehigh", "tie_high", "{vdd}") + _driven("tielow", "tie_low", 0)
-    text += "ren en tie_high 1\n"
-    for index, bit in enumerate(bits(code, 5)):
-        text += f"rt{index} t{index} {'tie_high' if bit else 'tie_low'} 1\n"
-    for index, bit in enumerate(bits(residue, 4)):
-        text += f"rr{index} r{index} {'tie_high' if bit else 'tie_low'} 1\n"
-    # the detector's flops power up in either state
-    text += ("venpfd enpfd_src 0 pwl(0 0 2n 0 2.05n {vdd})\n"
-             "xenpfd enpfd_src vss vss vdd vdd enpfd sky130_fd_sc_hd__buf_2\n")
-    return text
+    The charge grows with the offset by about the pump current, so a slope of the wrong sign or far
+    from icp means the runs or the pump are wrong."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1:
+        raise ValueError("balance_offset: needs one charge for each offset")
+    if offsets.size < 2:
+        raise ValueError("balance_offset: needs two or more runs")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("balance_offset: an offset or charge is not finite")
+    if not icp > 0:
+        raise ValueError(f"balance_offset: pump current must be positive, not {icp}")
+    first, second = nearest_pair(offsets, charges)
+    if offsets[first] == offsets[second]:
+        raise ValueError("balance_offset: the two runs nearest balance have the same offset")
+    slope = (charges[second] - charges[first]) / (offsets[second] - offsets[first])
+    if not SLOPE_RANGE[0] * icp <= slope <= SLOPE_RANGE[1] * icp:
+        raise ValueError(f"balance_offset: charge grows by {slope * 1e6:.1f} uA against offset, "
+                         f"not near the pump's {icp * 1e6:.1f} uA")
+    return float(offsets[first] - charges[first] / slope), float(slope)
 
 
-def _bias(cells, vdd):
-    """The bias cell with stand-in loads, or a kit resistor into the pump's diode."""
-    if "bias" in cells:
-        text = "rvsel0 vsel0 tie_low 1\nrvsel1 vsel1 tie_low 1\n"
-        text += "xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd vss bias\n"
-        for net, width in (("ivco", 4), ("idiv", 2), ("ibuf", 2)):
-            text += (f"xload_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w={width} l=1 "
-                     f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} "
-                     f"ps={2 * (width + 0.29):.4g}\n")
-        return text
-    # about 0.7 V on the diode; res_high_po is near 2 kohm a square at 0.35 um
-    length = (vdd - 0.7) / UNIT / 2000 * 0.35
-    return ("vset vset 0 {vdd/2}\n"
-            f"xrref vdd icp vss sky130_fd_pr__res_high_po w=0.35 l={length:.2f}\n")
+def read_balance(path):
+    """{point: [(offset s, charge C)]} as the deck listed its runs, in run order."""
+    table = measure.read_table(path)
+    missing = {"point", "run", "offset_ps", "charge_fc"} - set(table)
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
+    runs = {}
+    for point, run, offset, charge in zip(table["point"], table["run"], table["offset_ps"], table["charge_fc"]):
+        if point != int(point) or run != int(run) or int(run) != len(runs.setdefault(int(point), [])):
+            raise ValueError(f"{path}: runs out of order at point {point}, run {run}")
+        runs[int(point)].append((offset * 1e-12, charge * 1e-15))
+    if sorted(runs) != list(range(len(TUNES))) or any(len(found) < 2 for found in runs.values()):
+        raise ValueError(f"{path}: needs two or more runs at each of {len(TUNES)} tune points")
+    return runs
 
 
-def _filter(cells):
-    if "filter" in cells:
-        return ("rhold hold tie_low 1\n"
-                "xfilter cp tune hold vset vwlo vwhi flag_low flag_high vdd vss filter\n"
-                "xlowload flag_low vss vss vdd vdd flag_low_x sky130_fd_sc_hd__buf_1\n"
-                "xhighload flag_high vss vss vdd vdd flag_high_x sky130_fd_sc_hd__buf_1\n")
-    return ("* kit stand-in of the loop filter, C1 48 pF + R1 7 kohm, C2 1.5 pF, R3 4 kohm\n"
-            "xc1 cz vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=32\n"
-            "xr1 cp cz vss sky130_fd_pr__res_high_po w=1.41 l=29.19\n"
-            "xc2 cp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=1\n"
-            "xr3 cp tune vss sky130_fd_pr__res_high_po w=1.41 l=16.16\n")
+def ripple_phasor(t, v, bounds, fref=FREF):
+    """Complex amplitude of the component at fref over the whole cycles between the bounds.
 
-
-def loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles, offset=0.0):
-    """pfd, pump and filter on transistors, oscillator and divider behavioural, locked at tune, div
-    starting offset after ref. Every filter node starts at tune, as in lock."""
-    fosc = MODULUS * FREF
-    tunes = [0.0, vdd]
-    freqs = [fosc + kvco * (v - tune) for v in tunes]
-    if min(freqs) <= 0:
-        raise ValueError(f"gain {kvco:.3g} Hz/V leaves no positive frequency over 0 to {vdd} V")
-    stop = (cycles + 0.5) / FREF
-    # d_osc starts low, so its first rising edge comes half a period in. The reference never shares
-    # that instant, because an XSPICE event on a source's breakpoint stops the run (timestep too small).
-    if abs(offset) < 1e-12:
-        offset = -1e-12
-    c1_node = "xfilter.cz" if "filter" in cells else "cz"
-    text = _head(f"pump loop, tune {tune:.3f} V", header, netlist)
-    text += behavioural.vcodiv_model("vcodiv", tunes, freqs, MODULUS)
-    text += "\n" + _reference(0.5 / FREF - offset) + _controls(vdd, code, 0) + _bias(cells, vdd) + _filter(cells)
-    text += ("xpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n"
-             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp_pump vdd vss pump\n"
-             "vmeter cp_pump cp 0\n"
-             "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
-             f"ctune tune vss {TUNE_PORT_F:.3e}   ; oscillator tune port\n"
-             "xosc tune div vdd vss vcodiv\n"
-             f".ic v(cp)={tune:.4f} v(tune)={tune:.4f} v({c1_node})={tune:.4f}\n"
-             # No xtrtol here: with the tolerance back at 7 the settled offset moved by 6 to 7 ps and
-             # jumped between cycles (see the run-time note).
-             ".options method=trap klu xmu=0.49\n"
-             ".control\nset wr_singlescale\nset wr_vecnames\n"
-             "save v(ref) v(div) v(tune) i(vmeter)\n"
-             f"tran {LOOP_STEP:.3e} {stop:.6e}\n"
-             "wrdata loop.txt v(ref) v(div) v(tune) i(vmeter)\n.endc\n.end\n")
-    return text
-
-
-def dac_deck(header, netlist, cells, vdd, code, residue, lag, cp_volts=None):
-    """Detector and pump with cp held (at vdd/2 unless given); div late by lag, the DAC at residue."""
-    stop = (DAC_CYCLES + 1.5) / FREF
-    text = _head(f"residue DAC, k = {residue}", header, netlist)
-    text += _reference(1 / FREF)
-    text += (f"vdiv div_src 0 pulse(0 {{vdd}} {1 / FREF + lag:.6e} {EDGE:.3e} {EDGE:.3e} "
-             f"{0.5 / FREF - EDGE:.6e} {1 / FREF:.6e})\n"
-             "xdivbuf div_src vss vss vdd vdd div sky130_fd_sc_hd__buf_2\n")
-    text += _controls(vdd, code, residue) + _bias(cells, vdd)
-    text += (f"vcp cp 0 {vdd / 2 if cp_volts is None else cp_volts:.4f}\n"
-             "xpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n"
-             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp vdd vss pump\n"
-             "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
-             ".options method=trap klu xmu=0.49\n"
-             ".control\nset wr_singlescale\nset wr_vecnames\n"
-             f"tran {DAC_STEP:.3e} {stop:.6e}\n"
-             "wrdata dac.txt i(vcp) v(ref)\n.endc\n.end\n")
-    return text
-
-
-# runs
-
-def charge_per_cycle(t, current, ref, vdd):
-    """Mean charge that leaves the pump into cp per reference cycle, over whole cycles after the skip."""
-    edges = measure.crossings(t, ref, vdd / 2, "rise")
-    edges = edges[DAC_SKIP:]
-    if edges.size < 3:
-        raise ValueError(f"only {edges.size} reference edges after the first {DAC_SKIP}")
-    # i(vcp) is the current into the source from cp, i.e. what the pump pushes into cp
+    A steady drift of the held tune voltage is no ripple: its slope is taken from the means of the
+    first and last cycle, which a periodic ripple leaves alone, and removed first."""
     t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
-    ends = np.interp(edges[[0, -1]], t, accumulated)
-    return (ends[1] - ends[0]) / (edges.size - 1)
+    v = np.asarray(v, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 3:
+        raise ValueError("ripple_phasor: needs two or more cycles")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError("ripple_phasor: a cycle lies outside the waveform")
+    cycles = bounds.size - 1
+    points = 256
+    grid = bounds[0] + np.arange(points * cycles) / (points * fref)
+    samples = np.interp(grid, t, v)
+    means = samples.reshape(cycles, points).mean(axis=1)
+    drift = (means[-1] - means[0]) / ((cycles - 1) / fref)
+    samples = samples - drift * (grid - grid[0])
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * fref * (grid - grid[0])))
 
 
-def run_dac(header, netlist, cells, vdd, code, workdir):
-    """(Icp, {k: delivered charge over k/16 Icp Tvco}), Icp measured through a 2 ns longer up pulse."""
-    cases = [("lag", 0, DAC_LAG), ("k0", 0, 0.0)] + [(f"k{k}", k, 0.0) for k in DAC_CODES]
-
-    def charge(case):
-        name, residue, lag = case
-        folder = os.path.join(workdir, f"dac_{name}")
-        measure.run_ngspice(dac_deck(header, netlist, cells, vdd, code, residue, lag), folder, "dac",
-                            outputs=("dac.txt",))
-        data = measure.read_table(os.path.join(folder, "dac.txt"))
-        return name, charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
-
-    charges = dict(charge(case) for case in cases)
-    return dac_figures(charges)
+def spur_dbc(phasor, kvco_hz_per_v, fref=FREF):
+    """Reference spur of a tune ripple of this amplitude (narrow-band FM)."""
+    amplitude = abs(phasor)
+    if amplitude == 0:
+        return float("-inf")
+    return float(20 * np.log10(kvco_hz_per_v * amplitude / (2 * fref)))
 
 
-def dac_figures(charges, lag=DAC_LAG):
-    """Icp and each DAC code's sunk charge over k/16 Icp Tvco, from charges per cycle into cp."""
-    missing = {"lag", "k0"} - set(charges)
-    if missing:
-        raise ValueError(f"dac_figures: no charge for {', '.join(sorted(missing))}")
-    # div late by lag, so up stays on that much longer each cycle
-    icp = (charges["lag"] - charges["k0"]) / lag
-    if icp <= 0:
-        raise ValueError(f"measured pump current {icp:.3g} A is not positive")
-    gains = {}
-    for name in sorted(set(charges) - {"lag", "k0"}):
-        k = int(name[1:])
-        sunk = charges["k0"] - charges[name]
-        gains[k] = sunk / (k / 16 * icp * TVCO)
-    return icp, gains
+def at_offset(offsets, phasors, offset):
+    """The ripple phasor interpolated (or extended) along a straight line in offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    phasors = np.asarray(phasors, dtype=complex)
+    if offsets.size < 2 or offsets.shape != phasors.shape:
+        raise ValueError("at_offset: needs a phasor for each of two or more offsets")
+    real = np.polyval(np.polyfit(offsets, phasors.real, 1), offset)
+    imaginary = np.polyval(np.polyfit(offsets, phasors.imag, 1), offset)
+    return complex(real, imaginary)
 
 
-def cycle_record(path, vdd):
-    """Reference edges after the start, div's offset from each, and the charge that the pump gave
-    in each cycle from that edge on."""
-    data = measure.read_table(path)
-    t = data["time"]
-    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    div = measure.crossings(t, data["v(div)"], vdd / 2, "rise")
-    ref = ref[ref > 1.5 / FREF]
-    if ref.size < 2:
-        raise ValueError(f"{path}: only {ref.size} reference edges after the start")
-    offsets = measure.edge_offsets(ref, div)
-    charges = cycle_charges(t, data["i(vmeter)"], ref)
-    return data, ref, offsets[:-1], charges
+def overlap(t, upb, dn, bounds, vdd):
+    """(mean time both pump switches are on, highest low of upb, lowest high of dn) over the cycles.
+
+    The up switch is on while upb is below vdd/2 and the down switch while dn is above it."""
+    t = np.asarray(t, dtype=float)
+    upb = np.asarray(upb, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    up_on = measure.crossings(t, upb, vdd / 2, "fall")
+    up_off = measure.crossings(t, upb, vdd / 2, "rise")
+    dn_on = measure.crossings(t, dn, vdd / 2, "rise")
+    dn_off = measure.crossings(t, dn, vdd / 2, "fall")
+    widths, lows, highs = [], [], []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        edges = [edges[(edges >= start) & (edges < stop)] for edges in (up_on, up_off, dn_on, dn_off)]
+        if any(found.size != 1 for found in edges):
+            raise ValueError(f"overlap: the switch gates do not pulse once between {start:.4g} and {stop:.4g} s")
+        up_start, up_stop, dn_start, dn_stop = (float(found[0]) for found in edges)
+        if up_stop <= up_start or dn_stop <= dn_start:
+            raise ValueError(f"overlap: a switch pulse between {start:.4g} and {stop:.4g} s ends before it starts")
+        widths.append(min(up_stop, dn_stop) - max(up_start, dn_start))
+        inside = (t >= start) & (t < stop)
+        lows.append(upb[inside].min())
+        highs.append(dn[inside].max())
+    return float(np.mean(widths)), float(max(lows)), float(min(highs))
 
 
-def run_loop(header, netlist, cells, vdd, kvco, code, tune, workdir):
-    """(phase error in s, spur in dBc, simulated seconds) in lock at tune.
-
-    A short probe from aligned edges gives the balance offset, and the loop then starts there, so the
-    slow tail of the C1 zero is hardly excited and a few windows show the settled offset."""
-    def loop(name, cycles, offset):
-        folder = os.path.join(workdir, name)
-        measure.run_ngspice(loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles, offset), folder,
-                            "loop", outputs=("loop.txt",))
-        record = cycle_record(os.path.join(folder, "loop.txt"), vdd)
-        largest = np.max(np.abs(record[2]))
-        if largest > 0.25 / FREF:
-            raise ValueError(f"tune {tune:.3f} V: the loop slipped, largest offset {largest:.3g} s")
-        return record
-
-    _, _, offsets, charges = loop("probe", PROBE_CYCLES, 0.0)
-    estimate = balance_offset(offsets[PROBE_SKIP:], charges[PROBE_SKIP:], code * UNIT)
-    simulated = (PROBE_CYCLES + 0.5) / FREF
-    for attempt in range(ATTEMPTS):
-        cycles = SETTLE_SKIP + WINDOW * WINDOWS + 2
-        data, ref, offsets, charges = loop(f"settle{attempt}", cycles, estimate)
-        simulated += (cycles + 0.5) / FREF
-        error = settled_error(offsets, charges, code * UNIT)
-        if error is not None:
-            start = ref[-SPUR_CYCLES - 1]
-            spur = measure.spur_dbc(data["time"], data["v(tune)"], FREF, kvco, start, start + SPUR_CYCLES / FREF)
-            return error, spur, simulated
-        estimate = balance_offset(offsets[-WINDOW:], charges[-WINDOW:], code * UNIT)
-    means = offsets[-WINDOW * WINDOWS:].reshape(WINDOWS, WINDOW).mean(axis=1)
-    balances = [balance_offset(offsets[-WINDOW * (index + 1):len(offsets) - WINDOW * index],
-                               charges[-WINDOW * (index + 1):len(charges) - WINDOW * index], code * UNIT)
-                for index in reversed(range(WINDOWS))]
-    raise ValueError(f"tune {tune:.3f} V: the phase error did not settle in {ATTEMPTS} runs "
-                     f"(window means {np.round(means * 1e12, 2).tolist()} ps, "
-                     f"balance offsets {np.round(np.array(balances) * 1e12, 2).tolist()} ps)")
-
-
-def measured_gain(header, netlist, cells, vdd, workdir):
-    """(band, secant gain in Hz/V) of the transistor oscillator's band nearest the target."""
-    if "vco" not in cells:
-        raise ValueError("the netlist holds no vco cell, and the loop needs the oscillator's measured gain")
-    import vco
-
-    points = [round(share * vdd, 4) for share in GAIN_POINTS]
-    curves = {}
-    band = FIRST_BAND
-    while band is not None:
-        found = vco.measure_curves(header, netlist, os.path.join(workdir, "vco"), [band], points)
-        curves[band] = (found[band, points[0]], found[band, points[1]])
-        band = next_band(curves)
-    band = nearest_band(curves)
-    low, high = curves[band]
-    gain = (high - low) / (points[1] - points[0])
-    return band, plausible_gain(gain, band), len(curves)
-
-
-def plausible_gain(gain, band):
-    """The gain, unless it lies outside what a band of this oscillator can have."""
-    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
-        raise ValueError(f"band {band} tunes by {gain / 1e6:.2f} MHz/V between {GAIN_POINTS[0]} and "
-                         f"{GAIN_POINTS[1]} vdd, outside {GAIN_RANGE[0] / 1e6:.0f} to {GAIN_RANGE[1] / 1e6:.0f} MHz/V")
-    return gain
-
-
-def main_dac():
-    """Residue DAC gain at k = 1, 8 and 15, code 18, cp held at vdd/2."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    workdir = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "pumpdac"))
-    cells = defined_cells(netlist)
-    missing = {"pfd", "pump"} - cells
-    if missing:
-        raise SystemExit(f"pump bench: the netlist lacks {', '.join(sorted(missing))}")
-    vdd = header_vdd(header)
-    started = time.time()
-    icp, gains = run_dac(header, netlist, cells, vdd, NOMINAL_CODE, workdir)
-    print(f"icp_ua_code{NOMINAL_CODE} = {icp * 1e6:.1f}")
-    for k, gain in gains.items():
-        print(f"dac_gain_k{k} = {gain:.3f}")
-    print(f"bench_wall_s = {time.time() - started:.1f}")
+def run_seconds(log):
+    """ngspice's elapsed time from the rusage report at the end of its log. The run has one thread and
+    never waits, so this is its CPU time."""
+    if not os.path.isfile(log):
+        raise ValueError(f"{log}: no such log")
+    with open(log, errors="replace") as handle:
+        found = re.findall(r"(?m)^\s*Total elapsed time \(seconds\) = ([0-9.]+(?:[eE][-+]?\d+)?)\s*$", handle.read())
+    if not found:
+        raise ValueError(f"{log}: no elapsed time")
+    return float(found[-1])
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    workdir = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "pump"))
-    cells = defined_cells(netlist)
-    missing = {"pfd", "pump"} - cells
-    if missing:
-        raise SystemExit(f"pump bench: the netlist lacks {', '.join(sorted(missing))}")
-    vdd = header_vdd(header)
-    started, cpu_before = time.time(), measure.child_cpu_seconds()
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    band, kvco, code = checked_trim(read_search(os.path.join(folder, "gain.txt")),
+                                    read_trim(os.path.join(folder, "trim.txt")), vdd)
+    icp = code * UNIT
+    listed = read_balance(os.path.join(folder, "balance.txt"))
 
-    # the oscillator first, then the three loops
-    band, kvco, searched = measured_gain(header, netlist, cells, vdd, workdir)
-    gain_cpu = measure.child_cpu_seconds() - cpu_before
-    code = trim_code(kvco)
-    tunes = {"lo": 0.4, "mid": vdd / 2, "hi": vdd - 0.4}
-    results = {name: run_loop(header, netlist, cells, vdd, kvco, code, tune, os.path.join(workdir, f"loop_{name}"))
-               for name, tune in tunes.items()}
+    errors, spurs, overlaps, lows, highs = {}, {}, [], [], []
+    for point, name in enumerate(TUNES):
+        offsets, charges, phasors = [], [], []
+        for run, (listed_offset, listed_charge) in enumerate(listed[point]):
+            data = measure.read_table(os.path.join(folder, f"balance{point}{run}.txt"))
+            t = data["time"]
+            offset, charge, bounds = balance_run(t, data["v(ref)"], data["v(div)"], data["i(vmeter)"], vdd)
+            if abs(offset - listed_offset) > AGREE_PS * 1e-12 or abs(charge - listed_charge) > AGREE_FC * 1e-15:
+                raise ValueError(f"{name} run {run}: the deck's {listed_offset * 1e12:.2f} ps and "
+                                 f"{listed_charge * 1e15:.3f} fC against {offset * 1e12:.2f} ps and "
+                                 f"{charge * 1e15:.3f} fC from its table")
+            offsets.append(offset)
+            charges.append(charge)
+            phasors.append(ripple_phasor(t, data["v(tune)"], bounds))
+            width, low, high = overlap(t, data["v(upb)"], data["v(dn)"], bounds, vdd)
+            overlaps.append(width)
+            lows.append(low)
+            highs.append(high)
+        errors[name], slope = balance_offset(offsets, charges, icp)
+        pair = nearest_pair(offsets, charges)
+        spurs[name] = spur_dbc(at_offset(np.take(offsets, pair), np.take(phasors, pair), errors[name]), kvco)
+        print(f"balance_slope_ua_{name} = {slope * 1e6:.1f}")
 
     print(f"kvco_band = {band}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"trim_code = {code}")
-    for name in tunes:
-        error, spur, _ = results[name]
-        print(f"phase_error_ps_{name} = {error * 1e12:.3f}")
-        print(f"spur_dbc_{name} = {spur:.2f}")
-    print(f"phase_error_ps = {worst(r[0] for r in results.values()) * 1e12:.3f}")
-    print(f"spur_dbc = {max(r[1] for r in results.values()):.2f}")
+    for name in TUNES:
+        print(f"phase_error_ps_{name} = {errors[name] * 1e12:.3f}")
+        print(f"spur_dbc_{name} = {spurs[name]:.2f}")
+    print(f"phase_error_ps = {worst(errors.values()) * 1e12:.3f}")
+    print(f"spur_dbc = {max(spurs.values()):.2f}")
+    print(f"overlap_ps = {np.mean(overlaps) * 1e12:.1f}")
+    print(f"upb_low_v = {max(lows):.3f}")
+    print(f"dn_high_v = {min(highs):.3f}")
+    print(f"bench_cpu_min = {run_seconds(os.path.join(folder, 'run.log')) / 60:.2f}")
 
-    cpu = measure.child_cpu_seconds() - cpu_before
-    print(f"gain_bands_run = {searched}")
-    print(f"gain_cpu_s = {gain_cpu:.1f}")
-    print(f"loop_cpu_s_per_ns = {(cpu - gain_cpu) / (sum(r[2] for r in results.values()) * 1e9):.3f}")
-    print(f"bench_cpu_s = {cpu:.1f}")
-    print(f"bench_wall_s = {time.time() - started:.1f}")
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["dac"]:
-            main_dac()
-        else:
-            main()
-    except (ValueError, RuntimeError) as error:
+        main()
+    except (ValueError, KeyError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)
