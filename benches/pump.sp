@@ -256,7 +256,8 @@ alterparam trim4 = $&bit
 
 * Charge balance: oscillator off, tune held by the filter. The first run has div near ref at the
 * detector. The second moves div by its charge over code x 33 uA, at least 5 ps, and a third, unless the
-* second is within 0.5 fC of balance, goes to where the line through the first two crosses zero. The charge does not grow by the full pump current
+* first two lie on either side of balance or the second is within 0.5 fC of it, goes to where the line
+* through the first two crosses zero. The charge does not grow by the full pump current
 * per second of offset near zero, because the reset comes a few ps earlier the earlier div leads.
 alterparam vcoon = 0
 alterparam start = 5n
@@ -295,6 +296,9 @@ while point < 3
     let move = -charges[run] / icp
     if run = 1
       if abs(charges[1]) < 0.5
+        let runs = 2
+      end
+      if charges[0] * charges[1] <= 0
         let runs = 2
       end
     end

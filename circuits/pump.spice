@@ -11,13 +11,13 @@ xmeoff3 vbpa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xmeoff4 vdac enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit reference: 33 uA into a low-voltage cascode diode, iref is the mirror gate
-xmref refs iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; unit: 33 uA with about 0.12 V saturation, L = 1 for matching
+xmref refs iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; unit: 33 uA with about 0.12 V saturation, same geometry as two bank units
 xmrefc iref vbnc refs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed biases, 33 uA each
-xmb1 vbpa iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb1 vbpa iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmb1p vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; PMOS unit for the buffer's sources
-xmb2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmb2p vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   ; narrow diode leaves headroom for the PMOS mirror
 xmb3p vbnc vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmb3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter-width diode sets the NMOS cascode gate
@@ -50,26 +50,28 @@ xmtp4 g4 tb4 iref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xmtz4 g4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bank A: down current, code x 33 uA, two bank B devices a unit so the 2 : 1 holds
-xmna0 na g0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmna1 na g1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmna2 na g2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmna3 na g3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmna4 na g4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnac nd vbnc na vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=31 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; sized for 1.02 mA at code 31
+* Bank units are 16/2 rather than 8/1, four times the area for a quarter of the threshold mismatch, and
+* mult = m gives each of the m devices its own mismatch, as drawn.
+xmna0 na g0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmna1 na g1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmna2 na g2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmna3 na g3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmna4 na g4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=32 mult=32 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnac nd vbnc na vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=31 mult=31 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; sized for 1.02 mA at code 31
 
 * bank B: code x 16.5 uA into the PMOS diode
-xmnb0 nb g0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb1 nb g1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb2 nb g2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb3 nb g3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb4 nb g4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnbc vbp vbnc nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=31 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnb0 nb g0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnb1 nb g1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnb2 nb g2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnb3 nb g3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnb4 nb g4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=16 mult=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmnbc vbp vbnc nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=31 mult=31 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS diode and up source, 1 : 2
-xmpd pd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=4 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; L = 1 for matching
-xmpdc vbp vbpc pd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmpsc pu vbpc ps vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* PMOS diode and up source, 1 : 2; the DAC reference mirrors the diode, so its geometry stays
+xmpd pd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=4 mult=4 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; L = 1 for matching
+xmpdc vbp vbpc pd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=4 mult=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=8 mult=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpsc pu vbpc ps vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=8 mult=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * steering switches, off branch to the buffer
 xmsu cp upb pu vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; about 60 mV at 600 uA
