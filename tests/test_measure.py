@@ -101,3 +101,10 @@ def test_wire_loads_of_the_tank():
 def test_wire_loads_refuse_an_unknown_net():
     with pytest.raises(ValueError, match="no wire load for nonet"):
         measure.wire_loads({"outp", "nonet"})
+
+
+def test_header_without_supply_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* nothing\n")
+    with pytest.raises(ValueError, match="vdd"):
+        measure.header_vdd(str(header))

@@ -1,6 +1,8 @@
+import io
+import math
 import os
-import re
 import sys
+from contextlib import redirect_stdout
 
 import numpy as np
 import pytest
@@ -9,6 +11,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import pump  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+FREF = 100e6
+VDD = 1.8
 
 
 # trim code
@@ -30,105 +34,6 @@ def test_trim_code_refuses_a_gain_that_is_not_positive():
         pump.trim_code(0.0)
     with pytest.raises(ValueError, match="positive"):
         pump.trim_code(-90e6)
-
-
-def test_bits_are_least_significant_first():
-    assert pump.bits(18, 5) == [0, 1, 0, 0, 1]
-    assert pump.bits(8, 4) == [0, 0, 0, 1]
-
-
-# settling and the worst of three
-
-ICP = 500e-6
-
-
-def charges_for(offsets, balance, icp=ICP):
-    return icp * (np.asarray(offsets) - balance)
-
-
-def test_settled_error_is_the_balance_offset_of_the_last_window():
-    offsets = np.full(22, -30e-12)
-    assert pump.settled_error(offsets, charges_for(offsets, -30e-12), ICP) == pytest.approx(-30e-12)
-    # loop still 0.5 ps above a balance at -15.7 ps: the figure is the balance
-    offsets = np.linspace(-14.0e-12, -15.2e-12, 22)
-    assert pump.settled_error(offsets, charges_for(offsets, -15.7e-12), ICP) == pytest.approx(-15.7e-12)
-    offsets = -offsets
-    assert pump.settled_error(offsets, charges_for(offsets, 15.7e-12), ICP) == pytest.approx(15.7e-12)
-
-
-def test_balance_that_moves_between_windows_is_not_settled():
-    offsets = np.full(22, -20e-12)
-    balance = np.where(np.arange(22) < 16, -20e-12, -21.5e-12)
-    charges = ICP * (offsets - balance)
-    assert pump.settled_error(offsets, charges, ICP) is None
-    balance = np.where(np.arange(22) < 16, -20e-12, -20.5e-12)
-    assert pump.settled_error(offsets, ICP * (offsets - balance), ICP) == pytest.approx(-20.5e-12)
-
-
-def test_loop_far_from_its_balance_is_not_settled():
-    offsets = np.full(22, -10e-12)
-    assert pump.settled_error(offsets, charges_for(offsets, -12e-12), ICP) is None
-    assert pump.settled_error(offsets, charges_for(offsets, -8e-12), ICP) is None
-    assert pump.settled_error(offsets, charges_for(offsets, -11e-12), ICP) == pytest.approx(-11e-12)
-
-
-def test_cycle_noise_that_averages_out_is_settled():
-    offsets = -30e-12 + 3e-12 * np.tile([1, -1, 0.5, -0.5, 0, 0], 4)
-    charges = 1e-15 * np.tile([1, -1, 0, 0, 0.5, -0.5], 4)
-    assert pump.settled_error(offsets, charges, ICP) == pytest.approx(-30e-12, abs=1e-15)
-
-
-def test_settled_error_needs_whole_windows_and_one_charge_an_offset():
-    count = pump.WINDOW * pump.WINDOWS
-    with pytest.raises(ValueError, match=f"need {count}"):
-        pump.settled_error(np.zeros(count - 1), np.zeros(count - 1), ICP)
-    with pytest.raises(ValueError, match="one charge"):
-        pump.settled_error(np.zeros(count), np.zeros(count - 1), ICP)
-
-
-def test_balance_offset_from_charge_and_current():
-    # 10 fC too much up charge at -20 ps with 500 uA: balance 20 ps earlier
-    offsets = np.full(6, -20e-12)
-    charges = np.full(6, 10e-15)
-    assert pump.balance_offset(offsets, charges, 500e-6) == pytest.approx(-40e-12)
-    assert pump.balance_offset(-offsets, -charges, 500e-6) == pytest.approx(40e-12)
-
-
-def test_balance_offset_refuses_bad_input():
-    with pytest.raises(ValueError, match="one charge"):
-        pump.balance_offset(np.zeros(4), np.zeros(3), 500e-6)
-    with pytest.raises(ValueError, match="one charge"):
-        pump.balance_offset(np.zeros(0), np.zeros(0), 500e-6)
-    with pytest.raises(ValueError, match="positive"):
-        pump.balance_offset(np.zeros(4), np.zeros(4), 0.0)
-
-
-def test_cycle_charges_of_a_known_pulse_train():
-    t, current, _ = pulse_train(600e-6, 0.5e-9, delay=2e-9)
-    edges = 1.9e-9 + np.arange(5) * 10e-9
-    assert pump.cycle_charges(t, current, edges) == pytest.approx(np.full(4, 300e-15), rel=0.01)
-    assert pump.cycle_charges(t, -current, edges) == pytest.approx(np.full(4, -300e-15), rel=0.01)
-
-
-def test_cycle_charges_refuses_edges_outside_the_waveform():
-    t, current, _ = pulse_train(600e-6, 0.5e-9)
-    with pytest.raises(ValueError, match="outside"):
-        pump.cycle_charges(t, current, [1e-9, 200e-9])
-    with pytest.raises(ValueError, match="fewer than two"):
-        pump.cycle_charges(t, current, [1e-9])
-
-
-def test_cycle_record_reads_offsets_and_charges():
-    record = pump.cycle_record(os.path.join(CASES, "pump_loop_short.txt"), 1.8)
-    _, ref, offsets, charges = record
-    assert ref[0] > 15e-9
-    assert offsets == pytest.approx(np.full(offsets.size, -20e-12), abs=0.5e-12)
-    assert charges == pytest.approx(np.full(charges.size, 9.25e-15), rel=0.02)
-
-
-def test_cycle_record_refuses_a_garbled_table():
-    with pytest.raises(ValueError, match="unreadable"):
-        pump.cycle_record(os.path.join(CASES, "pump_loop_garbled.txt"), 1.8)
 
 
 # band search for the gain
@@ -169,7 +74,17 @@ def test_worst_keeps_the_sign_of_the_largest_magnitude():
         pump.worst([])
 
 
-# charge per cycle and the residue DAC
+def test_a_gain_outside_the_oscillator_range_is_refused():
+    assert pump.plausible_gain(123e6, 6) == 123e6
+    with pytest.raises(ValueError, match="1.69 MHz/V"):
+        pump.plausible_gain(1.69e6, 11)
+    with pytest.raises(ValueError, match="outside"):
+        pump.plausible_gain(-120e6, 6)
+    with pytest.raises(ValueError, match="outside"):
+        pump.plausible_gain(600e6, 6)
+
+
+# charge per cycle
 
 def pulse_train(amplitude, width, cycles=10, fref=100e6, delay=2e-9):
     t = np.linspace(0, cycles / fref, cycles * 2000 + 1)
@@ -179,101 +94,294 @@ def pulse_train(amplitude, width, cycles=10, fref=100e6, delay=2e-9):
     return t, current, ref
 
 
-def test_charge_per_cycle_of_a_known_pulse_train():
-    t, current, ref = pulse_train(600e-6, 0.5e-9)
-    assert pump.charge_per_cycle(t, current, ref, 1.8) == pytest.approx(300e-15, rel=0.01)
-    t, current, ref = pulse_train(-600e-6, 1e-9)
-    assert pump.charge_per_cycle(t, current, ref, 1.8) == pytest.approx(-600e-15, rel=0.01)
+def test_cycle_charges_of_a_known_pulse_train():
+    t, current, _ = pulse_train(600e-6, 0.5e-9, delay=2e-9)
+    edges = 1.9e-9 + np.arange(5) * 10e-9
+    assert pump.cycle_charges(t, current, edges) == pytest.approx(np.full(4, 300e-15), rel=0.01)
+    assert pump.cycle_charges(t, -current, edges) == pytest.approx(np.full(4, -300e-15), rel=0.01)
 
 
-def test_charge_per_cycle_needs_reference_edges():
+def test_cycle_charges_refuses_edges_outside_the_waveform():
     t, current, _ = pulse_train(600e-6, 0.5e-9)
+    with pytest.raises(ValueError, match="outside"):
+        pump.cycle_charges(t, current, [1e-9, 200e-9])
+    with pytest.raises(ValueError, match="fewer than two"):
+        pump.cycle_charges(t, current, [1e-9])
+
+
+
+
+# trim check against the deck's search
+
+def test_checked_trim_follows_the_search_and_picks_the_code():
+    search = [(8, 2.905e9, 2.977e9), (6, 2.951e9, 3.027e9)]
+    band, gain, code = pump.checked_trim(search, {"band": 6, "code": 14}, 1.8)
+    assert band == 6
+    assert gain == pytest.approx((3.027e9 - 2.951e9) / (0.34 * 1.8))
+    assert code == pump.trim_code(gain) == 14
+
+
+def test_checked_trim_refuses_a_search_or_code_that_differs():
+    search = [(8, 2.905e9, 2.977e9), (6, 2.951e9, 3.027e9)]
+    with pytest.raises(ValueError, match="went on to 7"):
+        pump.checked_trim([(8, 2.905e9, 2.977e9), (7, 2.93e9, 3.0e9)], {"band": 7, "code": 14}, 1.8)
+    with pytest.raises(ValueError, match="band 8"):
+        pump.checked_trim(search, {"band": 8, "code": 14}, 1.8)
+    with pytest.raises(ValueError, match="code 15"):
+        pump.checked_trim(search, {"band": 6, "code": 15}, 1.8)
+    with pytest.raises(ValueError, match="no band"):
+        pump.checked_trim([], {"band": 6, "code": 14}, 1.8)
+
+
+def test_search_and_trim_files(tmp_path):
+    gain = tmp_path / "gain.txt"
+    gain.write_text("band low_hz high_hz\n8 2.90529E+09 2.97739E+09\n6 2.95124E+09 3.0266E+09\n")
+    assert pump.read_search(str(gain)) == [(8, 2.90529e9, 2.97739e9), (6, 2.95124e9, 3.0266e9)]
+    trim = tmp_path / "trim.txt"
+    trim.write_text("band 6\ncode 14\n")
+    assert pump.read_trim(str(trim)) == {"band": 6, "code": 14}
+
+
+def test_search_and_trim_files_refuse_garbled_or_missing_input(tmp_path):
+    gain = tmp_path / "gain.txt"
+    gain.write_text("band low_hz high_hz\n8 0 2.97739E+09\n")
+    with pytest.raises(ValueError, match="no frequency"):
+        pump.read_search(str(gain))
+    gain.write_text("band low_hz high_hz\n8.5 2.9E+09 2.97E+09\n")
+    with pytest.raises(ValueError, match="no band"):
+        pump.read_search(str(gain))
+    trim = tmp_path / "trim.txt"
+    trim.write_text("band 6\ncode fourteen\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        pump.read_trim(str(trim))
+    trim.write_text("band 6\n")
+    with pytest.raises(ValueError, match="band and a code"):
+        pump.read_trim(str(trim))
+    with pytest.raises(ValueError, match="no such"):
+        pump.read_trim(str(tmp_path / "none.txt"))
+
+
+# charge balance
+
+ICP = 462e-6
+
+
+def test_balance_offset_of_a_known_line():
+    # 0.46 fC more per ps of div lag, zero at -7.5 ps: bracketed, then extended
+    offsets = np.array([-2.5, -12.5, -9.0]) * 1e-12
+    charges = 0.46e-3 * (offsets + 7.5e-12)
+    error, slope = pump.balance_offset(offsets, charges, ICP)
+    assert error == pytest.approx(-7.5e-12)
+    assert slope == pytest.approx(460e-6)
+    error, _ = pump.balance_offset(offsets[[0, 2]], charges[[0, 2]], ICP)
+    assert error == pytest.approx(-7.5e-12)
+
+
+def test_balance_offset_takes_the_tightest_bracket_in_either_order():
+    # a bend: the far run lies off the line, the two near zero give the answer
+    offsets = np.array([-2.0, -20.0, -8.0]) * 1e-12
+    charges = np.array([3.0, -2.0, -0.5]) * 1e-15
+    assert pump.nearest_pair(offsets, charges) == [0, 2]
+    error, _ = pump.balance_offset(offsets, charges, ICP)
+    assert error == pytest.approx(-2e-12 - 3.0 / 3.5 * 6e-12)
+    error_reversed, _ = pump.balance_offset(offsets[::-1], charges[::-1], ICP)
+    assert error_reversed == pytest.approx(error)
+
+
+def test_balance_offset_catches_a_swapped_sign():
+    offsets = np.array([-2.5, -12.5]) * 1e-12
+    charges = -0.46e-3 * (offsets + 7.5e-12)
+    with pytest.raises(ValueError, match="not near the pump"):
+        pump.balance_offset(offsets, charges, ICP)
+    # three times the pump current is no pump either
+    with pytest.raises(ValueError, match="not near the pump"):
+        pump.balance_offset(offsets, 3 * 0.46e-3 * (offsets + 7.5e-12), ICP)
+
+
+def test_balance_offset_refuses_bad_input():
+    with pytest.raises(ValueError, match="one charge"):
+        pump.balance_offset(np.zeros(3), np.zeros(2), ICP)
+    with pytest.raises(ValueError, match="two or more"):
+        pump.balance_offset(np.zeros(1), np.zeros(1), ICP)
+    with pytest.raises(ValueError, match="same offset"):
+        pump.balance_offset(np.array([1e-12, 1e-12]), np.array([1e-15, 2e-15]), ICP)
+    with pytest.raises(ValueError, match="not finite"):
+        pump.balance_offset(np.array([1e-12, np.nan]), np.array([1e-15, 2e-15]), ICP)
+    with pytest.raises(ValueError, match="positive"):
+        pump.balance_offset(np.array([1e-12, 2e-12]), np.array([1e-15, 2e-15]), 0.0)
+
+
+def test_balance_table(tmp_path):
+    table = tmp_path / "balance.txt"
+    table.write_text("point run offset_ps charge_fc\n0 0 -2.57 1.1\n0 1 -8.21 -0.65\n"
+                     "1 0 -2.57 -3.17\n1 1 3.66 0.10\n2 0 -2.57 2.06\n2 1 -8.21 -0.71\n2 2 -6.0 0.2\n")
+    runs = pump.read_balance(str(table))
+    assert [len(runs[point]) for point in range(3)] == [2, 2, 3]
+    assert runs[1][1] == pytest.approx((3.66e-12, 0.10e-15))
+
+
+def test_balance_table_refuses_missing_or_garbled_runs(tmp_path):
+    table = tmp_path / "balance.txt"
+    table.write_text("point run offset_ps charge_fc\n0 0 -2.57 1.1\n0 1 -8.21 -0.65\n1 0 -2.57 -3.17\n")
+    with pytest.raises(ValueError, match="two or more runs"):
+        pump.read_balance(str(table))
+    table.write_text("point run offset_ps charge_fc\n0 1 -2.57 1.1\n0 0 -8.21 -0.65\n")
+    with pytest.raises(ValueError, match="out of order"):
+        pump.read_balance(str(table))
+    table.write_text("point run offset_ps charge_fc\n0 0 -2.57 x\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        pump.read_balance(str(table))
+
+
+def test_measured_cycles_open_before_the_edges():
+    edges = 5.15e-9 + np.arange(4) * 10e-9
+    bounds = pump.measured_cycles(edges)
+    assert bounds == pytest.approx([23.15e-9, 33.15e-9, 43.15e-9])
+    with pytest.raises(ValueError, match="only 3"):
+        pump.measured_cycles(edges[:3])
+
+
+# synthetic runs: ref and div edges, a pump pulse of known charge, switch gates of known overlap
+
+def synthetic_run(offset, charge, overlap=170e-12, ripple=1e-3, drift=0.0, cycles=4, tune=0.9):
+    step = 1e-12
+    t = np.arange(0, (cycles + 0.45) / FREF, step)
+    edges = 5.15e-9 + np.arange(cycles + 1) / FREF
+
+    def square(start):
+        phase = (t - start) % (1 / FREF)
+        level = np.clip(phase / 50e-12, 0, 1) * (phase < 0.5 / FREF)
+        return VDD * np.where(t >= start, level, 0.0)
+
+    ref = square(edges[0] - 25e-12)
+    div = square(edges[0] - 25e-12 + offset)
+    phase = (t - edges[0]) % (1 / FREF)
+    width = 200e-12
+    current = np.where((t >= edges[0]) & (phase >= 100e-12) & (phase < 100e-12 + width), charge / width, 0.0)
+    on = (t >= edges[0]) & (phase >= 200e-12) & (phase < 200e-12 + overlap)
+    upb = np.where(on, 0.0, VDD)
+    dn = np.where((t >= edges[0]) & (phase >= 190e-12) & (phase < 210e-12 + overlap), VDD, 0.0)
+    tune_v = tune + ripple * np.cos(2 * np.pi * FREF * t) + drift * t
+    return {"time": t, "v(ref)": ref, "v(div)": div, "v(tune)": tune_v, "i(vmeter)": current,
+            "v(upb)": upb, "v(dn)": dn}
+
+
+def test_balance_run_gives_the_offset_and_the_charge_per_cycle():
+    data = synthetic_run(-8e-12, 1.5e-15)
+    offset, charge, bounds = pump.balance_run(data["time"], data["v(ref)"], data["v(div)"], data["i(vmeter)"], VDD)
+    assert offset == pytest.approx(-8e-12, abs=0.05e-12)
+    assert charge == pytest.approx(1.5e-15, rel=0.01)
+    assert bounds.size == pump.CYCLES + 1
+
+
+def test_overlap_of_known_gate_pulses():
+    data = synthetic_run(0.0, 0.0, overlap=170e-12)
+    bounds = pump.measured_cycles(5.15e-9 + np.arange(5) / FREF)
+    width, low, high = pump.overlap(data["time"], data["v(upb)"], data["v(dn)"], bounds, VDD)
+    assert width == pytest.approx(170e-12, abs=2e-12)
+    assert low == pytest.approx(0.0)
+    assert high == pytest.approx(VDD)
+    # up switch never on in a cycle
+    upb = data["v(upb)"].copy()
+    upb[(data["time"] > bounds[0]) & (data["time"] < bounds[1])] = VDD
+    with pytest.raises(ValueError, match="do not pulse once"):
+        pump.overlap(data["time"], upb, data["v(dn)"], bounds, VDD)
+
+
+def test_ripple_of_a_known_tune_wave_without_its_drift():
+    data = synthetic_run(0.0, 0.0, ripple=2e-3, drift=2e3)
+    bounds = pump.measured_cycles(5.15e-9 + np.arange(5) / FREF)
+    phasor = pump.ripple_phasor(data["time"], data["v(tune)"], bounds)
+    assert abs(phasor) == pytest.approx(2e-3, rel=0.01)
+    # 2 mV at 100 MHz with 120 MHz/V: 20 log10(120e6 * 2e-3 / 2e8) = 1.58 dB
+    assert pump.spur_dbc(phasor, 120e6) == pytest.approx(20 * math.log10(120e6 * 2e-3 / 2e8), abs=0.05)
+    assert pump.spur_dbc(0j, 120e6) == float("-inf")
+
+
+def test_ripple_at_the_balance_offset_lies_on_the_line():
+    assert pump.at_offset([-10e-12, 10e-12], [1e-3 + 1e-3j, 3e-3 - 1e-3j], 0.0) == pytest.approx(2e-3 + 0j)
+    assert pump.at_offset([-10e-12, 10e-12], [1e-3, 3e-3], 20e-12) == pytest.approx(4e-3)
     with pytest.raises(ValueError):
-        pump.charge_per_cycle(t, current, np.zeros_like(t), 1.8)
+        pump.at_offset([0.0], [1e-3], 0.0)
 
 
-def test_dac_figures_from_known_charges():
-    icp = 600e-6
-    base = -10e-15
-    unit = icp * pump.TVCO / 16
-    charges = {"lag": base + icp * pump.DAC_LAG, "k0": base,
-               "k1": base - 1 * unit, "k8": base - 8 * 0.8 * unit, "k15": base - 15 * 1.1 * unit}
-    measured, gains = pump.dac_figures(charges)
-    assert measured == pytest.approx(icp)
-    assert gains[1] == pytest.approx(1.0)
-    assert gains[8] == pytest.approx(0.8)
-    assert gains[15] == pytest.approx(1.1)
+def test_run_seconds_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.2\nTotal elapsed time (seconds) = 118.404 \n")
+    assert pump.run_seconds(str(log)) == pytest.approx(118.404)
+    log.write_text("no report\n")
+    with pytest.raises(ValueError, match="no elapsed"):
+        pump.run_seconds(str(log))
+    with pytest.raises(ValueError, match="no such"):
+        pump.run_seconds(str(tmp_path / "none.log"))
 
 
-def test_dac_that_sources_reads_as_a_negative_gain():
-    icp = 600e-6
-    unit = icp * pump.TVCO / 16
-    charges = {"lag": icp * pump.DAC_LAG, "k0": 0.0, "k8": 8 * unit}
-    assert pump.dac_figures(charges)[1][8] == pytest.approx(-1.0)
+# the post script on a whole synthetic run folder
+
+ZEROS_PS = {0: -6.0, 1: 3.5, 2: -9.0}
+SLOPE = 0.4e-3  # C/s: 0.4 fC per ps
 
 
-def test_dac_figures_refuse_missing_or_reversed_runs():
-    with pytest.raises(ValueError, match="lag"):
-        pump.dac_figures({"k0": 0.0, "k1": -1e-15})
-    with pytest.raises(ValueError, match="not positive"):
-        pump.dac_figures({"lag": -1e-12, "k0": 0.0})
+def write_folder(folder, zeros_ps=ZEROS_PS, slope=SLOPE):
+    (folder / "gain.txt").write_text("band low_hz high_hz\n8 2.90529E+09 2.97739E+09\n6 2.95124E+09 3.0266E+09\n")
+    (folder / "trim.txt").write_text("band 6\ncode 14\n")
+    (folder / "run.log").write_text("Total elapsed time (seconds) = 120.0\n")
+    lines = ["point run offset_ps charge_fc"]
+    for point, zero in zeros_ps.items():
+        for run, offset_ps in enumerate((-2.5, -2.5 - 10.0 * np.sign(zero + 2.5) or -12.5)):
+            offset = offset_ps * 1e-12
+            charge = slope * (offset - zero * 1e-12)
+            data = synthetic_run(offset, charge, ripple=1e-4 * (1 + point))
+            names = ["time", "v(ref)", "v(div)", "v(tune)", "i(vmeter)", "v(upb)", "v(dn)"]
+            rows = np.column_stack([data[name] for name in names])[::4]
+            np.savetxt(folder / f"balance{point}{run}.txt", rows, header=" ".join(names), comments="")
+            lines.append(f"{point} {run} {offset_ps:.3f} {charge * 1e15:.5f}")
+    (folder / "balance.txt").write_text("\n".join(lines) + "\n")
 
 
-# decks
-
-def test_loop_deck_centres_the_oscillator_on_the_tune_voltage(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.8\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt pfd a\n.ends\n.subckt pump a\n.ends\n")
-    text = pump.loop_deck(str(header), str(netlist), {"pfd", "pump"}, 1.8, 90e6, 19, 0.4, 60)
-    freqs = [float(f) for f in re.search(r"freq_array=\[([^\]]+)\]", text).group(1).split()]
-    # 3 GHz at 0.4 V with 90 MHz/V, over N = 30
-    assert freqs[0] == pytest.approx((3e9 - 0.4 * 90e6) / 30, rel=1e-5)
-    assert freqs[1] == pytest.approx((3e9 + 1.4 * 90e6) / 30, rel=1e-5)
-    assert ".ic v(cp)=0.4000 v(tune)=0.4000 v(cz)=0.4000" in text
-    assert "xtrtol" not in text
-    # code 19 = 10011
-    for bit, level in zip(range(5), ("tie_high", "tie_high", "tie_low", "tie_low", "tie_high")):
-        assert f"rt{bit} t{bit} {level} 1" in text
+def run_post(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    printed = io.StringIO()
+    with redirect_stdout(printed):
+        pump.main()
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in printed.getvalue().splitlines())}
 
 
-def test_loop_deck_refuses_a_gain_that_reaches_zero_frequency(tmp_path):
-    with pytest.raises(ValueError, match="no positive frequency"):
-        pump.loop_deck("h", "n", set(), 1.8, 5e9, 19, 0.9, 60)
+def test_post_finds_the_known_zero_crossings_and_the_worst(tmp_path, monkeypatch):
+    write_folder(tmp_path)
+    figures = run_post(tmp_path, monkeypatch)
+    for point, name in enumerate(pump.TUNES):
+        assert figures[f"phase_error_ps_{name}"] == pytest.approx(ZEROS_PS[point], abs=0.1)
+    assert figures["phase_error_ps"] == pytest.approx(-9.0, abs=0.1)
+    assert figures["trim_code"] == 14
+    assert figures["overlap_ps"] == pytest.approx(170, abs=2)
+    # largest ripple at hi: 0.3 mV with 123.14 MHz/V
+    assert figures["spur_dbc"] == pytest.approx(20 * math.log10(123.14e6 * 3e-4 / 2e8), abs=0.1)
+    assert figures["bench_cpu_min"] == pytest.approx(2.0)
 
 
-def test_header_without_supply_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* nothing\n")
-    with pytest.raises(ValueError, match="vdd"):
-        pump.header_vdd(str(header))
+def test_post_worst_in_the_other_order(tmp_path, monkeypatch):
+    write_folder(tmp_path, zeros_ps={0: 9.0, 1: -3.5, 2: 6.0})
+    assert run_post(tmp_path, monkeypatch)["phase_error_ps"] == pytest.approx(9.0, abs=0.1)
 
 
-def test_loop_deck_starts_div_at_the_offset(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.8\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt pfd a\n.ends\n")
-    cells = {"pfd", "pump", "filter"}
-    later = pump.loop_deck(str(header), str(netlist), cells, 1.8, 90e6, 19, 1.4, 30, -40e-12)
-    # div leads by 40 ps, so ref starts 40 ps after div's first edge at 5 ns
-    assert re.search(r"pulse\(0 \{vdd\} 5\.040000e-09 ", later)
-    assert "v(xfilter.cz)=1.4000" in later
-    aligned = pump.loop_deck(str(header), str(netlist), cells, 1.8, 90e6, 19, 1.4, 30, 0.0)
-    assert re.search(r"pulse\(0 \{vdd\} 5\.001000e-09 ", aligned)
+def test_post_fails_on_a_swapped_sign_or_a_missing_run(tmp_path, monkeypatch):
+    write_folder(tmp_path, slope=-SLOPE)
+    with pytest.raises(ValueError, match="not near the pump"):
+        run_post(tmp_path, monkeypatch)
+    write_folder(tmp_path)
+    os.remove(tmp_path / "balance11.txt")
+    with pytest.raises(ValueError, match="no such table"):
+        run_post(tmp_path, monkeypatch)
 
 
-def test_missing_oscillator_is_an_error():
-    with pytest.raises(ValueError, match="no vco"):
-        pump.measured_gain("h", "n", {"pfd", "pump", "filter"}, 1.8, "w")
-
-
-def test_a_gain_outside_the_oscillator_range_is_refused():
-    assert pump.plausible_gain(123e6, 6) == 123e6
-    with pytest.raises(ValueError, match="1.69 MHz/V"):
-        pump.plausible_gain(1.69e6, 11)
-    with pytest.raises(ValueError, match="outside"):
-        pump.plausible_gain(-120e6, 6)
-    with pytest.raises(ValueError, match="outside"):
-        pump.plausible_gain(600e6, 6)
+def test_post_fails_when_the_deck_and_its_tables_disagree(tmp_path, monkeypatch):
+    write_folder(tmp_path)
+    text = (tmp_path / "balance.txt").read_text().splitlines()
+    point, run, offset, charge = text[1].split()
+    text[1] = f"{point} {run} {offset} {float(charge) + 1.0:.5f}"
+    (tmp_path / "balance.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError, match="from its table"):
+        run_post(tmp_path, monkeypatch)
