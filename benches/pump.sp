@@ -103,6 +103,8 @@ cw_ref ref vss 10f
 cw_div div vss 15f
 cw_wide wide vss 8f
 
+* No KLU: with the oscillator off it leaves the varactors' inner nodes moving by a microvolt from step
+* to step, and the charge runs crawl.
 .options method=trap xmu=0.49 noinit
 
 .control

@@ -144,8 +144,8 @@ These cases were found later by reading the plan and the specification.
        0.37 V from the band centre, near the ends of the control range, where the cascodes lose headroom and
        the up and down currents differ.
      - misses a row
-     - The pump bench locks the loop at 0.4 V, vdd/2 and vdd - 0.4 V and reports the worst phase error and
-       spur.
+     - The pump bench finds the charge balance with tune held at 0.4 V, vdd/2 and vdd - 0.4 V and reports
+       the worst phase error and spur.
      - ``static_phase_error``, ``static_phase_error_corners``, ``reference_spur`` (pump bench).
 
 Review of the first loop

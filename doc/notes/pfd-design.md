@@ -1,8 +1,8 @@
 # Phase-frequency detector
 
-The detector is the usual tri-state pair of flip-flops, here dynamic ones with D tied high. A rising edge of ref (or div) discharges n2 through the clocked stack, and up (or dn) goes high three inverters later. When both are high, a NAND of their early copies starts the reset. It passes a delay of four inverters with L = 0.18 um (213 ps at tt) and a second NAND that also takes en, so en low holds both outputs low. Each n2 node has a weak keeper, because during acquisition one output can stay high for many reference cycles.
+The detector is the usual tri-state pair of flip-flops, here dynamic ones with D tied high. A rising edge of ref (or div) discharges n2 through the clocked stack, and up (or dn) goes high three inverters later. When both are high, a NAND of their early copies starts the reset through a second NAND that also takes en, so en low holds both outputs low. There is no delay chain (pfd-reset-overlap.md). Each n2 node has a weak keeper, because during acquisition one output can stay high for many reference cycles.
 
-Both pump branches are on together for about 460 ps every cycle at tt. That overlap is longer than the time the switches need to turn fully on, so there is no dead zone, and the pump uses the same window for its residue DAC.
+Both pump branches are on together for about 160 ps every cycle at tt (210 ps at ss, 116 ps at ff), measured at the pump's switch gates. That is long enough for the switch gates to reach the rails at every corner, so there is no dead zone. The pump still uses the same window for its residue DAC.
 
 | output | meaning |
 |---|---|
@@ -14,10 +14,10 @@ Both pump branches are on together for about 460 ps every cycle at tt. That over
 
 The static phase error depends on the two halves being alike, so ref and div each drive exactly one flip-flop and one small inverter. Only the ref copy feeds the flag logic, and the div copy is a dummy. The pump puts the same gate load on all four outputs (see pump-design.md).
 
-The up flip-flop takes its reset through one always-on pass gate (n 2 um, p 4 um), which holds up high a few picoseconds longer than dn. Its width centres the static phase error over the control range. In the pump bench at tt (code 14) the loop settles at -12.0, +3.7 and -10.8 ps with tune at 0.4, 0.9 and 1.4 V.
+The up flip-flop's reset discharge is narrower than dn's (4 against 6 um), which holds up high a few picoseconds longer than dn. That width centres the static phase error over the control range. In the pump bench at tt (code 14, schematic) the charge balances at -6.1, +3.5 and -6.8 ps with tune at 0.4, 0.9 and 1.4 V.
 
 ## Wide flag
 
 up or dn (a NOR) is delayed by seven kit delay cells (six dlygate4sd2_1 and one dlygate4sd1_1, see pfd-ss-delay-cells.md), about 1 ns. When the pulse and its delayed copy are high together, the pulse has outlasted the window, and this sets a set-dominant NAND latch. A kit flip-flop samples the latch on the next ref rising edge and holds wide for that cycle. A short pulse about 0.4 ns after the ref edge clears the latch, late enough to keep the flop's hold time. A latch that is set throughout the clear (up stuck high when the loop is far off) stays set.
 
-At tt, with a reset overlap of 0.49 ns in that test and the earlier dlygate4sd3_1 cells, a phase offset of 0.5 ns (a 0.99 ns pulse) left wide low and 0.6 ns (1.09 ns) set it, in either direction. With the present cells the window is about 50 ps longer.
+At tt, with a reset overlap of 0.49 ns in that test (the first cut) and the earlier dlygate4sd3_1 cells, a phase offset of 0.5 ns (a 0.99 ns pulse) left wide low and 0.6 ns (1.09 ns) set it, in either direction. With the present cells the window is about 50 ps longer. With the overlap now about 0.3 ns shorter, the offset at which wide sets is about 0.3 ns larger; this has not been measured again.

@@ -29,3 +29,5 @@ Runs with the window-mean rule, before the change to the charge balance:
 | ss | 416 s | 185 s | lo and hi, lo failed |
 
 The gain search takes 22 to 50 s of CPU (two to four band runs). A run in which every loop settles in its first attempt stays near 240 CPU seconds, and each repeated settling run adds about 55 s.
+
+This bench has since been replaced by the charge-balance deck (pump-bench-charge-balance.md), which takes 2.2 to 2.6 minutes a run.

@@ -12,7 +12,7 @@ The bias cell sources 33 uA into a low-voltage cascode diode at iref. The trim b
 | 18 (nominal) | 594 uA (605 uA up, 609 uA down measured at tt) |
 | 31 | 1.02 mA |
 
-The mirrors have L = 1 um and W chosen for about 0.12 V of saturation voltage, so both branches work from cp = 0.4 V to vdd - 0.4 V. At tt the up current is within 0.8 % of dn over that range (0.4 to 1.3 V; at 1.4 V it is 1.05 % low).
+The bank units are 16/2 um and the PMOS mirror has L = 1 um, with W chosen for about 0.12 V of saturation voltage, so both branches work from cp = 0.4 V to vdd - 0.4 V. Every array carries mult = m, so the mismatch model draws each device on its own (pump-mismatch.md). At tt the up current is within 0.8 % of dn over that range (0.4 to 1.3 V; at 1.4 V it is 1.05 % low).
 
 ## Buffer
 
@@ -20,7 +20,7 @@ The buffer is a folded cascode with both NMOS (lvt) and PMOS input pairs, becaus
 
 ## Residue DAC
 
-The DAC sinks k/16 x Icp x 333 ps from cp each reference cycle. It steers k units into cp while up and dn are both high, which is the detector's reset overlap (about 460 ps at tt). Each unit is Icp/16 x 333/460, taken from the PMOS diode, so the gain follows the trim. When k is 0 no unit carries current, and the steering switches only toggle. Because the window is the overlap, the gain falls at ff (pump-dac-corners.md).
+The DAC sinks k/16 x Icp x 333 ps from cp each reference cycle. It steers k units into cp while up and dn are both high, which is the detector's reset overlap. Each unit is Icp/16 x 333/460, sized for the first cut's 460 ps, and taken from the PMOS diode, so the gain follows the trim. With the overlap now about 160 ps at tt the DAC delivers about a third of its charge, until it gets a window of its own. When k is 0 no unit carries current, and the steering switches only toggle. Because the window is the overlap, the gain falls at ff (pump-dac-corners.md).
 
 ## Switches and load symmetry
 
@@ -28,15 +28,7 @@ The dn switches are lvt NMOS of 24 um, the up switches 80 um PMOS. Every switch 
 
 ## Bench
 
-The pump bench first finds the oscillator band nearest 3.000 GHz and measures its secant gain between 0.33 and 0.67 vdd, as the trim logic counts it, and picks the trim code for 2.1 MHz from that gain. It then closes the loop of the transistor detector, pump, filter and bias cell around a behavioural oscillator and divider of that gain, at 0.4 V, vdd/2 and vdd - 0.4 V (pump-bench-run-time.md describes the probe and the settling rule).
-
-| figure | meaning |
-|---|---|
-| kvco_band, kvco_mhz_per_v, trim_code | the band, its gain and the code the loops use |
-| phase_error_ps_lo, _mid, _hi | div-minus-ref offset at which the settled loop's pump charge balances, at each tune voltage |
-| phase_error_ps | the one of largest magnitude, sign kept |
-| spur_dbc_lo, _mid, _hi, spur_dbc | reference spur from the tune ripple and the gain, and the highest |
-| gain_bands_run, gain_cpu_s, loop_cpu_s_per_ns, bench_cpu_s, bench_wall_s | cost of the run |
+The pump bench (pump-bench-charge-balance.md) measures the oscillator's gain at the band nearest 3.000 GHz, picks the trim code from it, and finds the offset at which the net pump charge per reference cycle is zero, with tune held by the filter at 0.4 V, vdd/2 and vdd - 0.4 V. That offset is the static phase error, and the tune ripple there gives the spur.
 
 ## Budget
 

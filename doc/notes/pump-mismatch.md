@@ -12,3 +12,15 @@ of 10 ps for 3 sigma. Taking the worst of three points with different signs wide
 think the long reset overlap (about 460 ps) turns current mismatch between the up and down sources into phase
 error, since the error is the overlap times the relative mismatch. A shorter overlap, with the residue DAC
 given a window of its own, and larger source devices are the next steps.
+
+## Try 2: short overlap and larger, independently drawn sources
+
+Two things changed. The detector's overlap went from 460 ps to 160 ps at tt (pfd-reset-overlap.md), and the current banks were looked at again. Each bit of a bank is one instance with m devices, and the kit's mismatch model divides the threshold spread by the square root of w, l and its own `mult` parameter, not by m. With `mult` left at 1, each bit of up to 32 devices drew one threshold for all of them, with the spread of a single 8 um2 device. Every array in the banks, the cascodes and the PMOS mirror now carries mult = m, as a drawn array of m devices would behave.
+
+The bank units also went from 8/1 to 16/2 um, four times the area at the same W/L, with the unit reference at 32/2 so the unit stays 33 uA. The PMOS diode and up source keep their geometry, because the residue DAC's reference mirrors the diode. At code 14 the up/down ratio now rests on 448 um2 of bank A, 224 um2 of bank B and 960 um2 of PMOS, against one draw of 8 um2 per bit before.
+
+| run (schematic, pump bench) | lo | mid | hi | worst |
+|---|---|---|---|---|
+| tt, no mismatch | -6.1 ps | +3.5 ps | -6.8 ps | -6.8 ps |
+| ss, no mismatch | -9.0 ps | +4.3 ps | -7.8 ps | -9.0 ps |
+| ff, no mismatch | -7.4 ps | -1.0 ps | -14.5 ps | -14.5 ps |
