@@ -194,9 +194,12 @@ that the revision was checked against.
    * - 18
      - With 460 ps of reset overlap the static phase error under mismatch reaches -79 ps at 3 sigma.
      - misses a row
-     - Overlap bounded to 150 to 200 ps at tt and 300 ps at any corner, source devices of larger area, error
-       and spur found by charge balance.
-     - *pending* (``static_phase_error`` is listed as unmet).
+     - Overlap bounded to 150 to 200 ps at tt and 300 ps at any corner (160, 210 and 116 ps at tt, ss and
+       ff), bank units of four times the area with every device drawn with its own mismatch, error and spur
+       found by charge balance.
+     - ``static_phase_error_corners`` in the pump bench (schematic, run by hand): -6.8, -9.0 and -14.5 ps at
+       tt, ss and ff. ``static_phase_error``: the first 17 of the 30 mismatch samples at tt, run by hand,
+       gave a mean of -1.6 ps and +28.0 / -31.2 ps at 3 sigma; the whole 30 are run in the sign-off run.
    * - 19
      - A whole-pattern mean cancels every periodic error, so ``vco_error_ppm`` cannot tell a right residue
        DAC from a reversed, late or absent one, and the DAC's gain follows the detector's overlap.

@@ -30,3 +30,7 @@ Each tune voltage gets two or three runs of 44 ns. The first has div 2.6 ps ahea
 | ff | 2.56 |
 
 Four oscillator runs of 6.5 ns take about 40 s of it and the charge runs about 10 s each. The settling bench before took about 5.5 CPU minutes a run.
+
+## Planted fault
+
+The fault patch gives bank A's bit 3 the device count of bank B (8 for 16). At code 14 the down current is then far below the up current, and the bench at tt (schematic, patched copy) gave -2259, -1029 and -603 ps, well outside the static_phase_error_corners row.
