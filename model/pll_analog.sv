@@ -1,0 +1,442 @@
+`timescale 1ns / 1fs
+
+// Real-number model of the loop's analog cells at one corner: detector, pump with its
+// residue DAC, third-order filter with hold and window comparators, the banded
+// oscillator and the divider. The oscillator is a phase accumulator, so clk_div edges
+// are placed where the accumulated phase crosses a whole count and no oscillator-rate
+// events are made. The filter is integrated between events with RK4 at a bounded step.
+// Every figure comes from a parameter file (+params=FILE) that the model bench writes
+// from the blocks it measured at that corner.
+
+module pll_analog (
+    input  logic       clk_ref,
+    input  logic       en,
+    input  logic       en_detect,
+    input  logic       hold,
+    input  logic [1:0] vsel,
+    input  logic [3:0] band,
+    input  logic [4:0] trim,
+    input  logic [3:0] p,
+    input  logic [3:0] r,
+    output logic       clk_div,
+    output logic       wide,
+    output logic       tune_low,
+    output logic       tune_high
+);
+
+  localparam int BANDS = 16;
+  localparam int POINTS = 5;
+
+  // Parameters from the file
+  real vdd;
+  real r1, c1, c2, r3;
+  real up_unit, down_unit;
+  real overlap;
+  real dac_gain;
+  real dwin_delay, dwin_periods;
+  real wide_window;
+  real vset_mid, vset_low, vset_high;
+  real window_low, window_high;
+  real divider_max;
+  real start_delay;
+  real max_step;
+  real tune_volts [BANDS][POINTS];
+  real band_freqs [BANDS][POINTS];
+  real port_farads [BANDS];
+
+  // Optional start state, for runs that begin in lock
+  real start_cp, start_cz, start_tune, first_edge;
+  logic start_given;
+
+  // Analog state
+  real vcp, vcz, vtune;
+  real phase;          // oscillator cycles since the last divider wrap
+  real total_cycles;   // oscillator cycles since time zero
+  real last_time;
+  real running_since;
+  int  modulus;
+  logic up, dn, dwin;
+  real up_rise, dn_rise;
+  logic wide_latch;
+  logic both;
+  logic ready = 1'b0;
+  int  failures;
+  int  trace;
+
+  // Parameter file
+
+  function automatic void require(input logic found, input string name);
+    if (!found) $fatal(1, "pll_analog: parameter file has no %s", name);
+  endfunction
+
+  initial begin : read_parameters
+    string path;
+    logic [8*24-1:0] key;
+    int fd, status, index;
+    logic [15:0] seen;
+    logic got_vdd, got_filter, got_pump, got_overlap, got_dac, got_dwin, got_wide;
+    logic got_vset, got_window, got_divider, got_start, got_step;
+    real values [11];
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "pll_analog: no +params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "pll_analog: cannot open %s", path);
+
+    seen = '0;
+    {got_vdd, got_filter, got_pump, got_overlap, got_dac, got_dwin, got_wide} = '0;
+    {got_vset, got_window, got_divider, got_start, got_step} = '0;
+    start_given = 1'b0;
+
+    while (!$feof(fd)) begin
+      key = '0;
+      status = $fscanf(fd, " %s", key);
+      if (status != 1 || key == '0) break;
+      case (key)
+        "vdd": begin status = $fscanf(fd, " %f", vdd); got_vdd = status == 1; end
+        "filter": begin
+          status = $fscanf(fd, " %f %f %f %f", r1, c1, c2, r3);
+          got_filter = status == 4;
+        end
+        "pump_units": begin
+          status = $fscanf(fd, " %f %f", up_unit, down_unit);
+          got_pump = status == 2;
+        end
+        "overlap": begin status = $fscanf(fd, " %f", overlap); got_overlap = status == 1; end
+        "dac_gain": begin status = $fscanf(fd, " %f", dac_gain); got_dac = status == 1; end
+        "dwin": begin
+          status = $fscanf(fd, " %f %f", dwin_delay, dwin_periods);
+          got_dwin = status == 2;
+        end
+        "wide_window": begin status = $fscanf(fd, " %f", wide_window); got_wide = status == 1; end
+        "vset": begin
+          status = $fscanf(fd, " %f %f %f", vset_mid, vset_low, vset_high);
+          got_vset = status == 3;
+        end
+        "window": begin
+          status = $fscanf(fd, " %f %f", window_low, window_high);
+          got_window = status == 2;
+        end
+        "divider_max": begin status = $fscanf(fd, " %f", divider_max); got_divider = status == 1; end
+        "start_delay": begin status = $fscanf(fd, " %f", start_delay); got_start = status == 1; end
+        "max_step": begin status = $fscanf(fd, " %f", max_step); got_step = status == 1; end
+        "band": begin
+          status = $fscanf(fd, " %d %f %f %f %f %f %f %f %f %f %f %f", index,
+                           values[0], values[1], values[2], values[3], values[4],
+                           values[5], values[6], values[7], values[8], values[9], values[10]);
+          if (status != 12 || index < 0 || index >= BANDS)
+            $fatal(1, "pll_analog: garbled band line in %s", path);
+          for (int k = 0; k < POINTS; k++) begin
+            tune_volts[index][k] = values[k];
+            band_freqs[index][k] = values[POINTS + k];
+          end
+          port_farads[index] = values[2 * POINTS];
+          seen[index] = 1'b1;
+        end
+        "start": begin
+          status = $fscanf(fd, " %f %f %f %f", start_cp, start_cz, start_tune, first_edge);
+          if (status != 4) $fatal(1, "pll_analog: garbled start line in %s", path);
+          start_given = 1'b1;
+        end
+        default: $fatal(1, "pll_analog: unknown key '%s' in %s", key, path);
+      endcase
+      if (status == 0 || status == -1) $fatal(1, "pll_analog: garbled value after '%s' in %s", key, path);
+    end
+    $fclose(fd);
+
+    require(got_vdd, "vdd");
+    require(got_filter, "filter");
+    require(got_pump, "pump_units");
+    require(got_overlap, "overlap");
+    require(got_dac, "dac_gain");
+    require(got_dwin, "dwin");
+    require(got_wide, "wide_window");
+    require(got_vset, "vset");
+    require(got_window, "window");
+    require(got_divider, "divider_max");
+    require(got_start, "start_delay");
+    require(got_step, "max_step");
+    if (seen != '1) $fatal(1, "pll_analog: bands missing from %s (seen %b)", path, seen);
+
+    // Ranges of the parameters
+    assert (vdd > 1.0 && vdd < 2.5) else $fatal(1, "pll_analog: vdd %g out of range", vdd);
+    assert (r1 > 0 && c1 > 0 && c2 > 0 && r3 > 0) else $fatal(1, "pll_analog: filter values must be positive");
+    assert (up_unit > 5e-6 && up_unit < 100e-6 && down_unit > 5e-6 && down_unit < 100e-6)
+      else $fatal(1, "pll_analog: pump units %g, %g A out of range", up_unit, down_unit);
+    assert (overlap >= 0 && overlap < 1e-9) else $fatal(1, "pll_analog: overlap %g s out of range", overlap);
+    assert (dac_gain > -3 && dac_gain < 3) else $fatal(1, "pll_analog: DAC gain %g out of range", dac_gain);
+    assert (dwin_delay >= 0 && dwin_periods >= 1 && dwin_delay + dwin_periods < 16)
+      else $fatal(1, "pll_analog: dwin of %g after %g periods out of range", dwin_periods, dwin_delay);
+    assert (window_low > 0 && window_low < window_high && window_high < 1)
+      else $fatal(1, "pll_analog: window %g to %g out of range", window_low, window_high);
+    assert (max_step > 1e-12 && max_step < 1e-9) else $fatal(1, "pll_analog: max_step %g out of range", max_step);
+    for (int b = 0; b < BANDS; b++) begin
+      assert (port_farads[b] > 0 && port_farads[b] < 5e-12)
+        else $fatal(1, "pll_analog: band %0d tune port %g F out of range", b, port_farads[b]);
+      for (int k = 1; k < POINTS; k++)
+        assert (tune_volts[b][k] > tune_volts[b][k-1] && band_freqs[b][k] > band_freqs[b][k-1])
+          else $fatal(1, "pll_analog: band %0d does not rise with tune", b);
+      assert (band_freqs[b][0] > 1e9 && band_freqs[b][POINTS-1] < 5e9)
+        else $fatal(1, "pll_analog: band %0d frequencies out of range", b);
+    end
+  end
+
+  // Oscillator frequency from the band's table, straight lines beyond its ends
+  function automatic real frequency(input real volts);
+    int b, k;
+    b = band;
+    k = 0;
+    while (k < POINTS - 2 && volts > tune_volts[b][k+1]) k++;
+    return band_freqs[b][k] + (volts - tune_volts[b][k]) *
+           (band_freqs[b][k+1] - band_freqs[b][k]) / (tune_volts[b][k+1] - tune_volts[b][k]);
+  endfunction
+
+  function automatic real vset();
+    case (vsel)
+      2'b00: return vset_mid * vdd;
+      2'b01: return vset_low * vdd;
+      2'b10: return vset_high * vdd;
+      default: return vset_mid * vdd;
+    endcase
+  endfunction
+
+  // Pump and DAC current into cp. The sources leave saturation near the rails, so each
+  // branch fades over its last 0.3 V.
+  function automatic real pump_current(input real volts);
+    real current, unit, headroom;
+    current = 0.0;
+    if (!en) return 0.0;
+    headroom = 0.3;
+    if (up) current += trim * up_unit * fade((vdd - volts) / headroom);
+    if (dn) current -= trim * down_unit * fade(volts / headroom);
+    if (dwin) begin
+      unit = 0.5 * (up_unit + down_unit);
+      current += dac_gain * (r / 16.0) * trim * unit / dwin_periods;
+    end
+    return current;
+  endfunction
+
+  function automatic real fade(input real x);
+    if (x >= 1.0) return 1.0;
+    if (x <= 0.0) return 0.0;
+    return x;
+  endfunction
+
+  // Filter derivatives: C2 at cp, R1 in series with C1 (cz), R3 into the tune port
+  task automatic slopes(input real cp_v, input real cz_v, input real tune_v, input real current,
+                                 input logic held, output real dcp, output real dcz, output real dtune);
+    real i1, i3;
+    i1 = (cp_v - cz_v) / r1;
+    i3 = (cp_v - tune_v) / r3;
+    dcp = held ? 0.0 : (current - i1 - i3) / c2;
+    dcz = held ? 0.0 : i1 / c1;
+    dtune = i3 / port_farads[band];
+  endtask
+
+  function automatic logic oscillating(input real at);
+    return en && at >= running_since;
+  endfunction
+
+  // Advance the filter and the oscillator's phase to the present time
+  task automatic advance();
+    real now, span, h, f0, f1, current;
+    real k1[3], k2[3], k3[3], k4[3];
+    int steps;
+    if (!ready) return;
+    now = $realtime * 1e-9;
+    span = now - last_time;
+    if (span <= 0.0) return;
+    steps = int'($ceil(span / max_step));
+    if (steps < 1) steps = 1;
+    h = span / steps;
+    for (int s = 0; s < steps; s++) begin
+      if (hold) begin
+        vcp = vset();
+        vcz = vcp;
+      end
+      f0 = oscillating(last_time) ? frequency(vtune) : 0.0;
+      current = pump_current(vcp);
+      slopes(vcp, vcz, vtune, current, hold, k1[0], k1[1], k1[2]);
+      slopes(vcp + 0.5 * h * k1[0], vcz + 0.5 * h * k1[1], vtune + 0.5 * h * k1[2],
+             pump_current(vcp + 0.5 * h * k1[0]), hold, k2[0], k2[1], k2[2]);
+      slopes(vcp + 0.5 * h * k2[0], vcz + 0.5 * h * k2[1], vtune + 0.5 * h * k2[2],
+             pump_current(vcp + 0.5 * h * k2[0]), hold, k3[0], k3[1], k3[2]);
+      slopes(vcp + h * k3[0], vcz + h * k3[1], vtune + h * k3[2],
+             pump_current(vcp + h * k3[0]), hold, k4[0], k4[1], k4[2]);
+      vcp += h / 6.0 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0]);
+      vcz += h / 6.0 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]);
+      vtune += h / 6.0 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2]);
+      last_time += h;
+      f1 = oscillating(last_time) ? frequency(vtune) : 0.0;
+      phase += 0.5 * (f0 + f1) * h;
+      total_cycles += 0.5 * (f0 + f1) * h;
+    end
+    last_time = now;
+    tune_low = vtune < window_low * vdd;
+    tune_high = vtune > window_high * vdd;
+
+    // Ranges of the state
+    if (vtune < -0.05 || vtune > vdd + 0.05 || vcp < -0.05 || vcp > vdd + 0.05) begin
+      failures++;
+      $error("pll_analog: tune %g V, cp %g V outside the supply at %0t", vtune, vcp, $realtime);
+    end
+    if (oscillating(now) && frequency(vtune) > divider_max) begin
+      failures++;
+      $error("pll_analog: oscillator at %g Hz above the divider's %g Hz at %0t", frequency(vtune), divider_max,
+             $realtime);
+    end
+  endtask
+
+  // Start-up state
+  initial begin
+    #0;
+    vcp = start_given ? start_cp : vset();
+    vcz = start_given ? start_cz : vcp;
+    vtune = start_given ? start_tune : vcp;
+    last_time = 0.0;
+    total_cycles = 0.0;
+    running_since = start_given ? 0.0 : start_delay;
+    modulus = 16 + p;
+    phase = 0.0;
+    if (start_given) phase = modulus - first_edge * frequency(vtune);
+    {up, dn, dwin, wide_latch} = '0;
+    clk_div = 1'b0;
+    wide = 1'b0;
+    tune_low = 1'b0;
+    tune_high = 1'b0;
+    failures = 0;
+    trace = 0;
+    begin : open_trace
+      string path;
+      if ($value$plusargs("trace=%s", path)) begin
+        trace = $fopen(path, "w");
+        if (trace == 0) $fatal(1, "pll_analog: cannot write %s", path);
+      end
+    end
+    ready = 1'b1;
+  end
+
+  // Oscillator start and stop
+  always @(posedge en) begin
+    advance();
+    running_since = $realtime * 1e-9 + start_delay;
+    phase = 0.0;
+    modulus = 16 + p;
+  end
+
+  always @(negedge en) begin
+    advance();
+    clk_div = 1'b0;
+    phase = 0.0;
+  end
+
+  // Divider: the next wrap or fall is placed by phase. The modulus is taken from p at the
+  // rise and counted from there on, one count after the modulator launched it, as the
+  // transistor divider does. div is high for the first 8 cycles, a square wave at N = 16.
+  localparam real HIGH_CYCLES = 8.0;
+
+  always begin : divider
+    real wait_time, f, target;
+    wait (ready);
+    forever begin
+      advance();
+      wait_time = max_step;
+      if (oscillating(last_time)) begin
+        if (phase >= modulus - 1e-9) begin
+          phase -= modulus;
+          modulus = 16 + p;
+          clk_div = 1'b1;
+          if (trace != 0) $fdisplay(trace, "D %.15e", last_time);
+        end else if (clk_div && phase >= HIGH_CYCLES - 1e-9) begin
+          clk_div = 1'b0;
+        end
+        f = frequency(vtune);
+        target = clk_div ? HIGH_CYCLES : modulus;
+        if (f > 0 && (target - phase) / f < wait_time) wait_time = (target - phase) / f;
+      end
+      if (wait_time < 1e-15) wait_time = 1e-15;
+      #(wait_time * 1e9);
+    end
+  end
+
+  // Detector: tri-state with a reset overlap
+  always @(posedge clk_ref) begin
+    advance();
+    if (trace != 0) $fdisplay(trace, "R %.15e %.9f %.6f", last_time, total_cycles, vtune);
+    if (ready && en_detect && en) begin
+      wide = wide_latch;
+      wide_latch = 1'b0;
+      up = 1'b1;
+      up_rise = last_time;
+    end
+  end
+
+  always @(posedge clk_div) begin
+    if (ready && en_detect && en) begin
+      dn = 1'b1;
+      dn_rise = last_time;
+    end
+  end
+
+  assign both = up && dn;
+
+  always @(posedge both) begin
+    #(overlap * 1e9);
+    advance();
+    up = 1'b0;
+    dn = 1'b0;
+  end
+
+  always @(negedge en_detect or negedge en) begin
+    advance();
+    {up, dn, wide_latch} = '0;
+    wide = 1'b0;
+  end
+
+  // wide: up or dn still high wide_window after it rose
+  always @(posedge up) begin : up_window
+    real rise;
+    rise = up_rise;
+    #(wide_window * 1e9);
+    if (up && up_rise == rise) wide_latch = 1'b1;
+  end
+
+  always @(posedge dn) begin : down_window
+    real rise;
+    rise = dn_rise;
+    #(wide_window * 1e9);
+    if (dn && dn_rise == rise) wide_latch = 1'b1;
+  end
+
+  // Residue DAC window, whole oscillator periods after div rises
+  always @(posedge clk_div) begin : residue_window
+    real period;
+    period = 1.0 / frequency(vtune);
+    #(dwin_delay * period * 1e9);
+    advance();
+    dwin = 1'b1;
+    #(dwin_periods * period * 1e9);
+    advance();
+    dwin = 1'b0;
+  end
+
+  // Control ranges
+  always @(posedge en_detect) begin
+    if (trim < 8) begin
+      failures++;
+      $error("pll_analog: pump code %0d below 8 with the detector on at %0t", trim, $realtime);
+    end
+  end
+
+  always @(vsel) begin
+    if (vsel == 2'b11) begin
+      failures++;
+      $error("pll_analog: vsel 11 selects no vset level at %0t", $realtime);
+    end
+  end
+
+  final begin
+    if (trace != 0) $fclose(trace);
+    $display("pll_analog: %0d range failures", failures);
+  end
+
+endmodule
