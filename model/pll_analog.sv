@@ -4,7 +4,7 @@
 // residue DAC, third-order filter with hold and window comparators, the banded
 // oscillator and the divider. The oscillator is a phase accumulator, so clk_div edges
 // are placed where the accumulated phase crosses a whole count and no oscillator-rate
-// events are made. The filter is integrated between events with RK4 at a bounded step.
+// events are made. The filter is solved exactly between events in its own modes.
 // Every figure comes from a parameter file (+params=FILE) that the model bench writes
 // from the blocks it measured at that corner.
 
@@ -59,6 +59,13 @@ module pll_analog (
   real up_rise, dn_rise;
   logic wide_latch;
   logic both;
+  event replan;
+
+  // Inputs as the state last saw them
+  logic en_q, hold_q;
+  logic [1:0] vsel_q;
+  logic [3:0] band_q, r_q;
+  logic [4:0] trim_q;
   logic ready = 1'b0;
   int  failures;
   int  trace;
@@ -168,7 +175,7 @@ module pll_analog (
       else $fatal(1, "pll_analog: dwin of %g after %g periods out of range", dwin_periods, dwin_delay);
     assert (window_low > 0 && window_low < window_high && window_high < 1)
       else $fatal(1, "pll_analog: window %g to %g out of range", window_low, window_high);
-    assert (max_step > 1e-12 && max_step < 1e-9) else $fatal(1, "pll_analog: max_step %g out of range", max_step);
+    assert (max_step > 1e-12 && max_step <= 5e-9) else $fatal(1, "pll_analog: max_step %g out of range", max_step);
     for (int b = 0; b < BANDS; b++) begin
       assert (port_farads[b] > 0 && port_farads[b] < 5e-12)
         else $fatal(1, "pll_analog: band %0d tune port %g F out of range", b, port_farads[b]);
@@ -181,38 +188,27 @@ module pll_analog (
   end
 
   // Oscillator frequency from the band's table, straight lines beyond its ends
-  function automatic real frequency(input real volts);
-    int b, k;
-    b = band;
+  function automatic int segment(input real volts);
+    int k;
     k = 0;
-    while (k < POINTS - 2 && volts > tune_volts[b][k+1]) k++;
-    return band_freqs[b][k] + (volts - tune_volts[b][k]) *
-           (band_freqs[b][k+1] - band_freqs[b][k]) / (tune_volts[b][k+1] - tune_volts[b][k]);
+    while (k < POINTS - 2 && volts > tune_volts[band_q][k+1]) k++;
+    return k;
+  endfunction
+
+  function automatic real frequency(input real volts);
+    int k;
+    k = segment(volts);
+    return band_freqs[band_q][k] + (volts - tune_volts[band_q][k]) *
+           (band_freqs[band_q][k+1] - band_freqs[band_q][k]) / (tune_volts[band_q][k+1] - tune_volts[band_q][k]);
   endfunction
 
   function automatic real vset();
-    case (vsel)
+    case (vsel_q)
       2'b00: return vset_mid * vdd;
       2'b01: return vset_low * vdd;
       2'b10: return vset_high * vdd;
       default: return vset_mid * vdd;
     endcase
-  endfunction
-
-  // Pump and DAC current into cp. The sources leave saturation near the rails, so each
-  // branch fades over its last 0.3 V.
-  function automatic real pump_current(input real volts);
-    real current, unit, headroom;
-    current = 0.0;
-    if (!en) return 0.0;
-    headroom = 0.3;
-    if (up) current += trim * up_unit * fade((vdd - volts) / headroom);
-    if (dn) current -= trim * down_unit * fade(volts / headroom);
-    if (dwin) begin
-      unit = 0.5 * (up_unit + down_unit);
-      current += dac_gain * (r / 16.0) * trim * unit / dwin_periods;
-    end
-    return current;
   endfunction
 
   function automatic real fade(input real x);
@@ -221,56 +217,160 @@ module pll_analog (
     return x;
   endfunction
 
-  // Filter derivatives: C2 at cp, R1 in series with C1 (cz), R3 into the tune port
-  task automatic slopes(input real cp_v, input real cz_v, input real tune_v, input real current,
-                                 input logic held, output real dcp, output real dcz, output real dtune);
-    real i1, i3;
-    i1 = (cp_v - cz_v) / r1;
-    i3 = (cp_v - tune_v) / r3;
-    dcp = held ? 0.0 : (current - i1 - i3) / c2;
-    dcz = held ? 0.0 : i1 / c1;
-    dtune = i3 / port_farads[band];
+  // Pump and DAC current into cp. The sources leave saturation near the rails, so each
+  // branch fades over its last 0.3 V.
+  function automatic real pump_current(input real volts);
+    real current, unit;
+    current = 0.0;
+    if (!en_q) return 0.0;
+    if (up) current += trim_q * up_unit * fade((vdd - volts) / 0.3);
+    if (dn) current -= trim_q * down_unit * fade(volts / 0.3);
+    if (dwin) begin
+      unit = 0.5 * (up_unit + down_unit);
+      current += dac_gain * (r_q / 16.0) * trim_q * unit / dwin_periods;
+    end
+    return current;
+  endfunction
+
+  // Filter modes. With x = (cp, cz, tune) and the pump current into cp, dx/dt = A x + b I.
+  // A has one zero eigenvalue (no DC path to ground) and two real negative ones, so
+  // each interval between events is solved exactly in modal coordinates.
+  real lambda [3];
+  real vectors [3][3];
+  real inverse [3][3];
+  real beta [3];
+  int  modes_band = -1;
+
+  task automatic find_modes();
+    real a [3][3];
+    real trace_a, minors, root, det;
+    real c3;
+    c3 = port_farads[band_q];
+    a[0][0] = -(1.0 / r1 + 1.0 / r3) / c2; a[0][1] = 1.0 / (r1 * c2); a[0][2] = 1.0 / (r3 * c2);
+    a[1][0] = 1.0 / (r1 * c1);             a[1][1] = -1.0 / (r1 * c1); a[1][2] = 0.0;
+    a[2][0] = 1.0 / (r3 * c3);             a[2][1] = 0.0;             a[2][2] = -1.0 / (r3 * c3);
+    trace_a = a[0][0] + a[1][1] + a[2][2];
+    minors = a[0][0] * a[1][1] - a[0][1] * a[1][0] + a[0][0] * a[2][2] - a[0][2] * a[2][0] + a[1][1] * a[2][2];
+    root = trace_a * trace_a - 4.0 * minors;
+    assert (root > 0) else $fatal(1, "pll_analog: filter modes are not real");
+    lambda[0] = 0.0;
+    lambda[1] = 0.5 * (trace_a + $sqrt(root));
+    lambda[2] = 0.5 * (trace_a - $sqrt(root));
+    for (int i = 0; i < 3; i++) begin
+      vectors[0][i] = 1.0;
+      vectors[1][i] = (i == 0) ? 1.0 : a[1][0] / (lambda[i] - a[1][1]);
+      vectors[2][i] = (i == 0) ? 1.0 : a[2][0] / (lambda[i] - a[2][2]);
+    end
+    det = vectors[0][0] * (vectors[1][1] * vectors[2][2] - vectors[1][2] * vectors[2][1])
+        - vectors[0][1] * (vectors[1][0] * vectors[2][2] - vectors[1][2] * vectors[2][0])
+        + vectors[0][2] * (vectors[1][0] * vectors[2][1] - vectors[1][1] * vectors[2][0]);
+    for (int i = 0; i < 3; i++)
+      for (int j = 0; j < 3; j++)
+        inverse[i][j] = (vectors[(j+1)%3][(i+1)%3] * vectors[(j+2)%3][(i+2)%3]
+                       - vectors[(j+1)%3][(i+2)%3] * vectors[(j+2)%3][(i+1)%3]) / det;
+    for (int i = 0; i < 3; i++) beta[i] = inverse[i][0] / c2;
+    modes_band = band_q;
+  endtask
+
+  // State after h seconds from (cp, cz, tune) with current I, and the integral of tune
+  task automatic propagate(input real h, input real current, inout real cp_v, inout real cz_v, inout real tune_v,
+                           output real tune_area);
+    real z [3];
+    real decay, gain, area;
+    real tau, held;
+    if (hold_q) begin
+      held = vset();
+      tau = r3 * port_farads[band_q];
+      decay = $exp(-h / tau);
+      tune_area = held * h + (tune_v - held) * tau * (1.0 - decay);
+      tune_v = held + (tune_v - held) * decay;
+      cp_v = held;
+      cz_v = held;
+      return;
+    end
+    for (int i = 0; i < 3; i++) z[i] = inverse[i][0] * cp_v + inverse[i][1] * cz_v + inverse[i][2] * tune_v;
+    tune_area = 0.0;
+    for (int i = 0; i < 3; i++) begin
+      if (i == 0) begin
+        area = z[i] * h + beta[i] * current * h * h / 2.0;
+        z[i] = z[i] + beta[i] * current * h;
+      end else begin
+        decay = $exp(lambda[i] * h);
+        gain = (decay - 1.0) / lambda[i];
+        area = z[i] * gain + beta[i] * current * (gain - h) / lambda[i];
+        z[i] = decay * z[i] + beta[i] * current * gain;
+      end
+      tune_area += vectors[2][i] * area;
+    end
+    cp_v = 0.0;
+    cz_v = 0.0;
+    tune_v = 0.0;
+    for (int i = 0; i < 3; i++) begin
+      cp_v += vectors[0][i] * z[i];
+      cz_v += vectors[1][i] * z[i];
+      tune_v += vectors[2][i] * z[i];
+    end
+  endtask
+
+  // Oscillator cycles over h seconds from the present state, and the tune voltage then.
+  // Within one segment of the table the integral is exact, otherwise Simpson's rule on
+  // four pieces.
+  task automatic cycles_after(input real h, output real cycles, output real tune_end);
+    real cp_v, cz_v, tune_v, area, current, slope;
+    real piece [5];
+    int k0, k1;
+    cp_v = vcp; cz_v = vcz; tune_v = vtune;
+    current = pump_current(vcp);
+    propagate(h, current, cp_v, cz_v, tune_v, area);
+    tune_end = tune_v;
+    k0 = segment(vtune);
+    k1 = segment(tune_end);
+    if (k0 == k1) begin
+      slope = (band_freqs[band_q][k0+1] - band_freqs[band_q][k0]) / (tune_volts[band_q][k0+1] - tune_volts[band_q][k0]);
+      cycles = (band_freqs[band_q][k0] - slope * tune_volts[band_q][k0]) * h + slope * area;
+    end else begin
+      for (int s = 0; s < 5; s++) begin
+        cp_v = vcp; cz_v = vcz; tune_v = vtune;
+        propagate(h * s / 4.0, current, cp_v, cz_v, tune_v, area);
+        piece[s] = frequency(tune_v);
+      end
+      cycles = h / 12.0 * (piece[0] + 4 * piece[1] + 2 * piece[2] + 4 * piece[3] + piece[4]);
+    end
   endtask
 
   function automatic logic oscillating(input real at);
-    return en && at >= running_since;
+    return en_q && at >= running_since;
   endfunction
 
   // Advance the filter and the oscillator's phase to the present time
+  task automatic step_to(input real stop);
+    real h, cycles, tune_end, area, current;
+    h = stop - last_time;
+    if (h <= 0.0) return;
+    if (modes_band != band_q) find_modes();
+    if (oscillating(stop)) begin
+      cycles_after(h, cycles, tune_end);
+      phase += cycles;
+      total_cycles += cycles;
+    end
+    current = pump_current(vcp);
+    propagate(h, current, vcp, vcz, vtune, area);
+    last_time = stop;
+  endtask
+
+  // A pump branch fading at a rail is taken in short steps, because the fade is held over each one.
+  function automatic real railed_step();
+    if ((up && vcp > vdd - 0.35) || (dn && vcp < 0.35)) return 20e-12;
+    return max_step;
+  endfunction
+
   task automatic advance();
-    real now, span, h, f0, f1, current;
-    real k1[3], k2[3], k3[3], k4[3];
-    int steps;
+    real now;
     if (!ready) return;
     now = $realtime * 1e-9;
-    span = now - last_time;
-    if (span <= 0.0) return;
-    steps = int'($ceil(span / max_step));
-    if (steps < 1) steps = 1;
-    h = span / steps;
-    for (int s = 0; s < steps; s++) begin
-      if (hold) begin
-        vcp = vset();
-        vcz = vcp;
-      end
-      f0 = oscillating(last_time) ? frequency(vtune) : 0.0;
-      current = pump_current(vcp);
-      slopes(vcp, vcz, vtune, current, hold, k1[0], k1[1], k1[2]);
-      slopes(vcp + 0.5 * h * k1[0], vcz + 0.5 * h * k1[1], vtune + 0.5 * h * k1[2],
-             pump_current(vcp + 0.5 * h * k1[0]), hold, k2[0], k2[1], k2[2]);
-      slopes(vcp + 0.5 * h * k2[0], vcz + 0.5 * h * k2[1], vtune + 0.5 * h * k2[2],
-             pump_current(vcp + 0.5 * h * k2[0]), hold, k3[0], k3[1], k3[2]);
-      slopes(vcp + h * k3[0], vcz + h * k3[1], vtune + h * k3[2],
-             pump_current(vcp + h * k3[0]), hold, k4[0], k4[1], k4[2]);
-      vcp += h / 6.0 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0]);
-      vcz += h / 6.0 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]);
-      vtune += h / 6.0 * (k1[2] + 2 * k2[2] + 2 * k3[2] + k4[2]);
-      last_time += h;
-      f1 = oscillating(last_time) ? frequency(vtune) : 0.0;
-      phase += 0.5 * (f0 + f1) * h;
-      total_cycles += 0.5 * (f0 + f1) * h;
-    end
-    last_time = now;
+    if (en_q && last_time < running_since && running_since < now) step_to(running_since);
+    while (now - last_time > railed_step()) step_to(last_time + railed_step());
+    step_to(now);
     tune_low = vtune < window_low * vdd;
     tune_high = vtune > window_high * vdd;
 
@@ -289,6 +389,7 @@ module pll_analog (
   // Start-up state
   initial begin
     #0;
+    {en_q, hold_q, vsel_q, band_q, trim_q, r_q} = {en, hold, vsel, band, trim, r};
     vcp = start_given ? start_cp : vset();
     vcz = start_given ? start_cz : vcp;
     vtune = start_given ? start_tune : vcp;
@@ -312,21 +413,26 @@ module pll_analog (
         if (trace == 0) $fatal(1, "pll_analog: cannot write %s", path);
       end
     end
+    find_modes();
     ready = 1'b1;
   end
 
-  // Oscillator start and stop
-  always @(posedge en) begin
-    advance();
-    running_since = $realtime * 1e-9 + start_delay;
-    phase = 0.0;
-    modulus = 16 + p;
-  end
-
-  always @(negedge en) begin
-    advance();
-    clk_div = 1'b0;
-    phase = 0.0;
+  // Inputs take effect after the state has been brought up to their change
+  always @(en or hold or vsel or band or trim or r) begin
+    if (ready) begin
+      advance();
+      if (en && !en_q) begin
+        running_since = last_time + start_delay;
+        phase = 0.0;
+        modulus = 16 + p;
+      end
+      if (!en && en_q) begin
+        clk_div = 1'b0;
+        phase = 0.0;
+      end
+      {en_q, hold_q, vsel_q, band_q, trim_q, r_q} = {en, hold, vsel, band, trim, r};
+      -> replan;
+    end
   end
 
   // Divider: the next wrap or fall is placed by phase. The modulus is taken from p at the
@@ -335,26 +441,39 @@ module pll_analog (
   localparam real HIGH_CYCLES = 8.0;
 
   always begin : divider
-    real wait_time, f, target;
+    real wait_time, f, target, h, cycles, tune_end;
     wait (ready);
     forever begin
       advance();
       wait_time = max_step;
       if (oscillating(last_time)) begin
-        if (phase >= modulus - 1e-9) begin
+        if (phase >= modulus - 1e-7) begin
           phase -= modulus;
           modulus = 16 + p;
           clk_div = 1'b1;
           if (trace != 0) $fdisplay(trace, "D %.15e", last_time);
-        end else if (clk_div && phase >= HIGH_CYCLES - 1e-9) begin
+        end else if (clk_div && phase >= HIGH_CYCLES - 1e-7) begin
           clk_div = 1'b0;
         end
-        f = frequency(vtune);
+
+        // Newton on the exact phase, from the present frequency
         target = clk_div ? HIGH_CYCLES : modulus;
-        if (f > 0 && (target - phase) / f < wait_time) wait_time = (target - phase) / f;
+        f = frequency(vtune);
+        h = (target - phase) / f;
+        for (int n = 0; n < 4 && h > 0 && h < 4 * max_step; n++) begin
+          cycles_after(h, cycles, tune_end);
+          h -= (phase + cycles - target) / frequency(tune_end);
+        end
+        if (h < wait_time) wait_time = h;
+      end else if (last_time < running_since && running_since - last_time < wait_time) begin
+        wait_time = running_since - last_time;
       end
       if (wait_time < 1e-15) wait_time = 1e-15;
-      #(wait_time * 1e9);
+      fork : waiting
+        #(wait_time * 1e9);
+        @(replan);
+      join_any
+      disable fork;
     end
   end
 
@@ -367,13 +486,16 @@ module pll_analog (
       wide_latch = 1'b0;
       up = 1'b1;
       up_rise = last_time;
+      -> replan;
     end
   end
 
   always @(posedge clk_div) begin
     if (ready && en_detect && en) begin
+      advance();
       dn = 1'b1;
       dn_rise = last_time;
+      -> replan;
     end
   end
 
@@ -384,12 +506,14 @@ module pll_analog (
     advance();
     up = 1'b0;
     dn = 1'b0;
+    -> replan;
   end
 
   always @(negedge en_detect or negedge en) begin
     advance();
     {up, dn, wide_latch} = '0;
     wide = 1'b0;
+    -> replan;
   end
 
   // wide: up or dn still high wide_window after it rose
@@ -414,9 +538,11 @@ module pll_analog (
     #(dwin_delay * period * 1e9);
     advance();
     dwin = 1'b1;
+    -> replan;
     #(dwin_periods * period * 1e9);
     advance();
     dwin = 1'b0;
+    -> replan;
   end
 
   // Control ranges
