@@ -1,0 +1,91 @@
+`timescale 1ps / 1ps
+
+// Counts divider edges over a window of a fixed number of reference cycles. The window
+// opens on the first reference edge that sees the divider's count move, so a stopped
+// divider is caught before the window starts, and it closes exactly length cycles later.
+// The count is the difference of the sampled running counts at the two ends, of falling
+// edges only or of both edges. Without a divider edge within two windows the count reads
+// as zero and missing is set.
+
+module count_window #(
+    parameter int WIDTH = 12
+) (
+    input  logic             clk_ref,
+    input  logic             rst_n,
+    input  logic             start,
+    input  logic             both_edges,
+    input  logic [9:0]       length,
+    input  logic [WIDTH-1:0] rise_count,
+    input  logic [WIDTH-1:0] fall_count,
+    output logic             done,
+    output logic             missing,
+    output logic [WIDTH:0]   count
+);
+
+  typedef enum logic [1:0] {IDLE, WAIT_EDGE, COUNT} state_t;
+
+  state_t           state;
+  logic [10:0]      timer;
+  logic [WIDTH-1:0] rise_first, fall_first;
+  logic [WIDTH-1:0] rise_delta, fall_delta;
+  logic             moved;
+
+  assign moved      = rise_count != rise_first || fall_count != fall_first;
+  assign rise_delta = rise_count - rise_first;
+  assign fall_delta = fall_count - fall_first;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= IDLE;
+      timer      <= '0;
+      rise_first <= '0;
+      fall_first <= '0;
+      done       <= 1'b0;
+      missing    <= 1'b0;
+      count      <= '0;
+    end else begin
+      done <= 1'b0;
+      case (state)
+        IDLE: begin
+          if (start) begin
+            state      <= WAIT_EDGE;
+            timer      <= '0;
+            rise_first <= rise_count;
+            fall_first <= fall_count;
+            missing    <= 1'b0;
+          end
+        end
+
+        // Open on a divider edge, or give up after two windows
+        WAIT_EDGE: begin
+          if (moved) begin
+            state      <= COUNT;
+            timer      <= 11'd1;
+            rise_first <= rise_count;
+            fall_first <= fall_count;
+          end else if (timer == {length, 1'b0}) begin
+            state   <= IDLE;
+            done    <= 1'b1;
+            missing <= 1'b1;
+            count   <= '0;
+          end else begin
+            timer <= timer + 11'd1;
+          end
+        end
+
+        COUNT: begin
+          if (timer == {1'b0, length}) begin
+            state <= IDLE;
+            done  <= 1'b1;
+            count <= both_edges ? {1'b0, rise_delta} + {1'b0, fall_delta} : {1'b0, fall_delta};
+          end else begin
+            timer <= timer + 11'd1;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
