@@ -225,7 +225,7 @@ module pll_analog (
     if (!en_q) return 0.0;
     if (up) current += trim_q * up_unit * fade((vdd - volts) / 0.3);
     if (dn) current -= trim_q * down_unit * fade(volts / 0.3);
-    if (dwin) begin
+    if (dwin && !((^r_q) === 1'bx)) begin
       unit = 0.5 * (up_unit + down_unit);
       current += dac_gain * (r_q / 16.0) * trim_q * unit / dwin_periods;
     end
@@ -269,7 +269,7 @@ module pll_analog (
         inverse[i][j] = (vectors[(j+1)%3][(i+1)%3] * vectors[(j+2)%3][(i+2)%3]
                        - vectors[(j+1)%3][(i+2)%3] * vectors[(j+2)%3][(i+1)%3]) / det;
     for (int i = 0; i < 3; i++) beta[i] = inverse[i][0] / c2;
-    modes_band = band_q;
+    modes_band = int'(band_q);
   endtask
 
   // State after h seconds from (cp, cz, tune) with current I, and the integral of tune
@@ -347,7 +347,7 @@ module pll_analog (
     real h, cycles, tune_end, area, current;
     h = stop - last_time;
     if (h <= 0.0) return;
-    if (modes_band != band_q) find_modes();
+    if (modes_band != int'(band_q)) find_modes();
     if (oscillating(stop)) begin
       cycles_after(h, cycles, tune_end);
       phase += cycles;
@@ -386,17 +386,18 @@ module pll_analog (
     end
   endtask
 
-  // Start-up state
+  // Start-up state, once the controls are known
   initial begin
     #0;
+    while (((^{en, en_detect, hold, vsel, band, trim}) === 1'bx)) #0.01;
     {en_q, hold_q, vsel_q, band_q, trim_q, r_q} = {en, hold, vsel, band, trim, r};
     vcp = start_given ? start_cp : vset();
     vcz = start_given ? start_cz : vcp;
     vtune = start_given ? start_tune : vcp;
-    last_time = 0.0;
+    last_time = $realtime * 1e-9;
     total_cycles = 0.0;
-    running_since = start_given ? 0.0 : start_delay;
-    modulus = 16 + p;
+    running_since = start_given ? last_time : last_time + start_delay;
+    modulus = 16 + (((^p) === 1'bx) ? 0 : int'(p));
     phase = 0.0;
     if (start_given) phase = modulus - first_edge * frequency(vtune);
     {up, dn, dwin, wide_latch} = '0;
@@ -419,12 +420,15 @@ module pll_analog (
 
   // Inputs take effect after the state has been brought up to their change
   always @(en or hold or vsel or band or trim or r) begin
-    if (ready) begin
+    if (ready && ((^{en, hold, vsel, band, trim}) === 1'bx)) begin
+      failures++;
+      $error("pll_analog: unknown control at %0t", $realtime);
+    end else if (ready) begin
       advance();
       if (en && !en_q) begin
         running_since = last_time + start_delay;
         phase = 0.0;
-        modulus = 16 + p;
+        modulus = 16 + (((^p) === 1'bx) ? 0 : int'(p));
       end
       if (!en && en_q) begin
         clk_div = 1'b0;
@@ -449,7 +453,12 @@ module pll_analog (
       if (oscillating(last_time)) begin
         if (phase >= modulus - 1e-7) begin
           phase -= modulus;
-          modulus = 16 + p;
+          if (((^p) === 1'bx)) begin
+            failures++;
+            $error("pll_analog: divider takes an unknown p at %0t", $realtime);
+          end else begin
+            modulus = 16 + int'(p);
+          end
           clk_div = 1'b1;
           if (trace != 0) $fdisplay(trace, "D %.15e", last_time);
         end else if (clk_div && phase >= HIGH_CYCLES - 1e-7) begin

@@ -1,0 +1,77 @@
+`timescale 1ns / 1fs
+
+// Time-domain runs of the model bench. The loop is released from reset, started in the
+// mode given by +mode (integer or spread) and run for +stop_us microseconds, with every
+// flag change written to the event file (+events=FILE) and the oscillator's phase at
+// each reference edge to the trace (+trace=FILE, written by pll_analog).
+
+module model_tb;
+
+  localparam real RELEASE_NS = 100.0;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n;
+  logic        bus_write = 1'b0, bus_read = 1'b0;
+  logic [2:0]  bus_addr = '0;
+  logic [15:0] bus_wdata = '0;
+  logic [15:0] bus_rdata;
+  logic        lock, cal_done, cal_fail, clk_div;
+
+  pll_model model (.*);
+
+  always #5 clk_ref = ~clk_ref;
+
+  // Register access on the reference clock
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clk_ref);
+    bus_addr = address;
+    bus_wdata = data;
+    bus_write = 1'b1;
+    @(negedge clk_ref);
+    bus_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+    @(negedge clk_ref);
+    bus_addr = address;
+    bus_read = 1'b1;
+    @(negedge clk_ref);
+    bus_read = 1'b0;
+    @(posedge clk_ref);
+    #1 data = bus_rdata;
+  endtask
+
+  int events;
+  string mode, path;
+  real stop_us;
+
+  always @(lock or cal_done or cal_fail)
+    if (events != 0) $fdisplay(events, "F %.15e %0d %0d %0d", $realtime * 1e-9, lock, cal_done, cal_fail);
+
+  initial begin : run
+    logic [15:0] value;
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=integer|spread");
+    if (mode != "integer" && mode != "spread") $fatal(1, "model_tb: unknown mode %s", mode);
+    if (!$value$plusargs("stop_us=%f", stop_us)) $fatal(1, "model_tb: no +stop_us");
+    if (!$value$plusargs("events=%s", path)) $fatal(1, "model_tb: no +events=FILE");
+    events = $fopen(path, "w");
+    if (events == 0) $fatal(1, "model_tb: cannot write %s", path);
+
+    // Reset is asserted after time zero, so the asynchronous resets see an edge
+    #1 rst_n = 1'b0;
+    #(RELEASE_NS - 1.0);
+    rst_n = 1'b1;
+    $fdisplay(events, "X %.15e", $realtime * 1e-9);
+    write_register(3'd0, mode == "spread" ? 16'h0007 : 16'h0001);
+
+    #(stop_us * 1000.0 - (RELEASE_NS + 20.0));
+    for (int address = 0; address < 7; address++) begin
+      read_register(address[2:0], value);
+      $fdisplay(events, "G %0d %0d", address, value);
+    end
+    $fdisplay(events, "E %.15e", $realtime * 1e-9);
+    $fclose(events);
+    $finish;
+  end
+
+endmodule
