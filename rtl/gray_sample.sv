@@ -20,10 +20,8 @@ module gray_sample #(
       .out  (gray_ref)
   );
 
-  always_comb begin
-    count[WIDTH-1] = gray_ref[WIDTH-1];
-    for (int index = WIDTH - 2; index >= 0; index--)
-      count[index] = count[index+1] ^ gray_ref[index];
+  for (genvar index = 0; index < WIDTH; index++) begin : decode
+    assign count[index] = ^gray_ref[WIDTH-1:index];
   end
 
 endmodule

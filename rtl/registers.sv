@@ -59,17 +59,17 @@ module registers (
   endfunction
 
   // Refusals
-  logic accepted;
+  logic accepted, ctrl_ok, frac_ok, mod_ok, trim_ok;
 
-  always_comb begin
-    case (bus_addr)
-      CTRL:    accepted = ratio_ok(bus_wdata[1], bus_wdata[2], frac);
-      FRAC:    accepted = ratio_ok(fractional, spread, bus_wdata[9:0]);
-      MOD:     accepted = bus_wdata[7:0] != 8'd0;
-      TRIM:    accepted = bus_wdata[4:0] >= LOWEST_TRIM;
-      default: accepted = 1'b1;
-    endcase
-  end
+  assign ctrl_ok = ratio_ok(bus_wdata[1], bus_wdata[2], frac);
+  assign frac_ok = ratio_ok(fractional, spread, bus_wdata[9:0]);
+  assign mod_ok  = bus_wdata[7:0] != 8'd0;
+  assign trim_ok = bus_wdata[4:0] >= LOWEST_TRIM;
+
+  assign accepted = bus_addr == CTRL ? ctrl_ok :
+                    bus_addr == FRAC ? frac_ok :
+                    bus_addr == MOD  ? mod_ok  :
+                    bus_addr == TRIM ? trim_ok : 1'b1;
 
   // Writes
   always_ff @(posedge clk_ref or negedge rst_n) begin
