@@ -1,0 +1,621 @@
+`timescale 1ps / 1ps
+
+// Logic bench: pilotspread_logic with its loops closed around the real-number model of
+// the analog cells. +case=NAME picks a group of cases and +params=FILE the model's
+// corner. Each case prints one line with its name and its failed checks.
+
+module logic_tb;
+
+  localparam real REF_PS = 10_000.0;
+  localparam real COUNT_HZ = 100e6 / 8.0;
+  localparam real TARGET_BANDWIDTH = 2.1e6;
+
+  // Clocks, with the skew and jitter between the model and the logic
+  logic clk_ref = 1'b0;
+  logic clk_ref_logic = 1'b0, clk_div_logic = 1'b0;
+  real  ref_delay = 0.0, div_delay = 0.0, jitter = 0.0;
+  logic div_on = 1'b1;
+  int   seed = 7;
+
+  always #(REF_PS / 2) clk_ref = ~clk_ref;
+
+  always @(clk_ref) clk_ref_logic <= #(ref_delay) clk_ref;
+
+  logic clk_div;
+
+  always @(clk_div) begin : div_path
+    real delay;
+    delay = div_delay + jitter * ($itor($urandom(seed) % 2001) / 1000.0 - 1.0);
+    seed = seed + 1;
+    clk_div_logic <= #(delay) (clk_div && div_on);
+  end
+
+  // The detector's flag leaves its flip-flop a clock-to-output after the reference edge
+  logic wide, wide_logic;
+  assign #200 wide_logic = wide;
+
+  // Logic and model
+  logic        rst_n;
+  logic        bus_write = 1'b0, bus_read = 1'b0;
+  logic [2:0]  bus_addr = '0;
+  logic [15:0] bus_wdata = '0, bus_rdata;
+  logic        en, en_detect, hold, lock, cal_done, cal_fail;
+  logic        tune_low, tune_high;
+  logic [1:0]  vsel;
+  logic [3:0]  band, p, r;
+  logic [4:0]  trim;
+
+  pilotspread_logic dut (
+      .clk_ref(clk_ref_logic), .rst_n, .clk_div(clk_div_logic), .wide(wide_logic), .tune_low, .tune_high,
+      .bus_write, .bus_read, .bus_addr, .bus_wdata, .bus_rdata,
+      .en, .en_detect, .hold, .vsel, .band, .trim, .p, .r, .lock, .cal_done, .cal_fail);
+
+  pll_analog analog (
+      .clk_ref, .en, .en_detect, .hold, .vsel, .band, .trim, .p, .r,
+      .clk_div, .wide, .tune_low, .tune_high);
+
+  // Results
+  int    passed = 0, failed = 0;
+  int    case_failed;
+  string case_name;
+  string misses [$];
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_failed = 0;
+  endtask
+
+  task automatic end_case();
+    $display("case %s: %0d failed", case_name, case_failed);
+    if (case_failed != 0) misses.push_back(case_name);
+  endtask
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      case_failed++;
+      $display("FAIL [%s] %s at %0t ps", case_name, what, $time);
+    end
+  endtask
+
+  // Register access on the reference clock
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clk_ref);
+    bus_addr = address;
+    bus_wdata = data;
+    bus_write = 1'b1;
+    @(negedge clk_ref);
+    bus_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+    @(negedge clk_ref);
+    bus_addr = address;
+    bus_read = 1'b1;
+    @(negedge clk_ref);
+    bus_read = 1'b0;
+    data = bus_rdata;
+  endtask
+
+  localparam logic [2:0] CTRL = 3'd0, FRAC = 3'd1, MOD = 3'd2, BAND = 3'd3, TRIM = 3'd4, STATUS = 3'd5,
+                         GAIN = 3'd6;
+  localparam logic [15:0] ENABLE = 16'h0001, FRACTIONAL = 16'h0002, SPREAD = 16'h0004,
+                          RECALIBRATE = 16'h0008, BAND_OVERRIDE = 16'h0010, TRIM_OVERRIDE = 16'h0020,
+                          REBAND = 16'h0040;
+
+  // Waits, in reference cycles, for lock (0), cal_fail (1) or cal_done (2); 1 when it came
+  function automatic logic flag(input int which);
+    case (which)
+      0: return lock;
+      1: return cal_fail;
+      default: return cal_done;
+    endcase
+  endfunction
+
+  localparam int LOCK = 0, CAL_FAIL = 1, CAL_DONE = 2;
+
+  task automatic wait_high(input int which, input int cycles, output bit came);
+    came = 1'b0;
+    for (int cycle = 0; cycle < cycles; cycle++) begin
+      if (flag(which) === 1'b1) begin
+        came = 1'b1;
+        return;
+      end
+      @(posedge clk_ref);
+    end
+  endtask
+
+  // Model figures
+  function automatic real band_hz(input int band_index, input int point);
+    return analog.band_freqs[band_index][point];
+  endfunction
+
+  function automatic real secant_gain(input int band_index);
+    return (band_hz(band_index, 3) - band_hz(band_index, 1)) /
+           (analog.tune_volts[band_index][3] - analog.tune_volts[band_index][1]);
+  endfunction
+
+  // The pump bench's rule, on the gain as the logic counted it at a nominal 1.8 V
+  function automatic int trim_rule(input real gain_hz_per_volt);
+    real wanted, best;
+    int  code;
+    wanted = 2.0 * 3.141592653589793 * 30 * TARGET_BANDWIDTH / (7e3 * gain_hz_per_volt);
+    best = 1e9;
+    code = 0;
+    for (int candidate = 8; candidate < 32; candidate++)
+      if ($abs(candidate * 33e-6 - wanted) < best) begin
+        best = $abs(candidate * 33e-6 - wanted);
+        code = candidate;
+      end
+    return code;
+  endfunction
+
+  function automatic real counted_gain(input int difference);
+    return difference * 8.0 / (3.84e-6 * 0.34 * 1.8);
+  endfunction
+
+  // Mean ratio of the configured mode, and its range over the triangle
+  function automatic real mean_ratio(input bit fractional_mode, input bit spread_mode, input int word);
+    if (!fractional_mode) return 30.0;
+    if (!spread_mode) return 29.0 + word / 1024.0;
+    return 29.0 + (word - 60) / 1024.0;
+  endfunction
+
+  // Oscillator cycles a reference cycle over a span
+  task automatic measure_ratio(input int cycles, output real ratio);
+    real first;
+    @(posedge clk_ref);
+    first = analog.total_cycles;
+    repeat (cycles) @(posedge clk_ref);
+    ratio = (analog.total_cycles - first) / cycles;
+  endtask
+
+  // One calibration from the write of CTRL: lock in time, the band nearest the target,
+  // the trim code of the counted gain, and the locked ratio
+  task automatic calibrate(input logic [15:0] control, input int word, input string what,
+                           output real lock_us);
+    bit came, fractional_mode, spread_mode;
+    real target_hz, best_hz, chosen_hz, ideal_difference, ratio, low_ratio, high_ratio, bandwidth;
+    int difference, expected_code;
+    time started;
+    logic [15:0] value;
+
+    fractional_mode = control[1];
+    spread_mode = control[2];
+    target_hz = 100e6 * mean_ratio(fractional_mode, spread_mode, word);
+
+    write_register(CTRL, control);
+    started = $time;
+    repeat (5) @(posedge clk_ref);
+    wait_high(LOCK, 3000, came);
+    lock_us = ($time - started) / 1e6;
+    check(came, $sformatf("%s: lock within 30 us (cal_done %b, cal_fail %b)", what, cal_done, cal_fail));
+    if (!came) return;
+    check(!cal_fail && cal_done, $sformatf("%s: cal_done without cal_fail", what));
+
+    // Band: the nearest at 0.50 vdd, or one count from it
+    best_hz = 1e12;
+    for (int b = 0; b < 16; b++)
+      if ($abs(band_hz(b, 2) - target_hz) < best_hz) best_hz = $abs(band_hz(b, 2) - target_hz);
+    chosen_hz = band_hz(band, 2);
+    check($abs(chosen_hz - target_hz) <= best_hz + COUNT_HZ,
+          $sformatf("%s: band %0d at %.1f MHz, %.1f MHz from the target, nearest band %.1f MHz", what, band,
+                    chosen_hz / 1e6, (chosen_hz - target_hz) / 1e6, best_hz / 1e6));
+
+    // Trim: the rule on the counted gain, and the count within one a window
+    read_register(GAIN, value);
+    difference = $signed(value);
+    expected_code = trim_rule(counted_gain(difference));
+    check(!control[5] && trim == expected_code || control[5],
+          $sformatf("%s: trim %0d for a gain count of %0d, rule gives %0d", what, trim, difference, expected_code));
+    ideal_difference = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
+    check(control[5] || $abs(difference - ideal_difference) < 2.0,
+          $sformatf("%s: gain count %0d against %.2f", what, difference, ideal_difference));
+    bandwidth = trim * 0.5 * (analog.up_unit + analog.down_unit) * analog.r1 * secant_gain(band) /
+                (2.0 * 3.141592653589793 * 30);
+
+    // Locked ratio
+    measure_ratio(1024, ratio);
+    low_ratio = spread_mode ? 29.0 + (word - 120) / 1024.0 : mean_ratio(fractional_mode, 1'b0, word);
+    high_ratio = spread_mode ? 29.0 + word / 1024.0 : low_ratio;
+    check(ratio > low_ratio - 0.002 && ratio < high_ratio + 0.002,
+          $sformatf("%s: locked ratio %.5f, expected %.5f to %.5f", what, ratio, low_ratio, high_ratio));
+    check(lock === 1'b1, $sformatf("%s: still locked after 10 us", what));
+    $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %0d (%.2f), trim %0d, bandwidth %.2f MHz, ratio %.5f",
+             what, lock_us, band, (chosen_hz - target_hz) / 1e6, difference, ideal_difference, trim,
+             bandwidth / 1e6, ratio);
+  endtask
+
+  task automatic release_reset();
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk_ref);
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+  endtask
+
+  // Cases
+
+  task automatic corner_cases();
+    real lock_us;
+    begin_case("corner_integer");
+    release_reset();
+    calibrate(ENABLE, 1008, "integer", lock_us);
+    end_case();
+
+    begin_case("corner_spread");
+    calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 1008, "spread, F = 1008", lock_us);
+    end_case();
+
+    begin_case("corner_fractional");
+    calibrate(ENABLE | FRACTIONAL | RECALIBRATE, 1008, "fractional, F = 1008", lock_us);
+    end_case();
+  endtask
+
+  // Register checks
+  task automatic expect_register(input logic [2:0] address, input logic [15:0] expected, input string what);
+    logic [15:0] value;
+    read_register(address, value);
+    check(value === expected, $sformatf("%s: register %0d reads %0d, expected %0d", what, address, value, expected));
+  endtask
+
+  // A refused write leaves the register as it was and sets bad setting until STATUS is read
+  task automatic expect_refused(input logic [2:0] address, input logic [15:0] data, input string what);
+    logic [15:0] previous, status, again;
+    read_register(address, previous);
+    write_register(address, data);
+    read_register(STATUS, status);
+    read_register(STATUS, again);
+    check(status[4] && !again[4], $sformatf("%s: bad setting flagged (%b) and cleared by the read (%b)", what,
+                                            status[4], again[4]));
+    if (address != TRIM) expect_register(address, previous, what);
+  endtask
+
+  task automatic expect_accepted(input logic [2:0] address, input logic [15:0] data, input string what);
+    logic [15:0] status;
+    write_register(address, data);
+    read_register(STATUS, status);
+    check(!status[4], $sformatf("%s: accepted", what));
+    if (address == FRAC || address == MOD) expect_register(address, data, what);
+  endtask
+
+  // Lock drops seen since the count was last cleared
+  int lock_drops = 0;
+  int lock_rises = 0;
+  always @(negedge lock) if (rst_n === 1'b1) lock_drops++;
+  always @(posedge lock) if (rst_n === 1'b1) lock_rises++;
+
+  // Outputs known
+  function automatic bit outputs_known();
+    return !$isunknown({bus_rdata, en, en_detect, hold, vsel, band, trim, p, r, lock, cal_done, cal_fail});
+  endfunction
+
+  task automatic settings_cases();
+    real lock_us;
+    logic [15:0] value;
+    bit came;
+
+    begin_case("reset_values");
+    release_reset();
+    expect_register(CTRL, 16'd0, "CTRL after reset");
+    expect_register(FRAC, 16'd1008, "FRAC after reset");
+    expect_register(MOD, 16'd104, "MOD after reset");
+    expect_register(BAND, 16'd8, "BAND after reset");
+    expect_register(TRIM, 16'd18, "TRIM after reset");
+    expect_register(STATUS, 16'd0, "STATUS after reset");
+    expect_register(GAIN, 16'd0, "GAIN after reset");
+    end_case();
+
+    begin_case("refused_settings");
+    calibrate(ENABLE | FRACTIONAL, 1008, "fractional before the refusals", lock_us);
+    lock_drops = 0;
+    expect_refused(FRAC, 16'd511, "F = 511 in fractional mode");
+    expect_accepted(FRAC, 16'd600, "F = 600 in fractional mode");
+    expect_refused(CTRL, ENABLE | FRACTIONAL | SPREAD, "spreading on with F = 600");
+    expect_register(CTRL, ENABLE | FRACTIONAL, "CTRL after the refused spreading");
+    expect_accepted(FRAC, 16'd1008, "F = 1008");
+    expect_accepted(CTRL, ENABLE | FRACTIONAL | SPREAD, "spreading on with F = 1008");
+    expect_refused(FRAC, 16'd631, "F = 631 with spreading");
+    expect_accepted(FRAC, 16'd632, "F = 632 with spreading");
+    expect_refused(MOD, 16'd0, "M = 0");
+    expect_accepted(MOD, 16'd1, "M = 1");
+    expect_accepted(MOD, 16'd104, "M = 104");
+    expect_refused(TRIM, 16'd7, "trim override 7");
+    expect_refused(TRIM, 16'd0, "trim override 0");
+    expect_accepted(TRIM, 16'd8, "trim override 8");
+    expect_accepted(CTRL, ENABLE, "integer mode");
+    expect_accepted(FRAC, 16'd500, "F = 500 in integer mode");
+    expect_refused(CTRL, ENABLE | FRACTIONAL, "fractional mode with F = 500");
+    expect_register(CTRL, ENABLE, "CTRL after the refused fractional mode");
+    check(lock === 1'b1 && lock_drops == 0, $sformatf("lock held through the writes (%0d drops)", lock_drops));
+    end_case();
+
+    begin_case("lowest_f_fractional");
+    write_register(FRAC, 16'd512);
+    calibrate(ENABLE | FRACTIONAL | RECALIBRATE, 512, "fractional, F = 512", lock_us);
+    end_case();
+
+    begin_case("lowest_f_spread");
+    write_register(FRAC, 16'd632);
+    calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 632, "spread, F = 632", lock_us);
+    end_case();
+
+    // About 23 MHz of target, one band step
+    for (int word = 768; word <= 1008; word += 30) begin
+      begin_case($sformatf("target_sweep_f%0d", word));
+      write_register(FRAC, word[15:0]);
+      calibrate(ENABLE | FRACTIONAL | RECALIBRATE, word, $sformatf("fractional, F = %0d", word), lock_us);
+      end_case();
+    end
+
+    begin_case("overrides");
+    write_register(BAND, 16'd7);
+    write_register(TRIM, 16'd9);
+    write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
+    repeat (5) @(posedge clk_ref);
+    wait_high(LOCK, 3000, came);
+    check(came && band == 4'd7 && trim == 5'd9,
+          $sformatf("locked (%b) in band %0d with trim %0d, overrides 7 and 9", came, band, trim));
+    expect_register(BAND, 16'd7, "BAND with the override");
+    expect_register(TRIM, 16'd9, "TRIM with the override");
+    end_case();
+  endtask
+
+  task automatic stop_cases();
+    real lock_us;
+    bit came;
+    logic [15:0] value;
+    time stopped;
+
+    begin_case("div_stopped_in_band_search");
+    release_reset();
+    write_register(CTRL, ENABLE);
+    repeat (400) @(posedge clk_ref);
+    div_on = 1'b0;
+    stopped = $time;
+    wait_high(CAL_FAIL, 1000, came);
+    check(came, "cal_fail within 10 us of the stop");
+    check(hold && !en_detect && !lock, "loop parked after the stop");
+    $display("div stopped in the band search: cal_fail %.2f us after the stop", ($time - stopped) / 1e6);
+    div_on = 1'b1;
+    calibrate(ENABLE | RECALIBRATE, 1008, "integer after the stop in the search", lock_us);
+    end_case();
+
+    begin_case("div_stopped_in_gain_count");
+    write_register(CTRL, ENABLE | RECALIBRATE);
+    while (vsel != 2'b10) @(posedge clk_ref);
+    repeat (200) @(posedge clk_ref);
+    div_on = 1'b0;
+    stopped = $time;
+    wait_high(CAL_FAIL, 1000, came);
+    check(came, "cal_fail within 10 us of the stop");
+    check(hold && !en_detect && vsel == 2'b00, "loop parked at 0.50 vdd after the stop");
+    $display("div stopped in a gain window: cal_fail %.2f us after the stop", ($time - stopped) / 1e6);
+    div_on = 1'b1;
+    calibrate(ENABLE | RECALIBRATE, 1008, "integer after the stop in the gain count", lock_us);
+    end_case();
+
+    begin_case("div_stopped_in_lock");
+    read_register(STATUS, value);
+    div_on = 1'b0;
+    stopped = $time;
+    repeat (10) @(posedge clk_ref);
+    check(!lock, "lock dropped within 10 cycles of the stop");
+    wait_high(CAL_FAIL, 1000, came);
+    check(came && hold && !en_detect, "search again and cal_fail with the loop parked");
+    read_register(STATUS, value);
+    check(value[3] && value[2] && !value[0], $sformatf("STATUS %b: lost since read and cal_fail", value[6:0]));
+    div_on = 1'b1;
+    calibrate(ENABLE | RECALIBRATE, 1008, "integer after the stop in lock", lock_us);
+    end_case();
+
+    begin_case("div_stopped_across_reset");
+    div_on = 1'b0;
+    repeat (3) @(posedge clk_ref);
+    rst_n = 1'b0;
+    repeat (10) @(posedge clk_ref);
+    check(outputs_known() && p == 4'd0 && r == 4'd0 && !en && !lock && !cal_fail,
+          $sformatf("in reset: outputs known, p %b, r %b, en %b, lock %b, cal_fail %b, rdata %h", p, r, en, lock,
+                    cal_fail, bus_rdata));
+    @(negedge clk_ref);
+    rst_n = 1'b1;
+    repeat (10) @(posedge clk_ref);
+    check(outputs_known() && p == 4'd0 && !en, "after release with div stopped: outputs known, p = 0000");
+    write_register(CTRL, ENABLE);
+    wait_high(CAL_FAIL, 1500, came);
+    check(came && outputs_known() && p == 4'd0, "enabled without div: cal_fail, p = 0000");
+    div_on = 1'b1;
+    calibrate(ENABLE | RECALIBRATE, 1008, "integer after the reset without div", lock_us);
+    end_case();
+  endtask
+
+  // Skew between the logic's clocks, with jitter on div, through whole triangle periods
+  task automatic skew_cases();
+    real lock_us;
+    logic [15:0] value;
+    int skews [5] = '{-1000, -500, 0, 500, 1000};
+
+    begin_case("skew_start");
+    release_reset();
+    calibrate(ENABLE | FRACTIONAL | SPREAD, 1008, "spread before the skew sweep", lock_us);
+    end_case();
+
+    jitter = 100.0;
+    foreach (skews[index]) begin
+      begin_case($sformatf("skew_%0d_ps", skews[index]));
+      read_register(STATUS, value);
+      ref_delay = 100.0 + (skews[index] < 0 ? -skews[index] : 0);
+      div_delay = 100.0 + (skews[index] > 0 ? skews[index] : 0);
+      lock_drops = 0;
+      repeat (3400) @(posedge clk_ref);
+      read_register(STATUS, value);
+      check(lock === 1'b1 && lock_drops == 0 && !value[3],
+            $sformatf("lock held over a triangle period (%0d drops, lost flag %b)", lock_drops, value[3]));
+      end_case();
+    end
+    jitter = 0.0;
+    ref_delay = 0.0;
+    div_delay = 0.0;
+  endtask
+
+  // Tuning curves, saved and restored around the cases that bend them
+  real saved [16][5];
+
+  task automatic save_curves();
+    for (int b = 0; b < 16; b++)
+      for (int k = 0; k < 5; k++) saved[b][k] = analog.band_freqs[b][k];
+  endtask
+
+  task automatic restore_curves();
+    for (int b = 0; b < 16; b++)
+      for (int k = 0; k < 5; k++) analog.band_freqs[b][k] = saved[b][k];
+  endtask
+
+  task automatic drift_cases();
+    real lock_us;
+    bit came;
+    int first_band;
+    logic [15:0] value;
+
+    save_curves();
+
+    begin_case("shifted_curve_reband");
+    release_reset();
+    calibrate(ENABLE | REBAND, 1008, "integer with re-band on", lock_us);
+    first_band = band;
+    lock_rises = 0;
+    for (int step = 0; step < 80; step++) begin
+      for (int b = 0; b < 16; b++)
+        for (int k = 0; k < 5; k++) analog.band_freqs[b][k] += 1e6;
+      repeat (10) @(posedge clk_ref);
+    end
+    repeat (3000) begin
+      if (lock_rises > 0 && lock && !tune_low && !tune_high) break;
+      @(posedge clk_ref);
+    end
+    check(lock_rises > 0 && lock && band > first_band && !tune_low && !tune_high,
+          $sformatf("re-banded from %0d to %0d and locked (%b) inside the window, tune %.3f V", first_band, band,
+                    lock, analog.vtune));
+    $display("shifted curve: band %0d to %0d, tune %.3f V", first_band, band, analog.vtune);
+    restore_curves();
+    end_case();
+
+    begin_case("railed_loop");
+    // Band 7 held 1667 ppm below 3.000 GHz at any tune
+    for (int k = 0; k < 5; k++) analog.band_freqs[7][k] = 3.0e9 * (1.0 - 1667e-6) + k * 50e3;
+    write_register(BAND, 16'd7);
+    write_register(TRIM, 16'd14);
+    write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
+    repeat (5) @(posedge clk_ref);
+    lock_rises = 0;
+    wait_high(CAL_FAIL, 1500, came);
+    check(came && lock_rises == 0 && hold && !en_detect,
+          $sformatf("railed loop never locked (%0d lock rises) and ended in cal_fail (%b), parked", lock_rises, came));
+    restore_curves();
+    end_case();
+
+    begin_case("slipping_loop");
+    calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 1008, "spread before the slip", lock_us);
+    read_register(STATUS, value);
+    // The locked band can't go below 2998.0 MHz, 11.7 MHz above the bottom of the spread
+    for (int k = 0; k < 5; k++) analog.band_freqs[band][k] = 2998.0e6 + k * 100e3;
+    lock_drops = 0;
+    repeat (4000) begin
+      if (lock_drops > 0) break;
+      @(posedge clk_ref);
+    end
+    read_register(STATUS, value);
+    check(lock_drops > 0 && value[3], $sformatf("slipping loop lost lock (%0d drops, lost flag %b)", lock_drops,
+                                                value[3]));
+    restore_curves();
+    end_case();
+  endtask
+
+  task automatic unreachable_cases();
+    bit came;
+    logic [15:0] value;
+
+    begin_case("unreachable_integer");
+    release_reset();
+    lock_rises = 0;
+    write_register(CTRL, ENABLE);
+    wait_high(CAL_FAIL, 2500, came);
+    check(came && lock_rises == 0 && hold && !en_detect, "no band reaches 3.000 GHz: cal_fail, parked, no lock");
+    repeat (500) @(posedge clk_ref);
+    read_register(STATUS, value);
+    check(value[2:0] == 3'b100 && hold, $sformatf("STATUS %b: cal_fail held, no retry", value[6:0]));
+    $display("unreachable: band %0d, final count %0d", band, dut.band_search.count);
+    end_case();
+
+    begin_case("unreachable_spread");
+    lock_rises = 0;
+    write_register(CTRL, ENABLE | FRACTIONAL | SPREAD | RECALIBRATE);
+    repeat (5) @(posedge clk_ref);
+    wait_high(CAL_FAIL, 2500, came);
+    check(came && lock_rises == 0 && hold && !en_detect, "no band reaches 2992.6 MHz: cal_fail, parked, no lock");
+    end_case();
+  endtask
+
+  // Gain count at 60 MHz/V, the oscillator started at eight phases of div
+  task automatic phase_cases();
+    real lock_us, worst, error, ideal;
+    logic [15:0] value;
+
+    worst = 0.0;
+    for (int phase = 0; phase < 8; phase++) begin
+      begin_case($sformatf("gain60_phase%0d", phase));
+      rst_n = 1'b0;
+      analog.start_delay = 100e-9 + phase * 0.67e-9;
+      release_reset();
+      calibrate(ENABLE, 1008, $sformatf("60 MHz/V, start %.2f ns later", phase * 0.67), lock_us);
+      read_register(GAIN, value);
+      ideal = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
+      error = ($signed(value) - ideal) / ideal;
+      if ($abs(error) > $abs(worst)) worst = error;
+      check($abs(error) <= 0.06, $sformatf("gain count %0d against %.2f, %.1f %% off, budget 6 %%",
+                                           $signed(value), ideal, 100.0 * error));
+      end_case();
+    end
+    $display("gain count at 60 MHz/V: worst error %.1f %%", 100.0 * worst);
+  endtask
+
+  string name;
+
+  // Sequencer trace with +debug
+  always @(dut.sequencer.state or dut.band_search.count)
+    if ($test$plusargs("debug"))
+      $display("%0t ns: state %0d band %0d vsel %b trim %0d lock %b fail %b count %0d gain %0d", $time / 1000,
+               dut.sequencer.state, band, vsel, trim, lock, cal_fail, dut.band_search.count, dut.gain);
+
+  initial begin
+    if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: no +case=NAME");
+    rst_n = 1'bx;
+    #1000 rst_n = 1'b0;
+    if (name == "corner") corner_cases();
+    else if (name == "settings") settings_cases();
+    else if (name == "stops") stop_cases();
+    else if (name == "skew") skew_cases();
+    else if (name == "drift") drift_cases();
+    else if (name == "unreachable") unreachable_cases();
+    else if (name == "phase") phase_cases();
+    else if (name == "single") begin : single
+      int control, word;
+      real lock_us;
+      void'($value$plusargs("control=%h", control));
+      if (!$value$plusargs("word=%d", word)) word = 1008;
+      begin_case("single");
+      release_reset();
+      write_register(FRAC, word[15:0]);
+      calibrate(control[15:0], word, "single", lock_us);
+      end_case();
+    end
+    else $fatal(1, "logic_tb: unknown case %s", name);
+    begin_case("model_ranges");
+    check(analog.failures == 0, $sformatf("%0d range failures in the model", analog.failures));
+    end_case();
+    foreach (misses[index]) $display("missed: %s", misses[index]);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,85 @@
+#!/bin/sh
+# Logic bench and reset test: builds both in Icarus, runs every case group one after another,
+# and prints logic.failures and logic.unknown_outputs. Exits non-zero only when a simulation
+# fails to build or to run to its summary line.
+#
+# A case named in tests/rtl/logic_misses.txt is a listed miss: it still counts in
+# logic.failures, but not in the closing "N passed, M failed" line that make test checks.
+
+set -u
+cd "$(dirname "$0")/../.." || exit 2
+
+BUILD=build/rtl
+IVERILOG=${IVERILOG:-iverilog}
+VVP=${VVP:-vvp}
+RTL="rtl/sync_bits.sv rtl/div_counter.sv rtl/gray_sample.sv rtl/count_window.sv rtl/band_search.sv
+     rtl/pump_trim.sv rtl/lock_detect.sv rtl/registers.sv rtl/sequencer.sv rtl/modulator.sv rtl/pilotspread_logic.sv"
+MISSES=tests/rtl/logic_misses.txt
+mkdir -p "$BUILD"
+started=$(date +%s)
+
+# Build
+"$IVERILOG" -g2012 -s logic_reset_tb -o "$BUILD/logic_reset_tb.vvp" tests/rtl/logic_reset_tb.sv $RTL \
+  || { echo "logic bench: the reset test does not build"; exit 1; }
+"$IVERILOG" -g2012 -s logic_tb -o "$BUILD/logic_tb.vvp" tests/rtl/logic_tb.sv model/pll_analog.sv $RTL \
+  || { echo "logic bench: the bench does not build"; exit 1; }
+
+# A run that stops before its summary line is a crash, never a pass. The model prints
+# its own count of range failures after it, from a final block.
+summary() {
+  grep -E '^[0-9]+ passed, [0-9]+ failed$' "$1" | tail -n 1
+}
+
+# Reset test
+"$VVP" -N "$BUILD/logic_reset_tb.vvp" > "$BUILD/logic_reset.log" 2>&1
+status=$?
+cat "$BUILD/logic_reset.log"
+if [ $status -ne 0 ] && ! summary "$BUILD/logic_reset.log" > /dev/null; then
+  echo "logic bench: the reset test did not run to its end"
+  exit 1
+fi
+unknown=$(sed -n 's/^logic\.unknown_outputs = \([0-9]*\)$/\1/p' "$BUILD/logic_reset.log")
+[ -n "$unknown" ] || { echo "logic bench: the reset test printed no unknown_outputs"; exit 1; }
+reset_failed=$(summary "$BUILD/logic_reset.log" | sed 's/.*passed, \([0-9]*\) failed/\1/')
+
+# Case groups: name, case, model parameters
+passed=0
+failures=0
+unlisted=0
+for run in "corner_tt corner logic_tt" "corner_ss corner logic_ss" "corner_ff corner logic_ff" \
+           "settings settings logic_tt" "stops stops logic_tt" "skew skew logic_tt" "drift drift logic_tt" \
+           "unreachable unreachable logic_unreachable" "phase phase logic_gain60"; do
+  set -- $run
+  log="$BUILD/logic_$1.log"
+  "$VVP" -N "$BUILD/logic_tb.vvp" +case="$2" +params="tests/cases/$3.params" > "$log" 2>&1
+  status=$?
+  grep -E '^(case |FAIL|missed:)|: lock [0-9.]+ us' "$log" | sed "s/^/$1: /"
+  line=$(summary "$log")
+  if [ $status -ne 0 ] || [ -z "$line" ]; then
+    tail -n 20 "$log"
+    echo "logic bench: run $1 did not run to its end"
+    exit 1
+  fi
+  passed=$((passed + $(echo "$line" | cut -d' ' -f1)))
+  failures=$((failures + $(echo "$line" | cut -d' ' -f3)))
+
+  # Failed checks of cases not listed as misses
+  for name in $(sed -n 's/^case \([^:]*\): [1-9][0-9]* failed$/\1/p' "$log"); do
+    count=$(sed -n "s/^case $name: \([0-9]*\) failed$/\1/p" "$log")
+    if grep -q "^$1 $name " "$MISSES" 2>/dev/null; then
+      echo "listed miss: $1 $name ($count failed)"
+    else
+      unlisted=$((unlisted + count))
+    fi
+  done
+  for name in $(sed -n 's/^case \([^:]*\): 0 failed$/\1/p' "$log"); do
+    if grep -q "^$1 $name " "$MISSES" 2>/dev/null; then
+      echo "note: listed miss $1 $name passed"
+    fi
+  done
+done
+
+echo "logic.unknown_outputs = $unknown"
+echo "logic.failures = $failures"
+echo "logic bench: $(( ($(date +%s) - started) )) s of simulation"
+echo "$passed passed, $((unlisted + reset_failed)) failed"
