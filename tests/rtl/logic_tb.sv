@@ -286,9 +286,8 @@ module logic_tb;
   always @(posedge lock) if (rst_n === 1'b1) lock_rises++;
 
   // Outputs known
-  function automatic bit outputs_known();
-    return !$isunknown({bus_rdata, en, en_detect, hold, vsel, band, trim, p, r, lock, cal_done, cal_fail});
-  endfunction
+  logic [40:0] outputs;
+  assign outputs = {bus_rdata, en, en_detect, hold, vsel, band, trim, p, r, lock, cal_done, cal_fail};
 
   task automatic settings_cases();
     real lock_us;
@@ -307,8 +306,10 @@ module logic_tb;
     end_case();
 
     begin_case("refused_settings");
-    calibrate(ENABLE | FRACTIONAL, 1008, "fractional before the refusals", lock_us);
+    // Mode writes without a recalibration leave the locked loop as it is
+    calibrate(ENABLE, 1008, "integer before the refusals", lock_us);
     lock_drops = 0;
+    expect_accepted(CTRL, ENABLE | FRACTIONAL, "fractional mode");
     expect_refused(FRAC, 16'd511, "F = 511 in fractional mode");
     expect_accepted(FRAC, 16'd600, "F = 600 in fractional mode");
     expect_refused(CTRL, ENABLE | FRACTIONAL | SPREAD, "spreading on with F = 600");
@@ -414,16 +415,15 @@ module logic_tb;
     repeat (3) @(posedge clk_ref);
     rst_n = 1'b0;
     repeat (10) @(posedge clk_ref);
-    check(outputs_known() && p == 4'd0 && r == 4'd0 && !en && !lock && !cal_fail,
-          $sformatf("in reset: outputs known, p %b, r %b, en %b, lock %b, cal_fail %b, rdata %h", p, r, en, lock,
-                    cal_fail, bus_rdata));
+    check(!$isunknown(outputs) && p == 4'd0 && r == 4'd0 && !en && !lock && !cal_fail,
+          $sformatf("in reset: outputs known (%b), p %b, en %b", outputs, p, en));
     @(negedge clk_ref);
     rst_n = 1'b1;
     repeat (10) @(posedge clk_ref);
-    check(outputs_known() && p == 4'd0 && !en, "after release with div stopped: outputs known, p = 0000");
+    check(!$isunknown(outputs) && p == 4'd0 && !en, "after release with div stopped: outputs known, p = 0000");
     write_register(CTRL, ENABLE);
     wait_high(CAL_FAIL, 1500, came);
-    check(came && outputs_known() && p == 4'd0, "enabled without div: cal_fail, p = 0000");
+    check(came && !$isunknown(outputs) && p == 4'd0, "enabled without div: cal_fail, p = 0000");
     div_on = 1'b1;
     calibrate(ENABLE | RECALIBRATE, 1008, "integer after the reset without div", lock_us);
     end_case();
