@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
 from measure import child_cpu_seconds, crossings, edge_offsets, read_table, run_ngspice, wire_loads  # noqa: E402
+import model  # noqa: E402
 import vco  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -818,6 +819,18 @@ def integer(log):
     print(f"count_errors = {errors}")
     print(f"lock_error_ps = {np.max(np.abs(offsets[-10:])) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+    write_trace(os.path.join(rundir, "lock"), lock)
+
+    # the model after the same step from the settled state the transistor run began at
+    state = handoff(bench, settling, "integer", 0, 0.0)
+    start = (state["cp"], state["cz"], state["tune"], 5e-9)
+    parameters = model.step_parameters(bench["header"], bench["netlist"], os.path.join(rundir, "model"), bench["vdd"],
+                                       tunes=bench["curve"][0], freqs=bench["curve"][1],
+                                       tune_farads=bench["tune_farads"], start=start, log=log)
+    response = model.step_offsets(parameters, band, code, lock["settled"], 200e-12, 50,
+                                  os.path.join(rundir, "model", "step"), log)
+    print(f"model_error_pct = {100 * model.agreement(response, offsets[:50], 200e-12):.2f}")
     failures = []
     if errors:
         failures.append(f"{errors} divider cycles of the transistor run did not count {INTEGER_MODULUS}")
@@ -913,8 +926,8 @@ def fraction(log):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("integer", "fraction"):
-        sys.exit("usage: loop.py integer|fraction")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("integer", "fraction", "model"):
+        sys.exit("usage: loop.py integer|fraction|model")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
             sys.exit(f"loop.py: {name} is not set")
@@ -925,11 +938,11 @@ def main():
             handle.flush()
             print(f"# {text}", flush=True)
         try:
-            (integer if sys.argv[1] == "integer" else fraction)(log)
+            {"integer": integer, "fraction": fraction, "model": model.bench}[sys.argv[1]](log)
         except (BenchError, RuntimeError, ValueError) as error:
             log(f"failed: {error}")
             sys.exit(1)
-        log(f"wall time {time.time() - started:.0f} s, ngspice CPU {child_cpu_seconds() / 60:.1f} minutes")
+        log(f"wall time {time.time() - started:.0f} s, CPU of ngspice and the model {child_cpu_seconds() / 60:.1f} minutes")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,656 @@
+"""The loop's model at one corner: block measurements, the model's parameter file, its runs and figures."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+import pump  # noqa: E402
+import vco  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+FREF = 100e6
+PERIOD = 1 / FREF
+MODULUS = 30
+BANDS = 16
+TARGET_HZ = 3.0e9
+SPREAD_CENTRE_HZ = 2992.6e6
+TRIANGLE_CYCLES = 32 * 104
+RBW = 100e3
+WIDE_WINDOW = 1e-9
+
+# The window comparators and the vset ladder are fixed ratios of vdd in the bias ladder.
+VSET = (0.50, 0.33, 0.67)
+WINDOW = (0.25, 0.75)
+# The divider must count above this at every corner (its own row), so the model flags an
+# oscillator above it.
+DIVIDER_MAX = 3.5e9
+# Bias and oscillator start, from the lock-time budget. The sequencer waits 1 us anyway.
+START_DELAY = 0.5e-6
+MAX_STEP = 2e-9
+# The residue DAC's window on this branch is one oscillator period, two periods after div rises.
+DWIN = (2, 1)
+
+# Lock is confirmed when the offsets after the lock flag stay inside the detector's wide window
+# and the last microsecond of the run sits within the transistor rows' 50 ps.
+LOCKED_PS = 50
+
+FILTER_PARTS = {"r1": "xr1", "c1": "xc1", "r2": None, "c2": "xc2", "r3": "xr3"}
+
+SOURCES = ["model/model_tb.sv", "model/pll_model.sv", "model/pll_analog.sv"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# Filter values at the corner
+
+def filter_devices(netlist_text):
+    """{name: (model, parameter text)} of the filter's R1, C1, C2 and R3, by instance name."""
+    body = re.search(r"^\s*\.subckt\s+filter\s+(.*?)^\s*\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError("filter_devices: no subckt filter")
+    found = {}
+    for line in body.group(0).replace("\n+", " ").splitlines():
+        words = re.split(r";|\s\$", line)[0].split()
+        if not words:
+            continue
+        name = words[0].lower()
+        for part, instance in (("r1", "xr1"), ("c1", "xc1"), ("c2", "xc2"), ("r3", "xr3")):
+            if name == instance:
+                models = [word for word in words[1:] if "=" not in word]
+                parameters = " ".join(word for word in words[1:] if "=" in word)
+                if not models or not re.fullmatch(r"sky130_fd_pr__(res_high_po|cap_mim_m3_1)", models[-1]):
+                    raise ValueError(f"filter_devices: {instance} is not a kit resistor or MIM capacitor")
+                found[part] = (models[-1], parameters)
+    missing = {"r1", "c1", "c2", "r3"} - set(found)
+    if missing:
+        raise ValueError(f"filter_devices: the filter has no {', '.join(sorted(missing))}")
+    return found
+
+
+def filter_deck(header, devices):
+    """Each filter device alone at the corner: resistors by DC current, capacitors by AC current at 1 MHz."""
+    lines = ["* filter parts at the corner", f".include {header}"]
+    probes = []
+    for part, (model, parameters) in sorted(devices.items()):
+        if model.endswith("res_high_po"):
+            lines += [f"v{part} {part}_a 0 dc 0.1 ac 0", f"x{part} {part}_a {part}_b 0 {model} {parameters}",
+                      f"v{part}_meter {part}_b 0 dc 0"]
+        else:
+            lines += [f"v{part} {part}_a 0 dc 0.9 ac 1", f"x{part} {part}_a 0 {model} {parameters}"]
+        probes.append(part)
+    lines += [".control", "op"]
+    for part, (model, _) in sorted(devices.items()):
+        if model.endswith("res_high_po"):
+            lines += [f"let value_{part} = 0.1/i(v{part}_meter)", f"print value_{part}"]
+    lines.append("ac lin 1 1meg 1meg")
+    for part, (model, _) in sorted(devices.items()):
+        if not model.endswith("res_high_po"):
+            lines += [f"let value_{part} = -imag(i(v{part}))/(2*3.141592653589793*1e6)", f"print value_{part}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_values(text):
+    """{part: value} from the printed lines of the filter deck."""
+    found = {}
+    for part, value in re.findall(r"(?m)^value_(\w+)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[part] = float(value)
+        except ValueError:
+            raise ValueError(f"filter_values: unreadable value {value} for {part}") from None
+    for part in ("r1", "c1", "c2", "r3"):
+        if part not in found:
+            raise ValueError(f"filter_values: no value for {part}")
+        if not found[part] > 0 or not math.isfinite(found[part]):
+            raise ValueError(f"filter_values: {part} = {found[part]} is not a positive value")
+    return found
+
+
+def measure_filter(header, netlist, workdir):
+    with open(netlist) as handle:
+        devices = filter_devices(handle.read())
+    text = measure.run_ngspice(filter_deck(header, devices), workdir, "filter")
+    return filter_values(text)
+
+
+# Detector and pump at the corner
+
+def pulse_width(t, v, level):
+    """Mean width of the pulses of v above level (or below it, where v sits high)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    high = np.mean(v > level) > 0.5
+    rises = measure.crossings(t, v, level, "fall" if high else "rise")
+    falls = measure.crossings(t, v, level, "rise" if high else "fall")
+    widths = []
+    for start in rises:
+        after = falls[falls > start]
+        if after.size:
+            widths.append(after[0] - start)
+    if not widths:
+        raise ValueError("pulse_width: no whole pulse")
+    return float(np.median(widths))
+
+
+def pump_figures(charges, overlap):
+    """Up and down unit currents, the DAC gain and the overlap from charges per cycle (C) at code
+    pump.NOMINAL_CODE: 'late' with div pump.DAC_LAG late, 'early' with it that much early, 'k0' aligned,
+    'k15' aligned with residue code 15."""
+    missing = {"late", "early", "k0", "k15"} - set(charges)
+    if missing:
+        raise ValueError(f"pump_figures: no charge for {', '.join(sorted(missing))}")
+    up = (charges["late"] - charges["k0"]) / pump.DAC_LAG / pump.NOMINAL_CODE
+    down = (charges["k0"] - charges["early"]) / pump.DAC_LAG / pump.NOMINAL_CODE
+    if not 5e-6 < up < 100e-6 or not 5e-6 < down < 100e-6:
+        raise ValueError(f"pump_figures: unit currents {up * 1e6:.2f} and {down * 1e6:.2f} uA are implausible")
+    icp = 0.5 * (up + down) * pump.NOMINAL_CODE
+    dac_gain = (charges["k15"] - charges["k0"]) / (15 / 16 * icp * pump.TVCO)
+    if not 0 <= overlap < 1e-9:
+        raise ValueError(f"pump_figures: overlap {overlap * 1e12:.0f} ps is implausible")
+    return {"up_unit": up, "down_unit": down, "dac_gain": dac_gain, "overlap": overlap}
+
+
+def measure_pump(header, netlist, workdir, vdd):
+    """Detector and pump with cp held at vdd/2, the pump bench's own DAC deck."""
+    cells = measure.defined_cells(netlist)
+    cases = {"late": (0, pump.DAC_LAG), "early": (0, -pump.DAC_LAG), "k0": (0, 0.0), "k15": (15, 0.0)}
+    charges, overlap = {}, None
+    for name, (residue, lag) in cases.items():
+        folder = os.path.join(workdir, name)
+        deck = pump.dac_deck(header, netlist, cells, vdd, pump.NOMINAL_CODE, residue, lag)
+        if name == "k0":
+            if "wrdata dac.txt i(vcp) v(ref)" not in deck:
+                raise ModelError("the pump bench's DAC deck no longer writes i(vcp) v(ref)")
+            deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", "wrdata dac.txt i(vcp) v(ref) v(up) v(dn)")
+        measure.run_ngspice(deck, folder, "dac", outputs=("dac.txt",))
+        data = measure.read_table(os.path.join(folder, "dac.txt"))
+        charges[name] = pump.charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
+        if name == "k0":
+            keep = data["time"] > pump.DAC_SKIP / FREF
+            overlap = min(pulse_width(data["time"][keep], data["v(up)"][keep], vdd / 2),
+                          pulse_width(data["time"][keep], data["v(dn)"][keep], vdd / 2))
+    return pump_figures(charges, overlap)
+
+
+# Oscillator table
+
+def fill_bands(measured, tunes, bands=BANDS):
+    """Every band's curve from the measured ones. The bank is binary, so 1/f^2 is close to linear
+    in the band code at each tune point, and missing bands are interpolated that way between the
+    measured bands on either side."""
+    if 0 not in measured or bands - 1 not in measured:
+        raise ValueError("fill_bands: both end bands must be measured")
+    table = {}
+    known = sorted(measured)
+    for band in range(bands):
+        if band in measured:
+            table[band] = [float(f) for f in measured[band]]
+            continue
+        below = max(b for b in known if b < band)
+        above = min(b for b in known if b > band)
+        share = (band - below) / (above - below)
+        table[band] = [float((1 - share) * lo ** -2 + share * hi ** -2) ** -0.5
+                       for lo, hi in zip(measured[below], measured[above])]
+    for band, freqs in table.items():
+        if len(freqs) != len(tunes) or np.any(np.diff(freqs) <= 0):
+            raise ValueError(f"fill_bands: band {band} does not rise with tune over {len(tunes)} points")
+    return table
+
+
+def measure_oscillator(header, netlist, workdir, vdd, log):
+    """Band curves at the five tune points for the ends and the bands around both targets, and the
+    tune-port capacitance of the band that holds 3.0 GHz."""
+    tunes = vco.standard_tunes(vdd)
+    middle = 0.5 * vdd
+    ends = vco.measure_curves(header, netlist, os.path.join(workdir, "ends"), [0, BANDS - 1], tunes)
+    measured = {band: [ends[band, tune] for tune in tunes] for band in (0, BANDS - 1)}
+    fastest, slowest = measured[0][2], measured[BANDS - 1][2]
+    wanted = set()
+    for target in (TARGET_HZ, SPREAD_CENTRE_HZ):
+        guess = (BANDS - 1) * (fastest ** -2 - target ** -2) / (fastest ** -2 - slowest ** -2)
+        nearest = int(round(min(BANDS - 1, max(0, guess))))
+        wanted |= {band for band in (nearest - 1, nearest, nearest + 1) if 0 < band < BANDS - 1}
+    wanted -= set(measured)
+    if wanted:
+        found = vco.measure_curves(header, netlist, os.path.join(workdir, "near"), sorted(wanted), tunes)
+        measured.update({band: [found[band, tune] for tune in tunes] for band in wanted})
+    for band in sorted(measured):
+        log(f"band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in measured[band]) + " MHz at "
+            + " ".join(f"{t:.3f}" for t in tunes) + " V (transistors)")
+    table = fill_bands(measured, tunes)
+    locked = min(table, key=lambda band: abs(np.interp(middle, tunes, table[band]) - TARGET_HZ))
+    port = vco.tune_capacitance(header, netlist, os.path.join(workdir, "port"), [locked])[locked]
+    log(f"tune port {port * 1e15:.0f} fF in band {locked}, taken for every band")
+    return tunes, table, {band: port for band in table}, sorted(measured)
+
+
+# Parameter file
+
+def parameter_text(vdd, filter_parts, pump_parts, tunes, table, ports, start=None, dac_gain=None):
+    lines = ["# pll_analog parameters, written by benches/model.py from the blocks measured at this corner",
+             f"vdd {vdd:.6g}",
+             f"filter {filter_parts['r1']:.6e} {filter_parts['c1']:.6e} {filter_parts['c2']:.6e} {filter_parts['r3']:.6e}",
+             f"pump_units {pump_parts['up_unit']:.6e} {pump_parts['down_unit']:.6e}",
+             f"overlap {pump_parts['overlap']:.6e}",
+             f"dac_gain {pump_parts['dac_gain'] if dac_gain is None else dac_gain:.6f}",
+             f"dwin {DWIN[0]} {DWIN[1]}",
+             f"wide_window {WIDE_WINDOW:.3e}",
+             "vset " + " ".join(f"{v:.3f}" for v in VSET),
+             "window " + " ".join(f"{v:.3f}" for v in WINDOW),
+             f"divider_max {DIVIDER_MAX:.4e}",
+             f"start_delay {START_DELAY:.3e}",
+             f"max_step {MAX_STEP:.3e}"]
+    for band in range(BANDS):
+        lines.append(f"band {band} " + " ".join(f"{t:.6f}" for t in tunes) + " "
+                     + " ".join(f"{f:.9e}" for f in table[band]) + f" {ports[band]:.6e}")
+    if start is not None:
+        lines.append("start " + " ".join(f"{v:.9e}" for v in start))
+    return "\n".join(line for line in lines if not line.startswith("#")) + "\n"
+
+
+# Loop equations
+
+def tune_impedance(s, r1, c1, c2, r3, c3):
+    """Tune voltage over pump current."""
+    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + s * c3 / (1 + s * r3 * c3)
+    return 1 / admittance / (1 + s * r3 * c3)
+
+
+def open_loop(f, icp, kvco, modulus, r1, c1, c2, r3, c3, delay):
+    """Open-loop gain at frequencies f (Hz): detector Icp/2pi, filter, oscillator 2pi Kvco/s, 1/N,
+    and the detector's sampling delay."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return icp * kvco * tune_impedance(s, r1, c1, c2, r3, c3) / (modulus * s) * np.exp(-s * delay)
+
+
+def loop_figures(icp, kvco, modulus, r1, c1, c2, r3, c3, delay=0.5 * PERIOD):
+    """(unity-gain frequency in Hz, phase margin in degrees)."""
+    values = [icp, kvco, modulus, r1, c1]
+    if not all(math.isfinite(v) and v > 0 for v in values) or min(c2, r3, c3, delay) < 0:
+        raise ValueError("loop_figures: loop values must be positive")
+    f = np.logspace(3, 9, 6001)
+    gain = open_loop(f, icp, kvco, modulus, r1, c1, c2, r3, c3, delay)
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or magnitude[0] < 1:
+        raise ValueError("loop_figures: the open-loop gain does not cross unity between 1 kHz and 1 GHz")
+    index = below[0]
+    low, high = f[index - 1], f[index]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(open_loop(middle, icp, kvco, modulus, r1, c1, c2, r3, c3, delay)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossing = math.sqrt(low * high)
+    phase = np.unwrap(np.angle(open_loop(np.append(f[:index], crossing), icp, kvco, modulus, r1, c1, c2, r3, c3,
+                                         delay)))
+    margin = 180 + math.degrees(phase[-1])
+    # the low-frequency phase of a type-II loop is -180 degrees, which fixes the branch
+    margin -= 360 * round((math.degrees(phase[0]) + 180) / 360)
+    return crossing, margin
+
+
+def worst_bandwidth(values, low=1.5e6, high=3.0e6):
+    """The bandwidth nearest to (or furthest beyond) either end of the range."""
+    values = list(values)
+    if not values:
+        raise ValueError("worst_bandwidth: no values")
+    return min(values, key=lambda v: min(v - low, high - v))
+
+
+# Runs of the model
+
+def compile_model(workdir):
+    rtl = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                 if name.endswith(".sv") and name not in ("modulator_cosim.sv",))
+    binary = os.path.join(workdir, "model.vvp")
+    os.makedirs(workdir, exist_ok=True)
+    command = ["iverilog", "-g2012", "-s", "model_tb", "-o", binary] + [os.path.join(ROOT, s) for s in SOURCES] + rtl
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise ModelError("iverilog could not compile the model:\n" + result.stdout + result.stderr)
+    return binary
+
+
+def run_model(binary, workdir, name, parameters, mode, stop_us, log):
+    folder = os.path.join(workdir, name)
+    os.makedirs(folder, exist_ok=True)
+    params = os.path.join(folder, "params.txt")
+    with open(params, "w") as handle:
+        handle.write(parameters)
+    trace, events = os.path.join(folder, "trace.txt"), os.path.join(folder, "events.txt")
+    result = subprocess.run(["vvp", "-N", binary, f"+params={params}", f"+trace={trace}", f"+events={events}",
+                             f"+mode={mode}", f"+stop_us={stop_us}"], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "vvp.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    failures = [line for line in (result.stdout + result.stderr).splitlines()
+                if re.match(r"\s*(ERROR|FATAL|Error|Fatal)", line)]
+    summary = re.findall(r"pll_analog: (\d+) range failures", result.stdout)
+    if result.returncode != 0 or failures or summary != ["0"]:
+        raise ModelError(f"model run {name} failed (exit {result.returncode}): " + "; ".join(failures[:5] or summary))
+    log(f"model run {name}: {mode}, {stop_us} us")
+    return read_run(trace, events)
+
+
+def read_run(trace_path, events_path):
+    """Reference edges with the oscillator's cycle count and tune, divider edges, flag changes,
+    the release time and the registers read at the end."""
+    ref, div, flags, registers, release, end = [], [], [], {}, None, None
+    for path in (trace_path, events_path):
+        if not os.path.isfile(path):
+            raise ValueError(f"read_run: no file {path}")
+    with open(trace_path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            try:
+                if words[0] == "R" and len(words) == 4:
+                    ref.append([float(w) for w in words[1:]])
+                elif words[0] == "D" and len(words) == 2:
+                    div.append(float(words[1]))
+                else:
+                    raise ValueError
+            except (ValueError, IndexError):
+                raise ValueError(f"read_run: {trace_path} line {number} is garbled") from None
+    with open(events_path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            try:
+                if words[0] == "F" and len(words) == 5:
+                    flags.append((float(words[1]), int(words[2]), int(words[3]), int(words[4])))
+                elif words[0] == "X" and len(words) == 2:
+                    release = float(words[1])
+                elif words[0] == "G" and len(words) == 3:
+                    registers[int(words[1])] = int(words[2])
+                elif words[0] == "E" and len(words) == 2:
+                    end = float(words[1])
+                else:
+                    raise ValueError
+            except (ValueError, IndexError):
+                raise ValueError(f"read_run: {events_path} line {number} is garbled") from None
+    if release is None or end is None or not ref or not div or len(registers) != 7:
+        raise ValueError(f"read_run: {events_path} lacks the release, the end or the registers, or the trace is empty")
+    ref = np.array(ref)
+    return {"ref": ref[:, 0], "cycles": ref[:, 1], "tune": ref[:, 2], "div": np.array(div), "flags": flags,
+            "registers": registers, "release": release, "end": end}
+
+
+# Figures from a run
+
+def lock_rises(flags):
+    """Times at which the lock flag rose and fell."""
+    rises, falls, previous = [], [], 0
+    for time, lock, _, _ in flags:
+        if lock and not previous:
+            rises.append(time)
+        if previous and not lock:
+            falls.append(time)
+        previous = lock
+    return rises, falls
+
+
+def lock_time(run, locked_ps=LOCKED_PS):
+    """Release to the first lock flag, confirmed by the phase error after it: no cycle slip and every
+    offset inside the detector's wide window, and with locked_ps (integer mode, where the offsets
+    carry no pattern) the last microsecond within it."""
+    rises, falls = lock_rises(run["flags"])
+    if not rises:
+        raise ValueError("lock_time: the lock flag never rose")
+    first = rises[0]
+    if any(fall > first for fall in falls):
+        raise ValueError(f"lock_time: the lock flag fell after it rose at {first * 1e6:.2f} us")
+    after = run["ref"] > first
+    offsets = measure.edge_offsets(run["ref"][after], run["div"])
+    if offsets.size == 0 or np.max(np.abs(offsets)) > WIDE_WINDOW:
+        raise ValueError("lock_time: the phase error leaves the detector's window after the lock flag")
+    if slips(run["ref"][after], run["div"]):
+        raise ValueError("lock_time: the divider slips a cycle after the lock flag")
+    if locked_ps is not None:
+        last = offsets[run["ref"][after] > run["ref"][-1] - 1e-6]
+        if np.max(np.abs(last)) > locked_ps * 1e-12:
+            raise ValueError(f"lock_time: the phase error is {np.max(np.abs(last)) * 1e12:.0f} ps over the last us")
+    return first - run["release"]
+
+
+def divider_phase(ref, div):
+    """Divider cycles completed at each reference edge, interpolated between divider edges."""
+    ref = np.asarray(ref, dtype=float)
+    div = np.asarray(div, dtype=float)
+    if div.size < 2 or np.any(np.diff(div) <= 0):
+        raise ValueError("divider_phase: needs two or more rising divider edges in order")
+    if ref[0] < div[0] or ref[-1] > div[-1]:
+        raise ValueError("divider_phase: reference edges outside the divider's edges")
+    return np.interp(ref, div, np.arange(div.size, dtype=float))
+
+
+def slips(ref, div):
+    """Whole cycles that the divider gains or loses against the reference, counted each time the
+    phase error crosses a half cycle from where it started."""
+    ref = np.asarray(ref, dtype=float)
+    div = np.asarray(div, dtype=float)
+    if div.size < 2:
+        raise ValueError("slips: needs two or more divider edges")
+    ref = ref[(ref >= div[0]) & (ref <= div[-1])]
+    if ref.size < 2:
+        raise ValueError("slips: fewer than two reference edges among the divider's edges")
+    error = divider_phase(ref, div) - np.arange(len(ref))
+    levels = np.round(error - error[0])
+    return int(np.sum(np.abs(np.diff(levels))))
+
+
+def drops(flags, start, stop):
+    _, falls = lock_rises(flags)
+    return sum(1 for fall in falls if start <= fall <= stop)
+
+
+def rbw_peak(samples, rate, rbw=RBW):
+    """Largest share of the power of complex samples in any band of width rbw (rectangular)."""
+    samples = np.asarray(samples, dtype=complex)
+    if samples.size < 16 or not np.all(np.isfinite(samples)):
+        raise ValueError("rbw_peak: needs 16 or more finite samples")
+    spectrum = np.abs(np.fft.fftshift(np.fft.fft(samples))) ** 2
+    total = np.sum(spectrum)
+    if not total > 0:
+        raise ValueError("rbw_peak: no power")
+    step = rate / samples.size
+    width = max(1, int(round(rbw / step)))
+    if width > samples.size // 4:
+        raise ValueError("rbw_peak: the record is too short for the resolution bandwidth")
+    wrapped = np.concatenate((spectrum, spectrum[:width - 1]))
+    sums = np.convolve(wrapped, np.ones(width), mode="valid")
+    return float(np.max(sums) / total)
+
+
+def carrier_peak(times, cycles, rbw=RBW):
+    """rbw_peak of the oscillator from its cycle count at evenly spaced times."""
+    times = np.asarray(times, dtype=float)
+    cycles = np.asarray(cycles, dtype=float)
+    steps = np.diff(times)
+    if times.size < 16 or np.ptp(steps) > 1e-3 * np.mean(steps):
+        raise ValueError("carrier_peak: the samples are not evenly spaced")
+    mean = (cycles[-1] - cycles[0]) / (times[-1] - times[0])
+    return rbw_peak(np.exp(2j * np.pi * (cycles - cycles[0] - mean * (times - times[0]))), 1 / np.mean(steps), rbw)
+
+
+def window_after(run, start, periods=2, cycles=TRIANGLE_CYCLES):
+    """Indices of whole triangle periods of reference edges after start."""
+    first = int(np.searchsorted(run["ref"], start))
+    last = first + periods * cycles
+    if last > run["ref"].size:
+        raise ValueError(f"window_after: the run holds {run['ref'].size - first} reference edges after "
+                         f"{start * 1e6:.2f} us, not {periods * cycles}")
+    return slice(first, last)
+
+
+def locked_state(run, span=20):
+    """Band, pump code and mean tune over the last span reference edges."""
+    return run["registers"][3] & 15, run["registers"][4] & 31, float(np.mean(run["tune"][-span:]))
+
+
+def offsets_rms(run, window):
+    offsets = measure.edge_offsets(run["ref"][window], run["div"])
+    return float(np.std(offsets))
+
+
+# Bench
+
+def local_gain(tunes, freqs, volts):
+    """Slope of a band's curve (Hz/V) at volts, from the straight piece that holds it."""
+    tunes = np.asarray(tunes, dtype=float)
+    piece = int(np.clip(np.searchsorted(tunes, volts) - 1, 0, tunes.size - 2))
+    return float((freqs[piece + 1] - freqs[piece]) / (tunes[piece + 1] - tunes[piece]))
+
+
+def bench(log):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    rundir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # blocks at this corner
+    parts = measure_filter(header, netlist, os.path.join(rundir, "filter"))
+    log("filter: R1 {:.0f} ohm, C1 {:.2f} pF, C2 {:.3f} pF, R3 {:.0f} ohm (kit devices at the corner)".format(
+        parts["r1"], parts["c1"] * 1e12, parts["c2"] * 1e12, parts["r3"]))
+    pumped = measure_pump(header, netlist, os.path.join(rundir, "pump"), vdd)
+    log(f"pump: up {pumped['up_unit'] * 1e6:.2f} uA and down {pumped['down_unit'] * 1e6:.2f} uA a code step, "
+        f"overlap {pumped['overlap'] * 1e12:.0f} ps, DAC {pumped['dac_gain']:+.3f} of 15/16 Icp Tvco at k = 15")
+    tunes, table, ports, measured = measure_oscillator(header, netlist, os.path.join(rundir, "vco"), vdd, log)
+    log(f"bands measured: {measured}; the others interpolated in 1/f^2")
+    print(f"dac_gain = {pumped['dac_gain']:.3f}")
+    print(f"overlap_ps = {pumped['overlap'] * 1e12:.1f}")
+
+    parameters = parameter_text(vdd, parts, pumped, tunes, table, ports)
+    with open(os.path.join(rundir, "model_params.txt"), "w") as handle:
+        handle.write(parameters)
+
+    # runs: calibration and lock, then two whole triangle periods
+    binary = compile_model(os.path.join(rundir, "model"))
+    stop_us = 40 + 2 * TRIANGLE_CYCLES * PERIOD * 1e6
+    runs = {"integer": run_model(binary, rundir, "integer", parameters, "integer", stop_us, log),
+            "spread": run_model(binary, rundir, "spread", parameters, "spread", stop_us, log),
+            "spread_dac_off": run_model(binary, rundir, "spread_dac_off",
+                                        parameter_text(vdd, parts, pumped, tunes, table, ports, dac_gain=0.0),
+                                        "spread", stop_us, log)}
+    for name, run in runs.items():
+        if run["registers"][5] & 4:
+            raise ModelError(f"calibration failed in the {name} run (STATUS {run['registers'][5]:#x})")
+
+    # lock time
+    times = {"integer": lock_time(runs["integer"]), "spread": lock_time(runs["spread"], None)}
+    for name, value in times.items():
+        log(f"lock time, {name}: {value * 1e6:.2f} us")
+
+    # bandwidth and margin at the locked state of each mode
+    bandwidths, margins = [], []
+    for name in ("integer", "spread"):
+        band, code, tune = locked_state(runs[name])
+        kvco = local_gain(tunes, table[band], tune)
+        icp = code * 0.5 * (pumped["up_unit"] + pumped["down_unit"])
+        crossing, margin = loop_figures(icp, kvco, MODULUS, parts["r1"], parts["c1"], parts["c2"], parts["r3"],
+                                        ports[band])
+        log(f"{name}: band {band}, pump code {code} ({icp * 1e6:.0f} uA), tune {tune:.3f} V, "
+            f"Kvco {kvco / 1e6:.1f} MHz/V, bandwidth {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
+        bandwidths.append(crossing)
+        margins.append(margin)
+        print(f"{name}_band = {band}")
+        print(f"{name}_trim = {code}")
+        print(f"{name}_kvco_mhz_v = {kvco / 1e6:.2f}")
+
+    # spreading: two whole triangle periods after lock
+    peaks, unlocks, jitter = {}, None, None
+    for name, run in runs.items():
+        rises, _ = lock_rises(run["flags"])
+        if not rises:
+            raise ModelError(f"the {name} run never locked")
+        window = window_after(run, rises[0] + 2e-6)
+        peaks[name] = carrier_peak(run["ref"][window], run["cycles"][window])
+        log(f"{name}: peak {10 * math.log10(peaks[name]):.2f} dB in {RBW / 1e3:.0f} kHz over two triangle periods")
+        if name == "spread":
+            start, stop = run["ref"][window][0], run["ref"][window][-1]
+            slipped = slips(run["ref"][window], run["div"])
+            dropped = drops(run["flags"], start, stop)
+            log(f"spread: {slipped} cycle slips and {dropped} lock drops over two triangle periods")
+            unlocks = slipped + dropped
+            jitter = offsets_rms(run, window)
+
+    print(f"bandwidth_mhz = {worst_bandwidth(bandwidths) / 1e6:.3f}")
+    print(f"phase_margin_deg = {min(margins):.2f}")
+    print(f"lock_time_us = {max(times.values()) * 1e6:.3f}")
+    print(f"ssc_reduction_db = {10 * math.log10(peaks['integer'] / peaks['spread']):.2f}")
+    print(f"ssc_reduction_dac_off_db = {10 * math.log10(peaks['integer'] / peaks['spread_dac_off']):.2f}")
+    print(f"ssc_unlocks = {unlocks}")
+    print(f"pattern_jitter_ps = {jitter * 1e12:.2f}")
+    print(f"cpu_minutes = {measure.child_cpu_seconds() / 60:.2f}")
+
+
+# Step response against the transistors
+
+def step_offsets(parameters, band, code, offset, step, cycles, workdir, log, first_edge=5e-9):
+    """Edge offsets (div minus ref) of the analog model alone in integer mode, started in lock with
+    its first divider edge at first_edge and the reference step later than the settled offset."""
+    os.makedirs(workdir, exist_ok=True)
+    binary = os.path.join(workdir, "step.vvp")
+    sources = [os.path.join(ROOT, "model", "step_tb.sv"), os.path.join(ROOT, "model", "pll_analog.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", binary] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog could not compile the step bench:\n" + result.stdout + result.stderr)
+    params, trace = os.path.join(workdir, "params.txt"), os.path.join(workdir, "trace.txt")
+    with open(params, "w") as handle:
+        handle.write(parameters)
+    reference = first_edge - offset + step
+    stop = reference + (cycles + 0.5) * PERIOD
+    result = subprocess.run(["vvp", "-N", binary, f"+params={params}", f"+trace={trace}", f"+band={band}",
+                             f"+trim={code}", f"+ref_ns={reference * 1e9:.6f}", f"+stop_ns={stop * 1e9:.6f}"],
+                            capture_output=True, text=True, cwd=workdir)
+    output = result.stdout + result.stderr
+    with open(os.path.join(workdir, "vvp.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"(?m)^\s*(ERROR|FATAL)", output) \
+            or re.findall(r"pll_analog: (\d+) range failures", output) != ["0"]:
+        raise ModelError(f"the model's step run failed; see {os.path.join(workdir, 'vvp.log')}")
+    ref, div = [], []
+    with open(trace) as handle:
+        for line in handle:
+            words = line.split()
+            (ref if words[0] == "R" else div).append(float(words[1]))
+    offsets = measure.edge_offsets(np.array(ref), np.array(div))
+    if offsets.size < cycles:
+        raise ModelError(f"the model's step run holds {offsets.size} reference edges, not {cycles}")
+    log("model step run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets[:cycles]))
+    return offsets[:cycles]
+
+
+def agreement(model_offsets, transistor_offsets, step):
+    """Largest difference of the two responses, edge by edge, as a share of the step."""
+    model_offsets = np.asarray(model_offsets, dtype=float)
+    transistor_offsets = np.asarray(transistor_offsets, dtype=float)
+    if model_offsets.size == 0 or model_offsets.shape != transistor_offsets.shape:
+        raise ValueError("agreement: needs two responses of the same length")
+    if not np.all(np.isfinite(model_offsets)) or not np.all(np.isfinite(transistor_offsets)):
+        raise ValueError("agreement: a response holds a value that is not finite")
+    if not step > 0:
+        raise ValueError("agreement: the step must be positive")
+    return float(np.max(np.abs(model_offsets - transistor_offsets)) / step)
+
+
+def step_parameters(header, netlist, workdir, vdd, tunes, freqs, tune_farads, start, log):
+    """Parameter file for the step run: filter and pump measured here, and the loop bench's own
+    curve of the locked band in every band row, because that run never leaves its band."""
+    parts = measure_filter(header, netlist, os.path.join(workdir, "filter"))
+    pumped = measure_pump(header, netlist, os.path.join(workdir, "pump"), vdd)
+    log(f"model: filter R1 {parts['r1']:.0f} ohm, C1 {parts['c1'] * 1e12:.2f} pF, C2 {parts['c2'] * 1e12:.3f} pF, "
+        f"R3 {parts['r3']:.0f} ohm; pump up {pumped['up_unit'] * 1e6:.2f} and down {pumped['down_unit'] * 1e6:.2f} uA "
+        f"a code step, overlap {pumped['overlap'] * 1e12:.0f} ps")
+    table = {band: list(freqs) for band in range(BANDS)}
+    ports = {band: tune_farads for band in range(BANDS)}
+    return parameter_text(vdd, parts, pumped, tunes, table, ports, start=start)

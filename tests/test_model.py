@@ -1,0 +1,283 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import model  # noqa: E402
+import pump  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+# Loop equations
+
+def second_order(icp, kvco, modulus, r, c):
+    """Unity-gain frequency and margin of Icp Kvco (R + 1/sC) / (N s), no delay."""
+    a = icp * kvco / modulus
+    omega = math.sqrt((a * a * r * r + math.sqrt(a ** 4 * r ** 4 + 4 * a * a / (c * c))) / 2)
+    return omega / (2 * math.pi), math.degrees(math.atan(omega * r * c))
+
+
+def test_second_order_loop():
+    fc, pm = model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 0.0, 0.0, 0.0, delay=0.0)
+    want_fc, want_pm = second_order(600e-6, 100e6, 30, 7e3, 48e-12)
+    assert fc == pytest.approx(want_fc, rel=1e-6)
+    assert pm == pytest.approx(want_pm, abs=0.01)
+
+
+def test_pump_current_doubled_moves_the_crossing():
+    single, _ = model.loop_figures(300e-6, 100e6, 30, 7e3, 48e-12, 0.0, 0.0, 0.0, delay=0.0)
+    double, _ = model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 0.0, 0.0, 0.0, delay=0.0)
+    assert double / single > 1.6
+
+
+def test_delay_takes_its_phase():
+    fc, pm = model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 0.0, 0.0, 0.0, delay=5e-9)
+    _, bare = model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 0.0, 0.0, 0.0, delay=0.0)
+    assert bare - pm == pytest.approx(360 * fc * 5e-9, abs=0.01)
+
+
+def test_third_order_filter_costs_margin():
+    _, second = model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 0.0, 0.0, 0.0, delay=0.0)
+    _, third = model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12, delay=0.0)
+    assert 1 < second - third < 20
+
+
+def test_nominal_loop_is_in_the_budget():
+    fc, pm = model.loop_figures(18 * 33e-6, 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12)
+    assert 1.5e6 < fc < 3.0e6
+    assert 50 < pm < 70
+
+
+def test_loop_values_must_be_positive():
+    with pytest.raises(ValueError):
+        model.loop_figures(-600e-6, 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12)
+    with pytest.raises(ValueError):
+        model.loop_figures(float("nan"), 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12)
+
+
+def test_worst_bandwidth_both_orders():
+    assert model.worst_bandwidth([2.0e6, 2.8e6]) == 2.8e6
+    assert model.worst_bandwidth([2.8e6, 2.0e6]) == 2.8e6
+    assert model.worst_bandwidth([1.6e6, 2.8e6]) == 1.6e6
+    assert model.worst_bandwidth([2.8e6, 1.6e6]) == 1.6e6
+    with pytest.raises(ValueError):
+        model.worst_bandwidth([])
+
+
+# Spectrum
+
+def tones(amplitudes, frequencies, rate=100e6, count=8192):
+    t = np.arange(count) / rate
+    return sum(a * np.exp(2j * np.pi * f * t) for a, f in zip(amplitudes, frequencies))
+
+
+def test_two_tone_peak_both_orders():
+    rate, count = 100e6, 8192
+    bin_hz = rate / count
+    low, high = 100 * bin_hz, 900 * bin_hz
+    assert model.rbw_peak(tones([1.0, 0.5], [low, high]), rate) == pytest.approx(0.8, rel=1e-6)
+    assert model.rbw_peak(tones([0.5, 1.0], [low, high]), rate) == pytest.approx(0.8, rel=1e-6)
+
+
+def test_tones_inside_one_bandwidth_add():
+    rate, count = 100e6, 8192
+    bin_hz = rate / count
+    assert model.rbw_peak(tones([1.0, 0.5], [100 * bin_hz, 103 * bin_hz]), rate) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_unmodulated_carrier_is_zero_db():
+    times = np.arange(6656) * 1e-8
+    assert model.carrier_peak(times, 3.0e9 * times) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_triangle_sweep_spreads_the_peak():
+    # 11.7 MHz of triangular spread at 30 kHz. A flat spread would give 20.7 dB in 100 kHz, and
+    # the triangle's turning points cost about 3 dB of that.
+    rate = 100e6
+    times = np.arange(2 * 3328) / rate
+    period = 3328 / rate
+    position = (times / period) % 1
+    deviation = -11.7e6 * np.where(position < 0.5, 2 * position, 2 - 2 * position)
+    cycles = np.cumsum(3.0e9 + deviation) / rate
+    reduction = -10 * math.log10(model.carrier_peak(times, cycles))
+    assert 16 < reduction < 20.7
+
+
+def test_spectrum_rejects_bad_input():
+    with pytest.raises(ValueError):
+        model.rbw_peak(np.full(100, np.nan), 100e6)
+    with pytest.raises(ValueError):
+        model.rbw_peak(np.ones(8), 100e6)
+    with pytest.raises(ValueError):
+        model.carrier_peak(np.array([0, 1, 3, 4] * 8, dtype=float), np.zeros(32))
+
+
+# Slips and lock
+
+def edges(count, extra=None, missing=None):
+    ref = np.arange(count) * 1e-8 + 1e-8
+    div = list(np.arange(-1, count + 1) * 1e-8 + 1e-8 + 20e-12)
+    if extra is not None:
+        div.append(extra)
+    if missing is not None:
+        del div[missing]
+    return ref, np.array(sorted(div))
+
+
+def test_no_slip():
+    assert model.slips(*edges(200)) == 0
+
+
+def test_one_extra_or_missing_edge_is_one_slip():
+    ref, div = edges(200, missing=100)
+    assert model.slips(ref, div) == 1
+    ref, div = edges(200)
+    div = div.copy()
+    div[100:] -= 1e-8 * np.linspace(0, 1, div.size - 100)
+    div[-1] += 2e-8
+    assert model.slips(ref, np.sort(div)) >= 1
+
+
+def test_slips_reject_disordered_edges():
+    ref, div = edges(50)
+    with pytest.raises(ValueError):
+        model.slips(ref, div[::-1])
+
+
+def test_lock_time_and_drops():
+    ref, div = edges(400)
+    run = {"ref": ref, "div": div, "release": 1e-7,
+           "flags": [(1e-9, 0, 0, 0), (2.0e-6, 1, 1, 0)]}
+    assert model.lock_time(run) == pytest.approx(1.9e-6)
+    run["flags"].append((3.0e-6, 0, 1, 0))
+    with pytest.raises(ValueError):
+        model.lock_time(run)
+    assert model.drops(run["flags"], 2.5e-6, 4e-6) == 1
+    assert model.drops(run["flags"], 3.5e-6, 4e-6) == 0
+
+
+def test_lock_time_needs_a_lock_and_a_small_error():
+    ref, div = edges(400)
+    with pytest.raises(ValueError):
+        model.lock_time({"ref": ref, "div": div, "release": 0.0, "flags": [(1e-9, 0, 0, 0)]})
+    late = div + 200e-12
+    with pytest.raises(ValueError):
+        model.lock_time({"ref": ref, "div": late, "release": 0.0, "flags": [(1e-6, 1, 1, 0)]})
+
+
+def test_garbled_or_missing_run_files_fail(tmp_path):
+    events = tmp_path / "events.txt"
+    events.write_text("X 1e-7\nE 1e-5\n" + "".join(f"G {a} 0\n" for a in range(7)))
+    with pytest.raises(ValueError):
+        model.read_run(os.path.join(CASES, "model_trace_garbled.txt"), str(events))
+    with pytest.raises(ValueError):
+        model.read_run(str(tmp_path / "none.txt"), str(events))
+
+
+# Block measurements
+
+def test_filter_devices_by_instance():
+    with open(os.path.join(CASES, "model_filter.spice")) as handle:
+        found = model.filter_devices(handle.read())
+    assert found["r1"] == ("sky130_fd_pr__res_high_po", "w=1.41 l=29.19")
+    assert found["c1"][1] == "w=27.24 l=27.24 m=32"
+    assert found["c2"][1] == "w=27.24 l=27.24 m=1"
+    assert found["r3"][1] == "w=1.41 l=16.16"
+
+
+def test_filter_without_r3_fails():
+    with open(os.path.join(CASES, "loop_filter.spice")) as handle:
+        with pytest.raises(ValueError):
+            model.filter_devices(handle.read())
+
+
+def test_filter_values():
+    text = "value_r1 = 7.0e+03\nvalue_r3 = 4.0e+03\nvalue_c1 = 4.8e-11\nvalue_c2 = 1.5e-12\n"
+    assert model.filter_values(text) == {"r1": 7e3, "r3": 4e3, "c1": 48e-12, "c2": 1.5e-12}
+    with pytest.raises(ValueError):
+        model.filter_values(text.replace("value_r3 = 4.0e+03\n", ""))
+    with pytest.raises(ValueError):
+        model.filter_values(text.replace("4.0e+03", "-4.0e+03"))
+    with pytest.raises(ValueError):
+        model.filter_values(text.replace("4.0e+03", "4.0e+03x"))
+
+
+def pump_charges(up, down, gain, offset=3e-15):
+    code = pump.NOMINAL_CODE
+    icp = 0.5 * (up + down) * code
+    return {"k0": offset, "late": offset + up * code * pump.DAC_LAG, "early": offset - down * code * pump.DAC_LAG,
+            "k15": offset + gain * 15 / 16 * icp * pump.TVCO}
+
+
+def test_pump_figures_known_currents():
+    found = model.pump_figures(pump_charges(33e-6, 30e-6, -0.9), 170e-12)
+    assert found["up_unit"] == pytest.approx(33e-6)
+    assert found["down_unit"] == pytest.approx(30e-6)
+    assert found["dac_gain"] == pytest.approx(-0.9)
+    swapped = model.pump_figures(pump_charges(30e-6, 33e-6, 0.9), 170e-12)
+    assert swapped["up_unit"] == pytest.approx(30e-6)
+    assert swapped["dac_gain"] == pytest.approx(0.9)
+
+
+def test_pump_figures_missing_or_implausible():
+    charges = pump_charges(33e-6, 30e-6, -0.9)
+    del charges["early"]
+    with pytest.raises(ValueError):
+        model.pump_figures(charges, 170e-12)
+    with pytest.raises(ValueError):
+        model.pump_figures(pump_charges(-33e-6, 30e-6, -0.9), 170e-12)
+    with pytest.raises(ValueError):
+        model.pump_figures(pump_charges(33e-6, 30e-6, -0.9), 2e-9)
+
+
+def test_pulse_width_either_polarity():
+    t = np.linspace(0, 100e-9, 100001)
+    v = np.where((t % 10e-9) < 0.2e-9, 1.8, 0.0)
+    assert model.pulse_width(t, v, 0.9) == pytest.approx(0.2e-9, abs=2e-12)
+    assert model.pulse_width(t, 1.8 - v, 0.9) == pytest.approx(0.2e-9, abs=2e-12)
+    with pytest.raises(ValueError):
+        model.pulse_width(t, np.zeros_like(t), 0.9)
+
+
+def test_fill_bands_follows_a_binary_bank():
+    tunes = [0.4, 0.6, 0.9, 1.2, 1.4]
+    def curve(band):
+        return [1 / (2 * math.pi * math.sqrt(2e-9 * (1.0e-12 + band * 0.02e-12 + 0.05e-12 * t))) for t in tunes]
+    table = model.fill_bands({0: curve(0)[::-1], 15: curve(15)[::-1], 7: curve(7)[::-1]}, tunes)
+    for band in (3, 11):
+        assert table[band] == pytest.approx(curve(band)[::-1], rel=1e-9)
+    with pytest.raises(ValueError):
+        model.fill_bands({0: curve(0)[::-1]}, tunes)
+    with pytest.raises(ValueError):
+        model.fill_bands({0: curve(0), 15: curve(15)}, tunes)
+
+
+def test_local_gain():
+    tunes = [0.4, 0.6, 0.9, 1.2, 1.4]
+    freqs = [2.90e9, 2.92e9, 2.95e9, 2.99e9, 3.00e9]
+    assert model.local_gain(tunes, freqs, 1.0) == pytest.approx(0.04e9 / 0.3)
+    assert model.local_gain(tunes, freqs, 0.5) == pytest.approx(0.02e9 / 0.2)
+
+
+# Agreement with the transistors
+
+def test_agreement_known_difference_both_orders():
+    transistors = np.array([-200e-12, -150e-12, -90e-12, -40e-12, -10e-12])
+    nearer = transistors + np.array([0, 10e-12, -40e-12, 5e-12, 0])
+    assert model.agreement(nearer, transistors, 200e-12) == pytest.approx(0.2)
+    assert model.agreement(transistors, nearer, 200e-12) == pytest.approx(0.2)
+    assert model.agreement(transistors, transistors, 200e-12) == 0
+
+
+def test_agreement_rejects_bad_responses():
+    with pytest.raises(ValueError):
+        model.agreement(np.zeros(5), np.zeros(4), 200e-12)
+    with pytest.raises(ValueError):
+        model.agreement(np.array([np.nan]), np.zeros(1), 200e-12)
+    with pytest.raises(ValueError):
+        model.agreement(np.zeros(3), np.zeros(3), -200e-12)
