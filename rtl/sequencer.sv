@@ -3,7 +3,8 @@
 // Start-up and recalibration sequence in the reference domain. After enable the bias
 // and oscillator get 1 us, then the band search and the pump trim run with the filter
 // held at vset and the divider at N = 16, unless their registers override them. The
-// loop is then released with the modulator running, and lock must come within 10 us.
+// modulator is started 8 cycles before the detector, so the detector never sees the
+// divider at N = 16, and lock must then come within 10 us.
 // Loss of lock, a recalibration, or a tune-window exit with re-band on parks the loop
 // and starts the search again, and every failure parks it with cal_fail set.
 
@@ -54,9 +55,10 @@ module sequencer (
 
   localparam int BIAS_CYCLES    = 100;
   localparam int PARK_CYCLES    = 30;
+  localparam int START_CYCLES   = 8;
   localparam int ACQUIRE_CYCLES = 1000;
 
-  typedef enum logic [2:0] {OFF, PARK, SEARCH, TRIM, ACQUIRE, LOCKED, FAILED} state_t;
+  typedef enum logic [2:0] {OFF, PARK, SEARCH, TRIM, START, ACQUIRE, LOCKED, FAILED} state_t;
 
   state_t     state;
   logic [9:0] timer;
@@ -67,7 +69,7 @@ module sequencer (
   task automatic after_band();
     if (trim_override) begin
       trim_found <= trim_set;
-      state      <= ACQUIRE;
+      state      <= START;
       timer      <= '0;
     end else begin
       trim_start <= 1'b1;
@@ -138,9 +140,19 @@ module sequencer (
                 state <= FAILED;
               end else begin
                 trim_found <= trim_code;
-                state      <= ACQUIRE;
+                state      <= START;
                 timer      <= '0;
               end
+            end
+          end
+
+          // The modulator's synchronisers take three falling edges of div before p leaves 0000
+          START: begin
+            if (timer == 10'(START_CYCLES - 1)) begin
+              state <= ACQUIRE;
+              timer <= '0;
+            end else begin
+              timer <= timer + 10'd1;
             end
           end
 
@@ -187,10 +199,10 @@ module sequencer (
       vsel        <= state == TRIM ? trim_vsel : 2'b00;
       band        <= state == SEARCH ? search_band : band_found;
       trim        <= trim_found;
-      run         <= state == ACQUIRE || state == LOCKED;
+      run         <= state == START || state == ACQUIRE || state == LOCKED;
       lock_enable <= state == ACQUIRE || state == LOCKED;
       lock        <= state == LOCKED;
-      cal_done    <= state == ACQUIRE || state == LOCKED;
+      cal_done    <= state == START || state == ACQUIRE || state == LOCKED;
       cal_fail    <= state == FAILED;
     end
   end

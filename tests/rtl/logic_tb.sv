@@ -581,6 +581,12 @@ module logic_tb;
 
   string name;
 
+  // Cause of every loss of lock
+  always @(posedge clk_ref_logic)
+    if (dut.lock_detect.lock && dut.lock_detect.enable && (dut.lock_detect.fourth_wide || dut.lock_detect.slipped))
+      $display("loss of lock at %0t ns: fourth wide cycle %b, count changed %b, tune %.3f V", $time / 1000,
+               dut.lock_detect.fourth_wide, dut.lock_detect.slipped, analog.vtune);
+
   // Sequencer trace with +debug
   always @(dut.sequencer.state or dut.band_search.count)
     if ($test$plusargs("debug"))
