@@ -445,7 +445,7 @@ module pll_analog (
   localparam real HIGH_CYCLES = 8.0;
 
   always begin : divider
-    real wait_time, f, target, h, cycles, tune_end;
+    real wait_time, f, target, h, cycles, tune_end, correction;
     wait (ready);
     forever begin
       advance();
@@ -471,7 +471,9 @@ module pll_analog (
         h = (target - phase) / f;
         for (int n = 0; n < 4 && h > 0 && h < 4 * max_step; n++) begin
           cycles_after(h, cycles, tune_end);
-          h -= (phase + cycles - target) / frequency(tune_end);
+          correction = (phase + cycles - target) / frequency(tune_end);
+          h -= correction;
+          if (correction < 1e-16 && correction > -1e-16) break;
         end
         if (h < wait_time) wait_time = h;
       end else if (last_time < running_since && running_since - last_time < wait_time) begin
@@ -541,8 +543,10 @@ module pll_analog (
   end
 
   // Residue DAC window, whole oscillator periods after div rises
+  // A zero code carries no charge, so its window is skipped to save events.
   always @(posedge clk_div) begin : residue_window
     real period;
+    if (r == 4'd0) disable residue_window;
     period = 1.0 / frequency(vtune);
     #(dwin_delay * period * 1e9);
     advance();
