@@ -232,11 +232,12 @@ Sequencer
 
 The modulator runs (``run`` high) only in start, acquire and locked, so p is 0000 (N = 16) in every other
 state. Its synchronisers take three falling edges of div before p leaves 0000, so the detector is enabled 8
-reference cycles after the modulator. Enabled together, the detector saw the first divider cycles at N = 16,
-and at 60 MHz/V with code 31 the model's cp fell 72 mV below ground. At
-the end of park the sequencer copies mode, F and M from the registers for the modulator and the band search.
-The modulator has then been stopped for at least 30 reference cycles, so its configuration never changes
-while it runs. A band or trim override skips that step, and both together go straight from park to start.
+reference cycles after the modulator and never sees the divider at N = 16.
+
+At the end of park the sequencer copies mode, F and M from the registers for the modulator and the band
+search. The modulator has then been stopped for at least 30 reference cycles, so its configuration never
+changes while it runs. A band override skips the search and a trim override the trim, and with both the
+sequencer goes straight from park to start.
 cal_done is high in start, acquire and locked, that is once the band and the trim are found. cal_fail is high in
 failed, with the loop parked, and only a recalibration or a new enable leaves it, so a failure never turns
 into a hang or an endless retry. Loss of lock sets lost since read and starts a new search from park.

@@ -27,6 +27,8 @@ module logic_tb;
     real delay;
     delay = div_delay + jitter * ($itor($urandom(seed) % 2001) / 1000.0 - 1.0);
     seed = seed + 1;
+    // A negative delay would be taken as a huge one, and the edge lost
+    if (delay < 0.0) $fatal(1, "logic_tb: negative div delay %.1f ps", delay);
     clk_div_logic <= #(delay) (clk_div && div_on);
   end
 
@@ -440,12 +442,12 @@ module logic_tb;
     calibrate(ENABLE | FRACTIONAL | SPREAD, 1008, "spread before the skew sweep", lock_us);
     end_case();
 
-    jitter = 100.0;
     foreach (skews[index]) begin
       begin_case($sformatf("skew_%0d_ps", skews[index]));
       read_register(STATUS, value);
       ref_delay = 100.0 + (skews[index] < 0 ? -skews[index] : 0);
       div_delay = 100.0 + (skews[index] > 0 ? skews[index] : 0);
+      jitter = 100.0;
       lock_drops = 0;
       repeat (3400) @(posedge clk_ref);
       read_register(STATUS, value);
@@ -581,11 +583,32 @@ module logic_tb;
 
   string name;
 
-  // Cause of every loss of lock
+  // Cause of every loss of lock, with the last edges the logic saw
+  time ref_rise, div_rise, div_fall;
+  always @(posedge clk_ref_logic) ref_rise = $time;
+  always @(posedge clk_div_logic) div_rise = $time;
+  always @(negedge clk_div_logic) div_fall = $time;
+  time model_fall;
+  always @(negedge clk_div) model_fall = $time;
+
   always @(posedge clk_ref_logic)
     if (dut.lock_detect.lock && dut.lock_detect.enable && (dut.lock_detect.fourth_wide || dut.lock_detect.slipped))
-      $display("loss of lock at %0t ns: fourth wide cycle %b, count changed %b, tune %.3f V", $time / 1000,
-               dut.lock_detect.fourth_wide, dut.lock_detect.slipped, analog.vtune);
+      $display("loss of lock at %0t ns: fourth wide cycle %b, count changed %b, tune %.3f V, div rose %0d ps and fell %0d ps before the reference edge",
+               $time / 1000, dut.lock_detect.fourth_wide, dut.lock_detect.slipped, analog.vtune, $time - div_rise,
+               $time - div_fall);
+
+  // Lock detector trace between +trace_from_ns and +trace_to_ns
+  int trace_from = -1, trace_to = -1;
+  initial begin
+    void'($value$plusargs("trace_from_ns=%d", trace_from));
+    void'($value$plusargs("trace_to_ns=%d", trace_to));
+  end
+
+  always @(posedge clk_ref_logic)
+    if ($time / 1000 >= trace_from && $time / 1000 <= trace_to)
+      $display("%0t ps: div count %0d, ref count %0d, difference %0d, wide %b, div rose %0d ps and fell %0d ps ago, model div fell %0d ps ago",
+               $time, dut.lock_detect.div_count, dut.lock_detect.ref_count, dut.lock_detect.difference,
+               dut.lock_detect.wide_ref, $time - div_rise, $time - div_fall, $time - model_fall);
 
   // Sequencer trace with +debug
   always @(dut.sequencer.state or dut.band_search.count)
