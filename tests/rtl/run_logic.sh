@@ -3,7 +3,7 @@
 # and prints logic.failures and logic.unknown_outputs. Exits non-zero only when a simulation
 # fails to build or to run to its summary line.
 #
-# A case named in tests/rtl/logic_misses.txt is a listed miss: it still counts in
+# A case named in tests/rtl/logic_misses.txt (run, case, reason) is a listed miss: it still counts in
 # logic.failures, but not in the closing "N passed, M failed" line that make test checks.
 
 set -u
