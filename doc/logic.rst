@@ -309,8 +309,8 @@ at most 127 cycles old.
 
 The falling edge lies away from the reference edge in lock, where the divider's rising edge lines up with it
 (2.7 ns after it at N = 30 in the model, where div is high for 8 oscillator periods), so the reference domain
-never samples the Gray count while it changes. The crossing delay is bounded in the flow's constraints. The
-logic bench sweeps the skew between the two clocks by 1 ns either way with 100 ps of jitter and must see no
+never samples the Gray count while it changes. The flow, which is not built yet, must bound the delay of the
+Gray bits across the crossing well below half a divider cycle. The logic bench sweeps the skew between the two clocks by 1 ns either way with 100 ps of jitter and must see no
 loss of lock.
 
 Modulator
@@ -365,7 +365,8 @@ from band 0 to band 15 over the range the vco bench gave. Between the model and 
 detector's clock-to-output on ``wide`` (200 ps) and, in the skew cases, a delay on either clock and jitter on
 div. A calibration passes when lock comes within 30 us, the band is the one nearest the target at 0.50 vdd or
 within one count of it, the trim is the rule's code for the counted gain, the gain count is within two of the
-model's secant, and the oscillator runs at the configured ratio over 1024 reference cycles.
+model's secant, and the oscillator runs within 0.005 of the configured ratio (the triangle's range with
+spreading) over the 1024 reference cycles after lock.
 
 .. list-table::
    :header-rows: 1

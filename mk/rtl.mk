@@ -15,7 +15,7 @@ VVP          ?= vvp
 VERILATOR    ?= verilator
 YOSYS        ?= yosys
 
-.PHONY: rtl rtl-test rtl-lint rtl-synth-read logic-bench
+.PHONY: rtl rtl-test rtl-lint rtl-synth-read logic-bench logic-bench-check
 
 rtl: $(COSIM_VVP) $(RTL_BENCHES:%=$(RTL_BUILD)/%.vvp)
 
@@ -29,7 +29,7 @@ $(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_SOURCES)
 
 # vvp -N makes a bench's $stop on a failure exit non-zero. The last line is
 # checked as well, so a bench that dies early can't pass.
-rtl-test: rtl rtl-lint rtl-synth-read
+rtl-test: rtl rtl-lint rtl-synth-read logic-bench-check
 	@for bench in $(RTL_BENCHES); do \
 	  $(VVP) -N $(RTL_BUILD)/$$bench.vvp > $(RTL_BUILD)/$$bench.log; status=$$?; \
 	  cat $(RTL_BUILD)/$$bench.log; \
@@ -37,16 +37,20 @@ rtl-test: rtl rtl-lint rtl-synth-read
 	    echo "$$bench failed"; exit 1; \
 	  fi; \
 	done
+
+# The logic bench and reset test as the sign-off runs them
+logic-bench:
+	sh tests/rtl/run_logic.sh
+
+# The same, failing on any failed check of a case that is not a listed miss
+logic-bench-check:
+	@mkdir -p $(RTL_BUILD)
 	@sh tests/rtl/run_logic.sh > $(RTL_BUILD)/logic_bench.log; status=$$?; \
 	cat $(RTL_BUILD)/logic_bench.log; \
 	if [ $$status -ne 0 ] || ! tail -n 1 $(RTL_BUILD)/logic_bench.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$' \
 	   || ! grep -q '^logic.unknown_outputs = 0$$' $(RTL_BUILD)/logic_bench.log; then \
 	  echo "logic bench failed"; exit 1; \
 	fi
-
-# The logic bench and reset test as the sign-off runs them
-logic-bench:
-	sh tests/rtl/run_logic.sh
 
 rtl-lint:
 	$(VERILATOR) --lint-only -Wall --top-module modulator $(RTL_SOURCES)

@@ -221,7 +221,8 @@ module logic_tb;
     measure_ratio(1024, ratio);
     low_ratio = spread_mode ? 29.0 + (word - 120) / 1024.0 : mean_ratio(fractional_mode, 1'b0, word);
     high_ratio = spread_mode ? 29.0 + word / 1024.0 : low_ratio;
-    check(ratio > low_ratio - 0.002 && ratio < high_ratio + 0.002,
+    // Just after lock the phase may still creep by a nanosecond or so, about 0.003 of a cycle over 1024
+    check(ratio > low_ratio - 0.005 && ratio < high_ratio + 0.005,
           $sformatf("%s: locked ratio %.5f, expected %.5f to %.5f", what, ratio, low_ratio, high_ratio));
     check(lock === 1'b1, $sformatf("%s: still locked after 10 us", what));
     $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %0d (%.2f), trim %0d, bandwidth %.2f MHz, ratio %.5f",
