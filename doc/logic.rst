@@ -268,7 +268,7 @@ Pump trim
 
 The filter is held at 0.33 vdd and then at 0.67 vdd. After 80 cycles of settling each time, both edges of
 div are counted at N = 16 over 384 reference cycles. The difference of the two counts is the gain. One count
-is 8 oscillator periods in 3.84 us over a step of 0.34 x 1.8 V, about 3.63 MHz/V. The trim picks the code c
+is 8 oscillator periods in 3.84 us over a step of 0.34 x 1.8 V, about 3.40 MHz/V. The trim picks the code c
 from 8 to 31 that minimises
 
     | c x difference - 503.386 |

@@ -3,7 +3,7 @@
 // Pump trim from the counted oscillator gain. Tune is held at 0.33 vdd and then at
 // 0.67 vdd, and after each step settles both edges of div (N = 16) are counted over 384
 // reference cycles. The difference is the gain: one count is 8 oscillator periods in
-// 3.84 us over a 0.34 x 1.8 V step, about 3.63 MHz/V. The code c from 8 to 31 that
+// 3.84 us over a 0.34 x 1.8 V step, about 3.40 MHz/V. The code c from 8 to 31 that
 // minimises |c x difference - 503.386| sets 33 uA x c x 7 kohm x gain / (2 pi 30) nearest
 // to 2.1 MHz, and the search runs over the codes one a cycle, keeping the lower on a tie.
 
