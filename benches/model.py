@@ -24,7 +24,8 @@ TARGET_HZ = 3.0e9
 SPREAD_CENTRE_HZ = 2992.6e6
 TRIANGLE_CYCLES = 32 * 104
 RBW = 100e3
-WIDE_WINDOW = 1e-9
+# After the lock flag no offset may exceed the detector's nominal wide window.
+MAX_OFFSET = 1e-9
 
 # The window comparators and the vset ladder are fixed ratios of vdd in the bias ladder.
 VSET = (0.50, 0.33, 0.67)
@@ -38,9 +39,9 @@ MAX_STEP = 2e-9
 # The residue DAC's window on this branch is one oscillator period, two periods after div rises.
 DWIN = (2, 1)
 
-# Lock is confirmed when the offsets after the lock flag stay inside the detector's wide window
-# and the last microsecond of the run sits within the transistor rows' 50 ps.
-LOCKED_PS = 50
+# In integer mode the phase error has settled when its offsets over the run's last microsecond
+# lie within this of each other. The static offset itself is the pump's mismatch times the overlap.
+SETTLED_PS = 5
 
 FILTER_PARTS = {"r1": "xr1", "c1": "xc1", "r2": None, "c2": "xc2", "r3": "xr3"}
 
@@ -168,18 +169,43 @@ def measure_pump(header, netlist, workdir, vdd):
     for name, (residue, lag) in cases.items():
         folder = os.path.join(workdir, name)
         deck = pump.dac_deck(header, netlist, cells, vdd, pump.NOMINAL_CODE, residue, lag)
+        if "wrdata dac.txt i(vcp) v(ref)" not in deck:
+            raise ModelError("the pump bench's DAC deck no longer writes i(vcp) v(ref)")
         if name == "k0":
-            if "wrdata dac.txt i(vcp) v(ref)" not in deck:
-                raise ModelError("the pump bench's DAC deck no longer writes i(vcp) v(ref)")
             deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", "wrdata dac.txt i(vcp) v(ref) v(up) v(dn)")
+        if name == "late":
+            deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", "wrdata dac.txt i(vcp) v(ref) v(up) v(xpfd.sb)")
         measure.run_ngspice(deck, folder, "dac", outputs=("dac.txt",))
         data = measure.read_table(os.path.join(folder, "dac.txt"))
         charges[name] = pump.charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
+        keep = data["time"] > pump.DAC_SKIP / FREF
         if name == "k0":
-            keep = data["time"] > pump.DAC_SKIP / FREF
             overlap = min(pulse_width(data["time"][keep], data["v(up)"][keep], vdd / 2),
                           pulse_width(data["time"][keep], data["v(dn)"][keep], vdd / 2))
-    return pump_figures(charges, overlap)
+        if name == "late":
+            window = wide_delay(data["time"][keep], data["v(up)"][keep], data["v(xpfd.sb)"][keep], vdd / 2)
+    figures = pump_figures(charges, overlap)
+    figures["wide_window"] = window
+    return figures
+
+
+def wide_delay(t, up, set_bar, level):
+    """The detector's wide window: from up rising to the latch's set input falling, median over the
+    pulses that outlast it."""
+    rises = measure.crossings(t, up, level, "rise")
+    sets = measure.crossings(t, set_bar, level, "fall")
+    delays = []
+    for start in rises:
+        following = rises[rises > start]
+        after = sets[(sets > start) & (sets < (following[0] if following.size else np.inf))]
+        if after.size:
+            delays.append(after[0] - start)
+    if not delays:
+        raise ValueError("wide_delay: the set input never fell during an up pulse")
+    delay = float(np.median(delays))
+    if not 0.3e-9 < delay < 3e-9:
+        raise ValueError(f"wide_delay: {delay * 1e12:.0f} ps is implausible")
+    return delay
 
 
 # Oscillator table
@@ -244,7 +270,7 @@ def parameter_text(vdd, filter_parts, pump_parts, tunes, table, ports, start=Non
              f"overlap {pump_parts['overlap']:.6e}",
              f"dac_gain {pump_parts['dac_gain'] if dac_gain is None else dac_gain:.6f}",
              f"dwin {DWIN[0]} {DWIN[1]}",
-             f"wide_window {WIDE_WINDOW:.3e}",
+             f"wide_window {pump_parts['wide_window']:.4e}",
              "vset " + " ".join(f"{v:.3f}" for v in VSET),
              "window " + " ".join(f"{v:.3f}" for v in WINDOW),
              f"divider_max {DIVIDER_MAX:.4e}",
@@ -399,10 +425,10 @@ def lock_rises(flags):
     return rises, falls
 
 
-def lock_time(run, locked_ps=LOCKED_PS):
-    """Release to the first lock flag, confirmed by the phase error after it: no cycle slip and every
-    offset inside the detector's wide window, and with locked_ps (integer mode, where the offsets
-    carry no pattern) the last microsecond within it."""
+def lock_time(run, settled_ps=SETTLED_PS):
+    """Release to the first lock flag, confirmed by the phase error after it: no cycle slip, every
+    offset inside the detector's nominal wide window, and with settled_ps (integer mode, where the
+    offsets carry no pattern) the offsets of the last microsecond within settled_ps of each other."""
     rises, falls = lock_rises(run["flags"])
     if not rises:
         raise ValueError("lock_time: the lock flag never rose")
@@ -411,14 +437,14 @@ def lock_time(run, locked_ps=LOCKED_PS):
         raise ValueError(f"lock_time: the lock flag fell after it rose at {first * 1e6:.2f} us")
     after = run["ref"] > first
     offsets = measure.edge_offsets(run["ref"][after], run["div"])
-    if offsets.size == 0 or np.max(np.abs(offsets)) > WIDE_WINDOW:
+    if offsets.size == 0 or np.max(np.abs(offsets)) > MAX_OFFSET:
         raise ValueError("lock_time: the phase error leaves the detector's window after the lock flag")
     if slips(run["ref"][after], run["div"]):
         raise ValueError("lock_time: the divider slips a cycle after the lock flag")
-    if locked_ps is not None:
+    if settled_ps is not None:
         last = offsets[run["ref"][after] > run["ref"][-1] - 1e-6]
-        if np.max(np.abs(last)) > locked_ps * 1e-12:
-            raise ValueError(f"lock_time: the phase error is {np.max(np.abs(last)) * 1e12:.0f} ps over the last us")
+        if np.ptp(last) > settled_ps * 1e-12:
+            raise ValueError(f"lock_time: the phase error still moves {np.ptp(last) * 1e12:.1f} ps over the last us")
     return first - run["release"]
 
 
@@ -522,11 +548,13 @@ def bench(log):
         parts["r1"], parts["c1"] * 1e12, parts["c2"] * 1e12, parts["r3"]))
     pumped = measure_pump(header, netlist, os.path.join(rundir, "pump"), vdd)
     log(f"pump: up {pumped['up_unit'] * 1e6:.2f} uA and down {pumped['down_unit'] * 1e6:.2f} uA a code step, "
-        f"overlap {pumped['overlap'] * 1e12:.0f} ps, DAC {pumped['dac_gain']:+.3f} of 15/16 Icp Tvco at k = 15")
+        f"overlap {pumped['overlap'] * 1e12:.0f} ps, wide window {pumped['wide_window'] * 1e12:.0f} ps, "
+        f"DAC {pumped['dac_gain']:+.3f} of 15/16 Icp Tvco at k = 15")
     tunes, table, ports, measured = measure_oscillator(header, netlist, os.path.join(rundir, "vco"), vdd, log)
     log(f"bands measured: {measured}; the others interpolated in 1/f^2")
     print(f"dac_gain = {pumped['dac_gain']:.3f}")
     print(f"overlap_ps = {pumped['overlap'] * 1e12:.1f}")
+    print(f"wide_window_ps = {pumped['wide_window'] * 1e12:.1f}")
 
     parameters = parameter_text(vdd, parts, pumped, tunes, table, ports)
     with open(os.path.join(rundir, "model_params.txt"), "w") as handle:
@@ -585,6 +613,8 @@ def bench(log):
     print(f"bandwidth_mhz = {worst_bandwidth(bandwidths) / 1e6:.3f}")
     print(f"phase_margin_deg = {min(margins):.2f}")
     print(f"lock_time_us = {max(times.values()) * 1e6:.3f}")
+    last = runs["integer"]["ref"] > runs["integer"]["ref"][-1] - 1e-6
+    print(f"static_error_ps = {np.mean(measure.edge_offsets(runs['integer']['ref'][last], runs['integer']['div'])) * 1e12:.2f}")
     print(f"ssc_reduction_db = {10 * math.log10(peaks['integer'] / peaks['spread']):.2f}")
     print(f"ssc_reduction_dac_off_db = {10 * math.log10(peaks['integer'] / peaks['spread_dac_off']):.2f}")
     print(f"ssc_unlocks = {unlocks}")

@@ -165,9 +165,14 @@ def test_lock_time_needs_a_lock_and_a_small_error():
     ref, div = edges(400)
     with pytest.raises(ValueError):
         model.lock_time({"ref": ref, "div": div, "release": 0.0, "flags": [(1e-9, 0, 0, 0)]})
-    late = div + 200e-12
+    far = div + 1.5e-9
     with pytest.raises(ValueError):
-        model.lock_time({"ref": ref, "div": late, "release": 0.0, "flags": [(1e-6, 1, 1, 0)]})
+        model.lock_time({"ref": ref, "div": far, "release": 0.0, "flags": [(1e-6, 1, 1, 0)]})
+    moving = div + np.linspace(0, 50e-12, div.size)
+    with pytest.raises(ValueError):
+        model.lock_time({"ref": ref, "div": moving, "release": 0.0, "flags": [(1e-6, 1, 1, 0)]})
+    offset = div + 200e-12
+    assert model.lock_time({"ref": ref, "div": offset, "release": 0.0, "flags": [(1e-6, 1, 1, 0)]}) == 1e-6
 
 
 def test_garbled_or_missing_run_files_fail(tmp_path):
@@ -281,3 +286,12 @@ def test_agreement_rejects_bad_responses():
         model.agreement(np.array([np.nan]), np.zeros(1), 200e-12)
     with pytest.raises(ValueError):
         model.agreement(np.zeros(3), np.zeros(3), -200e-12)
+
+
+def test_wide_delay():
+    t = np.linspace(0, 40e-9, 40001)
+    up = np.where((t % 10e-9) < 2.5e-9, 1.8, 0.0)
+    set_bar = np.where(((t % 10e-9) >= 1.1e-9) & ((t % 10e-9) < 2.6e-9), 0.0, 1.8)
+    assert model.wide_delay(t, up, set_bar, 0.9) == pytest.approx(1.1e-9, abs=2e-12)
+    with pytest.raises(ValueError):
+        model.wide_delay(t, up, np.full_like(t, 1.8), 0.9)

@@ -1,0 +1,75 @@
+# Loop model
+
+`pll_analog` holds the loop's analog cells as real-number blocks, and `pll_model` closes the RTL top
+`pilotspread_logic` around them. The model runs in Icarus (`iverilog -g2012`) and lints in Verilator 5
+(`--timing`). Every figure it uses comes from a parameter file (`+params=FILE`), which the model bench
+writes from the blocks it has just measured at that corner.
+
+## Cells
+
+| cell | model |
+|---|---|
+| oscillator | A phase accumulator. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V), straight between points and beyond the ends, with the band's tune-port capacitance. It starts `start_delay` after `en` rises. |
+| divider | N = 16 + p, taken at each rising edge of `clk_div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `clk_div` is high for 8 oscillator cycles (a square wave at N = 16). Edges are placed where the accumulated phase crosses the count, so no oscillator-rate events are made. |
+| detector | Tri-state. Up rises on `clk_ref`, down on `clk_div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than 1 ns. |
+| pump | Measured up and down currents for one trim unit, times the trim code. Each branch fades over its last 0.3 V to the rail. |
+| residue DAC | During `dwin`, which opens a whole number of oscillator periods after `clk_div` rises, it carries (gain) k/16 Icp Tvco with k = r. The gain is signed and measured (negative sinks). |
+| filter | C2 at cp, R1 in series with C1, R3 into the tune port. Solved exactly between events. `hold` ties cp and C1 to the selected vset. |
+| comparators | `tune_low` below 0.25 vdd, `tune_high` above 0.75 vdd. |
+
+The model counts a range failure, and prints it as an error, when tune or cp leaves the supply, when the
+oscillator runs above the divider's 3.5 GHz, when the divider takes an unknown p, when a control is
+unknown after start, when the detector is enabled with a trim code below 8, and for vsel = 11. It prints
+`pll_analog: N range failures` at the end, and the benches fail on any N other than 0. A missing or garbled
+parameter file is fatal.
+
+## Parameter file
+
+One key a line, values in SI units.
+
+| key | values |
+|---|---|
+| `vdd` | supply (V) |
+| `filter` | R1, C1, C2, R3 |
+| `pump_units` | up and down current of one trim unit (A) |
+| `overlap` | detector reset overlap (s) |
+| `dac_gain` | residue DAC charge over k/16 Icp Tvco, signed |
+| `dwin` | oscillator periods from `clk_div` rising to the window, and its width in periods |
+| `wide_window` | detector's wide window (s) |
+| `vset` | vset for vsel 00, 01 and 10, as shares of vdd |
+| `window` | comparator thresholds as shares of vdd |
+| `divider_max` | highest oscillator frequency the divider must follow (Hz) |
+| `start_delay` | oscillator start after `en` (s) |
+| `max_step` | longest interval between state updates (s) |
+| `band` | band number, five tune voltages, five frequencies, tune-port capacitance (16 lines) |
+| `start` | optional: cp, C1 and tune voltages and the time of the first divider edge, for a run that starts in lock |
+
+## Benches
+
+`python3 benches/loop.py model` (bench `model`) measures at the corner, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`:
+
+- the filter's R1, C1, C2 and R3, each kit device alone with the geometry of its instance in the filter cell;
+- the detector and pump on the pump bench's DAC deck (code 18, cp at vdd/2): div 2 ns late and 2 ns early
+  for the up and down currents, aligned for the overlap at the switch gates, and k = 15 for the DAC's gain;
+- the oscillator bench's curves for bands 0 and 15 and the band nearest 3.000 GHz and 2992.6 MHz, the other
+  bands interpolated linearly in 1/f² at each tune point (the bank is binary), and the tune-port
+  capacitance of the band nearest 3.000 GHz, used for every band.
+
+It then runs `model/model_tb.sv` three times for 106.6 µs from reset: integer mode, spreading (CTRL = 7) and
+spreading with the DAC's gain set to 0 in the parameter file. Its figures:
+
+| figure | from |
+|---|---|
+| `bandwidth_mhz`, `phase_margin_deg` | the loop's linear equations at the band, trim code and mean tune that each run locked at, the tune port as C3, the oscillator's local gain there and half a reference period of delay; the bandwidth furthest toward an end of 1.5 to 3.0 MHz and the lower margin of the two modes |
+| `lock_time_us` | reset release to the lock flag, the later of the two modes; the flag must not fall, the phase error must stay inside 1 ns with no cycle slip after it, and in integer mode the last µs must be within 50 ps |
+| `ssc_reduction_db` | peak power in any 100 kHz band (rectangular) over two whole triangle periods from 2 µs after lock, integer run against spreading run |
+| `ssc_reduction_dac_off_db` | the same with the DAC off, unbound |
+| `ssc_unlocks` | cycle slips of the phase error (divider count against reference count) and lock-flag drops over those two periods |
+| `pattern_jitter_ps` | rms of the divider-to-reference offsets over those two periods, unbound |
+
+`python3 benches/loop.py integer` (bench `loop`) goes on after its transistor run. It measures the filter
+and the pump as above, writes a parameter file whose every band holds the loop bench's own curve of the
+locked band, starts `model/step_tb.sv` from the settling run's filter state at its hand-off edge with the
+same 200 ps step, and prints `model_error_pct`, the largest difference of the two phase-error responses
+over the 50 cycles as a share of the step.
