@@ -349,7 +349,8 @@ Verification
 (``read_slang``, ``synth -top pilotspread_logic``, ``check -assert``) and runs the modulator's testbenches and
 ``tests/rtl/run_logic.sh``. That script is also the sign-off's command bench (``make logic-bench``). It builds
 the reset test and the logic bench in Icarus, runs them one group after another and prints
-``logic.unknown_outputs`` and ``logic.failures``. It exits non-zero when a simulation does not build or does
+``unknown_outputs`` and ``failures``, which the sign-off reads as ``logic.unknown_outputs`` and
+``logic.failures``. It exits non-zero when a simulation does not build or does
 not reach its summary line.
 
 The reset test (``tests/rtl/logic_reset_tb.sv``) checks every output bit every half reference period in
@@ -406,7 +407,7 @@ Results
 
 Figures from one run of ``make logic-bench`` (Icarus, the RTL as committed with this text and the model
 ``model/pll_analog.sv`` as committed at the same time, parameter files from ``tests/rtl/logic_params.py``).
-They come from the model, not from transistors. The run took 7.8 CPU minutes and printed
+They come from the model, not from transistors. The run took 7.8 CPU minutes and gave
 ``logic.unknown_outputs = 0`` and ``logic.failures = 8``. All eight failed checks are in listed misses.
 
 .. list-table::

@@ -48,7 +48,7 @@ logic-bench-check:
 	@sh tests/rtl/run_logic.sh > $(RTL_BUILD)/logic_bench.log; status=$$?; \
 	cat $(RTL_BUILD)/logic_bench.log; \
 	if [ $$status -ne 0 ] || ! tail -n 1 $(RTL_BUILD)/logic_bench.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$' \
-	   || ! grep -q '^logic.unknown_outputs = 0$$' $(RTL_BUILD)/logic_bench.log; then \
+	   || ! grep -q '^unknown_outputs = 0$$' $(RTL_BUILD)/logic_bench.log; then \
 	  echo "logic bench failed"; exit 1; \
 	fi
 

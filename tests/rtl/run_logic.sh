@@ -1,10 +1,10 @@
 #!/bin/sh
 # Logic bench and reset test: builds both in Icarus, runs every case group one after another,
-# and prints logic.failures and logic.unknown_outputs. Exits non-zero only when a simulation
-# fails to build or to run to its summary line.
+# and prints failures and unknown_outputs (the sign-off names them after the bench, logic.*).
+# Exits non-zero only when a simulation fails to build or to run to its summary line.
 #
 # A case named in tests/rtl/logic_misses.txt (run, case, reason) is a listed miss: it still counts in
-# logic.failures, but not in the closing "N passed, M failed" line that make test checks.
+# failures, but not in the closing "N passed, M failed" line that make test checks.
 
 set -u
 cd "$(dirname "$0")/../.." || exit 2
@@ -33,7 +33,7 @@ summary() {
 # Reset test
 "$VVP" -N "$BUILD/logic_reset_tb.vvp" > "$BUILD/logic_reset.log" 2>&1
 status=$?
-cat "$BUILD/logic_reset.log"
+sed 's/^/reset: /' "$BUILD/logic_reset.log"
 if [ $status -ne 0 ] && ! summary "$BUILD/logic_reset.log" > /dev/null; then
   echo "logic bench: the reset test did not run to its end"
   exit 1
@@ -79,7 +79,8 @@ for run in "corner_tt corner logic_tt" "corner_ss corner logic_ss" "corner_ff co
   done
 done
 
-echo "logic.unknown_outputs = $unknown"
-echo "logic.failures = $failures"
-echo "logic bench: $(( ($(date +%s) - started) )) s of simulation"
+echo "unknown_outputs = $unknown"
+echo "failures = $failures"
+echo "logic bench: $(( ($(date +%s) - started) )) s, CPU time of the shell and of the simulations:"
+times
 echo "$passed passed, $((unlisted + reset_failed)) failed"
