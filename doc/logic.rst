@@ -157,7 +157,7 @@ Registers
      - GAIN
      - 15:0
      - 0
-     - last gain count difference, high minus low
+     - last gain count difference, high minus low, in 1/96 of a count
 
 A write is refused whole, and bad setting is set, when it would leave the ratio range 29.5 to 30.3 that the
 bands guarantee, set M to zero, or set a trim override below 8. The ratio check is made on the combination
@@ -267,11 +267,21 @@ Pump trim
 ---------
 
 The filter is held at 0.33 vdd and then at 0.67 vdd. After 80 cycles of settling each time, both edges of
-div are counted at N = 16 over 384 reference cycles. The difference of the two counts is the gain. One count
-is 8 oscillator periods in 3.84 us over a step of 0.34 x 1.8 V, about 3.40 MHz/V. The trim picks the code c
-from 8 to 31 that minimises
+div are counted at N = 16 over 384 reference cycles. One count is 8 oscillator periods in 3.84 us over a step
+of 0.34 x 1.8 V, about 3.40 MHz/V, so at 60 MHz/V the two counts differ by only 17.6. A plain count of edges
+in a fixed span is off by up to one edge depending on where the window falls against div, and the difference
+of two such counts by up to two, 11 % at 60 MHz/V.
 
-    | c x difference - 503.386 |
+The trim therefore averages within the window. The sampled both-edge count enters a sum at every cycle, with
+a minus sign in the first half of the window and a plus sign in the second, so the sum holds the counts over
+the 192 spans of 192 cycles that start at each cycle of the first half. The spans start at 192 different
+phases of div and their errors average out. The difference of the two sums is 96 times the gain count, and
+GAIN holds it. For example, at tt in band 6 the model's secant gives 37.13 counts and the logic bench read a
+GAIN of 3554, that is 37.02.
+
+The trim picks the code c from 8 to 31 that minimises
+
+    | c x GAIN - 96 x 503.386 |
 
 which is the code whose current (33 uA a unit) times the counted gain gives 2.1 MHz through R1 = 7 kohm at
 N = 30. The search runs over the codes one a cycle and keeps the lower code on a tie. It is the rule of
@@ -279,11 +289,10 @@ N = 30. The search runs over the codes one a cycle and keeps the lower code on a
 pump's unit current follows vdd through its vdd/R reference, so the product of current and counted gain does
 not depend on the supply. A difference of zero or less, or a window without a divider edge, ends in cal_fail.
 
-Each count is the difference of the running counts sampled at two reference edges exactly 384 cycles apart,
-so it is off from the ideal by less than one edge, and the difference by less than two. At 60 MHz/V and
-1.8 V the ideal difference is 17.6, so the worst case is 11 %, not the 6 % of the bandwidth budget, which
-assumed one edge on the difference. A window can open only at a reference edge, so opening it on a divider
-edge does not fix its phase. The logic bench reports the count error at 60 MHz/V over eight start phases.
+The averaging needs the spans to start at different phases. Where a counted frequency puts a whole number of
+div edges in a reference period (3.2 GHz) every span has the same phase, and that count keeps an error of up
+to one edge, 5.7 % of the difference at 60 MHz/V. Near the target the worst is 3.000 GHz, where the spans
+take four phases and leave a quarter of an edge.
 
 Counting across the clocks
 --------------------------
@@ -295,7 +304,8 @@ takes each count through two flops on ``clk_ref`` and decodes it. Since one bit 
 taken during a change reads either the old or the new value.
 
 ``count_window`` serves both the search and the trim. After its start it waits for the sampled count to move,
-which shows a divider edge, and then opens the window on that reference edge. If nothing moves within two
+which shows a divider edge, and then opens the window on that reference edge. It gives the plain count of
+the window for the search and the sum over half-window spans for the trim. If nothing moves within two
 windows (256 or 768 cycles) it reports a missing count, read as zero, and the search or the trim fails.
 
 Lock detection

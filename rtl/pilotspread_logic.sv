@@ -107,6 +107,7 @@ module pilotspread_logic (
   logic        search_window, trim_window;
   logic        window_done, window_missing;
   logic [12:0] window_count;
+  logic [20:0] window_sum;
   logic [1:0]  trim_vsel;
 
   count_window #(.WIDTH(WIDTH)) count_window (
@@ -119,7 +120,8 @@ module pilotspread_logic (
       .fall_count(fall_count),
       .done      (window_done),
       .missing   (window_missing),
-      .count     (window_count)
+      .count     (window_count),
+      .sum       (window_sum)
   );
 
   // Band search
@@ -156,7 +158,7 @@ module pilotspread_logic (
       .window_start  (trim_window),
       .window_done   (window_done),
       .window_missing(window_missing),
-      .window_count  (window_count),
+      .window_sum    (window_sum),
       .vsel          (trim_vsel),
       .code          (trim_code),
       .gain          (gain),

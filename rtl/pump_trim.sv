@@ -2,10 +2,12 @@
 
 // Pump trim from the counted oscillator gain. Tune is held at 0.33 vdd and then at
 // 0.67 vdd, and after each step settles both edges of div (N = 16) are counted over 384
-// reference cycles. The difference is the gain: one count is 8 oscillator periods in
-// 3.84 us over a 0.34 x 1.8 V step, about 3.40 MHz/V. The code c from 8 to 31 that
-// minimises |c x difference - 503.386| sets 33 uA x c x 7 kohm x gain / (2 pi 30) nearest
-// to 2.1 MHz, and the search runs over the codes one a cycle, keeping the lower on a tie.
+// reference cycles, as the sum of the counts over the 192 spans of 192 cycles that start
+// in the first half of the window. The difference of the two sums is 96 times the gain
+// count, in which one count is 8 oscillator periods in 3.84 us over 0.34 x 1.8 V, about
+// 3.40 MHz/V. The code c from 8 to 31 that minimises |c x difference - 96 x 503.386|
+// sets 33 uA x c x 7 kohm x gain / (2 pi 30) nearest to 2.1 MHz, keeping the lower code
+// on a tie, and the search runs over the codes one a cycle.
 
 module pump_trim (
     input  logic        clk_ref,
@@ -14,7 +16,7 @@ module pump_trim (
     output logic        window_start,
     input  logic        window_done,
     input  logic        window_missing,
-    input  logic [12:0] window_count,
+    input  logic [20:0] window_sum,
     output logic [1:0]  vsel,
     output logic [4:0]  code,
     output logic [15:0] gain,
@@ -24,8 +26,8 @@ module pump_trim (
 
   localparam int SETTLE_CYCLES = 80;
 
-  // 503.386 x 256
-  localparam logic [24:0] PRODUCT_TARGET = 25'd128867;
+  // 96 x 503.386 x 256
+  localparam logic [31:0] PRODUCT_TARGET = 32'd12371213;
 
   localparam logic [1:0] VSEL_MIDDLE = 2'b00;
   localparam logic [1:0] VSEL_LOW    = 2'b01;
@@ -35,21 +37,24 @@ module pump_trim (
 
   state_t      state;
   logic [6:0]  settle_timer;
-  logic [12:0] low_count;
+  logic [20:0] low_sum;
+  logic [21:0] difference;
   logic [4:0]  trial;
-  logic [24:0] best_error;
+  logic [31:0] best_error;
 
-  // Error of the trial code, in 1/256 of a count
-  logic [24:0] product, error;
+  assign difference = {window_sum[20], window_sum} - {low_sum[20], low_sum};
 
-  assign product = 25'(trial * gain[11:0]) << 8;
+  // Error of the trial code, in 1/256 of a sum
+  logic [31:0] product, error;
+
+  assign product = 32'(trial * gain[15:0]) << 8;
   assign error   = product > PRODUCT_TARGET ? product - PRODUCT_TARGET : PRODUCT_TARGET - product;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
       settle_timer <= '0;
-      low_count    <= '0;
+      low_sum      <= '0;
       trial        <= '0;
       best_error   <= '0;
       vsel         <= VSEL_MIDDLE;
@@ -91,12 +96,12 @@ module pump_trim (
             state        <= SETTLE;
             settle_timer <= '0;
             vsel         <= VSEL_HIGH;
-            low_count    <= window_count;
+            low_sum      <= window_sum;
           end else if (window_done) begin
             vsel <= VSEL_MIDDLE;
-            gain <= 16'(signed'({3'b000, window_count}) - signed'({3'b000, low_count}));
-            // A gain that is not positive, or too large for the search, is no count
-            if (window_count <= low_count || window_count - low_count > 13'd4095) begin
+            gain <= difference[15:0];
+            // A gain that is not positive, or too large for the register, is no count
+            if (difference[21] || difference == '0 || difference > 22'd32767) begin
               state <= IDLE;
               fail  <= 1'b1;
               done  <= 1'b1;

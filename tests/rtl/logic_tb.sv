@@ -153,7 +153,8 @@ module logic_tb;
     return code;
   endfunction
 
-  function automatic real counted_gain(input int difference);
+  // GAIN holds 96 times the difference of the two both-edge counts over 384 cycles
+  function automatic real counted_gain(input real difference);
     return difference * 8.0 / (3.84e-6 * 0.34 * 1.8);
   endfunction
 
@@ -179,7 +180,8 @@ module logic_tb;
                            output real lock_us);
     bit came, fractional_mode, spread_mode;
     real target_hz, best_hz, chosen_hz, ideal_difference, ratio, low_ratio, high_ratio, bandwidth;
-    int difference, expected_code;
+    real difference;
+    int expected_code;
     time started;
     logic [15:0] value;
 
@@ -207,13 +209,13 @@ module logic_tb;
 
     // Trim: the rule on the counted gain, and the count within one a window
     read_register(GAIN, value);
-    difference = $signed(value);
+    difference = $signed(value) / 96.0;
     expected_code = trim_rule(counted_gain(difference));
     check(!control[5] && trim == expected_code || control[5],
-          $sformatf("%s: trim %0d for a gain count of %0d, rule gives %0d", what, trim, difference, expected_code));
+          $sformatf("%s: trim %0d for a gain count of %.3f, rule gives %0d", what, trim, difference, expected_code));
     ideal_difference = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
     check(control[5] || $abs(difference - ideal_difference) < 2.0,
-          $sformatf("%s: gain count %0d against %.2f", what, difference, ideal_difference));
+          $sformatf("%s: gain count %.3f against %.2f", what, difference, ideal_difference));
     bandwidth = trim * 0.5 * (analog.up_unit + analog.down_unit) * analog.r1 * secant_gain(band) /
                 (2.0 * 3.141592653589793 * 30);
 
@@ -225,7 +227,7 @@ module logic_tb;
     check(ratio > low_ratio - 0.005 && ratio < high_ratio + 0.005,
           $sformatf("%s: locked ratio %.5f, expected %.5f to %.5f", what, ratio, low_ratio, high_ratio));
     check(lock === 1'b1, $sformatf("%s: still locked after 10 us", what));
-    $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %0d (%.2f), trim %0d, bandwidth %.2f MHz, ratio %.5f",
+    $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %.3f (%.3f), trim %0d, bandwidth %.2f MHz, ratio %.5f",
              what, lock_us, band, (chosen_hz - target_hz) / 1e6, difference, ideal_difference, trim,
              bandwidth / 1e6, ratio);
   endtask
@@ -573,10 +575,10 @@ module logic_tb;
       calibrate(ENABLE, 1008, $sformatf("60 MHz/V, start %.2f ns later", phase * 0.67), lock_us);
       read_register(GAIN, value);
       ideal = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
-      error = ($signed(value) - ideal) / ideal;
+      error = ($signed(value) / 96.0 - ideal) / ideal;
       if ($abs(error) > $abs(worst)) worst = error;
-      check($abs(error) <= 0.06, $sformatf("gain count %0d against %.2f, %.1f %% off, budget 6 %%",
-                                           $signed(value), ideal, 100.0 * error));
+      check($abs(error) <= 0.06, $sformatf("gain count %.3f against %.3f, %.1f %% off, budget 6 %%",
+                                           $signed(value) / 96.0, ideal, 100.0 * error));
       end_case();
     end
     $display("gain count at 60 MHz/V: worst error %.1f %%", 100.0 * worst);
