@@ -4,10 +4,10 @@
 The oscillator's 16 bands are a straight band plan between the ends that the last sign-off run's
 vco bench gave (band 15 at 0.4 V, band 0 at vdd - 0.4 V), with the secant gain from 0.33 to 0.67 vdd
 running linearly from band 0 to band 15 and 0.9 of it on the outer segments. Filter, pump, DAC and
-comparator figures are the block notes' figures at each corner. The detector's reset overlap and its
-wide window are both chains of kit gates, and only the tt figures are measured, so both are scaled
-together at ss (1.3) and ff (0.76). The model reads no comments, so the files carry none: run this
-script to remake them.
+comparator figures are the block notes' figures at each corner. The detector's wide window at ss and ff
+and its overlap at ss are the model bench's measurements (doc/notes/model-wide-window.md), and the
+overlap at ff is the tt figure scaled by 0.76. The model reads no comments, so the files carry none: run
+this script to remake them.
 """
 
 import os
@@ -22,10 +22,10 @@ OUTER_GAIN = 0.9
 CORNERS = {
     "tt": (1.80, 2.749e9, 3.204e9, 142e6, 103e6, 0.547e-12, 1.00, 1.00, 33.6e-6, 33.8e-6, 461e-12, 1.11, 5.0e9,
            1.05e-9),
-    "ss": (1.71, 2.620e9, 3.055e9, 118e6, 85e6, 0.424e-12, 1.20, 1.12, 26.6e-6, 26.8e-6, 600e-12, 1.47, 4.9e9,
-           1.37e-9),
+    "ss": (1.71, 2.620e9, 3.055e9, 118e6, 85e6, 0.424e-12, 1.20, 1.12, 26.6e-6, 26.8e-6, 701e-12, 1.47, 4.9e9,
+           1.923e-9),
     "ff": (1.89, 2.896e9, 3.357e9, 148e6, 111e6, 0.679e-12, 0.836, 0.884, 42.2e-6, 42.4e-6, 350e-12, 0.83, 5.0e9,
-           0.80e-9),
+           0.953e-9),
 }
 
 # variants on the tt figures: (name, frequency shift of every band in Hz, secant gain of every band or None)
