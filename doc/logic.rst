@@ -410,15 +410,16 @@ spreading) over the 1024 reference cycles after lock.
      - a target no band reaches, in integer mode and with spreading, ending in cal_fail
    * - phase
      - tt at 60 MHz/V in every band
-     - gain count at eight start phases of the oscillator, against the 6 % of the budget
+     - gain count at eight start phases of the oscillator, against the 6 % of the bandwidth budget
 
 Results
 -------
 
-Figures from one run of ``make logic-bench`` (Icarus, the RTL as committed with this text and the model
-``model/pll_analog.sv`` as committed at the same time, parameter files from ``tests/rtl/logic_params.py``).
-They come from the model, not from transistors. The run took 7.8 CPU minutes and gave
-``logic.unknown_outputs = 0`` and ``logic.failures = 8``. All eight failed checks are in listed misses.
+Figures from the run of ``make logic-bench`` inside ``make test`` (Icarus, the RTL as committed with this
+text, the model ``model/pll_analog.sv`` as committed at the same time, parameter files from
+``tests/rtl/logic_params.py``). They come from the model, not from transistors. The bench took 7.2 CPU
+minutes and gave ``logic.unknown_outputs = 0`` and ``logic.failures = 6``. All six failed checks are in
+listed misses, so ``make test`` passed.
 
 .. list-table::
    :header-rows: 1
@@ -428,18 +429,17 @@ They come from the model, not from transistors. The run took 7.8 CPU minutes and
    * - reset test
      - 11 checks passed, no unknown output bit
    * - corner, tt
-     - integer: lock 20.3 us after the CTRL write, band 6 (0.9 MHz from the target), gain count 37 (model
-       37.13), trim 14, 2.21 MHz on the model's secant. Spreading: lock 21.4 us, mean ratio 29.924.
+     - integer: lock 20.3 us after the CTRL write, band 6 (0.9 MHz from the target), gain count 37.02
+       (model 37.13), trim 14, 2.21 MHz on the model's secant. Spreading: lock 21.4 us, mean ratio 29.924.
        Fractional F = 1008: no lock, listed
    * - corner, ss
-     - integer, spreading and fractional F = 1008 lock in 19.5 to 20.3 us, band 0 or 1, trim 15 or 16,
-       2.11 to 2.20 MHz
+     - integer, spreading and fractional F = 1008 lock in 19.5 to 20.3 us, band 0 or 1, gain counts within
+       0.04 of the model, trim 15 or 16, 2.11 to 2.20 MHz
    * - corner, ff
-     - integer and spreading lock in 20.6 and 22.9 us, band 13, trim 14, 2.13 MHz. Fractional F = 1008: no
-       lock, listed
+     - integer, spreading and fractional F = 1008 lock in 19.8 to 20.6 us, band 13, trim 14, 2.13 MHz
    * - settings
      - every refusal and its accepted neighbour as expected with the loop held in lock, F = 512 and F = 632
-       lock at ratios 29.501 and 29.568, the sweep from F = 768 to 978 locks in bands 7 and 6 within 11.2 MHz
+       lock at ratios 29.501 and 29.567, the sweep from F = 768 to 978 locks in bands 7 and 6 within 11.2 MHz
        of the target, F = 1008 does not lock (listed), overrides taken
    * - stops
      - cal_fail 3.2 us after div stopped in the band search and 2.7 us after it stopped in a gain window, lock
@@ -455,11 +455,12 @@ They come from the model, not from transistors. The run took 7.8 CPU minutes and
      - cal_fail in integer mode (band 0, final count 230 against 240) and with spreading, loop parked, no
        retry
    * - phase
-     - gain counts 16 to 18 against 17.63, worst -9.2 % (listed), trim 28 to 31, 2.10 to 2.33 MHz. The
-       model's range check counted cp below ground in acquisition (listed)
+     - gain counts 17.57 to 17.62 against 17.63 at all eight start phases, worst -0.3 %, trim 29, 2.18 MHz.
+       The model's range check counted cp below ground in acquisition (listed)
 
-The fractional cases at F = 1008 and the skew cases fail in the model because its residue DAC sources its
-charge where the pump's sinks it. A copy of the model with that current reversed locked all three modes at tt
-and ff and held lock at all five skews, in runs outside the bench. The gain count error is a shortfall of the
-logic against the bandwidth budget. Both are in ``doc/notes``, and ``tests/rtl/logic_misses.txt`` lists every
-missed case with its reason.
+Over every calibration of the run the gain count was within 0.21 of the model's secant.
+
+The fractional case at F = 1008 at tt and the skew cases fail in the model because its residue DAC sources
+its charge where the pump's sinks it. A copy of the model with that current reversed locked all three modes
+at tt and ff and held lock at all five skews, in runs outside the bench. ``doc/notes/logic-fractional-lock.md``
+has the details, and ``tests/rtl/logic_misses.txt`` lists every missed case with its reason.
