@@ -462,5 +462,6 @@ Over every calibration of the run the gain count was within 0.21 of the model's 
 
 The fractional case at F = 1008 at tt and the skew cases fail in the model because its residue DAC sources
 its charge where the pump's sinks it. A copy of the model with that current reversed locked all three modes
-at tt and ff and held lock at all five skews, in runs outside the bench. ``doc/notes/logic-fractional-lock.md``
+at tt and ff and held lock at all five skews, in runs outside the bench with the logic as it was before the
+gain count was averaged. ``doc/notes/logic-fractional-lock.md``
 has the details, and ``tests/rtl/logic_misses.txt`` lists every missed case with its reason.
