@@ -1,0 +1,82 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+import model  # noqa: E402
+
+TUNES = [0.4, 0.594, 0.9, 1.206, 1.4]
+
+
+def parameters(up=33e-6, down=30e-6, overlap=200e-12, start=None):
+    parts = {"r1": 7e3, "c1": 48e-12, "c2": 1.5e-12, "r3": 4e3}
+    pumped = {"up_unit": up, "down_unit": down, "overlap": overlap, "dac_gain": -1.0, "wide_window": 1e-9}
+    table = {band: [3.2e9 - band * 30e6 + 100e6 * (t - 0.9) for t in TUNES] for band in range(16)}
+    ports = {band: 0.5e-12 for band in range(16)}
+    return model.parameter_text(1.8, parts, pumped, TUNES, table, ports, start=start)
+
+
+@pytest.fixture(scope="module")
+def step_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("step")
+    binary = folder / "step.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", str(binary),
+                    os.path.join(ROOT, "model", "step_tb.sv"), os.path.join(ROOT, "model", "pll_analog.sv")],
+                   check=True)
+    return folder, binary
+
+
+def run(step_bench, text, reference_ns=5.0, stop_ns=3000.0):
+    folder, binary = step_bench
+    params = folder / "params.txt"
+    params.write_text(text)
+    trace = folder / "trace.txt"
+    result = subprocess.run(["vvp", "-N", str(binary), f"+params={params}", f"+trace={trace}", "+band=7",
+                             "+trim=18", f"+ref_ns={reference_ns}", f"+stop_ns={stop_ns}"],
+                            capture_output=True, text=True)
+    return result, trace
+
+
+def offsets(trace):
+    ref, div = [], []
+    for line in trace.read_text().splitlines():
+        words = line.split()
+        (ref if words[0] == "R" else div).append(float(words[1]))
+    return measure.edge_offsets(np.array(ref), np.array(div))
+
+
+def test_static_offset_is_the_charge_balance(step_bench):
+    # Down 10 % weaker than up: div must lead by overlap x (up - down) / down, 20 ps.
+    result, trace = run(step_bench, parameters(start=(1.0, 1.0, 1.0, 5e-9)))
+    assert result.returncode == 0 and "0 range failures" in result.stdout
+    assert np.mean(offsets(trace)[-20:]) == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+def test_swapped_mismatch_swaps_the_offset(step_bench):
+    # Up 10 % weaker than down: div must lag by overlap x (down - up) / up, 20 ps.
+    result, trace = run(step_bench, parameters(up=30e-6, down=33e-6, start=(1.0, 1.0, 1.0, 5e-9)))
+    assert result.returncode == 0
+    assert np.mean(offsets(trace)[-20:]) == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_step_is_corrected(step_bench):
+    result, trace = run(step_bench, parameters(up=33e-6, down=33e-6, start=(1.0, 1.0, 1.0, 5e-9)),
+                        reference_ns=5.2, stop_ns=1000.0)
+    found = offsets(trace)
+    assert found[0] == pytest.approx(-200e-12, abs=1e-12)
+    assert abs(found[-1]) < 20e-12
+
+
+def test_garbled_or_missing_parameters_are_fatal(step_bench):
+    text = parameters(start=(1.0, 1.0, 1.0, 5e-9))
+    result, _ = run(step_bench, text.replace("overlap ", "overlap x"), stop_ns=50.0)
+    assert "FATAL" in result.stdout + result.stderr
+    missing = "\n".join(line for line in text.splitlines() if not line.startswith("band 3 ")) + "\n"
+    result, _ = run(step_bench, missing, stop_ns=50.0)
+    assert "FATAL" in result.stdout + result.stderr
