@@ -73,3 +73,27 @@ and the pump as above, writes a parameter file whose every band holds the loop b
 locked band, starts `model/step_tb.sv` from the settling run's filter state at its hand-off edge with the
 same 200 ps step, and prints `model_error_pct`, the largest difference of the two phase-error responses
 over the 50 cycles as a share of the step.
+
+## Results
+
+From `signoff sim signoff/pilotspread.toml model --corner X -j 1`, one corner at a time, on the schematic
+with estimated wire loads (model figures, parameters measured on transistors at that corner).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth after trim (MHz) | 1.5 to 3.0 | 1.973 | 1.859 | 1.810 |
+| phase margin (deg) | ≥ 55 | 61.7 | 63.4 | 58.5 |
+| lock time (µs) | ≤ 30 | 20.7 | 20.1 | 20.9 |
+| spectral reduction (dB) | ≥ 15 | 16.74 | 16.65 | 16.71 |
+| spectral reduction, DAC off (dB) | unbound | 8.89 | 9.52 | 9.31 |
+| slips and lock drops, two triangle periods | 0 | 0 | 0 | 0 |
+| pattern jitter (ps rms) | unbound | 96.5 | 96.3 | 97.3 |
+| static offset, integer mode (ps) | unbound | -32.8 | -60.6 | -15.4 |
+| band and trim code, integer mode | | 5, 14 | 1, 16 | 12, 14 |
+| DAC gain at k = 15 | | -1.03 | -1.37 | -0.77 |
+| detector overlap, wide window (ps) | | 522, 1319 | 701, 1923 | 391, 953 |
+| CPU minutes | | 6.6 | 6.3 | 6.6 |
+
+The planted fault `tests/faults/model_pump_unit_halved.patch`, run the same way at tt on a patched copy, gave
+18.3 and 16.4 µA a code step and a bandwidth of 1.148 MHz (phase margin 59.0°). The integrated jitter is not
+given yet, because the noise budget is not on this branch.
