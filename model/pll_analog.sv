@@ -218,16 +218,17 @@ module pll_analog (
   endfunction
 
   // Pump and DAC current into cp. The sources leave saturation near the rails, so each
-  // branch fades over its last 0.3 V.
+  // branch and the DAC fade over their last 0.3 V.
   function automatic real pump_current(input real volts);
-    real current, unit;
+    real current, unit, dac;
     current = 0.0;
     if (!en_q) return 0.0;
     if (up) current += trim_q * up_unit * fade((vdd - volts) / 0.3);
     if (dn) current -= trim_q * down_unit * fade(volts / 0.3);
     if (dwin && !((^r_q) === 1'bx)) begin
       unit = 0.5 * (up_unit + down_unit);
-      current += dac_gain * (r_q / 16.0) * trim_q * unit / dwin_periods;
+      dac = dac_gain * (r_q / 16.0) * trim_q * unit / dwin_periods;
+      current += dac * (dac < 0 ? fade(volts / 0.3) : fade((vdd - volts) / 0.3));
     end
     return current;
   endfunction
@@ -358,19 +359,28 @@ module pll_analog (
     last_time = stop;
   endtask
 
-  // A pump branch fading at a rail is taken in short steps, because the fade is held over each one.
-  function automatic real railed_step();
-    if ((up && vcp > vdd - 0.35) || (dn && vcp < 0.35)) return 20e-12;
-    return max_step;
+  // Near a rail the pump fades, and the fade is held over each step, so a step that starts or
+  // would end there while a source is on is cut to 20 ps.
+  function automatic logic fading(input real volts);
+    return volts < 0.3 || volts > vdd - 0.3;
   endfunction
 
   task automatic advance();
-    real now;
+    real now, h, cp_v, cz_v, tune_v, area;
     if (!ready) return;
     now = $realtime * 1e-9;
     if (en_q && last_time < running_since && running_since < now) step_to(running_since);
-    while (now - last_time > railed_step()) step_to(last_time + railed_step());
-    step_to(now);
+    while (now - last_time > 1e-18) begin
+      h = now - last_time;
+      if (h > max_step) h = max_step;
+      if ((up || dn || dwin) && h > 20e-12) begin
+        cp_v = vcp; cz_v = vcz; tune_v = vtune;
+        if (modes_band != int'(band_q)) find_modes();
+        propagate(h, pump_current(vcp), cp_v, cz_v, tune_v, area);
+        if (fading(vcp) || fading(cp_v)) h = 20e-12;
+      end
+      step_to(h == now - last_time ? now : last_time + h);
+    end
     tune_low = vtune < window_low * vdd;
     tune_high = vtune > window_high * vdd;
 
