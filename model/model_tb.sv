@@ -41,12 +41,19 @@ module model_tb;
     #1 data = bus_rdata;
   endtask
 
+  // Inside a product $realtime came out in whole time units in a Verilator build.
+  function automatic real seconds();
+    real now;
+    now = $realtime;
+    return now * 1e-9;
+  endfunction
+
   int events;
   string mode, path;
   real stop_us;
 
   always @(lock or cal_done or cal_fail)
-    if (events != 0) $fdisplay(events, "F %.15e %0d %0d %0d", $realtime * 1e-9, lock, cal_done, cal_fail);
+    if (events != 0) $fdisplay(events, "F %.15e %0d %0d %0d", seconds(), lock, cal_done, cal_fail);
 
   initial begin : run
     logic [15:0] value;
@@ -61,7 +68,7 @@ module model_tb;
     #1 rst_n = 1'b0;
     #(RELEASE_NS - 1.0);
     rst_n = 1'b1;
-    $fdisplay(events, "X %.15e", $realtime * 1e-9);
+    $fdisplay(events, "X %.15e", seconds());
     write_register(3'd0, mode == "spread" ? 16'h0007 : 16'h0001);
 
     #(stop_us * 1000.0 - (RELEASE_NS + 20.0));
@@ -69,7 +76,7 @@ module model_tb;
       read_register(address[2:0], value);
       $fdisplay(events, "G %0d %0d", address, value);
     end
-    $fdisplay(events, "E %.15e", $realtime * 1e-9);
+    $fdisplay(events, "E %.15e", seconds());
     $fclose(events);
     $finish;
   end

@@ -187,6 +187,13 @@ module pll_analog (
     end
   end
 
+  // Inside a product $realtime came out in whole time units in a Verilator build, so it is read alone first.
+  function automatic real seconds();
+    real now;
+    now = $realtime;
+    return now * 1e-9;
+  endfunction
+
   // Oscillator frequency from the band's table, straight lines beyond its ends
   function automatic int segment(input real volts);
     int k;
@@ -368,7 +375,7 @@ module pll_analog (
   task automatic advance();
     real now, h, cp_v, cz_v, tune_v, area;
     if (!ready) return;
-    now = $realtime * 1e-9;
+    now = seconds();
     if (en_q && last_time < running_since && running_since < now) step_to(running_since);
     while (now - last_time > 1e-18) begin
       h = now - last_time;
@@ -404,7 +411,7 @@ module pll_analog (
     vcp = start_given ? start_cp : vset();
     vcz = start_given ? start_cz : vcp;
     vtune = start_given ? start_tune : vcp;
-    last_time = $realtime * 1e-9;
+    last_time = seconds();
     total_cycles = 0.0;
     running_since = start_given ? last_time : last_time + start_delay;
     modulus = 16 + (((^p) === 1'bx) ? 0 : int'(p));
