@@ -94,6 +94,14 @@ with estimated wire loads (model figures, parameters measured on transistors at 
 | detector overlap, wide window (ps) | | 522, 1319 | 701, 1923 | 391, 953 |
 | CPU minutes | | 6.6 | 6.3 | 6.6 |
 
+These runs came before two later changes to `pll_analog` (the fade at the rails within each update, and
+reading the time alone for Verilator). The model's runs were repeated by hand with the parameter files of
+those runs: at tt the spreading run, at ss and ff all three, and they gave the same lock times, reductions,
+bands, codes and locked tune voltages.
+
+The model also builds in Verilator 5 (`--binary --timing`). There `step_tb` gave the same trace as Icarus,
+and `model_tb` in spreading mode locked at 20.8 µs with the same band and code, about 50 times faster.
+
 The planted fault `tests/faults/model_pump_unit_halved.patch`, run the same way at tt on a patched copy, gave
 18.3 and 16.4 µA a code step and a bandwidth of 1.148 MHz (phase margin 59.0°). The integrated jitter is not
 given yet, because the noise budget is not on this branch.
