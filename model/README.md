@@ -100,7 +100,7 @@ those runs: at tt the spreading run, at ss and ff all three, and they gave the s
 bands, codes and locked tune voltages.
 
 The model also builds in Verilator 5 (`--binary --timing`). There `step_tb` gave the same trace as Icarus,
-and `model_tb` in spreading mode locked at 20.8 µs with the same band and code, about 50 times faster.
+and `model_tb` in spreading mode locked 20.7 µs after release with the same band and code, about ten times faster than in Icarus.
 
 The planted fault `tests/faults/model_pump_unit_halved.patch`, run the same way at tt on a patched copy, gave
 18.3 and 16.4 µA a code step and a bandwidth of 1.148 MHz (phase margin 59.0°). The integrated jitter is not
