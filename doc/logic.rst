@@ -415,11 +415,10 @@ spreading) over the 1024 reference cycles after lock.
 Results
 -------
 
-Figures from the run of ``make logic-bench`` inside ``make test`` (Icarus, the RTL as committed with this
-text, the model ``model/pll_analog.sv`` as committed at the same time, parameter files from
-``tests/rtl/logic_params.py``). They come from the model, not from transistors. The bench took 7.2 CPU
-minutes and gave ``logic.unknown_outputs = 0`` and ``logic.failures = 6``. All six failed checks are in
-listed misses, so ``make test`` passed.
+Figures from one run of ``make logic-bench`` (Icarus, the RTL and the bench as committed with this text, the
+model ``model/pll_analog.sv`` as committed at the same time, parameter files from
+``tests/rtl/logic_params.py``). They come from the model, not from transistors. The bench took 8.0 CPU
+minutes and gave ``logic.unknown_outputs = 0`` and ``logic.failures = 0``, 331 checks in all.
 
 .. list-table::
    :header-rows: 1
@@ -429,39 +428,31 @@ listed misses, so ``make test`` passed.
    * - reset test
      - 11 checks passed, no unknown output bit
    * - corner, tt
-     - integer: lock 20.3 us after the CTRL write, band 6 (0.9 MHz from the target), gain count 37.02
-       (model 37.13), trim 14, 2.21 MHz on the model's secant. Spreading: lock 21.4 us, mean ratio 29.924.
-       Fractional F = 1008: no lock, listed
+     - integer, spreading and fractional F = 1008 lock 19.9 to 20.6 us after the CTRL write, band 6 (0.9, 8.3
+       and 2.4 MHz from the three targets), gain count 37.06 to 37.21 against the model's 37.13, trim 14,
+       2.21 MHz on the model's secant
    * - corner, ss
-     - integer, spreading and fractional F = 1008 lock in 19.5 to 20.3 us, band 0 or 1, gain counts within
-       0.04 of the model, trim 15 or 16, 2.11 to 2.20 MHz
+     - the three modes lock in 19.6 to 20.3 us, band 0 or 1, gain counts within 0.04 of the model, trim 15 or
+       16, 2.11 to 2.20 MHz
    * - corner, ff
-     - integer, spreading and fractional F = 1008 lock in 19.8 to 20.6 us, band 13, trim 14, 2.13 MHz
+     - the three modes lock in 20.0 to 20.5 us, band 13, trim 14, 2.13 MHz
    * - settings
      - every refusal and its accepted neighbour as expected with the loop held in lock, F = 512 and F = 632
-       lock at ratios 29.501 and 29.567, the sweep from F = 768 to 978 locks in bands 7 and 6 within 11.2 MHz
-       of the target, F = 1008 does not lock (listed), overrides taken
+       lock at ratios 29.500 and 29.564, the sweep from F = 768 to 1008 locks in bands 7 and 6 within 11.2 MHz
+       of the target, overrides taken
    * - stops
      - cal_fail 3.2 us after div stopped in the band search and 2.7 us after it stopped in a gain window, lock
        dropped within 10 cycles of a stop in lock, cal_fail and p = 0000 after a reset without div, and lock
        again after every restart
    * - skew
-     - lock lost once by wide cycles at -1, 0 and +0.5 ns (listed), held at -0.5 and +1 ns, never lost by
-       the Gray count
+     - lock held over a whole triangle period at -1, -0.5, 0, 0.5 and 1 ns with 100 ps of jitter
    * - drift
      - 80 MHz of shift re-banded from 6 to 9 and locked inside the window, the railed loop never locked and
-       ended in cal_fail, the slipping loop lost lock
+       ended in cal_fail, the slipping loop lost lock by its fourth wide cycle
    * - unreachable
      - cal_fail in integer mode (band 0, final count 230 against 240) and with spreading, loop parked, no
        retry
    * - phase
-     - gain counts 17.57 to 17.62 against 17.63 at all eight start phases, worst -0.3 %, trim 29, 2.18 MHz.
-       The model's range check counted cp below ground in acquisition (listed)
+     - gain counts 17.57 to 17.62 against 17.63 at all eight start phases, worst -0.3 %, trim 29, 2.18 MHz
 
-Over every calibration of the run the gain count was within 0.21 of the model's secant.
-
-The fractional case at F = 1008 at tt and the skew cases fail in the model because its residue DAC sources
-its charge where the pump's sinks it. A copy of the model with that current reversed locked all three modes
-at tt and ff and held lock at all five skews, in runs outside the bench with the logic as it was before the
-gain count was averaged. ``doc/notes/logic-fractional-lock.md``
-has the details, and ``tests/rtl/logic_misses.txt`` lists every missed case with its reason.
+Over the 36 calibrations of the run the gain count was within 0.21 of the model's secant.
