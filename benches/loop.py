@@ -828,9 +828,11 @@ def integer(log):
     parameters = model.step_parameters(bench["header"], bench["netlist"], os.path.join(rundir, "model"), bench["vdd"],
                                        tunes=bench["curve"][0], freqs=bench["curve"][1],
                                        tune_farads=bench["tune_farads"], start=start, log=log)
-    response = model.step_offsets(parameters, band, code, lock["settled"], 200e-12, 50,
-                                  os.path.join(rundir, "model", "step"), log)
-    print(f"model_error_pct = {100 * model.agreement(response, offsets[:50], 200e-12):.2f}")
+    # Both responses are taken from their own settled offsets, so the comparison is of the
+    # loop's dynamics and not of the static offset, which the pump bench holds to its own rows.
+    response = model.step_response(parameters, band, code, lock["settled"], 200e-12, 50,
+                                   os.path.join(rundir, "model"), log)
+    print(f"model_error_pct = {100 * model.agreement(response, offsets[:50] - lock['settled'], 200e-12):.2f}")
     failures = []
     if errors:
         failures.append(f"{errors} divider cycles of the transistor run did not count {INTEGER_MODULUS}")

@@ -660,6 +660,20 @@ def step_offsets(parameters, band, code, offset, step, cycles, workdir, log, fir
     return offsets[:cycles]
 
 
+def step_response(parameters, band, code, settled, step, cycles, workdir, log, settle_cycles=300):
+    """The model's response to the step, as offsets from its own settled offset. The model first
+    settles from the transistors' settled state, because its static offset (pump mismatch times the
+    overlap) need not be theirs, and then takes the same step from its own settled offset."""
+    still = step_offsets(parameters, band, code, settled, 0.0, settle_cycles, os.path.join(workdir, "settle"),
+                         lambda text: None)
+    own = float(np.mean(still[-20:]))
+    if np.ptp(still[-20:]) > 1e-12:
+        raise ModelError(f"the model has not settled within {settle_cycles} cycles "
+                         f"(last 20 offsets span {np.ptp(still[-20:]) * 1e12:.2f} ps)")
+    log(f"model settled offset {own * 1e12:.2f} ps, transistors' {settled * 1e12:.2f} ps")
+    return step_offsets(parameters, band, code, own, step, cycles, os.path.join(workdir, "step"), log) - own
+
+
 def agreement(model_offsets, transistor_offsets, step):
     """Largest difference of the two responses, edge by edge, as a share of the step."""
     model_offsets = np.asarray(model_offsets, dtype=float)

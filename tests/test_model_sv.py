@@ -80,3 +80,13 @@ def test_garbled_or_missing_parameters_are_fatal(step_bench):
     missing = "\n".join(line for line in text.splitlines() if not line.startswith("band 3 ")) + "\n"
     result, _ = run(step_bench, missing, stop_ns=50.0)
     assert "FATAL" in result.stdout + result.stderr
+
+
+def test_step_response_from_its_own_settled_offset(tmp_path):
+    # The model settles at -20 ps (up 10 % stronger), not at the transistors' +2 ps, and the
+    # response is taken from there.
+    text = parameters(start=(1.0, 1.0, 1.0, 5e-9))
+    response = model.step_response(text, 7, 18, 2e-12, 200e-12, 50, str(tmp_path), lambda line: None)
+    assert response[0] == pytest.approx(-200e-12, abs=1e-12)
+    assert response.size == 50
+    assert abs(response[-1]) < 20e-12
