@@ -739,12 +739,14 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
 
 # Bench
 
-def write_trace(path, run):
+def write_trace(path, run, tune="v(tune)"):
     table = run["table"]
+    if tune not in table:
+        raise BenchError(f"no vector {tune} to write to {path}_tune.txt")
     keep = slice(None, None, max(1, table["time"].size // 4000))
     with open(path + "_tune.txt", "w") as handle:
         handle.write("time tune\n")
-        for t, v in zip(table["time"][keep], table["v(tune)"][keep]):
+        for t, v in zip(table["time"][keep], table[tune][keep]):
             handle.write(f"{t:.6e} {v:.6f}\n")
     with open(path + "_offset.txt", "w") as handle:
         handle.write("time offset\n")
@@ -820,7 +822,7 @@ def integer(log):
     print(f"lock_error_ps = {np.max(np.abs(offsets[-10:])) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
 
-    write_trace(os.path.join(rundir, "lock"), lock)
+    write_trace(os.path.join(rundir, "lock"), lock, "v(xpll.tune)")
 
     # the model after the same step from the settled state the transistor run began at
     state = handoff(bench, settling, "integer", 0, 0.0)
