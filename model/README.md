@@ -102,6 +102,14 @@ bands, codes and locked tune voltages.
 The model also builds in Verilator 5 (`--binary --timing`). There `step_tb` gave the same trace as Icarus,
 and `model_tb` in spreading mode locked 20.7 µs after release with the same band and code, about ten times faster than in Icarus.
 
+The loop bench at tt (`signoff sim ... loop --corner tt`) ran its settling and transistor runs and then
+failed on an error in writing the transistor run's trace, since fixed, so it printed no
+`model_error_pct`. The comparison was then made by hand with the bench's functions: the model bench's tt
+filter and pump figures, the loop bench's own curve of band 6 and tune-port capacitance, its settled filter
+state and its logged transistor offsets. Both responses taken from their own settled offsets (transistors
++1.8 ps, model -32.8 ps) differed by at most 24.0 ps at cycle 19, 12.0 % of the 200 ps step. The transistor
+response overshoots by 53 ps against the model's 31 ps.
+
 The planted fault `tests/faults/model_pump_unit_halved.patch`, run the same way at tt on a patched copy, gave
 18.3 and 16.4 µA a code step and a bandwidth of 1.148 MHz (phase margin 59.0°). The integrated jitter is not
 given yet, because the noise budget is not on this branch.
