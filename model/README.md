@@ -1,0 +1,115 @@
+# Loop model
+
+`pll_analog` holds the loop's analog cells as real-number blocks, and `pll_model` closes the RTL top
+`pilotspread_logic` around them. The model runs in Icarus (`iverilog -g2012`) and lints in Verilator 5
+(`--timing`). Every figure it uses comes from a parameter file (`+params=FILE`), which the model bench
+writes from the blocks it has just measured at that corner.
+
+## Cells
+
+| cell | model |
+|---|---|
+| oscillator | A phase accumulator. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V), straight between points and beyond the ends, with the band's tune-port capacitance. It starts `start_delay` after `en` rises. |
+| divider | N = 16 + p, taken at each rising edge of `clk_div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `clk_div` is high for 8 oscillator cycles (a square wave at N = 16). Edges are placed where the accumulated phase crosses the count, so no oscillator-rate events are made. |
+| detector | Tri-state. Up rises on `clk_ref`, down on `clk_div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than 1 ns. |
+| pump | Measured up and down currents for one trim unit, times the trim code. Each branch fades over its last 0.3 V to the rail. |
+| residue DAC | During `dwin`, which opens a whole number of oscillator periods after `clk_div` rises, it carries (gain) k/16 Icp Tvco with k = r. The gain is signed and measured (negative sinks). |
+| filter | C2 at cp, R1 in series with C1, R3 into the tune port. Solved exactly between events. `hold` ties cp and C1 to the selected vset. |
+| comparators | `tune_low` below 0.25 vdd, `tune_high` above 0.75 vdd. |
+
+The model counts a range failure, and prints it as an error, when tune or cp leaves the supply, when the
+oscillator runs above the divider's 3.5 GHz, when the divider takes an unknown p, when a control is
+unknown after start, when the detector is enabled with a trim code below 8, and for vsel = 11. It prints
+`pll_analog: N range failures` at the end, and the benches fail on any N other than 0. A missing or garbled
+parameter file is fatal.
+
+## Parameter file
+
+One key a line, values in SI units.
+
+| key | values |
+|---|---|
+| `vdd` | supply (V) |
+| `filter` | R1, C1, C2, R3 |
+| `pump_units` | up and down current of one trim unit (A) |
+| `overlap` | detector reset overlap (s) |
+| `dac_gain` | residue DAC charge over k/16 Icp Tvco, signed |
+| `dwin` | oscillator periods from `clk_div` rising to the window, and its width in periods |
+| `wide_window` | detector's wide window (s) |
+| `vset` | vset for vsel 00, 01 and 10, as shares of vdd |
+| `window` | comparator thresholds as shares of vdd |
+| `divider_max` | highest oscillator frequency the divider must follow (Hz) |
+| `start_delay` | oscillator start after `en` (s) |
+| `max_step` | longest interval between state updates (s) |
+| `band` | band number, five tune voltages, five frequencies, tune-port capacitance (16 lines) |
+| `start` | optional: cp, C1 and tune voltages and the time of the first divider edge, for a run that starts in lock |
+
+## Benches
+
+`python3 benches/loop.py model` (bench `model`) measures at the corner, through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`:
+
+- the filter's R1, C1, C2 and R3, each kit device alone with the geometry of its instance in the filter cell;
+- the detector and pump on the pump bench's DAC deck (code 18, cp at vdd/2): div 2 ns late and 2 ns early
+  for the up and down currents, aligned for the overlap at the switch gates, and k = 15 for the DAC's gain;
+- the oscillator bench's curves for bands 0 and 15 and the band nearest 3.000 GHz and 2992.6 MHz, the other
+  bands interpolated linearly in 1/f² at each tune point (the bank is binary), and the tune-port
+  capacitance of the band nearest 3.000 GHz, used for every band.
+
+It then runs `model/model_tb.sv` three times for 106.6 µs from reset: integer mode, spreading (CTRL = 7) and
+spreading with the DAC's gain set to 0 in the parameter file. Its figures:
+
+| figure | from |
+|---|---|
+| `bandwidth_mhz`, `phase_margin_deg` | the loop's linear equations at the band, trim code and mean tune that each run locked at, the tune port as C3, the oscillator's local gain there and half a reference period of delay; the bandwidth furthest toward an end of 1.5 to 3.0 MHz and the lower margin of the two modes |
+| `lock_time_us` | reset release to the lock flag, the later of the two modes; the flag must not fall, the phase error must stay inside 1 ns with no cycle slip after it, and in integer mode the last µs must be within 50 ps |
+| `ssc_reduction_db` | peak power in any 100 kHz band (rectangular) over two whole triangle periods from 2 µs after lock, integer run against spreading run |
+| `ssc_reduction_dac_off_db` | the same with the DAC off, unbound |
+| `ssc_unlocks` | cycle slips of the phase error (divider count against reference count) and lock-flag drops over those two periods |
+| `pattern_jitter_ps` | rms of the divider-to-reference offsets over those two periods, unbound |
+
+`python3 benches/loop.py integer` (bench `loop`) goes on after its transistor run. It measures the filter
+and the pump as above, writes a parameter file whose every band holds the loop bench's own curve of the
+locked band, starts `model/step_tb.sv` from the settling run's filter state at its hand-off edge with the
+same 200 ps step, and prints `model_error_pct`, the largest difference of the two phase-error responses
+over the 50 cycles as a share of the step.
+
+## Results
+
+From `signoff sim signoff/pilotspread.toml model --corner X -j 1`, one corner at a time, on the schematic
+with estimated wire loads (model figures, parameters measured on transistors at that corner).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth after trim (MHz) | 1.5 to 3.0 | 1.973 | 1.859 | 1.810 |
+| phase margin (deg) | ≥ 55 | 61.7 | 63.4 | 58.5 |
+| lock time (µs) | ≤ 30 | 20.7 | 20.1 | 20.9 |
+| spectral reduction (dB) | ≥ 15 | 16.74 | 16.65 | 16.71 |
+| spectral reduction, DAC off (dB) | unbound | 8.89 | 9.52 | 9.31 |
+| slips and lock drops, two triangle periods | 0 | 0 | 0 | 0 |
+| pattern jitter (ps rms) | unbound | 96.5 | 96.3 | 97.3 |
+| static offset, integer mode (ps) | unbound | -32.8 | -60.6 | -15.4 |
+| band and trim code, integer mode | | 5, 14 | 1, 16 | 12, 14 |
+| DAC gain at k = 15 | | -1.03 | -1.37 | -0.77 |
+| detector overlap, wide window (ps) | | 522, 1319 | 701, 1923 | 391, 953 |
+| CPU minutes | | 6.6 | 6.3 | 6.6 |
+
+These runs came before two later changes to `pll_analog` (the fade at the rails within each update, and
+reading the time alone for Verilator). The model's runs were repeated by hand with the parameter files of
+those runs: at tt the spreading run, at ss and ff all three, and they gave the same lock times, reductions,
+bands, codes and locked tune voltages.
+
+The model also builds in Verilator 5 (`--binary --timing`). There `step_tb` gave the same trace as Icarus,
+and `model_tb` in spreading mode locked 20.7 µs after release with the same band and code, about ten times faster than in Icarus.
+
+The loop bench at tt (`signoff sim ... loop --corner tt`) ran its settling and transistor runs and then
+failed on an error in writing the transistor run's trace, since fixed, so it printed no
+`model_error_pct`. The comparison was then made by hand with the bench's functions: the model bench's tt
+filter and pump figures, the loop bench's own curve of band 6 and tune-port capacitance, its settled filter
+state and its logged transistor offsets. Both responses taken from their own settled offsets (transistors
++1.8 ps, model -32.8 ps) differed by at most 24.0 ps at cycle 19, 12.0 % of the 200 ps step. The transistor
+response overshoots by 53 ps against the model's 31 ps.
+
+The planted fault `tests/faults/model_pump_unit_halved.patch`, run the same way at tt on a patched copy, gave
+18.3 and 16.4 µA a code step and a bandwidth of 1.148 MHz (phase margin 59.0°). The integrated jitter is not
+given yet, because the noise budget is not on this branch.
