@@ -1,108 +1,35 @@
 #!/usr/bin/env python3
-"""Divider bench: highest input frequency at which the mmd counts 16 and an alternating 29, 30 right."""
+"""Post script of benches/divider.sp: counts, highest right input frequency and the width of dwin."""
 
 import os
+import re
 import sys
-import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from measure import child_cpu_seconds, header_vdd  # noqa: E402
 
-# search grid in GHz
-LOWEST = 3.0
-HIGHEST = 5.0
-RESOLUTION = 0.05
+# the deck's sweep, in its own spelling of the file names
+FREQUENCIES = ("3.0e9", "3.5e9", "4.0e9", "5.0e9")
 POWER_GHZ = 3.0
+WINDOW_GHZ = 3.0
 
-# oscillator stand-in: 0.8 V peak differential, the low end of the tank's swing
-AMPLITUDE = 0.4
-SOURCE_OHMS = 200
-
-# run lengths: two output periods to settle, then the checked periods and a spare one and a half
+# two output periods and a few cycles to settle, then the checked periods
 SETTLE_PERIODS = 2
 SETTLE_EXTRA_CYCLES = 8
 CHECKED_PERIODS = 4
-SPARE_PERIODS = 1.5
 
-# largest time step: 50 a cycle at 3 GHz
-STEP = 1 / (50 * 3e9)
-
-# the toggle flip-flop alternates p between 1101 (29) and 1110 (30)
+# case a counts 16, case b alternates 29 and 30
 CASES = {
-    "n16": {"moduli": (16,), "bits": "fixed0000"},
-    "n29_30": {"moduli": (29, 30), "bits": "toggle"},
+    "n16": {"moduli": (16,), "div": "v(div_a)", "dwin": "v(dwin_a)"},
+    "n29_30": {"moduli": (29, 30), "div": "v(div_b)", "dwin": "v(dwin_b)"},
 }
-
-LOGIC = "sky130_fd_sc_hd"
+SUPPLY = "i(vdiv_b)"
 
 
 def settle_time(moduli, fin):
     return (SETTLE_PERIODS * max(moduli) + SETTLE_EXTRA_CYCLES) / fin
-
-
-def run_length(moduli, fin):
-    return settle_time(moduli, fin) + (CHECKED_PERIODS + SPARE_PERIODS) * max(moduli) / fin
-
-
-def deck(header, netlist, case, fin, vdd, table):
-    with open(header) as handle:
-        has_logic = f"{LOGIC}.spice" in handle.read()
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    logic = "" if has_logic else f'.include "{pdk}/sky130A/libs.ref/{LOGIC}/spice/{LOGIC}.spice"'
-    stop = run_length(CASES[case]["moduli"], fin)
-
-    lines = [f"* divider bench, {case} at {fin / 1e9:.3f} GHz",
-             f'.include "{header}"', logic, f'.include "{netlist}"',
-             ".option method=trap", "",
-             "* divider supply, measured; logic and sources have their own",
-             "vdd vdd 0 {vdd}",
-             "vlogic vl 0 {vdd}",
-             "",
-             "* oscillator: sine around vdd through the tank's resistance",
-             f"vsp sp 0 sin({vdd} {AMPLITUDE} {fin} 0 0 0)",
-             f"vsn sn 0 sin({vdd} {AMPLITUDE} {fin} 0 0 180)",
-             f"rsp sp inp {SOURCE_OHMS}",
-             f"rsn sn inn {SOURCE_OHMS}",
-             "",
-             "* tail reference, as from the bias cell",
-             "vbias vb 0 {vdd}",
-             "ibias vb ibias 50u",
-             "",
-             "xdut inp inn p0 p1 p2 p3 ibias div vdd 0 mmd",
-             "",
-             "* loads: the pfd's div input and the modulator's clock, with wiring",
-             f"xpfd div vl 0 0 vl vl pfd_q {LOGIC}__dfxtp_1",
-             f"xmodclk div 0 0 vl vl divb {LOGIC}__clkinv_1",
-             "cdiv div 0 20f",
-             ""]
-
-    # p bits from kit flip-flops and buffers
-    if CASES[case]["bits"] == "toggle":
-        lines += ["* modulator stand-in: toggles on the falling edge of div, p0 = q, p1 = not q, p2 = p3 = 1",
-                  f"xtoggle divb qn 0 0 vl vl q qn {LOGIC}__dfxbp_1",
-                  f"xbp0 q 0 0 vl vl p0 {LOGIC}__buf_2",
-                  f"xbp1 qn 0 0 vl vl p1 {LOGIC}__buf_2",
-                  f"xbp2 vl 0 0 vl vl p2 {LOGIC}__buf_2",
-                  f"xbp3 vl 0 0 vl vl p3 {LOGIC}__buf_2"]
-    else:
-        lines += ["* p = 0000 through kit buffers"]
-        lines += [f"xbp{bit} 0 0 0 vl vl p{bit} {LOGIC}__buf_2" for bit in range(4)]
-    lines += [f"cp{bit} p{bit} 0 15f" for bit in range(4)]
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
-              "save v(inp) v(inn) v(div) v(p0) i(vdd)",
-              f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-              f"wrdata {table} v(inp) v(inn) v(div) v(p0) i(vdd)",
-              ".endc",
-              ".end", ""]
-    return "\n".join(lines)
 
 
 def rising_edges(t, div, vdd, t_start):
@@ -147,110 +74,135 @@ def count_errors(periods, fin, moduli, least):
     return missing + int(np.count_nonzero(~right))
 
 
+def window_widths(t, div, dwin, vdd, rises, fin):
+    """For each divider cycle that starts at one of rises and ends at the next: the width of the one
+    dwin pulse that rises in it, and its start after div rose, both in input cycles."""
+    t = np.asarray(t, dtype=float)
+    dwin = np.asarray(dwin, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    inside = (t >= rises[0]) & (t <= rises[-1])
+    if dwin[inside].min() > 0.1 * vdd or dwin[inside].max() < 0.9 * vdd:
+        raise ValueError("dwin does not swing rail to rail")
+    try:
+        ups = measure.crossings(t, dwin, vdd / 2, "rise")
+        downs = measure.crossings(t, dwin, vdd / 2, "fall")
+    except ValueError:
+        raise ValueError("dwin makes no whole pulse") from None
+    widths, starts = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        up = ups[(ups >= begin) & (ups < end)]
+        if up.size != 1:
+            raise ValueError(f"{up.size} dwin pulses in the divider cycle from {begin * 1e9:.3f} ns")
+        down = downs[downs > up[0]]
+        if down.size == 0 or down[0] > end:
+            raise ValueError(f"the dwin pulse from {up[0] * 1e9:.3f} ns does not end in its divider cycle")
+        widths.append((down[0] - up[0]) * fin)
+        starts.append((up[0] - begin) * fin)
+    return np.array(widths), np.array(starts)
+
+
 def judge(data, case, fin, vdd):
-    """Errors, periods in input cycles and mean divider power over whole output periods, from one run's table."""
-    for name in ("time", "v(div)", "i(vdd)"):
+    """(errors, periods in input cycles, dwin widths and starts in input cycles, problem) of one case."""
+    columns = CASES[case]
+    for name in ("time", columns["div"], columns["dwin"]):
         if name not in data:
             raise ValueError(f"the table has no {name}")
     t = data["time"]
-    moduli = CASES[case]["moduli"]
+    moduli = columns["moduli"]
     try:
-        rises = rising_edges(t, data["v(div)"], vdd, settle_time(moduli, fin))
+        rises = rising_edges(t, data[columns["div"]], vdd, settle_time(moduli, fin))
     except ValueError as error:
-        return CHECKED_PERIODS, np.array([]), None, str(error)
+        return CHECKED_PERIODS, np.array([]), None, None, str(error)
     periods = np.diff(rises)
     errors = count_errors(periods, fin, moduli, CHECKED_PERIODS)
-    keep = (t >= rises[0]) & (t <= rises[-1])
-    power = -vdd * np.trapezoid(data["i(vdd)"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
-    return errors, periods * fin, power, ""
+    try:
+        widths, starts = window_widths(t, data[columns["div"]], data[columns["dwin"]], vdd, rises, fin)
+    except ValueError as error:
+        return errors, periods * fin, None, None, str(error)
+    return errors, periods * fin, widths, starts, ""
 
 
-def run_point(header, netlist, case, ghz, vdd, workdir):
-    """One transient; returns (errors, divider power in W or None, simulated seconds)."""
-    fin = ghz * 1e9
-    name = f"{case}_{ghz * 1000:.0f}mhz"
-    table = f"{name}.txt"
-    measure.run_ngspice(deck(header, netlist, case, fin, vdd, table), workdir, name, outputs=(table,))
-    data = measure.read_table(os.path.join(workdir, table))
-    errors, cycles, power, problem = judge(data, case, fin, vdd)
-    counts = " ".join(f"{count:.2f}" for count in cycles)
-    print(f"{case} {ghz:.2f} GHz: {errors} errors, periods in input cycles: {counts} {problem}".rstrip(), flush=True)
-    os.remove(os.path.join(workdir, table))
-    return errors, power, data["time"][-1]
+def mean_power(data, vdd, t_start, t_stop):
+    """Mean supply power between two times, from the current through the supply source."""
+    if SUPPLY not in data:
+        raise ValueError(f"the table has no {SUPPLY}")
+    t = data["time"]
+    keep = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError("no samples for the power")
+    return -vdd * np.trapezoid(data[SUPPLY][keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
-def grid():
-    return np.round(np.arange(LOWEST, HIGHEST + RESOLUTION / 2, RESOLUTION), 3)
+def highest_right(passed):
+    """Highest frequency below which every frequency of the sweep counted right, or None."""
+    highest = None
+    for ghz in sorted(passed):
+        if not passed[ghz]:
+            break
+        highest = ghz
+    return highest
 
 
-def bisect(passes, points):
-    """Highest point that passes, with points in rising order and passes monotonic.
-
-    The bottom point is tried first and the top second; None when the bottom fails.
-    """
-    if not passes(points[0]):
+def cpu_minutes(log_text):
+    """ngspice's own time from its log, in minutes; one thread, so about its CPU time."""
+    found = re.findall(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
+    if not found:
         return None
-    if passes(points[-1]):
-        return points[-1]
-    low, high = 0, len(points) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if passes(points[middle]):
-            low = middle
-        else:
-            high = middle
-    return points[low]
-
-
-def search(header, netlist, case, vdd, workdir):
-    """Returns (fmax in GHz or None, runs); the first run is at the bottom of the grid."""
-    runs = []
-
-    def passes(ghz):
-        errors, power, simulated = run_point(header, netlist, case, ghz, vdd, workdir)
-        runs.append((ghz, errors, power, simulated))
-        return errors == 0
-
-    return bisect(passes, grid()), runs
-
-
-def figures(fmax_by_case, bottom_run):
-    """Printed figures: the lower fmax of the cases, and the power when the bottom run counted right."""
-    lines = []
-    if all(fmax is not None for fmax in fmax_by_case.values()):
-        lines.append(f"fmax_ghz = {min(fmax_by_case.values()):.3f}")
-    ghz, errors, power = bottom_run[:3]
-    if ghz == POWER_GHZ and errors == 0:
-        lines.append(f"divider_power_mw = {power * 1e3:.3f}")
-    return lines
+    return float(found[-1]) / 60
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    root = os.environ["SIGNOFF_DIR"]
-    vdd = header_vdd(header)
-    started = time.time()
-
-    results = {case: search(header, netlist, case, vdd, os.path.join(root, case)) for case in CASES}
-
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    passed = {case: {} for case in CASES}
+    lines = []
     failed = False
-    for case, (fmax, runs) in results.items():
-        if fmax is None:
-            print(f"{case}: the divider miscounts at {LOWEST:.2f} GHz, the bottom of the search")
+    for name in FREQUENCIES:
+        fin = float(name)
+        ghz = fin / 1e9
+        data = measure.read_table(os.path.join(folder, f"divider_{name}"))
+        for case in CASES:
+            errors, cycles, widths, starts, problem = judge(data, case, fin, vdd)
+            counts = " ".join(f"{count:.2f}" for count in cycles)
+            print(f"# {case} {ghz:.2f} GHz: {errors} errors, periods in input cycles: {counts} {problem}".rstrip())
+            passed[case][ghz] = errors == 0 and widths is not None
+            if widths is not None:
+                print(f"# {case} {ghz:.2f} GHz: dwin " + " ".join(f"{w:.3f}" for w in widths)
+                      + " input cycles wide, from " + " ".join(f"{s:.2f}" for s in starts) + " after div rose")
+            if passed[case][ghz] and ghz == WINDOW_GHZ:
+                lines.append(f"dwin_periods_{case} = {np.mean(widths):.4f}")
+                lines.append(f"dwin_start_periods_{case} = {np.mean(starts):.3f}")
+                if case == "n29_30":
+                    lines.append(f"dwin_periods = {np.mean(widths):.4f}")
+                    lines.append(f"dwin_periods_spread = {np.ptp(widths):.4f}")
+            if passed[case][ghz] and ghz == POWER_GHZ and case == "n29_30":
+                rises = rising_edges(data["time"], data[CASES[case]["div"]], vdd, settle_time((30,), fin))
+                lines.append(f"divider_power_mw = {mean_power(data, vdd, rises[0], rises[-1]) * 1e3:.3f}")
+
+    fmax = {case: highest_right(passed[case]) for case in CASES}
+    for case, value in fmax.items():
+        if value is None:
+            print(f"{case}: the divider miscounts at {min(passed[case]):.2f} GHz, the bottom of the sweep")
             failed = True
         else:
-            print(f"{case}_fmax_ghz = {fmax:.3f}")
-    for line in figures({case: fmax for case, (fmax, _) in results.items()}, results["n29_30"][1][0]):
+            lines.append(f"{case}_fmax_ghz = {value:.3f}")
+    if not failed:
+        lines.append(f"fmax_ghz = {min(fmax.values()):.3f}")
+    for line in lines:
         print(line)
 
-    cpu = child_cpu_seconds()
-    simulated = sum(run[3] for _, runs in results.values() for run in runs)
-    count = sum(len(runs) for _, runs in results.values())
-    print(f"{count} runs, {cpu:.0f} s of ngspice CPU for {simulated * 1e9:.0f} simulated ns "
-          f"({cpu / (simulated * 1e9):.2f} s a ns), {time.time() - started:.0f} s wall")
+    log = os.path.join(folder, "run.log")
+    minutes = cpu_minutes(open(log).read()) if os.path.isfile(log) else None
+    if minutes is None:
+        print("# ngspice time not found in run.log")
+    else:
+        print(f"# ngspice {minutes:.2f} minutes, one thread")
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -239,6 +239,61 @@ def pattern_stats(offsets):
     return float(np.std(offsets)), float(np.ptp(offsets))
 
 
+def edge_residues(updates, word=FRACTION_WORD):
+    """How early each divider edge is, in oscillator periods, from the modulator's update count at
+    that edge: the accumulator before the last update, over 1024. The residue code that reaches the
+    DAC at the edge holds that value's top four bits."""
+    updates = np.asarray(updates)
+    if updates.size == 0 or np.any(updates < 1):
+        raise ValueError("edge_residues: every edge needs one or more modulator updates before it")
+    return ((updates - 1) * word % 1024) / 1024
+
+
+def filter_charge(times, volts, farads, at):
+    """Charge held by the filter's capacitors at the given times, from their node voltages."""
+    if set(volts) != set(farads) or not volts:
+        raise ValueError("filter_charge: needs one capacitance for each node")
+    times = np.asarray(times, dtype=float)
+    at = np.asarray(at, dtype=float)
+    if at.size == 0 or at.min() < times[0] or at.max() > times[-1]:
+        raise ValueError("filter_charge: a time lies outside the waveform")
+    return sum(farads[node] * np.interp(at, times, np.asarray(volts[node], dtype=float)) for node in volts)
+
+
+def residue_slope(charges, residues):
+    """Least-squares slope of each cycle's net pump charge (in Icp Tvco) against the residue it should
+    cancel (in oscillator periods): 0 with the DAC cancelling, -1 with no DAC."""
+    charges = np.asarray(charges, dtype=float)
+    residues = np.asarray(residues, dtype=float)
+    if charges.shape != residues.shape or charges.ndim != 1:
+        raise ValueError("residue_slope: needs one charge for each residue")
+    if charges.size < 8:
+        raise ValueError(f"residue_slope: {charges.size} cycles are too few")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(residues))):
+        raise ValueError("residue_slope: a value is not finite")
+    spread = residues - residues.mean()
+    if not np.any(np.abs(spread) > 1e-9):
+        raise ValueError("residue_slope: the residue does not change")
+    return float(np.sum(spread * (charges - charges.mean())) / np.sum(spread ** 2))
+
+
+def cycle_slope(ref_times, div_times, updates, times, volts, farads, icp, cycles):
+    """Slope of the net pump charge against the residue over the last `cycles` reference cycles.
+    Each cycle's charge is taken between the quiet points half a period before two reference edges,
+    so it holds the pump pulse at that edge and the DAC window after it."""
+    ref_times = np.asarray(ref_times, dtype=float)
+    if ref_times.size < cycles + 1:
+        raise ValueError(f"cycle_slope: {ref_times.size} reference edges for {cycles} cycles")
+    starts = ref_times[-cycles - 1:] - 0.5 * PERIOD
+    held = filter_charge(times, volts, farads, starts)
+    charges = np.diff(held) / (icp * PERIOD / FRACTION_RATIO)
+    div_times = np.asarray(div_times, dtype=float)
+    nearest = np.array([np.argmin(np.abs(div_times - edge)) for edge in ref_times[-cycles - 1:-1]])
+    if np.any(np.abs(div_times[nearest] - ref_times[-cycles - 1:-1]) > 0.25 * PERIOD):
+        raise ValueError("cycle_slope: a reference edge has no divider edge near it")
+    return residue_slope(charges, edge_residues(np.asarray(updates)[nearest]))
+
+
 def capacitor_nodes(netlist_text, cell):
     """Inner nodes of a cell that touch a MIM capacitor (the filter's capacitor tops)."""
     body = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*?)^\s*\.ends", netlist_text,
@@ -409,11 +464,11 @@ def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=Tr
     tunes, freqs = bench["curve"]
     if mode == "integer":
         lines.append(vcodiv_model("oscdiv", tunes, freqs, INTEGER_MODULUS))
-        oscillator = "xoscdiv tune div vdd 0 oscdiv"
+        oscillator = "xoscdiv tune div dwin vdd 0 oscdiv"
         modulus = INTEGER_MODULUS
     else:
         lines.append(vcodiv_fraction_model("oscdiv", tunes, freqs, workdir))
-        oscillator = "xoscdiv tune p0 p1 p2 p3 div vdd 0 oscdiv"
+        oscillator = "xoscdiv tune p0 p1 p2 p3 div dwin vdd 0 oscdiv"
         modulus = 30
     wiring = control_levels(band, code, modulus)
     if mode == "fraction":
@@ -426,7 +481,7 @@ def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=Tr
     lines += [f"vsupply vdd 0 {vdd}", levels(vdd), reference(delay, vdd)]
     lines.append(wired("xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd 0 bias"))
     lines.append(wired("xpfd ref div en_pfd up upb dn dnb wide vdd 0 pfd"))
-    lines.append(wired("xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp vdd 0 pump"))
+    lines.append(wired("xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp vdd 0 pump"))
     lines.append(wired("xfilter cp tune hold vset vwlo vwhi low high vdd 0 filter"))
     lines.append(wired(oscillator))
     lines.append(f"ctune_port tune 0 {bench['tune_farads']:.4e}")
@@ -435,7 +490,7 @@ def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=Tr
     for net in ("ivco", "idiv", "ibuf"):
         lines.append(f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1")
     lines.append(wire_loads({"up", "upb", "dn", "dnb", "cp", "tune", "ivco", "idiv", "ibuf", "icp",
-                             "vset", "vwlo", "vwhi", "ref", "div", "wide", "low", "high"}))
+                             "vset", "vwlo", "vwhi", "ref", "div", "dwin", "wide", "low", "high"}))
 
     if mode == "fraction":
         lines.append(modulator_instance(workdir, "div", ["p0", "p1", "p2", "p3"],
@@ -512,6 +567,11 @@ def handoff(bench, run, mode, point, lead):
     return state
 
 
+def filter_farads(bench):
+    """Capacitance at each filter state node, wires included, for the charge it holds."""
+    return {"cp": C2_FARADS + 15e-15, "tune": bench["tune_farads"] + 15e-15, "cz": C1_FARADS + 20e-15}
+
+
 def filter_columns(bench, prefix):
     """The filter's state nodes and their vectors, with the instance prefix of the deck."""
     columns = {"cp": f"v({prefix}cp)", "tune": f"v({prefix}tune)"}
@@ -528,7 +588,8 @@ KICK = 0.01
 # node's own capacitance, so at DC only leakage and gmin set it. At ff and -40 C that left ngspice
 # without an operating point, so the .ic holds these outputs. The levels put ck2 and ck3 low like
 # ck1, which leaves exactly these nodes floating.
-DIVIDER_START = {"a1": 0, "b1n": 0, "m1n": 1, "a2": 0, "b2n": 0, "m2n": 1, "a3": 0, "b3n": 0, "m3n": 1}
+DIVIDER_START = {"a1": 0, "b1n": 0, "m1n": 1, "a2": 0, "b2n": 0, "m2n": 1, "a3": 0, "b3n": 0, "m3n": 1,
+                 "wd": 0, "wo": 0}
 
 # The transistor runs take the oscillator bench's step and method (trap, 8 ps), so the behavioural
 # oscillator, fitted to that bench's curves, runs where the transistor tank does.
@@ -830,7 +891,7 @@ def integer(log):
         raise BenchError("; ".join(failures))
 
 
-def fraction(log):
+def fraction(log, settling_only=False):
     rundir = os.environ["SIGNOFF_DIR"]
     target = FRACTION_RATIO * FREF
     bench, band, tune, code, gain = prepare(target, log)
@@ -860,6 +921,11 @@ def fraction(log):
         ripple = deviation_rms(run["table"]["time"], run["table"]["v(tune)"], run["ref"][-PATTERN - 1], run["ref"][-1])
         log(f"settling run, DAC {dac}: last pattern {rms * 1e12:.1f} ps rms, {spread * 1e12:.1f} ps peak to peak, "
             f"mean {means[-1]:.1f} ps, tune {ripple * 1e3:.2f} mV rms (behavioural oscillator and divider)")
+        slope = cycle_slope(run["ref"], run["div"], run["updates"], run["table"]["time"],
+                            {node: run["table"][column] for node, column in filter_columns(bench, "").items()},
+                            filter_farads(bench), code * UNIT_CURRENT, 2 * PATTERN)
+        log(f"settling run, DAC {dac}: net pump charge against the residue, slope {slope:.3f} over the last two patterns")
+        print(f"dac_slope_{dac} = {slope:.3f}")
         if since is None and dac == "off":
             log(f"note: the settling run with the DAC off has not settled within {limits[dac]} reference cycles, "
                 "so its pattern figures are not printed; no row reads them")
@@ -874,6 +940,10 @@ def fraction(log):
         print(f"pattern_{dac}_behavioural_mean_ps = {means[-1]:.2f}")
         print(f"pattern_{dac}_tune_rms_mv = {ripple * 1e3:.3f}")
     write_trace(os.path.join(rundir, "settle"), settling["on"])
+    if settling_only:
+        if unsettled:
+            raise BenchError("the settling run with the DAC on did not settle")
+        return
 
     # transistor run over one pattern, DAC on, continuing the settling run's pattern
     cycles = 10 + PATTERN
@@ -901,6 +971,16 @@ def fraction(log):
     print(f"pattern_on_pp_ps = {spread * 1e12:.2f}")
     print(f"vco_mhz = {measured / 1e6:.4f}")
     print(f"vco_error_ppm = {(measured / target - 1) * 1e6:.2f}")
+    try:
+        release = float(edges(table, "v(rst_n)", bench["vdd"])[0])
+        updates = modulator_updates(edges(table, "v(clk_mod)", bench["vdd"], "fall"), release, div_times)
+        slope = cycle_slope(lock["ref"], div_times, updates, table["time"],
+                            {node: table[column] for node, column in filter_columns(bench, "xpll.").items()},
+                            filter_farads(bench), code * UNIT_CURRENT, PATTERN)
+        log(f"transistor run: net pump charge against the residue, slope {slope:.3f} over the last pattern")
+        print(f"dac_slope_transistor = {slope:.3f}")
+    except (BenchError, ValueError) as error:
+        log(f"note: no charge slope from the transistor run: {error}")
     failures = []
     if errors:
         failures.append(f"{errors} divider cycles of the transistor run broke the pattern of one 29 in {PATTERN}")
@@ -913,8 +993,8 @@ def fraction(log):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("integer", "fraction"):
-        sys.exit("usage: loop.py integer|fraction")
+    if sys.argv[1:] not in (["integer"], ["fraction"], ["fraction", "settling"]):
+        sys.exit("usage: loop.py integer|fraction [settling]")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
             sys.exit(f"loop.py: {name} is not set")
@@ -925,7 +1005,10 @@ def main():
             handle.flush()
             print(f"# {text}", flush=True)
         try:
-            (integer if sys.argv[1] == "integer" else fraction)(log)
+            if sys.argv[1] == "integer":
+                integer(log)
+            else:
+                fraction(log, settling_only=sys.argv[2:] == ["settling"])
         except (BenchError, RuntimeError, ValueError) as error:
             log(f"failed: {error}")
             sys.exit(1)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Detector and pump bench: static phase error and reference spur in lock, residue DAC gain."""
+"""Detector and pump bench: static phase error and reference spur in lock."""
 
 import math
 import os
@@ -18,7 +18,6 @@ MODULUS = 30
 R1 = 7e3
 UNIT = 33e-6
 TARGET_FC = 2.1e6
-TVCO = 1 / 3.0e9
 CODES = range(8, 32)
 NOMINAL_CODE = 18
 
@@ -42,13 +41,6 @@ ATTEMPTS = 2
 SPUR_CYCLES = 12
 LOOP_STEP = 500e-12
 TUNE_PORT_F = 0.5e-12
-
-# residue DAC runs
-DAC_CODES = (1, 8, 15)
-DAC_CYCLES = 8
-DAC_SKIP = 3
-DAC_LAG = 2e-9
-DAC_STEP = 10e-12
 
 EDGE = 50e-12
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -242,11 +234,11 @@ def loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles, offset=0.0)
     text += behavioural.vcodiv_model("vcodiv", tunes, freqs, MODULUS)
     text += "\n" + _reference(0.5 / FREF - offset) + _controls(vdd, code, 0) + _bias(cells, vdd) + _filter(cells)
     text += ("xpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n"
-             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp_pump vdd vss pump\n"
+             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp_pump vdd vss pump\n"
              "vmeter cp_pump cp 0\n"
              "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
              f"ctune tune vss {TUNE_PORT_F:.3e}   ; oscillator tune port\n"
-             "xosc tune div vdd vss vcodiv\n"
+             "xosc tune div dwin vdd vss vcodiv\n"
              f".ic v(cp)={tune:.4f} v(tune)={tune:.4f} v({c1_node})={tune:.4f}\n"
              # No xtrtol here: with the tolerance back at 7 the settled offset moved by 6 to 7 ps and
              # jumped between cycles (see the run-time note).
@@ -258,74 +250,7 @@ def loop_deck(header, netlist, cells, vdd, kvco, code, tune, cycles, offset=0.0)
     return text
 
 
-def dac_deck(header, netlist, cells, vdd, code, residue, lag, cp_volts=None):
-    """Detector and pump with cp held (at vdd/2 unless given); div late by lag, the DAC at residue."""
-    stop = (DAC_CYCLES + 1.5) / FREF
-    text = _head(f"residue DAC, k = {residue}", header, netlist)
-    text += _reference(1 / FREF)
-    text += (f"vdiv div_src 0 pulse(0 {{vdd}} {1 / FREF + lag:.6e} {EDGE:.3e} {EDGE:.3e} "
-             f"{0.5 / FREF - EDGE:.6e} {1 / FREF:.6e})\n"
-             "xdivbuf div_src vss vss vdd vdd div sky130_fd_sc_hd__buf_2\n")
-    text += _controls(vdd, code, residue) + _bias(cells, vdd)
-    text += (f"vcp cp 0 {vdd / 2 if cp_volts is None else cp_volts:.4f}\n"
-             "xpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n"
-             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp vdd vss pump\n"
-             "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
-             ".options method=trap klu xmu=0.49\n"
-             ".control\nset wr_singlescale\nset wr_vecnames\n"
-             f"tran {DAC_STEP:.3e} {stop:.6e}\n"
-             "wrdata dac.txt i(vcp) v(ref)\n.endc\n.end\n")
-    return text
-
-
 # runs
-
-def charge_per_cycle(t, current, ref, vdd):
-    """Mean charge that leaves the pump into cp per reference cycle, over whole cycles after the skip."""
-    edges = measure.crossings(t, ref, vdd / 2, "rise")
-    edges = edges[DAC_SKIP:]
-    if edges.size < 3:
-        raise ValueError(f"only {edges.size} reference edges after the first {DAC_SKIP}")
-    # i(vcp) is the current into the source from cp, i.e. what the pump pushes into cp
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
-    ends = np.interp(edges[[0, -1]], t, accumulated)
-    return (ends[1] - ends[0]) / (edges.size - 1)
-
-
-def run_dac(header, netlist, cells, vdd, code, workdir):
-    """(Icp, {k: delivered charge over k/16 Icp Tvco}), Icp measured through a 2 ns longer up pulse."""
-    cases = [("lag", 0, DAC_LAG), ("k0", 0, 0.0)] + [(f"k{k}", k, 0.0) for k in DAC_CODES]
-
-    def charge(case):
-        name, residue, lag = case
-        folder = os.path.join(workdir, f"dac_{name}")
-        measure.run_ngspice(dac_deck(header, netlist, cells, vdd, code, residue, lag), folder, "dac",
-                            outputs=("dac.txt",))
-        data = measure.read_table(os.path.join(folder, "dac.txt"))
-        return name, charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
-
-    charges = dict(charge(case) for case in cases)
-    return dac_figures(charges)
-
-
-def dac_figures(charges, lag=DAC_LAG):
-    """Icp and each DAC code's sunk charge over k/16 Icp Tvco, from charges per cycle into cp."""
-    missing = {"lag", "k0"} - set(charges)
-    if missing:
-        raise ValueError(f"dac_figures: no charge for {', '.join(sorted(missing))}")
-    # div late by lag, so up stays on that much longer each cycle
-    icp = (charges["lag"] - charges["k0"]) / lag
-    if icp <= 0:
-        raise ValueError(f"measured pump current {icp:.3g} A is not positive")
-    gains = {}
-    for name in sorted(set(charges) - {"lag", "k0"}):
-        k = int(name[1:])
-        sunk = charges["k0"] - charges[name]
-        gains[k] = sunk / (k / 16 * icp * TVCO)
-    return icp, gains
-
 
 def cycle_record(path, vdd):
     """Reference edges after the start, div's offset from each, and the charge that the pump gave
@@ -406,24 +331,6 @@ def plausible_gain(gain, band):
     return gain
 
 
-def main_dac():
-    """Residue DAC gain at k = 1, 8 and 15, code 18, cp held at vdd/2."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    workdir = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "pumpdac"))
-    cells = defined_cells(netlist)
-    missing = {"pfd", "pump"} - cells
-    if missing:
-        raise SystemExit(f"pump bench: the netlist lacks {', '.join(sorted(missing))}")
-    vdd = header_vdd(header)
-    started = time.time()
-    icp, gains = run_dac(header, netlist, cells, vdd, NOMINAL_CODE, workdir)
-    print(f"icp_ua_code{NOMINAL_CODE} = {icp * 1e6:.1f}")
-    for k, gain in gains.items():
-        print(f"dac_gain_k{k} = {gain:.3f}")
-    print(f"bench_wall_s = {time.time() - started:.1f}")
-
-
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -462,10 +369,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["dac"]:
-            main_dac()
-        else:
-            main()
+        main()
     except (ValueError, RuntimeError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

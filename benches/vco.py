@@ -119,8 +119,9 @@ def deck(header, netlist, band, runs, step, modulus_bits="0000", saves=(), mmd_l
     elif "mmd" in cells:
         for bit, level in enumerate(reversed(modulus_bits)):
             lines += _buffered(f"p{bit}", f"p{bit}", f"{{{level}*vdd}}")
-        lines.append("xmmd outp outn p0 p1 p2 p3 idiv div vdd 0 mmd")
+        lines.append("xmmd outp outn p0 p1 p2 p3 idiv div dwin vdd 0 mmd")
         lines.append("xdivload div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_2")
+        lines.append("xdwinload dwin 0 0 vdd vdd dwin_load sky130_fd_sc_hd__inv_2")
     else:
         lines.append("* divider input, equivalent capacitance: the mmd cell is not there yet")
         lines.append(f"cmmdp outp 0 {MMD_INPUT_F:.3g}")
@@ -182,7 +183,8 @@ def mmd_input(header, netlist, workdir, frequency=3e9):
     for bit in range(4):
         lines += _buffered(f"p{bit}", f"p{bit}", 0)
     lines += ["vinp inp 0 dc {vdd} ac 0.5", "vinn inn 0 dc {vdd} ac 0.5 180",
-              "xmmd inp inn p0 p1 p2 p3 idiv div vdd 0 mmd", "xdivload div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_2",
+              "xmmd inp inn p0 p1 p2 p3 idiv div dwin vdd 0 mmd", "xdivload div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_2",
+              "xdwinload dwin 0 0 vdd vdd dwin_load sky130_fd_sc_hd__inv_2",
               ".control", f"ac lin 1 {frequency:.4g} {frequency:.4g}", "let y = -i(vinp) / 0.5",
               f"let mmd_farads = imag(y) / (2 * pi * {frequency:.4g})", "let mmd_siemens = real(y)",
               "print mmd_farads mmd_siemens", ".endc", ".end", ""]

@@ -1,6 +1,6 @@
 * mmd: four 2/3 cells, /16 to /31, first cell CML and the rest TSPC
 
-.subckt mmd inp inn p0 p1 p2 p3 ibias div vdd vss
+.subckt mmd inp inn p0 p1 p2 p3 ibias div dwin vdd vss
 
 * tail mirror, 50 uA in
 xbias_d ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; diode, long for matching; about 0.9 V at 50 uA
@@ -231,6 +231,40 @@ xm3_ni mo3 m3n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.
 xo_p div b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 30 fF of pfd input and modulator wiring
 xo_n div b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* residue DAC window: one period of the window clock (4 input cycles while the first two cells
+* divide by 2), from its first rising edge after div rises. Both edges of dwin are clock edges of
+* the same flop, so its width is counted in oscillator cycles. The swallows of cells 1 and 2 come
+* 12 or more input cycles after div rises, outside the window.
+xkw_p ckw b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; own driver, keeps the 9 window clock gates off ck2
+xkw_n ckw b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* flop D: wd = not b3 = div at the edge
+xwd_pc wd_x ckw wd_u vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; same flop as the cells', clock next to x
+xwd_pa wd_u b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwd_na wd_x b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwd_pp wd_y ckw vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwd_ny wd_y wd_x wd_e vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_nc wd_e ckw vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwd_po wd wd_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwd_no wd ckw wd_f vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwd_nf wd_f wd_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* flop W: wo = nor(b3, wd) at the edge, high for the one period in which div has risen and wd not yet
+xwo_pc wo_x ckw wo_u vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwo_pa wo_v b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwo_pg wo_u wd wo_v vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwo_na wo_x b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwo_ng wo_x wd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwo_pp wo_y ckw vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwo_ny wo_y wo_x wo_e vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwo_nc wo_e ckw vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xwo_po wo wo_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwo_no wo ckw wo_f vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwo_nf wo_f wo_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* dwin driver
+xdw_p1 dwinb wo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xdw_n1 dwinb wo vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdw_p2 dwin dwinb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; about 25 fF of wire and the DAC's four NAND inputs
+xdw_n2 dwin dwinb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * est. wire
 cw0 ckp vss 5f   ; est. wire
 cw1 ckn vss 5f   ; est. wire
@@ -341,5 +375,20 @@ cw105 m3_e vss 1f   ; est. wire
 cw106 m3_f vss 1f   ; est. wire
 cw107 m3n vss 1f   ; est. wire
 cw108 mo3 vss 3f   ; est. wire
+cw109 ckw vss 2f   ; est. wire
+cw110 wd_u vss 1f   ; est. wire
+cw111 wd_x vss 1f   ; est. wire
+cw112 wd_y vss 1f   ; est. wire
+cw113 wd_e vss 1f   ; est. wire
+cw114 wd_f vss 1f   ; est. wire
+cw115 wd vss 1f   ; est. wire
+cw116 wo_u vss 1f   ; est. wire
+cw117 wo_v vss 1f   ; est. wire
+cw118 wo_x vss 1f   ; est. wire
+cw119 wo_y vss 1f   ; est. wire
+cw120 wo_e vss 1f   ; est. wire
+cw121 wo_f vss 1f   ; est. wire
+cw122 wo vss 1f   ; est. wire
+cw123 dwinb vss 1f   ; est. wire
 
 .ends mmd

@@ -6,7 +6,7 @@ xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd vss bias
 * detector, pump and filter
 * The detector has its own enable, so the logic can hold it in reset while the loop starts.
 xpfd ref div en_detect up upb dn dnb wide vdd vss pfd
-xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp vdd vss pump
+xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp vdd vss pump
 xfilter cp tune hold vset vwlo vwhi low high vdd vss filter
 
 * oscillator and tank
@@ -14,7 +14,7 @@ xvco tune b0 b1 b2 b3 en ivco outp outn vdd vss vco
 xcoil outp outn vdd coil
 
 * divider and output
-xmmd outp outn p0 p1 p2 p3 idiv div vdd vss mmd
+xmmd outp outn p0 p1 p2 p3 idiv div dwin vdd vss mmd
 xoutbuf outp outn en ibuf clk_out vdd vss outbuf
 
 * est. wire: detector to pump, about 30 um each
@@ -26,6 +26,9 @@ cw_dnb dnb vss 4f
 * est. wire: pump to filter to oscillator
 cw_cp cp vss 15f
 cw_tune tune vss 15f
+
+* est. wire: divider's DAC window to the pump, about 100 um
+cw_dwin dwin vss 15f
 
 * est. wire: oscillator to divider and output buffer, both sides
 cw_outp outp vss 12f

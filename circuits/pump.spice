@@ -1,6 +1,6 @@
 * pump: current-steering charge pump with trim, off-branch buffer and residue DAC
 
-.subckt pump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 iref cp vdd vss
+.subckt pump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin iref cp vdd vss
 
 * enable: off pulls every mirror gate to its rail
 xmeip enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -93,52 +93,59 @@ xmcn2 vb upb vb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=2
 xmcp1 vb dn vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmcp2 vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* Residue DAC. It sinks k/16 of Icp x 333 ps each reference cycle by steering k units into cp while up and dn
-* are both high. That window is the detector's reset overlap, about 460 ps at tt, so each unit carries
-* Icp/16 x 333/460 and the gain follows the trim through the PMOS diode. We chose the overlap over a delay of
-* our own because the overlap is there every cycle, needs no second pulse generator and starts only after both
-* branches are on. Its cost is that the gain follows the overlap over corners, which the DAC bench reports.
-* reference: code x 2.06 uA x 0.72 into the DAC diode
-xmpr prs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=29 l=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
-xmprc vdac vbpc prs vdd sky130_fd_pr__pfet_01v8 w=14.5 l=0.5 ad=4.205 as=4.205 pd=29.58 ps=29.58
-xmdd vdac vdac vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmri0p rb0 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmri0n rb0 r0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrn0 gd0 r0 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp0 gd0 rb0 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrz0 gd0 rb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmda0 da gd0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmri1p rb1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmri1n rb1 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrn1 gd1 r1 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp1 gd1 rb1 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrz1 gd1 rb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmda1 da gd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmri2p rb2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmri2n rb2 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrn2 gd2 r2 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp2 gd2 rb2 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrz2 gd2 rb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmda2 da gd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmri3p rb3 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmri3n rb3 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrn3 gd3 r3 vdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrp3 gd3 rb3 vdac vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrz3 gd3 rb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmda3 da gd3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdac dd vbnc da vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* window: up and dn both high
-xmw1p winb up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmw2p winb dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmw1n winb up wn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmw2n wn dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmwip win winb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmwin win winb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsr cp win dd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsrb vb winb dd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the same for the DAC window switches
-xmcr cp winb cp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcrb vb win vb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Residue DAC. During dwin, four oscillator periods counted by the divider, it steers k units of
+* Icp/64 into cp, so each reference cycle it sources k/16 Icp Tvco. The units mirror the up source's
+* diode, so they follow the trim, and they always run: outside the window, or with their bit low,
+* each unit goes into vb, and a fixed sink of 15 units takes it back out of vb.
+* sources, 10 um of the up mirror a unit: the diode is 320 um for Icp/2
+xmdp0 ds0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; L = 1 as the up source, for matching
+xmdc0 dc0 vbpc ds0 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; cascode at the up cascode's density
+xmdp1 ds1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdc1 dc1 vbpc ds1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdp2 ds2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdc2 dc2 vbpc ds2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdp3 ds3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmdc3 dc3 vbpc ds3 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bit select: sb<i> low steers unit i into cp
+xmrp0a sb0 dwin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; NAND of dwin and r<i>
+xmrp0b sb0 r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn0a sb0 dwin sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn0b sn0 r0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri0p s0 sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmri0n s0 sb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp1a sb1 dwin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp1b sb1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn1a sb1 dwin sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn1b sn1 r1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri1p s1 sb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmri1n s1 sb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp2a sb2 dwin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp2b sb2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn2a sb2 dwin sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn2b sn2 r2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri2p s2 sb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmri2n s2 sb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp3a sb3 dwin vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp3b sb3 r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn3a sb3 dwin sn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn3b sn3 r3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmri3p s3 sb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmri3n s3 sb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* steering pairs, cp and vb at the same voltage so dc<i> hardly moves
+xmsr0 cp sb0 dc0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; one w = 1 pair a unit, matched to the source binary weights
+xmsrb0 vb s0 dc0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr1 cp sb1 dc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsrb1 vb s1 dc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr2 cp sb2 dc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsrb2 vb s2 dc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr3 cp sb3 dc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsrb3 vb s3 dc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* return sink, 15 units out of vb from a one-unit diode
+xmpr prs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; one unit
+xmprc vdac vbpc prs vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdd vdac vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdk dk vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; the buffer's sink takes what this misses
+xmdkc vb vbnc dk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off-branch buffer: rail-to-rail folded cascode and PMOS output, in unity gain
 xmtn tn iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 33 uA tail
@@ -187,19 +194,27 @@ cwpu pu vss 5f
 cwvb vb vss 10f
 cwprs prs vss 1f
 cwvdac vdac vss 3f
-cwrb0 rb0 vss 1f
-cwrb1 rb1 vss 1f
-cwrb2 rb2 vss 1f
-cwrb3 rb3 vss 1f
-cwgd0 gd0 vss 2f
-cwgd1 gd1 vss 2f
-cwgd2 gd2 vss 2f
-cwgd3 gd3 vss 2f
-cwda da vss 3f
-cwdd dd vss 3f
-cwwinb winb vss 2f
-cwwn wn vss 0.5f
-cwwin win vss 2f
+cwds0 ds0 vss 1f
+cwdc0 dc0 vss 1f
+cwsb0 sb0 vss 1f
+cwsn0 sn0 vss 0.5f
+cws0 s0 vss 1f
+cwds1 ds1 vss 2f
+cwdc1 dc1 vss 2f
+cwsb1 sb1 vss 1f
+cwsn1 sn1 vss 0.5f
+cws1 s1 vss 1f
+cwds2 ds2 vss 3f
+cwdc2 dc2 vss 3f
+cwsb2 sb2 vss 1f
+cwsn2 sn2 vss 0.5f
+cws2 s2 vss 1f
+cwds3 ds3 vss 4f
+cwdc3 dc3 vss 4f
+cwsb3 sb3 vss 1f
+cwsn3 sn3 vss 0.5f
+cws3 s3 vss 1f
+cwdk dk vss 3f
 cwtn tn vss 1f
 cwtp tp vss 1f
 cwf1 f1 vss 2f

@@ -12,7 +12,9 @@ Modulator
 triangle counts t from 0 to 15 and back, one step every M divider cycles, 32 steps a period, so the end levels
 dwell for two steps. The accumulator adds F - 8t each cycle, and its carry selects N = 30 over 29. The modulus
 code p and the residue code r (the top four accumulator bits) are launched on the falling edge of ``clk_div``,
-half a divider cycle before the divider loads them.
+half a divider cycle before the divider loads them. Each divider edge comes acc/1024 of an oscillator period
+early, and the pump's residue DAC sources r/16 of Icp for one oscillator period in the divider's window after
+that edge, so r is the accumulator's top four bits before the update, one divider cycle behind p.
 
 .. list-table::
    :header-rows: 1

@@ -4,10 +4,9 @@
 // first-order accumulator adds F - 8t each cycle and its carry selects N = 30 over 29,
 // while the triangle t counts 0 to 15 and back every M cycles with a two-step dwell at
 // each end. Every divider edge comes acc/1024 of an oscillator period early, and the
-// pump's residue DAC sinks charge, so we send r = 15 - acc[9:6] and the loop takes up
-// the constant 15/16 as a fixed lag. p and r are launched on the falling edge, half a
-// cycle before the divider takes them, and the mode inputs may change only while run
-// is low.
+// pump's residue DAC sources r/16 of Icp for one oscillator period against the extra
+// down charge, so r = acc[9:6]. p and r are launched on the falling edge, half a cycle
+// before the divider takes them, and the mode inputs may change only while run is low.
 
 module modulator (
     input  logic       clk_div,
@@ -102,7 +101,7 @@ module modulator (
       accumulator <= sum[9:0];
       p           <= sum[10] ? P_N30 : P_N29;
       // The residue of the edge the divider takes next is that of the old value.
-      r           <= ~accumulator[9:6];
+      r           <= accumulator[9:6];
     end
   end
 

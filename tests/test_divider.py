@@ -113,119 +113,121 @@ def test_short_record_counts_missing_periods():
     assert divider.count_errors(np.array([]), FIN, (16,), 6) == 6
 
 
-# search and figures
-
-def test_bisection_finds_the_threshold():
-    tried = []
-
-    def passes(ghz):
-        tried.append(ghz)
-        return ghz <= 4.23
-
-    assert divider.bisect(passes, divider.grid()) == pytest.approx(4.20)
-    assert tried[0] == divider.LOWEST
-    assert tried[1] == divider.HIGHEST
-    assert len(tried) <= 8
-
-
-def test_bisection_at_the_ends():
-    assert divider.bisect(lambda ghz: True, divider.grid()) == pytest.approx(divider.HIGHEST)
-    assert divider.bisect(lambda ghz: False, divider.grid()) is None
-    assert divider.bisect(lambda ghz: ghz < 3.02, divider.grid()) == pytest.approx(divider.LOWEST)
-
-
-def test_grid_resolution():
-    steps = np.diff(divider.grid())
-    assert np.all(steps <= 0.05 + 1e-9)
-    assert divider.grid()[0] == divider.LOWEST and divider.grid()[-1] == divider.HIGHEST
-
-
-def test_figures_take_the_lower_fmax_in_either_order():
-    bottom = (3.0, 0, 4.1e-3)
-    assert divider.figures({"n16": 4.2, "n29_30": 3.9}, bottom)[0] == "fmax_ghz = 3.900"
-    assert divider.figures({"n16": 3.9, "n29_30": 4.2}, bottom)[0] == "fmax_ghz = 3.900"
-
-
-def test_figures_print_nothing_for_a_failed_case():
-    lines = divider.figures({"n16": None, "n29_30": 4.2}, (3.0, 0, 4.1e-3))
-    assert not any(line.startswith("fmax_ghz") for line in lines)
-
-
-def test_power_only_from_a_counting_bottom_run():
-    assert divider.figures({"n16": 4.0, "n29_30": 4.0}, (3.0, 0, 4.1e-3))[1] == "divider_power_mw = 4.100"
-    assert len(divider.figures({"n16": 4.0, "n29_30": 4.0}, (3.0, 2, 4.1e-3))) == 1
-
-
 # one run's table
 
-def table(counts, fin=FIN, current=-1.5e-3):
+def table(counts, fin=FIN, window=(3.4, 3.9)):
+    """Case b's columns: div with the given counts, and dwin starting and lasting the given input cycles."""
     rises = pattern(counts, offset=divider.settle_time((max(counts),), fin) * fin + 3)
     t, v = square(rises, [8 / fin] * len(rises), rises[-1] + 20 / fin)
-    return {"time": t, "v(div)": v, "i(vdd)": np.full_like(t, current)}
+    _, w = square(rises + window[0] / fin, [window[1] / fin] * len(rises), rises[-1] + 20 / fin)
+    return {"time": t, "v(div_b)": v, "v(dwin_b)": w, "v(div_a)": v, "v(dwin_a)": w,
+            "i(vdiv_b)": np.full_like(t, -1.5e-3)}
 
 
-def test_judge_counts_and_power():
-    errors, cycles, power, problem = divider.judge(table([16] * 7), "n16", FIN, VDD)
+def test_judge_counts_and_window():
+    errors, cycles, widths, starts, problem = divider.judge(table([29, 30] * 4), "n29_30", FIN, VDD)
     assert errors == 0 and problem == ""
-    assert np.allclose(cycles, 16, atol=0.01)
-    assert power == pytest.approx(1.5e-3 * VDD, rel=1e-6)
+    assert np.allclose(cycles, [29, 30] * 3 + [29], atol=0.01)
+    assert np.allclose(widths, 3.9, atol=0.01) and np.allclose(starts, 3.4, atol=0.01)
 
 
 def test_judge_finds_a_wrong_pattern():
-    errors, cycles, _, _ = divider.judge(table([29, 29, 29, 29, 29, 29]), "n29_30", FIN, VDD)
+    errors, cycles, _, _, _ = divider.judge(table([29, 29, 29, 29, 29, 29]), "n29_30", FIN, VDD)
     assert errors == 4
 
 
 def test_judge_fails_a_stuck_output():
     data = table([16] * 7)
-    data["v(div)"] = np.zeros_like(data["time"])
-    errors, cycles, power, problem = divider.judge(data, "n16", FIN, VDD)
-    assert errors == divider.CHECKED_PERIODS and power is None and "rail to rail" in problem
+    data["v(div_a)"] = np.zeros_like(data["time"])
+    errors, cycles, widths, _, problem = divider.judge(data, "n16", FIN, VDD)
+    assert errors == divider.CHECKED_PERIODS and widths is None and "rail to rail" in problem
 
 
 def test_judge_needs_the_div_column():
     data = table([16] * 7)
-    del data["v(div)"]
-    with pytest.raises(ValueError, match="no v\\(div\\)"):
+    del data["v(div_a)"]
+    with pytest.raises(ValueError, match="no v\\(div_a\\)"):
         divider.judge(data, "n16", FIN, VDD)
+
+
+def test_judge_needs_the_dwin_column():
+    data = table([16] * 7)
+    del data["v(dwin_a)"]
+    with pytest.raises(ValueError, match="no v\\(dwin_a\\)"):
+        divider.judge(data, "n16", FIN, VDD)
+
+
+def test_power_over_whole_periods():
+    data = table([16] * 7)
+    assert divider.mean_power(data, VDD, 0, data["time"][-1]) == pytest.approx(1.5e-3 * VDD, rel=1e-6)
+
+
+# dwin
+
+def window_case(counts, starts, widths):
+    rises = pattern(counts)
+    stop = rises[-1] + 20 / FIN
+    t, v = square(rises, [8 / FIN] * len(rises), stop)
+    _, w = square(rises + np.asarray(starts) / FIN, np.asarray(widths) / FIN, stop)
+    return t, v, w, divider.rising_edges(t, v, VDD, 0)
+
+
+def test_window_widths_in_input_cycles():
+    t, v, w, rises = window_case([16] * 5, [3.4] * 5, [4.0] * 5)
+    widths, starts = divider.window_widths(t, v, w, VDD, rises, FIN)
+    assert np.allclose(widths, 4.0, atol=0.01) and widths.size == 4
+    assert np.allclose(starts, 3.4, atol=0.01)
+
+
+def test_window_of_gate_delays_shows_as_a_fraction():
+    # 300 ps at 3.5 GHz is 1.05 input cycles, not a whole number
+    t, v, w, rises = window_case([16] * 5, [1.0] * 5, [300e-12 * FIN] * 5)
+    widths, _ = divider.window_widths(t, v, w, VDD, rises, FIN)
+    assert np.allclose(widths, 1.05, atol=0.01)
+
+
+def test_window_widths_keep_each_cycle_in_order():
+    t, v, w, rises = window_case([30, 29, 30, 29], [3.4] * 4, [4.0, 5.0, 4.0, 5.0])
+    widths, _ = divider.window_widths(t, v, w, VDD, rises, FIN)
+    assert np.allclose(widths, [4.0, 5.0, 4.0], atol=0.01)
+
+
+def test_missing_window_fails():
+    t, v, w, rises = window_case([16] * 5, [3.4] * 5, [4.0] * 5)
+    w[(t > rises[1]) & (t < rises[2])] = 0
+    with pytest.raises(ValueError, match="0 dwin pulses"):
+        divider.window_widths(t, v, w, VDD, rises, FIN)
+
+
+def test_window_that_outlasts_its_cycle_fails():
+    t, v, w, rises = window_case([16] * 5, [12.0] * 5, [6.0] * 5)
+    with pytest.raises(ValueError, match="does not end"):
+        divider.window_widths(t, v, w, VDD, rises, FIN)
+
+
+def test_flat_window_fails():
+    t, v, w, rises = window_case([16] * 5, [3.4] * 5, [4.0] * 5)
+    with pytest.raises(ValueError, match="rail to rail"):
+        divider.window_widths(t, v, np.full_like(t, VDD / 2), VDD, rises, FIN)
+
+
+# sweep
+
+def test_highest_right_stops_at_the_first_miss():
+    assert divider.highest_right({3.0: True, 3.5: True, 4.0: False, 4.5: True}) == 3.5
+    assert divider.highest_right({4.5: True, 3.0: True, 4.0: True, 3.5: True}) == 4.5
+
+
+def test_highest_right_is_none_when_the_bottom_fails():
+    assert divider.highest_right({3.0: False, 3.5: True}) is None
+
+
+def test_cpu_minutes_from_the_log():
+    assert divider.cpu_minutes("Total elapsed time (seconds) = 120.5 \n") == pytest.approx(2.0083, rel=1e-3)
+    assert divider.cpu_minutes("no time here") is None
 
 
 def test_garbled_table_fails():
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "divider_garbled.txt")
     with pytest.raises(ValueError):
         divider.measure.read_table(path)
-
-
-def test_bisection_stops_early_when_the_top_passes():
-    tried = []
-    divider.bisect(lambda ghz: tried.append(ghz) or True, divider.grid())
-    assert tried == [divider.LOWEST, divider.HIGHEST]
-
-
-# deck
-
-def test_deck_wires_the_toggle_pattern(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.8\n")
-    text = divider.deck(str(header), "cells.spice", "n29_30", 3e9, VDD, "out.txt")
-    assert "xtoggle divb qn 0 0 vl vl q qn sky130_fd_sc_hd__dfxbp_1" in text
-    assert "xbp0 q 0 0 vl vl p0" in text and "xbp1 qn 0 0 vl vl p1" in text
-    assert "xbp2 vl" in text and "xbp3 vl" in text
-    assert "sky130_fd_sc_hd.spice" in text
-    assert divider.header_vdd(str(header)) == 1.8
-
-
-def test_deck_holds_p_low_for_sixteen(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.71\n.include \"/x/sky130_fd_sc_hd.spice\"\n")
-    text = divider.deck(str(header), "cells.spice", "n16", 3e9, 1.71, "out.txt")
-    assert all(f"xbp{bit} 0 0 0 vl vl p{bit}" in text for bit in range(4))
-    assert "xtoggle" not in text
-    assert text.count("sky130_fd_sc_hd.spice") == 0
-
-
-def test_header_without_vdd_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    with pytest.raises(ValueError, match="no vdd"):
-        divider.header_vdd(str(header))

@@ -383,3 +383,92 @@ def test_short_points_of_an_integer_run():
 def test_short_points_refuses_unequal_lists():
     with pytest.raises(ValueError, match="update count"):
         loop.short_points([0.0, 10e-9, 20e-9], [0, 1])
+
+
+# charge against residue
+
+def sawtooth_updates(first, count):
+    return np.arange(first, first + count)
+
+
+def test_edge_residues_follow_the_accumulator_before_the_last_update():
+    assert np.allclose(loop.edge_residues([1, 2, 3]), [0, 1008 / 1024, 992 / 1024])
+    assert np.allclose(loop.edge_residues([65]), [0])
+
+
+def test_edge_residues_need_an_update():
+    with pytest.raises(ValueError):
+        loop.edge_residues([0, 1, 2])
+    with pytest.raises(ValueError):
+        loop.edge_residues([])
+
+
+def test_slope_of_a_loop_without_dac_is_minus_one():
+    residues = loop.edge_residues(sawtooth_updates(5, 128))
+    assert loop.residue_slope(0.2 - residues, residues) == pytest.approx(-1.0)
+
+
+def test_slope_of_a_cancelling_dac_is_zero():
+    residues = loop.edge_residues(sawtooth_updates(5, 128))
+    wobble = 0.01 * np.sin(np.arange(128) * 0.37)
+    assert abs(loop.residue_slope(0.2 - residues + residues + wobble, residues)) < 0.05
+
+
+def test_slope_of_a_reversed_dac_is_not_zero():
+    residues = loop.edge_residues(sawtooth_updates(5, 128))
+    assert loop.residue_slope(0.2 - 2 * residues, residues) == pytest.approx(-2.0)
+    assert loop.residue_slope(0.2 + residues, residues) == pytest.approx(1.0)
+
+
+def test_slope_refuses_garbled_input():
+    residues = loop.edge_residues(sawtooth_updates(5, 64))
+    charges = -residues
+    with pytest.raises(ValueError, match="one charge"):
+        loop.residue_slope(charges[:-1], residues)
+    bad = charges.copy()
+    bad[3] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        loop.residue_slope(bad, residues)
+    with pytest.raises(ValueError, match="does not change"):
+        loop.residue_slope(charges, np.full_like(residues, 0.5))
+    with pytest.raises(ValueError, match="too few"):
+        loop.residue_slope(charges[:4], residues[:4])
+
+
+def test_filter_charge_adds_each_capacitor():
+    t = np.array([0.0, 1.0, 2.0])
+    volts = {"cp": np.array([0.9, 1.0, 1.1]), "cz": np.array([0.9, 0.9, 0.95])}
+    held = loop.filter_charge(t, volts, {"cp": 1e-12, "cz": 10e-12}, [0.0, 2.0])
+    assert np.allclose(held, [0.9e-12 + 9e-12, 1.1e-12 + 9.5e-12])
+    with pytest.raises(ValueError, match="outside"):
+        loop.filter_charge(t, volts, {"cp": 1e-12, "cz": 10e-12}, [3.0])
+    with pytest.raises(ValueError, match="one capacitance"):
+        loop.filter_charge(t, volts, {"cp": 1e-12}, [1.0])
+
+
+def charge_record(gain, cycles=140, early=0.0):
+    """Reference edges, divider edges, update counts and a filter voltage that steps at each edge by
+    the charge of a pump whose DAC cancels `gain` of the residue."""
+    icp, farads = 600e-6, 10e-12
+    tvco = loop.PERIOD / loop.FRACTION_RATIO
+    ref = 5e-9 + np.arange(cycles) * loop.PERIOD
+    updates = sawtooth_updates(3, cycles)
+    residues = loop.edge_residues(updates)
+    div = ref - early - residues * tvco
+    steps = (0.05 - residues + gain * residues) * icp * tvco / farads
+    t = np.linspace(0, ref[-1] + loop.PERIOD, 40 * cycles)
+    volts = 0.9 + np.array([steps[ref + 1e-9 < time].sum() for time in t])
+    return ref, div, updates, t, {"cz": volts}, {"cz": farads}, icp
+
+
+@pytest.mark.parametrize("gain, slope", [(0.0, -1.0), (1.0, 0.0), (-1.0, -2.0), (0.8, -0.2)])
+def test_cycle_slope_of_a_known_pump(gain, slope):
+    assert loop.cycle_slope(*charge_record(gain), 128) == pytest.approx(slope, abs=1e-6)
+
+
+def test_cycle_slope_needs_a_divider_edge_at_each_reference_edge():
+    ref, div, updates, t, volts, farads, icp = charge_record(1.0)
+    with pytest.raises(ValueError, match="no divider edge"):
+        loop.cycle_slope(ref, div + 0.4 * loop.PERIOD, updates, t, volts, farads, icp, 128)
+    with pytest.raises(ValueError, match="reference edges"):
+        loop.cycle_slope(ref[:50], div, updates, t, volts, farads, icp, 128)

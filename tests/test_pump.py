@@ -169,7 +169,7 @@ def test_worst_keeps_the_sign_of_the_largest_magnitude():
         pump.worst([])
 
 
-# charge per cycle and the residue DAC
+# pulse trains
 
 def pulse_train(amplitude, width, cycles=10, fref=100e6, delay=2e-9):
     t = np.linspace(0, cycles / fref, cycles * 2000 + 1)
@@ -178,48 +178,6 @@ def pulse_train(amplitude, width, cycles=10, fref=100e6, delay=2e-9):
     ref = np.where(t % (1 / fref) < 0.5 / fref, 1.8, 0.0)
     return t, current, ref
 
-
-def test_charge_per_cycle_of_a_known_pulse_train():
-    t, current, ref = pulse_train(600e-6, 0.5e-9)
-    assert pump.charge_per_cycle(t, current, ref, 1.8) == pytest.approx(300e-15, rel=0.01)
-    t, current, ref = pulse_train(-600e-6, 1e-9)
-    assert pump.charge_per_cycle(t, current, ref, 1.8) == pytest.approx(-600e-15, rel=0.01)
-
-
-def test_charge_per_cycle_needs_reference_edges():
-    t, current, _ = pulse_train(600e-6, 0.5e-9)
-    with pytest.raises(ValueError):
-        pump.charge_per_cycle(t, current, np.zeros_like(t), 1.8)
-
-
-def test_dac_figures_from_known_charges():
-    icp = 600e-6
-    base = -10e-15
-    unit = icp * pump.TVCO / 16
-    charges = {"lag": base + icp * pump.DAC_LAG, "k0": base,
-               "k1": base - 1 * unit, "k8": base - 8 * 0.8 * unit, "k15": base - 15 * 1.1 * unit}
-    measured, gains = pump.dac_figures(charges)
-    assert measured == pytest.approx(icp)
-    assert gains[1] == pytest.approx(1.0)
-    assert gains[8] == pytest.approx(0.8)
-    assert gains[15] == pytest.approx(1.1)
-
-
-def test_dac_that_sources_reads_as_a_negative_gain():
-    icp = 600e-6
-    unit = icp * pump.TVCO / 16
-    charges = {"lag": icp * pump.DAC_LAG, "k0": 0.0, "k8": 8 * unit}
-    assert pump.dac_figures(charges)[1][8] == pytest.approx(-1.0)
-
-
-def test_dac_figures_refuse_missing_or_reversed_runs():
-    with pytest.raises(ValueError, match="lag"):
-        pump.dac_figures({"k0": 0.0, "k1": -1e-15})
-    with pytest.raises(ValueError, match="not positive"):
-        pump.dac_figures({"lag": -1e-12, "k0": 0.0})
-
-
-# decks
 
 def test_loop_deck_centres_the_oscillator_on_the_tune_voltage(tmp_path):
     header = tmp_path / "header.spice"

@@ -186,9 +186,9 @@ def test_deck_uses_the_cells_that_exist(tmp_path):
     assert "equivalent capacitance" in text and "xmmd" not in text and "xbias" not in text
     assert "vb0 b0_in 0 {1*vdd}" in text and "vb1 b1_in 0 {0*vdd}" in text and "vb2 b2_in 0 {1*vdd}" in text
 
-    netlist.write_text(netlist.read_text() + ".subckt mmd inp inn p0 p1 p2 p3 ibias div vdd vss\n.ends\n"
+    netlist.write_text(netlist.read_text() + ".subckt mmd inp inn p0 p1 p2 p3 ibias div dwin vdd vss\n.ends\n"
                        ".subckt bias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd vss\n.ends\n")
     text = vco.deck(str(header), str(netlist), 0, [("a.txt", 1.8, 0.0, 60e-9)], 5.5e-12, modulus_bits="1110")
-    assert "xmmd outp outn p0 p1 p2 p3 idiv div vdd 0 mmd" in text and "xbias en ivco" in text
+    assert "xmmd outp outn p0 p1 p2 p3 idiv div dwin vdd 0 mmd" in text and "xbias en ivco" in text
     assert "vp0 p0_in 0 {0*vdd}" in text and "vp3 p3_in 0 {1*vdd}" in text
 

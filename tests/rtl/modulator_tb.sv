@@ -95,10 +95,10 @@ module modulator_tb;
     check(started, $sformatf("F = %0d: modulation starts", frac_word));
 
     // Lateness of each divider edge in 1/1024 of an oscillator period, against
-    // the ideal grid of 29 + F/1024. The sinking DAC takes away r/16 of a period.
+    // the ideal grid of 29 + F/1024. The sourcing DAC makes up r/16 of a period.
     for (int cycle = 0; cycle < 1024; cycle++) begin
       if (cycle > 0) @(posedge clk_div);
-      residual = lateness - 64 * longint'(r);
+      residual = lateness + 64 * longint'(r);
       if (cycle == 0 || residual < residual_min) residual_min = residual;
       if (cycle == 0 || residual > residual_max) residual_max = residual;
       modulus_sum += 16 + p;
@@ -161,7 +161,7 @@ module modulator_tb;
       word       = (frac_word - 8 * level) & 1023;
       sum        = accumulator + word;
       expected_p = sum >= 1024 ? 14 : 13;
-      expected_r = 15 - (accumulator >> 6);
+      expected_r = accumulator >> 6;
       accumulator = sum & 1023;
       if (p != 4'(expected_p) || r != 4'(expected_r)) begin
         if (mismatches < 5)

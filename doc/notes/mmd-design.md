@@ -8,8 +8,9 @@ The divider counts N = 16 + 8 p3 + 4 p2 + 2 p1 + p0 oscillator cycles per output
 |---|---|---|
 | inp, inn | in | oscillator outputs, AC-coupled, swinging around vdd |
 | p0 .. p3 | in | modulus bits, CMOS levels, p0 at the first cell |
-| ibias | in | 50 uA sourced into the tail mirror's diode |
+| ibias | in | 50 uA from the bias cell into the tail mirror's diode |
 | div | out | CMOS output, rising once per N input cycles |
+| dwin | out | residue DAC window, high for four input cycles from about 3.4 input cycles after div rises (mmd-dwin.md) |
 | vdd, vss | supply | |
 
 ## How a cell counts
@@ -59,14 +60,14 @@ div is high for 8 input cycles at N = 16, and for N - 8 cycles once p3 is set (2
 
 ## Bench
 
-`benches/divider.py` runs the divider alone. The oscillator is stood in for by two sine sources around vdd, 0.4 V each (0.8 V peak differential, the low end of the tank's swing), through 200 ohm, roughly the tank's resistance per side. div drives a kit dfxtp_1 clock input (the pfd), a kit clkinv_1 (the modulator's clock) and 20 fF of wiring. Two cases run as two searches in parallel, each in its own folder:
+`benches/divider.sp` runs two dividers side by side, each with its own supply, its own bias cell (loaded as in the loop) and its own 200 ohm resistors from two sine sources around vdd, 0.4 V each (0.8 V peak differential, the low end of the tank's swing). div drives a kit dfxtp_1 clock input (the pfd), a kit clkinv_1 (the modulator's clock) and 15 fF of wire, dwin drives two kit inv_2 inputs (about the DAC's four NAND inputs) and 15 fF, and each p bit has 5 fF of wire as in the loop.
 
-| case | p |
+| divider | p |
 |---|---|
-| n16 | 0000 from kit buffers |
-| n29_30 | a kit dfxbp_1 toggling on the falling edge of div gives p0 = q, p1 = not q, p2 = p3 = 1, so N alternates 29, 30 |
+| a, n16 | 0000 from kit buffers |
+| b, n29_30 | a kit dfxbp_1 toggling on the falling edge of div gives p0 = q, p1 = not q, p2 = p3 = 1, so N alternates 29, 30 |
 
-Each run settles for two output periods and then checks four. Every period must be a whole number of input cycles (within a quarter cycle) equal to N, and for n29_30 the counts must alternate. A missing period, a flat or half-swing div, or a count off by one is a failure. The search tries 3.0 GHz, then 5.0 GHz, then bisects the 50 MHz grid between them, and prints the lower of the two cases as `fmax_ghz`. `divider_power_mw` is the mean current from the divider's own vdd at 3.0 GHz in the n29_30 case, times vdd. The 50 uA into ibias comes from a separate source and is not counted.
+A `.control` loop runs both at 3.0, 3.5, 4.0 and 5.0 GHz, 223 input cycles each. The post script `benches/divider.py` skips two output periods and checks every later one: each must be a whole number of input cycles (within a quarter cycle) equal to N, and for n29_30 the counts must alternate. A missing period, a flat or half-swing div, a count off by one, or a divider cycle without exactly one dwin pulse is a failure. `fmax_ghz` is the highest frequency up to which both dividers counted right at every point of the sweep. `dwin_periods` is the mean width of dwin in input cycles at 3 GHz in the n29_30 case, taken at vdd/2, and `dwin_periods_spread` its range over the checked cycles. `divider_power_mw` is the mean current from divider b's own supply at 3.0 GHz times vdd.
 
 ## Results
 

@@ -20,7 +20,7 @@ The buffer is a folded cascode with both NMOS (lvt) and PMOS input pairs, becaus
 
 ## Residue DAC
 
-The DAC sinks k/16 x Icp x 333 ps from cp each reference cycle. It steers k units into cp while up and dn are both high, which is the detector's reset overlap (about 460 ps at tt). Each unit is Icp/16 x 333/460, taken from the PMOS diode, so the gain follows the trim. When k is 0 no unit carries current, and the steering switches only toggle. Because the window is the overlap, the gain falls at ff (pump-dac-corners.md).
+The DAC sources k/16 x Icp x Tvco into cp each reference cycle, with k = r = acc[9:6]. Its window is `dwin` from the divider, four oscillator periods long and counted by the divider's own clock, so the charge follows the oscillator period. Each of the 15 units is Icp/64, a 10 um copy of the up source's L = 1 mirror, so the gain follows the trim. The units run all the time. A unit reaches cp only while dwin and its bit are high, and otherwise goes into vb, from which a fixed sink of 15 units takes it back out, so the buffer carries no DAC current between windows. The window and its measurements are in pump-dac-window.md.
 
 ## Switches and load symmetry
 

@@ -26,7 +26,7 @@ In fractional mode a 10-bit accumulator adds F - 8t every cycle. Its carry selec
 | reset, or run low | 0000 (N = 16) | 0 |
 | cal | 0000 (N = 16) | 0 |
 | integer (fractional low) | 1110 (N = 30) | 0 |
-| fractional | 1101 or 1110 | 15 - acc[9:6] |
+| fractional | 1101 or 1110 | acc[9:6] |
 
 The reset is asserted asynchronously and released through a two-flop synchroniser on `clk_div`, and `run` passes through a second two-flop synchroniser. With `run` already high, the first modulated p is therefore launched on the fifth falling edge after `rst_n` rises. With reset already released it comes on the third falling edge after `run` rises. Leaving `run` clears the accumulator and the triangle, so every start gives the same sequence.
 
@@ -34,7 +34,7 @@ The configuration inputs (fractional, spread, cal, frac, mod) are not synchronis
 
 ## Residue code
 
-The divider edge that ends a cycle comes early against the ideal fractional grid by acc/1024 of an oscillator period, where acc is the accumulator value before the launch that set the cycle. The detector sees an early divider edge as extra down charge, Icp x acc/1024 x Tvco. Cancelling it needs charge of the opposite sign, which is sourced (up) charge. The pump's DAC sinks k/16 x Icp x Tvco, so the code sent is the complement, r = 15 - acc[9:6]. The sunk charge is then (15/16 - acc[9:6]/16) x Icp x Tvco, whose varying part cancels the residue and whose constant part the loop absorbs as a fixed lag of about 15/16 of an oscillator period (0.31 ns). What is left is the truncation to four bits, at most 63/1024 of a period. If the DAC were changed to source charge, r would be acc[9:6] instead and there would be no lag.
+The divider edge that ends a cycle comes early against the ideal fractional grid by acc/1024 of an oscillator period, where acc is the accumulator value before the launch that set the cycle. The detector sees an early divider edge as extra down charge, Icp x acc/1024 x Tvco. Cancelling it needs charge of the opposite sign, and the pump's DAC sources k/16 x Icp x Tvco during the divider's window `dwin`, so the code sent is r = acc[9:6]. What is left is the truncation to four bits, at most 63/1024 of a period. An earlier pump sank its DAC charge, and the code was then the complement, 15 - acc[9:6], which left a fixed lag of 15/16 of an oscillator period (see rtl-residue-sign.md).
 
 r is launched on the same falling edge as the p that sets the next cycle, and it holds the residue of the divider edge that comes half a cycle later. The pump must use r around that rising edge (anywhere within half a cycle of it). This alignment assumes the divider applies the p it takes at a rising edge to the cycle that begins there. If the divider applies it one cycle later, r must be delayed by one cycle too.
 
