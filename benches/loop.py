@@ -899,12 +899,16 @@ def fraction(log, settling_only=False):
     print(f"kvco_mhz_v = {gain / 1e6:.3f}")
 
     # settling runs, residue DAC on and off
-    # Started without a phase error: this run only sets the state the transistor run starts from.
+    # These runs only set the state the transistor run starts from, so each starts where it will
+    # balance. Without the DAC that is with the divider edges about the reference edges. With it,
+    # every edge comes early by its own residue and the DAC makes up the charge, so that run starts
+    # with the edges early by the mean residue over a pattern, about half an oscillator period.
     # Without the DAC the pattern means still move by about 5 ps after three patterns, so that
     # run is given four.
     limits = {"on": 3 * PATTERN, "off": 4 * PATTERN}
-    settling = {dac: settle(bench, "fraction", band, tune, code, 0.0, limit, os.path.join(rundir, f"settle_dac_{dac}"),
-                            dac == "on")
+    early = {"on": float(np.mean(edge_residues(np.arange(1, PATTERN + 1)))) * PERIOD / FRACTION_RATIO, "off": 0.0}
+    settling = {dac: settle(bench, "fraction", band, tune, code, early[dac], limit,
+                            os.path.join(rundir, f"settle_dac_{dac}"), dac == "on")
                 for dac, limit in limits.items()}
     # The DAC cancels the pump charge of each cycle, not the edge timing, so the offsets of a
     # settled run still carry the pattern's sawtooth. Settling is judged on whole-pattern means,

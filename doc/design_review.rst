@@ -201,6 +201,10 @@ that the revision was checked against.
      - A whole-pattern mean cancels every periodic error, so ``vco_error_ppm`` cannot tell a right residue
        DAC from a reversed, late or absent one, and the DAC's gain follows the detector's overlap.
      - degrades margin
-     - The DAC timed by a divider window (``dwin``), a row on its charge at every corner, and the fraction
-       run's slope of net pump charge against residue.
-     - *pending* (the DAC's gain over corners is listed).
+     - The DAC timed by a divider window (``dwin``, four oscillator periods counted by the divider's own
+       clock) and sourcing k/16 Icp Tvco with k = acc[9:6], rows on its charge at k = 1, 8 and 15 at every
+       corner with the divider's own window, and the fraction run's slope of net pump charge against residue.
+     - ``dac_gain_k1``, ``dac_gain_k8`` and ``dac_gain_k15`` (pumpdac bench, an mmd's own dwin timing the
+       pump's DAC); ``divider.dwin_periods`` (divider bench); ``fraction.dac_slope_on`` and
+       ``dac_slope_off`` (fraction bench, settling runs) and ``dac_slope_transistor`` (its transistor run),
+       printed and not bound. RUNS_PLACEHOLDER
