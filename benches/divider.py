@@ -144,11 +144,11 @@ def highest_right(passed):
 
 
 def cpu_minutes(log_text):
-    """ngspice's own time from its log, in minutes; one thread, so about its CPU time."""
-    found = re.findall(r"Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
+    """ngspice's analysis time over every run in its log, in minutes; one thread, so about its CPU time."""
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
     if not found:
         return None
-    return float(found[-1]) / 60
+    return sum(float(seconds) for seconds in found) / 60
 
 
 def main():

@@ -99,8 +99,8 @@ foreach fin 3.0e9 3.5e9 4.0e9 5.0e9
   tran 6.667p $&stop 0 6.667p
   wrdata divider_$fin v(div_a) v(dwin_a) v(div_b) v(dwin_b) i(vdiv_b)
   echo "run at $fin Hz done"
+  rusage time
 end
-rusage time
 .endc
 
 .end

@@ -223,7 +223,9 @@ def test_highest_right_is_none_when_the_bottom_fails():
 
 
 def test_cpu_minutes_from_the_log():
-    assert divider.cpu_minutes("Total elapsed time (seconds) = 120.5 \n") == pytest.approx(2.0083, rel=1e-3)
+    assert divider.cpu_minutes("Total analysis time (seconds) = 120.5\n") == pytest.approx(2.0083, rel=1e-3)
+    log = "Total analysis time (seconds) = 60\nrun done\nTotal analysis time (seconds) = 30\n"
+    assert divider.cpu_minutes(log) == pytest.approx(1.5)
     assert divider.cpu_minutes("no time here") is None
 
 

@@ -54,8 +54,25 @@ In the fractional settling run at tt the residue DAC brings the tune ripple over
 (DAC off, fourth pattern of that hand run) to 6.3 mV rms (DAC on, sign-off run), with a behavioural oscillator
 and divider and the rest schematic. The static phase error under mismatch is taken from the figures that the 27 settled samples
 printed, because signoff gives no statistic while three runs have no value. The oscillator bench's tuning
-curves and the tune-port capacitance of each band are printed as unbound figures. The pumpdac, bias, filter and
-outbuf benches have no row, so signoff does not run them (`make bench BENCH=pumpdac` runs one).
+curves and the tune-port capacitance of each band are printed as unbound figures. The bias, filter and outbuf
+benches have no row, so signoff does not run them (`make bench BENCH=bias` runs one).
+
+The residue DAC now sources k/16 Icp Tvco into cp with k = acc[9:6], during the divider's window `dwin`, four
+oscillator periods counted by the divider's own clock, and no longer uses the detector's reset overlap. The
+project's own rows dac_gain_k1, dac_gain_k8 and dac_gain_k15 hold its charge within 20 % of ideal with an mmd's
+own dwin timing the pump (pumpdac bench). These figures come from `signoff sim` runs of one bench at one corner
+on the schematic after the sign-off run above, not from a sign-off run:
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| dac_gain_k1, k8, k15 (of ideal, 0.8 to 1.2) | 1.025, 1.015, 1.024 | 0.996, 0.984, 1.002 | 1.059, 1.049, 1.054 | pumpdac |
+| divider.dwin_periods | 3.910 | DIVSS_DWIN | DIVFF_DWIN | divider |
+| divider.fmax_ghz (≥ 3.5) | 5.0, top of sweep | DIVSS_FMAX | DIVFF_FMAX | divider |
+| fraction.dac_slope_on, dac_slope_off | 0.069, -0.546 | | | fraction, settling runs only |
+
+The slope is that of each cycle's net pump charge against the residue it should cancel (ideal 0, -1 with no DAC
+and no loop response), printed and not bound. With the sourcing DAC the fractional loop balances with the divider
+edges early by their residue, 164 ps on average, so the settling run with the DAC on starts there.
 
 That sign-off run took 94 minutes on 8 cores and 437 CPU minutes. signoff starts the benches in the order of
 the rows, so the fraction bench, the longest at about 70 minutes, starts only after the pump's 33 runs.

@@ -10,8 +10,8 @@ Every divider edge comes early by its residue, acc/1024 of an oscillator period.
 
 ## Fix
 
-The DAC-on settling run now starts with the divider edges early by the mean residue over a pattern (`edge_residues` in `benches/loop.py`, 164 ps at tt), so it starts where it will balance. The DAC-off run still starts on the reference edges.
+The DAC-on settling run now starts with the divider edges early by the mean residue over a pattern (`edge_residues` in `benches/loop.py`, 164 ps at tt), so it starts where it will balance. The DAC-off run still starts on the reference edges. Rerun the same way at tt, the DAC-on run settled at cycle 129, with pattern means of -170.6, -167.5 and -166.0 ps and 8.19 mV rms of tune ripple over its last pattern, against 25.77 mV with the DAC off (19.7 ngspice CPU minutes for both runs and the block measurements).
 
 ## Charge against residue
 
-The same runs print the slope of each cycle's net pump charge, in Icp Tvco, against the residue it should cancel, in oscillator periods, over the last two patterns. In the first run above it was 0.041 with the DAC on and -0.546 with it off. Without the DAC the slope is not -1, because the loop itself answers part of the pattern at its 1.56 MHz fundamental, so the net charge of each cycle is the residue's charge less that answer.
+The same runs print the slope of each cycle's net pump charge, in Icp Tvco, against the residue it should cancel, in oscillator periods, over the last two patterns. In the rerun it was 0.069 with the DAC on and -0.546 with it off (0.041 with the DAC on in the first run). Without the DAC the slope is not -1, because the loop itself answers part of the pattern at its 1.56 MHz fundamental, so the net charge of each cycle is the residue's charge less that answer.

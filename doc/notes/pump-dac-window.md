@@ -28,7 +28,7 @@ Schematic with estimated wire loads, `signoff sim` of the pumpdac bench, one run
 | corner | Icp (uA) | gain k = 1 | gain k = 8 | gain k = 15 | dwin (periods) |
 |---|---|---|---|---|---|
 | tt | 592.1 | 1.025 | 1.015 | 1.024 | 3.909 |
-| ss | | | | | |
-| ff | | | | | |
+| ss | 484.3 | 0.996 | 0.984 | 1.002 | 3.908 |
+| ff | 723.8 | 1.059 | 1.049 | 1.054 | 3.918 |
 
-dwin is about 0.09 of a period short of four, because the window flop's output rises more slowly than it falls, and the units come out a few percent above Icp/64. The two nearly cancel at tt.
+Every gain lies within 6 % of ideal at all three corners, against 0.75 to 1.60 with the overlap as the window, and k = 1, 8 and 15 agree within 2 % at each corner. dwin is about 0.09 of a period short of four, because the window flop's output rises more slowly than it falls, and the units come out a few percent above Icp/64. The two nearly cancel at tt and ss. Each run took 8.5 to 10 minutes of ngspice CPU.
