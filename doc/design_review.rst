@@ -208,6 +208,6 @@ that the revision was checked against.
        pump's DAC); ``divider.dwin_periods`` (divider bench); ``fraction.dac_slope_on`` and
        ``dac_slope_off`` (fraction bench, settling runs) and ``dac_slope_transistor`` (its transistor run),
        printed and not bound. Run one corner at a time with ``signoff sim`` on the schematic: DAC gains of
-       1.015 to 1.025 at tt, 0.984 to 1.002 at ss and 1.049 to 1.059 at ff; dwin 3.910 periods at tt; slopes of
-       0.069 with the DAC on and -0.546 with it off in the settling runs at tt. The transistor run's slope has
-       not been run yet.
+       1.015 to 1.025 at tt, 0.984 to 1.002 at ss and 1.049 to 1.059 at ff; dwin 3.910, 3.908 and 3.917
+       periods at tt, ss and ff; slopes of 0.069 with the DAC on and -0.546 with it off in the settling runs
+       at tt. The transistor run's slope has not been run yet.

@@ -66,8 +66,8 @@ on the schematic after the sign-off run above, not from a sign-off run:
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
 | dac_gain_k1, k8, k15 (of ideal, 0.8 to 1.2) | 1.025, 1.015, 1.024 | 0.996, 0.984, 1.002 | 1.059, 1.049, 1.054 | pumpdac |
-| divider.dwin_periods | 3.910 | DIVSS_DWIN | DIVFF_DWIN | divider |
-| divider.fmax_ghz (≥ 3.5) | 5.0, top of sweep | DIVSS_FMAX | DIVFF_FMAX | divider |
+| divider.dwin_periods | 3.910 | 3.908 | 3.917 | divider |
+| divider.fmax_ghz (≥ 3.5) | 5.0, top of sweep | 4.0 (29, 30 read 32, 29 at 5.0) | 5.0, top of sweep | divider |
 | fraction.dac_slope_on, dac_slope_off | 0.069, -0.546 | | | fraction, settling runs only |
 
 The slope is that of each cycle's net pump charge against the residue it should cancel (ideal 0, -1 with no DAC

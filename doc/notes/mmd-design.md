@@ -71,7 +71,7 @@ A `.control` loop runs both at 3.0, 3.5, 4.0 and 5.0 GHz, 223 input cycles each.
 
 ## Results
 
-Schematic with estimated wire loads, `signoff sim` of the divider bench, one run a corner:
+Schematic with estimated wire loads, `signoff sim` of the earlier command bench (a 50 uA source into ibias, a bisection on a 50 MHz grid), one run a corner. The plain deck with the bias cell and the dwin flops gives its own figures in mmd-dwin.md.
 
 | corner | fmax_ghz | limited by | divider_power_mw at 3 GHz |
 |---|---|---|---|

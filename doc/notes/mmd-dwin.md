@@ -20,10 +20,10 @@ Schematic with estimated wire loads, `benches/divider.sp` through `signoff sim`,
 | corner | dwin_periods (n29_30, 3 GHz) | start after div, input cycles | fmax_ghz |
 |---|---|---|---|
 | tt | 3.910 | 3.42 | 5.0 (top of the sweep) |
-| ss | | | |
-| ff | | | |
+| ss | 3.908 | 3.21 | 4.0 (29, 30 read 32, 29 at 5.0 GHz) |
+| ff | 3.917 | 3.56 | 5.0 (top of the sweep) |
 
-The width falls short of four by the flop's delay difference: its output rises through y and the output PMOS, but falls through the clocked NMOS directly.
+The width falls short of four by 0.08 to 0.09 of a period at every corner, the flop's delay difference: its output rises through y and the output PMOS, but falls through the clocked NMOS directly. Over the checked cycles of one run it moves by less than 0.003 of a period, with N = 16 and with 29, 30 alike. Each run took 7.6 to 10.7 minutes of ngspice CPU, the tt run with the first form of the deck, which logged no time (wall time 10.8 minutes).
 
 ## Start state
 
