@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
-import pump  # noqa: E402
+import noise  # noqa: E402
 import vco  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -36,8 +36,19 @@ DIVIDER_MAX = 3.5e9
 # Bias and oscillator start, from the lock-time budget. The sequencer waits 1 us anyway.
 START_DELAY = 0.5e-6
 MAX_STEP = 2e-9
-# The residue DAC's window on this branch is one oscillator period, two periods after div rises.
-DWIN = (2, 1)
+# The residue DAC's window: the divider opens dwin about three periods after div rises and holds
+# it for four (its cell-3 clock period), which the divider bench measures as dwin_periods.
+DWIN = (3, 4)
+
+# Detector and pump runs: cp held, pump code 18, div late or early by PUMP_LAG, whole cycles
+# after PUMP_SKIP summed.
+PUMP_CODE = 18
+PUMP_LAG = 2e-9
+PUMP_SKIP = 3
+PUMP_CYCLES = 8
+PUMP_STEP = 10e-12
+TVCO = 1 / 3.0e9
+EDGE = 50e-12
 
 # In integer mode the phase error has settled when its offsets over the run's last microsecond
 # lie within this of each other. The static offset itself is the pump's mismatch times the overlap.
@@ -145,40 +156,98 @@ def pulse_width(t, v, level):
 
 def pump_figures(charges, overlap):
     """Up and down unit currents, the DAC gain and the overlap from charges per cycle (C) at code
-    pump.NOMINAL_CODE: 'late' with div pump.DAC_LAG late, 'early' with it that much early, 'k0' aligned,
-    'k15' aligned with residue code 15."""
+    PUMP_CODE: 'late' with div PUMP_LAG late, 'early' with it that much early, 'k0' aligned,
+    'k15' aligned with residue code 15. A sourcing DAC has a positive gain."""
     missing = {"late", "early", "k0", "k15"} - set(charges)
     if missing:
         raise ValueError(f"pump_figures: no charge for {', '.join(sorted(missing))}")
-    up = (charges["late"] - charges["k0"]) / pump.DAC_LAG / pump.NOMINAL_CODE
-    down = (charges["k0"] - charges["early"]) / pump.DAC_LAG / pump.NOMINAL_CODE
+    up = (charges["late"] - charges["k0"]) / PUMP_LAG / PUMP_CODE
+    down = (charges["k0"] - charges["early"]) / PUMP_LAG / PUMP_CODE
     if not 5e-6 < up < 100e-6 or not 5e-6 < down < 100e-6:
         raise ValueError(f"pump_figures: unit currents {up * 1e6:.2f} and {down * 1e6:.2f} uA are implausible")
-    icp = 0.5 * (up + down) * pump.NOMINAL_CODE
-    dac_gain = (charges["k15"] - charges["k0"]) / (15 / 16 * icp * pump.TVCO)
+    icp = 0.5 * (up + down) * PUMP_CODE
+    dac_gain = (charges["k15"] - charges["k0"]) / (15 / 16 * icp * TVCO)
     if not 0 <= overlap < 1e-9:
         raise ValueError(f"pump_figures: overlap {overlap * 1e12:.0f} ps is implausible")
     return {"up_unit": up, "down_unit": down, "dac_gain": dac_gain, "overlap": overlap}
 
 
+def _driven(name, node, level):
+    return (f"v{name} {name}_src 0 {level}\n"
+            f"x{name} {name}_src vss vss vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
+
+
+def _clock(name, delay, width):
+    """A 100 MHz pulse through a kit buffer."""
+    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {width - EDGE:.6e} "
+            f"{1 / FREF:.6e})\nx{name}buf {name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2\n")
+
+
+def pump_deck(header, netlist, vdd, residue, lag):
+    """Bias, detector and pump with cp held at vdd/2; div late by lag, the DAC at residue, its
+    window dwin DWIN oscillator periods after div."""
+    stop = (PUMP_CYCLES + 1.5) / FREF
+    div_at = 1 / FREF + lag
+    with open(header) as handle:
+        has_logic = "sky130_fd_sc_hd.spice" in handle.read()
+    library = f'{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+    text = (f"* model bench: detector and pump, k = {residue}, div {lag * 1e12:.0f} ps late\n"
+            f'.include "{header}"\n' + ("" if has_logic else f'.include "{library}"\n') +
+            f'.include "{netlist}"\n\nvdd vdd 0 {{vdd}}\nvss vss 0 0\n')
+    text += _clock("ref", 1 / FREF, 0.5 / FREF) + _clock("div", div_at, 0.5 / FREF)
+    text += _clock("dwin", div_at + DWIN[0] * TVCO, DWIN[1] * TVCO)
+    text += _driven("tiehigh", "tie_high", "{vdd}") + _driven("tielow", "tie_low", 0)
+    text += "ren en tie_high 1\nrvsel0 vsel0 tie_low 1\nrvsel1 vsel1 tie_low 1\n"
+    for index in range(5):
+        text += f"rt{index} t{index} {'tie_high' if PUMP_CODE >> index & 1 else 'tie_low'} 1\n"
+    for index in range(4):
+        text += f"rr{index} r{index} {'tie_high' if residue >> index & 1 else 'tie_low'} 1\n"
+    # the detector's flops power up in either state
+    text += ("venpfd enpfd_src 0 pwl(0 0 2n 0 2.05n {vdd})\n"
+             "xenpfd enpfd_src vss vss vdd vdd enpfd sky130_fd_sc_hd__buf_2\n")
+    text += "xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd vss bias\n"
+    for net, width in (("ivco", 4), ("idiv", 2), ("ibuf", 2)):
+        area = f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+        text += f"xload_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w={width} l=1 {area}\n"
+    text += (f"vcp cp 0 {vdd / 2:.4f}\n"
+             "xpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n"
+             "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp vdd vss pump\n"
+             "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
+             ".options method=trap klu xmu=0.49\n"
+             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+             f"tran {PUMP_STEP:.3e} {stop:.6e}\n"
+             "wrdata dac.txt i(vcp) v(ref)\n.endc\n.end\n")
+    return text
+
+
+def charge_per_cycle(t, current, ref, vdd, skip=PUMP_SKIP):
+    """Mean charge that the pump pushes into cp per reference cycle, over whole cycles after the skip.
+    i(vcp) is the current into the holding source from cp."""
+    edges = measure.crossings(t, ref, vdd / 2, "rise")[skip:]
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} reference edges after the first {skip}")
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    ends = np.interp(edges[[0, -1]], t, accumulated)
+    return (ends[1] - ends[0]) / (edges.size - 1)
+
+
 def measure_pump(header, netlist, workdir, vdd):
-    """Detector and pump with cp held at vdd/2, the pump bench's own DAC deck."""
-    cells = measure.defined_cells(netlist)
-    cases = {"late": (0, pump.DAC_LAG), "early": (0, -pump.DAC_LAG), "k0": (0, 0.0), "k15": (15, 0.0)}
-    charges, overlap = {}, None
+    """Detector and pump with cp held at vdd/2: unit currents, overlap, DAC gain and wide window."""
+    cases = {"late": (0, PUMP_LAG), "early": (0, -PUMP_LAG), "k0": (0, 0.0), "k15": (15, 0.0)}
+    charges, overlap, window = {}, None, None
     for name, (residue, lag) in cases.items():
         folder = os.path.join(workdir, name)
-        deck = pump.dac_deck(header, netlist, cells, vdd, pump.NOMINAL_CODE, residue, lag)
-        if "wrdata dac.txt i(vcp) v(ref)" not in deck:
-            raise ModelError("the pump bench's DAC deck no longer writes i(vcp) v(ref)")
+        deck = pump_deck(header, netlist, vdd, residue, lag)
         if name == "k0":
             deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", "wrdata dac.txt i(vcp) v(ref) v(up) v(dn)")
         if name == "late":
             deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", "wrdata dac.txt i(vcp) v(ref) v(up) v(xpfd.sb)")
         measure.run_ngspice(deck, folder, "dac", outputs=("dac.txt",))
         data = measure.read_table(os.path.join(folder, "dac.txt"))
-        charges[name] = pump.charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
-        keep = data["time"] > pump.DAC_SKIP / FREF
+        charges[name] = charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
+        keep = data["time"] > PUMP_SKIP / FREF
         if name == "k0":
             overlap = min(pulse_width(data["time"][keep], data["v(up)"][keep], vdd / 2),
                           pulse_width(data["time"][keep], data["v(dn)"][keep], vdd / 2))
@@ -592,6 +661,18 @@ def bench(log):
         print(f"{name}_band = {band}")
         print(f"{name}_trim = {code}")
         print(f"{name}_kvco_mhz_v = {kvco / 1e6:.2f}")
+
+    # integrated jitter at the typical corner, an estimate from the schematic's noise
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        band, code, tune = locked_state(runs["integer"])
+        loop = {"fref": 1 / PERIOD, "modulus": MODULUS, "icp": code * 0.5 * (pumped["up_unit"] + pumped["down_unit"]),
+                "kvco": local_gain(tunes, table[band], tune), "r1": parts["r1"], "c1": parts["c1"],
+                "c2": parts["c2"], "r3": parts["r3"], "c3": ports[band], "band": band, "tune": tune,
+                "overlap": pumped["overlap"], "trim_code": code}
+        budget = noise.budget(header, netlist, os.path.join(rundir, "noise"), loop, log)
+        for source, value in budget["jitter_by_source_ps"].items():
+            log(f"noise estimate, {source}: {value:.3f} ps rms")
+        print(f"jitter_ps = {budget['jitter_ps']:.4f}")
 
     # spreading: two whole triangle periods after lock
     peaks, unlocks, jitter = {}, None, None

@@ -24,6 +24,7 @@ rr0 r0 tie_low 1
 rr1 r1 tie_low 1
 rr2 r2 tie_low 1
 rr3 r3 tie_low 1
+rdwin dwin tie_low 1
 vt0 t0_src 0 {trim0*vdd}
 xt0 t0_src vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
 vt1 t1_src 0 {trim1*vdd}
@@ -65,7 +66,7 @@ xibuf ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * detector, pump and filter; vmeter carries the pump's charge
 xpfd ref div enpfd up upb dn dnb wide vdd vss pfd
-xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 icp cp_pump vdd vss pump
+xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp_pump vdd vss pump
 vmeter cp_pump cp 0
 xfilter cp tune hold precharge vwlo vwhi flag_low flag_high vdd vss filter
 xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1

@@ -11,6 +11,6 @@ vp2 p2_src 0 0
 xbuf_p2 p2_src 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 vp3 p3_src 0 0
 xbuf_p3 p3_src 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
-xmmd inp inn p0 p1 p2 p3 idiv div vdd 0 mmd
+xmmd inp inn p0 p1 p2 p3 idiv div dwin vdd 0 mmd
 xdivload div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_2
 .end

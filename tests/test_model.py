@@ -8,7 +8,6 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import model  # noqa: E402
-import pump  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -213,10 +212,10 @@ def test_filter_values():
 
 
 def pump_charges(up, down, gain, offset=3e-15):
-    code = pump.NOMINAL_CODE
+    code = model.PUMP_CODE
     icp = 0.5 * (up + down) * code
-    return {"k0": offset, "late": offset + up * code * pump.DAC_LAG, "early": offset - down * code * pump.DAC_LAG,
-            "k15": offset + gain * 15 / 16 * icp * pump.TVCO}
+    return {"k0": offset, "late": offset + up * code * model.PUMP_LAG, "early": offset - down * code * model.PUMP_LAG,
+            "k15": offset + gain * 15 / 16 * icp * model.TVCO}
 
 
 def test_pump_figures_known_currents():
@@ -295,3 +294,13 @@ def test_wide_delay():
     assert model.wide_delay(t, up, set_bar, 0.9) == pytest.approx(1.1e-9, abs=2e-12)
     with pytest.raises(ValueError):
         model.wide_delay(t, up, np.full_like(t, 1.8), 0.9)
+
+
+def test_charge_per_cycle_known_current():
+    t = np.linspace(0, 10e-8, 100001)
+    ref = np.where((t % 1e-8) < 0.5e-8, 0.0, 1.8)
+    found = model.charge_per_cycle(t, np.full_like(t, 2e-6), ref, 1.8, skip=1)
+    assert found == pytest.approx(2e-14, rel=1e-3)
+    assert model.charge_per_cycle(t, np.full_like(t, -2e-6), ref, 1.8, skip=1) == pytest.approx(-2e-14, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.charge_per_cycle(t[:20000], np.full(20000, 2e-6), ref[:20000], 1.8, skip=1)

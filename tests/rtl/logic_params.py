@@ -4,10 +4,11 @@
 The oscillator's 16 bands are a straight band plan between the ends that the last sign-off run's
 vco bench gave (band 15 at 0.4 V, band 0 at vdd - 0.4 V), with the secant gain from 0.33 to 0.67 vdd
 running linearly from band 0 to band 15 and 0.9 of it on the outer segments. Filter, pump, DAC and
-comparator figures are the block notes' figures at each corner. The residue DAC sinks its charge, so its
-gain is negative in the model's convention (net charge into cp over 15/16 Icp Tvco at k = 15). The detector's wide window at ss and ff
-and its overlap at ss are the model bench's measurements (doc/notes/model-wide-window.md), and the
-overlap at ff is the tt figure scaled by 0.76. The model reads no comments, so the files carry none: run
+comparator figures are the block notes' figures at each corner. The residue DAC sources its charge
+during the divider's dwin, so its gain is positive in the model's convention (net charge into cp over
+15/16 Icp Tvco at k = 15); the gains and the overlaps are the pumpdac and pump benches' figures at each
+corner. The detector's wide window at ss and ff is the model bench's measurement
+(doc/notes/model-wide-window.md). The model reads no comments, so the files carry none: run
 this script to remake them.
 """
 
@@ -21,11 +22,11 @@ OUTER_GAIN = 0.9
 # tune-port capacitance (F), filter resistor and capacitor scale, pump units up and down (A),
 # reset overlap (s), residue DAC gain, divider's highest input (Hz), wide window (s)
 CORNERS = {
-    "tt": (1.80, 2.749e9, 3.204e9, 142e6, 103e6, 0.547e-12, 1.00, 1.00, 33.6e-6, 33.8e-6, 461e-12, -1.11, 5.0e9,
+    "tt": (1.80, 2.749e9, 3.204e9, 142e6, 103e6, 0.547e-12, 1.00, 1.00, 33.6e-6, 33.8e-6, 160.5e-12, 1.024, 5.0e9,
            1.05e-9),
-    "ss": (1.71, 2.620e9, 3.055e9, 118e6, 85e6, 0.424e-12, 1.20, 1.12, 26.6e-6, 26.8e-6, 701e-12, -1.47, 4.9e9,
+    "ss": (1.71, 2.620e9, 3.055e9, 118e6, 85e6, 0.424e-12, 1.20, 1.12, 26.6e-6, 26.8e-6, 210.3e-12, 1.002, 4.9e9,
            1.923e-9),
-    "ff": (1.89, 2.896e9, 3.357e9, 148e6, 111e6, 0.679e-12, 0.836, 0.884, 42.2e-6, 42.4e-6, 350e-12, -0.83, 5.0e9,
+    "ff": (1.89, 2.896e9, 3.357e9, 148e6, 111e6, 0.679e-12, 0.836, 0.884, 42.2e-6, 42.4e-6, 115.6e-12, 1.054, 5.0e9,
            0.953e-9),
 }
 
@@ -66,7 +67,7 @@ def write(name, corner, shift=0.0, gain_all=None):
         f"pump_units {up:.4e} {down:.4e}",
         f"overlap {overlap:.4e}",
         f"dac_gain {dac}",
-        "dwin 1 1",
+        "dwin 3 4",
         f"wide_window {window:.3e}",
         "vset 0.5 0.33 0.67",
         "window 0.25 0.75",
