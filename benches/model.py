@@ -40,10 +40,15 @@ MAX_STEP = 2e-9
 # it for four (its cell-3 clock period), which the divider bench measures as dwin_periods.
 DWIN = (3, 4)
 
-# Detector and pump runs: cp held, pump code 18, div late or early by PUMP_LAG, whole cycles
-# after PUMP_SKIP summed.
+# Detector and pump runs: cp held, pump code 18, div late or early by PUMP_LAG, whole cycles after
+# PUMP_SKIP. The up and down currents are the mean current while one branch is on alone, from
+# PUMP_SETTLE after its edge to PUMP_GUARD before the other branch joins. A charge per cycle would
+# count the lone pulse's switching charge (about 300 fC at tt, and not the same at 1 and 2 ns) as
+# current.
 PUMP_CODE = 18
 PUMP_LAG = 2e-9
+PUMP_SETTLE = 0.6e-9
+PUMP_GUARD = 0.2e-9
 PUMP_SKIP = 3
 PUMP_CYCLES = 8
 PUMP_STEP = 10e-12
@@ -154,15 +159,35 @@ def pulse_width(t, v, level):
     return float(np.median(widths))
 
 
-def pump_figures(charges, overlap):
-    """Up and down unit currents, the DAC gain and the overlap from charges per cycle (C) at code
-    PUMP_CODE: 'late' with div PUMP_LAG late, 'early' with it that much early, 'k0' aligned,
-    'k15' aligned with residue code 15. A sourcing DAC has a positive gain."""
-    missing = {"late", "early", "k0", "k15"} - set(charges)
+def lone_current(t, current, pulse, level, lag=PUMP_LAG, skip=PUMP_SKIP):
+    """Mean current while a lone pump pulse is on: from PUMP_SETTLE after each rise of pulse to
+    PUMP_GUARD before lag has passed, over the rises after the first skip reference periods."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    rises = measure.crossings(t, pulse, level, "rise")
+    rises = rises[(rises > skip / FREF) & (rises + lag - PUMP_GUARD <= t[-1])]
+    if rises.size < 2:
+        raise ValueError(f"lone_current: only {rises.size} pulses after the first {skip} periods")
+    if lag - PUMP_SETTLE - PUMP_GUARD <= 0:
+        raise ValueError(f"lone_current: a lag of {lag * 1e12:.0f} ps leaves no steady part")
+    means = []
+    for rise in rises:
+        keep = (t >= rise + PUMP_SETTLE) & (t <= rise + lag - PUMP_GUARD)
+        if np.count_nonzero(keep) < 3:
+            raise ValueError("lone_current: too few samples in a pulse")
+        means.append(np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+    return float(np.mean(means))
+
+
+def pump_figures(up_current, down_current, charges, overlap):
+    """Up and down unit currents (the lone-pulse currents at PUMP_CODE, down as drawn from cp, so
+    negative), the DAC gain from charges per cycle 'k0' and 'k15' (aligned, residue 0 and 15), and
+    the overlap. A sourcing DAC has a positive gain."""
+    missing = {"k0", "k15"} - set(charges)
     if missing:
         raise ValueError(f"pump_figures: no charge for {', '.join(sorted(missing))}")
-    up = (charges["late"] - charges["k0"]) / PUMP_LAG / PUMP_CODE
-    down = (charges["k0"] - charges["early"]) / PUMP_LAG / PUMP_CODE
+    up = up_current / PUMP_CODE
+    down = -down_current / PUMP_CODE
     if not 5e-6 < up < 100e-6 or not 5e-6 < down < 100e-6:
         raise ValueError(f"pump_figures: unit currents {up * 1e6:.2f} and {down * 1e6:.2f} uA are implausible")
     icp = 0.5 * (up + down) * PUMP_CODE
@@ -236,14 +261,13 @@ def charge_per_cycle(t, current, ref, vdd, skip=PUMP_SKIP):
 def measure_pump(header, netlist, workdir, vdd):
     """Detector and pump with cp held at vdd/2: unit currents, overlap, DAC gain and wide window."""
     cases = {"late": (0, PUMP_LAG), "early": (0, -PUMP_LAG), "k0": (0, 0.0), "k15": (15, 0.0)}
-    charges, overlap, window = {}, None, None
+    saves = {"late": "v(up) v(xpfd.sb)", "early": "v(dn)", "k0": "v(up) v(dn)", "k15": ""}
+    charges, lone = {}, {}
+    overlap = window = None
     for name, (residue, lag) in cases.items():
         folder = os.path.join(workdir, name)
         deck = pump_deck(header, netlist, vdd, residue, lag)
-        if name == "k0":
-            deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", "wrdata dac.txt i(vcp) v(ref) v(up) v(dn)")
-        if name == "late":
-            deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", "wrdata dac.txt i(vcp) v(ref) v(up) v(xpfd.sb)")
+        deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", f"wrdata dac.txt i(vcp) v(ref) {saves[name]}".rstrip())
         measure.run_ngspice(deck, folder, "dac", outputs=("dac.txt",))
         data = measure.read_table(os.path.join(folder, "dac.txt"))
         charges[name] = charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
@@ -252,8 +276,11 @@ def measure_pump(header, netlist, workdir, vdd):
             overlap = min(pulse_width(data["time"][keep], data["v(up)"][keep], vdd / 2),
                           pulse_width(data["time"][keep], data["v(dn)"][keep], vdd / 2))
         if name == "late":
+            lone["up"] = lone_current(data["time"], data["i(vcp)"], data["v(up)"], vdd / 2)
             window = wide_delay(data["time"][keep], data["v(up)"][keep], data["v(xpfd.sb)"][keep], vdd / 2)
-    figures = pump_figures(charges, overlap)
+        if name == "early":
+            lone["down"] = lone_current(data["time"], data["i(vcp)"], data["v(dn)"], vdd / 2)
+    figures = pump_figures(lone["up"], lone["down"], charges, overlap)
     figures["wide_window"] = window
     return figures
 

@@ -212,31 +212,43 @@ def test_filter_values():
 
 
 def pump_charges(up, down, gain, offset=3e-15):
-    code = model.PUMP_CODE
-    icp = 0.5 * (up + down) * code
-    return {"k0": offset, "late": offset + up * code * model.PUMP_LAG, "early": offset - down * code * model.PUMP_LAG,
-            "k15": offset + gain * 15 / 16 * icp * model.TVCO}
+    icp = 0.5 * (up + down) * model.PUMP_CODE
+    return {"k0": offset, "k15": offset + gain * 15 / 16 * icp * model.TVCO}
 
 
 def test_pump_figures_known_currents():
-    found = model.pump_figures(pump_charges(33e-6, 30e-6, -0.9), 170e-12)
+    code = model.PUMP_CODE
+    found = model.pump_figures(33e-6 * code, -30e-6 * code, pump_charges(33e-6, 30e-6, 0.9), 170e-12)
     assert found["up_unit"] == pytest.approx(33e-6)
     assert found["down_unit"] == pytest.approx(30e-6)
-    assert found["dac_gain"] == pytest.approx(-0.9)
-    swapped = model.pump_figures(pump_charges(30e-6, 33e-6, 0.9), 170e-12)
+    assert found["dac_gain"] == pytest.approx(0.9)
+    swapped = model.pump_figures(30e-6 * code, -33e-6 * code, pump_charges(30e-6, 33e-6, -0.9), 170e-12)
     assert swapped["up_unit"] == pytest.approx(30e-6)
-    assert swapped["dac_gain"] == pytest.approx(0.9)
+    assert swapped["dac_gain"] == pytest.approx(-0.9)
 
 
 def test_pump_figures_missing_or_implausible():
-    charges = pump_charges(33e-6, 30e-6, -0.9)
-    del charges["early"]
+    code = model.PUMP_CODE
+    charges = pump_charges(33e-6, 30e-6, 0.9)
+    del charges["k15"]
     with pytest.raises(ValueError):
-        model.pump_figures(charges, 170e-12)
+        model.pump_figures(33e-6 * code, -30e-6 * code, charges, 170e-12)
     with pytest.raises(ValueError):
-        model.pump_figures(pump_charges(-33e-6, 30e-6, -0.9), 170e-12)
+        model.pump_figures(33e-6 * code, 30e-6 * code, pump_charges(33e-6, 30e-6, 0.9), 170e-12)
     with pytest.raises(ValueError):
-        model.pump_figures(pump_charges(33e-6, 30e-6, -0.9), 2e-9)
+        model.pump_figures(33e-6 * code, -30e-6 * code, pump_charges(33e-6, 30e-6, 0.9), 2e-9)
+
+
+def test_lone_current_ignores_the_switching_charge():
+    t = np.linspace(0, 8e-8, 160001)
+    pulse = np.where((t % 1e-8) < model.PUMP_LAG, 1.8, 0.0)
+    current = np.where((t % 1e-8) < model.PUMP_LAG, -600e-6, 0.0)
+    # a spike at each pulse's start and end, as the switches inject
+    current = current + np.where((t % 1e-8) < 0.2e-9, 4e-3, 0.0) + np.where(np.abs((t % 1e-8) - model.PUMP_LAG) < 0.1e-9, 4e-3, 0.0)
+    assert model.lone_current(t, current, pulse, 0.9) == pytest.approx(-600e-6, rel=1e-3)
+    assert model.lone_current(t, -current, pulse, 0.9) == pytest.approx(600e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.lone_current(t[:40000], current[:40000], pulse[:40000], 0.9)
 
 
 def test_pulse_width_either_polarity():
