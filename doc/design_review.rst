@@ -26,8 +26,9 @@ Findings on the plan
      - Sixteen bands of about 30 MHz, four binary steps and one count of the neighbour band keeping the
        nearer, target at the spread centre when spreading, ``cal_fail`` when the final count misses by more
        than 4. Band overlap row at 40 MHz.
-     - ``vco_band_overlap`` and ``vco_low_end``/``vco_high_end`` (vco bench); the logic bench case that
-       sweeps the target across one band step is *pending*.
+     - ``vco_band_overlap`` and ``vco_low_end``/``vco_high_end`` (vco bench); the logic bench's settings
+       group sweeps the target across one band step (F = 768 to 1008) and its unreachable group ends in
+       ``cal_fail``.
    * - 2
      - A first-order accumulator leaves the upper sideband of every triangle level at exactly 30 times the
        reference, inside the loop bandwidth for the low levels, so the peak reduction falls to about 10 dB.
@@ -35,31 +36,31 @@ Findings on the plan
      - Residue DAC in the pump, charge k/16 of Icp for one oscillator period from the top four accumulator
        bits, its gain following the trim and held within 20 %.
      - DAC charge figures in the pump bench; the fraction run with the DAC on and off; ``spectral_reduction``
-       and its DAC-off model case are *pending* (model).
+       with the DAC-off case printed beside it (model bench).
    * - 3
      - The varactors hang about 0.5 pF on tune, more than the planned C2, and the phase margin drops to 41 to
        51 degrees.
      - misses a row
      - The tune port counts as the last capacitor. C1 48 pF, C2 1.5 pF, R1 7 kohm, R3 about 4 kohm,
        600 uA nominal pump current in 33 uA units. The loop bench measures the tune-port capacitance of the band it locks in, ``make tuning-curves`` that of every band.
-     - tune-port capacitance in the loop bench and, for every band, in ``make tuning-curves``; ``phase_margin`` and ``model_agreement`` are
-       *pending* (model).
+     - tune-port capacitance in the loop bench and, for every band, in ``make tuning-curves``; ``phase_margin`` (model bench) and ``model_agreement`` (loop bench).
    * - 4
      - Unsynchronised gain counts of plus or minus one give plus or minus 2 on a difference of about 12, and
        with a 20 % secant error the trimmed bandwidth spans 1.43 to 3.21 MHz.
      - misses a row
      - Both edges of div counted in windows that open on a div edge, staggered varactor bias so the local gain
        stays within 10 % of the secant, C1/C2 = 32, five tune points a band.
-     - five tune points of the loop's bands in the loop bench and of every band in ``make tuning-curves``; ``loop_bandwidth`` and the worst-count-phase model case are
-       *pending*.
+     - five tune points of the loop's bands in the loop bench and of every band in ``make tuning-curves``; ``loop_bandwidth`` (model bench) and the logic bench's phase group, eight start phases at
+       60 MHz/V. The gain count averages the counts of 192 half-window spans, because a single count
+       read 9.2 % low at one start phase (doc/notes/logic-gain-count.md).
    * - 5
      - Lock from two equal 128-cycle windows resolves only 7800 ppm, so a loop railed 1667 ppm off reads as
        locked and a slipping loop is never flagged.
      - misses a row
      - ``wide`` from the pfd when up or dn outlasts 1 ns, lock after 128 clean cycles, loss after 4 wide
        cycles in 128 or a change of one in a Gray-coded div-minus-ref count.
-     - ``wide`` is built into the pfd; ``spread_tracking``, ``lock_time`` and the railed and slipping logic
-       cases are *pending*.
+     - ``wide`` is built into the pfd; ``spread_tracking`` and ``lock_time`` (model bench) and the railed
+       and slipping cases of the logic bench's drift group.
    * - 6
      - The oscillator reaches about 3.45 GHz at ff with tune at vdd, above the planned 3.3 GHz divider row.
        A divider that drops edges makes div look slow and the loop latches in runaway.
@@ -83,15 +84,16 @@ Findings on the plan
      - blocks the loop
      - Integer mode fixed at N = 30, ratios outside 29.5 to 30.3 refused and flagged, M of zero and trim
        below 8 refused, a 10 us acquire timeout ending in ``cal_fail``.
-     - *pending* (logic bench cases for each refused setting and an unreachable target).
+     - the logic bench's settings group (every refused setting beside its accepted neighbour) and its
+       unreachable group.
    * - 9
      - The divider clock stops in reset, when the oscillator fails to start or when the divider is overdriven,
        so a toggle handshake never returns and div-domain state is stale or unknown.
      - blocks the loop
      - Div domain reset asynchronously and released through a synchroniser on div, p held at 0000 until the
        modulator starts, a two-window reference-domain timeout on every div-domain wait.
-     - the modulator's reset test (no unknown output after reset); ``logic_reset`` and the stopped-div logic
-       cases are *pending*.
+     - the modulator's reset test (no unknown output after reset); ``logic_reset`` and the logic bench's stops group
+       (div stopped in the band search, in a gain window, in lock and across a reset).
    * - 10
      - A transistor loop of about 230 devices at 3 GHz takes about 1.2 s a simulated nanosecond, so a loop
        that settles from a phase error needs 34 to 52 minutes a corner.
@@ -106,7 +108,8 @@ Findings on the plan
      - degrades margin
      - Tune-window comparators at 0.25 and 0.75 vdd flag tune low and high, and with re-band enabled the
        sequencer searches again.
-     - comparators built into the filter; the shifted-curve logic case is *pending*, and at the crossings
+     - comparators built into the filter; the logic bench's drift group shifts the tuning
+       curves by 80 MHz with re-band on, and at the crossings
        (doc/crossings.rst) the oscillator at ff_hot reaches 2.593 to 3.035 GHz and the vco bench found no
        operating point at ss_cold (*pending*).
 
@@ -132,8 +135,8 @@ These cases were found later by reading the plan and the specification.
      - blocks the loop
      - The Gray count is updated on the falling edge of clk_div, half a cycle away from the sampling edge,
        and the crossing delay is bounded in the flow's constraints.
-     - *pending* (lock detection is not built; its bench case sweeps skew between the clocks by 1 ns either
-       way with jitter).
+     - the logic bench's skew group (clk_ref against clk_div at -1 to 1 ns with 100 ps of jitter, no loss of
+       lock); the bound on the crossing delay in the flow's constraints is *pending* (the flow is not built).
    * - 13
      - With fractional mode on, spreading off and F = 512, the ratio 29.5 is accepted and the output should
        be 2.950 GHz, but band search still targets 3.000 GHz, so the loop must pull 50 to 78 MHz and ends in
@@ -141,7 +144,7 @@ These cases were found later by reading the plan and the specification.
      - blocks the loop
      - The search target count is 8 times the configured mean ratio: 30 in integer mode, 29 + F/1024 in
        fractional mode, 29 + (F - 60)/1024 with spreading.
-     - *pending* (band search is not built; its bench runs the lowest accepted F in both modes).
+     - the logic bench's settings group, which locks F = 512 and F = 632 with spreading.
    * - 14
      - The pump rows can pass with the loop locked at mid-supply while band search leaves a real part locked
        0.37 V from the band centre, near the ends of the control range, where the cascodes lose headroom and
@@ -217,3 +220,35 @@ that the revision was checked against.
        1.015 to 1.025 at tt, 0.984 to 1.002 at ss and 1.049 to 1.059 at ff; dwin 3.910, 3.908 and 3.917
        periods at tt, ss and ff; slopes of 0.069 with the DAC on and -0.546 with it off in the settling runs
        at tt. The transistor run's slope has not been run yet.
+
+Repairs that came with the revision
+-----------------------------------
+
+The revision also asked for repairs that are not failing cases of the plan. Each is listed with the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Repair
+     - What was done
+     - Covered by
+   * - CI run time
+     - Every bench runs its simulations one after another. The pump's static phase error and spur come from
+       charge balance (about 2 to 3 CPU minutes a run, against 5.5 for the three settling loops before), and
+       the oscillator bench measures only what its rows need.
+     - CPU minutes in each bench's log; the sign-off run's wall time in README.md
+   * - Block benches as plain decks
+     - vco, divider, pump, pumpdac, bias, filter and outbuf are ngspice decks under ``benches/`` with short
+       post scripts. The loop, fraction and model benches stay command benches, because they measure the
+       blocks and run the model.
+     - the same rows as before, and the project's own rows for the bias, filter, outbuf and residue DAC
+   * - Real sources in the divider bench
+     - The divider's ibias comes from the bias cell, loaded as in the loop.
+     - ``divider_speed`` and ``divider.dwin_periods`` (divider bench)
+   * - Second harmonic on tune
+     - Measured with ``make tune-ripple``: the 2f0 ripple moves the gain by 1.2 to 1.5 % and its noise path
+       sits 32 dB under the oscillator's own, while decoupling it costs 2 to 4 degrees of phase margin, so the
+       tune node is left as it is (doc/notes/filter-tune-ripple.md).
+     - ``make tune-ripple`` and ``make phase-noise`` (schematic, estimates)
