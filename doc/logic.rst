@@ -417,10 +417,13 @@ spreading) over the 1024 reference cycles after lock.
 Results
 -------
 
-Figures from one run of ``make logic-bench`` (Icarus, the RTL and the bench as committed with this text, the
-model ``model/pll_analog.sv`` as committed at the same time, parameter files from
-``tests/rtl/logic_params.py``). They come from the model, not from transistors. The bench took 8.0 CPU
-minutes and gave ``logic.unknown_outputs = 0`` and ``logic.failures = 0``, 331 checks in all.
+Figures from the logic bench of the sign-off run recorded in README.md (Icarus, the RTL, the bench and the
+model ``model/pll_analog.sv`` as committed, parameter files from ``tests/rtl/logic_params.py`` with the
+sourcing residue DAC and the 160 ps reset overlap). They come from the model, not from transistors. The bench
+took 7.5 CPU minutes and gave ``logic.unknown_outputs = 0`` and ``logic.failures = 0``, 331 checks in all.
+The rows below were written from an earlier run of ``make logic-bench`` with the sinking DAC's parameters;
+the sign-off run's log gives the same bands and trim codes at tt, ss and ff and lock 19.5 to 20.3 us after
+the CTRL write.
 
 .. list-table::
    :header-rows: 1

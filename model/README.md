@@ -13,7 +13,7 @@ writes from the blocks it has just measured at that corner.
 | divider | N = 16 + p, taken at each rising edge of `clk_div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `clk_div` is high for 8 oscillator cycles (a square wave at N = 16). Edges are placed where the accumulated phase crosses the count, so no oscillator-rate events are made. |
 | detector | Tri-state. Up rises on `clk_ref`, down on `clk_div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than 1 ns. |
 | pump | Measured up and down currents for one trim unit, times the trim code. Each branch fades over its last 0.3 V to the rail. |
-| residue DAC | During `dwin`, which opens a whole number of oscillator periods after `clk_div` rises, it carries (gain) k/16 Icp Tvco with k = r. The gain is signed and measured (negative sinks). |
+| residue DAC | During `dwin`, which opens a whole number of oscillator periods after `clk_div` rises, it carries (gain) k/16 Icp Tvco with k = r. The gain is signed and measured (the DAC sources, so it is positive; a negative gain would sink). |
 | filter | C2 at cp, R1 in series with C1, R3 into the tune port. Solved exactly between events. `hold` ties cp and C1 to the selected vset. |
 | comparators | `tune_low` below 0.25 vdd, `tune_high` above 0.75 vdd. |
 
@@ -50,8 +50,10 @@ One key a line, values in SI units.
 `$SIGNOFF_NETLIST`:
 
 - the filter's R1, C1, C2 and R3, each kit device alone with the geometry of its instance in the filter cell;
-- the detector and pump on the pump bench's DAC deck (code 18, cp at vdd/2): div 2 ns late and 2 ns early
-  for the up and down currents, aligned for the overlap at the switch gates, and k = 15 for the DAC's gain;
+- the bias cell, detector and pump on a deck of its own (code 18, cp held at vdd/2, `dwin` four oscillator
+  periods wide from three periods after div): div 2 ns late and 2 ns early for the up and down currents,
+  each the mean current while its branch is on alone (doc/notes/model-pump-currents.md), aligned for the
+  overlap at the switch gates, and k = 15 against k = 0 for the DAC's gain;
 - the oscillator bench's curves for bands 0 and 15 and the band nearest 3.000 GHz and 2992.6 MHz, the other
   bands interpolated linearly in 1/f² at each tune point (the bank is binary), and the tune-port
   capacitance of the band nearest 3.000 GHz, used for every band.
