@@ -28,7 +28,30 @@ that corner by the same bench. The loop rows come from two runs: the settling ru
 oscillator and divider with every other block on transistors, and the transistor runs have every block on
 transistors. `signoff/pending` lists every row not met and every part not yet built.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| vco_low_end, lowest frequency (GHz) | ≤ 2.95 | 2.750 | 2.620 | 2.896 | vco |
+| vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.204 | 3.055 | 3.357 | vco |
+| vco_band_overlap (MHz) | ≥ 40 | 75.1 | 52.7 | 89.0 | vco |
+| divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco |
+| divider_speed (GHz) | ≥ 3.5 | 5.0, top of sweep | 4.0 | 5.0, top of sweep | divider |
+| reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -77.4 | -80.4 | pump |
+| static_phase_error_corners (ps) | ±40 | +6.9 | -8.6 | -11.5 | pump |
+| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +1.4, sigma 10.8, +33.7 / -30.9 | | | pump |
+| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.07 | 1.97 | 1.86 | model |
+| phase_margin (deg) | ≥ 55 | 61.6 | 63.0 | 58.7 | model |
+| jitter_integer (ps rms) | ≤ 1.5 at tt | 0.25, estimate | | | model with noise estimates |
+| spectral_reduction (dB) | ≥ 15 | 16.72 | 16.84 | 16.67 | model |
+| spread_tracking (events) | 0 | 0 | 0 | 0 | model |
+| lock_time (us) | ≤ 30 | 20.3 | 20.1 | 20.7 | model |
+| pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 96.1 | model |
+| settling (ps) | ≤ 50 | LOOP_SETTLING | loop, settling run |
+| lock_corners (ps) | ≤ 50 | LOOP_LOCK | loop, transistor run, 200 ps step |
+| model_agreement (%) | ≤ 20 | LOOP_MODEL | loop, model against transistors |
+| power (mW) | ≤ 35 at tt | LOOP_POWER | loop, transistor run |
+| lock_typical (ppm) | ≤ 30 at tt | FRACTION_PPM | | | fraction, transistor run, F = 1008 |
+| logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
 The static phase error under mismatch is the pump bench's charge balance over the 30 fixed-seed samples at tt,
 the worst of three tune voltages in each. The jitter is an estimate: ngspice has no periodic noise analysis and
@@ -42,7 +65,15 @@ oscillator periods counted by the divider's own clock (3.91 periods measured at 
 project's own rows hold its charge within 20 % of ideal with an mmd's own `dwin` timing the pump, and the
 bias, filter and output buffer benches have rows of the project's own too:
 
-OWN_TABLE
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.018, 1.008, 1.021 | 0.969, 0.964, 0.988 | PUMPDAC_FF | pumpdac |
+| bias_oscillator_tail (uA) | 90 to 110 | 101.3 | 104.5 | 104.0 | bias |
+| bias_pump_unit (uA) | 19.4 to 75 | 32.9 | 26.8 | 40.3 | bias |
+| bias_pump_tracking (Icp R1 / vdd) | 0.1091 to 0.1476 | 0.1280 | 0.1311 | 0.1248 | bias |
+| filter_hold_settling (us) | ≤ 0.8 | 0.353 | 0.388 | 0.297 | filter |
+| outbuf_duty (% from 50) | ≤ 5 | 3.29 | 0.84 | 3.95 | outbuf |
+| outbuf_swing (% of vdd) | ≥ 80 | 104.1 | 101.2 | 104.2 | outbuf |
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
 (ideal 0, -1 with no DAC and no loop response), unbound: SLOPES.
