@@ -21,5 +21,4 @@ from the pump's currents at ss with the short reset (the pump bench's charge bal
 vdd/2, with the real filter and no oscillator), from the DAC's steering pairs switching with `dwin` while
 r = 0, or from the divider's dwin flops loading the divider's output path. The integer settling runs at ss
 and ff show offsets that alternate by 4 to 6 ps from cycle to cycle, which the runs before the change did
-not, and 30 is not a multiple of the four-period dwin clock, so the window's phase against div alternates
-every cycle; that is the first thing to check.
+not. That is the first thing to check, in the behavioural divider's dwin and in the pump's response to it.
