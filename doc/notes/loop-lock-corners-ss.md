@@ -20,5 +20,4 @@ damping than its linear equations give at ss. Not yet separated: whether the lar
 from the pump's currents at ss with the short reset (the pump bench's charge balance gives -8.6 ps at ss at
 vdd/2, with the real filter and no oscillator), from the DAC's steering pairs switching with `dwin` while
 r = 0, or from the divider's dwin flops loading the divider's output path. The integer settling runs at ss
-and ff show offsets that alternate by 4 to 6 ps from cycle to cycle, which the runs before the change did
-not. That is the first thing to check, in the behavioural divider's dwin and in the pump's response to it.
+and ff show offsets that alternate by 4 to 6 ps from cycle to cycle. That is the first thing to check, in the behavioural divider's dwin and in the pump's response to it.
