@@ -45,10 +45,10 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | spread_tracking (events) | 0 | 0 | 0 | 0 | model |
 | lock_time (us) | ≤ 30 | 20.3 | 20.1 | 20.7 | model |
 | pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 96.1 | model |
-| settling (ps) | ≤ 50 | LOOP_SETTLING | loop, settling run |
-| lock_corners (ps) | ≤ 50 | LOOP_LOCK | loop, transistor run, 200 ps step |
-| model_agreement (%) | ≤ 20 | LOOP_MODEL | loop, model against transistors |
-| power (mW) | ≤ 35 at tt | LOOP_POWER | loop, transistor run |
+| settling (ps) | ≤ 50 | 8.3 | 17.7 | 4.7 | loop, settling run |
+| lock_corners (ps) | ≤ 50 | 44.7 | 55.7, not met | 38.9 | loop, transistor run, 200 ps step |
+| model_agreement (%) | ≤ 20 | 17.18 | 20.14, not met | 13.27 | loop, model against transistors |
+| power (mW) | ≤ 35 at tt | 15.7 | 14.3 | 18.1 | loop, transistor run |
 | lock_typical (ppm) | ≤ 30 at tt | FRACTION_PPM | | | fraction, transistor run, F = 1008 |
 | logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
@@ -67,7 +67,7 @@ bias, filter and output buffer benches have rows of the project's own too:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.018, 1.008, 1.021 | 0.969, 0.964, 0.988 | PUMPDAC_FF | pumpdac |
+| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.018, 1.008, 1.021 | 0.969, 0.964, 0.988 | 1.048, 1.039, 1.045 | pumpdac |
 | bias_oscillator_tail (uA) | 90 to 110 | 101.3 | 104.5 | 104.0 | bias |
 | bias_pump_unit (uA) | 19.4 to 75 | 32.9 | 26.8 | 40.3 | bias |
 | bias_pump_tracking (Icp R1 / vdd) | 0.1091 to 0.1476 | 0.1280 | 0.1311 | 0.1248 | bias |
@@ -76,7 +76,7 @@ bias, filter and output buffer benches have rows of the project's own too:
 | outbuf_swing (% of vdd) | ≥ 80 | 104.1 | 101.2 | 104.2 | outbuf |
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
-(ideal 0, -1 with no DAC and no loop response), unbound: SLOPES.
+(ideal 0, -1 with no DAC and no loop response), unbound: 0.070 with the DAC on and -0.522 with it off in the settling runs at tt (tune ripple 7.9 and 26.5 mV rms over a pattern)FRACTION_SLOPE.
 
 That sign-off run took CI_WALL on 8 cores. CPU_LINE
 

@@ -78,40 +78,30 @@ over the 50 cycles as a share of the step.
 
 ## Results
 
-From `signoff sim signoff/pilotspread.toml model --corner X -j 1`, one corner at a time, on the schematic
-with estimated wire loads (model figures, parameters measured on transistors at that corner).
+From the sign-off run recorded in README.md (`signoff run`, schematic with estimated wire loads; model
+figures with the parameters measured on transistors at that corner by the same bench).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth after trim (MHz) | 1.5 to 3.0 | 1.973 | 1.859 | 1.810 |
-| phase margin (deg) | ≥ 55 | 61.7 | 63.4 | 58.5 |
-| lock time (µs) | ≤ 30 | 20.7 | 20.1 | 20.9 |
-| spectral reduction (dB) | ≥ 15 | 16.74 | 16.65 | 16.71 |
-| spectral reduction, DAC off (dB) | unbound | 8.89 | 9.52 | 9.31 |
+| bandwidth after trim (MHz) | 1.5 to 3.0 | 2.074 | 1.974 | 1.864 |
+| phase margin (deg) | ≥ 55 | 61.6 | 63.0 | 58.7 |
+| lock time (µs) | ≤ 30 | 20.3 | 20.1 | 20.7 |
+| spectral reduction (dB) | ≥ 15 | 16.72 | 16.84 | 16.67 |
+| spectral reduction, DAC off (dB) | unbound | 8.52 | 8.93 | 9.16 |
 | slips and lock drops, two triangle periods | 0 | 0 | 0 | 0 |
-| pattern jitter (ps rms) | unbound | 96.5 | 96.3 | 97.3 |
-| static offset, integer mode (ps) | unbound | -32.8 | -60.6 | -15.4 |
+| pattern jitter (ps rms) | unbound | 96.0 | 96.3 | 96.1 |
+| static offset, integer mode (ps) | unbound | -0.5 | -1.3 | -0.1 |
 | band and trim code, integer mode | | 5, 14 | 1, 16 | 12, 14 |
-| DAC gain at k = 15 | | -1.03 | -1.37 | -0.77 |
-| detector overlap, wide window (ps) | | 522, 1319 | 701, 1923 | 391, 953 |
-| CPU minutes | | 6.6 | 6.3 | 6.6 |
+| DAC gain at k = 15 | | 1.062 | 1.042 | 1.077 |
+| detector overlap, wide window (ps) | | 167, 1307 | 217, 1910 | 119, 947 |
+| integrated jitter, 100 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 | 0.25 | | |
+| model_error_pct, loop bench (%) | ≤ 20 | 17.18 | 20.14 | 13.27 |
+| CPU minutes, model bench | | 10.9 | 7.4 | 7.8 |
 
-These runs came before two later changes to `pll_analog` (the fade at the rails within each update, and
-reading the time alone for Verilator). The model's runs were repeated by hand with the parameter files of
-those runs: at tt the spreading run, at ss and ff all three, and they gave the same lock times, reductions,
-bands, codes and locked tune voltages.
+At ss the model's step response overshoots less than the transistors', and model_agreement misses by
+0.14 % (doc/notes/loop-lock-corners-ss.md). The model also builds in Verilator 5 (`--binary --timing`),
+where `step_tb` gave the same trace as Icarus in an earlier run.
 
-The model also builds in Verilator 5 (`--binary --timing`). There `step_tb` gave the same trace as Icarus,
-and `model_tb` in spreading mode locked 20.7 µs after release with the same band and code, about ten times faster than in Icarus.
-
-The loop bench at tt (`signoff sim ... loop --corner tt`) ran its settling and transistor runs and then
-failed on an error in writing the transistor run's trace, since fixed, so it printed no
-`model_error_pct`. The comparison was then made by hand with the bench's functions: the model bench's tt
-filter and pump figures, the loop bench's own curve of band 6 and tune-port capacitance, its settled filter
-state and its logged transistor offsets. Both responses taken from their own settled offsets (transistors
-+1.8 ps, model -32.8 ps) differed by at most 24.0 ps at cycle 19, 12.0 % of the 200 ps step. The transistor
-response overshoots by 53 ps against the model's 31 ps.
-
-The planted fault `tests/faults/model_pump_unit_halved.patch`, run the same way at tt on a patched copy, gave
-18.3 and 16.4 µA a code step and a bandwidth of 1.148 MHz (phase margin 59.0°). The integrated jitter is not
-given yet, because the noise budget is not on this branch.
+The planted fault `tests/faults/model_pump_unit_halved.patch` halves every trim unit's current, which the
+model bench measures, so the bandwidth after trim falls below 1.5 MHz (1.148 MHz at tt in a run on an
+earlier pump).
