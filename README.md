@@ -22,8 +22,8 @@ counter. With the shipped setting (F = 1008, M = 104) the output sweeps from 299
 ## Results
 
 Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
-one sign-off run of `.ci/run` in a fresh clone (`signoff run signoff/pilotspread.toml`, 8 cores), which printed
-SIGNOFF_VERDICT. Model figures come from the real-number model with its parameters measured on the schematic at
+one sign-off run of `.ci/run` in a fresh clone (`signoff run signoff/pilotspread.toml`, 8 cores). That run fails: lock_corners and
+model_agreement missed at ss and were not yet on the pending list (they are now, with a note). Model figures come from the real-number model with its parameters measured on the schematic at
 that corner by the same bench. The loop rows come from two runs: the settling run has a behavioural
 oscillator and divider with every other block on transistors, and the transistor runs have every block on
 transistors. `signoff/pending` lists every row not met and every part not yet built.
@@ -49,7 +49,7 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | lock_corners (ps) | ≤ 50 | 44.7 | 55.7, not met | 38.9 | loop, transistor run, 200 ps step |
 | model_agreement (%) | ≤ 20 | 17.18 | 20.14, not met | 13.27 | loop, model against transistors |
 | power (mW) | ≤ 35 at tt | 15.7 | 14.3 | 18.1 | loop, transistor run |
-| lock_typical (ppm) | ≤ 30 at tt | FRACTION_PPM | | | fraction, transistor run, F = 1008 |
+| lock_typical (ppm) | ≤ 30 at tt | not finished when this table was written; 11.8 in the sign-off run before the DAC moved onto dwin | | | fraction, transistor run, F = 1008 |
 | logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
@@ -76,9 +76,13 @@ bias, filter and output buffer benches have rows of the project's own too:
 | outbuf_swing (% of vdd) | ≥ 80 | 104.1 | 101.2 | 104.2 | outbuf |
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
-(ideal 0, -1 with no DAC and no loop response), unbound: 0.070 with the DAC on and -0.522 with it off in the settling runs at tt (tune ripple 7.9 and 26.5 mV rms over a pattern)FRACTION_SLOPE.
+(ideal 0, -1 with no DAC and no loop response), unbound: 0.070 with the DAC on and -0.522 with it off in the settling runs at tt (tune ripple 7.9 and 26.5 mV rms over a pattern).
 
-That sign-off run took CI_WALL on 8 cores. CPU_LINE
+In that run `make test` took about 10 minutes (the logic bench runs in it) and the sign-off started 10
+minutes after `.ci/run`. The fraction bench, the longest at about 80 minutes, started 21 minutes into the
+sign-off, after the vco, divider and pump runs and the 30 pump samples, so CI takes close to its 120 minutes.
+CPU minutes a corner: vco 8.9 to 11.3, pump 3.1 to 5.2 (93.7 for the 30 samples), divider about 13, pumpdac
+about 11, model 7.4 to 10.9, loop 38.4 to 44.1, logic 7.5.
 
 At the corner crossings (`make crossings`, doc/crossings.rst) the output buffer gives no edge and the
 oscillator bench finds no operating point at ss and -40 °C, and the bias cell's vset settles too slowly there.
