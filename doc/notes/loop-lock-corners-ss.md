@@ -16,8 +16,9 @@ Two things add up in the last ten cycles:
   the transistor run returns toward that offset, not toward zero.
 
 The model overshoots less than the transistors (hence 20.14 % at ss), so the loop on transistors has less
-damping than its linear equations give at ss. Not yet separated: whether the larger settled offset comes
-from the pump's currents at ss with the short reset (the pump bench's charge balance gives -8.6 ps at ss at
-vdd/2, with the real filter and no oscillator), from the DAC's steering pairs switching with `dwin` while
-r = 0, or from the divider's dwin flops loading the divider's output path. The integer settling runs at ss
-and ff show offsets that alternate by 4 to 6 ps from cycle to cycle. That is the first thing to check, in the behavioural divider's dwin and in the pump's response to it.
+damping than its linear equations give at ss. One cause is ruled out. The sign-off run's ss settling deck, rerun by hand with the pump's `dwin` tied low,
+gave the same offsets to 0.01 ps (mean 16.11 ps over the last 40 cycles, 3.06 ps mean change from one cycle
+to the next), so neither the DAC's window nor its steering pairs move the settled offset. Not yet
+separated: whether it comes from the pump's currents at ss with the short reset (the pump bench's charge
+balance gives -8.6 ps at ss at vdd/2, with the real filter and no oscillator) or from the loop's settling run
+itself, whose offsets change by about 3 ps from cycle to cycle at ss and ff.
