@@ -49,7 +49,7 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | lock_corners (ps) | ≤ 50 | 44.7 | 55.7, not met | 38.9 | loop, transistor run, 200 ps step |
 | model_agreement (%) | ≤ 20 | 17.18 | 20.14, not met | 13.27 | loop, model against transistors |
 | power (mW) | ≤ 35 at tt | 15.7 | 14.3 | 18.1 | loop, transistor run |
-| lock_typical (ppm) | ≤ 30 at tt | not finished when this table was written; 11.8 in the sign-off run before the DAC moved onto dwin | | | fraction, transistor run, F = 1008 |
+| lock_typical (ppm) | ≤ 30 at tt | -25.0 (2998.3625 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
 | logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
@@ -76,7 +76,7 @@ bias, filter and output buffer benches have rows of the project's own too:
 | outbuf_swing (% of vdd) | ≥ 80 | 104.1 | 101.2 | 104.2 | outbuf |
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
-(ideal 0, -1 with no DAC and no loop response), unbound: 0.070 with the DAC on and -0.522 with it off in the settling runs at tt (tune ripple 7.9 and 26.5 mV rms over a pattern).
+(ideal 0, -1 with no DAC and no loop response), unbound: 0.070 with the DAC on and -0.522 with it off in the settling runs at tt (tune ripple 7.9 and 26.5 mV rms over a pattern), and 0.021 in the transistor run.
 
 In that run `make test` took about 10 minutes (the logic bench runs in it) and the sign-off started 10
 minutes after `.ci/run`. The fraction bench, the longest at about 80 minutes, started 21 minutes into the
