@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lock loop-corners phase-noise tune-ripple tuning-curves crossings test unit bench signoff pending clean
+.PHONY: all setup lock loop-corners fraction-settling phase-noise tune-ripple tuning-curves crossings test unit bench signoff pending clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ loop-corners: setup rtl
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) loop --corner ss
 	signoff sim $(CONFIG) loop --corner ff
+
+# fractional settling runs at tt with the residue DAC on and off: the DAC-off charge slope, outside CI
+fraction-settling: setup rtl
+	signoff sim benches/settling.toml fraction_settling --corner tt -j 1 --out build/settling
 
 # phase noise by source at tt, from the loop of the last sign-off run: doc/plots/phase_noise_tt.png
 phase-noise: setup

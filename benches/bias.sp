@@ -4,7 +4,7 @@
 .param vdd=1.8
 
 * xmu below 0.5 damps the step-to-step ringing that plain trap leaves on the mirror currents
-.option method=trap xmu=0.49
+.option method=trap xmu=0.49 klu
 
 vsup vdd 0 {vdd}
 vcell vddc 0 {vdd}

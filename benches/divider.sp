@@ -1,7 +1,7 @@
 * divider bench: mmd counting 16 and 29, 30 over the input frequencies, with its residue DAC window
 
 .param fin=3e9
-.option method=trap
+.option method=trap klu
 
 * supplies: each divider has its own, measured
 vdd vdd 0 {vdd}

@@ -3,7 +3,7 @@
 * default for a run by hand; signoff sets vdd
 .param vdd=1.8
 
-.option method=trap xmu=0.49
+.option method=trap xmu=0.49 klu
 
 vsup vdd 0 {vdd}
 

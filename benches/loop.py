@@ -431,7 +431,7 @@ xmod clk_mod rst_n hi hi lo lo {' '.join(moduli)} {' '.join(residues)} vddb 0 mo
 
 def tran(stop, step, outputs, file, uic=False):
     return f"""\
-.options method=trap xtrtol=7
+.options method=trap xtrtol=7 klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -915,14 +915,14 @@ def fraction(log, settling_only=False):
     print(f"trim_code = {code}")
     print(f"kvco_mhz_v = {gain / 1e6:.3f}")
 
-    # settling runs, residue DAC on and off
-    # These runs only set the state the transistor run starts from, so each starts where it will
-    # balance. Without the DAC that is with the divider edges about the reference edges. With it,
-    # every edge comes early by its own residue and the DAC makes up the charge, so that run starts
-    # with the edges early by the mean residue over a pattern, about half an oscillator period.
-    # Without the DAC the pattern means still move by about 5 ps after three patterns, so that
-    # run is given four.
-    limits = {"on": 3 * PATTERN, "off": 4 * PATTERN}
+    # settling runs, residue DAC on, and off as well when only the settling runs are asked for
+    # The DAC-on run sets the state the transistor run starts from. Every divider edge comes early
+    # by its own residue and the DAC makes up the charge, so that run starts with the edges early
+    # by the mean residue over a pattern, about half an oscillator period. The DAC-off run shows
+    # what the DAC removes, and is left out of the sign-off run for its 12 minutes. It starts with
+    # the edges on the reference edges, and its pattern means still move by about 5 ps after
+    # three patterns, so it is given four.
+    limits = {"on": 3 * PATTERN, "off": 4 * PATTERN} if settling_only else {"on": 3 * PATTERN}
     early = {"on": float(np.mean(edge_residues(np.arange(1, PATTERN + 1)))) * PERIOD / FRACTION_RATIO, "off": 0.0}
     settling = {dac: settle(bench, "fraction", band, tune, code, early[dac], limit,
                             os.path.join(rundir, f"settle_dac_{dac}"), dac == "on")

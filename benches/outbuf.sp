@@ -5,7 +5,7 @@
 .param vdd=1.8
 .param amp=1.0
 
-.option method=trap xmu=0.49
+.option method=trap xmu=0.49 klu
 
 vsup vdd 0 {vdd}
 vbuf vddb 0 {vdd}

@@ -106,7 +106,7 @@ cw_wide wide vss 8f
 
 * No KLU: with the oscillator off it leaves the varactors' inner nodes moving by a microvolt from step
 * to step, and the charge runs crawl.
-.options method=trap xmu=0.49 noinit
+.options method=trap xmu=0.49 noinit klu
 
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@
 * default for a run by hand; signoff sets vdd
 .param vdd=1.8
 
-.option method=trap
+.option method=trap klu
 .nodeset v(outp)={vdd} v(outn)={vdd}
 
 vsup vdd 0 {vdd}

@@ -28,8 +28,9 @@ $(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s $* -o $@ $^
 
 # vvp -N makes a bench's $stop on a failure exit non-zero. The last line is
-# checked as well, so a bench that dies early can't pass.
-rtl-test: rtl rtl-lint rtl-synth-read logic-bench-check
+# checked as well, so a bench that dies early can't pass. The logic bench is left to
+# the sign-off, which runs it as the logic_bench and logic_reset rows.
+rtl-test: rtl rtl-lint rtl-synth-read
 	@for bench in $(RTL_BENCHES); do \
 	  $(VVP) -N $(RTL_BUILD)/$$bench.vvp > $(RTL_BUILD)/$$bench.log; status=$$?; \
 	  cat $(RTL_BUILD)/$$bench.log; \
