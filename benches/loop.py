@@ -959,7 +959,7 @@ def fraction(log, settling_only=False):
         print(f"pattern_{dac}_behavioural_rms_ps = {rms * 1e12:.2f}")
         print(f"pattern_{dac}_behavioural_pp_ps = {spread * 1e12:.2f}")
         print(f"pattern_{dac}_behavioural_mean_ps = {means[-1]:.2f}")
-        print(f"pattern_{dac}_tune_rms_mv = {ripple * 1e3:.3f}")
+        print(f"pattern_{dac}_behavioural_tune_rms_mv = {ripple * 1e3:.3f}")
     write_trace(os.path.join(rundir, "settle"), settling["on"])
     if settling_only:
         if unsettled:

@@ -10,7 +10,7 @@ The test compared the mean over a sliding window of 64 cycles with the window 64
 
 ## Fix
 
-The bench now takes whole 64-cycle pattern means, counted back from the last reference edge. A run has settled when the last two pattern means agree within 5 ps, and the settling runs last 320 cycles (five patterns). For each DAC setting the bench also prints the last pattern's mean offset and the rms of the tune voltage about its mean over that pattern (`pattern_on_tune_rms_mv`, `pattern_off_tune_rms_mv`). The tune ripple is where the DAC's cancellation shows.
+The bench now takes whole 64-cycle pattern means, counted back from the last reference edge. A run has settled when the last two pattern means agree within 5 ps, and the settling runs last 320 cycles (five patterns). For each DAC setting the bench also prints the last pattern's mean offset and the rms of the tune voltage about its mean over that pattern (`pattern_on_behavioural_tune_rms_mv`, `pattern_off_behavioural_tune_rms_mv`; the transistor run prints its own as `pattern_on_tune_rms_mv`). The tune ripple is where the DAC's cancellation shows.
 
 ## Three patterns, then four for the DAC-off run
 
