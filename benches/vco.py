@@ -71,7 +71,7 @@ def deck(header, netlist, band, runs, step, modulus_bits="0000", saves=(), mmd_l
 
     lines = [f"* vco bench, band {band}",
              f'.include "{header}"', logic, f'.include "{netlist}"', f'.include "{COIL}"',
-             ".option method=trap klu",
+             ".option method=trap",
              op_options, ".nodeset v(outp)={vdd} v(outn)={vdd}", "",
              "vsup vdd 0 {vdd}", ""]
 
