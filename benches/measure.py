@@ -23,6 +23,15 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cell_library_include(header):
+    """An .include of the kit's standard-cell library, or None where the corner's header holds it already."""
+    with open(header) as handle:
+        if "sky130_fd_sc_hd.spice" in handle.read():
+            return None
+    library = f'{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+    return f'.include "{library}"'
+
+
 def defined_cells(netlist):
     with open(netlist) as handle:
         return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read())}
@@ -80,6 +89,19 @@ def crossings(t, v, level, edge):
     t0, t1 = t[index], t[index + 1]
     v0, v1 = v[index], v[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cumulative_charge(t, current):
+    """Running integral of a current over time by trapezoids, zero at the first sample."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.ndim != 1 or t.size < 2:
+        raise ValueError("cumulative_charge: time and current must be equal arrays of two or more points")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(current)):
+        raise ValueError("cumulative_charge: a time or current is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("cumulative_charge: time runs backwards")
+    return np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
 
 
 def _window(times, t_start, t_stop):

@@ -213,11 +213,9 @@ def pump_deck(header, netlist, vdd, residue, lag):
     window dwin DWIN oscillator periods after div."""
     stop = (PUMP_CYCLES + 1.5) / FREF
     div_at = 1 / FREF + lag
-    with open(header) as handle:
-        has_logic = "sky130_fd_sc_hd.spice" in handle.read()
-    library = f'{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
+    library = measure.cell_library_include(header)
     text = (f"* model bench: detector and pump, k = {residue}, div {lag * 1e12:.0f} ps late\n"
-            f'.include "{header}"\n' + ("" if has_logic else f'.include "{library}"\n') +
+            f'.include "{header}"\n' + (f"{library}\n" if library else "") +
             f'.include "{netlist}"\n\nvdd vdd 0 {{vdd}}\nvss vss 0 0\n')
     text += _clock("ref", 1 / FREF, 0.5 / FREF) + _clock("div", div_at, 0.5 / FREF)
     text += _clock("dwin", div_at + DWIN[0] * TVCO, DWIN[1] * TVCO)
@@ -251,10 +249,7 @@ def charge_per_cycle(t, current, ref, vdd, skip=PUMP_SKIP):
     edges = measure.crossings(t, ref, vdd / 2, "rise")[skip:]
     if edges.size < 3:
         raise ValueError(f"only {edges.size} reference edges after the first {skip}")
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
-    ends = np.interp(edges[[0, -1]], t, accumulated)
+    ends = np.interp(edges[[0, -1]], np.asarray(t, dtype=float), measure.cumulative_charge(t, current))
     return (ends[1] - ends[0]) / (edges.size - 1)
 
 

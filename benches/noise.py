@@ -312,11 +312,8 @@ def with_tail_port(netlist_text):
 
 
 def head(title, header, netlist):
-    with open(header) as handle:
-        has_logic = "sky130_fd_sc_hd.spice" in handle.read()
-    library = f'{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'
-    logic = None if has_logic else f'.include "{library}"'
-    return [f"* {title}", f'.include "{header}"', logic, f'.include "{netlist}"', "vsup vdd 0 {vdd}"]
+    return [f"* {title}", f'.include "{header}"', measure.cell_library_include(header), f'.include "{netlist}"',
+            "vsup vdd 0 {vdd}"]
 
 
 def ties(suffix):

@@ -106,3 +106,34 @@ def test_wire_loads_refuse_an_unknown_net():
 def test_header_without_a_supply_fails():
     with pytest.raises(ValueError):
         measure.header_vdd(os.path.join(CASES, "header_no_vdd.spice"))
+
+
+def test_cell_library_is_included_once(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".param vdd=1.8\n")
+    line = measure.cell_library_include(str(bare))
+    assert line == '.include "/kits/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"'
+    holding = tmp_path / "holding.spice"
+    holding.write_text(".param vdd=1.8\n" + line + "\n")
+    assert measure.cell_library_include(str(holding)) is None
+    with pytest.raises(OSError):
+        measure.cell_library_include(str(tmp_path / "absent.spice"))
+
+
+def test_cumulative_charge_of_a_ramp_on_an_uneven_grid():
+    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9])
+    charge = measure.cumulative_charge(t, 2e-3 / 1e-9 * t)
+    assert np.allclose(charge, 1e-3 / 1e-9 * t ** 2, rtol=1e-12, atol=0)
+    assert np.allclose(measure.cumulative_charge(t, -np.full(4, 5e-6)), -5e-6 * t, rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("t, current", [
+    ([0.0, 1e-9], [1e-6]),
+    ([0.0], [1e-6]),
+    ([0.0, 1e-9, 2e-9], [1e-6, float("nan"), 1e-6]),
+    ([0.0, 2e-9, 1e-9], [1e-6, 1e-6, 1e-6]),
+])
+def test_cumulative_charge_refuses_bad_input(t, current):
+    with pytest.raises(ValueError):
+        measure.cumulative_charge(t, current)
