@@ -24,6 +24,10 @@ TARGET_HZ = 3.0e9
 SPREAD_CENTRE_HZ = 2992.6e6
 TRIANGLE_CYCLES = 32 * 104
 RBW = 100e3
+# The spreading figures take two whole triangle periods from 2 us after lock. A run ends 1 us
+# after them, and at 40 us plus the two periods if the flag rises late.
+SETTLE_AFTER_LOCK = 2e-6
+RUN_AFTER_LOCK = round((SETTLE_AFTER_LOCK + 1e-6) * FREF) + 2 * TRIANGLE_CYCLES
 # After the lock flag no offset may exceed the detector's nominal wide window.
 MAX_OFFSET = 1e-9
 
@@ -51,6 +55,10 @@ PUMP_SETTLE = 0.6e-9
 PUMP_GUARD = 0.2e-9
 PUMP_SKIP = 3
 PUMP_CYCLES = 8
+# The aligned k = 0 run gives the overlap and a charge near zero. Both are steady from the fourth
+# cycle at tt, ss and ff (within 0.04 fC of the eight-cycle mean, against about 160 fC from k = 15),
+# so that run stops after five. The down current of the early run still drifts, so it keeps eight.
+ALIGNED_CYCLES = 5
 PUMP_STEP = 10e-12
 TVCO = 1 / 3.0e9
 EDGE = 50e-12
@@ -208,10 +216,10 @@ def _clock(name, delay, width):
             f"{1 / FREF:.6e})\nx{name}buf {name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2\n")
 
 
-def pump_deck(header, netlist, vdd, residue, lag):
+def pump_deck(header, netlist, vdd, residue, lag, cycles=PUMP_CYCLES):
     """Bias, detector and pump with cp held at vdd/2; div late by lag, the DAC at residue, its
     window dwin DWIN oscillator periods after div."""
-    stop = (PUMP_CYCLES + 1.5) / FREF
+    stop = (cycles + 1.5) / FREF
     div_at = 1 / FREF + lag
     library = measure.cell_library_include(header)
     text = (f"* model bench: detector and pump, k = {residue}, div {lag * 1e12:.0f} ps late\n"
@@ -255,13 +263,14 @@ def charge_per_cycle(t, current, ref, vdd, skip=PUMP_SKIP):
 
 def measure_pump(header, netlist, workdir, vdd):
     """Detector and pump with cp held at vdd/2: unit currents, overlap, DAC gain and wide window."""
-    cases = {"late": (0, PUMP_LAG), "early": (0, -PUMP_LAG), "k0": (0, 0.0), "k15": (15, 0.0)}
+    cases = {"late": (0, PUMP_LAG, PUMP_CYCLES), "early": (0, -PUMP_LAG, PUMP_CYCLES), "k0": (0, 0.0, ALIGNED_CYCLES),
+             "k15": (15, 0.0, PUMP_CYCLES)}
     saves = {"late": "v(up) v(xpfd.sb)", "early": "v(dn)", "k0": "v(up) v(dn)", "k15": ""}
     charges, lone = {}, {}
     overlap = window = None
-    for name, (residue, lag) in cases.items():
+    for name, (residue, lag, cycles) in cases.items():
         folder = os.path.join(workdir, name)
-        deck = pump_deck(header, netlist, vdd, residue, lag)
+        deck = pump_deck(header, netlist, vdd, residue, lag, cycles)
         deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", f"wrdata dac.txt i(vcp) v(ref) {saves[name]}".rstrip())
         measure.run_ngspice(deck, folder, "dac", outputs=("dac.txt",))
         data = measure.read_table(os.path.join(folder, "dac.txt"))
@@ -440,7 +449,8 @@ def compile_model(workdir):
     return binary
 
 
-def run_model(binary, workdir, name, parameters, mode, stop_us, log):
+def run_model(binary, workdir, name, parameters, mode, stop_us, log, after_lock=0):
+    """One run of model_tb until stop_us, or after_lock reference edges past the first lock flag."""
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
     params = os.path.join(folder, "params.txt")
@@ -448,7 +458,8 @@ def run_model(binary, workdir, name, parameters, mode, stop_us, log):
         handle.write(parameters)
     trace, events = os.path.join(folder, "trace.txt"), os.path.join(folder, "events.txt")
     result = subprocess.run(["vvp", "-N", binary, f"+params={params}", f"+trace={trace}", f"+events={events}",
-                             f"+mode={mode}", f"+stop_us={stop_us}"], capture_output=True, text=True, cwd=folder)
+                             f"+mode={mode}", f"+stop_us={stop_us}", f"+after_lock={after_lock}"],
+                            capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "vvp.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     failures = [line for line in (result.stdout + result.stderr).splitlines()
@@ -456,8 +467,10 @@ def run_model(binary, workdir, name, parameters, mode, stop_us, log):
     summary = re.findall(r"pll_analog: (\d+) range failures", result.stdout)
     if result.returncode != 0 or failures or summary != ["0"]:
         raise ModelError(f"model run {name} failed (exit {result.returncode}): " + "; ".join(failures[:5] or summary))
-    log(f"model run {name}: {mode}, {stop_us} us")
-    return read_run(trace, events)
+    run = read_run(trace, events)
+    limit = f"{after_lock} reference edges after lock or " if after_lock else ""
+    log(f"model run {name}: {mode}, {limit}{stop_us} us, ended at {run['end'] * 1e6:.2f} us")
+    return run
 
 
 def read_run(trace_path, events_path):
@@ -654,11 +667,11 @@ def bench(log):
     # runs: calibration and lock, then two whole triangle periods
     binary = compile_model(os.path.join(rundir, "model"))
     stop_us = 40 + 2 * TRIANGLE_CYCLES * PERIOD * 1e6
-    runs = {"integer": run_model(binary, rundir, "integer", parameters, "integer", stop_us, log),
-            "spread": run_model(binary, rundir, "spread", parameters, "spread", stop_us, log),
+    runs = {"integer": run_model(binary, rundir, "integer", parameters, "integer", stop_us, log, RUN_AFTER_LOCK),
+            "spread": run_model(binary, rundir, "spread", parameters, "spread", stop_us, log, RUN_AFTER_LOCK),
             "spread_dac_off": run_model(binary, rundir, "spread_dac_off",
                                         parameter_text(vdd, parts, pumped, tunes, table, ports, dac_gain=0.0),
-                                        "spread", stop_us, log)}
+                                        "spread", stop_us, log, RUN_AFTER_LOCK)}
     for name, run in runs.items():
         if run["registers"][5] & 4:
             raise ModelError(f"calibration failed in the {name} run (STATUS {run['registers'][5]:#x})")
@@ -702,7 +715,7 @@ def bench(log):
         rises, _ = lock_rises(run["flags"])
         if not rises:
             raise ModelError(f"the {name} run never locked")
-        window = window_after(run, rises[0] + 2e-6)
+        window = window_after(run, rises[0] + SETTLE_AFTER_LOCK)
         peaks[name] = carrier_peak(run["ref"][window], run["cycles"][window])
         log(f"{name}: peak {10 * math.log10(peaks[name]):.2f} dB in {RBW / 1e3:.0f} kHz over two triangle periods")
         if name == "spread":

@@ -60,6 +60,7 @@ HARMONICS = 3
 LADDER_TAPS = (0.45, 0.6, 0.75, 0.9)
 VARACTOR_REACH_V = 0.3
 
+# The noise decks keep the sparse solver, because ngspice 45 refuses a noise analysis under KLU.
 NOISE_SWEEP = "dec 10 1e3 2e10"
 
 
@@ -426,10 +427,11 @@ def kick_times(count, period, first):
     return first + spacing * np.arange(count)
 
 
-def oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop, op_options=None):
+def oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop, op_options=None, klu=True):
     cells = defined_cells(netlist)
     lines = head("noise budget: impulse sensitivity of the oscillator", header, netlist)
-    lines += [with_tail_port(netlist_text), f'.include "{COIL}"', ".option method=trap", op_options, ""]
+    lines += [with_tail_port(netlist_text), f'.include "{COIL}"', ".option method=trap" + (" klu" if klu else ""),
+              op_options, ""]
     for suffix in ("a", "b"):
         lines += oscillator_copy(netlist_text, suffix, loop, mmd_load, cells) + [""]
 
@@ -450,11 +452,12 @@ def oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop, 
     return "\n".join(line for line in lines if line is not None)
 
 
-def pushing_deck(header, netlist, netlist_text, loop, mmd_load, stop, op_options=None):
+def pushing_deck(header, netlist, netlist_text, loop, mmd_load, stop, op_options=None, klu=True):
     """Two copies of the oscillator, copy a with PUSH_A more into its bias diode, coil taps metered."""
     cells = defined_cells(netlist)
     lines = head("noise budget: frequency pushing by the tail current", header, netlist)
-    lines += [with_tail_port(netlist_text), f'.include "{COIL}"', ".option method=trap", op_options, ""]
+    lines += [with_tail_port(netlist_text), f'.include "{COIL}"', ".option method=trap" + (" klu" if klu else ""),
+              op_options, ""]
     for suffix in ("a", "b"):
         lines += oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, tap=f"tap{suffix}")
         lines += [f"vtap{suffix} vdd tap{suffix} 0", ""]
@@ -476,6 +479,18 @@ def pushing(t, pushed, free, tap_pushed, tap_free, start, stop):
         raise ValueError(f"pushing: the tail current moved by only {change:.3g} A")
     step = measure.frequency(t, pushed, 0.0, start, stop) - measure.frequency(t, free, 0.0, start, stop)
     return step / change
+
+
+def run_transient(build, workdir, name, outputs):
+    """build(op_options, klu) through the oscillator bench's operating-point help, with KLU first. Where
+    every step of that help fails under KLU, the deck runs again with the sparse solver as name_sparse."""
+    try:
+        return vco.run_deck(lambda options: build(options, True), workdir, name, outputs)
+    except RuntimeError:
+        for output in outputs:
+            if os.path.exists(os.path.join(workdir, output)):
+                os.remove(os.path.join(workdir, output))
+        return vco.run_deck(lambda options: build(options, False), workdir, f"{name}_sparse", outputs)
 
 
 def noise_run(name, output, lines):
@@ -628,8 +643,9 @@ def budget(header, netlist, workdir, loop, log=print):
     kicks = kick_times(KICKS_PER_NODE * len(KICK_NODES), period, START + 2e-9)
     stop = kicks[-1] + (KICK_SPACING_CYCLES - 0.5) * period
     # the oscillator bench's operating-point help, tried in turn
-    vco.run_deck(lambda options: oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop, options),
-                 workdir, "oscillator", ("oscillator.txt",))
+    run_transient(lambda options, klu: oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop,
+                                                       options, klu),
+                  workdir, "oscillator", ("oscillator.txt",))
     wave = measure.read_table(os.path.join(workdir, "oscillator.txt"))
     t = wave["time"]
     free = wave["v(outpb)"] - wave["v(outnb)"]
@@ -644,8 +660,9 @@ def budget(header, netlist, workdir, loop, log=print):
         if gap > 0.35 * 2 * np.pi:
             raise RuntimeError(f"the kicks at {node} leave {gap / (2 * np.pi):.2f} of the cycle unsampled")
         isf[node] = fit_isf(phases[index::len(KICK_NODES)], shifts[index::len(KICK_NODES)] / KICK_CHARGE)
-    vco.run_deck(lambda options: pushing_deck(header, netlist, netlist_text, loop, mmd_load, PUSH_STOP, options),
-                 workdir, "pushing", ("pushing.txt",))
+    run_transient(lambda options, klu: pushing_deck(header, netlist, netlist_text, loop, mmd_load, PUSH_STOP, options,
+                                                    klu),
+                  workdir, "pushing", ("pushing.txt",))
     push = measure.read_table(os.path.join(workdir, "pushing.txt"))
     # vtap carries the tail's current from vdd into the coil's tap
     pushed = pushing(push["time"], push["v(outpa)"] - push["v(outna)"], push["v(outpb)"] - push["v(outnb)"],

@@ -1,9 +1,10 @@
 `timescale 1ns / 1fs
 
 // Time-domain runs of the model bench. The loop is released from reset, started in the
-// mode given by +mode (integer or spread) and run for +stop_us microseconds, with every
-// flag change written to the event file (+events=FILE) and the oscillator's phase at
-// each reference edge to the trace (+trace=FILE, written by pll_analog).
+// mode given by +mode (integer or spread) and run until +stop_us microseconds, or until
+// +after_lock reference edges have passed since the lock flag first rose if that comes
+// sooner. Every flag change goes to the event file (+events=FILE) and the oscillator's
+// phase at each reference edge to the trace (+trace=FILE, written by pll_analog).
 
 module model_tb;
 
@@ -51,6 +52,7 @@ module model_tb;
   int events;
   string mode, path;
   real stop_us;
+  int after_lock;
 
   always @(lock or cal_done or cal_fail)
     if (events != 0) $fdisplay(events, "F %.15e %0d %0d %0d", seconds(), lock, cal_done, cal_fail);
@@ -61,6 +63,8 @@ module model_tb;
     if (mode != "integer" && mode != "spread") $fatal(1, "model_tb: unknown mode %s", mode);
     if (!$value$plusargs("stop_us=%f", stop_us)) $fatal(1, "model_tb: no +stop_us");
     if (!$value$plusargs("events=%s", path)) $fatal(1, "model_tb: no +events=FILE");
+    if (!$value$plusargs("after_lock=%d", after_lock)) after_lock = 0;
+    if (after_lock < 0) $fatal(1, "model_tb: +after_lock=%0d is negative", after_lock);
     events = $fopen(path, "w");
     if (events == 0) $fatal(1, "model_tb: cannot write %s", path);
 
@@ -71,7 +75,16 @@ module model_tb;
     $fdisplay(events, "X %.15e", seconds());
     write_register(3'd0, mode == "spread" ? 16'h0007 : 16'h0001);
 
-    #(stop_us * 1000.0 - (RELEASE_NS + 20.0));
+    fork : running
+      #(stop_us * 1000.0 - (RELEASE_NS + 20.0));
+      if (after_lock > 0) begin
+        wait (lock === 1'b1);
+        repeat (after_lock) @(posedge clk_ref);
+      end else begin
+        wait (1'b0);
+      end
+    join_any
+    disable fork;
     for (int address = 0; address < 7; address++) begin
       read_register(address[2:0], value);
       $fdisplay(events, "G %0d %0d", address, value);

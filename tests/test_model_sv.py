@@ -90,3 +90,32 @@ def test_step_response_from_its_own_settled_offset(tmp_path):
     assert response[0] == pytest.approx(-200e-12, abs=1e-12)
     assert response.size == 50
     assert abs(response[-1]) < 20e-12
+
+
+# The loop run of the model bench
+
+@pytest.fixture(scope="module")
+def loop_binary(tmp_path_factory):
+    return model.compile_model(str(tmp_path_factory.mktemp("loop")))
+
+
+def test_run_ends_a_count_of_edges_after_lock(loop_binary, tmp_path):
+    run = model.run_model(loop_binary, str(tmp_path), "counted", parameters(), "integer", 40, lambda line: None,
+                          after_lock=50)
+    rises, _ = model.lock_rises(run["flags"])
+    # 50 edges, then seven register reads of two reference periods each
+    assert np.count_nonzero(run["ref"] > rises[0]) == 50 + 14
+    assert run["end"] < 25e-6
+
+
+def test_run_ends_at_its_time_limit_before_lock(loop_binary, tmp_path):
+    run = model.run_model(loop_binary, str(tmp_path), "short", parameters(), "integer", 5, lambda line: None,
+                          after_lock=50)
+    assert model.lock_rises(run["flags"]) == ([], [])
+    assert run["end"] == pytest.approx(5.13e-6, abs=0.02e-6)
+
+
+def test_negative_edge_count_is_fatal(loop_binary, tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run_model(loop_binary, str(tmp_path), "negative", parameters(), "integer", 5, lambda line: None,
+                        after_lock=-1)

@@ -259,3 +259,43 @@ def test_tone_component_keeps_amplitude_and_phase():
     impedance = component / (20e-6 * np.exp(-0.5j * np.pi))
     assert abs(impedance) == pytest.approx(100.0, rel=1e-3)
     assert impedance.real == pytest.approx(100.0 * np.cos(0.3), rel=1e-3)
+
+
+def fake_run_deck(failing):
+    calls = []
+
+    def run_deck(build, folder, name, outputs):
+        deck = build(None)
+        calls.append((name, deck))
+        if failing(deck):
+            raise RuntimeError(f"{name}: no operating point")
+        return deck
+
+    return run_deck, calls
+
+
+def build(options, klu):
+    return ".option method=trap" + (" klu" if klu else "")
+
+
+def test_transient_runs_under_klu(monkeypatch, tmp_path):
+    run_deck, calls = fake_run_deck(lambda deck: False)
+    monkeypatch.setattr(noise.vco, "run_deck", run_deck)
+    assert noise.run_transient(build, str(tmp_path), "oscillator", ("oscillator.txt",)) == ".option method=trap klu"
+    assert [name for name, _ in calls] == ["oscillator"]
+
+
+def test_transient_falls_back_to_the_sparse_solver(monkeypatch, tmp_path):
+    run_deck, calls = fake_run_deck(lambda deck: "klu" in deck)
+    monkeypatch.setattr(noise.vco, "run_deck", run_deck)
+    (tmp_path / "oscillator.txt").write_text("time v(outpa)\n0 1\n")
+    assert noise.run_transient(build, str(tmp_path), "oscillator", ("oscillator.txt",)) == ".option method=trap"
+    assert [name for name, _ in calls] == ["oscillator", "oscillator_sparse"]
+    assert not (tmp_path / "oscillator.txt").exists()
+
+
+def test_transient_fails_when_both_solvers_fail(monkeypatch, tmp_path):
+    run_deck, _ = fake_run_deck(lambda deck: True)
+    monkeypatch.setattr(noise.vco, "run_deck", run_deck)
+    with pytest.raises(RuntimeError, match="oscillator_sparse"):
+        noise.run_transient(build, str(tmp_path), "oscillator", ("oscillator.txt",))

@@ -58,8 +58,9 @@ One key a line, values in SI units.
   bands interpolated linearly in 1/f² at each tune point (the bank is binary), and the tune-port
   capacitance of the band nearest 3.000 GHz, used for every band.
 
-It then runs `model/model_tb.sv` three times for 106.6 µs from reset: integer mode, spreading (CTRL = 7) and
-spreading with the DAC's gain set to 0 in the parameter file. Its figures:
+It then runs `model/model_tb.sv` three times from reset: integer mode, spreading (CTRL = 7) and spreading with
+the DAC's gain set to 0 in the parameter file. Each run ends 6956 reference edges after the lock flag first
+rises (2 µs, two triangle periods and 1 µs more), or at 106.6 µs if that comes first. Its figures:
 
 | figure | from |
 |---|---|
