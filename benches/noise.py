@@ -642,7 +642,7 @@ def budget(header, netlist, workdir, loop, log=print):
         mmd_load = vco.mmd_input(header, netlist, workdir)
     kicks = kick_times(KICKS_PER_NODE * len(KICK_NODES), period, START + 2e-9)
     stop = kicks[-1] + (KICK_SPACING_CYCLES - 0.5) * period
-    # the oscillator bench's operating-point help, tried in turn
+    # the oscillator bench's operating-point help under KLU, then the sparse solver
     run_transient(lambda options, klu: oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop,
                                                        options, klu),
                   workdir, "oscillator", ("oscillator.txt",))
