@@ -104,8 +104,10 @@ cw_ref ref vss 10f
 cw_div div vss 15f
 cw_wide wide vss 8f
 
-* No KLU: with the oscillator off it leaves the varactors' inner nodes moving by a microvolt from step
-* to step, and the charge runs crawl.
+* The charge runs use a second circuit without the oscillator (benches/pump_charge.sh). With the
+* oscillator switched off but still in the circuit, KLU left the varactors' inner nodes moving by a
+* microvolt from step to step and the charge runs crawled; without KLU its idle devices still cost a
+* third of every charge run.
 .options method=trap xmu=0.49 noinit klu
 
 .control
@@ -246,6 +248,11 @@ if code > 31
 end
 echo "band $&nearest" > trim.txt
 echo "code $&code" >> trim.txt
+
+* charge-run circuit: this deck less the oscillator, whose tail diode stays on ivco
+shell sh $ROOT/benches/pump_charge.sh charge.cir
+source charge.cir
+save v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
 let bit = code - 2 * floor(code / 2)
 alterparam trim0 = $&bit
 let bit = floor(code / 2) - 2 * floor(code / 4)
