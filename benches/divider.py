@@ -15,9 +15,9 @@ FREQUENCIES = ("3.0e9", "3.5e9", "4.0e9", "5.0e9")
 POWER_GHZ = 3.0
 WINDOW_GHZ = 3.0
 
-# two output periods and a few cycles to settle, then the checked periods
-SETTLE_PERIODS = 2
-SETTLE_EXTRA_CYCLES = 8
+# Both dividers count right from their first output period; 40 input cycles let the bias
+# settle and skip the first period of either case. Then come the checked periods.
+SETTLE_CYCLES = 40
 CHECKED_PERIODS = 4
 
 # case a counts 16, case b alternates 29 and 30
@@ -28,8 +28,8 @@ CASES = {
 SUPPLY = "i(vdiv_b)"
 
 
-def settle_time(moduli, fin):
-    return (SETTLE_PERIODS * max(moduli) + SETTLE_EXTRA_CYCLES) / fin
+def settle_time(fin):
+    return SETTLE_CYCLES / fin
 
 
 def rising_edges(t, div, vdd, t_start):
@@ -110,7 +110,7 @@ def judge(data, case, fin, vdd):
     t = data["time"]
     moduli = columns["moduli"]
     try:
-        rises = rising_edges(t, data[columns["div"]], vdd, settle_time(moduli, fin))
+        rises = rising_edges(t, data[columns["div"]], vdd, settle_time(fin))
     except ValueError as error:
         return CHECKED_PERIODS, np.array([]), None, None, str(error)
     periods = np.diff(rises)
@@ -176,7 +176,7 @@ def main():
                     lines.append(f"dwin_periods = {np.mean(widths):.4f}")
                     lines.append(f"dwin_periods_spread = {np.ptp(widths):.4f}")
             if passed[case][ghz] and ghz == POWER_GHZ and case == "n29_30":
-                rises = rising_edges(data["time"], data[CASES[case]["div"]], vdd, settle_time((30,), fin))
+                rises = rising_edges(data["time"], data[CASES[case]["div"]], vdd, settle_time(fin))
                 lines.append(f"divider_power_mw = {mean_power(data, vdd, rises[0], rises[-1]) * 1e3:.3f}")
 
     fmax = {case: highest_right(passed[case]) for case in CASES}

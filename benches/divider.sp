@@ -90,17 +90,20 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(div_a) v(dwin_a) v(div_b) v(dwin_b) i(vdiv_b)
-* Two output periods and 8 cycles of settling, then up to one period to the first edge and four
-* checked periods at N = 30: 223 input cycles. The step is 50 a cycle at 3 GHz at every frequency.
+* 40 cycles of settling, then up to one period to the first edge and four checked periods at
+* N = 30: 195 input cycles. The step is 50 a cycle at 3 GHz at every frequency.
+* The sources are altered, not fin and a reset, which would expand the netlist again (about 8 s).
+let vsup = @vdd[dc]
 foreach fin 3.0e9 3.5e9 4.0e9 5.0e9
-  alterparam fin=$fin
-  reset
-  let stop = 223 / $fin
+  alter @vsp[sin] = [ $&vsup 0.4 $fin 0 0 0 ]
+  alter @vsn[sin] = [ $&vsup 0.4 $fin 0 0 180 ]
+  let stop = 195 / $fin
   tran 6.667p $&stop 0 6.667p
   wrdata divider_$fin v(div_a) v(dwin_a) v(div_b) v(dwin_b) i(vdiv_b)
   echo "run at $fin Hz done"
-  rusage time
 end
+* one circuit throughout, so this is the time of all four runs
+rusage time
 .endc
 
 .end

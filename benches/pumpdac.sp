@@ -106,7 +106,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(dwin) v(mdiv) v(ref) i(vcp)
-tran 6.667p 195n 0 6.667p
+tran 6.667p 190n 0 6.667p
 
 * charge of each step over two cycles, from half a cycle before a reference edge
 meas tran q0 integ i(vcp) from=34.5n to=54.5n

@@ -117,7 +117,7 @@ def test_short_record_counts_missing_periods():
 
 def table(counts, fin=FIN, window=(3.4, 3.9)):
     """Case b's columns: div with the given counts, and dwin starting and lasting the given input cycles."""
-    rises = pattern(counts, offset=divider.settle_time((max(counts),), fin) * fin + 3)
+    rises = pattern(counts, offset=divider.settle_time(fin) * fin + 3)
     t, v = square(rises, [8 / fin] * len(rises), rises[-1] + 20 / fin)
     _, w = square(rises + window[0] / fin, [window[1] / fin] * len(rises), rises[-1] + 20 / fin)
     return {"time": t, "v(div_b)": v, "v(dwin_b)": w, "v(div_a)": v, "v(dwin_a)": w,
