@@ -126,7 +126,7 @@ let band = 8
 let nearest = 8
 let searched = 0
 let searching = 1
-let vsup = 0
+let vsup = @vdd[dc]
 let flow = 0
 let fhigh = 0
 let toward = 0
@@ -139,7 +139,7 @@ let bit = 0
 let code = 0
 let tunes = vector(3)
 let half = 0
-let icp = 0
+let pumpcurrent = 0
 let opening = 0
 let closing = 0
 let move = 0
@@ -150,30 +150,30 @@ let pinnow = 0
 let pins = vector(3)
 let point = 0
 let run = 0
-let tune = 0
+let tunelevel = 0
 let shift = 0
+let divdelay = 0
 
-* band nearest 3 GHz as the trim logic searches it, and its gain between 0.33 and 0.67 vdd
+* Band nearest 3 GHz as the trim logic searches it, and its gain between 0.33 and 0.67 vdd. The
+* sources are altered rather than their parameters, since every reset costs about 4 s of netlist
+* expansion; each run still starts from its own operating point.
 echo "band low_hz high_hz" > gain.txt
 while searching > 0
   let bit = band - 2 * floor(band / 2)
-  alterparam band0 = $&bit
+  alter vb0 dc = bit * vsup
   let bit = floor(band / 2) - 2 * floor(band / 4)
-  alterparam band1 = $&bit
+  alter vb1 dc = bit * vsup
   let bit = floor(band / 4) - 2 * floor(band / 8)
-  alterparam band2 = $&bit
+  alter vb2 dc = bit * vsup
   let bit = floor(band / 8)
-  alterparam band3 = $&bit
-  alterparam vcoshare = 0.33
-  reset
+  alter vb3 dc = bit * vsup
+  alter vtunevco dc = 0.33 * vsup
   tran 8p 6.5n 0 8p
   let osc = v(outp) - v(outn)
   meas tran osc_first when osc=0 rise=1 td=3n
   meas tran osc_last when osc=0 rise=9 td=3n
   let flow = 8 / (osc_last - osc_first)
-  let vsup = v(vdd)[0]
-  alterparam vcoshare = 0.67
-  reset
+  alter vtunevco dc = 0.67 * vsup
   tran 8p 6.5n 0 8p
   let osc = v(outp) - v(outn)
   meas tran osc_first when osc=0 rise=1 td=3n
@@ -252,7 +252,6 @@ echo "code $&code" >> trim.txt
 * charge-run circuit: this deck less the oscillator, whose tail diode stays on ivco
 shell sh $ROOT/benches/pump_charge.sh charge.cir
 source charge.cir
-save v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
 let bit = code - 2 * floor(code / 2)
 alterparam trim0 = $&bit
 let bit = floor(code / 2) - 2 * floor(code / 4)
@@ -271,24 +270,26 @@ alterparam trim4 = $&bit
 * per second of offset near zero, because the reset comes a few ps earlier the earlier div leads.
 alterparam vcoon = 0
 alterparam start = 5n
+reset
+save v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
+* Trap leaves the current through vmeter ringing from step to step, which spoils its integral.
+option method=gear
 echo "point run offset_ps charge_fc" > balance.txt
 let tunes[0] = 0.4
 let tunes[1] = vsup / 2
 let tunes[2] = vsup - 0.4
 let half = vsup / 2
-let icp = code * 33e-3
+let pumpcurrent = code * 33e-3
 let point = 0
 while point < 3
-  let tune = tunes[point]
-  alterparam tunev = $&tune
+  let tunelevel = tunes[point]
+  alter vprecharge dc = tunelevel
   let shift = -20
   let run = 0
   let runs = 3
   while run < runs
-    alterparam offset = $&shift
-    reset
-    * Trap leaves the current through vmeter ringing from step to step, which spoils its integral.
-    option method=gear
+    let divdelay = @vref[pulse][2] + shift * 1e-12
+    alter @vdiv[pulse] = [ 0 $&vsup $&divdelay 50p 50p 4.95n 10n ]
     tran 0.5n 44n 0 0.5n
     wrdata balance{$&point}{$&run}.txt v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
     meas tran ref_third when v(ref)=$&half rise=3
@@ -303,7 +304,7 @@ while point < 3
     let charges[$&run] = chargenow
     let pins[$&run] = pinnow
     echo "$&point $&run $&pinnow $&chargenow" >> balance.txt
-    let move = -charges[run] / icp
+    let move = -charges[run] / pumpcurrent
     if run = 1
       if abs(charges[1]) < 0.5
         let runs = 2
@@ -314,7 +315,7 @@ while point < 3
     end
     if run > 0
       let slope = (charges[1] - charges[0]) / (pins[1] - pins[0])
-      if slope > 0.2 * icp
+      if slope > 0.2 * pumpcurrent
         let move = -charges[1] / slope
       end
     end
