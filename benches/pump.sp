@@ -104,11 +104,11 @@ cw_ref ref vss 10f
 cw_div div vss 15f
 cw_wide wide vss 8f
 
-* The charge runs use a second circuit without the oscillator (benches/pump_charge.sh). With the
-* oscillator switched off but still in the circuit, KLU left the varactors' inner nodes moving by a
-* microvolt from step to step and the charge runs crawled; without KLU its idle devices still cost a
-* third of every charge run.
-.options method=trap xmu=0.49 noinit klu
+* No KLU: with it the varactor model overflows (cosh) in the operating point of some bands in some
+* mismatch samples, and with the oscillator switched off it leaves the varactors' inner nodes moving by a
+* microvolt from step to step, so the charge runs crawl. The charge runs use a second circuit without the
+* oscillator (benches/pump_charge.sh), since its idle devices cost a third of every charge run.
+.options method=trap xmu=0.49 noinit
 
 .control
 set wr_singlescale

@@ -9,9 +9,27 @@ ngspice expands the netlist again at every `reset` (4 s for the pump deck, about
 | bench | change | work before | work after |
 |---|---|---|---|
 | divider | 40 input cycles of settling in place of 68 for the 29/30 case (195 in place of 223 cycles a run); the sine sources are altered between runs instead of a reset | 35791 timepoints, 5 netlist expansions | 31301 timepoints, 1 expansion |
-| pumpdac | the transient stops at 190 ns, just after the last charge window, in place of 195 ns | 29732 timepoints | see the table below |
-| pump | charge runs on a second circuit without the oscillator; sources altered in place of 13 to 18 resets | 13 expansions at tt, charge run 9.3 s without KLU | 3 expansions, charge run 6.6 s with KLU |
+| pumpdac | the transient stops at 190 ns, just after the last charge window, in place of 195 ns | 29732 timepoints | 28970 timepoints |
+| pump | charge runs on a second circuit without the oscillator; sources altered in place of a reset before each of its 13 to 18 runs | 13 expansions at tt, 9.3 s a charge run (sparse solver) | 3 expansions, 6.1 s a charge run |
 | vco | none | | |
+
+Minutes of each bench, schematic. The earlier figures are what the benches printed in the last sign-off run (sparse solver): ngspice's analysis time for the divider and pumpdac, its elapsed time for the pump. Where marked, they come from this branch with KLU in every deck, before the changes. The later ones are the CPU time of the ngspice process in one `signoff sim` run of the changed bench.
+
+| bench | corner | before | after |
+|---|---|---|---|
+| divider | tt | 7.94 (KLU) | 8.23 |
+| divider | ss | 10.99 | 7.49 |
+| divider | ff | 13.67 | 7.79 |
+| pumpdac | tt | 7.36 (KLU) | 7.16 |
+| pumpdac | ss | 10.12 | 6.34 |
+| pumpdac | ff | 11.07 | 7.19 |
+| pump | tt | 3.48, and with KLU the first charge run had not finished after 5 minutes | 2.85 |
+| pump | ss | 3.14 | 2.14 |
+| pump | ff | 5.16 | 5.00 |
+| pump, mismatch samples 1 and 2 | tt | 4.00 and 3.26 | 2.78 and 2.02 |
+| vco | tt | 5.96 (KLU) | unchanged |
+
+The divider at tt ran 15.5 ms a timepoint after the change and 13.3 ms before it, because the machine was busier. At equal load the change saves about 18 % (12.5 % of the timepoints and four expansions of about 8 s). The pump's runs at tt and for the samples were made beside other jobs, and the same deck took 1.9 minutes at tt in a quieter hour. At ff the pump saves little: with the sparse solver the operating point of every oscillator run there fails both gmin methods and is found by source stepping, which takes about half of the bench's time there. KLU finds it by gmin stepping, but fails in the varactor model at tt in mismatch sample 1 (see pump-bench-charge-balance.md).
 
 ## Divider
 

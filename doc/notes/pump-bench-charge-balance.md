@@ -16,7 +16,7 @@ Each tune voltage gets two or three runs of 44 ns. The first has div 2.6 ps ahea
 ## What went wrong on the way
 
 - The first runs stopped in the operating point with `out of range for cosh` in the varactor model, then `timestep too small`. It happened with KLU and an .ic on the filter nodes, and not with either alone. The filter is now preset through its hold switch rather than by .ic.
-- With KLU, a run with the oscillator switched off crawled: the varactors' internal nodes moved by a microvolt from step to step, and one 44 ns run had not finished after ten minutes. The deck first used the default sparse solver, with which the same run takes 10 s. When KLU was set in every deck, the first charge run at tt again had not finished after 5 minutes. The charge runs now use a second circuit, which `benches/pump_charge.sh` writes from the deck that signoff wrote: every element on an oscillator net is left out, and a copy of the oscillator's tail diode stays on ivco as its load on the bias cell. The copy is placed last, so every other device keeps its mismatch draw. With KLU this circuit runs a charge run in 6.6 s and without it in 6.1 s, against 9.3 s for the full circuit without KLU, with the same charge to six digits (mid point, first run, tt). The oscillator runs keep KLU, which is 12 % faster there.
+- With KLU, a run with the oscillator switched off crawled: the varactors' internal nodes moved by a microvolt from step to step, and one 44 ns run had not finished after ten minutes. The deck first used the default sparse solver, with which the same run takes 10 s. When KLU was set in every deck, the first charge run at tt again had not finished after 5 minutes. The charge runs now use a second circuit, which `benches/pump_charge.sh` writes from the deck that signoff wrote: every element on an oscillator net is left out, and a copy of the oscillator's tail diode stays on ivco as its load on the bias cell. The copy is placed last, so every other device keeps its mismatch draw. This circuit runs a charge run in 6.1 s, against 9.3 s for the full circuit, with the same charge to six digits (mid point, first run, tt), and the first charge run of each tune point gives the same charge as the full circuit in a mismatch sample too (sample 2 at tt), so the draws are kept. The oscillator runs stay on the sparse solver as well: with KLU the varactor model overflowed (`out of range for cosh`) in the operating point of band 6 in mismatch sample 1 at tt, with or without a reset before the run.
 - Every `reset` expands the netlist again, about 4 s for this deck, and the bench used to reset before each of its 13 to 18 runs. The oscillator runs now alter the band and tune sources, and the charge runs alter the precharge source and the pulse of div, so the charge circuit is reset once after its trim code is set.
 - In the first run without resets the second charge run at vdd/2 had no div edge. The control block's `icp` had been read as the node icp of a finished run, a waveform near 0.68 V, so the next offset became a vector. ngspice drops a `save` at the next `reset`, so every run of the old deck also kept every node, and its first move was the charge over 0.68 rather than over code x 33 uA. The save now follows the one reset, and the control vectors that shared a name with a node are renamed (pumpcurrent, tunelevel). The search now moves as described above and lands on other runs at some tune points, which moved the balance offset by 0.52 ps at tt (mid), 0.61 ps at ss (hi) and 0.35 ps at ff (mid). That is the error of a straight line between runs 5 to 11 ps apart.
 - ngspice writes `$&` values with six digits, so div's delay is set to 10 fs. The offsets that the balance uses are measured from the waveforms, so this does not limit the figure.
@@ -28,13 +28,13 @@ Each tune voltage gets two or three runs of 44 ns. The first has div 2.6 ps ahea
 
 Time of ngspice for the whole deck, one thread on the shared machine. The last sign-off run printed its elapsed time, and the runs of the present deck (signoff sim, one corner each) were measured as the process's CPU time.
 
-| run (schematic) | last sign-off run: one circuit, a reset before every run, sparse solver | present deck: charge circuit, one reset, KLU |
+| run (schematic) | last sign-off run: one circuit, a reset before every run, sparse solver | present deck: charge circuit, one reset, sparse solver |
 |---|---|---|
-| tt | 3.48 min | 1.94 min |
-| ss | 3.14 min | 1.97 min |
-| ff | 5.16 min | 2.58 min |
+| tt | 3.48 min | 2.85 min |
+| ss | 3.14 min | 2.14 min |
+| ff | 5.16 min | 5.00 min |
 
-With KLU in the full circuit, the first charge run at tt had not finished after 5 minutes. An oscillator run of 6.5 ns takes about 7 s, a charge run about 6 s, and the deck expands a netlist three times (the deck, the charge circuit and its one reset).
+With KLU in the full circuit, the first charge run at tt had not finished after 5 minutes. At ff the operating point of each oscillator run fails both gmin methods and is found by source stepping, about 24 s a run and half of the bench's time there (the same deck with KLU in the oscillator runs took 2.58 minutes at ff). An oscillator run of 6.5 ns takes about 8 s, a charge run about 6 s, and the deck expands a netlist three times (the deck, the charge circuit and its one reset).
 
 ## Planted fault
 
