@@ -27,7 +27,7 @@ Minutes of each bench, schematic. The earlier figures are what the benches print
 | pump | ss | 3.14 | 2.14 |
 | pump | ff | 5.16 | 5.00 |
 | pump, mismatch samples 1 and 2 | tt | 4.00 and 3.26 | 2.78 and 2.02 |
-| vco | tt | 5.96 (KLU) | unchanged |
+| vco | tt, ss, ff | 9.83, 8.89, 11.27 | unchanged deck with KLU: 5.96, 5.67, 7.45 |
 
 The divider at tt ran 15.5 ms a timepoint after the change and 13.3 ms before it, because the machine was busier. At equal load the change saves about 18 % (12.5 % of the timepoints and four expansions of about 8 s). The pump's runs at tt and for the samples were made beside other jobs, and the same deck took 1.9 minutes at tt in a quieter hour. At ff the pump saves little: with the sparse solver the operating point of every oscillator run there fails both gmin methods and is found by source stepping, which takes about half of the bench's time there. KLU finds it by gmin stepping, but fails in the varactor model at tt in mismatch sample 1 (see pump-bench-charge-balance.md).
 
@@ -39,11 +39,11 @@ Since the four runs share one circuit, the deck prints one analysis time after t
 
 ## Residue DAC
 
-The charge of each DAC step is still settling when it is measured (at tt the k = 8 charge grows by 0.5 fC from one cycle to the next, at ss the k = 0 charge by 0.2 fC, 2 % of the DAC unit). Charge windows of one cycle or a shorter start would therefore move the gains by up to 2.5 %, so the bench keeps its two-cycle windows and its settling. Only the tail after the last window was cut.
+The charge of each DAC step is still settling when it is measured (at tt the k = 8 charge grows by 0.5 fC from one cycle to the next, at ss the k = 0 charge by 0.2 fC, 2 % of the DAC unit). Charge windows of one cycle or a shorter start would therefore move the gains by up to 2.5 %, so the bench keeps its two-cycle windows and its settling. Only the tail after the last window was cut. At tt and ss the gains are unchanged (to 1e-6 at ss against the last sign-off run). At ff they are about 2 % lower than in the last sign-off run (k = 1: 1.0257 against 1.0483), because the divider came out of the operating point (found by the transient fallback) with its first edge at 10.27 ns rather than 13.60 ns. dwin then comes 3.3 ns earlier in every cycle, after the code step but before the window, so each window holds the second and third pulse of its code rather than the first and second, and the DAC charge still grows from pulse to pulse. The gains therefore depend on the divider's start phase by about 2 %, well inside the 0.8 to 1.2 rows. A code step placed just after a dwin pulse would remove that dependence.
 
 ## Oscillator
 
-The band runs need every band's two ends (the overlap row reads them all), each from its own operating point, and the two divider runs are sized for eight checked cycles at the slowest corner. One divider run that switches p from N = 16 to N = 30 would save the second operating point and start-up, about 4 % of the bench, and would check N = 30 on a divider that has just changed its modulus. We left the bench as it is. Its time at tt with KLU was 5.9 minutes, against 9.8 minutes in the last sign-off run without KLU.
+The band runs need every band's two ends (the overlap row reads them all), each from its own operating point, and the two divider runs are sized for eight checked cycles at the slowest corner. One divider run that switches p from N = 16 to N = 30 would save the second operating point and start-up, about 4 % of the bench, and would check N = 30 on a divider that has just changed its modulus. We left the bench as it is. With KLU its figures at tt, ss and ff equal the last sign-off run's to every printed digit.
 
 ## Pump
 
