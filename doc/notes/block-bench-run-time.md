@@ -29,7 +29,7 @@ Minutes of each bench, schematic. The earlier figures are what the benches print
 | pump, mismatch samples 1 and 2 | tt | 4.00 and 3.26 | 2.78 and 2.02 |
 | vco | tt, ss, ff | 9.83, 8.89, 11.27 | unchanged deck with KLU: 5.96, 5.67, 7.45 |
 
-The divider at tt ran 15.5 ms a timepoint after the change and 13.3 ms before it, because the machine was busier. At equal load the change saves about 18 % (12.5 % of the timepoints and four expansions of about 8 s). The pump's runs at tt and for the samples were made beside other jobs, and the same deck took 1.9 minutes at tt in a quieter hour. At ff the pump saves little: with the sparse solver the operating point of every oscillator run there fails both gmin methods and is found by source stepping, which takes about half of the bench's time there. KLU finds it by gmin stepping, but fails in the varactor model at tt in mismatch sample 1 (see pump-bench-charge-balance.md).
+The divider at tt ran 15.5 ms a timepoint after the change and 13.3 ms before it, because the machine was busier. At equal load the change saves about 18 % (12.5 % of the timepoints and four expansions of about 8 s). The pump's runs at tt and for the samples were made beside other jobs, and the same deck with KLU in its oscillator runs took 1.9 minutes at tt in a quieter hour. At ff the pump saves little: with the sparse solver the operating point of every oscillator run there fails both gmin methods and is found by source stepping, which takes about half of the bench's time there. KLU finds it by gmin stepping, but fails in the varactor model at tt in mismatch sample 1 (see pump-bench-charge-balance.md).
 
 ## Divider
 
