@@ -6,7 +6,7 @@
 * charge is taken over two whole cycles away from the steps.
 .param fin=3e9 tref=10n
 .param edge=40p tstart=4.5n
-.option method=trap klu
+.option method=trap
 
 vdd vdd 0 {vdd}
 

@@ -39,7 +39,7 @@ Since the four runs share one circuit, the deck prints one analysis time after t
 
 ## Residue DAC
 
-The charge of each DAC step is still settling when it is measured (at tt the k = 8 charge grows by 0.5 fC from one cycle to the next, at ss the k = 0 charge by 0.2 fC, 2 % of the DAC unit). Charge windows of one cycle or a shorter start would therefore move the gains by up to 2.5 %, so the bench keeps its two-cycle windows and its settling. Only the tail after the last window was cut. At tt and ss the gains are unchanged (to 1e-6 at ss against the last sign-off run). At ff they are about 2 % lower than in the last sign-off run (k = 1: 1.0257 against 1.0483), because the divider came out of the operating point (found by the transient fallback) with its first edge at 10.27 ns rather than 13.60 ns. dwin then comes 3.3 ns earlier in every cycle, after the code step but before the window, so each window holds the second and third pulse of its code rather than the first and second, and the DAC charge still grows from pulse to pulse. The gains therefore depend on the divider's start phase by about 2 %, well inside the 0.8 to 1.2 rows. A code step placed just after a dwin pulse would remove that dependence.
+The charge of each DAC step is still settling when it is measured (at tt the k = 8 charge grows by 0.5 fC from one cycle to the next, at ss the k = 0 charge by 0.2 fC, 2 % of the DAC unit). Charge windows of one cycle or a shorter start would therefore move the gains by up to 2.5 %, so the bench keeps its two-cycle windows and its settling. Only the tail after the last window was cut. At tt and ss the gains are unchanged (to 1e-6 at ss against the last sign-off run). At ff they are about 2 % lower than in the last sign-off run (k = 1: 1.0257 against 1.0483), because the divider came out of the operating point (found by the transient fallback) with its first edge at 10.27 ns rather than 13.60 ns. dwin then comes 3.3 ns earlier in every cycle, after the code step but before the window, so each window holds the second and third pulse of its code rather than the first and second, and the DAC charge still grows from pulse to pulse. The gains therefore depend on the divider's start phase by about 2 %, well inside the 0.8 to 1.2 rows. A code step placed just after a dwin pulse would remove that dependence. The runs in this note were made with KLU in the pumpdac deck. The deck is back on the sparse solver, with which the divider starts as in the last sign-off run, so the gains at ff are expected back at about 1.048 until the code steps are moved.
 
 ## Oscillator
 
