@@ -167,7 +167,7 @@ def cycle_charges(t, current, edges):
         raise ValueError("cycle_charges: fewer than two edges")
     if edges[0] < t[0] or edges[-1] > t[-1]:
         raise ValueError("cycle_charges: an edge lies outside the waveform")
-    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    accumulated = measure.cumulative_charge(t, current)
     return np.diff(np.interp(edges, t, accumulated))
 
 

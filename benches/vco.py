@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from measure import defined_cells, header_vdd  # noqa: E402
+from measure import cell_library_include, cumulative_charge, defined_cells, header_vdd  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COIL = os.path.join(ROOT, "circuits", "coil.spice")
@@ -64,10 +64,7 @@ def deck(header, netlist, band, runs, step, modulus_bits="0000", saves=(), mmd_l
     the operating point at that tune voltage, the step (if any) applied at CAP_STEP_AT. With mmd_load, a
     (farads, siemens) pair, the divider is replaced by that input load on each output."""
     cells = defined_cells(netlist)
-    with open(header) as handle:
-        has_logic = "sky130_fd_sc_hd.spice" in handle.read()
-    logic = None if has_logic else \
-        f'.include "{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"'
+    logic = cell_library_include(header)
 
     lines = [f"* vco bench, band {band}",
              f'.include "{header}"', logic, f'.include "{netlist}"', f'.include "{COIL}"',
@@ -175,10 +172,7 @@ def mmd_input(header, netlist, workdir, frequency=3e9):
 
     The divider alone costs most of the CPU time of a band run, and its input (coupling caps into CML
     gates) is close to linear, so the band runs carry this equivalent and the divider runs the cell."""
-    with open(header) as handle:
-        has_logic = "sky130_fd_sc_hd.spice" in handle.read()
-    logic = None if has_logic else \
-        f'.include "{os.environ.get("PDK_ROOT", "/opt/pdk")}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"'
+    logic = cell_library_include(header)
     lines = ["* mmd input admittance", f'.include "{header}"', logic, f'.include "{netlist}"',
              "vsup vdd 0 {vdd}", "iidiv vdd idiv 50u"]
     for bit in range(4):
@@ -239,7 +233,7 @@ def step_capacitance(t, outp, outn, current, step_volts, before=WINDOW, tail=CAP
 
     # charge delivered by the tune source (its current is counted into its + terminal)
     current = np.asarray(current)
-    charge = np.concatenate(([0.0], np.cumsum(-0.5 * (current[1:] + current[:-1]) * np.diff(t))))
+    charge = -cumulative_charge(t, current)
 
     first, last = whole_cycles(t, vd, *before)
     start = mean_over(t, charge, first, last)
