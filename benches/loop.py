@@ -604,8 +604,13 @@ SHUNTS = (1e13, 1e12, 1e14)
 # pre-runs match the filter state LEAD before that edge to the settling run's, and compare the
 # oscillator with the behavioural one over FREE_WINDOW before it.
 EARLIEST_EDGE = 12e-9
-# long enough for one whole divider cycle after EARLIEST_EDGE
-FREE_STOP = 24e-9
+# long enough for one whole divider cycle after the earliest edge
+FREE_SPAN = 12e-9
+# The varactor gates are AC-coupled and biased through 8 kohm, so their mean voltage settles with
+# about 9 ns as the swing builds up, and the free-running oscillator slows by 70 to 90 ppm over its
+# first 40 ns at every corner. Started at 12 ns, the integer run took that drift for the loop's
+# response to the step (about 35 ps more overshoot and tail at ss), so it lines up after 50 ns.
+SETTLED_EDGE = 50e-9
 LEAD = 2e-9
 FREE_WINDOW = 8e-9
 HELD_WINDOW = 1e-9
@@ -665,14 +670,15 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
     return "\n".join(lines)
 
 
-def free_running(bench, band, code, state, mode, workdir, dac_on, moved=0.0, shunt=None):
+def free_running(bench, band, code, state, mode, workdir, dac_on, moved=0.0, shunt=None, earliest=EARLIEST_EDGE):
     """The pre-run with the detector held in reset: the divider edge to line up on, the filter state
     LEAD before it, the oscillator's frequency over the window before it against the behavioural
     one's along the same tune less the move, the modulator's updates at that edge, and the rshunt
     that converged."""
     vdd = bench["vdd"]
     for tried in ([shunt] if shunt else SHUNTS):
-        deck = transistor_deck(bench, band, code, state, 1.0, FREE_STOP, mode, workdir, dac_on, shunt=tried)
+        deck = transistor_deck(bench, band, code, state, 1.0, earliest + FREE_SPAN, mode, workdir, dac_on,
+                               shunt=tried)
         try:
             run_ngspice(deck, workdir, "lock_start", outputs=("lock.txt",))
         except RuntimeError:
@@ -682,9 +688,10 @@ def free_running(bench, band, code, state, mode, workdir, dac_on, moved=0.0, shu
         break
     table = read_table(os.path.join(workdir, "lock.txt"))
     found = edges(table, "v(div)", vdd)
-    found = found[found >= EARLIEST_EDGE]
+    found = found[found >= earliest]
     if found.size == 0:
-        raise BenchError(f"the divider makes no edge between {EARLIEST_EDGE * 1e9:.0f} and {FREE_STOP * 1e9:.0f} ns")
+        raise BenchError(f"the divider makes no edge between {earliest * 1e9:.0f} and "
+                         f"{(earliest + FREE_SPAN) * 1e9:.0f} ns")
     start = float(found[0])
     osc = crossings(table["time"], table["v(xpll.outp)"] - table["v(xpll.outn)"], 0.0, "rise")
     osc = osc[(osc >= start - LEAD - FREE_WINDOW) & (osc <= start - LEAD)]
@@ -738,7 +745,8 @@ def initial_state(state, target, held, decay):
     return moved
 
 
-def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, log, dac_on=True):
+def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, log, dac_on=True,
+                    earliest=EARLIEST_EDGE):
     vdd = bench["vdd"]
     tunes, freqs = bench["curve"]
 
@@ -748,7 +756,7 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
     state = handoff(bench, settling, mode, 0, LEAD)
     shift, shunt, previous = 0.0, None, None
     for attempt in range(1, PRE_RUNS + 1):
-        pre = free_running(bench, band, code, state, mode, workdir, dac_on, shift, shunt)
+        pre = free_running(bench, band, code, state, mode, workdir, dac_on, shift, shunt, earliest)
         shunt, start = pre["shunt"], pre["start"]
         target = handoff(bench, settling, mode, pre["updates"] or 0, LEAD)
         slope = float(np.interp(target["tune"], tunes, np.gradient(freqs, tunes)))
@@ -864,7 +872,8 @@ def integer(log):
     log("settling run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
 
     # transistor run from lock, the reference 200 ps late
-    lock = run_transistors(bench, "integer", band, code, settling, 200e-12, 50, os.path.join(rundir, "lock"), log)
+    lock = run_transistors(bench, "integer", band, code, settling, 200e-12, 50, os.path.join(rundir, "lock"), log,
+                           earliest=SETTLED_EDGE)
     offsets = lock["offsets"]
     if offsets.size < 50:
         raise BenchError(f"the transistor run holds {offsets.size} reference edges, not 50")
