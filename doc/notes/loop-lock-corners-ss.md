@@ -22,3 +22,45 @@ to the next), so neither the DAC's window nor its steering pairs move the settle
 separated: whether it comes from the pump's currents at ss with the short reset (the pump bench's charge
 balance gives -8.6 ps at ss at vdd/2, with the real filter and no oscillator) or from the loop's settling run
 itself, whose offsets change by about 3 ps from cycle to cycle at ss and ff.
+
+## Attempt 2
+
+### What the transistor run measures
+
+Three things were separated with short decks cut from the sign-off run's ss folders (schematic, ss, tune 0.735 V, pump code 15 unless said).
+
+The pump and filter are linear enough. With the detector, pump and filter of the settling deck and a divider edge from a pulse source through a kit buf_2, the net charge per cycle grows by 417 to 460 uA a second of offset from -200 to +20 ps, against 412 uA in the model. Code 14 and code 15 balance within 0.7 ps of each other, and one reference buffer instead of two moves the balance by 0.8 ps.
+
+The oscillator drifts after start-up. Free-running with the detector held in reset, the transistor oscillator at ss slows by 67 ppm (200 kHz) at constant tune over its first 40 ns, with a time constant near 10 ns, while the varactor gate nodes and ladder taps charge to their settled mean (gp0 +1.3 mV). The integer run lined up on the first divider edge after 12 ns, so this drift fell inside the step response at every corner (70 to 86 ppm from the pre-run's match to the run's end).
+
+The loop on transistors balances at another offset than the settling run. The charge that the filter takes each cycle in the transistor run, against that cycle's offset, gives a zero-charge offset of 36.3 ps at ss (about 20 ps at tt), where the settling run settled at 16.6 ps (7.2 ps at tt). The transistor run starts from the settling run's offset less 200 ps and ends on its own balance, and the model's response, taken from the settling run's offset, cannot follow that move of about 20 ps. This is most of both misses.
+
+### Cause of the 20 ps
+
+The balance depends on the rise time of the divider edge at the detector input. The transistor divider drives div with its own inverter (4/2 um), a 75 ps edge (20 to 80 %), while the reference and the behavioural divider of the settling run arrive through kit buf_2 cells at 118 and about 150 ps. The short deck gave these balance offsets, measured at vdd/2 as the bench does:
+
+| divider driver | div edge (20 to 80 %) | balance offset |
+|---|---|---|
+| buf_8 | 46 ps | +43.5 ps |
+| the divider's output inverter | 59 ps | +39.5 ps |
+| buf_2 | 149 ps | +12.3 ps |
+| buf_1 | 368 ps | -32.3 ps |
+
+The detector's flop switches some 85 ps after the 50 % point of a fast divider edge and 152 ps after that of the buf_1 edge, against 107 ps after the reference's, so a steeper divider edge is seen earlier and the loop settles with div later. Two equal inverters at each detector input were tried in a copy of the cell. They did not help (+44.5, +9.0 and -42.1 ps for buf_8, buf_2 and buf_1), because the first inverter's delay grows with the input rise time in the same way. That trial was not kept.
+
+The pump bench's three points (+0.7, +6.0 and -8.6 ps at 0.4 V, vdd/2 and vdd - 0.4 V) hide part of this. The same short deck with buf_2 edges gave +5.0, +11.5, +12.3, +9.5, +0.9 and -5.9 ps at 0.4, 0.6, 0.735, 0.855, 1.0 and 1.31 V, so the balance peaks near the tune where the loop runs at ss. At vdd/2 the pump bench's gear method with 0.5 ns steps reads 2.5 ps below trap with 10 ps steps (7.0 against 9.5 ps).
+
+### Change made
+
+The integer transistor run now lines up on the first divider edge after 50 ns (`SETTLED_EDGE` in `benches/loop.py`), once the varactor bias has settled. Its pre-runs run to 62 ns. The fractional run still starts at 12 ns. The figures in brackets are the last sign-off run's.
+
+| corner | lock_error_ps | model_error_pct | peak offset | bench CPU | run folder |
+|---|---|---|---|---|---|
+| ss | 53.09 (55.67) | 17.69 (20.14) | 71.2 ps (75.8) | 35.3 min | build/loop_ss_a2b |
+| tt | 44.24 (44.70) | 16.65 (17.18) | 62.0 ps (63.1) | 39.4 min | build/loop_tt_a2b |
+
+Both are from the loop bench (`python3 benches/loop.py integer`, schematic), run from a copy of commit c3198a2 in which `benches/vco.py` builds its band decks without KLU, as in the last sign-off run. With KLU the band run for band 1 at ss failed its operating point with the varactor model's cosh overflow after every entry of OP_HELP (build/loop_ss_a2). After the change the transistor oscillator at ss stays within 5 ppm of the behavioural one from the middle of the run to its end. lock_corners at ss is still missed. Its best figure is 53.09 ps.
+
+### What is left
+
+With a balance of 36 ps at ss and the tail of the filter's zero (the model still carries 14 to 18 ps of the step over the last ten cycles), the row cannot be met by the bench. The divider edge at the detector must be matched to the reference's, either in the divider's output stage or by a buffer like the reference's between divider and detector. The behavioural divider of the settling run should then drive div through the same stage, so that the settling run settles where the transistor loop does. Both are outside the detector, pump, filter and bias, and were not tried here.
