@@ -608,8 +608,8 @@ EARLIEST_EDGE = 12e-9
 FREE_SPAN = 12e-9
 # The varactor gates are AC-coupled and biased through 8 kohm, so their mean voltage settles with
 # about 9 ns as the swing builds up, and the free-running oscillator slows by 70 to 90 ppm over its
-# first 40 ns at every corner. Started at 12 ns, the integer run took that drift for the loop's
-# response to the step (about 35 ps more overshoot and tail at ss), so it lines up after 50 ns.
+# first 40 ns at every corner. Started at 12 ns, the integer run took that drift for part of the
+# loop's response to the step (4.6 ps of its overshoot at ss), so it lines up after 50 ns.
 SETTLED_EDGE = 50e-9
 LEAD = 2e-9
 FREE_WINDOW = 8e-9
