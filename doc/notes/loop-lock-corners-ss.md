@@ -58,8 +58,9 @@ The integer transistor run now lines up on the first divider edge after 50 ns (`
 |---|---|---|---|---|---|
 | ss | 53.09 (55.67) | 17.69 (20.14) | 71.2 ps (75.8) | 35.3 min | build/loop_ss_a2b |
 | tt | 44.24 (44.70) | 16.65 (17.18) | 62.0 ps (63.1) | 39.4 min | build/loop_tt_a2b |
+| ff | 37.74 (38.90) | 10.16 (13.27) | 60.2 ps (63.1) | 46.6 min | build/loop_ff_a2b |
 
-Both are from the loop bench (`python3 benches/loop.py integer`, schematic), run from a copy of commit c3198a2 in which `benches/vco.py` builds its band decks without KLU, as in the last sign-off run. With KLU the band run for band 1 at ss failed its operating point with the varactor model's cosh overflow after every entry of OP_HELP (build/loop_ss_a2). After the change the transistor oscillator at ss stays within 5 ppm of the behavioural one from the middle of the run to its end. lock_corners at ss is still missed. Its best figure is 53.09 ps.
+All three are from the loop bench (`python3 benches/loop.py integer`, schematic), run from a copy of commit c3198a2 in which `benches/vco.py` builds its band decks without KLU, as in the last sign-off run. With KLU the band run for band 1 at ss failed its operating point with the varactor model's cosh overflow after every entry of OP_HELP (build/loop_ss_a2). After the change the transistor oscillator at ss stays within 5 ppm of the behavioural one from the middle of the run to its end. lock_corners at ss is still missed. Its best figure is 53.09 ps.
 
 ### What is left
 
