@@ -35,7 +35,9 @@ BEFORE_EDGE = 2e-9
 # comes earlier or later as div leads or lags (0.6 to 1.7 of code x 33 uA measured). Outside this range
 # the runs or the pump are wrong.
 SLOPE_RANGE = (0.2, 2.5)
-# the deck's own offsets and charges against ours from its tables
+# The deck's offset at the third edge and its charge against ours from its tables. The bench's offset is
+# the mean over the measured cycles, which moves away from the third edge's when a pump far out of
+# balance drags the detector's inputs from cycle to cycle.
 AGREE_PS = 0.5
 AGREE_FC = 0.2
 
@@ -192,6 +194,15 @@ def balance_run(t, ref, div, current, vdd):
     return float(np.mean(offsets)), float(np.mean(charges)), bounds
 
 
+def third_edge_offset(t, ref, div, vdd):
+    """div's third rising edge less ref's, the one offset the deck measures of each run to steer its search."""
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    if ref_edges.size < 3 or div_edges.size < 3:
+        raise ValueError("third_edge_offset: fewer than three rising edges")
+    return float(div_edges[2] - ref_edges[2])
+
+
 def nearest_pair(offsets, charges):
     """Indices of the two runs that the balance is taken between: the closest pair on either side of
     zero charge, else the two whose charge lies nearest zero."""
@@ -342,9 +353,10 @@ def main():
             data = measure.read_table(os.path.join(folder, f"balance{point}{run}.txt"))
             t = data["time"]
             offset, charge, bounds = balance_run(t, data["v(ref)"], data["v(div)"], data["i(vmeter)"], vdd)
-            if abs(offset - listed_offset) > AGREE_PS * 1e-12 or abs(charge - listed_charge) > AGREE_FC * 1e-15:
+            steering = third_edge_offset(t, data["v(ref)"], data["v(div)"], vdd)
+            if abs(steering - listed_offset) > AGREE_PS * 1e-12 or abs(charge - listed_charge) > AGREE_FC * 1e-15:
                 raise ValueError(f"{name} run {run}: the deck's {listed_offset * 1e12:.2f} ps and "
-                                 f"{listed_charge * 1e15:.3f} fC against {offset * 1e12:.2f} ps and "
+                                 f"{listed_charge * 1e15:.3f} fC against {steering * 1e12:.2f} ps and "
                                  f"{charge * 1e15:.3f} fC from its table")
             offsets.append(offset)
             charges.append(charge)

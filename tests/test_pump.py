@@ -385,3 +385,21 @@ def test_post_fails_when_the_deck_and_its_tables_disagree(tmp_path, monkeypatch)
     (tmp_path / "balance.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(ValueError, match="from its table"):
         run_post(tmp_path, monkeypatch)
+
+
+def test_third_edge_offset_reads_the_third_edge_only():
+    data = synthetic_run(-8e-12, 1.5e-15)
+    t = data["time"]
+    # div's third edge 3 ps later than the rest, ref untouched
+    third = 5.15e-9 - 25e-12 + 2 / FREF
+    late = pump.third_edge_offset(t, data["v(ref)"], np.where(t >= third - 20e-12, np.interp(t - 3e-12, t, data["v(div)"]),
+                                                               data["v(div)"]), VDD)
+    assert pump.third_edge_offset(t, data["v(ref)"], data["v(div)"], VDD) == pytest.approx(-8e-12, abs=0.05e-12)
+    assert late == pytest.approx(-5e-12, abs=0.05e-12)
+    assert pump.third_edge_offset(t, data["v(div)"], data["v(ref)"], VDD) == pytest.approx(8e-12, abs=0.05e-12)
+
+
+def test_third_edge_offset_needs_three_edges():
+    data = synthetic_run(-8e-12, 1.5e-15, cycles=1)
+    with pytest.raises(ValueError):
+        pump.third_edge_offset(data["time"], data["v(ref)"], data["v(div)"], VDD)

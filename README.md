@@ -22,8 +22,9 @@ counter. With the shipped setting (F = 1008, M = 104) the output sweeps from 299
 ## Results
 
 Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
-one sign-off run of `.ci/run` in a fresh clone (`signoff run signoff/pilotspread.toml`, 8 cores). That run fails: lock_corners and
-model_agreement missed at ss and were not yet on the pending list (they are now, with a note). Model figures come from the real-number model with its parameters measured on the schematic at
+one sign-off run of `.ci/run` in a fresh clone of commit 0fccc4d (`signoff run signoff/pilotspread.toml`, 8 cores,
+empty HOME). Its spec group printed OPEN, 29 of 34 items passed: lock_corners at ss, bringup and the three flow
+rows failed, and every one of them is on the pending list. Model figures come from the real-number model with its parameters measured on the schematic at
 that corner by the same bench. The loop rows come from two runs: the settling run has a behavioural
 oscillator and divider with every other block on transistors, and the transistor runs have every block on
 transistors. `signoff/pending` lists every row not met and every part not yet built.
@@ -35,9 +36,9 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | vco_band_overlap (MHz) | ≥ 40 | 75.1 | 52.7 | 89.0 | vco |
 | divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco |
 | divider_speed (GHz) | ≥ 3.5 | 5.0, top of sweep | 4.0 | 5.0, top of sweep | divider |
-| reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -77.4 | -80.4 | pump |
-| static_phase_error_corners (ps) | ±40 | +6.9 | -8.6 | -11.5 | pump |
-| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +1.4, sigma 10.8, +33.7 / -30.9 | | | pump |
+| reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.2 | -81.1 | pump |
+| static_phase_error_corners (ps) | ±40 | +7.4 | -9.2 | -11.5 | pump |
+| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +1.9, sigma 10.9, +34.7 / -30.8 | | | pump |
 | loop_bandwidth (MHz) | 1.5 to 3.0 | 2.07 | 1.97 | 1.86 | model |
 | phase_margin (deg) | ≥ 55 | 61.6 | 63.0 | 58.7 | model |
 | jitter_integer (ps rms) | ≤ 1.5 at tt | 0.25, estimate | | | model with noise estimates |
@@ -45,11 +46,11 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | spread_tracking (events) | 0 | 0 | 0 | 0 | model |
 | lock_time (us) | ≤ 30 | 20.3 | 20.1 | 20.7 | model |
 | pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 96.1 | model |
-| settling (ps) | ≤ 50 | 8.3 | 17.7 | 4.7 | loop, settling run |
-| lock_corners (ps) | ≤ 50 | 44.7 | 55.7, not met | 38.9 | loop, transistor run, 200 ps step |
-| model_agreement (%) | ≤ 20 | 17.18 | 20.14, not met | 13.27 | loop, model against transistors |
+| settling (ps) | ≤ 50 | 8.3 | 17.7 | 8.1 | loop, settling run |
+| lock_corners (ps) | ≤ 50 | 44.2 | 53.1, not met | 37.7 | loop, transistor run, 200 ps step |
+| model_agreement (%) | ≤ 20 | 16.65 | 17.69 | 10.16 | loop, model against transistors |
 | power (mW) | ≤ 35 at tt | 15.7 | 14.3 | 18.1 | loop, transistor run |
-| lock_typical (ppm) | ≤ 30 at tt | -25.0 (2998.3625 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
+| lock_typical (ppm) | ≤ 30 at tt | -22.9 (2998.3688 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
 | logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
@@ -76,13 +77,19 @@ bias, filter and output buffer benches have rows of the project's own too:
 | outbuf_swing (% of vdd) | ≥ 80 | 104.1 | 101.2 | 104.2 | outbuf |
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
-(ideal 0, -1 with no DAC and no loop response), unbound: 0.070 with the DAC on and -0.522 with it off in the settling runs at tt (tune ripple 7.9 and 26.5 mV rms over a pattern), and 0.021 in the transistor run.
+(ideal 0, -1 with no DAC and no loop response), unbound: 0.075 in the settling run at tt with the DAC on (tune
+ripple 7.8 mV rms over a pattern) and 0.023 in the transistor run. The DAC-off settling run is no longer part of
+the sign-off (`make fraction-settling`); its last figures, -0.522 and 26.5 mV rms, come from the sign-off run
+before this one and were not rerun.
 
-In that run `make test` took about 10 minutes (the logic bench runs in it) and the sign-off started 10
-minutes after `.ci/run`. The fraction bench, the longest at about 80 minutes, started 21 minutes into the
-sign-off, after the vco, divider and pump runs and the 30 pump samples, so CI takes close to its 120 minutes.
-CPU minutes a corner: vco 8.9 to 11.3, pump 3.1 to 5.2 (93.7 for the 30 samples), divider about 13, pumpdac
-about 11, model 7.4 to 10.9, loop 38.4 to 44.1, logic 7.5.
+That `.ci/run` took 89.7 minutes and 444 CPU-minutes in all. `make test` and the set-up took 8 minutes, the
+spec group 75 minutes and the faults 14 minutes after it. The fraction bench, the longest at 53 minutes, started
+15 minutes into the sign-off, after the vco, divider and pump runs, the 30 pump samples and the model. CPU
+minutes a corner: vco 8.5 to 9.7, divider 10 to 13, pump 4.2 to 6.2 (104 for the 30 samples), pumpdac 11 to 13,
+model 8.2 to 10.9, loop 39.1 to 46.2, fraction 49.7, logic about 11. The run's last line was SIGNOFF FAIL,
+for one item only: the planted fault pump_bank_a_ratio failed static_phase_error_corners at tt and ff (-1897
+and -1733 ps), but at ss the pump bench's post script stopped on its own cross-check, which compared the deck's
+third-edge offset with the mean over the measured cycles. It now compares the third edge with the third edge.
 
 At the corner crossings (`make crossings`, doc/crossings.rst) the output buffer gives no edge and the
 oscillator bench finds no operating point at ss and -40 °C, and the bias cell's vset settles too slowly there.
