@@ -17,5 +17,6 @@ of balance they do not, and the two differed by 0.57 ps against the 0.5 ps the c
 
 The post script now takes the offset at the third edge from the table as well (`third_edge_offset` in
 `benches/pump.py`) and compares that with the deck's, within the same 0.5 ps. The bench's figure is still the mean
-over the measured cycles. Rerun after the fix with `signoff sim ... pump --corner ss --samples 0`, on the schematic
-and on a copy with the fault's patch applied; the results are in the closing record of this change.
+over the measured cycles. Rerun after the fix with `signoff sim signoff/pilotspread.toml pump --corner ss
+--samples 0` (schematic): -9.24 ps as in the sign-off run, and on a copy with the fault's patch applied -2341.72 ps,
+so the row fails there as the fault means it to. The whole sign-off was not rerun after the fix.
