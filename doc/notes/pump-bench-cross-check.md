@@ -19,4 +19,4 @@ The post script now takes the offset at the third edge from the table as well (`
 `benches/pump.py`) and compares that with the deck's, within the same 0.5 ps. The bench's figure is still the mean
 over the measured cycles. Rerun after the fix with `signoff sim signoff/pilotspread.toml pump --corner ss
 --samples 0` (schematic): -9.24 ps as in the sign-off run, and on a copy with the fault's patch applied -2341.72 ps,
-so the row fails there as the fault means it to. The whole sign-off was not rerun after the fix.
+so the row fails there as the fault means it to. At tt and ff the schematic gave +7.417 and -11.541 ps as in the sign-off run, and the faulted copy at ff -1733.12 ps. The mismatch samples and the whole sign-off were not rerun after the fix.
