@@ -48,3 +48,11 @@ The band runs need every band's two ends (the overlap row reads them all), each 
 ## Pump
 
 See pump-bench-charge-balance.md for the second circuit, the resets and the node name that the old deck's search read in place of the pump current.
+
+## Solver of the oscillator decks written by vco.py
+
+The band decks that `benches/vco.py` writes for the loop and model benches stay on the sparse solver. With KLU, the
+model bench at tt found no operating point for band 0 (the varactor model's cosh overflow, then "timestep too
+small" after every entry of the operating-point help), and the loop bench at ss failed the same way on band 1.
+The plain oscillator deck `benches/vco.sp` keeps KLU, with which its figures at tt, ss and ff equal the sparse
+solver's to every printed digit.
