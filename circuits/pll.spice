@@ -14,7 +14,12 @@ xvco tune b0 b1 b2 b3 en ivco outp outn vdd vss vco
 xcoil outp outn vdd coil
 
 * divider and output
-xmmd outp outn p0 p1 p2 p3 idiv div dwin vdd vss mmd
+xmmd outp outn p0 p1 p2 p3 idiv divm dwin vdd vss mmd
+* The detector's flops switch later after a slow input edge than after a fast one, so its balance
+* follows the edge rates of its two inputs (a 59 ps divider edge against the reference's 118 ps moved
+* it by about 27 ps at ss). div therefore leaves through the cell that drives the reference, a kit
+* buf_2, and reaches the detector and the logic with the reference's edge shape.
+xdivbuf divm vss vss vdd vdd div sky130_fd_sc_hd__buf_2
 xoutbuf outp outn en ibuf clk_out vdd vss outbuf
 
 * est. wire: detector to pump, about 30 um each
@@ -46,6 +51,7 @@ cw_vwhi vwhi vss 15f
 * est. wire: clocks and flags to and from the logic
 cw_ref ref vss 10f
 cw_div div vss 15f
+cw_divm divm vss 2f
 cw_wide wide vss 8f
 cw_low low vss 8f
 cw_high high vss 8f

@@ -65,3 +65,37 @@ All three are from the loop bench (`python3 benches/loop.py integer`, schematic)
 ### What is left
 
 With a balance of 36 ps at ss and the tail of the filter's zero (the model still carries 14 to 18 ps of the step over the last ten cycles), the row cannot be met by the bench. The divider edge at the detector must be matched to the reference's, either in the divider's output stage or by a buffer like the reference's between divider and detector. The behavioural divider of the settling run should then drive div through the same stage, so that the settling run settles where the transistor loop does. Both are outside the detector, pump, filter and bias, and were not tried here.
+
+## Attempt 3
+
+### Change made
+
+div now leaves the divider through a kit buf_2 in circuits/pll.spice (`xdivbuf`, divider output `divm`
+with 2 fF of wire), the cell that drives the reference in the loop bench and that drives div in the
+settling run's behavioural divider. The detector and the logic both take div from that buffer, so the
+detector's two inputs arrive with one edge shape, and the transistor loop balances where the settling
+run did. The divider cell itself, its `dwin` and the divider bench are unchanged. The buffer adds about
+100 ps between the divider's edge and the modulator's clock, which leaves about 2.6 ns of the 2.7 ns
+that the divider gives the p hand-off.
+
+### Result
+
+Loop bench (`signoff sim signoff/pilotspread.toml loop --corner C -j 1 --samples 0`, schematic, run
+folders build/loop_C_a3); attempt 2's figures in brackets:
+
+| corner | lock_error_ps | model_error_pct | peak offset | last offset | settled (settling run) | power | bench CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 23.48 (44.24) | 6.57 (16.65) | 39.8 ps (62.0) | 18.4 ps | 7.17 ps | 15.66 mW | 38.8 min |
+| ss | 27.92 (53.09) | 8.15 (17.69) | 44.4 ps (71.2) | 24.8 ps | 16.57 ps | 14.28 mW | 34.9 min |
+| ff | 19.56 (37.74) | 4.54 (10.16) | 40.7 ps (60.2) | 12.5 ps | 8.09 ps | 18.08 mW | 38.7 min |
+
+Every transistor cycle counted 30 at all three corners. The transistor runs now fall back toward the
+settling runs' settled offsets (18.4, 24.8 and 12.5 ps at the last cycle, against 7.2, 16.6 and 8.1 ps)
+along the tail of the filter's zero, and the model, whose response starts from the same settled offset,
+follows them to within 8.2 % of the step. lock_corners is met at every corner with 22 ps of margin at ss.
+The settling runs are unchanged to the printed digit, as they do not use circuits/pll.spice.
+
+The fraction bench at tt with the same change (`signoff sim signoff/pilotspread.toml fraction --corner tt
+-j 1 --samples 0`, build/fraction_tt_a3) read vco_error_ppm -16.39 (2998.3884 MHz) against -22.92
+before, every cycle 29 or 30 with the short cycle at the settling run's pattern point, a charge slope of
+0.050 on transistors (0.023 before) and 42.8 CPU-minutes (49.7 before). Its settling run is unchanged.
