@@ -252,3 +252,11 @@ that covers it.
        sits 32 dB under the oscillator's own, while decoupling it costs 2 to 4 degrees of phase margin, so the
        tune node is left as it is (doc/notes/filter-tune-ripple.md).
      - ``make tune-ripple`` and ``make phase-noise`` (schematic, estimates)
+   * - Divider edge at the detector
+     - div leaves the divider through a kit buf_2, the cell that drives the reference in the benches and
+       div in the settling run's behavioural divider. The detector's flops switch later after a slow edge
+       than after a fast one, so with the divider's own 59 ps edge against the reference's 118 ps the
+       transistor loop balanced about 20 ps later than the settling run and missed ``lock_corners`` at ss
+       with 53.09 ps (doc/notes/loop-lock-corners-ss.md, attempts 1 to 3).
+     - ``lock_corners`` and ``model_agreement`` (loop bench, schematic, run one corner at a time with
+       ``signoff sim``): 23.48, 27.92 and 19.56 ps and 6.57, 8.15 and 4.54 % at tt, ss and ff.
