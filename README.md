@@ -22,9 +22,9 @@ counter. With the shipped setting (F = 1008, M = 104) the output sweeps from 299
 ## Results
 
 Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
-one sign-off run of `.ci/run` in a fresh clone of commit 0fccc4d (`signoff run signoff/pilotspread.toml`, 8 cores,
-empty HOME). Its spec group printed OPEN, 29 of 34 items passed: lock_corners at ss, bringup and the three flow
-rows failed, and every one of them is on the pending list. Model figures come from the real-number model with its parameters measured on the schematic at
+one sign-off run of `.ci/run` in a fresh clone of commit 9418a32 (`signoff run signoff/pilotspread.toml`, 8 cores,
+empty HOME). Its spec group printed OPEN, 30 of 34 items passed: bringup and the three flow rows failed, and
+every one of them is on the pending list. Model figures come from the real-number model with its parameters measured on the schematic at
 that corner by the same bench. The loop rows come from two runs: the settling run has a behavioural
 oscillator and divider with every other block on transistors, and the transistor runs have every block on
 transistors. `signoff/pending` lists every row not met and every part not yet built.
@@ -47,10 +47,10 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | lock_time (us) | ≤ 30 | 20.3 | 20.1 | 20.7 | model |
 | pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 96.1 | model |
 | settling (ps) | ≤ 50 | 8.3 | 17.7 | 8.1 | loop, settling run |
-| lock_corners (ps) | ≤ 50 | 44.2 | 53.1, not met | 37.7 | loop, transistor run, 200 ps step |
-| model_agreement (%) | ≤ 20 | 16.65 | 17.69 | 10.16 | loop, model against transistors |
+| lock_corners (ps) | ≤ 50 | 23.5 | 27.9 | 19.6 | loop, transistor run, 200 ps step |
+| model_agreement (%) | ≤ 20 | 6.57 | 8.15 | 4.54 | loop, model against transistors |
 | power (mW) | ≤ 35 at tt | 15.7 | 14.3 | 18.1 | loop, transistor run |
-| lock_typical (ppm) | ≤ 30 at tt | -22.9 (2998.3688 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
+| lock_typical (ppm) | ≤ 30 at tt | -16.4 (2998.3884 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
 | logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
@@ -78,18 +78,20 @@ bias, filter and output buffer benches have rows of the project's own too:
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
 (ideal 0, -1 with no DAC and no loop response), unbound: 0.075 in the settling run at tt with the DAC on (tune
-ripple 7.8 mV rms over a pattern) and 0.023 in the transistor run. The DAC-off settling run is no longer part of
+ripple 7.8 mV rms over a pattern) and 0.050 in the transistor run. The DAC-off settling run is no longer part of
 the sign-off (`make fraction-settling`); its last figures, -0.522 and 26.5 mV rms, come from the sign-off run
 before this one and were not rerun.
 
-That `.ci/run` took 89.7 minutes and 444 CPU-minutes in all. `make test` and the set-up took 8 minutes, the
-spec group 75 minutes and the faults 14 minutes after it. The fraction bench, the longest at 53 minutes, started
-15 minutes into the sign-off, after the vco, divider and pump runs, the 30 pump samples and the model. CPU
-minutes a corner: vco 8.5 to 9.7, divider 10 to 13, pump 4.2 to 6.2 (104 for the 30 samples), pumpdac 11 to 13,
-model 8.2 to 10.9, loop 39.1 to 46.2, fraction 49.7, logic about 11. The run's last line was SIGNOFF FAIL,
-for one item only: the planted fault pump_bank_a_ratio failed static_phase_error_corners at tt and ff (-1897
-and -1733 ps), but at ss the pump bench's post script stopped on its own cross-check, which compared the deck's
-third-edge offset with the mean over the measured cycles. It now compares the third edge with the third edge.
+That `.ci/run` took 76.0 minutes and 389 CPU-minutes in all (`real 75m59s`, user 385.7 and sys 3.0 minutes). The
+spec group took 62 minutes and the faults 14 minutes after it; all three planted faults were caught. The
+fraction bench was the longest, 2665 s of wall time. CPU minutes of ngspice and the model a corner: loop 36.0, 32.8 and 37.7 at tt, ss and ff, fraction
+44.0, model 8.2, 6.9 and 7.0. The block benches log ngspice's analysis time: vco 5.5 to 7.8 minutes a corner,
+divider 8.7 to 10.0, pumpdac 8.4 to 10.0, and the pump deck 1.5 to 1.7 besides its charge runs.
+
+The divider's output reaches the detector and the logic through a kit buf_2, the cell that drives the
+reference, so the detector sees two edges of one shape. With the divider's own faster edge the transistor loop
+balanced about 20 ps later than the settling run and lock_corners read 53.1 ps at ss
+(doc/notes/loop-lock-corners-ss.md).
 
 At the corner crossings (`make crossings`, doc/crossings.rst) the output buffer gives no edge and the
 oscillator bench finds no operating point at ss and -40 °C, and the bias cell's vset settles too slowly there.
