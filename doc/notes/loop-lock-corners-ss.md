@@ -74,9 +74,10 @@ div now leaves the divider through a kit buf_2 in circuits/pll.spice (`xdivbuf`,
 with 2 fF of wire), the cell that drives the reference in the loop bench and that drives div in the
 settling run's behavioural divider. The detector and the logic both take div from that buffer, so the
 detector's two inputs arrive with one edge shape, and the transistor loop balances where the settling
-run did. The divider cell itself, its `dwin` and the divider bench are unchanged. The buffer adds about
-100 ps between the divider's edge and the modulator's clock, which leaves about 2.6 ns of the 2.7 ns
-that the divider gives the p hand-off.
+run did. The divider cell itself, its `dwin` and the divider bench are unchanged. The buffer adds one buf_2
+delay between the divider's edge and the modulator's clock, out of the 2.7 ns that the divider gives the
+p hand-off. It was not measured alone; the loop bench's reference chain, two buf_2 and the source's own
+40 ps edge, reads 199, 261 and 166 ps at tt, ss and ff.
 
 ### Result
 
