@@ -17,8 +17,9 @@ xcoil outp outn vdd coil
 xmmd outp outn p0 p1 p2 p3 idiv divm dwin vdd vss mmd
 * The detector's flops switch later after a slow input edge than after a fast one, so its balance
 * follows the edge rates of its two inputs (at ss a 59 ps divider edge balanced 27 ps later than a
-* buf_2's 149 ps edge, against the reference's 118 ps). div therefore leaves through the cell that drives the reference, a kit
-* buf_2, and reaches the detector and the logic with the reference's edge shape.
+* buf_2's 149 ps edge, against the reference's 118 ps). div therefore leaves through the cell that
+* drives the reference, a kit buf_2, and reaches the detector and the logic with the reference's edge
+* shape.
 xdivbuf divm vss vss vdd vdd div sky130_fd_sc_hd__buf_2
 xoutbuf outp outn en ibuf clk_out vdd vss outbuf
 
