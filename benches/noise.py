@@ -39,8 +39,10 @@ KICK_NODES = ("outp", "outn", "tail")
 KICKS_PER_NODE = 10
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 16e-12
-KICK_SPACING_CYCLES = 9
-KICK_SETTLE = 1.8e-9
+# The phase that a kick leaves is steady to within 10 fs (of 200 to 650 fs) from 0.6 ns after it at
+# tt, so each is read from 1.2 ns on, over about six crossings before the next kick.
+KICK_SPACING_CYCLES = 6
+KICK_SETTLE = 1.2e-9
 # Each kick lands 0.794 of a cycle after the last, so each node's kicks step round the cycle by the
 # golden share (3 x 0.794 = 2.382) and stay spread when the oscillator runs a little off 3 GHz.
 KICK_STEP_CYCLES = 0.794
@@ -427,6 +429,11 @@ def kick_times(count, period, first):
     return first + spacing * np.arange(count)
 
 
+def kicks_end(kicks, period):
+    """End of the kick run: the last kick is read over as long a stretch as the others."""
+    return kicks[-1] + (KICK_SPACING_CYCLES + KICK_STEP_CYCLES) * period
+
+
 def oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop, op_options=None, klu=True):
     cells = defined_cells(netlist)
     lines = head("noise budget: impulse sensitivity of the oscillator", header, netlist)
@@ -641,7 +648,7 @@ def budget(header, netlist, workdir, loop, log=print):
     if "mmd" in cells:
         mmd_load = vco.mmd_input(header, netlist, workdir)
     kicks = kick_times(KICKS_PER_NODE * len(KICK_NODES), period, START + 2e-9)
-    stop = kicks[-1] + (KICK_SPACING_CYCLES - 0.5) * period
+    stop = kicks_end(kicks, period)
     # the oscillator bench's operating-point help under KLU, then the sparse solver
     run_transient(lambda options, klu: oscillator_deck(header, netlist, netlist_text, loop, mmd_load, kicks, stop,
                                                        options, klu),

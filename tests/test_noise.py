@@ -118,6 +118,17 @@ def test_kick_shifts_keep_their_size_and_sign():
     assert at == pytest.approx(phases, abs=1e-3)
 
 
+def test_bench_timing_reads_every_kick():
+    period = 1 / 3e9
+    kicks = noise.kick_times(len(noise.KICK_NODES) * noise.KICKS_PER_NODE, period, noise.START + 2e-9)
+    t = np.arange(0, noise.kicks_end(kicks, period), period / 100)
+    shifts = 0.01 * np.sin(np.arange(kicks.size) + 0.3)
+    phase = sum(shift * (t > kick) for shift, kick in zip(shifts, kicks))
+    found, _ = noise.kick_phases(t, np.sin(2 * np.pi * t / period + phase), np.sin(2 * np.pi * t / period), kicks,
+                                 period)
+    assert found == pytest.approx(shifts, abs=2e-5)
+
+
 def test_kick_phases_refuse_copies_that_part():
     t, kicked, free, kicks, period = kicked_pair([2.0], [1.0])
     with pytest.raises(ValueError):
