@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lock loop-corners fraction-settling phase-noise tune-ripple tuning-curves crossings test unit bench signoff pending clean
+.PHONY: all setup lock loop-corners fraction-settling model-dac-off phase-noise tune-ripple tuning-curves crossings test unit bench signoff pending clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ loop-corners: setup rtl
 # fractional settling runs at tt with the residue DAC on and off: the DAC-off charge slope, outside CI
 fraction-settling: setup rtl
 	signoff sim benches/settling.toml fraction_settling --corner tt -j 1 --out build/settling
+
+# the model bench with a third run, spreading with the residue DAC's gain at 0, outside CI:
+# ssc_reduction_dac_off_db at one corner (make model-dac-off CORNER=ss)
+model-dac-off: setup rtl
+	signoff sim benches/model_dac_off.toml model_dac_off --corner $(CORNER) -j 1 --out build/model-dac-off
 
 # phase noise by source at tt, from the loop of the last sign-off run: doc/plots/phase_noise_tt.png
 phase-noise: setup

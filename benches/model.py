@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -25,9 +26,13 @@ SPREAD_CENTRE_HZ = 2992.6e6
 TRIANGLE_CYCLES = 32 * 104
 RBW = 100e3
 # The spreading figures take two whole triangle periods from 2 us after lock. A run ends 1 us
-# after them, and at 40 us plus the two periods if the flag rises late.
+# after its record, and at 40 us plus its count after lock if the flag rises late.
 SETTLE_AFTER_LOCK = 2e-6
-RUN_AFTER_LOCK = round((SETTLE_AFTER_LOCK + 1e-6) * FREF) + 2 * TRIANGLE_CYCLES
+SPREAD_RECORD = 2 * TRIANGLE_CYCLES
+# The integer run gives the unspread carrier's peak, which fills one resolution bandwidth in any
+# record of 1/RBW or longer, so it keeps 10 us of record. Its phase error has settled long
+# before (within 2 us of the flag at tt), and the settled test needs only its last microsecond.
+INTEGER_RECORD = round(FREF / RBW)
 # After the lock flag no offset may exceed the detector's nominal wide window.
 MAX_OFFSET = 1e-9
 
@@ -54,12 +59,19 @@ PUMP_LAG = 2e-9
 PUMP_SETTLE = 0.6e-9
 PUMP_GUARD = 0.2e-9
 PUMP_SKIP = 3
-PUMP_CYCLES = 8
-# The aligned k = 0 run gives the overlap and a charge near zero. Both are steady from the fourth
-# cycle at tt, ss and ff (within 0.04 fC of the eight-cycle mean, against about 160 fC from k = 15),
-# so that run stops after five. The down current of the early run still drifts, so it keeps eight.
-ALIGNED_CYCLES = 5
-PUMP_STEP = 10e-12
+# Residue, div lag and cycles of each run, which stops when two lone pulses (late, early) or two
+# whole reference cycles (k0, k15) have passed after the skip. There the lone up current moves by
+# under 0.1 % a cycle and the k = 15 charge by up to 0.6 % (ss), and the early run's lone down
+# current drifts by about 0.1 % a cycle through the eighth, so the unit current and the DAC's gain
+# come within 0.2 % of those from eight cycles at tt, ss and ff.
+PUMP_CASES = {"late": (0, PUMP_LAG, 3), "early": (0, -PUMP_LAG, 4), "k0": (0, 0.0, 5), "k15": (15, 0.0, 5)}
+# The step grows to PUMP_MAX_STEP where nothing switches, and a tight truncation-error limit keeps
+# it short at the detector's edges. At ff this reads the overlap within 0.1 ps and the wide window
+# within 3 ps of a fixed 5 ps step, where a fixed 10 ps step read them 0.5 and 5 ps long and a
+# fixed 20 ps step 4 and 19 ps long.
+PUMP_STEP = 20e-12
+PUMP_MAX_STEP = 100e-12
+PUMP_TRTOL = 0.5
 TVCO = 1 / 3.0e9
 EDGE = 50e-12
 
@@ -216,7 +228,7 @@ def _clock(name, delay, width):
             f"{1 / FREF:.6e})\nx{name}buf {name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2\n")
 
 
-def pump_deck(header, netlist, vdd, residue, lag, cycles=PUMP_CYCLES):
+def pump_deck(header, netlist, vdd, residue, lag, cycles):
     """Bias, detector and pump with cp held at vdd/2; div late by lag, the DAC at residue, its
     window dwin DWIN oscillator periods after div."""
     stop = (cycles + 1.5) / FREF
@@ -244,9 +256,9 @@ def pump_deck(header, netlist, vdd, residue, lag, cycles=PUMP_CYCLES):
              "xpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n"
              "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp vdd vss pump\n"
              "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
-             ".options method=trap klu xmu=0.49\n"
+             f".options method=trap klu xmu=0.49 trtol={PUMP_TRTOL}\n"
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-             f"tran {PUMP_STEP:.3e} {stop:.6e}\n"
+             f"tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_MAX_STEP:.3e}\n"
              "wrdata dac.txt i(vcp) v(ref)\n.endc\n.end\n")
     return text
 
@@ -263,18 +275,17 @@ def charge_per_cycle(t, current, ref, vdd, skip=PUMP_SKIP):
 
 def measure_pump(header, netlist, workdir, vdd):
     """Detector and pump with cp held at vdd/2: unit currents, overlap, DAC gain and wide window."""
-    cases = {"late": (0, PUMP_LAG, PUMP_CYCLES), "early": (0, -PUMP_LAG, PUMP_CYCLES), "k0": (0, 0.0, ALIGNED_CYCLES),
-             "k15": (15, 0.0, PUMP_CYCLES)}
     saves = {"late": "v(up) v(xpfd.sb)", "early": "v(dn)", "k0": "v(up) v(dn)", "k15": ""}
     charges, lone = {}, {}
     overlap = window = None
-    for name, (residue, lag, cycles) in cases.items():
+    for name, (residue, lag, cycles) in PUMP_CASES.items():
         folder = os.path.join(workdir, name)
         deck = pump_deck(header, netlist, vdd, residue, lag, cycles)
         deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", f"wrdata dac.txt i(vcp) v(ref) {saves[name]}".rstrip())
         measure.run_ngspice(deck, folder, "dac", outputs=("dac.txt",))
         data = measure.read_table(os.path.join(folder, "dac.txt"))
-        charges[name] = charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
+        if name in ("k0", "k15"):
+            charges[name] = charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
         keep = data["time"] > PUMP_SKIP / FREF
         if name == "k0":
             overlap = min(pulse_width(data["time"][keep], data["v(up)"][keep], vdd / 2),
@@ -612,14 +623,19 @@ def carrier_peak(times, cycles, rbw=RBW):
     return rbw_peak(np.exp(2j * np.pi * (cycles - cycles[0] - mean * (times - times[0]))), 1 / np.mean(steps), rbw)
 
 
-def window_after(run, start, periods=2, cycles=TRIANGLE_CYCLES):
-    """Indices of whole triangle periods of reference edges after start."""
+def window_after(run, start, edges):
+    """Slice of the run's reference edges: the given number of them from start on."""
     first = int(np.searchsorted(run["ref"], start))
-    last = first + periods * cycles
+    last = first + edges
     if last > run["ref"].size:
         raise ValueError(f"window_after: the run holds {run['ref'].size - first} reference edges after "
-                         f"{start * 1e6:.2f} us, not {periods * cycles}")
+                         f"{start * 1e6:.2f} us, not {edges}")
     return slice(first, last)
+
+
+def edges_after_lock(record):
+    """Reference edges from the lock flag to the end of a run that records record edges."""
+    return round((SETTLE_AFTER_LOCK + 1e-6) * FREF) + record
 
 
 def locked_state(run, span=20):
@@ -641,7 +657,9 @@ def local_gain(tunes, freqs, volts):
     return float((freqs[piece + 1] - freqs[piece]) / (tunes[piece + 1] - tunes[piece]))
 
 
-def bench(log):
+def bench(log, dac_off=False):
+    """The model bench at the corner of the signoff environment. With dac_off, a third run spreads
+    with the DAC's gain set to 0 and ssc_reduction_dac_off_db is printed (make model-dac-off)."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -664,14 +682,16 @@ def bench(log):
     with open(os.path.join(rundir, "model_params.txt"), "w") as handle:
         handle.write(parameters)
 
-    # runs: calibration and lock, then two whole triangle periods
+    # runs: calibration and lock, then the record
     binary = compile_model(os.path.join(rundir, "model"))
-    stop_us = 40 + 2 * TRIANGLE_CYCLES * PERIOD * 1e6
-    runs = {"integer": run_model(binary, rundir, "integer", parameters, "integer", stop_us, log, RUN_AFTER_LOCK),
-            "spread": run_model(binary, rundir, "spread", parameters, "spread", stop_us, log, RUN_AFTER_LOCK),
-            "spread_dac_off": run_model(binary, rundir, "spread_dac_off",
-                                        parameter_text(vdd, parts, pumped, tunes, table, ports, dac_gain=0.0),
-                                        "spread", stop_us, log, RUN_AFTER_LOCK)}
+    plan = {"integer": ("integer", parameters, INTEGER_RECORD), "spread": ("spread", parameters, SPREAD_RECORD)}
+    if dac_off:
+        plan["spread_dac_off"] = ("spread", parameter_text(vdd, parts, pumped, tunes, table, ports, dac_gain=0.0),
+                                  SPREAD_RECORD)
+    runs = {}
+    for name, (mode, text, record) in plan.items():
+        count = edges_after_lock(record)
+        runs[name] = run_model(binary, rundir, name, text, mode, round(40 + count * PERIOD * 1e6, 3), log, count)
     for name, run in runs.items():
         if run["registers"][5] & 4:
             raise ModelError(f"calibration failed in the {name} run (STATUS {run['registers'][5]:#x})")
@@ -709,15 +729,16 @@ def bench(log):
             log(f"noise estimate, {source}: {value:.3f} ps rms")
         print(f"jitter_ps = {budget['jitter_ps']:.4f}")
 
-    # spreading: two whole triangle periods after lock
+    # spreading: two whole triangle periods after lock, against the integer run's carrier
     peaks, unlocks, jitter = {}, None, None
     for name, run in runs.items():
         rises, _ = lock_rises(run["flags"])
         if not rises:
             raise ModelError(f"the {name} run never locked")
-        window = window_after(run, rises[0] + SETTLE_AFTER_LOCK)
+        window = window_after(run, rises[0] + SETTLE_AFTER_LOCK, plan[name][2])
         peaks[name] = carrier_peak(run["ref"][window], run["cycles"][window])
-        log(f"{name}: peak {10 * math.log10(peaks[name]):.2f} dB in {RBW / 1e3:.0f} kHz over two triangle periods")
+        length = (run["ref"][window][-1] - run["ref"][window][0]) * 1e6
+        log(f"{name}: peak {10 * math.log10(peaks[name]):.2f} dB in {RBW / 1e3:.0f} kHz over {length:.1f} us")
         if name == "spread":
             start, stop = run["ref"][window][0], run["ref"][window][-1]
             slipped = slips(run["ref"][window], run["div"])
@@ -732,7 +753,8 @@ def bench(log):
     last = runs["integer"]["ref"] > runs["integer"]["ref"][-1] - 1e-6
     print(f"static_error_ps = {np.mean(measure.edge_offsets(runs['integer']['ref'][last], runs['integer']['div'])) * 1e12:.2f}")
     print(f"ssc_reduction_db = {10 * math.log10(peaks['integer'] / peaks['spread']):.2f}")
-    print(f"ssc_reduction_dac_off_db = {10 * math.log10(peaks['integer'] / peaks['spread_dac_off']):.2f}")
+    if dac_off:
+        print(f"ssc_reduction_dac_off_db = {10 * math.log10(peaks['integer'] / peaks['spread_dac_off']):.2f}")
     print(f"ssc_unlocks = {unlocks}")
     print(f"pattern_jitter_ps = {jitter * 1e12:.2f}")
     print(f"cpu_minutes = {measure.child_cpu_seconds() / 60:.2f}")
@@ -814,3 +836,29 @@ def step_parameters(header, netlist, workdir, vdd, tunes, freqs, tune_farads, st
     table = {band: list(freqs) for band in range(BANDS)}
     ports = {band: tune_farads for band in range(BANDS)}
     return parameter_text(vdd, parts, pumped, tunes, table, ports, start=start)
+
+
+def main():
+    """The model bench with the DAC-off spreading run as well (make model-dac-off)."""
+    if sys.argv[1:] != ["dac-off"]:
+        sys.exit("usage: model.py dac-off")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if name not in os.environ:
+            sys.exit(f"model.py: {name} is not set")
+    started = time.time()
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "model_dac_off.log"), "w") as handle:
+        def log(text):
+            handle.write(text + "\n")
+            handle.flush()
+            print(f"# {text}", flush=True)
+        try:
+            bench(log, dac_off=True)
+        except (RuntimeError, ValueError) as error:
+            log(f"failed: {error}")
+            sys.exit(1)
+        log(f"wall time {time.time() - started:.0f} s, CPU of ngspice and the model "
+            f"{measure.child_cpu_seconds() / 60:.1f} minutes")
+
+
+if __name__ == "__main__":
+    main()

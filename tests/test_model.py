@@ -1,5 +1,7 @@
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -316,3 +318,46 @@ def test_charge_per_cycle_known_current():
     assert model.charge_per_cycle(t, np.full_like(t, -2e-6), ref, 1.8, skip=1) == pytest.approx(-2e-14, rel=1e-3)
     with pytest.raises(ValueError):
         model.charge_per_cycle(t[:20000], np.full(20000, 2e-6), ref[:20000], 1.8, skip=1)
+
+
+def test_every_pump_run_holds_two_cycles_after_the_skip(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.include sky130_fd_sc_hd.spice\n")
+    for name, (residue, lag, cycles) in model.PUMP_CASES.items():
+        deck = model.pump_deck(str(header), "cells.spice", 1.8, residue, lag, cycles)
+        step, stop, longest = (float(word) for word in re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", deck).groups())
+        assert (step, longest) == pytest.approx((model.PUMP_STEP, model.PUMP_MAX_STEP))
+        t = np.linspace(0, stop, int(stop / 5e-12) + 1)
+        ref = np.where((t >= model.PERIOD) & ((t % model.PERIOD) < 0.5 * model.PERIOD), 1.8, 0.0)
+        # the lone branch turns on at ref when div is late and at div when it is early
+        turn_on = t % model.PERIOD - (model.PERIOD + lag if lag < 0 else 0.0)
+        pulse = np.where((turn_on >= 0) & (turn_on < abs(lag)), 1.8, 0.0)
+        if lag:
+            assert model.lone_current(t, -600e-6 * pulse / 1.8, pulse, 0.9, lag=abs(lag)) == \
+                pytest.approx(-600e-6, rel=1e-3), name
+        else:
+            assert model.charge_per_cycle(t, np.full_like(t, 2e-6), ref, 1.8) == pytest.approx(2e-14, rel=1e-3), name
+
+
+def test_window_after_counts_edges_from_its_start():
+    run = {"ref": np.arange(100) * 1e-8}
+    window = model.window_after(run, 0.255e-6, 40)
+    assert (window.start, window.stop) == (26, 66)
+    assert run["ref"][window].size == 40
+    with pytest.raises(ValueError):
+        model.window_after(run, 0.7e-6, 40)
+
+
+def test_integer_run_records_one_resolution_bandwidth():
+    assert model.INTEGER_RECORD / model.FREF == pytest.approx(1 / model.RBW)
+    assert model.edges_after_lock(model.SPREAD_RECORD) == 300 + 2 * model.TRIANGLE_CYCLES
+    assert model.edges_after_lock(model.INTEGER_RECORD) < model.edges_after_lock(model.SPREAD_RECORD) / 4
+
+
+def test_dac_off_entry_refuses_other_uses(tmp_path):
+    script = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "model.py")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    for arguments in ([], ["spread"], ["dac-off"]):
+        result = subprocess.run([sys.executable, script] + arguments, capture_output=True, text=True,
+                                env=environment, cwd=tmp_path)
+        assert result.returncode != 0, arguments

@@ -53,21 +53,24 @@ One key a line, values in SI units.
 - the bias cell, detector and pump on a deck of its own (code 18, cp held at vdd/2, `dwin` four oscillator
   periods wide from three periods after div): div 2 ns late and 2 ns early for the up and down currents,
   each the mean current while its branch is on alone (doc/notes/model-pump-currents.md), aligned for the
-  overlap at the switch gates, and k = 15 against k = 0 for the DAC's gain;
+  overlap at the switch gates, and k = 15 against k = 0 for the DAC's gain. Each run skips the first three
+  reference cycles and measures two pulses or two cycles after them. Its step grows to 100 ps where nothing
+  switches and is held short at the detector's edges by a tight truncation-error limit (trtol = 0.5);
 - the oscillator bench's curves for bands 0 and 15 and the band nearest 3.000 GHz and 2992.6 MHz, the other
   bands interpolated linearly in 1/f² at each tune point (the bank is binary), and the tune-port
   capacitance of the band nearest 3.000 GHz, used for every band.
 
-It then runs `model/model_tb.sv` three times from reset: integer mode, spreading (CTRL = 7) and spreading with
-the DAC's gain set to 0 in the parameter file. Each run ends 6956 reference edges after the lock flag first
-rises (2 µs, two triangle periods and 1 µs more), or at 106.6 µs if that comes first. Its figures:
+It then runs `model/model_tb.sv` twice from reset, in integer mode and spreading (CTRL = 7). The spreading
+run ends 6956 reference edges after the lock flag first rises (2 µs, two triangle periods and 1 µs more) and
+the integer run 1300 edges after it (2 µs, 10 µs of record and 1 µs more), or each at 40 µs plus that count
+if the flag has not risen by then. At tt the noise budget follows (benches/noise.py). Its figures:
 
 | figure | from |
 |---|---|
 | `bandwidth_mhz`, `phase_margin_deg` | the loop's linear equations at the band, trim code and mean tune that each run locked at, the tune port as C3, the oscillator's local gain there and half a reference period of delay; the bandwidth furthest toward an end of 1.5 to 3.0 MHz and the lower margin of the two modes |
-| `lock_time_us` | reset release to the lock flag, the later of the two modes; the flag must not fall, the phase error must stay inside 1 ns with no cycle slip after it, and in integer mode the last µs must be within 50 ps |
-| `ssc_reduction_db` | peak power in any 100 kHz band (rectangular) over two whole triangle periods from 2 µs after lock, integer run against spreading run |
-| `ssc_reduction_dac_off_db` | the same with the DAC off, unbound |
+| `lock_time_us` | reset release to the lock flag, the later of the two modes; the flag must not fall, the phase error must stay inside 1 ns with no cycle slip after it, and in integer mode the last µs must be within 5 ps |
+| `ssc_reduction_db` | peak power in any 100 kHz band (rectangular) from 2 µs after lock, the integer run's over 10 µs (an unspread carrier fills one band in any record of 1/RBW or longer) against the spreading run's over two whole triangle periods |
+| `ssc_reduction_dac_off_db` | the same with the DAC's gain set to 0 in a third run, unbound; printed by `make model-dac-off` only |
 | `ssc_unlocks` | cycle slips of the phase error (divider count against reference count) and lock-flag drops over those two periods |
 | `pattern_jitter_ps` | rms of the divider-to-reference offsets over those two periods, unbound |
 
