@@ -18,6 +18,10 @@ UNIT = 33e-6
 TARGET_FC = 2.1e6
 CODES = range(8, 32)
 
+# A mismatch sample runs the charge balance at the code the loop picks at tt; a corner searches and trims.
+SAMPLE_CODE = 14
+KINDS = ("corner", "sample")
+
 # oscillator gain, as the deck measures it
 GAIN_TARGET = 3.0e9
 GAIN_SHARES = (0.33, 0.67)
@@ -112,20 +116,47 @@ def read_search(path):
     return rows
 
 
+def run_kind(seed):
+    """'sample' for a mismatch sample (signoff gives its seed), 'corner' for a run without mismatch."""
+    if seed is None:
+        raise ValueError("SIGNOFF_SEED is not set, so the run is neither a corner nor a sample")
+    if seed.strip() == "":
+        return "corner"
+    if re.fullmatch(r"\s*\d+\s*", seed):
+        return "sample"
+    raise ValueError(f"SIGNOFF_SEED {seed!r} is no seed")
+
+
 def read_trim(path):
-    """{'band': n, 'code': n} as the deck chose them."""
+    """{'kind': 'corner', 'band': n, 'code': n} or {'kind': 'sample', 'code': n} as the deck chose them."""
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
     found = {}
     with open(path) as handle:
         for line in handle:
-            match = re.fullmatch(r"\s*(band|code)\s+(-?\d+(?:\.0*)?)\s*", line)
+            match = (re.fullmatch(r"\s*(band|code)\s+(-?\d+(?:\.0*)?)\s*", line)
+                     or re.fullmatch(r"\s*(kind)\s+(\S+)\s*", line))
             if not match:
                 raise ValueError(f"{path}: unreadable line {line.strip()!r}")
-            found[match[1]] = int(float(match[2]))
-    if set(found) != {"band", "code"}:
-        raise ValueError(f"{path}: needs a band and a code")
+            if match[1] in found:
+                raise ValueError(f"{path}: {match[1]} given twice")
+            found[match[1]] = match[2] if match[1] == "kind" else int(float(match[2]))
+    if found.get("kind") not in KINDS:
+        raise ValueError(f"{path}: kind must be one of {', '.join(KINDS)}, not {found.get('kind')}")
+    wanted = {"kind", "band", "code"} if found["kind"] == "corner" else {"kind", "code"}
+    if set(found) != wanted:
+        raise ValueError(f"{path}: a {found['kind']} run needs {', '.join(sorted(wanted))}, "
+                         f"not {', '.join(sorted(found))}")
     return found
+
+
+def checked_sample(chosen, folder):
+    """The code of a mismatch sample once the deck ran it as one: at SAMPLE_CODE and without a band search."""
+    if chosen["code"] != SAMPLE_CODE:
+        raise ValueError(f"the deck ran the sample at code {chosen['code']}, not at {SAMPLE_CODE}")
+    if os.path.exists(os.path.join(folder, "gain.txt")):
+        raise ValueError("the deck searched the bands in a mismatch sample")
+    return chosen["code"]
 
 
 def checked_trim(search, chosen, vdd):
@@ -341,8 +372,14 @@ def run_seconds(log):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    band, kvco, code = checked_trim(read_search(os.path.join(folder, "gain.txt")),
-                                    read_trim(os.path.join(folder, "trim.txt")), vdd)
+    kind = run_kind(os.environ.get("SIGNOFF_SEED"))
+    chosen = read_trim(os.path.join(folder, "trim.txt"))
+    if chosen["kind"] != kind:
+        raise ValueError(f"the deck ran a {chosen['kind']} where signoff ran a {kind}")
+    if kind == "corner":
+        band, kvco, code = checked_trim(read_search(os.path.join(folder, "gain.txt")), chosen, vdd)
+    else:
+        code = checked_sample(chosen, folder)
     icp = code * UNIT
     listed = read_balance(os.path.join(folder, "balance.txt"))
 
@@ -360,24 +397,29 @@ def main():
                                  f"{charge * 1e15:.3f} fC from its table")
             offsets.append(offset)
             charges.append(charge)
-            phasors.append(ripple_phasor(t, data["v(tune)"], bounds))
+            if kind == "corner":
+                phasors.append(ripple_phasor(t, data["v(tune)"], bounds))
             width, low, high = overlap(t, data["v(upb)"], data["v(dn)"], bounds, vdd)
             overlaps.append(width)
             lows.append(low)
             highs.append(high)
         errors[name], slope = balance_offset(offsets, charges, icp)
-        pair = nearest_pair(offsets, charges)
-        spurs[name] = spur_dbc(at_offset(np.take(offsets, pair), np.take(phasors, pair), errors[name]), kvco)
+        if kind == "corner":
+            pair = nearest_pair(offsets, charges)
+            spurs[name] = spur_dbc(at_offset(np.take(offsets, pair), np.take(phasors, pair), errors[name]), kvco)
         print(f"balance_slope_ua_{name} = {slope * 1e6:.1f}")
 
-    print(f"kvco_band = {band}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    if kind == "corner":
+        print(f"kvco_band = {band}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"trim_code = {code}")
     for name in TUNES:
         print(f"phase_error_ps_{name} = {errors[name] * 1e12:.3f}")
-        print(f"spur_dbc_{name} = {spurs[name]:.2f}")
+        if kind == "corner":
+            print(f"spur_dbc_{name} = {spurs[name]:.2f}")
     print(f"phase_error_ps = {worst(errors.values()) * 1e12:.3f}")
-    print(f"spur_dbc = {max(spurs.values()):.2f}")
+    if kind == "corner":
+        print(f"spur_dbc = {max(spurs.values()):.2f}")
     print(f"overlap_ps = {np.mean(overlaps) * 1e12:.1f}")
     print(f"upb_low_v = {max(lows):.3f}")
     print(f"dn_high_v = {min(highs):.3f}")

@@ -9,6 +9,9 @@
 .param band0=0 band1=0 band2=0 band3=1
 .param trim0=0 trim1=1 trim2=1 trim3=1 trim4=0
 
+* 1 in the kit's mismatch sections (a sample), 0 at a corner
+.csparam sampled={MC_MM_SWITCH}
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -104,10 +107,11 @@ cw_ref ref vss 10f
 cw_div div vss 15f
 cw_wide wide vss 8f
 
-* No KLU: with it the varactor model overflows (cosh) in the operating point of some bands in some
-* mismatch samples, and with the oscillator switched off it leaves the varactors' inner nodes moving by a
-* microvolt from step to step, so the charge runs crawl. The charge runs use a second circuit without the
-* oscillator (benches/pump_charge.sh), since its idle devices cost a third of every charge run.
+* No KLU in this circuit: with it the varactor model overflowed (cosh) in the operating point of a band
+* in a mismatch sample, and with the oscillator switched off it left the varactors' inner nodes moving by
+* a microvolt from step to step, so the charge runs crawled. The charge runs use a second circuit without
+* the oscillator (benches/pump_charge.sh), since its idle devices cost a third of every charge run, and
+* that circuit has no varactors, so it runs on KLU.
 .options method=trap xmu=0.49 noinit
 
 .control
@@ -154,10 +158,18 @@ let tunelevel = 0
 let shift = 0
 let divdelay = 0
 
-* Band nearest 3 GHz as the trim logic searches it, and its gain between 0.33 and 0.67 vdd. The
-* sources are altered rather than their parameters, since every reset costs about 4 s of netlist
-* expansion; each run still starts from its own operating point.
-echo "band low_hz high_hz" > gain.txt
+* A mismatch sample is run at code 14, the code the loop picks at tt, so it needs neither the search
+* nor the spur. A corner searches the band nearest 3 GHz as the trim logic does and takes its gain
+* between 0.33 and 0.67 vdd. The sources are altered rather than their parameters, since a reset
+* expands the netlist again; each run still starts from its own operating point.
+if sampled > 0
+  let searching = 0
+  let code = 14
+  echo "kind sample" > trim.txt
+  echo "code $&code" >> trim.txt
+else
+  echo "band low_hz high_hz" > gain.txt
+end
 while searching > 0
   let bit = band - 2 * floor(band / 2)
   alter vb0 dc = bit * vsup
@@ -239,41 +251,45 @@ while searching > 0
 end
 
 * trim code: the current that gives 2.1 MHz with N = 30 and R1 = 7 kohm, in units of 33 uA
-let code = floor(2 * pi * 30 * 2.1e6 / (7e3 * gains[nearest]) / 33e-6 + 0.5)
-if code < 8
-  let code = 8
+if sampled = 0
+  let code = floor(2 * pi * 30 * 2.1e6 / (7e3 * gains[nearest]) / 33e-6 + 0.5)
+  if code < 8
+    let code = 8
+  end
+  if code > 31
+    let code = 31
+  end
+  echo "kind corner" > trim.txt
+  echo "band $&nearest" >> trim.txt
+  echo "code $&code" >> trim.txt
 end
-if code > 31
-  let code = 31
-end
-echo "band $&nearest" > trim.txt
-echo "code $&code" >> trim.txt
 
-* charge-run circuit: this deck less the oscillator, whose tail diode stays on ivco
+* Charge-run circuit: this deck less the oscillator, whose tail diode stays on ivco. The trim code,
+* the oscillator's enable and the first ref edge are set by altering their sources, since a reset
+* would expand the netlist once more for nothing.
 shell sh $ROOT/benches/pump_charge.sh charge.cir
 source charge.cir
+save v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
 let bit = code - 2 * floor(code / 2)
-alterparam trim0 = $&bit
+alter vt0 dc = bit * vsup
 let bit = floor(code / 2) - 2 * floor(code / 4)
-alterparam trim1 = $&bit
+alter vt1 dc = bit * vsup
 let bit = floor(code / 4) - 2 * floor(code / 8)
-alterparam trim2 = $&bit
+alter vt2 dc = bit * vsup
 let bit = floor(code / 8) - 2 * floor(code / 16)
-alterparam trim3 = $&bit
+alter vt3 dc = bit * vsup
 let bit = floor(code / 16)
-alterparam trim4 = $&bit
+alter vt4 dc = bit * vsup
+alter venvco dc = 0
+alter @vref[pulse] = [ 0 $&vsup 5n 50p 50p 4.95n 10n ]
 
 * Charge balance: oscillator off, tune held by the filter. The first run has div near ref at the
 * detector. The second moves div by its charge over code x 33 uA, at least 5 ps, and a third, unless the
 * first two lie on either side of balance or the second is within 0.5 fC of it, goes to where the line
 * through the first two crosses zero. The charge does not grow by the full pump current
 * per second of offset near zero, because the reset comes a few ps earlier the earlier div leads.
-alterparam vcoon = 0
-alterparam start = 5n
-reset
-save v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
 * Trap leaves the current through vmeter ringing from step to step, which spoils its integral.
-option method=gear
+option method=gear klu
 echo "point run offset_ps charge_fc" > balance.txt
 let tunes[0] = 0.4
 let tunes[1] = vsup / 2

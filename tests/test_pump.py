@@ -138,8 +138,10 @@ def test_search_and_trim_files(tmp_path):
     gain.write_text("band low_hz high_hz\n8 2.90529E+09 2.97739E+09\n6 2.95124E+09 3.0266E+09\n")
     assert pump.read_search(str(gain)) == [(8, 2.90529e9, 2.97739e9), (6, 2.95124e9, 3.0266e9)]
     trim = tmp_path / "trim.txt"
-    trim.write_text("band 6\ncode 14\n")
-    assert pump.read_trim(str(trim)) == {"band": 6, "code": 14}
+    trim.write_text("kind corner\nband 6\ncode 14\n")
+    assert pump.read_trim(str(trim)) == {"kind": "corner", "band": 6, "code": 14}
+    trim.write_text("kind sample\ncode 14\n")
+    assert pump.read_trim(str(trim)) == {"kind": "sample", "code": 14}
 
 
 def test_search_and_trim_files_refuse_garbled_or_missing_input(tmp_path):
@@ -151,14 +153,52 @@ def test_search_and_trim_files_refuse_garbled_or_missing_input(tmp_path):
     with pytest.raises(ValueError, match="no band"):
         pump.read_search(str(gain))
     trim = tmp_path / "trim.txt"
-    trim.write_text("band 6\ncode fourteen\n")
+    trim.write_text("kind corner\nband 6\ncode fourteen\n")
     with pytest.raises(ValueError, match="unreadable"):
         pump.read_trim(str(trim))
-    trim.write_text("band 6\n")
-    with pytest.raises(ValueError, match="band and a code"):
+    trim.write_text("kind corner\nband 6\n")
+    with pytest.raises(ValueError, match="needs band, code, kind"):
         pump.read_trim(str(trim))
     with pytest.raises(ValueError, match="no such"):
         pump.read_trim(str(tmp_path / "none.txt"))
+
+
+def test_trim_file_of_either_kind_refuses_a_wrong_or_missing_kind(tmp_path):
+    trim = tmp_path / "trim.txt"
+    for text, message in (("band 6\ncode 14\n", "kind must be"),
+                          ("kind typical\nband 6\ncode 14\n", "kind must be"),
+                          ("kind sample\nband 6\ncode 14\n", "sample run needs code, kind"),
+                          ("kind sample\n", "sample run needs code, kind"),
+                          ("kind corner\ncode 14\n", "corner run needs band"),
+                          ("kind corner\nkind sample\ncode 14\n", "kind given twice"),
+                          ("kind sample\ncode 14\ncode 13\n", "code given twice"),
+                          ("kind sample code 14\n", "unreadable")):
+        trim.write_text(text)
+        with pytest.raises(ValueError, match=message):
+            pump.read_trim(str(trim))
+
+
+# kind of run
+
+def test_run_kind_from_the_seed():
+    assert pump.run_kind("") == "corner"
+    assert pump.run_kind("7") == "sample"
+    assert pump.run_kind("30") == "sample"
+    with pytest.raises(ValueError, match="not set"):
+        pump.run_kind(None)
+    with pytest.raises(ValueError, match="no seed"):
+        pump.run_kind("tt")
+    with pytest.raises(ValueError, match="no seed"):
+        pump.run_kind("-1")
+
+
+def test_checked_sample_needs_the_stated_code_and_no_search(tmp_path):
+    assert pump.checked_sample({"kind": "sample", "code": 14}, str(tmp_path)) == 14
+    with pytest.raises(ValueError, match="code 13, not at 14"):
+        pump.checked_sample({"kind": "sample", "code": 13}, str(tmp_path))
+    (tmp_path / "gain.txt").write_text("band low_hz high_hz\n8 2.9E+09 2.97E+09\n")
+    with pytest.raises(ValueError, match="searched the bands"):
+        pump.checked_sample({"kind": "sample", "code": 14}, str(tmp_path))
 
 
 # charge balance
@@ -322,9 +362,12 @@ ZEROS_PS = {0: -6.0, 1: 3.5, 2: -9.0}
 SLOPE = 0.4e-3  # C/s: 0.4 fC per ps
 
 
-def write_folder(folder, zeros_ps=ZEROS_PS, slope=SLOPE):
-    (folder / "gain.txt").write_text("band low_hz high_hz\n8 2.90529E+09 2.97739E+09\n6 2.95124E+09 3.0266E+09\n")
-    (folder / "trim.txt").write_text("band 6\ncode 14\n")
+def write_folder(folder, zeros_ps=ZEROS_PS, slope=SLOPE, kind="corner"):
+    if kind == "corner":
+        (folder / "gain.txt").write_text("band low_hz high_hz\n8 2.90529E+09 2.97739E+09\n6 2.95124E+09 3.0266E+09\n")
+        (folder / "trim.txt").write_text("kind corner\nband 6\ncode 14\n")
+    else:
+        (folder / "trim.txt").write_text("kind sample\ncode 14\n")
     (folder / "run.log").write_text("Total elapsed time (seconds) = 120.0\n")
     lines = ["point run offset_ps charge_fc"]
     for point, zero in zeros_ps.items():
@@ -339,9 +382,10 @@ def write_folder(folder, zeros_ps=ZEROS_PS, slope=SLOPE):
     (folder / "balance.txt").write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder, monkeypatch):
+def run_post(folder, monkeypatch, seed=""):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
     printed = io.StringIO()
     with redirect_stdout(printed):
         pump.main()
@@ -360,6 +404,46 @@ def test_post_finds_the_known_zero_crossings_and_the_worst(tmp_path, monkeypatch
     # largest ripple at hi: 0.3 mV with 123.14 MHz/V
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(123.14e6 * 3e-4 / 2e8), abs=0.1)
     assert figures["bench_cpu_min"] == pytest.approx(2.0)
+
+
+def test_post_of_a_sample_gives_the_balance_without_search_or_spur(tmp_path, monkeypatch):
+    write_folder(tmp_path, kind="sample")
+    figures = run_post(tmp_path, monkeypatch, seed="3")
+    for point, name in enumerate(pump.TUNES):
+        assert figures[f"phase_error_ps_{name}"] == pytest.approx(ZEROS_PS[point], abs=0.1)
+        assert figures[f"balance_slope_ua_{name}"] == pytest.approx(SLOPE * 1e6, rel=0.02)
+    assert figures["phase_error_ps"] == pytest.approx(-9.0, abs=0.1)
+    assert figures["trim_code"] == 14
+    assert figures["overlap_ps"] == pytest.approx(170, abs=2)
+    assert not any(name.startswith(("spur", "kvco")) for name in figures)
+
+
+def test_post_fails_when_the_deck_ran_another_kind(tmp_path, monkeypatch):
+    write_folder(tmp_path, kind="sample")
+    with pytest.raises(ValueError, match="ran a sample where signoff ran a corner"):
+        run_post(tmp_path, monkeypatch, seed="")
+    write_folder(tmp_path, kind="corner")
+    with pytest.raises(ValueError, match="ran a corner where signoff ran a sample"):
+        run_post(tmp_path, monkeypatch, seed="3")
+    monkeypatch.delenv("SIGNOFF_SEED")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(ValueError, match="not set"):
+        pump.main()
+
+
+def test_post_of_a_sample_fails_on_a_garbled_trim_file(tmp_path, monkeypatch):
+    write_folder(tmp_path, kind="sample")
+    (tmp_path / "trim.txt").write_text("kind sample\ncode 1 4\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        run_post(tmp_path, monkeypatch, seed="3")
+    os.remove(tmp_path / "trim.txt")
+    with pytest.raises(ValueError, match="no such file"):
+        run_post(tmp_path, monkeypatch, seed="3")
+    write_folder(tmp_path, kind="sample")
+    os.remove(tmp_path / "balance21.txt")
+    with pytest.raises(ValueError, match="no such table"):
+        run_post(tmp_path, monkeypatch, seed="3")
 
 
 def test_post_worst_in_the_other_order(tmp_path, monkeypatch):
