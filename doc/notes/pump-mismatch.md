@@ -27,3 +27,5 @@ The bank units also went from 8/1 to 16/2 um, four times the area at the same W/
 | tt, mismatch samples 1 to 17 of 30 (run stopped there) | | | | -15.8 to +11.9 ps, mean -1.6 ps, sigma 9.9 ps, +28.0 / -31.2 ps at 3 sigma |
 
 In every sample the three tune voltages move together, by up to about 10 ps either way, so what remains is an offset per sample rather than the parting of the currents. At 160 ps of overlap the sources' share should be near 1 ps, so the detector's own timing mismatch (its small evaluation and reset devices) is the likely cause; it has not been separated yet. The worst of three tune voltages takes the sign of that offset, which makes the spread two-humped and sigma larger than at any one tune voltage. The trim code ranged from 12 to 15 over the samples, because the oscillator's gain moves with mismatch too.
+
+The samples now skip the band search and run the charge balance at code 14, the code the loop picks at tt, so the trim code no longer moves with the sample and the row measures the detector and pump under mismatch at a stated code. Of samples 1 to 3 at tt only sample 3 had trimmed to another code (13); its worst offset moved from -13.48 to -12.00 ps, and samples 1 and 2 gave the same figures as before.
