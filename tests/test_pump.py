@@ -419,10 +419,10 @@ def test_post_of_a_sample_gives_the_balance_without_search_or_spur(tmp_path, mon
 
 
 def test_post_fails_when_the_deck_ran_another_kind(tmp_path, monkeypatch):
-    write_folder(tmp_path, kind="sample")
+    (tmp_path / "trim.txt").write_text("kind sample\ncode 14\n")
     with pytest.raises(ValueError, match="ran a sample where signoff ran a corner"):
         run_post(tmp_path, monkeypatch, seed="")
-    write_folder(tmp_path, kind="corner")
+    (tmp_path / "trim.txt").write_text("kind corner\nband 6\ncode 14\n")
     with pytest.raises(ValueError, match="ran a corner where signoff ran a sample"):
         run_post(tmp_path, monkeypatch, seed="3")
     monkeypatch.delenv("SIGNOFF_SEED")
@@ -432,8 +432,7 @@ def test_post_fails_when_the_deck_ran_another_kind(tmp_path, monkeypatch):
         pump.main()
 
 
-def test_post_of_a_sample_fails_on_a_garbled_trim_file(tmp_path, monkeypatch):
-    write_folder(tmp_path, kind="sample")
+def test_post_of_a_sample_fails_on_a_garbled_trim_file_or_a_missing_run(tmp_path, monkeypatch):
     (tmp_path / "trim.txt").write_text("kind sample\ncode 1 4\n")
     with pytest.raises(ValueError, match="unreadable"):
         run_post(tmp_path, monkeypatch, seed="3")
