@@ -35,8 +35,8 @@ Findings on the plan
      - misses a row
      - Residue DAC in the pump, charge k/16 of Icp for one oscillator period from the top four accumulator
        bits, its gain following the trim and held within 20 %.
-     - DAC charge figures in the pump bench; the fraction run with the DAC on and off; ``spectral_reduction``
-       with the DAC-off case printed beside it (model bench).
+     - DAC charge figures in the pumpdac bench; the fraction run with the DAC on and off; ``spectral_reduction``
+       (model bench), with the DAC-off case in ``make model-dac-off`` outside the sign-off (8.92 dB at ss).
    * - 3
      - The varactors hang about 0.5 pF on tune, more than the planned C2, and the phase margin drops to 41 to
        51 degrees.
@@ -151,7 +151,8 @@ These cases were found later by reading the plan and the specification.
        the up and down currents differ.
      - misses a row
      - The pump bench finds the charge balance with tune held at 0.4 V, vdd/2 and vdd - 0.4 V and reports
-       the worst phase error and spur.
+       the worst phase error and spur. A corner run trims the pump from its own band search, and a mismatch
+       sample runs the charge balance alone at code 14, the code the loop picks at tt.
      - ``static_phase_error``, ``static_phase_error_corners``, ``reference_spur`` (pump bench).
 
 Review of the first loop

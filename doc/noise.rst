@@ -14,7 +14,7 @@ How the estimate is made
 **Oscillator.** One transient runs two identical copies of the oscillator at the locked band and tune
 voltage, each with its own bias cell, loop filter, coil, output buffer with 100 fF, the divider's input
 load and the top level's wire loads. One copy gets 30 small charge kicks (20 fC, 16 ps wide), ten each into
-``outp``, ``outn`` and the tail node, about nine cycles apart and at spread phases of the cycle. The phase
+``outp``, ``outn`` and the tail node, 6.8 cycles apart and at spread phases of the cycle, each read from 1.2 ns after it. The phase
 that each kick leaves in the kicked copy against the kick-free one, divided by the charge, gives the
 sensitivity h(x) in rad/C at that phase, and a Fourier fit up to the third harmonic gives the ISF of each
 node. A charge kick into ``outp`` gives an rms sensitivity of about 0.41 rad/pC, which is what an ideal
@@ -142,7 +142,7 @@ The model bench calls ``budget(header, netlist, workdir, loop, log)`` at tt with
      - the pump code, else Icp over the 33 µA unit
 
 It runs four ngspice decks one after another in ``workdir`` (the ISF transient, the pushing run, the pair's bias
-points and the other ``.noise`` runs) after the divider's input load, about 3 CPU minutes, logs its CPU minutes
+points and the other ``.noise`` runs) after the divider's input load, about a minute of CPU (63 s in the model bench at tt, doc/notes/model-run-time.md), logs its CPU minutes
 through ``log``, and returns ``jitter_ps`` with the phase noise by source over the offset grid (``offset_hz``,
 ``phase_noise_dbc``), the jitter by source and the free oscillator's parts. It raises on a missing or garbled
 loop value, a failed simulation, a sweep file that is missing or unreadable, or kicks that leave part of the
