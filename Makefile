@@ -55,6 +55,19 @@ crossings: setup
 	done; done; \
 	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
+# the divider at 3.0, 3.5, 4.0 and 5.0 GHz at each corner, with the dwin width and power at 3.0 GHz,
+# outside CI; the sign-off runs 3.5 GHz only
+DIVIDER_SWEEP_CORNERS := tt ss ff
+
+.PHONY: divider-sweep
+divider-sweep: setup
+	@failed=""; \
+	for corner in $(DIVIDER_SWEEP_CORNERS); do \
+	  signoff sim $(CONFIG) divider --corner $$corner -j 1 --samples 0 --at sweep=1 --out build/divider-sweep/$$corner \
+	    || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "divider sweep failed:$$failed"; exit 1; fi
+
 test: setup unit rtl-test
 
 unit: setup

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of benches/divider.sp: counts, highest right input frequency and the width of dwin."""
+"""Post script of benches/divider.sp: counts, highest right input frequency and, in the sweep, the width of dwin."""
 
 import os
 import re
@@ -10,8 +10,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-# the deck's sweep, in its own spelling of the file names
-FREQUENCIES = ("3.0e9", "3.5e9", "4.0e9", "5.0e9")
+# the deck's runs, in its own spelling of the file names: the sign-off's, and make divider-sweep's
+SIGNOFF_FREQUENCIES = ("3.5e9",)
+SWEEP_FREQUENCIES = ("3.0e9", "3.5e9", "4.0e9", "5.0e9")
 POWER_GHZ = 3.0
 WINDOW_GHZ = 3.0
 
@@ -143,6 +144,16 @@ def highest_right(passed):
     return highest
 
 
+def frequencies(environ):
+    """The deck's runs: the whole sweep when signoff sets its parameter sweep, else the sign-off's one."""
+    value = environ.get("SIGNOFF_SWEEP", "0")
+    try:
+        sweep = float(value)
+    except ValueError:
+        raise ValueError(f"the parameter sweep is {value!r}, not a number") from None
+    return SWEEP_FREQUENCIES if sweep > 0 else SIGNOFF_FREQUENCIES
+
+
 def cpu_minutes(log_text):
     """ngspice's analysis time over every run in its log, in minutes; one thread, so about its CPU time."""
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
@@ -154,10 +165,11 @@ def cpu_minutes(log_text):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    runs = frequencies(os.environ)
     passed = {case: {} for case in CASES}
     lines = []
     failed = False
-    for name in FREQUENCIES:
+    for name in runs:
         fin = float(name)
         ghz = fin / 1e9
         data = measure.read_table(os.path.join(folder, f"divider_{name}"))
@@ -182,12 +194,15 @@ def main():
     fmax = {case: highest_right(passed[case]) for case in CASES}
     for case, value in fmax.items():
         if value is None:
-            print(f"{case}: the divider miscounts at {min(passed[case]):.2f} GHz, the bottom of the sweep")
+            print(f"{case}: the divider miscounts at {min(passed[case]):.2f} GHz, the lowest frequency run")
             failed = True
         else:
             lines.append(f"{case}_fmax_ghz = {value:.3f}")
     if not failed:
         lines.append(f"fmax_ghz = {min(fmax.values()):.3f}")
+    top = max(float(name) for name in runs) / 1e9
+    print(f"# fmax_ghz is the highest frequency run at which both cases counted right; the runs stop at {top:.2f} GHz"
+          + ("" if runs == SWEEP_FREQUENCIES else ", and make divider-sweep runs 3.0 to 5.0 GHz with the dwin figures"))
     for line in lines:
         print(line)
 

@@ -1,6 +1,9 @@
-* divider bench: mmd counting 16 and 29, 30 over the input frequencies, with its residue DAC window
+* divider bench: mmd counting 16 and 29, 30 at 3.5 GHz, or over the input frequencies with sweep=1
 
-.param fin=3e9
+* The sign-off runs 3.5 GHz alone, the row's limit and above the oscillator's top at every corner.
+* make divider-sweep sets sweep=1 for 3.0, 3.5, 4.0 and 5.0 GHz and the dwin figures at 3.0 GHz.
+.param fin=3e9 sweep=0
+.csparam sweep={sweep}
 .option method=trap klu
 
 * supplies: each divider has its own, measured
@@ -94,7 +97,12 @@ save v(div_a) v(dwin_a) v(div_b) v(dwin_b) i(vdiv_b)
 * N = 30: 195 input cycles. The step is 50 a cycle at 3 GHz at every frequency.
 * The sources are altered, not fin and a reset, which would expand the netlist again (about 8 s).
 let vsup = @vdd[dc]
-foreach fin 3.0e9 3.5e9 4.0e9 5.0e9
+if sweep > 0
+  set frequencies = ( "3.0e9" "3.5e9" "4.0e9" "5.0e9" )
+else
+  set frequencies = ( "3.5e9" )
+end
+foreach fin $frequencies
   alter @vsp[sin] = [ $&vsup 0.4 $fin 0 0 0 ]
   alter @vsn[sin] = [ $&vsup 0.4 $fin 0 0 180 ]
   let stop = 195 / $fin
@@ -102,7 +110,7 @@ foreach fin 3.0e9 3.5e9 4.0e9 5.0e9
   wrdata divider_$fin v(div_a) v(dwin_a) v(div_b) v(dwin_b) i(vdiv_b)
   echo "run at $fin Hz done"
 end
-* one circuit throughout, so this is the time of all four runs
+* one circuit throughout, so this is the time of every run
 rusage time
 .endc
 

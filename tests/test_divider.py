@@ -233,3 +233,95 @@ def test_garbled_table_fails():
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "divider_garbled.txt")
     with pytest.raises(ValueError):
         divider.measure.read_table(path)
+
+
+# runs of the sign-off and of the sweep
+
+def test_sign_off_runs_only_the_limit():
+    assert divider.frequencies({}) == ("3.5e9",)
+    assert divider.frequencies({"SIGNOFF_SWEEP": "0"}) == ("3.5e9",)
+
+
+def test_sweep_runs_every_frequency():
+    assert divider.frequencies({"SIGNOFF_SWEEP": "1.0"}) == ("3.0e9", "3.5e9", "4.0e9", "5.0e9")
+
+
+def test_garbled_sweep_parameter_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        divider.frequencies({"SIGNOFF_SWEEP": "yes"})
+
+
+def write_run(folder, name, n29_30=(29, 30)):
+    """A run of the deck at one frequency: case a counts 16, case b repeats n29_30, dwin 3.4 cycles late and 3.9 wide."""
+    fin = float(name)
+    step = 1 / (fin * 50)
+    stop = 195 / fin
+    t = np.arange(0, stop, step)
+    columns = {"time": t}
+    for case, counts in (("a", (16,)), ("b", n29_30)):
+        period = list(counts) * 20
+        rises = (5 + np.concatenate(([0], np.cumsum(period)))) / fin
+        rises = rises[rises < stop - 9 / fin]
+        div = np.zeros_like(t)
+        dwin = np.zeros_like(t)
+        for rise in rises:
+            div += np.clip((t - rise) / 20e-12, 0, 1) - np.clip((t - rise - 8 / fin) / 20e-12, 0, 1)
+            begin = rise + 3.4 / fin
+            dwin += np.clip((t - begin) / 20e-12, 0, 1) - np.clip((t - begin - 3.9 / fin) / 20e-12, 0, 1)
+        columns[f"v(div_{case})"] = VDD * div
+        columns[f"v(dwin_{case})"] = VDD * dwin
+    columns["i(vdiv_b)"] = np.full_like(t, -1.5e-3)
+    names = list(columns)
+    with open(os.path.join(folder, f"divider_{name}"), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+
+
+def run_main(folder, monkeypatch, capsys, sweep=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    if sweep is None:
+        monkeypatch.delenv("SIGNOFF_SWEEP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SWEEP", sweep)
+    status = divider.main()
+    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_sign_off_prints_the_limit_as_fmax(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "3.5e9")
+    status, figures = run_main(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["fmax_ghz"] == "3.500"
+    assert "dwin_periods" not in figures and "divider_power_mw" not in figures
+
+
+def test_sign_off_miscount_gives_no_fmax(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "3.5e9", n29_30=(29, 29, 30))
+    status, figures = run_main(tmp_path, monkeypatch, capsys)
+    assert status == 1 and "fmax_ghz" not in figures
+
+
+def test_sign_off_without_its_run_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "3.0e9")
+    with pytest.raises(ValueError, match="no such table"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_sweep_stops_at_the_first_miss_and_gives_dwin(tmp_path, monkeypatch, capsys):
+    for name in ("3.0e9", "3.5e9", "4.0e9"):
+        write_run(tmp_path, name)
+    write_run(tmp_path, "5.0e9", n29_30=(32, 29))
+    status, figures = run_main(tmp_path, monkeypatch, capsys, sweep="1.0")
+    assert status == 0
+    assert figures["fmax_ghz"] == "4.000" and figures["n16_fmax_ghz"] == "5.000"
+    assert float(figures["dwin_periods"]) == pytest.approx(3.9, abs=0.01)
+    assert float(figures["dwin_start_periods_n29_30"]) == pytest.approx(3.4, abs=0.01)
+    assert float(figures["divider_power_mw"]) == pytest.approx(1.5 * VDD, rel=1e-3)
+
+
+def test_sweep_without_a_run_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "3.5e9")
+    with pytest.raises(ValueError, match="no such table"):
+        run_main(tmp_path, monkeypatch, capsys, sweep="1.0")
