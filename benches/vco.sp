@@ -65,16 +65,17 @@ cclk clk 0 100f
 set wr_singlescale
 set wr_vecnames
 
-* divider runs: N = 16 (p = 0000), then N = 30 (p = 1110), 60 steps a cycle
+* divider runs: N = 16 (p = 0000), then N = 30 (p = 1110), 60 steps a cycle. Each holds 7 ns of
+* start, a div edge and two skipped periods, then four checked periods down to 3.0 GHz.
 save v(vdd) v(outp) v(outn) v(div)
-tran 5.5p 65.667n 0 5.5p
+tran 5.5p 45n 0 5.5p
 wrdata divide_16 v(outp) v(outn) v(div)
 meas tran supply find v(vdd) at=1n
 set supply = $&supply
 alter vp1 dc = $supply
 alter vp2 dc = $supply
 alter vp3 dc = $supply
-tran 5.5p 117n 0 5.5p
+tran 5.5p 78n 0 5.5p
 wrdata divide_30 v(outp) v(outn) v(div)
 rusage time
 

@@ -10,6 +10,8 @@ import measure  # noqa: E402
 import vco  # noqa: E402
 
 DIVIDER_SETTLE_TIME = 7e-9
+# the deck's divider runs hold four checked periods down to 3.0 GHz
+CHECKED_PERIODS = 4
 
 
 def band_table(folder, band, end):
@@ -28,7 +30,7 @@ def divider_figures(folder, modulus, vdd):
     except ValueError:
         raise ValueError(f"no divider output at N = {modulus}") from None
     slips, cycles = vco.count_slips(osc, div[div > DIVIDER_SETTLE_TIME], modulus)
-    if cycles < vco.DIVIDER_CYCLES // 2:
+    if cycles < CHECKED_PERIODS:
         raise ValueError(f"the divider gave only {cycles} whole cycles at N = {modulus}")
     return slips, cycles, measure.frequency(t, vd, 0.0, DIVIDER_SETTLE_TIME, t[-1])
 

@@ -10,13 +10,14 @@ sys.path.insert(0, BENCHES)
 import vco_post  # noqa: E402
 
 
-def divider_table(path, modulus, swallow_at=None, step=5e-12, stop=70e-9):
-    """Oscillator at 3.1 GHz and a divider output rising every modulus cycles, one cycle late at swallow_at."""
+def divider_table(path, modulus, swallow_at=None, step=5e-12, stop=70e-9, frequency=3.1e9, delay=0.0):
+    """Oscillator at frequency and a divider output rising every modulus cycles, one cycle late at swallow_at,
+    its edges delay later."""
     t = np.arange(0, stop, step)
-    phase = 3.1e9 * t
+    phase = frequency * t
     outp = 1.8 + 0.3 * np.sin(2 * np.pi * phase)
     outn = 1.8 - 0.3 * np.sin(2 * np.pi * phase)
-    count = np.floor(phase + 0.25)
+    count = np.floor(frequency * (t - delay) + 0.25)
     if swallow_at is not None:
         count = np.where(t > swallow_at, count - 1, count)
     div = np.where((count % modulus) < modulus / 2, 1.8, 0.0)
@@ -48,6 +49,29 @@ def test_divider_figures_refuse_a_dead_divider(tmp_path):
         vco_post.divider_figures(str(tmp_path), 30, 1.8)
     with pytest.raises(ValueError):
         vco_post.divider_figures(str(tmp_path), 16, 1.8)
+
+
+def deck_stop(modulus):
+    with open(os.path.join(BENCHES, "vco.sp")) as handle:
+        stops = re.findall(r"(?m)^tran 5\.5p (\S+)n ", handle.read())
+    assert len(stops) == 2
+    return float(stops[0 if modulus == 16 else 1]) * 1e-9
+
+
+@pytest.mark.parametrize("modulus", [16, 30])
+def test_deck_runs_hold_four_periods_at_3_ghz(tmp_path, modulus):
+    # the worst start: a div edge just before the settling time, so the first one counted comes a period later
+    worst = vco_post.DIVIDER_SETTLE_TIME - 10e-12 + 0.25 / 3.0e9
+    divider_table(tmp_path / f"divide_{modulus}", modulus, stop=deck_stop(modulus), frequency=3.0e9, delay=worst)
+    slips, cycles, top = vco_post.divider_figures(str(tmp_path), modulus, 1.8)
+    assert slips == 0 and cycles >= vco_post.CHECKED_PERIODS
+    assert top == pytest.approx(3.0e9, rel=1e-3)
+
+
+def test_too_short_a_divider_run_fails(tmp_path):
+    divider_table(tmp_path / "divide_30", 30, stop=50e-9)
+    with pytest.raises(ValueError, match="only 2 whole cycles"):
+        vco_post.divider_figures(str(tmp_path), 30, 1.8)
 
 
 def test_cpu_seconds_sum_the_circuits():
