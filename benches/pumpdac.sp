@@ -2,8 +2,8 @@
 
 * The divider runs at N = 30 from a 3 GHz stand-in of the oscillator, so dwin comes once per
 * reference cycle, at a phase of its own. cp is held at vdd/2. r steps through k = 0, 1, 8 and
-* 15, three reference cycles each, then div comes 2 ns late with k = 0, which gives Icp. Each
-* charge is taken over two whole cycles away from the steps.
+* 15, three reference cycles each, then back to 0, and div comes 2 ns late one cycle later, which
+* gives Icp. Each charge is taken over two whole cycles away from the steps.
 .param fin=3e9 tref=10n
 .param edge=40p tstart=4.5n
 .option method=trap
@@ -44,11 +44,11 @@ cw_p2 p2 0 5f
 cw_p3 p3 0 5f
 
 * reference and detector input, each through 50 ohm and the same kit cells; sel picks the
-* late div for the last three cycles, switching while both are low
+* late div from 14.8 cycles on, while both are low
 vref ref_src 0 pulse(0 {vdd} {tstart} {edge} {edge} {tref/2-edge} {tref})
 vdiv0 div0_src 0 pulse(0 {vdd} {tstart} {edge} {edge} {tref/2-edge} {tref})
 vdiv1 div1_src 0 pulse(0 {vdd} {tstart+2n} {edge} {edge} {tref/2-edge} {tref})
-vsel sel_src 0 pwl(0 0 {tstart+15.8*tref} 0 {tstart+15.8*tref+edge} {vdd})
+vsel sel_src 0 pwl(0 0 {tstart+14.8*tref} 0 {tstart+14.8*tref+edge} {vdd})
 rref ref_src ref_r 50
 rdiv0 div0_src div0_r 50
 rdiv1 div1_src div1_r 50
@@ -106,14 +106,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(dwin) v(mdiv) v(ref) i(vcp)
-tran 6.667p 190n 0 6.667p
+tran 6.667p 180n 0 6.667p
 
-* charge of each step over two cycles, from half a cycle before a reference edge
+* charge of each step over two cycles, from just before a reference edge; with div late, over its
+* second and third late edges, from half a cycle before them
 meas tran q0 integ i(vcp) from=34.5n to=54.5n
 meas tran q1 integ i(vcp) from=64.5n to=84.5n
 meas tran q8 integ i(vcp) from=94.5n to=114.5n
 meas tran q15 integ i(vcp) from=124.5n to=144.5n
-meas tran qlag integ i(vcp) from=169.5n to=189.5n
+meas tran qlag integ i(vcp) from=159.5n to=179.5n
 let icp = (qlag - q0) / 2 / 2n
 let tvco = 1 / 3e9
 let unit = icp * tvco / 16

@@ -12,7 +12,7 @@ FIN = pumpdac.FIN
 STEP = 1 / (FIN * 20)
 
 
-def record(counts, start=3.4, width=3.9, stop=190e-9):
+def record(counts, start=3.4, width=3.9, stop=180e-9):
     """mdiv rising every count of input cycles from 5 ns on, dwin start and width in input cycles after each rise."""
     t = np.arange(0, stop, STEP)
     rises = 5e-9 + np.concatenate(([0], np.cumsum(counts))) / FIN
