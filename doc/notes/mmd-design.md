@@ -67,7 +67,7 @@ div is high for 8 input cycles at N = 16, and for N - 8 cycles once p3 is set (2
 | a, n16 | 0000 from kit buffers |
 | b, n29_30 | a kit dfxbp_1 toggling on the falling edge of div gives p0 = q, p1 = not q, p2 = p3 = 1, so N alternates 29, 30 |
 
-A `.control` loop runs both at 3.0, 3.5, 4.0 and 5.0 GHz, 195 input cycles each, changing the sine sources between runs rather than reparsing the deck. The post script `benches/divider.py` skips the first 40 input cycles, which hold the first output period of either divider, and checks every later period: each must be a whole number of input cycles (within a quarter cycle) equal to N, and for n29_30 the counts must alternate. A missing period, a flat or half-swing div, a count off by one, or a divider cycle without exactly one dwin pulse is a failure. `fmax_ghz` is the highest frequency up to which both dividers counted right at every point of the sweep. `dwin_periods` is the mean width of dwin in input cycles at 3 GHz in the n29_30 case, taken at vdd/2, and `dwin_periods_spread` its range over the checked cycles. `divider_power_mw` is the mean current from divider b's own supply at 3.0 GHz times vdd.
+In the sign-off both run at 3.5 GHz, the row's limit and above the oscillator's highest frequency at every corner, for 195 input cycles. `make divider-sweep` runs them at 3.0, 3.5, 4.0 and 5.0 GHz in a `.control` loop, changing the sine sources between runs rather than reparsing the deck (doc/notes/block-bench-run-time.md has its last results). The post script `benches/divider.py` skips the first 40 input cycles, which hold the first output period of either divider, and checks every later period: each must be a whole number of input cycles (within a quarter cycle) equal to N, and for n29_30 the counts must alternate. A missing period, a flat or half-swing div, a count off by one, or a divider cycle without exactly one dwin pulse is a failure. `fmax_ghz` is the highest frequency up to which both dividers counted right at every point run, so the sign-off prints 3.5 GHz where the divider counts right there. In the sweep, `dwin_periods` is the mean width of dwin in input cycles at 3 GHz in the n29_30 case, taken at vdd/2, `dwin_periods_spread` its range over the checked cycles, and `divider_power_mw` the mean current from divider b's own supply at 3.0 GHz times vdd.
 
 ## Results
 

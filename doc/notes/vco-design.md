@@ -62,6 +62,6 @@ Figures of the deck through `signoff sim` at each corner (schematic), with ngspi
 | mmd input capacitance (fF) | 34.3 | 34.3 | 33.9 | |
 | CPU minutes | 6.98 | 5.46 | 6.17 | |
 
-The coverage and divider figures equal those of the last sign-off run of the Python bench. The divider runs take about 5 of those minutes at tt, because the mmd's devices run at 5.5 ps for 183 ns; the 32 band runs take about 2 (tt).
+The coverage and divider figures equal those of the last sign-off run of the Python bench. At the time the divider runs took about 5 of those minutes at tt, because the mmd's devices ran at 5.5 ps for 183 ns; the 32 band runs take about 2 (tt). The divider runs are now 45 and 78 ns with four checked periods each (doc/notes/block-bench-run-time.md).
 
 The five-point curves, the gain, the tune-port capacitance and the swing of every band come from `make tuning-curves` (`python3 benches/vco.py` through signoff at tt), which also draws `doc/plots/tuning_tt.png`. The tune-port capacitance comes from a 50 mV step at 0.5 vdd with the oscillator running: the charge that the tune source delivers is averaged over whole oscillator cycles, and the last part of the settling is fitted as an exponential. This is the capacitance that the loop sees below about 20 MHz. `benches/vco.py` also offers `measure_curves` and `tune_capacitance` to the loop and pump benches. Both take the corner's header and netlist and build the same decks.
