@@ -215,7 +215,7 @@ that the revision was checked against.
        clock) and sourcing k/16 Icp Tvco with k = acc[9:6], rows on its charge at k = 1, 8 and 15 at every
        corner with the divider's own window, and the fraction run's slope of net pump charge against residue.
      - ``dac_gain_k1``, ``dac_gain_k8`` and ``dac_gain_k15`` (pumpdac bench, an mmd's own dwin timing the
-       pump's DAC); ``divider.dwin_periods`` (divider bench); ``fraction.dac_slope_on`` and
+       pump's DAC); ``divider.dwin_periods`` (``make divider-sweep``, outside the sign-off); ``fraction.dac_slope_on`` and
        ``dac_slope_off`` (fraction bench, settling runs) and ``dac_slope_transistor`` (its transistor run),
        printed and not bound. Run one corner at a time with ``signoff sim`` on the schematic: DAC gains of
        1.015 to 1.025 at tt, 0.984 to 1.002 at ss and 1.049 to 1.059 at ff; dwin 3.910, 3.908 and 3.917
@@ -247,7 +247,7 @@ that covers it.
      - the same rows as before, and the project's own rows for the bias, filter, outbuf and residue DAC
    * - Real sources in the divider bench
      - The divider's ibias comes from the bias cell, loaded as in the loop.
-     - ``divider_speed`` and ``divider.dwin_periods`` (divider bench)
+     - ``divider_speed`` (divider bench); ``divider.dwin_periods`` (``make divider-sweep``)
    * - Second harmonic on tune
      - Measured with ``make tune-ripple``: the 2f0 ripple moves the gain by 1.2 to 1.5 % and its noise path
        sits 32 dB under the oscillator's own, while decoupling it costs 2 to 4 degrees of phase margin, so the

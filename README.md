@@ -104,13 +104,16 @@ SKY130 kit under `$PDK_ROOT`):
 
 | command | what it does |
 |---|---|
-| `make lock` | the typical-corner lock: the fractional loop bench at tt, with its block measurements, a settling run with the residue DAC on, and 10 + 64 reference cycles on transistors with the modulator through d_cosim, about 50 minutes |
+| `make lock` | the typical-corner lock: the fractional loop bench at tt, with its block measurements, a settling run with the residue DAC on, and 6 + 64 reference cycles on transistors with the modulator through d_cosim, about 31 minutes |
 | `make test` | unit tests of the measurements, the modulator testbenches, lint and a Yosys read of the whole logic (the logic bench and its reset test run in the sign-off, and alone with `make logic-bench`) |
 | `make phase-noise` | the phase-noise budget at tt with the loop of the last sign-off run, and `doc/plots/phase_noise_tt.png`, about 3 CPU minutes |
 | `make tune-ripple` | the oscillator's frequency, gain and 2f0 conversion at tune with and without a decoupling MIM, about 2 CPU minutes |
 
+`make lock` writes its progress to `build/signoff/pilotspread/spec/fraction/tt/loop_fraction.log` as it goes
+(band, pre-runs, the settling run and the transistor run), and prints the figures at the end.
+
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop
-bench at tt, ss and ff, about 40 minutes a corner. `make fraction-settling` runs the fractional settling runs at tt with the residue DAC on and off, and prints the DAC-off charge slope that the sign-off no longer runs. `make tuning-curves` runs the five-point tuning curves of
+bench at tt, ss and ff, about 23 minutes a corner. `make fraction-settling` runs the fractional settling runs at tt with the residue DAC on and off, and prints the DAC-off charge slope that the sign-off no longer runs. `make divider-sweep` runs the divider at 3.0, 3.5, 4.0 and 5.0 GHz at tt, ss and ff (the sign-off runs 3.5 GHz only), and `make model-dac-off CORNER=ss` runs the model bench with a third, DAC-off spreading run. `make tuning-curves` runs the five-point tuning curves of
 every band at tt and redraws `doc/plots/tuning_tt.png`, and `make crossings` runs each block's shortest bench at
 the corner crossings of `benches/crossings.toml` (doc/crossings.rst has the last results). `.ci/run` is what CI runs: it installs the packages, builds
 the logic and the model from source, runs `make test` and then `signoff run` on every configuration in `signoff/`, and
