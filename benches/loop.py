@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 
@@ -12,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
-from measure import child_cpu_seconds, crossings, edge_offsets, read_table, run_ngspice, wire_loads  # noqa: E402
+from measure import _ERROR_LINE, child_cpu_seconds, crossings, edge_offsets, read_table, run_ngspice, wire_loads  # noqa: E402
 import model  # noqa: E402
 import vco  # noqa: E402
 
@@ -29,6 +30,9 @@ INTEGER_MODULUS = 30
 FRACTION_WORD = 1008
 PATTERN = 64
 FRACTION_RATIO = 29 + FRACTION_WORD / 1024
+# Reference cycles of the fractional transistor run ahead of the pattern it measures. The run starts
+# on the settling run's offsets and moves to the transistor loop's own balance within about 15 cycles.
+LEAD_CYCLES = 6
 
 # The modulator's reset and run synchronisers take the first four falls of its clock.
 SYNC_EDGES = 4
@@ -36,6 +40,11 @@ SYNC_EDGES = 4
 # Settled: the mean offset over a window (20 cycles, or one modulator pattern) moves by less
 # than this from the window before. The behavioural divider's edges carry a few ps of step noise.
 SETTLED_PS = 5
+
+# The settling runs' time step, and the run that finds the behavioural divider's first edge: two
+# reference periods hold it at any corner.
+SETTLING_STEP = 100e-12
+PROBE_SPAN = 2 * PERIOD
 
 CONTROLS = ["en", "en_detect", "hold", "vsel0", "vsel1", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
             "r0", "r1", "r2", "r3", "p0", "p1", "p2", "p3"]
@@ -444,6 +453,92 @@ rusage all
 """
 
 
+def session_end():
+    """Options and end of a deck that a Session runs."""
+    return ".options method=trap xtrtol=7 klu\n.end\n"
+
+
+class Session:
+    """ngspice in pipe mode on one deck: the transient is stopped at chosen times, read, changed with
+    alter and resumed, so a run can end as soon as it has shown what it is for."""
+
+    def __init__(self, deck_text, workdir, name, step, stop):
+        os.makedirs(workdir, exist_ok=True)
+        self.workdir, self.name = workdir, name
+        self.log_path = os.path.join(workdir, f"{name}.log")
+        with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
+            handle.write(deck_text)
+        with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+        self.tran = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+        self.last = stop
+        self.started = False
+        self.marks = 0
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=workdir, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("set wr_singlescale\nset wr_vecnames\nset numdgt=12")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+    def command(self, text):
+        """Send commands and wait until ngspice has done them; fail on an error line."""
+        self.marks += 1
+        mark = f"@@{self.name}:{self.marks}@@"
+        try:
+            self.process.stdin.write(f"{text}\necho {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError(f"ngspice {self.name} has ended; see {self.log_path}") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        else:
+            self.log.write("".join(lines))
+            raise RuntimeError(f"ngspice {self.name} ended before it had done '{text.splitlines()[0]}'; "
+                               f"see {self.log_path}")
+        output = "".join(lines)
+        self.log.write(output)
+        self.log.flush()
+        found = _ERROR_LINE.search(output)
+        if found:
+            line = output[output.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
+            raise RuntimeError(f"ngspice {self.name}: '{line.strip()}'; see {self.log_path}")
+        return output
+
+    def run_to(self, time_point):
+        """Run on until just past time_point, or to the end of the transient."""
+        go = "resume" if self.started else self.tran
+        self.started = True
+        if time_point >= self.last:
+            return self.command(f"delete all\n{go}")
+        return self.command(f"delete all\nstop when time > {time_point:.6e}\n{go}")
+
+    def table(self, outputs, file):
+        self.command(f"wrdata {file} {' '.join(outputs)}")
+        path = os.path.join(self.workdir, file)
+        if not os.path.isfile(path):
+            raise RuntimeError(f"ngspice {self.name} wrote no {file}; see {self.log_path}")
+        return read_table(path)
+
+    def finish(self):
+        """Stop ngspice and give its analysis time."""
+        text = self.command("rusage all")
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait()
+        return analysis_seconds(text)
+
+
 def analysis_seconds(log):
     found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
     if not found:
@@ -459,7 +554,7 @@ def edges(table, name, vdd, edge="rise"):
 
 # Settling run
 
-def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=True):
+def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=True, session=False):
     vdd = bench["vdd"]
     lines = [f"* loop settling run, {mode}", f".include {bench['header']}", f".include {bench['netlist']}"]
     tunes, freqs = bench["curve"]
@@ -504,17 +599,24 @@ def settling_deck(bench, tune, band, code, delay, stop, mode, workdir, dac_on=Tr
     ic = [f"v(cp)={tune:.6f}", f"v(tune)={tune:.6f}"]
     ic += [f"v(xfilter.{node})={tune:.6f}" for node in bench["filter_nodes"]]
     lines.append(".ic " + " ".join(ic))
+    lines.append(session_end() if session else tran(stop, SETTLING_STEP, settling_outputs(bench, mode), "settle.txt"))
+    return "\n".join(lines)
+
+
+def settling_outputs(bench, mode):
     outputs = ["v(ref)", "v(div)"] + list(filter_columns(bench, "").values())
     if mode == "fraction":
         outputs += ["v(clk_mod)", "v(rst_n)"]
-    lines.append(tran(stop, 100e-12, outputs, "settle.txt"))
-    return "\n".join(lines)
+    return outputs
 
 
 def first_edge(deck, workdir, name, output, vdd):
     """Time of the divider's first rising edge in a run whose reference is held low."""
     run_ngspice(deck, workdir, name, outputs=(output,))
-    return float(edges(read_table(os.path.join(workdir, output)), "v(div)", vdd)[0])
+    found = edges(read_table(os.path.join(workdir, output)), "v(div)", vdd)
+    if found.size == 0:
+        raise BenchError(f"the divider makes no rising edge in the run {name}")
+    return float(found[0])
 
 
 def chain_delay(bench, workdir):
@@ -532,18 +634,44 @@ def chain_delay(bench, workdir):
     return float(edges(table, "v(ref)", vdd)[0]) - 1e-9
 
 
-def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True):
+def integer_settled(offsets):
+    """Whether an integer settling run has settled, with 20 settled cycles behind it."""
+    return offsets.size >= 40 and settled_from(offsets, 20, SETTLED_PS * 1e-12) <= offsets.size - 20
+
+
+def fraction_settled(offsets):
+    """Whether the last two whole-pattern means of a fractional settling run agree."""
+    return offsets.size >= 2 * PATTERN and settled_patterns(offsets, PATTERN, SETTLED_PS * 1e-12) is not None
+
+
+def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True, first=None, every=10, margin=0):
+    """Settling run of at most `cycles` reference cycles. From `first` cycles on it is read every
+    `every` cycles, and it ends `margin` cycles after its offsets have settled."""
     vdd = bench["vdd"]
-    probe = settling_deck(bench, tune, band, code, 1.0, 30e-9, mode, workdir, dac_on)
+    settled = integer_settled if mode == "integer" else fraction_settled
+    probe = settling_deck(bench, tune, band, code, 1.0, PROBE_SPAN, mode, workdir, dac_on)
     start = first_edge(probe, workdir, "settle_start", "settle.txt", vdd)
     delay = start + error - bench["chain_delay"]
     if delay < 0:
         delay += PERIOD
-    deck = settling_deck(bench, tune, band, code, delay, (cycles + 0.5) * PERIOD + delay, mode, workdir, dac_on)
-    text = run_ngspice(deck, workdir, "settle", outputs=("settle.txt",))
-    table = read_table(os.path.join(workdir, "settle.txt"))
+    limit = (cycles + 0.5) * PERIOD + delay
+    deck = settling_deck(bench, tune, band, code, delay, limit, mode, workdir, dac_on, session=True)
+    with Session(deck, workdir, "settle", SETTLING_STEP, limit) as session:
+        checked = cycles if first is None else min(first, cycles)
+        while True:
+            session.run_to((checked + 0.5) * PERIOD + delay)
+            if checked >= cycles:
+                break
+            table = session.table(["v(ref)", "v(div)"], "check.txt")
+            if settled(edge_offsets(edges(table, "v(ref)", vdd), edges(table, "v(div)", vdd))):
+                if margin:
+                    session.run_to((min(cycles, checked + margin) + 0.5) * PERIOD + delay)
+                break
+            checked = min(cycles, checked + every)
+        table = session.table(settling_outputs(bench, mode), "settle.txt")
+        cpu = session.finish()
     run = {"ref": edges(table, "v(ref)", vdd), "div": edges(table, "v(div)", vdd), "table": table,
-           "cpu": analysis_seconds(text), "stop": table["time"][-1]}
+           "cpu": cpu, "stop": table["time"][-1], "limit": cycles}
     run["offsets"] = edge_offsets(run["ref"], run["div"])
     if mode == "fraction":
         release = float(edges(table, "v(rst_n)", vdd)[0])
@@ -582,8 +710,9 @@ def filter_columns(bench, prefix):
 
 # Transistor run
 
-# The tank starts 2 x KICK apart, which sets unequal coil currents in the operating point.
-KICK = 0.01
+# The tank starts 2 x KICK apart, which puts coil currents near their steady swing (about 17 mA at tt)
+# into the operating point, so the oscillation starts at about its full amplitude.
+KICK = 0.03
 
 # Divider start state, in units of vdd. While its clock is low a TSPC flop holds its output on the
 # node's own capacitance, so at DC only leakage and gmin set it. At ff and -40 C that left ngspice
@@ -599,30 +728,44 @@ TRANSISTOR_STEP = vco.STEP
 # rshunt values tried in turn until the operating point converges
 SHUNTS = (1e13, 1e12, 1e14)
 
-# As the swing builds up, the varactors' mean charge puts a few mV on C2, which then runs into C1,
-# so the loop is closed only on the first divider edge after EARLIEST_EDGE. The free-running
-# pre-runs match the filter state LEAD before that edge to the settling run's, and compare the
-# oscillator with the behavioural one over FREE_WINDOW before it.
-EARLIEST_EDGE = 12e-9
-# long enough for one whole divider cycle after the earliest edge
-FREE_SPAN = 12e-9
-# The varactor gates are AC-coupled and biased through 8 kohm, so their mean voltage settles with
-# about 9 ns as the swing builds up, and the free-running oscillator slows by 70 to 90 ppm over its
-# first 40 ns at every corner. Started at 12 ns, the integer run took that drift for part of the
-# loop's response to the step (4.6 ps of its overshoot at ss), so it lines up after 50 ns.
-SETTLED_EDGE = 50e-9
+# Start-up. The nodes behind the coupling capacitors of the cells on the tank (varactor gates, band
+# plates, the divider's and the output buffer's inputs) leave the operating point with the charge of a
+# still tank. Their mean steps when the swing sets in and then creeps back through the bias resistors,
+# and the free-running oscillator drifts by 70 to 90 ppm over its first 40 ns. The first pre-run measures
+# that creep, and every later run starts these nodes moved by it, so their means start settled.
+PRESET_CELLS = ("vco", "mmd", "outbuf")
+EARLY_WINDOW = (0.5e-9, 1.5e-9)
+LATE_WINDOW = 4e-9
+# A node whose 1 ns means still differ by this over the late window follows the divider's states.
+PRESET_RIPPLE = 5e-3
+
+# The loop is closed on the first divider edge after EARLIEST_EDGE. The pre-runs match the filter
+# state LEAD before that edge to the settling run's, and compare the oscillator with the behavioural
+# one over FREE_WINDOW before it. The first pre-run goes on for FIRST_SPAN after EARLIEST_EDGE, which
+# holds one divider cycle, and measures the frequency over its last FREE_WINDOW, where its drift is
+# least.
+EARLIEST_EDGE = 16e-9
+FIRST_SPAN = 12e-9
 LEAD = 2e-9
 FREE_WINDOW = 8e-9
 HELD_WINDOW = 1e-9
-# Pre-runs at most, and what counts as matched. A frequency count over FREE_WINDOW is good to
-# about 50 ppm. C2 runs into C1 within 10 ns, so cp may miss by more than cz.
-PRE_RUNS = 4
+# Every run after the first is lined up from the start: it is read LEAD before its edge and goes on
+# into the closed loop when it matches, or when it is the last. A frequency count over FREE_WINDOW is
+# good to about 50 ppm. C2 runs into C1 within 10 ns, so cp may miss by more than cz.
+ATTEMPTS = 4
 MATCHED_PPM = 50
 MATCHED_VOLTS = {"cp": 2e-3, "cz": 0.5e-3}
+# The reference is placed on the divider edge predicted LEAD before it. The edge must then come this
+# close to the prediction. A run whose divider edge before it lies further than PLAN_TOLERANCE from the
+# plan's has started its divider differently and is read past its own edge instead.
+EDGE_TOLERANCE = 2e-12
+PLAN_TOLERANCE = 0.1e-9
+# a source time beyond any run
+NEVER = 1e-3
 
 
-def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, release=None,
-                    shunt=SHUNTS[0]):
+def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, release=NEVER,
+                    shunt=SHUNTS[0], presets=None, session=False):
     vdd = bench["vdd"]
     modulus = INTEGER_MODULUS
     wiring = control_levels(band, code, modulus)
@@ -643,13 +786,18 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
         # The divider may count its first cycles at N = 16 before the modulator is out of its
         # flush. They fall in the free-running start, long before the loop closes.
         lines.append(modulator_instance(workdir, "div", ["p0", "p1", "p2", "p3"],
-                                        ["r0", "r1", "r2", "r3"] if dac_on else ["rm0", "rm1", "rm2", "rm3"]))
+                                        ["rq0", "rq1", "rq2", "rq3"] if dac_on else ["rm0", "rm1", "rm2", "rm3"]))
+        # The residue DAC is held off with the detector. Running in the open loop, it raised cp by
+        # about 30 mV a cycle, so the pre-runs started cp 150 mV low, the pump's off-branch buffer
+        # trailed cp by 70 mV at the release, and the first pump pulses put a charge into the loop
+        # that it took 40 cycles to work off.
+        if dac_on:
+            lines += [f"xdac_hold{bit} rq{bit} en_detect 0 0 vddb vddb r{bit} sky130_fd_sc_hd__and2_1" for bit in range(4)]
 
     # The detector stays in reset through its own enable until shortly before the divider edge
-    # that the run is lined up on, so it starts with up and dn low. Without a release time the
-    # loop stays open, which gives the free-running oscillator.
-    enable = f"pwl(0 0 {release:.6e} 0 {release + 40e-12:.6e} {vdd})" if release else "0"
-    lines.append(f"ven_detect_src en_detect_src 0 {enable}")
+    # that the run is lined up on, so it starts with up and dn low. Released at NEVER the loop stays
+    # open, which gives the free-running oscillator.
+    lines.append(f"ven_detect_src en_detect_src 0 {release_source(release, vdd)}")
     lines.append("xen_detect en_detect_src 0 0 vddb vddb en_detect sky130_fd_sc_hd__buf_2")
 
     # ngspice finds the operating point of the oscillator and the divider together only with
@@ -661,56 +809,118 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
           f"v(xpll.outp)={vdd + KICK:.4f}", f"v(xpll.outn)={vdd - KICK:.4f}"]
     ic += [f"v(xpll.xfilter.{node})={state[node]:.6f}" for node in bench["filter_nodes"]]
     ic += [f"v(xpll.xmmd.{node})={level * vdd:.4f}" for node, level in DIVIDER_START.items()]
+    ic += [f"v({node})={value:.6f}" for node, value in sorted((presets or {}).items())]
     lines.append(".ic " + " ".join(ic))
+    lines.append(session_end() if session else tran(stop, TRANSISTOR_STEP, transistor_outputs(bench, mode), "lock.txt"))
+    return "\n".join(lines)
+
+
+def release_source(release, vdd):
+    return f"pwl(0 0 {release:.12g} 0 {release + 40e-12:.12g} {vdd})"
+
+
+def transistor_outputs(bench, mode, extra=()):
     outputs = ["v(ref)", "v(div)", "v(xpll.outp)", "v(xpll.outn)", "i(vsupply)"]
     outputs += list(filter_columns(bench, "xpll.").values())
     if mode == "fraction":
         outputs += ["v(clk_mod)", "v(rst_n)"]
-    lines.append(tran(stop, TRANSISTOR_STEP, outputs, "lock.txt"))
-    return "\n".join(lines)
+    return outputs + [f"v({node})" for node in extra]
 
 
-def free_running(bench, band, code, state, mode, workdir, dac_on, moved=0.0, shunt=None, earliest=EARLIEST_EDGE):
-    """The pre-run with the detector held in reset: the divider edge to line up on, the filter state
-    LEAD before it, the oscillator's frequency over the window before it against the behavioural
-    one's along the same tune less the move, the modulator's updates at that edge, and the rshunt
-    that converged."""
-    vdd = bench["vdd"]
-    for tried in ([shunt] if shunt else SHUNTS):
-        deck = transistor_deck(bench, band, code, state, 1.0, earliest + FREE_SPAN, mode, workdir, dac_on,
-                               shunt=tried)
-        try:
-            run_ngspice(deck, workdir, "lock_start", outputs=("lock.txt",))
-        except RuntimeError:
-            if shunt or tried == SHUNTS[-1]:
-                raise
+def preset_nodes(netlist_text, cells=PRESET_CELLS):
+    """The nodes behind the coupling and decoupling capacitors of the cells on the tank, as
+    instance paths of the top level."""
+    return [f"xpll.x{cell}.{node}" for cell in cells for node in capacitor_nodes(netlist_text, cell)]
+
+
+def window_mean(times, values, start, stop):
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no points between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return mean_value(times[inside], values[inside])
+
+
+def preset_values(times, columns, end):
+    """Start values for a run's slow nodes from a run that started them at its operating point:
+    each moved by its mean over the late window less its mean just after the swing set in. A node
+    whose 1 ns means still move over the late window is left out."""
+    times = np.asarray(times, dtype=float)
+    if not columns:
+        raise BenchError("no nodes to start settled")
+    if times[0] != 0 or end - LATE_WINDOW < EARLY_WINDOW[1] or end > times[-1]:
+        raise BenchError("the run for the start values does not span both windows from time 0")
+    values = {}
+    for node, column in columns.items():
+        column = np.asarray(column, dtype=float)
+        means = [window_mean(times, column, end - LATE_WINDOW + offset * 1e-9, end - LATE_WINDOW + (offset + 1) * 1e-9)
+                 for offset in range(int(round(LATE_WINDOW / 1e-9)))]
+        if np.ptp(means) > PRESET_RIPPLE:
             continue
-        break
-    table = read_table(os.path.join(workdir, "lock.txt"))
-    found = edges(table, "v(div)", vdd)
-    found = found[found >= earliest]
-    if found.size == 0:
-        raise BenchError(f"the divider makes no edge between {earliest * 1e9:.0f} and "
-                         f"{(earliest + FREE_SPAN) * 1e9:.0f} ns")
-    start = float(found[0])
-    osc = crossings(table["time"], table["v(xpll.outp)"] - table["v(xpll.outn)"], 0.0, "rise")
-    osc = osc[(osc >= start - LEAD - FREE_WINDOW) & (osc <= start - LEAD)]
+        late = window_mean(times, column, end - LATE_WINDOW, end)
+        values[node] = float(column[0] + late - window_mean(times, column, *EARLY_WINDOW))
+    return values
+
+
+def oscillator_edges(table):
+    return crossings(table["time"], table["v(xpll.outp)"] - table["v(xpll.outn)"], 0.0, "rise")
+
+
+def edge_plan(osc_times, div_times, start):
+    """How a lined-up divider edge follows the divider edge before it: the oscillator edges from the
+    last oscillator edge before that one to the last before start, and the lag of start after that
+    last oscillator edge."""
+    osc_times = np.asarray(osc_times, dtype=float)
+    div_times = np.asarray(div_times, dtype=float)
+    earlier = div_times[div_times < start - 0.25 * PERIOD]
+    if earlier.size == 0:
+        raise BenchError("no divider edge before the lined-up one")
+    first = np.searchsorted(osc_times, earlier[-1], side="right") - 1
+    last = np.searchsorted(osc_times, start, side="right") - 1
+    if first < 0 or last <= first:
+        raise BenchError("no oscillator edge before a divider edge")
+    return {"before": float(earlier[-1]), "cycles": int(last - first), "lag": float(start - osc_times[last])}
+
+
+def predicted_edge(osc_times, div_times, plan, upto):
+    """The lined-up divider edge of a run read up to upto, from the plan of an earlier run: the
+    same count of oscillator edges after the divider edge before it, the last few periods carried on."""
+    osc_times = np.asarray(osc_times, dtype=float)
+    div_times = np.asarray(div_times, dtype=float)
+    earlier = div_times[(div_times < upto) & (np.abs(div_times - plan["before"]) < 0.25 * PERIOD)]
+    if earlier.size != 1:
+        raise BenchError(f"no divider edge near {plan['before'] * 1e9:.3f} ns to line up from")
+    osc_times = osc_times[osc_times <= upto]
+    first = np.searchsorted(osc_times, earlier[0], side="right") - 1
+    target = first + plan["cycles"]
+    if first < 0 or osc_times.size < 8 or target <= osc_times.size - 1:
+        raise BenchError("the run was read too late or too early to predict its lined-up edge")
+    period = (osc_times[-1] - osc_times[-7]) / 6
+    return float(osc_times[-1] + (target - (osc_times.size - 1)) * period + plan["lag"])
+
+
+def lined_up(bench, table, start, mode, moved, window_end=None):
+    """The pre-run's figures at the edge that the run lines up on: the filter state LEAD before it,
+    the oscillator's frequency over FREE_WINDOW (before the LEAD point, or up to window_end) against the
+    behavioural one's along the same tune less the move, and the modulator's updates at that edge."""
+    vdd = bench["vdd"]
+    times = table["time"]
+    stop = start - LEAD if window_end is None else window_end
+    osc = oscillator_edges(table)
+    osc = osc[(osc >= stop - FREE_WINDOW) & (osc <= stop)]
     if osc.size < 10:
         raise BenchError(f"the oscillator makes {osc.size} cycles in the free-running window")
     measured = (osc.size - 1) / (osc[-1] - osc[0])
-    inside = (table["time"] >= osc[0]) & (table["time"] <= osc[-1])
+    inside = (times >= osc[0]) & (times <= osc[-1])
     tunes, freqs = bench["curve"]
-    behavioural = mean_value(table["time"][inside], np.interp(table["v(xpll.tune)"][inside] - moved, tunes, freqs))
+    behavioural = mean_value(times[inside], np.interp(table["v(xpll.tune)"][inside] - moved, tunes, freqs))
     # tune carries the varactors' ripple at twice the oscillator frequency, so the state is a mean
-    around = (table["time"] >= start - LEAD - HELD_WINDOW) & (table["time"] <= start - LEAD)
-    held = {node: mean_value(table["time"][around], table[column][around])
+    held = {node: window_mean(times, table[column], start - LEAD - HELD_WINDOW, start - LEAD)
             for node, column in filter_columns(bench, "xpll.").items()}
     updates = None
     if mode == "fraction":
         release = float(edges(table, "v(rst_n)", vdd)[0])
         updates = int(modulator_updates(edges(table, "v(clk_mod)", vdd, "fall"), release, [start])[0])
-    return {"start": start, "held": held, "measured": measured, "behavioural": behavioural,
-            "updates": updates, "shunt": tried}
+    return {"start": start, "held": held, "measured": measured, "behavioural": behavioural, "updates": updates}
 
 
 def difference_decay(start, tune_farads):
@@ -745,22 +955,117 @@ def initial_state(state, target, held, decay):
     return moved
 
 
-def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, log, dac_on=True,
-                    earliest=EARLIEST_EDGE):
+def tuning_slope(shifts, errors, fallback):
+    """Oscillator gain for the next move of the filter state: the secant through the last two
+    pre-runs' frequency errors where they moved the state far enough, else the fallback."""
+    if len(shifts) >= 2 and abs(shifts[-1] - shifts[-2]) > 1e-3:
+        secant = -(errors[-1] - errors[-2]) / (shifts[-1] - shifts[-2])
+        if 0.5 * fallback < secant < 2 * fallback:
+            return secant
+    return fallback
+
+
+def open_run(bench, band, code, state, mode, workdir, dac_on, shunt, presets, stop, first_stop, extra=()):
+    """A session on the transistor deck, run to first_stop; the rshunt values are tried in turn
+    while none has been found to converge."""
+    for tried in ([shunt] if shunt else SHUNTS):
+        deck = transistor_deck(bench, band, code, state, NEVER, stop, mode, workdir, dac_on, NEVER, tried,
+                               presets, session=True)
+        session = Session(deck, workdir, "lock", TRANSISTOR_STEP, stop)
+        try:
+            session.run_to(first_stop)
+            table = session.table(transistor_outputs(bench, mode, extra), "lock.txt")
+        except RuntimeError:
+            session.__exit__()
+            if shunt or tried == SHUNTS[-1]:
+                raise
+            continue
+        return session, table, tried
+
+
+def first_edge_after(table, earliest, vdd):
+    found = edges(table, "v(div)", vdd)
+    found = found[found >= earliest]
+    return float(found[0]) if found.size else None
+
+
+def next_run(bench, band, code, state, mode, workdir, dac_on, shunt, presets, plan, shift, last_start, length):
+    """One run after the first. With a plan whose divider edge before the lined-up one holds, the run
+    is read past that edge and again LEAD before its predicted edge, and is left open to go on into
+    the closed loop. Without one it runs past its own edge, which gives the plan for the next runs."""
+    vdd = bench["vdd"]
+    first_stop = plan["before"] + 0.25 * PERIOD if plan else last_start + 1e-9
+    session, table, shunt = open_run(bench, band, code, state, mode, workdir, dac_on, shunt, presets,
+                                     last_start + length, first_stop)
+    try:
+        div_times = edges(table, "v(div)", vdd)
+        if plan and np.min(np.abs(div_times - plan["before"])) <= PLAN_TOLERANCE:
+            start = predicted_edge(oscillator_edges(table), div_times, plan, table["time"][-1])
+            session.run_to(start - LEAD + 0.1e-9)
+            table = session.table(transistor_outputs(bench, mode), "lock.txt")
+            start = predicted_edge(oscillator_edges(table), edges(table, "v(div)", vdd), plan, table["time"][-1])
+            if table["time"][-1] > start - 1.5e-9:
+                raise BenchError(f"the run was read at {table['time'][-1] * 1e9:.3f} ns, after its release for "
+                                 f"the edge at {start * 1e9:.3f} ns")
+            return session, lined_up(bench, table, start, mode, shift), plan, shunt
+        start = first_edge_after(table, EARLIEST_EDGE, vdd)
+        if start is None:
+            session.run_to(EARLIEST_EDGE + FIRST_SPAN)
+            table = session.table(transistor_outputs(bench, mode), "lock.txt")
+            start = first_edge_after(table, EARLIEST_EDGE, vdd)
+        if start is None:
+            raise BenchError(f"the divider makes no edge between {EARLIEST_EDGE * 1e9:.0f} and "
+                             f"{(EARLIEST_EDGE + FIRST_SPAN) * 1e9:.0f} ns")
+        pre = lined_up(bench, table, start, mode, shift)
+        session.finish()
+    except BaseException:
+        session.__exit__()
+        raise
+    session.__exit__()
+    return None, pre, edge_plan(oscillator_edges(table), edges(table, "v(div)", vdd), start), shunt
+
+
+def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, log, dac_on=True):
     vdd = bench["vdd"]
     tunes, freqs = bench["curve"]
+    gain = np.gradient(freqs, tunes)
+    length = (cycles + 2) * PERIOD
 
-    # Pre-runs: the oscillator bench's loads differ a little from the top level's, so the filter
-    # state is moved by the frequency difference to the behavioural oscillator, and the start
-    # state is set so that the state LEAD before the lined-up edge is the settling run's.
+    # First pre-run, free running from the settling run's state. It gives the start values of the
+    # slow nodes and the first move: the oscillator bench's loads differ a little from the top
+    # level's, so the filter state is moved by the frequency difference to the behavioural
+    # oscillator, and the start state is set so that the state LEAD before the lined-up edge is the
+    # settling run's.
     state = handoff(bench, settling, mode, 0, LEAD)
-    shift, shunt, previous = 0.0, None, None
-    for attempt in range(1, PRE_RUNS + 1):
-        pre = free_running(bench, band, code, state, mode, workdir, dac_on, shift, shunt, earliest)
-        shunt, start = pre["shunt"], pre["start"]
+    end = EARLIEST_EDGE + FIRST_SPAN
+    session, table, shunt = open_run(bench, band, code, state, mode, workdir, dac_on, None, None, end + PERIOD, end,
+                                     bench["preset_nodes"])
+    with session:
+        session.finish()
+    start = first_edge_after(table, EARLIEST_EDGE, vdd)
+    if start is None:
+        raise BenchError(f"the divider makes no edge between {EARLIEST_EDGE * 1e9:.0f} and {end * 1e9:.0f} ns")
+    pre = lined_up(bench, table, start, mode, 0.0, window_end=end)
+    presets = preset_values(table["time"], {node: table[f"v({node})"] for node in bench["preset_nodes"]}, end)
+    log(f"first pre-run: {len(presets)} of {len(bench['preset_nodes'])} nodes behind the tank's coupling "
+        f"capacitors start settled in the runs after it")
+
+    # The runs after it start those nodes settled, which can move the divider's first cycles, so
+    # they are compared only with each other, and the second run gives the plan for lining up.
+    shift, previous, plan, session = 0.0, None, None, None
+    shifts, errors = [], []
+    for attempt in range(1, ATTEMPTS + 3):
+        if attempt > 1:
+            session, pre, plan, shunt = next_run(bench, band, code, state, mode, workdir, dac_on, shunt, presets, plan,
+                                                 shift, pre["start"], length)
+        start = pre["start"]
         target = handoff(bench, settling, mode, pre["updates"] or 0, LEAD)
-        slope = float(np.interp(target["tune"], tunes, np.gradient(freqs, tunes)))
-        shift += (pre["behavioural"] - pre["measured"]) / slope
+        error = pre["behavioural"] - pre["measured"]
+        if attempt > 1:
+            shifts.append(shift)
+            errors.append(error)
+        slope = tuning_slope(shifts, errors, float(np.interp(target["tune"], tunes, gain)))
+        shift += error / slope
         wanted = {node: target[node] + shift for node in pre["held"]}
         ppm = (pre["measured"] / pre["behavioural"] - 1) * 1e6
         misses = {node: pre["held"][node] - wanted[node] for node in MATCHED_VOLTS}
@@ -769,40 +1074,55 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
             + (f" after {pre['updates']} modulator updates" if mode == "fraction" else "")
             + ", held " + " ".join(f"{node} {pre['held'][node]:.5f}" for node in wanted)
             + " V against " + " ".join(f"{wanted[node]:.5f}" for node in wanted)
-            + f" V, total move {shift * 1e3:.2f} mV, rshunt {shunt:.0e} ohm")
-        if abs(ppm) <= MATCHED_PPM and all(abs(misses[node]) <= MATCHED_VOLTS[node] for node in misses):
+            + f" V, total move {shift * 1e3:.2f} mV, gain {slope / 1e6:.1f} MHz/V, rshunt {shunt:.0e} ohm"
+            + ("" if session else ", read past its edge"))
+        matched = abs(ppm) <= MATCHED_PPM and all(abs(misses[node]) <= MATCHED_VOLTS[node] for node in misses)
+        if session and (matched or attempt >= ATTEMPTS + 1):
+            if not matched:
+                log(f"note: the pre-runs left the start {ppm:+.0f} ppm from the behavioural oscillator, "
+                    + ", ".join(f"{node} {misses[node] * 1e3:+.2f} mV" for node in misses) + " from the settled state")
             break
-        if attempt == PRE_RUNS:
-            log(f"note: the pre-runs left the start {ppm:+.0f} ppm from the behavioural oscillator, "
-                + ", ".join(f"{node} {misses[node] * 1e3:+.2f} mV" for node in misses) + " from the settled state")
-            break
+        if session:
+            with session:
+                session.finish()
+            session = None
+        # The first pre-run starts the slow nodes at their operating point, so only the runs after
+        # it are compared with each other.
         decay = difference_decay(start, bench["tune_farads"])
         if previous:
             decay = measured_decay(previous[0], state, previous[1], pre["held"]) or decay
-        previous = (state, pre["held"])
+        if attempt > 1:
+            previous = (state, pre["held"])
         state = initial_state(state, wanted, pre["held"], decay)
+    if session is None:
+        raise BenchError(f"no run could be lined up in {ATTEMPTS + 2} pre-runs")
 
+    # the same run goes on into the closed loop
     delay = start - target["offset"] + step - bench["chain_delay"]
     stop = delay + bench["chain_delay"] + (cycles + 0.5) * PERIOD
-    deck = transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on, start - 1.5e-9, shunt)
-    text = run_ngspice(deck, workdir, "lock", outputs=("lock.txt",))
-    table = read_table(os.path.join(workdir, "lock.txt"))
+    release = start - 1.5e-9
+    with session:
+        session.command(f"alter @vref_src[pulse] = [ 0 {vdd} {delay:.12g} 40p 40p 4.96n 10n ]\n"
+                        f"alter @ven_detect_src[pwl] = [ 0 0 {release:.12g} 0 {release + 40e-12:.12g} {vdd} ]")
+        session.run_to(stop)
+        table = session.table(transistor_outputs(bench, mode), "lock.txt")
+        cpu = session.finish()
     ref_times = edges(table, "v(ref)", vdd)
     div_times = edges(table, "v(div)", vdd)
     div_times = div_times[div_times >= start - 0.5 * PERIOD]
-    if abs(div_times[0] - start) > 5e-12:
+    log(f"lined-up divider edge {(div_times[0] - start) * 1e12:+.3f} ps from its prediction")
+    if abs(div_times[0] - start) > EDGE_TOLERANCE:
         raise BenchError(f"the closed run's first divider edge came at {div_times[0] * 1e9:.4f} ns, "
-                         f"not at the pre-run's {start * 1e9:.4f} ns")
+                         f"not at the predicted {start * 1e9:.4f} ns")
     if mode == "fraction":
         release = float(edges(table, "v(rst_n)", vdd)[0])
         updates = int(modulator_updates(edges(table, "v(clk_mod)", vdd, "fall"), release, [start])[0])
         if updates != pre["updates"]:
             raise BenchError(f"the modulator had made {updates} updates at the lined-up edge, "
                              f"not the pre-run's {pre['updates']}")
-    osc = table["v(xpll.outp)"] - table["v(xpll.outn)"]
-    osc_times = crossings(table["time"], osc, 0.0, "rise")
+    osc_times = oscillator_edges(table)
     return {"ref": ref_times, "div": div_times, "osc": osc_times, "offsets": edge_offsets(ref_times, div_times),
-            "settled": target["offset"], "updates": pre["updates"], "table": table, "cpu": analysis_seconds(text),
+            "settled": target["offset"], "updates": pre["updates"], "table": table, "cpu": cpu,
             "stop": float(table["time"][-1])}
 
 
@@ -829,7 +1149,9 @@ def prepare(target_hz, log):
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = bench["vdd"]
     with open(bench["netlist"]) as handle:
-        bench["filter_nodes"] = capacitor_nodes(handle.read(), "filter")
+        netlist_text = handle.read()
+    bench["filter_nodes"] = capacitor_nodes(netlist_text, "filter")
+    bench["preset_nodes"] = preset_nodes(netlist_text)
     if bench["filter_nodes"] != ["cz"]:
         raise BenchError(f"the filter's inner capacitor nodes are {bench['filter_nodes']}; the bench moves C1 at cz")
 
@@ -856,7 +1178,10 @@ def integer(log):
 
     # settling run
     limit = 200
-    settling = settle(bench, "integer", band, tune, code, 1e-9, limit, os.path.join(rundir, "settle"))
+    # The run ends 30 cycles after it has settled. At ss the offset still creeps down by about 3 ps
+    # over the next 50 cycles on the filter zero's tail, and the transistor run starts from its end.
+    settling = settle(bench, "integer", band, tune, code, 1e-9, limit, os.path.join(rundir, "settle"), first=60,
+                      margin=30)
     offsets = settling["offsets"]
     log(f"settling run: first offset {offsets[0] * 1e12:.1f} ps, {offsets.size} reference edges, "
         f"ngspice {settling['cpu']:.1f} s for {settling['stop'] * 1e9:.0f} ns")
@@ -872,8 +1197,7 @@ def integer(log):
     log("settling run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
 
     # transistor run from lock, the reference 200 ps late
-    lock = run_transistors(bench, "integer", band, code, settling, 200e-12, 50, os.path.join(rundir, "lock"), log,
-                           earliest=SETTLED_EDGE)
+    lock = run_transistors(bench, "integer", band, code, settling, 200e-12, 50, os.path.join(rundir, "lock"), log)
     offsets = lock["offsets"]
     if offsets.size < 50:
         raise BenchError(f"the transistor run holds {offsets.size} reference edges, not 50")
@@ -934,7 +1258,7 @@ def fraction(log, settling_only=False):
     limits = {"on": 3 * PATTERN, "off": 4 * PATTERN} if settling_only else {"on": 3 * PATTERN}
     early = {"on": float(np.mean(edge_residues(np.arange(1, PATTERN + 1)))) * PERIOD / FRACTION_RATIO, "off": 0.0}
     settling = {dac: settle(bench, "fraction", band, tune, code, early[dac], limit,
-                            os.path.join(rundir, f"settle_dac_{dac}"), dac == "on")
+                            os.path.join(rundir, f"settle_dac_{dac}"), dac == "on", first=2 * PATTERN, every=8)
                 for dac, limit in limits.items()}
     # The DAC cancels the pump charge of each cycle, not the edge timing, so the offsets of a
     # settled run still carry the pattern's sawtooth. Settling is judged on whole-pattern means,
@@ -976,7 +1300,7 @@ def fraction(log, settling_only=False):
         return
 
     # transistor run over one pattern, DAC on, continuing the settling run's pattern
-    cycles = 10 + PATTERN
+    cycles = LEAD_CYCLES + PATTERN
     lock = run_transistors(bench, "fraction", band, code, settling["on"], 0.0, cycles, os.path.join(rundir, "lock"), log)
     div_times = lock["div"]
     if div_times.size < cycles + 1:

@@ -113,6 +113,24 @@ def test_settled_patterns_after_a_step_in_the_mean():
     assert loop.settled_patterns(offsets, 64, 2e-12) == 1 + 4 * 64
 
 
+def test_integer_settled_wants_twenty_settled_cycles():
+    offsets = np.where(np.arange(200) < 100, 60e-12, 0.0)
+    # At 5 ps the last moving pair of windows starts at 98 (3 ps for each cycle of the step left in
+    # the earlier window), so the run has settled from 138 and 158 offsets are the fewest that pass.
+    assert not loop.integer_settled(offsets[:157])
+    assert loop.integer_settled(offsets[:158])
+    assert not loop.integer_settled(offsets[:30])
+
+
+def test_fraction_settled_on_two_agreeing_patterns():
+    cycles = np.arange(5 * 64 + 1)
+    offsets = 50e-12 * ((cycles % 64) / 64.0) + np.where(cycles < 129, 100e-12, 0.0)
+    assert not loop.fraction_settled(offsets[:200])
+    assert loop.fraction_settled(offsets[:129 + 128])
+    assert loop.fraction_settled(np.full(130, 20e-12))
+    assert not loop.fraction_settled(np.full(100, 20e-12))
+
+
 def test_settled_patterns_of_a_settled_sawtooth():
     cycles = np.arange(3 * 64)
     offsets = 150e-12 + 300e-12 * ((cycles % 64) / 64.0)
@@ -224,12 +242,49 @@ def test_transistor_deck_holds_the_detector_until_release():
     state = {"cp": 0.9, "tune": 0.91, "cz": 0.92}
     held = loop.transistor_deck(bench, 6, 14, state, 1.0, 20e-9, "integer", "/tmp")
     released = loop.transistor_deck(bench, 6, 14, state, 1.0, 20e-9, "integer", "/tmp", release=3e-9)
-    assert "ven_detect_src en_detect_src 0 0\n" in held
-    assert "pwl(0 0 3.000000e-09 0 3.040000e-09 1.8)" in released
-    assert "v(xpll.outp)=1.8100 v(xpll.outn)=1.7900" in released
+    assert "ven_detect_src en_detect_src 0 pwl(0 0 0.001 0 0.00100000004 1.8)\n" in held
+    assert "pwl(0 0 3e-09 0 3.04e-09 1.8)" in released
+    assert "v(xpll.outp)=1.8300 v(xpll.outn)=1.7700" in released
     assert "v(xpll.xfilter.cz)=0.920000" in released
     assert "v(xpll.xmmd.a2)=0.0000" in released
     assert "v(xpll.xmmd.m3n)=1.8000" in released
+    assert "tran 8.0000e-12 2.000000e-08" in released
+
+
+def test_transistor_deck_for_a_session_starts_the_slow_nodes():
+    bench = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "filter_nodes": ["cz"]}
+    state = {"cp": 0.9, "tune": 0.91, "cz": 0.92}
+    deck = loop.transistor_deck(bench, 6, 14, state, 1.0, 20e-9, "integer", "/tmp",
+                                presets={"xpll.xvco.gp0": 0.8312, "xpll.xmmd.ckp": 1.0645}, session=True)
+    assert "v(xpll.xmmd.ckp)=1.064500 v(xpll.xvco.gp0)=0.831200" in deck
+    assert ".control" not in deck and "tran " not in deck
+    assert deck.rstrip().endswith(".end")
+
+
+def test_transistor_deck_holds_the_residue_dac_with_the_detector(tmp_path):
+    bench = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "filter_nodes": ["cz"]}
+    state = {"cp": 0.9, "tune": 0.91, "cz": 0.92}
+    on = loop.transistor_deck(bench, 6, 14, state, 1.0, 20e-9, "fraction", str(tmp_path), session=True)
+    off = loop.transistor_deck(bench, 6, 14, state, 1.0, 20e-9, "fraction", str(tmp_path), dac_on=False, session=True)
+    for bit in range(4):
+        assert f"xdac_hold{bit} rq{bit} en_detect 0 0 vddb vddb r{bit} sky130_fd_sc_hd__and2_1" in on
+        assert f"xdac_hold{bit}" not in off
+    assert " p0 p1 p2 p3 rq0 rq1 rq2 rq3 vddb 0 modulator_cosim" in on
+    assert " p0 p1 p2 p3 rm0 rm1 rm2 rm3 vddb 0 modulator_cosim" in off
+
+
+def test_preset_nodes_are_the_nodes_behind_mim_capacitors():
+    text = """.subckt vco tune outp outn vss
+xcc outp gp sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+xvar gp tune vss sky130_fd_pr__cap_var_lvt w=4.35 l=0.5
+.ends vco
+.subckt outbuf inp out vss
+xc inp ga sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+.ends outbuf
+"""
+    assert loop.preset_nodes(text, ("vco", "outbuf")) == ["xpll.xvco.gp", "xpll.xoutbuf.ga"]
+    with pytest.raises(ValueError, match="no subckt mmd"):
+        loop.preset_nodes(text, ("vco", "mmd"))
 
 
 # transistor run checks
@@ -344,6 +399,101 @@ def test_initial_state_scales_the_difference_by_its_decay():
     # the charge is the held one plus the target's
     charge = 1.5e-12 * (moved["cp"] - 0.9) + 48e-12 * (moved["cz"] - 0.9)
     assert charge == pytest.approx(1.5e-12 * 0.002, rel=1e-6)
+
+
+def step_run():
+    """A node that steps down 30 mV when the swing sets in at 0.2 ns and creeps back 20 mV at 3 ns,
+    a node that rises, and a node that toggles every 0.7 ns."""
+    times = np.linspace(0, 10e-9, 10001)
+    falling = np.where(times < 0.2e-9, 1.0, np.where(times < 3e-9, 0.97, 0.99))
+    rising = np.where(times < 0.2e-9, 0.5, np.where(times < 3e-9, 0.52, 0.51))
+    toggling = np.where((times // 0.7e-9) % 2 == 0, 0.0, 1.8)
+    return times, {"a": falling, "b": rising, "c": toggling}
+
+
+def test_preset_values_move_each_node_by_its_creep():
+    times, columns = step_run()
+    values = loop.preset_values(times, columns, 10e-9)
+    assert values["a"] == pytest.approx(1.02, abs=1e-6)
+    assert values["b"] == pytest.approx(0.49, abs=1e-6)
+    assert "c" not in values
+
+
+def test_preset_values_need_both_windows():
+    times, columns = step_run()
+    with pytest.raises(loop.BenchError, match="both windows"):
+        loop.preset_values(times, columns, 12e-9)
+    with pytest.raises(loop.BenchError, match="both windows"):
+        loop.preset_values(times[100:], {node: values[100:] for node, values in columns.items()}, 10e-9)
+    with pytest.raises(loop.BenchError, match="no nodes"):
+        loop.preset_values(times, {}, 10e-9)
+
+
+def oscillator_run(period, lag=0.2e-9, first=0.1e-9, count=200, modulus=30):
+    osc = first + period * np.arange(count)
+    return osc, osc[modulus - 1::modulus] + lag
+
+
+def test_edge_plan_and_prediction_of_a_faster_run():
+    osc, div = oscillator_run(1 / 3.0e9)
+    plan = loop.edge_plan(osc, div, div[3])
+    assert plan == {"before": pytest.approx(div[2]), "cycles": 30, "lag": pytest.approx(0.2e-9)}
+    # the next run is 1000 ppm faster and is read 2 ns before its edge
+    fast_osc, fast_div = oscillator_run(1 / 3.003e9)
+    upto = fast_div[3] - 2e-9
+    assert loop.predicted_edge(fast_osc, fast_div[fast_div < upto], plan, upto) == pytest.approx(fast_div[3], abs=1e-15)
+
+
+def test_predicted_edge_refuses_a_late_read_or_a_lost_edge():
+    osc, div = oscillator_run(1 / 3.0e9)
+    plan = loop.edge_plan(osc, div, div[3])
+    with pytest.raises(loop.BenchError, match="too late"):
+        loop.predicted_edge(osc, div, plan, div[3] + 0.1e-9)
+    with pytest.raises(loop.BenchError, match="no divider edge near"):
+        loop.predicted_edge(osc, div + 5e-9, plan, div[3] - 2e-9)
+
+
+def test_tuning_slope_takes_the_secant():
+    # 2 mV less tune took the error from -1000 to +200 ppm of 3 GHz
+    errors = [-3000e3, 600e3]
+    assert loop.tuning_slope([0.0, -0.02], errors, 100e6) == pytest.approx(180e6)
+    assert loop.tuning_slope([-0.02, 0.0], errors[::-1], 100e6) == pytest.approx(180e6)
+
+
+def test_tuning_slope_falls_back():
+    assert loop.tuning_slope([0.0], [1e5], 100e6) == 100e6
+    assert loop.tuning_slope([0.0, -0.0005], [-3000e3, 600e3], 100e6) == 100e6
+    assert loop.tuning_slope([0.0, -0.02], [-3000e3, 6000e3], 100e6) == 100e6
+    assert loop.tuning_slope([0.0, -0.02], [600e3, -3000e3], 100e6) == 100e6
+
+
+RC_DECK = """* session test
+vin a 0 pulse(0 1 1 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+""" + loop.session_end()
+
+
+def test_session_stops_alters_and_resumes(tmp_path):
+    with loop.Session(RC_DECK, str(tmp_path), "rc", 10e-12, 20e-9) as session:
+        session.run_to(5e-9)
+        early = session.table(["v(b)"], "early.txt")
+        assert 5e-9 < early["time"][-1] < 5.1e-9
+        assert np.max(early["v(b)"]) < 1e-6
+        session.command("alter @vin[pulse] = [ 0 1 6n 10p 10p 1n 2n ]")
+        session.run_to(8e-9)
+        late = session.table(["v(b)"], "late.txt")
+        # the 1 ns pulse from 6 ns charges the 1 ns RC to 1 - 1/e
+        assert np.max(late["v(b)"]) == pytest.approx(1 - math.exp(-1), rel=0.02)
+        assert session.finish() > 0
+    assert "@@rc:" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_fails_on_an_error_line(tmp_path):
+    with loop.Session(RC_DECK, str(tmp_path), "rc", 10e-12, 20e-9) as session:
+        session.run_to(1e-9)
+        with pytest.raises(RuntimeError, match="no such vector"):
+            session.table(["v(nowhere)"], "missing.txt")
 
 
 def test_difference_decay_through_r1():
