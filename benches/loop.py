@@ -634,21 +634,15 @@ def chain_delay(bench, workdir):
     return float(edges(table, "v(ref)", vdd)[0]) - 1e-9
 
 
-def integer_settled(offsets):
-    """Whether an integer settling run has settled, with 20 settled cycles behind it."""
-    return offsets.size >= 40 and settled_from(offsets, 20, SETTLED_PS * 1e-12) <= offsets.size - 20
-
-
 def fraction_settled(offsets):
     """Whether the last two whole-pattern means of a fractional settling run agree."""
     return offsets.size >= 2 * PATTERN and settled_patterns(offsets, PATTERN, SETTLED_PS * 1e-12) is not None
 
 
-def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True, first=None, every=10, margin=0):
-    """Settling run of at most `cycles` reference cycles. From `first` cycles on it is read every
-    `every` cycles, and it ends `margin` cycles after its offsets have settled."""
+def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True, settled=None, first=None, every=None):
+    """Settling run of `cycles` reference cycles. Given a test of its offsets, it is read from `first`
+    cycles on every `every` cycles and ends as soon as they pass, within `cycles` at most."""
     vdd = bench["vdd"]
-    settled = integer_settled if mode == "integer" else fraction_settled
     probe = settling_deck(bench, tune, band, code, 1.0, PROBE_SPAN, mode, workdir, dac_on)
     start = first_edge(probe, workdir, "settle_start", "settle.txt", vdd)
     delay = start + error - bench["chain_delay"]
@@ -657,21 +651,19 @@ def settle(bench, mode, band, tune, code, error, cycles, workdir, dac_on=True, f
     limit = (cycles + 0.5) * PERIOD + delay
     deck = settling_deck(bench, tune, band, code, delay, limit, mode, workdir, dac_on, session=True)
     with Session(deck, workdir, "settle", SETTLING_STEP, limit) as session:
-        checked = cycles if first is None else min(first, cycles)
+        checked = cycles if settled is None else min(first, cycles)
         while True:
             session.run_to((checked + 0.5) * PERIOD + delay)
             if checked >= cycles:
                 break
             table = session.table(["v(ref)", "v(div)"], "check.txt")
             if settled(edge_offsets(edges(table, "v(ref)", vdd), edges(table, "v(div)", vdd))):
-                if margin:
-                    session.run_to((min(cycles, checked + margin) + 0.5) * PERIOD + delay)
                 break
             checked = min(cycles, checked + every)
         table = session.table(settling_outputs(bench, mode), "settle.txt")
         cpu = session.finish()
     run = {"ref": edges(table, "v(ref)", vdd), "div": edges(table, "v(div)", vdd), "table": table,
-           "cpu": cpu, "stop": table["time"][-1], "limit": cycles}
+           "cpu": cpu, "stop": table["time"][-1]}
     run["offsets"] = edge_offsets(run["ref"], run["div"])
     if mode == "fraction":
         release = float(edges(table, "v(rst_n)", vdd)[0])
@@ -1178,10 +1170,9 @@ def integer(log):
 
     # settling run
     limit = 200
-    # The run ends 30 cycles after it has settled. At ss the offset still creeps down by about 3 ps
-    # over the next 50 cycles on the filter zero's tail, and the transistor run starts from its end.
-    settling = settle(bench, "integer", band, tune, code, 1e-9, limit, os.path.join(rundir, "settle"), first=60,
-                      margin=30)
+    # The run keeps its whole length after it has settled. At ss its offset still creeps down by about
+    # 3 ps over the last 50 cycles on the filter zero's tail, and the transistor run starts from its end.
+    settling = settle(bench, "integer", band, tune, code, 1e-9, limit, os.path.join(rundir, "settle"))
     offsets = settling["offsets"]
     log(f"settling run: first offset {offsets[0] * 1e12:.1f} ps, {offsets.size} reference edges, "
         f"ngspice {settling['cpu']:.1f} s for {settling['stop'] * 1e9:.0f} ns")
@@ -1258,7 +1249,7 @@ def fraction(log, settling_only=False):
     limits = {"on": 3 * PATTERN, "off": 4 * PATTERN} if settling_only else {"on": 3 * PATTERN}
     early = {"on": float(np.mean(edge_residues(np.arange(1, PATTERN + 1)))) * PERIOD / FRACTION_RATIO, "off": 0.0}
     settling = {dac: settle(bench, "fraction", band, tune, code, early[dac], limit,
-                            os.path.join(rundir, f"settle_dac_{dac}"), dac == "on", first=2 * PATTERN, every=8)
+                            os.path.join(rundir, f"settle_dac_{dac}"), dac == "on", fraction_settled, 2 * PATTERN, 8)
                 for dac, limit in limits.items()}
     # The DAC cancels the pump charge of each cycle, not the edge timing, so the offsets of a
     # settled run still carry the pattern's sawtooth. Settling is judged on whole-pattern means,

@@ -113,15 +113,6 @@ def test_settled_patterns_after_a_step_in_the_mean():
     assert loop.settled_patterns(offsets, 64, 2e-12) == 1 + 4 * 64
 
 
-def test_integer_settled_wants_twenty_settled_cycles():
-    offsets = np.where(np.arange(200) < 100, 60e-12, 0.0)
-    # At 5 ps the last moving pair of windows starts at 98 (3 ps for each cycle of the step left in
-    # the earlier window), so the run has settled from 138 and 158 offsets are the fewest that pass.
-    assert not loop.integer_settled(offsets[:157])
-    assert loop.integer_settled(offsets[:158])
-    assert not loop.integer_settled(offsets[:30])
-
-
 def test_fraction_settled_on_two_agreeing_patterns():
     cycles = np.arange(5 * 64 + 1)
     offsets = 50e-12 * ((cycles % 64) / 64.0) + np.where(cycles < 129, 100e-12, 0.0)
