@@ -22,7 +22,7 @@ counter. With the shipped setting (F = 1008, M = 104) the output sweeps from 299
 ## Results
 
 Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
-one sign-off run of `.ci/run` in a fresh clone of commit 9418a32 (`signoff run signoff/pilotspread.toml`, 8 cores,
+one sign-off run of `.ci/run` in a fresh clone of commit d9db89c (`signoff run signoff/pilotspread.toml`, 8 cores,
 empty HOME). Its spec group printed OPEN, 30 of 34 items passed: bringup and the three flow rows failed, and
 every one of them is on the pending list. Model figures come from the real-number model with its parameters measured on the schematic at
 that corner by the same bench. The loop rows come from two runs: the settling run has a behavioural
@@ -35,27 +35,28 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.204 | 3.055 | 3.357 | vco |
 | vco_band_overlap (MHz) | ≥ 40 | 75.1 | 52.7 | 89.0 | vco |
 | divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco |
-| divider_speed (GHz) | ≥ 3.5 | 5.0, top of sweep | 4.0 | 5.0, top of sweep | divider |
+| divider_speed (GHz) | ≥ 3.5 | 3.5, the run's top (5.0 in `make divider-sweep`) | 3.5 (4.0) | 3.5 (5.0) | divider |
 | reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.2 | -81.1 | pump |
 | static_phase_error_corners (ps) | ±40 | +7.4 | -9.2 | -11.5 | pump |
-| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +1.9, sigma 10.9, +34.7 / -30.8 | | | pump |
-| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.07 | 1.97 | 1.86 | model |
+| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +1.8, sigma 10.9, +34.4 / -30.8 | | | pump, trim code 14 |
+| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.08 | 1.98 | 1.87 | model |
 | phase_margin (deg) | ≥ 55 | 61.6 | 63.0 | 58.7 | model |
 | jitter_integer (ps rms) | ≤ 1.5 at tt | 0.25, estimate | | | model with noise estimates |
-| spectral_reduction (dB) | ≥ 15 | 16.72 | 16.84 | 16.67 | model |
+| spectral_reduction (dB) | ≥ 15 | 16.72 | 16.85 | 16.68 | model |
 | spread_tracking (events) | 0 | 0 | 0 | 0 | model |
 | lock_time (us) | ≤ 30 | 20.3 | 20.1 | 20.7 | model |
 | pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 96.1 | model |
 | settling (ps) | ≤ 50 | 8.3 | 17.7 | 8.1 | loop, settling run |
-| lock_corners (ps) | ≤ 50 | 23.5 | 27.9 | 19.6 | loop, transistor run, 200 ps step |
-| model_agreement (%) | ≤ 20 | 6.57 | 8.15 | 4.54 | loop, model against transistors |
+| lock_corners (ps) | ≤ 50 | 24.1 | 29.5 | 19.8 | loop, transistor run, 200 ps step |
+| model_agreement (%) | ≤ 20 | 7.15 | 7.26 | 4.47 | loop, model against transistors |
 | power (mW) | ≤ 35 at tt | 15.7 | 14.3 | 18.1 | loop, transistor run |
-| lock_typical (ppm) | ≤ 30 at tt | -16.4 (2998.3884 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
+| lock_typical (ppm) | ≤ 30 at tt | +10.3 (2998.4683 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
 | logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
 The static phase error under mismatch is the pump bench's charge balance over the 30 fixed-seed samples at tt,
-the worst of three tune voltages in each. The jitter is an estimate: ngspice has no periodic noise analysis and
+the worst of three tune voltages in each. A sample runs the detector and pump at trim code 14, the code the
+loop picks at tt, and leaves out the band search and the spur, which the corner runs make. The jitter is an estimate: ngspice has no periodic noise analysis and
 its devices are silent in a transient, so `benches/noise.py` turns `.noise` of the schematic at the cycle's bias
 points and the oscillator's impulse sensitivity (30 charge kicks in one transient) into phase noise by source
 (doc/noise.rst). Pattern jitter is the rms offset of the divider edges against the reference with spreading
@@ -68,7 +69,7 @@ bias, filter and output buffer benches have rows of the project's own too:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.018, 1.008, 1.021 | 0.969, 0.964, 0.988 | 1.048, 1.039, 1.045 | pumpdac |
+| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.017, 1.007, 1.020 | 0.966, 0.961, 0.985 | 1.048, 1.039, 1.045 | pumpdac |
 | bias_oscillator_tail (uA) | 90 to 110 | 101.3 | 104.5 | 104.0 | bias |
 | bias_pump_unit (uA) | 19.4 to 75 | 32.9 | 26.8 | 40.3 | bias |
 | bias_pump_tracking (Icp R1 / vdd) | 0.1091 to 0.1476 | 0.1280 | 0.1311 | 0.1248 | bias |
@@ -77,16 +78,21 @@ bias, filter and output buffer benches have rows of the project's own too:
 | outbuf_swing (% of vdd) | ≥ 80 | 104.1 | 101.2 | 104.2 | outbuf |
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
-(ideal 0, -1 with no DAC and no loop response), unbound: 0.075 in the settling run at tt with the DAC on (tune
-ripple 7.8 mV rms over a pattern) and 0.050 in the transistor run. The DAC-off settling run is no longer part of
+(ideal 0, -1 with no DAC and no loop response), unbound: 0.187 in the settling run at tt with the DAC on (tune
+ripple 8.2 mV rms over a pattern), which now ends as soon as its pattern means have settled, and 0.068 in the
+transistor run. The DAC-off settling run is no longer part of
 the sign-off (`make fraction-settling`); its last figures, -0.522 and 26.5 mV rms, come from the sign-off run
 before this one and were not rerun.
 
-That `.ci/run` took 76.0 minutes and 389 CPU-minutes in all (`real 75m59s`, user 385.7 and sys 3.0 minutes). The
-spec group took 62 minutes and the faults 14 minutes after it; all three planted faults were caught. The
-fraction bench was the longest, 2665 s of wall time. CPU minutes of ngspice and the model a corner: loop 36.0, 32.8 and 37.7 at tt, ss and ff, fraction
-44.0, model 8.2, 6.9 and 7.0. The block benches log ngspice's analysis time: vco 5.5 to 7.8 minutes a corner,
-divider 8.7 to 10.0, pumpdac 8.4 to 10.0, and the pump deck 1.5 to 1.7 besides its charge runs.
+That `.ci/run` took 35.0 minutes and 175.6 CPU-minutes in all (`Elapsed 34:58.81`, user 174.2 and sys 1.4
+minutes, from `/usr/bin/time -v`). The set-up and `make test` took under half a minute (the packages were already on
+the machine), the spec group 1801 s and the faults 282 s after it; all three planted faults were caught. The fraction bench was the longest job, 1800 s
+of wall time, and set the spec group's time. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop
+19.8, 18.9 and 21.8, fraction 26.5 (tt only), model 3.9, 2.3 and 2.7. The block benches log ngspice's time: vco
+3.7, 3.5 and 4.2, divider 1.5, 1.4 and 1.7, pumpdac 5.9, 5.8 and 6.6, pump 1.7, 1.5 and 2.1 a corner run and
+20.4 for the 30 mismatch samples, filter 0.4 to 0.5, bias and outbuf under 0.1. The logic bench took 413 s
+(5.2 CPU-minutes in Icarus). doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and
+block-bench-run-time.md say where each bench's time went and what was cut.
 
 The divider's output reaches the detector and the logic through a kit buf_2, the cell that drives the
 reference, so the detector sees two edges of one shape. With the divider's own faster edge the transistor loop
