@@ -17,3 +17,5 @@ The difference between cp and cz that the pre-run starts with decays through R1 
 ## Every run started 20 ps off
 
 Both the integer and the fractional transistor runs started 20 ps below the settling run's offset (-212.7 ps where -192.8 ps was wanted at tt). The reference chain delay was counted from the middle of the source's 40 ps edge, while the source delay that the bench sets is its start. The delay is now counted from the start of the edge, and the same trial began at -192.8 ps.
+
+The line-up has since moved: both modes now line up on the first divider edge after 16 ns, with the slow nodes behind the tank's coupling capacitors started settled and the last pre-run going on into the closed loop (doc/notes/loop-run-time.md).

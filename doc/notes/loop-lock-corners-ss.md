@@ -100,3 +100,5 @@ The fraction bench at tt with the same change (`signoff sim signoff/pilotspread.
 -j 1 --samples 0`, build/fraction_tt_a3) read vco_error_ppm -16.39 (2998.3884 MHz) against -22.92
 before, every cycle 29 or 30 with the short cycle at the settling run's pattern point, a charge slope of
 0.050 on transistors (0.023 before) and 42.8 CPU-minutes (49.7 before). Its settling run is unchanged.
+
+Later, `SETTLED_EDGE` was removed: the runs start the slow nodes behind the tank's coupling capacitors settled and line up after 16 ns, and lock_corners at ss read 29.50 ps in the sign-off run of d9db89c (doc/notes/loop-run-time.md).
