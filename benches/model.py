@@ -1,5 +1,6 @@
 """The loop's model at one corner: block measurements, the model's parameter file, its runs and figures."""
 
+import json
 import math
 import os
 import re
@@ -724,6 +725,9 @@ def bench(log, dac_off=False):
                 "kvco": local_gain(tunes, table[band], tune), "r1": parts["r1"], "c1": parts["c1"],
                 "c2": parts["c2"], "r3": parts["r3"], "c3": ports[band], "band": band, "tune": tune,
                 "overlap": pumped["overlap"], "trim_code": code}
+        os.makedirs(os.path.join(rundir, "noise"), exist_ok=True)
+        with open(os.path.join(rundir, "noise", "loop.json"), "w") as handle:
+            json.dump(loop, handle, indent=1, default=lambda value: value.item())
         budget = noise.budget(header, netlist, os.path.join(rundir, "noise"), loop, log)
         for source, value in budget["jitter_by_source_ps"].items():
             log(f"noise estimate, {source}: {value:.3f} ps rms")

@@ -6,6 +6,10 @@ and a fractional-N divider whose modulus comes from a first-order delta-sigma ac
 counter. With the shipped setting (F = 1008, M = 104) the output sweeps from 2998.4 down to 2986.7 MHz at
 30.05 kHz, a down-spread inside 0 to -5000 ppm. Integer mode holds 3.000 GHz.
 
+The specification asks for a 3-bit band bank. The design has 16 bands of about 30 MHz (4 bits) instead,
+because with eight bands of 60 MHz the band search can leave the target 72 MHz from a band's centre against
+a pull range of about 45 MHz, and the loop would rail without a `cal_fail` (design review, row 1).
+
 ```
             +-----+ up/dn +-----------+  cp  +--------+ tune +--------------+ outp/outn +--------+
  ref ------>| pfd |------>| pump      |----->| filter |----->| vco + coil   |---------->| outbuf |--> clk_out
