@@ -83,14 +83,34 @@ xmg67p t67 sel67b vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xmbt bt ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 10 uA
 xmb1 ba vin bt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; weak inversion for gm
 xmb2 bb vset bt vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmba ba ba vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbb bb bb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbm bc bb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbc bc bc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbop vset ba vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbon vset bc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4.5 pF keeps the unity-gain frequency below the mirror poles with hold low
-xcset vset vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=3
+
+* PMOS mirrors: lvt, because a standard PMOS diode drops 1.24 V at ss and -40 C and leaves the pair
+* no drain headroom with vset at 0.67 vdd (0.70 V for the lvt device)
+* Every mirror is cascoded, with the diode gate taken from the cascode drain, so the output sees
+* the same drain voltages as its reference at any vset.
+xmba bap ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbac ba pcb bap vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbb bbp bb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbbc bb pcb bbp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbm bmp bb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbmc bc pcb bmp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbop vop ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbopc vset pcb vop vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS cascode gate one lvt diode drop and 0.25 to 0.45 V below vdd, which leaves 0.2 to 0.3 V
+* across xmba and xmbop
+xmpb pcr pcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpb pcr pcb vss sky130_fd_pr__res_high_po w=0.35 l=70   ; about 70 kohm
+xmnb pcb ng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 uA
+
+* NMOS mirrors cascoded from the 0.5 vdd tap, which leaves 0.11 to 0.25 V across xmbc and xmbon
+xmbc bcn bc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbcc bc t50 bcn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbon von bc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbonc vset t50 von vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 12 pF keeps the unity-gain frequency below the mirror and cascode poles with hold low
+xcset vset vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 m=8
 xmsoff vset enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * est. wire
@@ -128,5 +148,13 @@ cwbt bt vss 1f   ; est. wire
 cwba ba vss 3f   ; est. wire
 cwbb bb vss 1f   ; est. wire
 cwbc bc vss 3f   ; est. wire
+cwbcn bcn vss 1f   ; est. wire
+cwvon von vss 3f   ; est. wire
+cwvop vop vss 3f   ; est. wire
+cwbap bap vss 1f   ; est. wire
+cwbbp bbp vss 1f   ; est. wire
+cwbmp bmp vss 1f   ; est. wire
+cwpcb pcb vss 5f   ; est. wire, to four cascode gates
+cwpcr pcr vss 1f   ; est. wire
 
 .ends bias

@@ -4,7 +4,7 @@ The core is an NMOS beta multiplier (K = 4, 8.5 kohm res_high_po in the source o
 
 The pump reference does not come from the core. An OTA forces the 0.5 vdd ladder tap across an 81.8 kohm res_high_po, and the loop's PMOS gate feeds a 1:3 mirror, so Icp = 1.5 vdd / Rref. Icp x R1 then follows vdd and not the resistor corner (icp_r1_per_vdd is 0.125 to 0.131 over the three corners, while Icp itself moves by -19 to +22 %).
 
-The ladder is 12 units of 15 kohm from a PMOS header to vss. The vset multiplexer is three transmission gates decoded by kit gates, and the vset buffer is a symmetrical OTA in unity gain with x16 output mirrors (160 uA of slew, 75 uA quiescent) and 4.5 pF of its own on vset for stability when hold is low.
+The ladder is 12 units of 15 kohm from a PMOS header to vss. The vset multiplexer is three transmission gates decoded by kit gates, and the vset buffer is a symmetrical OTA in unity gain with an lvt NMOS pair, cascoded lvt PMOS and NMOS mirrors and a x16 output stage (160 uA of slew, 80 uA quiescent). The PMOS cascode gate comes from its own 5 uA branch, the NMOS one from the 0.5 vdd tap, and 12 pF of its own on vset keep it stable when hold is low. The standard PMOS loads of the first version left the pair no headroom at ss and -40 C (vset buffer at slow and cold).
 
 | port | direction | function |
 |---|---|---|
@@ -19,7 +19,7 @@ With en low the core, the reference loop and the buffer are off, the ladder head
 
 ## Results
 
-Bench `bias` (`benches/bias.sp`, with `benches/blocks.py bias` as its post script for the start-up time), schematic. Currents are into NMOS diodes like the consumers' own, vset is read at the end of each code window, and a second copy of the cell with its outputs held at 0.5 V and 0.9 V gives the compliance. The deck gave the same figures as the Python bench before it at every corner.
+Bench `bias` (`benches/bias.sp`, with `benches/blocks.py bias` as its post script for the start-up time), schematic. Currents are into NMOS diodes like the consumers' own, vset is read at the end of each code window, and a second copy of the cell with its outputs held at 0.5 V and 0.9 V gives the compliance. The deck gave the same figures as the Python bench before it at every corner. The figures below are from the runs in `build/bias-tt`, `build/bias-ss` and `build/bias-ff`.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -27,10 +27,10 @@ Bench `bias` (`benches/bias.sp`, with `benches/blocks.py bias` as its post scrip
 | idiv, ibuf (uA) | 50.6 | 52.2 | 52.0 |
 | icp (uA) | 32.9 | 26.8 | 40.3 |
 | Icp x R1 / vdd | 0.128 | 0.131 | 0.125 |
-| vset 00 / 01 / 10 error (mV) | -2.9 / 0.4 / -8.0 | -2.5 / 0.9 / -6.6 | -3.2 / 0.2 / -9.8 |
-| vwlo / vwhi error (mV) | -0.8 / -2.4 | -0.6 / -2.6 | -1.0 / -2.3 |
+| vset 00 / 01 / 10 error (mV) | -1.9 / -0.8 / -3.3 | -1.8 / -0.7 / -4.0 | -2.0 / -0.9 / -3.3 |
+| vwlo / vwhi error (mV) | -0.8 / -2.4 | -0.6 / -2.5 | -1.0 / -2.3 |
 | output change from 0.5 V to 0.9 V load (%) | 0.04 | 0.03 | 0.06 |
-| start-up to 2 % (us) | 1.10 | 1.27 | 0.94 |
-| supply power, output currents included (mW) | 0.69 | 0.66 | 0.77 |
+| start-up to 2 % (us) | 1.10 | 1.26 | 0.94 |
+| supply power, output currents included (mW) | 0.71 | 0.67 | 0.78 |
 
 Three rows of the sign-off hold these figures at every corner: ivco within 10 % of 100 uA (bias_oscillator_tail), icp inside the 19.4 to 75 uA over which the trim codes 8 to 31 still reach 600 uA (bias_pump_unit), and Icp x R1 / vdd within 15 % of its design value of 0.128 (bias_pump_tracking).
