@@ -66,3 +66,9 @@ At tt and 1.0 V peak differential the cell's supply current rose from 1.87 mA (3
 The largest voltage across any two terminals of a device, over the four inputs in the design-loop decks, is 1.947 V at ff (the driver's NMOS, from the output's overshoot above vdd, the same as before the change), 1.864 V at tt, and below 1.78 V at ss, ss_cold and ff_hot. Every device stays within the 1.95 V up to which the kit specifies its 1.8 V devices.
 
 The oscillator's load is unchanged. An AC deck at tt with both inputs at vdd and no signal (`build/loop/cin_orig.sp` and `cin_cand.sp`, schematic) gives 16.65 fF per input at 3 GHz before the change and 16.57 fF after.
+
+The second inverter is DC-coupled to the first, so it relies on the two trip points matching. The outbuf bench
+with 30 fixed-seed mismatch samples at tt (`signoff sim signoff/pilotspread.toml outbuf --corner tt --samples 30`,
+folder `build/outbuf-mc-tt`, schematic) gives a worst duty error of 0.51 to 3.71 % over the samples (sigma 0.76 %)
+and a swing of 103.7 to 104.1 % of vdd, inside both rows in every sample. The outbuf rows bind no samples, and no
+mismatch run was made at the other corners.
