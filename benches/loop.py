@@ -13,7 +13,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
-from measure import _ERROR_LINE, child_cpu_seconds, crossings, edge_offsets, read_table, run_ngspice, wire_loads  # noqa: E402
+from measure import (child_cpu_seconds, crossings, edge_offsets, ngspice_error, read_table,  # noqa: E402
+                     run_ngspice, wire_loads, write_spiceinit)
 import model  # noqa: E402
 import vco  # noqa: E402
 
@@ -468,8 +469,7 @@ class Session:
         self.log_path = os.path.join(workdir, f"{name}.log")
         with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
             handle.write(deck_text)
-        with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+        write_spiceinit(workdir)
         self.tran = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
         self.last = stop
         self.started = False
@@ -509,7 +509,7 @@ class Session:
         output = "".join(lines)
         self.log.write(output)
         self.log.flush()
-        found = _ERROR_LINE.search(output)
+        found = ngspice_error(output)
         if found:
             line = output[output.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0]
             raise RuntimeError(f"ngspice {self.name}: '{line.strip()}'; see {self.log_path}")

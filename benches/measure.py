@@ -162,14 +162,24 @@ _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|
                          re.IGNORECASE | re.MULTILINE)
 
 
+def write_spiceinit(workdir):
+    """ngspice's start-up file for our own runs in workdir: one thread, HSPICE model syntax."""
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+
+
+def ngspice_error(text):
+    """The first match in ngspice's output of a line that reports an error, or None."""
+    return _ERROR_LINE.search(text)
+
+
 def run_ngspice(deck_text, workdir, name, outputs=()):
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, f"{name}.sp")
     log = os.path.join(workdir, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+    write_spiceinit(workdir)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -177,7 +187,7 @@ def run_ngspice(deck_text, workdir, name, outputs=()):
         handle.write(text)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice {deck} exited {result.returncode}; see {log}")
-    found = _ERROR_LINE.search(text)
+    found = ngspice_error(text)
     if found:
         raise RuntimeError(f"ngspice {deck}: '{found.group(0).strip()}'; see {log}")
     for output in outputs:

@@ -137,3 +137,14 @@ def test_cumulative_charge_of_a_ramp_on_an_uneven_grid():
 def test_cumulative_charge_refuses_bad_input(t, current):
     with pytest.raises(ValueError):
         measure.cumulative_charge(t, current)
+
+
+def test_ngspice_error_lines():
+    assert measure.ngspice_error("Circuit: x\nError: no such vector v(a)\n") is not None
+    assert measure.ngspice_error("Warning: timestep too small; time = 1e-9\n").group(0) == "timestep too small"
+    assert measure.ngspice_error("Circuit: x\nNo. of Data Rows : 100\nerrors: none\n") is None
+
+
+def test_spiceinit_sets_one_thread(tmp_path):
+    measure.write_spiceinit(str(tmp_path))
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == ["set num_threads=1", "set ngbehavior=hsa"]
