@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
-from measure import (child_cpu_seconds, crossings, edge_offsets, ngspice_error, read_table,  # noqa: E402
+from measure import (child_cpu_seconds, clock_misses, crossings, edge_offsets, ngspice_error, read_table,  # noqa: E402
                      run_ngspice, wire_loads, write_spiceinit)
 import model  # noqa: E402
 import vco  # noqa: E402
@@ -755,6 +755,14 @@ PLAN_TOLERANCE = 0.1e-9
 # a source time beyond any run
 NEVER = 1e-3
 
+# clk_out is checked over the closed loop, but not before CLOCK_ALLOWANCE into the run. The output
+# buffer's coupling networks (200 fF into 20 kohm, 100 fF into 50 kohm) start from the first pre-run's
+# presets, or from the operating point where a node was left out of them, and five of the slower 5 ns
+# time constants leave under 1 % of that start error. The window must hold the oscillator cycles of 45
+# of the run's 50 reference cycles.
+CLOCK_ALLOWANCE = 25e-9
+CLOCK_LEAST = 45 * INTEGER_MODULUS
+
 
 def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on=True, release=NEVER,
                     shunt=SHUNTS[0], presets=None, session=False):
@@ -814,6 +822,8 @@ def release_source(release, vdd):
 def transistor_outputs(bench, mode, extra=()):
     outputs = ["v(ref)", "v(div)", "v(xpll.outp)", "v(xpll.outn)", "i(vsupply)"]
     outputs += list(filter_columns(bench, "xpll.").values())
+    if mode == "integer":
+        outputs.append("v(clk_out)")
     if mode == "fraction":
         outputs += ["v(clk_mod)", "v(rst_n)"]
     return outputs + [f"v({node})" for node in extra]
@@ -1206,6 +1216,16 @@ def integer(log):
     print(f"count_errors = {errors}")
     print(f"lock_error_ps = {np.max(np.abs(offsets[-10:])) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+    # output clock against the tank, one rising edge per cycle
+    first = max(float(lock["div"][0]), CLOCK_ALLOWANCE)
+    misses, cycles = clock_misses(table, "v(clk_out)", "v(xpll.outp)", "v(xpll.outn)", 0.5 * bench["vdd"],
+                                  first, lock["stop"], CLOCK_LEAST)
+    log(f"clk_out checked from {first * 1e9:.3f} to {lock['stop'] * 1e9:.3f} ns (closed loop from the lined-up "
+        f"divider edge, {CLOCK_ALLOWANCE * 1e9:.0f} ns into the run at the earliest): {cycles} oscillator cycles, "
+        f"{misses} not followed by exactly one rising edge at vdd/2")
+    print(f"clk_out_misses = {misses}")
+    print(f"clk_out_cycles = {cycles}")
 
     write_trace(os.path.join(rundir, "lock"), lock, "v(xpll.tune)")
 

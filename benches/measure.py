@@ -70,7 +70,7 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
-def crossings(t, v, level, edge):
+def crossings(t, v, level, edge, none_ok=False):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2:
@@ -82,7 +82,7 @@ def crossings(t, v, level, edge):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     else:
         raise ValueError(f"crossings: edge must be 'rise' or 'fall', not {edge!r}")
-    if index.size == 0:
+    if index.size == 0 and not none_ok:
         raise ValueError(f"crossings: no {edge} through {level}")
 
     # linear interpolation between the two samples
@@ -132,6 +132,51 @@ def edge_offsets(ref_times, div_times):
     before = div_times[position - 1] - ref_times
     after = div_times[position] - ref_times
     return np.where(np.abs(before) <= np.abs(after), before, after)
+
+
+def follow_misses(osc_times, out_times, start, stop):
+    """Oscillator cycles between start and stop that are not followed by exactly one output edge,
+    and the number of cycles checked. The buffer's delay can be any part of a period, so each
+    cycle's slot is centred on the output edges' mean lag within their cycles, and no slot border
+    falls where the edges sit."""
+    osc_times = np.asarray(osc_times, dtype=float)
+    out_times = np.asarray(out_times, dtype=float)
+    if not stop > start:
+        raise ValueError("follow_misses: the window is empty")
+    if not (np.all(np.isfinite(osc_times)) and np.all(np.isfinite(out_times))):
+        raise ValueError("follow_misses: an edge time is not finite")
+    if np.any(np.diff(osc_times) <= 0) or np.any(np.diff(out_times) < 0):
+        raise ValueError("follow_misses: edge times are out of order")
+    osc = osc_times[(osc_times >= start) & (osc_times <= stop)]
+    if osc.size < 3:
+        raise ValueError(f"follow_misses: {osc.size} oscillator edges in the window, too few for a cycle")
+    periods = np.diff(osc)
+
+    # mean lag of the output edges, as a fraction of their own cycle
+    inside = out_times[(out_times >= osc[0]) & (out_times < osc[-1])]
+    cycle = np.searchsorted(osc, inside, side="right") - 1
+    fraction = (inside - osc[cycle]) / periods[cycle]
+    lag = np.angle(np.mean(np.exp(2j * np.pi * fraction))) / (2 * np.pi) if inside.size else 0.0
+
+    # slots half a period either side of the lag, one per cycle
+    borders = osc[:-1] + (lag + 0.5) % 1.0 * periods
+    counts = np.diff(np.searchsorted(out_times, borders, side="left"))
+    return int(np.count_nonzero(counts != 1)), int(counts.size)
+
+
+def clock_misses(table, clock, positive, negative, level, start, stop, least):
+    """follow_misses of a clock's rising edges through level against a differential oscillator's
+    rising zero crossings, from a run's table. A window with fewer than `least` cycles fails."""
+    for name in ("time", clock, positive, negative):
+        if name not in table:
+            raise ValueError(f"clock_misses: no column {name}")
+    times = table["time"]
+    osc_times = crossings(times, np.asarray(table[positive]) - np.asarray(table[negative]), 0.0, "rise")
+    out_times = crossings(times, table[clock], level, "rise", none_ok=True)
+    misses, cycles = follow_misses(osc_times, out_times, start, stop)
+    if cycles < least:
+        raise ValueError(f"clock_misses: {cycles} oscillator cycles in the window, fewer than {least}")
+    return misses, cycles
 
 
 def spur_dbc(t, v, fref, kvco_hz_per_v, t_start, t_stop):

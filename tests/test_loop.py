@@ -242,6 +242,24 @@ def test_transistor_deck_holds_the_detector_until_release():
     assert "tran 8.0000e-12 2.000000e-08" in released
 
 
+def test_integer_transistor_run_writes_the_output_clock():
+    bench = {"filter_nodes": ["cz"]}
+    outputs = loop.transistor_outputs(bench, "integer")
+    assert {"v(clk_out)", "v(xpll.outp)", "v(xpll.outn)"} <= set(outputs)
+    assert outputs.count("v(clk_out)") == 1
+    assert "v(clk_out)" not in loop.transistor_outputs(bench, "fraction")
+    deck = loop.transistor_deck({"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "filter_nodes": ["cz"]},
+                                6, 14, {"cp": 0.9, "tune": 0.91, "cz": 0.92}, 1.0, 20e-9, "integer", "/tmp")
+    assert "cload clk_out 0 100f" in deck
+    assert "wrdata lock.txt" in deck and " v(clk_out)" in deck.split("wrdata lock.txt")[1].splitlines()[0]
+
+
+def test_output_clock_window_fits_the_closed_loop():
+    # the closed loop starts by 16 + 10 ns and runs 50 reference cycles
+    assert loop.CLOCK_ALLOWANCE < loop.EARLIEST_EDGE + loop.PERIOD
+    assert loop.CLOCK_LEAST <= (50 * loop.PERIOD - loop.CLOCK_ALLOWANCE) * loop.INTEGER_MODULUS * loop.FREF
+
+
 def test_transistor_deck_for_a_session_starts_the_slow_nodes():
     bench = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice", "filter_nodes": ["cz"]}
     state = {"cp": 0.9, "tune": 0.91, "cz": 0.92}

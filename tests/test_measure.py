@@ -37,6 +37,7 @@ def test_crossings_refuse_missing_edges_and_bad_names():
         measure.crossings([0, 1], [0, 1], 0.5, "up")
     with pytest.raises(ValueError):
         measure.crossings([0, 1, 2], [0, 1], 0.5, "rise")
+    assert measure.crossings([0, 1, 2], [0, 0, 0], 0.5, "rise", none_ok=True).size == 0
 
 
 def test_frequency_of_a_known_square_wave():
@@ -137,6 +138,137 @@ def test_cumulative_charge_of_a_ramp_on_an_uneven_grid():
 def test_cumulative_charge_refuses_bad_input(t, current):
     with pytest.raises(ValueError):
         measure.cumulative_charge(t, current)
+
+
+# Output clock against the oscillator
+
+PERIOD = 1 / 3e9
+VDD = 1.8
+
+
+def levels(times, rises, falls, low, high):
+    """A two-level waveform that goes high at each rise and low at each fall."""
+    rises = np.concatenate(([-np.inf], rises))
+    falls = np.concatenate(([-np.inf], falls))
+    rise_time = rises[np.searchsorted(rises, times, side="right") - 1]
+    fall_time = falls[np.searchsorted(falls, times, side="right") - 1]
+    return np.where(rise_time > fall_time, high, low)
+
+
+def clock_table(clock_rises, clock_falls, tank_rises, tank_falls, cycles=120):
+    """A run's table: the tank 0.4 V either side of vdd between its edges, clk_out from 0 to vdd."""
+    times = np.arange(0, cycles * PERIOD, PERIOD / 64)
+    swing = levels(times, tank_rises, tank_falls, -0.4, 0.4)
+    return {"time": times, "v(clk_out)": levels(times, clock_rises, clock_falls, 0.0, VDD),
+            "v(xpll.outp)": VDD + swing, "v(xpll.outn)": VDD - swing}
+
+
+def tank_edges(cycles=120):
+    rises = (np.arange(cycles) + 0.25) * PERIOD
+    return rises, rises + 0.5 * PERIOD
+
+
+def misses(table, least=50):
+    return measure.clock_misses(table, "v(clk_out)", "v(xpll.outp)", "v(xpll.outn)", VDD / 2,
+                                10 * PERIOD, 110 * PERIOD, least)
+
+
+@pytest.mark.parametrize("lag", [0.1, 0.5, 0.97, 1.4])
+def test_a_following_clock_misses_nothing_at_any_delay(lag):
+    osc = np.arange(200) * PERIOD
+    assert measure.follow_misses(osc, osc + lag * PERIOD, 20 * PERIOD, 120 * PERIOD) == (0, 99)
+
+
+def test_half_and_double_rate_clocks():
+    osc = np.arange(200) * PERIOD
+    assert measure.follow_misses(osc, osc[::2] + 0.3 * PERIOD, 20 * PERIOD, 120 * PERIOD) == (50, 99)
+    double = np.sort(np.concatenate([osc + 0.2 * PERIOD, osc + 0.7 * PERIOD]))
+    assert measure.follow_misses(osc, double, 20 * PERIOD, 120 * PERIOD) == (99, 99)
+
+
+def test_a_dead_clock_misses_every_cycle():
+    osc = np.arange(200) * PERIOD
+    assert measure.follow_misses(osc, [], 20 * PERIOD, 120 * PERIOD) == (99, 99)
+
+
+def test_one_extra_and_one_missing_edge():
+    osc = np.arange(200) * PERIOD
+    out = osc + 0.3 * PERIOD
+    extra = np.sort(np.append(out, osc[60] + 0.8 * PERIOD))
+    assert measure.follow_misses(osc, extra, 20 * PERIOD, 120 * PERIOD) == (1, 99)
+    assert measure.follow_misses(osc, np.delete(out, 70), 20 * PERIOD, 120 * PERIOD) == (1, 99)
+    # edges outside the window are not counted
+    assert measure.follow_misses(osc, np.delete(out, [5, 150]), 20 * PERIOD, 120 * PERIOD) == (0, 99)
+
+
+def test_follow_misses_refuses_bad_windows_and_edges():
+    osc = np.arange(200) * PERIOD
+    with pytest.raises(ValueError, match="empty"):
+        measure.follow_misses(osc, osc, 20 * PERIOD, 20 * PERIOD)
+    with pytest.raises(ValueError, match="too few"):
+        measure.follow_misses(osc, osc, 20.5 * PERIOD, 21.5 * PERIOD)
+    with pytest.raises(ValueError, match="order"):
+        measure.follow_misses(osc[::-1], osc, 20 * PERIOD, 120 * PERIOD)
+    with pytest.raises(ValueError, match="finite"):
+        measure.follow_misses(osc, np.append(osc, np.nan), 20 * PERIOD, 120 * PERIOD)
+
+
+def test_clock_following_the_tank_in_a_table():
+    tank_rises, tank_falls = tank_edges()
+    table = clock_table(tank_rises + 0.4 * PERIOD, tank_rises + 0.9 * PERIOD, tank_rises, tank_falls)
+    assert misses(table) == (0, 98)
+
+
+def test_clock_rises_are_counted_not_its_falls():
+    # rises one a period, falls jumping between 0.1 and 0.9 of a period after them every 10 cycles
+    tank_rises, tank_falls = tank_edges()
+    rises = tank_rises + 0.3 * PERIOD
+    duty = np.where(np.arange(rises.size) // 10 % 2, 0.9, 0.1)
+    falls = rises + duty * PERIOD
+    assert misses(clock_table(rises, falls, tank_rises, tank_falls)) == (0, 98)
+
+    # the same clock inverted misses once at each of the 9 changes of duty inside the window
+    assert misses(clock_table(falls, rises, tank_rises, tank_falls)) == (9, 98)
+
+
+def test_tank_rises_are_outp_over_outn():
+    # the tank's differential falls jump every 10 cycles, the clock follows its rises
+    tank_rises = (np.arange(120) + 0.25) * PERIOD
+    duty = np.where(np.arange(tank_rises.size) // 10 % 2, 0.9, 0.1)
+    tank_falls = tank_rises + duty * PERIOD
+    clock_rises = tank_rises + 0.3 * PERIOD
+    table = clock_table(clock_rises, clock_rises + 0.5 * PERIOD, tank_rises, tank_falls)
+    assert misses(table) == (0, 98)
+    swapped = dict(table, **{"v(xpll.outp)": table["v(xpll.outn)"], "v(xpll.outn)": table["v(xpll.outp)"]})
+    # outn over outp takes the falls, which jump at each of the 9 changes of duty inside the window
+    assert misses(swapped) == (9, 98)
+
+
+def test_a_flat_clock_misses_every_cycle():
+    tank_rises, tank_falls = tank_edges()
+    table = clock_table([], [], tank_rises, tank_falls)
+    assert misses(table) == (98, 98)
+    table["v(clk_out)"] = np.full(table["time"].size, VDD)
+    assert misses(table) == (98, 98)
+
+
+@pytest.mark.parametrize("column", ["time", "v(clk_out)", "v(xpll.outp)", "v(xpll.outn)"])
+def test_clock_misses_refuse_a_missing_column(column):
+    tank_rises, tank_falls = tank_edges()
+    table = clock_table(tank_rises + 0.4 * PERIOD, tank_rises + 0.9 * PERIOD, tank_rises, tank_falls)
+    del table[column]
+    with pytest.raises(ValueError, match="no column"):
+        misses(table)
+
+
+def test_clock_misses_refuse_too_few_cycles_and_a_still_tank():
+    tank_rises, tank_falls = tank_edges()
+    table = clock_table(tank_rises + 0.4 * PERIOD, tank_rises + 0.9 * PERIOD, tank_rises, tank_falls)
+    with pytest.raises(ValueError, match="fewer than 100"):
+        misses(table, least=100)
+    table["v(xpll.outn)"] = table["v(xpll.outp)"]
+    with pytest.raises(ValueError):
+        misses(table)
 
 
 def test_ngspice_error_lines():
