@@ -70,7 +70,7 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
-def crossings(t, v, level, edge):
+def crossings(t, v, level, edge, none_ok=False):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2:
@@ -82,7 +82,7 @@ def crossings(t, v, level, edge):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     else:
         raise ValueError(f"crossings: edge must be 'rise' or 'fall', not {edge!r}")
-    if index.size == 0:
+    if index.size == 0 and not none_ok:
         raise ValueError(f"crossings: no {edge} through {level}")
 
     # linear interpolation between the two samples
@@ -134,6 +134,51 @@ def edge_offsets(ref_times, div_times):
     return np.where(np.abs(before) <= np.abs(after), before, after)
 
 
+def follow_misses(osc_times, out_times, start, stop):
+    """Oscillator cycles between start and stop that are not followed by exactly one output edge,
+    and the number of cycles checked. The buffer's delay can be any part of a period, so each
+    cycle's slot is centred on the output edges' mean lag within their cycles, and no slot border
+    falls where the edges sit."""
+    osc_times = np.asarray(osc_times, dtype=float)
+    out_times = np.asarray(out_times, dtype=float)
+    if not stop > start:
+        raise ValueError("follow_misses: the window is empty")
+    if not (np.all(np.isfinite(osc_times)) and np.all(np.isfinite(out_times))):
+        raise ValueError("follow_misses: an edge time is not finite")
+    if np.any(np.diff(osc_times) <= 0) or np.any(np.diff(out_times) < 0):
+        raise ValueError("follow_misses: edge times are out of order")
+    osc = osc_times[(osc_times >= start) & (osc_times <= stop)]
+    if osc.size < 3:
+        raise ValueError(f"follow_misses: {osc.size} oscillator edges in the window, too few for a cycle")
+    periods = np.diff(osc)
+
+    # mean lag of the output edges, as a fraction of their own cycle
+    inside = out_times[(out_times >= osc[0]) & (out_times < osc[-1])]
+    cycle = np.searchsorted(osc, inside, side="right") - 1
+    fraction = (inside - osc[cycle]) / periods[cycle]
+    lag = np.angle(np.mean(np.exp(2j * np.pi * fraction))) / (2 * np.pi) if inside.size else 0.0
+
+    # slots half a period either side of the lag, one per cycle
+    borders = osc[:-1] + (lag + 0.5) % 1.0 * periods
+    counts = np.diff(np.searchsorted(out_times, borders, side="left"))
+    return int(np.count_nonzero(counts != 1)), int(counts.size)
+
+
+def clock_misses(table, clock, positive, negative, level, start, stop, least):
+    """follow_misses of a clock's rising edges through level against a differential oscillator's
+    rising zero crossings, from a run's table. A window with fewer than `least` cycles fails."""
+    for name in ("time", clock, positive, negative):
+        if name not in table:
+            raise ValueError(f"clock_misses: no column {name}")
+    times = table["time"]
+    osc_times = crossings(times, np.asarray(table[positive]) - np.asarray(table[negative]), 0.0, "rise")
+    out_times = crossings(times, table[clock], level, "rise", none_ok=True)
+    misses, cycles = follow_misses(osc_times, out_times, start, stop)
+    if cycles < least:
+        raise ValueError(f"clock_misses: {cycles} oscillator cycles in the window, fewer than {least}")
+    return misses, cycles
+
+
 def spur_dbc(t, v, fref, kvco_hz_per_v, t_start, t_stop):
     """Reference spur from the ripple on the control voltage (narrow-band FM)."""
     t = np.asarray(t, dtype=float)
@@ -162,14 +207,24 @@ _ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|
                          re.IGNORECASE | re.MULTILINE)
 
 
+def write_spiceinit(workdir):
+    """ngspice's start-up file for our own runs in workdir: one thread, HSPICE model syntax."""
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+
+
+def ngspice_error(text):
+    """The first match in ngspice's output of a line that reports an error, or None."""
+    return _ERROR_LINE.search(text)
+
+
 def run_ngspice(deck_text, workdir, name, outputs=()):
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, f"{name}.sp")
     log = os.path.join(workdir, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+    write_spiceinit(workdir)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr
@@ -177,7 +232,7 @@ def run_ngspice(deck_text, workdir, name, outputs=()):
         handle.write(text)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice {deck} exited {result.returncode}; see {log}")
-    found = _ERROR_LINE.search(text)
+    found = ngspice_error(text)
     if found:
         raise RuntimeError(f"ngspice {deck}: '{found.group(0).strip()}'; see {log}")
     for output in outputs:
