@@ -47,9 +47,10 @@ tuning-curves: setup
 	signoff sim benches/tuning.toml tuning --corner tt -j 1 --out build/tuning
 	$(PYTHON) benches/plot_tuning.py build/tuning/spec/tuning/tt/tuning.csv doc/plots/tuning_tt.png
 
-# each block's shortest bench at the corner crossings, one simulation at a time, outside CI;
-# every run is made, and the target fails at the end if any did
-CROSSING_BENCHES := bias filter outbuf vco divider pumpdac
+# the longer benches at the corner crossings, one simulation at a time, outside CI (bias, filter and
+# outbuf run there in CI, signoff/crossings.toml); every run is made, and the target fails at the end
+# if any did
+CROSSING_BENCHES := vco divider pumpdac loop
 CROSSING_CORNERS := ss_cold ff_hot
 
 crossings: setup
