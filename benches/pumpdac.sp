@@ -1,11 +1,16 @@
 * pumpdac bench: residue DAC charge for k = 1, 8 and 15 against k/16 Icp Tvco, windowed by the divider's own dwin
 
 * The divider runs at N = 30 from a 3 GHz stand-in of the oscillator, so dwin comes once per
-* reference cycle, at a phase of its own. cp is held at vdd/2. r steps through k = 0, 1, 8 and
-* 15, three reference cycles each, then back to 0, and div comes 2 ns late one cycle later, which
-* gives Icp. Each charge is taken over two whole cycles away from the steps.
+* reference cycle. A short first run finds the divider's phase, and the detector's reference and
+* div are then moved onto its output as the locked loop puts them, which places dwin where the
+* loop does. cp is held at vdd/2. r steps through k = 0, 1, 8 and 15, three reference cycles each,
+* then back to 0, and div comes 2 ns late one cycle later, which gives Icp. Each charge is taken
+* over two whole cycles away from the steps.
 .param fin=3e9 tref=10n
 .param edge=40p tstart=4.5n
+.csparam tref={tref}
+.csparam first={tstart}
+.csparam supply={vdd}
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -32,6 +37,8 @@ xp2 hi 0 0 vdd vdd p2 sky130_fd_sc_hd__buf_2
 xp3 hi 0 0 vdd vdd p3 sky130_fd_sc_hd__buf_2
 xmdivq mdiv hi 0 0 vdd vdd mdivq sky130_fd_sc_hd__dfxtp_1
 xmdivb mdiv 0 0 vdd vdd mdivb sky130_fd_sc_hd__clkinv_1
+* div's path to the detector in the loop, which the reference is lined up with
+xmdivd mdiv 0 0 vdd vdd mdiv_d sky130_fd_sc_hd__buf_2
 cw_div mdiv 0 15f
 cw_dwin dwin 0 15f
 cw_ivco ivco 0 20f
@@ -100,21 +107,54 @@ cw_r1 r1 0 5f
 cw_r2 r2 0 5f
 cw_r3 r3 0 5f
 
+* The divider's latches have no operating point of their own at ss and -40 C, so its state nodes
+* start held, as in the loop's transistor decks.
+.ic v(xmmd.a1)=0 v(xmmd.b1n)=0 v(xmmd.m1n)={vdd} v(xmmd.a2)=0 v(xmmd.b2n)=0 v(xmmd.m2n)={vdd}
++ v(xmmd.a3)=0 v(xmmd.b3n)=0 v(xmmd.m3n)={vdd} v(xmmd.wd)=0 v(xmmd.wo)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* line the reference up with div as the loop does: a detector edge at the second divider edge
+save v(mdiv_d) v(ref)
+tran 6.667p 23n 0 6.667p
+let half = supply / 2
+meas tran div_edge when v(mdiv_d)=$&half rise=2
+meas tran ref_edge when v(ref)=$&half rise=1
+let lag = div_edge - ref_edge
+let shift = lag - tref * floor(lag / tref)
+let start = first + shift
+let stop = start + 175.5e-9
+set start = $&start
+set stop = $&stop
+echo $start > start.txt
+alterparam tstart = $start
+reset
+
 save v(dwin) v(mdiv) v(ref) i(vcp)
-tran 6.667p 180n 0 6.667p
+tran 6.667p $stop 0 6.667p
+let start = $start
 
 * charge of each step over two cycles, from just before a reference edge; with div late, over its
 * second and third late edges, from half a cycle before them
-meas tran q0 integ i(vcp) from=34.5n to=54.5n
-meas tran q1 integ i(vcp) from=64.5n to=84.5n
-meas tran q8 integ i(vcp) from=94.5n to=114.5n
-meas tran q15 integ i(vcp) from=124.5n to=144.5n
-meas tran qlag integ i(vcp) from=159.5n to=179.5n
+let from0 = start + 30e-9
+let from1 = start + 60e-9
+let from8 = start + 90e-9
+let from15 = start + 120e-9
+let fromlag = start + 155e-9
+let to0 = from0 + 2 * tref
+let to1 = from1 + 2 * tref
+let to8 = from8 + 2 * tref
+let to15 = from15 + 2 * tref
+let tolag = fromlag + 2 * tref
+meas tran q0 integ i(vcp) from=$&from0 to=$&to0
+meas tran q1 integ i(vcp) from=$&from1 to=$&to1
+meas tran q8 integ i(vcp) from=$&from8 to=$&to8
+meas tran q15 integ i(vcp) from=$&from15 to=$&to15
+meas tran qlag integ i(vcp) from=$&fromlag to=$&tolag
 let icp = (qlag - q0) / 2 / 2n
 let tvco = 1 / 3e9
 let unit = icp * tvco / 16
