@@ -19,7 +19,7 @@ The first DAC sank k units from cp during the detector's reset overlap, with r =
 
 ## Bench
 
-`benches/pumpdac.sp` drives an mmd at N = 30 from a 3 GHz stand-in of the oscillator, as the divider bench does, and its dwin times the pump's DAC. The detector gets its reference and div from pulse sources through the same kit cells, with cp held at vdd/2 and pump code 18. r steps through k = 0, 1, 8 and 15, three reference cycles each, and the charge into cp is taken over two whole cycles of each. Three more cycles with div 2 ns late give Icp. The gain is (Q_k - Q_0) / (k/16 x Icp x Tvco) with Tvco = 1/3 GHz. The post script checks that the divider counted 30 in every cycle with one dwin pulse each, and prints the window's width.
+`benches/pumpdac.sp` drives an mmd at N = 30 from a 3 GHz stand-in of the oscillator, as the divider bench does, and its dwin times the pump's DAC. The detector gets its reference and div from pulse sources through the same kit cells, with cp held at vdd/2 and pump code 18. r steps through k = 0, 1, 8 and 15, three reference cycles each, and the charge into cp is taken over two whole cycles of each. Three more cycles with div 2 ns late give Icp. The gain is (Q_k - Q_0) / (k/16 x Icp x Tvco) with Tvco = 1/3 GHz. The post script checks that the divider counted 30 in every cycle with one dwin pulse each, and prints the window's width. A short first run lines the detector's edges up with div, so dwin falls where the locked loop puts it (pump-dac-bench-start.md).
 
 ## Results
 
