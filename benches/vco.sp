@@ -5,8 +5,24 @@
 * default for a run by hand; signoff sets vdd
 .param vdd=1.8
 
-.option method=trap klu
+* KLU lost the divider runs at their first time step at some corners (varactor charge out of range),
+* the default solver starts them at every corner.
+.option method=trap
 .nodeset v(outp)={vdd} v(outn)={vdd}
+
+* Start as the running block does. The divider's dynamic nodes float at DC, and with the first cell
+* half clocked the operating point has no solution to find at ss_cold, so each flop starts in one
+* state that holds with its clock at the DC level: cell 2 clocked low with a = 1, cells 3 and 4 and
+* the window flops clocked high with a = 0 and div high. The varactor gates start at their taps.
+.ic v(xmmd.a1_x)=0 v(xmmd.a1_y)={vdd} v(xmmd.a1)={vdd} v(xmmd.b1_x)=0 v(xmmd.b1_y)={vdd} v(xmmd.b1n)={vdd}
+.ic v(xmmd.m1_x)={vdd} v(xmmd.m1_y)={vdd} v(xmmd.m1n)={vdd}
+.ic v(xmmd.a2_x)=0 v(xmmd.a2_y)={vdd} v(xmmd.a2)=0 v(xmmd.b2_x)={vdd} v(xmmd.b2_y)=0 v(xmmd.b2n)={vdd}
+.ic v(xmmd.m2_x)={vdd} v(xmmd.m2_y)=0 v(xmmd.m2n)={vdd}
+.ic v(xmmd.a3_x)=0 v(xmmd.a3_y)={vdd} v(xmmd.a3)=0 v(xmmd.b3_x)={vdd} v(xmmd.b3_y)=0 v(xmmd.b3n)={vdd}
+.ic v(xmmd.m3_x)={vdd} v(xmmd.m3_y)=0 v(xmmd.m3n)={vdd}
+.ic v(xmmd.wd_x)={vdd} v(xmmd.wd_y)=0 v(xmmd.wd)={vdd} v(xmmd.wo_x)=0 v(xmmd.wo_y)={vdd} v(xmmd.wo)=0
+.ic v(xdut.gp0)={0.45*vdd} v(xdut.gn0)={0.45*vdd} v(xdut.gp1)={0.6*vdd} v(xdut.gn1)={0.6*vdd}
+.ic v(xdut.gp2)={0.75*vdd} v(xdut.gn2)={0.75*vdd} v(xdut.gp3)={0.9*vdd} v(xdut.gn3)={0.9*vdd}
 
 vsup vdd 0 {vdd}
 
@@ -93,8 +109,9 @@ set mmd_farads = $&mmd_farads
 set mmd_siemens = $&mmd_siemens
 rusage time
 
-* band runs: every band at 0.4 V and vdd - 0.4 V, each from its own operating point
-shell sh $ROOT/benches/vco_circuit.sh $ROOT/benches/vco_bands.cir bands.cir
+* band runs: every band at 0.4 V and vdd - 0.4 V, each from its own operating point. The band
+* circuit also saves every terminal of the oscillator's MOS devices for the stress figure.
+shell sh $ROOT/benches/vco_circuit.sh $ROOT/benches/vco_bands.cir bands.cir stress
 source bands.cir
 alter cmmdp = $mmd_farads
 alter cmmdn = $mmd_farads
@@ -115,11 +132,11 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vb3 dc = bit3 * $supply
   alter vtune dc = 0.4
   tran 8p 10n 0 8p
-  wrdata low_$band v(outp) v(outn)
+  wrdata low_$band all
   let top = $supply - 0.4
   alter vtune dc = top
   tran 8p 10n 0 8p
-  wrdata high_$band v(outp) v(outn)
+  wrdata high_$band all
 end
 rusage time
 .endc

@@ -1,6 +1,9 @@
 * vco bench, band runs: the circuit of benches/vco.sp with the mmd as its input load at 3 GHz
 .option method=trap
 .nodeset v(outp)={vdd} v(outn)={vdd}
+* Newton's first steps otherwise throw the varactor gates far enough for the kit model's cosh to overflow
+.nodeset v(xdut.gp0)={0.45*vdd} v(xdut.gn0)={0.45*vdd} v(xdut.gp1)={0.6*vdd} v(xdut.gn1)={0.6*vdd}
+.nodeset v(xdut.gp2)={0.75*vdd} v(xdut.gn2)={0.75*vdd} v(xdut.gp3)={0.9*vdd} v(xdut.gn3)={0.9*vdd}
 
 vsup vdd 0 {vdd}
 

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Figures of benches/vco.sp that meas can't give: coverage and overlap across the band runs, divider slips."""
+"""Figures of benches/vco.sp that meas can't give: coverage and overlap across the band runs, divider slips,
+device stress in the oscillator cell."""
 
 import os
 import re
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -13,10 +16,130 @@ DIVIDER_SETTLE_TIME = 7e-9
 # the deck's divider runs hold four checked periods down to 3.0 GHz
 CHECKED_PERIODS = 4
 
+# the oscillator instance of the band runs and the circuit that holds it
+INSTANCE = "xdut"
+BAND_CIRCUIT = "bands.cir"
+GROUND = {"0", "gnd"}
+PAIRS = (("gate", "drain"), ("gate", "source"), ("drain", "source"))
+
 
 def band_table(folder, band, end):
     data = measure.read_table(os.path.join(folder, f"{end}_{band}"))
-    return vco.oscillation(data["time"], data["v(outp)"], data["v(outn)"])
+    return data, vco.oscillation(data["time"], data["outp"], data["outn"])
+
+
+# device stress
+
+def spice_lines(text):
+    """Logical lines of a netlist in lower case: continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a netlist continues a line that is not there")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """Ports and body lines of one .subckt."""
+    lines = spice_lines(text)
+    for start, line in enumerate(lines):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            for end in range(start + 1, len(lines)):
+                if lines[end].split()[0] == ".ends":
+                    return ports, lines[start + 1:end]
+            raise ValueError(f"subcircuit {name} has no .ends")
+    raise ValueError(f"the netlist defines no subcircuit {name}")
+
+
+def mos_devices(body):
+    """Drain, gate and source of every MOS device in a subcircuit body, by device name."""
+    devices = {}
+    for line in body:
+        words = line.split()
+        if words[0][0] == "x" and len(words) > 5 and re.search(r"__[np]fet", words[5]):
+            devices[words[0]] = dict(zip(("drain", "gate", "source"), words[1:4]))
+        elif words[0][0] == "m" and len(words) > 5:
+            devices[words[0]] = dict(zip(("drain", "gate", "source"), words[1:4]))
+    if not devices:
+        raise ValueError("the oscillator subcircuit holds no MOS device")
+    return devices
+
+
+def instance_nets(text, instance, cell, ports):
+    """Vector name in the band runs of every port of one instance, and the prefix of its inner nodes."""
+    for line in spice_lines(text):
+        words = line.split()
+        if words[0] == instance:
+            nets = [word for word in words[1:] if "=" not in word]
+            if nets[-1] != cell or len(nets) - 1 != len(ports):
+                raise ValueError(f"{instance} is not a {cell} with {len(ports)} ports")
+            return dict(zip(ports, nets[:-1]))
+    raise ValueError(f"the band circuit holds no {instance}")
+
+
+def node_vector(node, ports):
+    """Vector name of a subcircuit node, or None for ground."""
+    node = ports.get(node, f"{INSTANCE}.{node}")
+    return None if node in GROUND else node
+
+
+def stress_nodes(netlist_text, circuit_text):
+    """Every device of the oscillator cell with the vector names of its drain, gate and source."""
+    ports, body = subcircuit(netlist_text, "vco")
+    nets = instance_nets(circuit_text, INSTANCE, "vco", ports)
+    return {name: {terminal: node_vector(node, nets) for terminal, node in terminals.items()}
+            for name, terminals in mos_devices(body).items()}
+
+
+def save_line(devices):
+    vectors = sorted({vector for terminals in devices.values() for vector in terminals.values() if vector})
+    return ".save " + " ".join(f"v({vector})" for vector in vectors)
+
+
+def stress(data, devices):
+    """Largest terminal-pair voltage of any device over one run, as (volts, device, pair)."""
+    worst = (-1.0, None, None)
+    length = len(data["time"])
+    for name, terminals in sorted(devices.items()):
+        levels = {}
+        for terminal, vector in terminals.items():
+            if vector is None:
+                levels[terminal] = np.zeros(length)
+            elif vector in data:
+                levels[terminal] = data[vector]
+            else:
+                raise ValueError(f"the band run saved no {vector} ({name} {terminal})")
+        for first, second in PAIRS:
+            volts = float(np.max(np.abs(levels[first] - levels[second])))
+            if volts > worst[0]:
+                worst = (volts, name, f"{first}-{second}")
+    return worst
+
+
+def worst_stress(entries):
+    """The entry of the largest voltage among (volts, device, pair, run) entries."""
+    if not entries:
+        raise ValueError("no band run gave a stress figure")
+    return max(entries, key=lambda entry: entry[0])
+
+
+def netlist_path(folder):
+    """The cells that the deck ran: signoff's netlist where it names one, else the run folder's own."""
+    return os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.spice")
+
+
+def read_text(path):
+    with open(path) as handle:
+        return handle.read()
 
 
 def divider_figures(folder, modulus, vdd):
@@ -44,16 +167,27 @@ def cpu_seconds(log_text):
 
 
 def main():
+    if sys.argv[1:2] == ["--saves"]:
+        # the band circuit's .save line, written by vco_circuit.sh in the run folder
+        netlist, circuit = sys.argv[2:4]
+        print(save_line(stress_nodes(read_text(netlist), read_text(circuit))))
+        return 0
+
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # band ends at both ends of the control window
-    curves, swings = {}, []
+    devices = stress_nodes(read_text(netlist_path(folder)), read_text(os.path.join(folder, BAND_CIRCUIT)))
+    curves, swings, stresses = {}, [], []
     for band in vco.BANDS:
-        low, low_swing = band_table(folder, band, "low")
-        high, high_swing = band_table(folder, band, "high")
+        ends = []
+        for end in ("low", "high"):
+            data, (freq, swing) = band_table(folder, band, end)
+            ends.append(freq)
+            swings.append(swing)
+            stresses.append((*stress(data, devices), f"band {band}, tune {end}"))
+        low, high = ends
         curves[band] = [low, high]
-        swings += [low_swing, high_swing]
         print(f"f_b{band:02d}_low_ghz = {low / 1e9:.5f}")
         print(f"f_b{band:02d}_high_ghz = {high / 1e9:.5f}")
     low, high, overlap = vco.coverage(curves)
@@ -61,6 +195,9 @@ def main():
     print(f"f_high_ghz = {high / 1e9:.4f}")
     print(f"overlap_mhz = {overlap / 1e6:.2f}")
     print(f"swing_min_v = {min(swings):.3f}")
+    worst = worst_stress(stresses)
+    print(f"stress_v = {worst[0]:.3f}")
+    print(f"# stress_v set by {worst[1]} {worst[2]}, {worst[3]}")
 
     # divider at the top band, tune at vdd
     total, tops = 0, []

@@ -89,3 +89,98 @@ def test_decks_carry_the_top_level_wire_loads():
     assert set(top) == {"cw_outp", "cw_outn"}
     for name in ("vco.sp", "vco_bands.cir"):
         assert loads(os.path.join(BENCHES, name)) == top, name
+
+
+# device stress
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case_text(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def stress_devices():
+    return vco_post.stress_nodes(case_text("vco_stress_cells.spice"), case_text("vco_stress_bands.cir"))
+
+
+def test_stress_nodes_follow_the_netlist():
+    devices = stress_devices()
+    assert set(devices) == {"xm1", "xm2", "xtail", "xsw0", "xbi0p"}
+    assert devices["xm1"] == {"drain": "outp", "gate": "outn", "source": "xdut.tail"}
+    assert devices["xtail"] == {"drain": "xdut.tail", "gate": "ivco", "source": None}
+    assert devices["xsw0"]["gate"] == "b0"
+    line = vco_post.save_line(devices)
+    assert line.startswith(".save ")
+    assert set(line.split()[1:]) == {f"v({node})" for node in ("outp", "outn", "xdut.tail", "ivco", "b0", "xdut.sp0",
+                                                              "xdut.sn0", "xdut.bb0", "vdd")}
+
+
+def stress_table(switch_top=1.05, pair_swing=0.5):
+    """Band run of the test cell: the tank at 1.8 V with pair_swing per side, the off switch's plates at
+    0.8 V with switch_top of swing, its gate at 0 V."""
+    t = np.linspace(0, 2e-9, 2001)
+    wave = np.sin(2 * np.pi * 3e9 * t)
+    return {"time": t, "outp": 1.8 + pair_swing * wave, "outn": 1.8 - pair_swing * wave,
+            "xdut.tail": 1.0 + 0.1 * wave ** 2, "ivco": np.full_like(t, 0.6), "b0": np.zeros_like(t),
+            "xdut.sp0": 0.8 + switch_top * wave, "xdut.sn0": 0.8 - switch_top * wave,
+            "xdut.bb0": np.full_like(t, 1.8), "vdd": np.full_like(t, 1.8)}
+
+
+def test_stress_known_answer():
+    # The off switch's gate sits 0.8 + 1.05 = 1.85 V below its plate's peak, and its plates are
+    # 2.1 V apart at the peak, so drain-source sets it. Half or the signed value would read 1.05 or -2.1.
+    volts, name, pair = vco_post.stress(stress_table(), stress_devices())
+    assert volts == pytest.approx(2.1, abs=2e-3)
+    assert (name, pair) == ("xsw0", "drain-source")
+
+
+def test_stress_picks_the_pair_when_it_is_worse():
+    volts, name, pair = vco_post.stress(stress_table(switch_top=0.3, pair_swing=1.0), stress_devices())
+    assert volts == pytest.approx(2.0, abs=2e-3)
+    assert name in {"xm1", "xm2"} and pair == "gate-drain"
+
+
+def test_stress_source_at_ground():
+    # the tail's source is ground, so its gate-source is the gate itself
+    devices = {"xtail": stress_devices()["xtail"]}
+    volts, name, pair = vco_post.stress(stress_table(), devices)
+    assert volts == pytest.approx(1.1, abs=2e-3)
+    assert pair == "drain-source"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stress_in_either_order(order):
+    entries = [(1.62, "xm1", "gate-drain", "band 0, tune high"), (1.91, "xsw0", "gate-drain", "band 1, tune high")]
+    assert vco_post.worst_stress(entries[::order]) == entries[1]
+
+
+def test_worst_stress_of_nothing_fails():
+    with pytest.raises(ValueError):
+        vco_post.worst_stress([])
+
+
+def test_stress_refuses_a_missing_node():
+    table = stress_table()
+    del table["xdut.sp0"]
+    with pytest.raises(ValueError, match="xdut.sp0"):
+        vco_post.stress(table, stress_devices())
+
+
+def test_stress_nodes_refuse_broken_netlists():
+    bands = case_text("vco_stress_bands.cir")
+    with pytest.raises(ValueError, match="no MOS"):
+        vco_post.stress_nodes(case_text("vco_stress_no_mos.spice"), bands)
+    with pytest.raises(ValueError, match="no subcircuit vco"):
+        vco_post.stress_nodes(case_text("vco_stress_cells.spice").replace(" vco", " osc"), bands)
+    with pytest.raises(ValueError, match="no xdut"):
+        vco_post.stress_nodes(case_text("vco_stress_cells.spice"), "* empty\n.end\n")
+    with pytest.raises(ValueError, match="ports"):
+        vco_post.stress_nodes(case_text("vco_stress_cells.spice"), bands.replace(" ivco ", " "))
+
+
+def test_garbled_band_table_fails(tmp_path):
+    (tmp_path / "low_0").write_text(case_text("table_garbled.txt"))
+    with pytest.raises(ValueError):
+        vco_post.band_table(str(tmp_path), 0, "low")
