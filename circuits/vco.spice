@@ -75,11 +75,17 @@ cgn3 gn3 vss 3f $ est. wire
 ctune tune vss 10f $ est. wire
 
 * band bank, bit k switches 2^k units of 57 fF on each side
-* An off bank's plates follow about 85 % of the tank swing. They are biased from the ladder's low tap,
-* not from vdd, so that the switch gate stays within 1.95 V of the plates and the junctions stay reverse biased.
+* An off bank's plates follow about 85 % of the tank swing. They are biased near 0.44 vdd, not at vdd,
+* so that the switch gate stays within 1.95 V of the plates and the junctions stay reverse biased.
+* The bias has its own divider: tied to the varactor ladder, the first Newton steps of the operating
+* point threw the varactor gates far enough for the kit model's cosh to overflow.
+xpr1 vdd pbias vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm, 20 uA through the divider
+xpr2 pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm
+cpbias pbias vss 3f $ est. wire
+
 xbi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter drives only the plate bias gates
 xbi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb0 vb0 bb0 pb0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off: plates to the 0.45 vdd tap, carries only junction leakage
+xpb0 pbias bb0 pb0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ off: plates to pbias, carries only junction leakage
 xpd0 pb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ on: plates to vss so the switch is fully on
 xcb0p outp sp0 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=1 $ unit 57 fF, about 27 MHz a step at tt
 xcb0n outn sn0 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=1
@@ -93,7 +99,7 @@ cpb0 pb0 vss 2f $ est. wire
 
 xbi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb1 vb0 bb1 pb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb1 pbias bb1 pb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd1 pb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcb1p outp sp1 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=2
 xcb1n outn sn1 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=2
@@ -107,7 +113,7 @@ cpb1 pb1 vss 2f $ est. wire
 
 xbi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb2 vb0 bb2 pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb2 pbias bb2 pb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd2 pb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcb2p outp sp2 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=4
 xcb2n outn sn2 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=4
@@ -121,7 +127,7 @@ cpb2 pb2 vss 2f $ est. wire
 
 xbi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpb3 vb0 bb3 pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpb3 pbias bb3 pb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd3 pb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcb3p outp sp3 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=8
 xcb3n outn sn3 sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 m=8
