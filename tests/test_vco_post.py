@@ -184,3 +184,14 @@ def test_garbled_band_table_fails(tmp_path):
     (tmp_path / "low_0").write_text(case_text("table_garbled.txt"))
     with pytest.raises(ValueError):
         vco_post.band_table(str(tmp_path), 0, "low")
+
+
+def test_saves_line_from_the_command_line(monkeypatch, capsys):
+    cells = os.path.join(CASES, "vco_stress_cells.spice")
+    bands = os.path.join(CASES, "vco_stress_bands.cir")
+    monkeypatch.setattr(sys, "argv", ["vco_post.py", "--saves", cells, bands])
+    assert vco_post.main() == 0
+    assert capsys.readouterr().out.strip() == vco_post.save_line(stress_devices())
+    monkeypatch.setattr(sys, "argv", ["vco_post.py", "--saves", cells])
+    with pytest.raises(ValueError):
+        vco_post.main()
