@@ -29,3 +29,7 @@ Figures of the vco bench through `signoff sim` on the final cell (schematic, one
 | ff_hot | 2.5737 | 3.0673 | 56.35 | 0.418 | 0 (3.008 GHz) | `build/vco-ff_hot` |
 
 The bottom is now 34 MHz inside `vco_low_end` at ss_cold and the top 37 MHz above `vco_high_end` at ff_hot. The smallest overlap is 48.5 MHz, between bands 14 and 15 at ss. The top of band 0 with tune at vdd, which the divider must follow, rose to 3.4327 GHz at ss_cold and 3.4285 GHz at ff, still below the 3.5 GHz of `divider_speed`. At ff_hot the 3.0 GHz target sits in band 0 at mid tune, so the band search has only bands 0 and 1 to choose from there.
+
+## Effect on the loop
+
+The pump bench at tt (`build/pump-tt`, schematic) measured 122.65 MHz/V in band 6 and gave the same figures as before the change: reference spur -77.29 dBc and static phase error +7.4 ps. The integer loop bench at ss (`build/loop-ss`, schematic) picked trim code 15 at 114.17 MHz/V and gave settling 17.6 ps, lock_corners 29.6 ps, model agreement 6.95 % and 14.86 mW, against 17.7 ps, 29.5 ps, 7.26 % and 14.3 mW before. The extra 0.3 mA of tail current and the plate bias divider account for the power.
