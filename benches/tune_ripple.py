@@ -14,7 +14,8 @@ import plot_phase_noise  # noqa: E402
 import vco  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LOOP = plot_phase_noise.LOOP
+# the loop that the last sign-off run's model bench locked at tt, read by main
+LOOP = {}
 STEP = 8e-12
 SETTLE = 8e-9
 WINDOW = 6e-9
@@ -144,7 +145,8 @@ MMD_LOAD = [None]
 def main():
     folder = os.path.join(ROOT, "build", "tune-ripple")
     os.makedirs(folder, exist_ok=True)
-    header, netlist = plot_phase_noise.inputs(folder)
+    header, netlist, loop = plot_phase_noise.inputs(plot_phase_noise.RUN)
+    LOOP.update(loop)
     with open(netlist) as handle:
         netlist_text = handle.read()
     started = measure.child_cpu_seconds()
