@@ -44,7 +44,7 @@ Figures from an earlier run of the five-point bench (`python3 benches/vco.py`, s
 | tune-port capacitance (fF) | 542 to 552 | 423 to 424 | 673 to 684 | about 500 planned |
 | smallest differential swing (V) | 0.55 | 0.43 | 0.69 | |
 
-The tuning curves at tt are in `doc/plots/tuning_tt.png`, drawn from the last run of `make tuning-curves` on that cell (schematic, tt). That run gave Kvco from 102.0 to 140.5 MHz/V, the local gain within 2.1 % of the secant, a tune-port capacitance of 541 to 552 fF, a smallest swing of 0.544 V and the same band ends as the sign-off deck (2.7494 and 3.2037 GHz, overlap 75.08 MHz), in 6.4 CPU minutes.
+The tuning curves at tt are in `doc/plots/tuning_tt.png`, drawn by `make tuning-curves` on the present cell (schematic, tt, folder `build/tuning`). That run gave Kvco from 99.4 to 141.1 MHz/V, the local gain within 2.1 % of the secant, a tune-port capacitance of 537 to 550 fF, a smallest swing of 0.584 V and the same band ends as the sign-off deck (2.7300 and 3.2338 GHz, overlap 70.07 MHz), in 5.2 CPU minutes.
 
 ## The bench
 
