@@ -87,6 +87,13 @@ cw_p1_b p1_b 0 5f
 cw_p2_b p2_b 0 5f
 cw_p3_b p3_b 0 5f
 
+* Each divider's state nodes start held, as in the loop's transistor decks: with the bias cell's
+* cascodes the latches found no operating point of their own at ss and -40 C.
+.ic v(xdut_a.a1)=0 v(xdut_a.b1n)=0 v(xdut_a.m1n)={vdd} v(xdut_a.a2)=0 v(xdut_a.b2n)=0 v(xdut_a.m2n)={vdd}
++ v(xdut_a.a3)=0 v(xdut_a.b3n)=0 v(xdut_a.m3n)={vdd} v(xdut_a.wd)=0 v(xdut_a.wo)=0
+.ic v(xdut_b.a1)=0 v(xdut_b.b1n)=0 v(xdut_b.m1n)={vdd} v(xdut_b.a2)=0 v(xdut_b.b2n)=0 v(xdut_b.m2n)={vdd}
++ v(xdut_b.a3)=0 v(xdut_b.b3n)=0 v(xdut_b.m3n)={vdd} v(xdut_b.wd)=0 v(xdut_b.wo)=0
+
 .control
 set num_threads=1
 set wr_singlescale
