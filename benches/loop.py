@@ -968,9 +968,10 @@ def tuning_slope(shifts, errors, fallback):
 
 
 def open_run(bench, band, code, state, mode, workdir, dac_on, shunt, presets, stop, first_stop, extra=()):
-    """A session on the transistor deck, run to first_stop; the rshunt values are tried in turn
-    while none has been found to converge."""
-    for tried in ([shunt] if shunt else SHUNTS):
+    """A session on the transistor deck, run to first_stop. The rshunt that converged last is tried
+    first and the others after it, because a run that starts its slow nodes preset can need another."""
+    order = [shunt] + [value for value in SHUNTS if value != shunt] if shunt else list(SHUNTS)
+    for tried in order:
         deck = transistor_deck(bench, band, code, state, NEVER, stop, mode, workdir, dac_on, NEVER, tried,
                                presets, session=True)
         session = Session(deck, workdir, "lock", TRANSISTOR_STEP, stop)
@@ -979,7 +980,7 @@ def open_run(bench, band, code, state, mode, workdir, dac_on, shunt, presets, st
             table = session.table(transistor_outputs(bench, mode, extra), "lock.txt")
         except RuntimeError:
             session.__exit__()
-            if shunt or tried == SHUNTS[-1]:
+            if tried == order[-1]:
                 raise
             continue
         return session, table, tried
