@@ -229,7 +229,7 @@ def _clock(name, delay, width):
             f"{1 / FREF:.6e})\nx{name}buf {name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2\n")
 
 
-def pump_deck(header, netlist, vdd, residue, lag, cycles):
+def pump_deck(header, netlist, vdd, residue, lag, cycles, op_options=None):
     """Bias, detector and pump with cp held at vdd/2; div late by lag, the DAC at residue, its
     window dwin DWIN oscillator periods after div."""
     stop = (cycles + 1.5) / FREF
@@ -258,6 +258,7 @@ def pump_deck(header, netlist, vdd, residue, lag, cycles):
              "xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp vdd vss pump\n"
              "xwideload wide vss vss vdd vdd wide_x sky130_fd_sc_hd__buf_1\n"
              f".options method=trap klu xmu=0.49 trtol={PUMP_TRTOL}\n"
+             + (f"{op_options}\n" if op_options else "") +
              ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
              f"tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_MAX_STEP:.3e}\n"
              "wrdata dac.txt i(vcp) v(ref)\n.endc\n.end\n")
@@ -281,9 +282,14 @@ def measure_pump(header, netlist, workdir, vdd):
     overlap = window = None
     for name, (residue, lag, cycles) in PUMP_CASES.items():
         folder = os.path.join(workdir, name)
-        deck = pump_deck(header, netlist, vdd, residue, lag, cycles)
-        deck = deck.replace("wrdata dac.txt i(vcp) v(ref)", f"wrdata dac.txt i(vcp) v(ref) {saves[name]}".rstrip())
-        measure.run_ngspice(deck, folder, "dac", outputs=("dac.txt",))
+        written = f"wrdata dac.txt i(vcp) v(ref) {saves[name]}".rstrip()
+
+        def build(options, residue=residue, lag=lag, cycles=cycles, written=written):
+            deck = pump_deck(header, netlist, vdd, residue, lag, cycles, options)
+            return deck.replace("wrdata dac.txt i(vcp) v(ref)", written)
+
+        # At ss and -40 C the bias cell's operating point can need the oscillator bench's help options.
+        vco.run_deck(build, folder, "dac", ("dac.txt",))
         data = measure.read_table(os.path.join(folder, "dac.txt"))
         if name in ("k0", "k15"):
             charges[name] = charge_per_cycle(data["time"], data["i(vcp)"], data["v(ref)"], vdd)
