@@ -2,11 +2,7 @@ Corner crossings
 ================
 
 The sign-off corners pair slow transistors with a hot die and fast ones with a cold die, at the supply that
-suits each. The specification's ranges allow two more crossings, and each block's shortest bench was run
-once at both, outside CI, through ``benches/crossings.toml``. ``make crossings`` runs the same twelve
-``signoff sim`` commands; the runs below were started one by one with those commands rather than through the
-target. Every figure here is from the schematic with estimated wire loads, one simulation at a time on one
-thread.
+suits each. The specification's ranges allow two more crossings, and every block is run at both:
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -27,51 +23,87 @@ thread.
      - 125
      - high
 
-The shortest bench of each block is the one below. The detector and the pump share the pumpdac bench.
+The bias, filter and output buffer benches take under a minute, so CI runs them at both crossings through
+``signoff/crossings.toml``, with the same rows of the project's own as at the sign-off corners
+(``signoff/blocks.part.toml``). The oscillator, divider, pumpdac and integer loop benches run at the crossings
+with ``make crossings`` (``benches/crossings.toml``), outside CI, one simulation at a time. Every figure here
+is from the schematic with estimated wire loads.
 
-.. list-table:: Results
+Results
+-------
+
+The rows are the locked ones and the project's own, held to the same limits as at the sign-off corners.
+
+.. list-table::
    :header-rows: 1
 
    * - block, bench
      - ss_cold
      - ff_hot
-     - sign-off corners for comparison
+     - how it was run
    * - bias, ``bias``
-     - runs; ivco 106.4 uA, icp 38.9 uA, Icp R1 / vdd 0.131, start-up 1.29 us, vset at 0.67 vdd
-       25.0 mV low
-     - runs; ivco 98.9 uA, icp 25.0 uA, Icp R1 / vdd 0.124, start-up 1.12 us, vset at 0.67 vdd 7.2 mV low
-     - vset at 0.67 vdd 6.6 to 9.8 mV low
+     - met; ivco 106.4 uA, icp 38.9 uA, Icp R1 / vdd 0.1312, vset at 0.67 vdd 4.0 mV low
+     - met; ivco 98.9 uA, icp 25.0 uA, Icp R1 / vdd 0.1244, vset at 0.67 vdd 4.1 mV low
+     - CI (``signoff/crossings.toml``)
    * - filter, ``filter``
-     - **misses** ``filter_hold_settling``: 1.021 us against 0.8 us for the step from 0.33 to 0.67 vdd;
-       vset itself takes 0.92 us, so the time is the bias cell's. High comparator 66 mV below vwhi.
-     - runs; hold settling 0.369 us, zero 346 kHz, poles 8.6 and 86.9 MHz
-     - hold settling 0.30 to 0.39 us; high comparator up to 41 mV below vwhi at ff
+     - met; hold settling 0.529 us against 0.8 us
+     - met; hold settling 0.381 us
+     - CI
    * - outbuf, ``outbuf``
-     - **fails**: no output edge at 3 GHz at any input from 0.4 to 1.2 V peak differential
-     - runs; duty error 2.3 %, swing 102.9 % of vdd
-     - duty error 0.8 to 4.0 %
+     - met; duty error 2.13 %, swing 101.5 % of vdd
+     - met; duty error 0.58 %, swing 102.4 % of vdd
+     - CI
    * - vco, ``vco``
-     - **did not run**: the divider circuit found no operating point. Gmin and source stepping failed, and
-       ngspice's transient operating point had not finished after 8 CPU minutes, so the run was stopped.
-     - runs; f_low 2.5926 GHz, f_high 3.0352 GHz (5 MHz above the 3.03 GHz row), overlap 60.6 MHz,
-       no divider slips, smallest swing 0.386 V, 5.6 CPU minutes
-     - f_high 3.0553 GHz at ss is the closest at the sign-off corners
+     - met; f_low 2.9163 GHz, f_high 3.4039 GHz, overlap 69.2 MHz, no divider slips, stress 1.747 V
+     - met; f_low 2.5737 GHz, f_high 3.0673 GHz, overlap 56.35 MHz, no divider slips, stress 1.733 V
+     - ``make crossings``
    * - mmd, ``divider``
-     - runs; fmax 3.7 GHz (4.2 GHz at N = 16, 3.7 GHz for the 29, 30 pattern), above the 3.5 GHz of
-       ``divider_speed``; 2.31 mW
-     - runs; fmax 5.0 GHz, the top of the search; 2.66 mW
-     - fmax 4.9 to 5.0 GHz
+     - met; both cases count right at 3.5 GHz
+     - met; both cases count right at 3.5 GHz
+     - ``make crossings``
    * - pfd and pump, ``pumpdac``
-     - runs; residue DAC gain 1.504, 1.436 and 1.292 at k = 1, 8 and 15, outside the 0.8 to 1.2 the
-       spreading budget allows, as at ss; code 18 gives 686 uA
-     - runs; gain 1.171, 1.041 and 0.918; code 18 gives 464 uA
-     - gain 1.31 to 1.60 at ss, 1.00 to 1.19 at tt
+     - met; residue DAC gain 0.997, 0.981 and 0.987 at k = 1, 8 and 15, code 18 gives 698.7 uA
+     - met; gain 0.998, 0.991 and 1.008, code 18 gives 467.6 uA
+     - ``make crossings``
+   * - whole loop, ``loop``
+     - LOOP_SS_COLD
+     - met; settling 6.29 ps, lock 15.49 ps, model agreement 9.31 %, power 15.288 mW, clk_out follows every
+       one of the oscillator's cycles
+     - ``make crossings``
+
+The oscillator's ends keep at least 25 MHz inside ``vco_low_end`` and ``vco_high_end`` at both crossings
+(33.7 MHz at ss_cold, 37.3 MHz at ff_hot), as at the sign-off corners.
+
+What failed, and what changed
+-----------------------------
+
+The first run at the crossings, on the circuits before this revision, found four failures at ss_cold, each
+now mended and kept as a row:
+
+* The output buffer gave no edge at 3 GHz. Its first self-biased inverter carried 5.3 uA at its trip point
+  and swung 0.54 V for 0.45 V in. Both converter inverters are now lvt devices (outbuf-cold-corner.md).
+* vset settled 25 mV low at 0.67 vdd and its step onto C1 took 0.92 us, so ``filter_hold_settling`` read
+  1.021 us. The vset buffer now has lvt mirrors with cascodes (bias-vset-cold.md).
+* The oscillator bench's divider circuit found no operating point, and the pumpdac and divider benches later
+  failed the same way. Their decks now start the divider's state nodes held, as the loop's transistor decks
+  do (vco-deck-start.md, pump-dac-bench-start.md, divider-bench-start.md). The oscillator's range was widened
+  at the same time, because its ends sat 5 MHz and 14 MHz inside the rows at the crossings
+  (vco-range-crossings.md).
+* The residue DAC had only been run there in its earlier form, timed by the detector's overlap, with gains of
+  1.29 to 1.50. With the divider's own ``dwin`` and the detector's edges lined up with div, the gains lie
+  within 2 % of ideal at both crossings.
+
+The integer loop bench also failed at ss_cold on the present oscillator, in the second of its free-running
+pre-runs: with the slow nodes preset, the operating point did not converge with the rshunt that the first
+pre-run had used, and the bench gave up. It now tries the other rshunt values, as the first run does.
 
 Runs
 ----
 
-Every run used the circuits as they stand beside this file, through ``signoff sim benches/crossings.toml BENCH
---corner CORNER -j 1``. CPU time of each, from ``/usr/bin/time`` around signoff:
+The runs were made on the circuits of this revision with ``signoff sim benches/crossings.toml BENCH --corner
+CORNER -j 1`` (folders ``build/crossings-final/BENCH-CORNER``), one at a time on each core, and the bias,
+filter and output buffer through ``signoff run signoff/crossings.toml``. CPU time of each, from
+``/usr/bin/time`` around signoff:
 
 .. list-table::
    :header-rows: 1
@@ -79,40 +111,18 @@ Every run used the circuits as they stand beside this file, through ``signoff si
    * - bench
      - ss_cold (s)
      - ff_hot (s)
-   * - bias
-     - 15
-     - 6
-   * - filter
-     - 32
-     - 23
-   * - outbuf
-     - 4
-     - 4
+   * - bias, filter and outbuf together
+     - 44 for both crossings
+     -
    * - vco
-     - 490, stopped
-     - 340
+     - 364
+     - 263
    * - divider
-     - 390
-     - 91
+     - 70
+     - 62 (ngspice time, from its log)
    * - pumpdac
-     - 329
-     - 347
-
-What failed
------------
-
-The output buffer stops at ss_cold. At 1.0 V peak differential its CML stage still swings 0.49 V (0.63 V at
-ss), but the first self-biased inverter after the AC coupling, held at 0.76 V, only swings 0.54 V at 3 GHz
-(1.31 V at ss), and the chain after it loses the rest (outbuf-cold-corner.md).
-
-The bias cell's vset buffer settles 25 mV low at 0.67 vdd at ss_cold and takes 0.92 us for the step from
-0.33 vdd through the hold switch onto C1, which makes the filter miss its hold-settling row. The filter itself
-follows vset within 0.1 us.
-
-The oscillator bench's divider circuit found no operating point at ss_cold. A copy of that deck with only an
-operating point and the junction gmin options of the older bench (``gmin=1e-10 gminsteps=100
-srcsteps=100``) had not finished after 150 s either, nor had one with ``itl1=1000 gminsteps=50``. The
-block may well work there; the bench cannot tell.
-
-These three stand in ``signoff/pending`` as ``crossing_bias``, ``crossing_outbuf`` and ``crossing_vco``, and
-the DAC's gain at ss_cold as ``crossing_pump``, beside ``dac_gain_corners``.
+     - 400
+     - 343
+   * - loop
+     - LOOP_SS_COLD_CPU
+     - 1286

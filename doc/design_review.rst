@@ -226,9 +226,9 @@ Review of the landed loop, logic and model
 ------------------------------------------
 
 The loop, logic and model on main were read again as a designer reads them, with short runs of the oscillator
-at the crossings and of the logic in Icarus. Findings 20 to 28 (the band switches' voltages, the output
-buffer, oscillator and bias at ss, 1.71 V and -40 °C, and the logic and model repairs) are not mended yet, and
-the crossing cases among them are listed in ``signoff/pending``. The CI time came first.
+at the crossings and of the logic in Icarus. The CI time came first, then the band switches' voltages and the
+output buffer, oscillator and bias at ss, 1.71 V and -40 °C (findings 20 to 23). Findings 24 to 28, the logic
+and model repairs, are not mended yet.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +239,52 @@ the crossing cases among them are listed in ``signoff/pending``. The CI time cam
      - Severity
      - Fix
      - Covered by
+   * - 20
+     - With a bank bit low its plates sat at vdd through 20 kohm and followed about 85 % of the tank's swing,
+       so the band switch's gate-to-drain voltage peaked at 2.09 V at tt (band 6, tune 0.938 V), 2.18 V at
+       ss_cold and 2.30 V at ff (band 0, tune 1.49 V), against the 1.95 V up to which the kit specifies its
+       1.8 V devices. Every band but 15 stressed the oxide.
+     - degrades the part
+     - Off plates biased at 0.44 vdd from a divider of their own and pulled to vss when the bit is high, so
+       the junctions stay reverse biased. The bank and fixed capacitor were resized for the new off
+       capacitance (doc/notes/vco-band-switch-stress.md).
+     - ``vco_stress`` (vco bench, every band at both ends of the control range), the project's own row at
+       tt, ss and ff, and the vco bench at both crossings in ``make crossings`` (doc/crossings.rst)
+   * - 21
+     - At ss, 1.71 V and -40 °C the output buffer gave no edge at 3 GHz for any input from 0.4 to 1.2 V peak
+       differential. The first self-biased inverter carried 5.3 uA at its trip point, swung 0.54 V for
+       0.45 V in, and the chain after it lost the rest. The loop benches did not notice, because none looked
+       at clk_out.
+     - blocks the product
+     - Both converter inverters are lvt devices with a 0.35 um PMOS, about ten times the current at the trip
+       point when cold, and the driver PMOS went from 24 to 20 um to keep the duty cycle centred
+       (doc/notes/outbuf-cold-corner.md). The integer loop bench counts clk_out's edges against the
+       oscillator's in its transistor run.
+     - ``outbuf_duty`` and ``outbuf_swing`` at ss_cold and ff_hot in CI (``signoff/crossings.toml``) and at
+       tt, ss and ff; ``clk_out_follows`` (loop bench) at tt, ss and ff, and the loop bench at both crossings
+       in ``make crossings``
+   * - 22
+     - The vco bench's divider circuit found no operating point at ss_cold, so coverage and
+       ``divider_follows_vco`` were never measured at a legal corner, and the vco, divider and pumpdac
+       benches reached theirs only through ngspice's transient fallback. Coverage was thin at the crossings:
+       the high end 5 MHz above ``vco_high_end`` at ff_hot, the low end 14 MHz inside ``vco_low_end`` at
+       ss_cold.
+     - misses a row at a crossing
+     - The vco and pumpdac decks hold the divider's state nodes at their start with ``.ic``, as the loop's
+       transistor decks do (doc/notes/vco-deck-start.md, pump-dac-bench-start.md). Fixed capacitor and bank
+       unit resized and the tail raised from 3.2 to 3.5 mA, so both ends keep at least 25 MHz at tt, ss, ff
+       and both crossings with 48 MHz or more of overlap (doc/notes/vco-range-crossings.md).
+     - vco bench at tt, ss and ff (the locked oscillator rows and ``vco_stress``) and at both crossings in
+       ``make crossings`` (doc/crossings.rst)
+   * - 23
+     - At ss_cold vset settled 25 mV low at 0.67 vdd and its step onto C1 took 0.92 us, so
+       ``filter_hold_settling`` read 1.021 us against 0.8 us. The buffer's PMOS diode loads dropped 1.24 V
+       when cold and left its input pair 13 mV.
+     - misses a row at a crossing
+     - lvt PMOS mirrors, cascodes on every mirror and 12 pF on vset, so the hold settling is 0.53 us and vset
+       4 mV low at ss_cold (doc/notes/bias-vset-cold.md).
+     - ``filter_hold_settling`` and the bias rows at ss_cold and ff_hot in CI (``signoff/crossings.toml``)
+       and at tt, ss and ff
    * - 29
      - ``.ci/run`` took 76 minutes and 389 CPU-minutes on this machine and 119 minutes on a slower one of the
        same kind, within a minute of the 120 after which a run is not taken. The fraction bench started 34

@@ -103,9 +103,11 @@ reference, so the detector sees two edges of one shape. With the divider's own f
 balanced about 20 ps later than the settling run and lock_corners read 53.1 ps at ss
 (doc/notes/loop-lock-corners-ss.md).
 
-At the corner crossings (`make crossings`, doc/crossings.rst) the output buffer gives no edge and the
-oscillator bench finds no operating point at ss and -40 °C, and the bias cell's vset settles too slowly there.
-These are listed in `signoff/pending` and not yet mended.
+The specification's ranges also allow two corners that the sign-off corners leave out: slow transistors
+at -40 °C with low-valued passives (ss_cold) and fast ones at 125 °C with high-valued passives (ff_hot), both at
+1.71 V. CI runs the bias, filter and output buffer rows there (`signoff/crossings.toml`), and `make crossings`
+runs the oscillator, divider, pumpdac and integer loop benches there. doc/crossings.rst has the last results
+and what failed there before it was mended.
 
 ## Use
 
@@ -117,17 +119,18 @@ SKY130 kit under `$PDK_ROOT`):
 | `make lock` | the typical-corner lock: the fractional loop bench at tt, with its block measurements, a settling run with the residue DAC on, and 6 + 64 reference cycles on transistors with the modulator through d_cosim, about 31 minutes |
 | `make test` | unit tests of the measurements, the modulator testbenches, lint and a Yosys read of the whole logic (the logic bench and its reset test run in the sign-off, and alone with `make logic-bench`) |
 | `make phase-noise` | the phase-noise budget at tt with the loop of the last sign-off run, and `doc/plots/phase_noise_tt.png`, about 3 CPU minutes |
-| `make tune-ripple` | the oscillator's frequency, gain and 2f0 conversion at tune with and without a decoupling MIM, about 2 CPU minutes |
+| `make tune-ripple` | the oscillator's frequency, gain and 2f0 conversion at tune with and without a decoupling MIM, with the loop of the last sign-off run, about 2 CPU minutes |
 
 `make lock` writes its progress to `build/signoff/pilotspread/spec/fraction/tt/loop_fraction.log` as it goes
 (band, pre-runs, the settling run and the transistor run), and prints the figures at the end.
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop
 bench at tt, ss and ff, about 23 minutes a corner. `make fraction-settling` runs the fractional settling runs at tt with the residue DAC on and off, and prints the DAC-off charge slope that the sign-off no longer runs. `make divider-sweep` runs the divider at 3.0, 3.5, 4.0 and 5.0 GHz at tt, ss and ff (the sign-off runs 3.5 GHz only), and `make model-dac-off CORNER=ss` runs the model bench with a third, DAC-off spreading run. `make tuning-curves` runs the five-point tuning curves of
-every band at tt and redraws `doc/plots/tuning_tt.png`, and `make crossings` runs each block's shortest bench at
-the corner crossings of `benches/crossings.toml` (doc/crossings.rst has the last results). `.ci/run` is what CI runs: it installs the packages, builds
-the logic and the model from source, runs `make test` and then `signoff run` on every configuration in `signoff/`, and
-prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
+every band at tt and redraws `doc/plots/tuning_tt.png`, and `make crossings` runs the oscillator, divider,
+pumpdac and integer loop benches at the corner crossings of `benches/crossings.toml`, about 35 CPU minutes a
+crossing (doc/crossings.rst has the last results). `.ci/run` is what CI runs: it installs the packages, builds
+the logic and the model from source, runs `make test` and then `signoff run` on every configuration in `signoff/` (`pilotspread.toml` and
+`crossings.toml`, which share the block rows of `blocks.part.toml`), and prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
 and samples over the cores.
 
 The loop is shown in two runs. The settling run has the oscillator and divider behavioural, fitted to the
