@@ -34,6 +34,9 @@ OVERLAP_S = 460e-12
 PUMP_UNIT_A = 33e-6
 ALIAS_HARMONICS = 100
 
+# the varactor groups' bias taps on the oscillator's ladder, as shares of vdd
+VARACTOR_TAPS = (0.45, 0.6, 0.75, 0.9)
+
 # impulse sensitivity: charge kicks into one copy of the oscillator, a kick-free copy beside it
 KICK_NODES = ("outp", "outn", "tail")
 KICKS_PER_NODE = 10
@@ -392,8 +395,9 @@ def filter_block(netlist_text, suffix, tune_volts, loads=True, cell="filter"):
     return lines
 
 
-def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, filter_cell="filter", tap="vdd"):
-    """Bias, filter, oscillator with its tail brought out, coil and the loop's loads on the outputs."""
+def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, filter_cell="filter", tap="vdd", hold_start=True):
+    """Bias, filter, oscillator with its tail brought out, coil and the loop's loads on the outputs.
+    With hold_start, cp, tune and the varactor gates are held at their levels for the operating point."""
     lines = [f"* oscillator copy {suffix}"]
     lines += bias_block(netlist_text, suffix, keep=("ivco", "ibuf"))
     lines += static_levels({f"b{bit}": level for bit, level in enumerate(band_levels(loop["band"]).values())},
@@ -420,6 +424,13 @@ def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, filter_cell="fi
     push = "pwl(0 0 0.3n 0 0.35n 2m 0.6n 2m 0.65n 0)"
     lines += [f"ipushp{suffix} 0 outp{suffix} {push}", f"ipushn{suffix} outn{suffix} 0 {push}",
               f".nodeset v(outp{suffix})={{vdd}} v(outn{suffix})={{vdd}}"]
+    # Newton's first steps otherwise throw the varactor gates far enough for the kit model's cosh to
+    # overflow: cp and tune hang on 10 Mohm and the gates on their taps' 8 kohm. They are held at the
+    # levels they settle to anyway, so the transient starts where it would have.
+    if hold_start:
+        gates = " ".join(f"v(xosc{suffix}.g{side}{group})={{{share}*vdd}}"
+                         for group, share in enumerate(VARACTOR_TAPS) for side in "pn")
+        lines += [f".ic v(cp{suffix})={loop['tune']:.6g} v(tune{suffix})={loop['tune']:.6g}", f".ic {gates}"]
     return lines
 
 

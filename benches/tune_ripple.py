@@ -57,7 +57,8 @@ def deck(header, netlist, netlist_text, variant, copies, lines_after, control, o
     lines += [noise.with_tail_port(netlist_text), variant, f'.include "{noise.COIL}"', ".option method=trap",
               op_options, ""]
     for suffix in copies:
-        lines += noise.oscillator_copy(text, suffix, LOOP, MMD_LOAD[0], cells, filter_cell="filter_variant") + [""]
+        lines += noise.oscillator_copy(text, suffix, LOOP, MMD_LOAD[0], cells, filter_cell="filter_variant",
+                                       hold_start=False) + [""]
     lines += lines_after + [".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc", ".end", ""]
     return "\n".join(line for line in lines if line is not None)
 
