@@ -66,7 +66,8 @@ The rows are the locked ones and the project's own, held to the same limits as a
      - met; gain 0.998, 0.991 and 1.008, code 18 gives 467.6 uA
      - ``make crossings``
    * - whole loop, ``loop``
-     - LOOP_SS_COLD
+     - met; settling 11.7 ps, lock 27.6 ps, model agreement 5.86 %, power 15.699 mW, clk_out follows every
+       one of the oscillator's cycles
      - met; settling 6.29 ps, lock 15.49 ps, model agreement 9.31 %, power 15.288 mW, clk_out follows every
        one of the oscillator's cycles
      - ``make crossings``
@@ -93,9 +94,11 @@ now mended and kept as a row:
   1.29 to 1.50. With the divider's own ``dwin`` and the detector's edges lined up with div, the gains lie
   within 2 % of ideal at both crossings.
 
-The integer loop bench also failed at ss_cold on the present oscillator, in the second of its free-running
-pre-runs: with the slow nodes preset, the operating point did not converge with the rshunt that the first
-pre-run had used, and the bench gave up. It now tries the other rshunt values, as the first run does.
+The integer loop bench also failed twice at ss_cold on the present oscillator. In the second of its
+free-running pre-runs, with the slow nodes preset, the operating point did not converge with the rshunt that
+the first pre-run had used, and the bench gave up; it now tries the other rshunt values, as the first run
+does. Then the model's pump deck at residue 15 found no operating point; the model bench's pump decks now
+retry with the oscillator bench's operating-point options, and this one converged on the first of them.
 
 Runs
 ----
@@ -124,5 +127,5 @@ filter and output buffer through ``signoff run signoff/crossings.toml``. CPU tim
      - 400
      - 343
    * - loop
-     - LOOP_SS_COLD_CPU
+     - 1164
      - 1286
