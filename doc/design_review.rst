@@ -298,7 +298,8 @@ and model repairs, are not mended yet.
        shorter, the oscillator bench's divider runs count four periods, and the divider sweep and the model's
        DAC-off run left the sign-off for make targets.
      - CI time in each closing note. ``.ci/run`` on a fresh clone of d9db89c with an empty HOME: 35.0
-       minutes and 175.6 CPU-minutes, the fraction bench 1800 s of it (README, Results).
+       minutes and 175.6 CPU-minutes, the fraction bench 1800 s of it; of 35b2d41, with the crossings
+       configuration and the mended blocks: 41.3 minutes and 222.0 CPU-minutes (README, Results).
 
 Repairs that came with the revision
 -----------------------------------

@@ -24,7 +24,7 @@ same budget run by hand with 10 fC kicks gave the three ISFs' rms within 0.2 % a
 The noise of each source is taken at the cycle's own bias points. Sixteen points of the kick-free copy's
 last cycle before the first kick give the drain, gate and source voltages of each pair device, and a
 ``.noise`` run of one pair device at each point gives its drain current noise there. The tail current's
-noise, which includes the bias cell's ``ivco`` mirrored 32 times, comes from a ``.noise`` run of the
+noise, which includes the bias cell's ``ivco`` mirrored 35 times, comes from a ``.noise`` run of the
 oscillator cell with its tank held at vdd. The coil's series resistance reaches its node through the coil's
 reactance near the carrier. The varactor gates pick up the thermal noise of their 8 kohm bias resistors and
 of the ladder, which moves the frequency like tune noise does; the groups whose tap lies within 0.3 V of the
@@ -59,11 +59,14 @@ noise through (Kvco/f)/(1+A), with A the open-loop gain.
 Figures at tt
 -------------
 
-``make phase-noise`` runs the budget with the loop that the last sign-off run's integer loop bench locked at tt
-(band 6, tune 0.9376 V for 3.000 GHz, 124.1 MHz/V, pump code 14 at 462 µA, tune port 546 fF), with R1 = 7 kohm,
-C1 = 48 pF, C2 = 1.5 pF and R3 = 4 kohm, and writes ``doc/plots/phase_noise_tt.png``. The loop's equations give
-2.06 MHz and 61.7° for that setting. The last run took 2.0 CPU minutes, and earlier runs of the same decks 2.8
-to 3.0 on the shared machine. The figures below come from that run, estimated from the schematic.
+The model bench runs the budget at tt in every sign-off run, with the loop it has just locked, and prints
+the total as ``jitter_ps``. ``make phase-noise`` reruns the same budget from the last sign-off run's model
+bench at tt (its header, cells and locked loop) and draws ``doc/plots/phase_noise_tt.png``. The figures below
+come from the sign-off run of commit 35b2d41 (``.ci/run`` in a fresh clone): band 6, tune 0.957 V for
+3.000 GHz, 124.7 MHz/V, pump code 14 at 469 µA, tune port 543 fF, the detector's measured overlap of 167 ps,
+and the filter's kit devices at the corner (R1 = 7.0 kohm, C1 = 48.0 pF, C2 = 1.50 pF, R3 = 4.0 kohm). The
+loop's equations give 2.10 MHz and 61.6° for that setting. The budget took 2.0 CPU minutes of ngspice in that
+run. Every figure is an estimate from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -73,35 +76,39 @@ to 3.0 on the shared machine. The figures below come from that run, estimated fr
      - Estimate (ps rms)
    * - oscillator
      - 0.15
-     - 0.276
-   * - pump and bias, flicker included (460 ps overlap)
+     - 0.122
+   * - pump and bias, flicker included (167 ps overlap)
      - 0.25
-     - 0.209
+     - 0.113
    * - filter resistors
      - 0.15
-     - 0.083
+     - 0.082
    * - detector and divider (assumed floor)
      - 0.10
-     - 0.047
+     - 0.048
    * - reference (assumed floor)
      - 0.05
-     - 0.150
+     - 0.151
    * - total, against 1.5
      - 0.35
-     - 0.389
+     - 0.244
 
 .. image:: plots/phase_noise_tt.png
 
-The free-running oscillator comes to -106.6 dBc/Hz at 1 MHz, against the -115 dBc/Hz the plan assumed.
-Its parts at 1 MHz are the tail current at -106.9 dBc/Hz, the pair at -121.7, the varactor bias network at
--122.6 and the coil at -124.4. The tail dominates through its slow noise (flicker, and the bias cell's noise
-mirrored 32 times, 2.1 nA/√Hz at 1 MHz), which the mean of the tail's ISF turns into phase noise. That mean is
-small beside the ISF's rms (-0.019 against 0.26 rad/pC), and the kicks leave a phase drift for a few
-nanoseconds while the amplitude and the varactor gates settle, so it carries the largest error of the budget.
-The budget therefore checks it with a pushing run, two copies of the oscillator with 2 % more tail current in
-one. A slow tail current moves the frequency by 2π times the mean of the tail's ISF, and the run gives
-1.02 MHz/mA, a mean of -0.0064 rad/pC with the same sign. The budget takes the larger of the two, here the
-kicks' figure, so the tail's part is more likely high than low.
+The free-running oscillator comes to -115.1 dBc/Hz at 1 MHz, against the -115 dBc/Hz the plan assumed. Its
+parts at 1 MHz are the tail current at -117.9 dBc/Hz, the pair at -122.3, the varactor bias network at -122.5
+and the coil at -125.2. The tail reaches the phase through its slow noise (flicker, and the bias cell's noise
+mirrored 35 times), which the mean of the tail's ISF turns into phase noise. That mean is small beside the
+ISF's rms (+0.0038 against 0.26 rad/pC), and the kicks leave a phase drift for a few nanoseconds while the
+amplitude and the varactor gates settle, so it carries the largest error of the budget. The budget therefore
+checks it with a pushing run, two copies of the oscillator with 2 % more tail current in one. A slow tail
+current moves the frequency by 2π times the mean of the tail's ISF, and the run gives +0.066 MHz/mA, a mean
+of -0.0004 rad/pC. The two disagree in sign and both are small. The budget takes the larger, the kicks'
+figure, so the tail's part is more likely high than low.
+
+An earlier issue of this page gave 0.389 ps in all. That budget assumed the detector's pump pulses last
+460 ps a cycle, where the detector measures 167 ps, and it ran on the oscillator before its tail, bank and
+fixed capacitor were resized.
 
 The reference floor sits 29.5 dB higher at the output (N = 30) and inside the 2 MHz bandwidth, which is why
 it takes 0.15 ps and not the 0.05 ps of the plan.

@@ -26,8 +26,8 @@ a pull range of about 45 MHz, and the loop would rail without a `cal_fail` (desi
 ## Results
 
 Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
-one sign-off run of `.ci/run` in a fresh clone of commit d9db89c (`signoff run signoff/pilotspread.toml`, 8 cores,
-empty HOME). Its spec group printed OPEN, 30 of 34 items passed: bringup and the three flow rows failed, and
+one sign-off run of `.ci/run` in a fresh clone of commit 35b2d41 (`signoff run signoff/pilotspread.toml`, 8 cores,
+empty HOME). Its spec group printed OPEN, 32 of 36 items passed: bringup and the three flow rows failed, and
 every one of them is on the pending list. Model figures come from the real-number model with its parameters measured on the schematic at
 that corner by the same bench. The loop rows come from two runs: the settling run has a behavioural
 oscillator and divider with every other block on transistors, and the transistor runs have every block on
@@ -35,26 +35,26 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| vco_low_end, lowest frequency (GHz) | ≤ 2.95 | 2.750 | 2.620 | 2.896 | vco |
-| vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.204 | 3.055 | 3.357 | vco |
-| vco_band_overlap (MHz) | ≥ 40 | 75.1 | 52.7 | 89.0 | vco |
+| vco_low_end, lowest frequency (GHz) | ≤ 2.95 | 2.730 | 2.601 | 2.876 | vco |
+| vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.234 | 3.085 | 3.386 | vco |
+| vco_band_overlap (MHz) | ≥ 40 | 70.1 | 48.5 | 83.4 | vco |
 | divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco |
 | divider_speed (GHz) | ≥ 3.5 | 3.5, the run's top (5.0 in `make divider-sweep`) | 3.5 (4.0) | 3.5 (5.0) | divider |
-| reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.2 | -81.1 | pump |
-| static_phase_error_corners (ps) | ±40 | +7.4 | -9.2 | -11.5 | pump |
-| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +1.8, sigma 10.9, +34.4 / -30.8 | | | pump, trim code 14 |
-| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.08 | 1.98 | 1.87 | model |
-| phase_margin (deg) | ≥ 55 | 61.6 | 63.0 | 58.7 | model |
-| jitter_integer (ps rms) | ≤ 1.5 at tt | 0.25, estimate | | | model with noise estimates |
-| spectral_reduction (dB) | ≥ 15 | 16.72 | 16.85 | 16.68 | model |
+| reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.6 | -81.1 | pump |
+| static_phase_error_corners (ps) | ±40 | +7.4 | -7.0 | -11.5 | pump |
+| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean -2.2, sigma 11.1, +31.2 / -35.7 | | | pump, trim code 14 |
+| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.10 | 1.92 | 1.85 | model |
+| phase_margin (deg) | ≥ 55 | 61.7 | 61.8 | 58.7 | model |
+| jitter_integer (ps rms) | ≤ 1.5 at tt | 0.24, estimate | | | model with noise estimates |
+| spectral_reduction (dB) | ≥ 15 | 16.75 | 16.87 | 16.65 | model |
 | spread_tracking (events) | 0 | 0 | 0 | 0 | model |
-| lock_time (us) | ≤ 30 | 20.3 | 20.1 | 20.7 | model |
-| pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 96.1 | model |
-| settling (ps) | ≤ 50 | 8.3 | 17.7 | 8.1 | loop, settling run |
-| lock_corners (ps) | ≤ 50 | 24.1 | 29.5 | 19.8 | loop, transistor run, 200 ps step |
-| model_agreement (%) | ≤ 20 | 7.15 | 7.26 | 4.47 | loop, model against transistors |
-| power (mW) | ≤ 35 at tt | 15.7 | 14.3 | 18.1 | loop, transistor run |
-| lock_typical (ppm) | ≤ 30 at tt | +10.3 (2998.4683 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
+| lock_time (us) | ≤ 30 | 20.3 | 20.3 | 20.7 | model |
+| pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 95.9 | model |
+| settling (ps) | ≤ 50 | 9.7 | 17.6 | 5.0 | loop, settling run |
+| lock_corners (ps) | ≤ 50 | 26.3 | 29.6 | 25.1 | loop, transistor run, 200 ps step |
+| model_agreement (%) | ≤ 20 | 7.52 | 6.98 | 6.79 | loop, model against transistors |
+| power (mW) | ≤ 35 at tt | 16.6 | 15.0 | 19.4 | loop, transistor run |
+| lock_typical (ppm) | ≤ 30 at tt | +9.5 (2998.4661 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
 | logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
@@ -69,34 +69,46 @@ on, from the model, and is not bound.
 The residue DAC sources k/16 Icp Tvco into cp with k = acc[9:6] during the divider's window `dwin`, four
 oscillator periods counted by the divider's own clock (3.91 periods measured at the pump, tt, ss and ff). The
 project's own rows hold its charge within 20 % of ideal with an mmd's own `dwin` timing the pump, and the
-bias, filter and output buffer benches have rows of the project's own too:
+bias, filter, output buffer, oscillator and integer loop benches have rows of the project's own too:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.017, 1.007, 1.020 | 0.966, 0.961, 0.985 | 1.048, 1.039, 1.045 | pumpdac |
+| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.017, 1.007, 1.020 | 0.967, 0.962, 0.987 | 1.051, 1.042, 1.048 | pumpdac |
 | bias_oscillator_tail (uA) | 90 to 110 | 101.3 | 104.5 | 104.0 | bias |
 | bias_pump_unit (uA) | 19.4 to 75 | 32.9 | 26.8 | 40.3 | bias |
 | bias_pump_tracking (Icp R1 / vdd) | 0.1091 to 0.1476 | 0.1280 | 0.1311 | 0.1248 | bias |
-| filter_hold_settling (us) | ≤ 0.8 | 0.353 | 0.388 | 0.297 | filter |
-| outbuf_duty (% from 50) | ≤ 5 | 3.29 | 0.84 | 3.95 | outbuf |
-| outbuf_swing (% of vdd) | ≥ 80 | 104.1 | 101.2 | 104.2 | outbuf |
+| filter_hold_settling (us) | ≤ 0.8 | 0.349 | 0.406 | 0.285 | filter |
+| outbuf_duty (% from 50) | ≤ 5 | 0.93 | 3.62 | 3.06 | outbuf |
+| outbuf_swing (% of vdd) | ≥ 80 | 103.8 | 99.8 | 104.1 | outbuf |
+| vco_stress, largest Vgs, Vgd or Vds in the oscillator (V) | ≤ 1.95 | 1.829 | 1.740 | 1.918 | vco, every band at both ends of tune |
+| clk_out_follows (cycles missed) | 0 | 0 of 1501 | 0 of 1506 | 0 of 1501 | loop, transistor run |
+
+The bias, filter and output buffer rows hold at the corner crossings too (`signoff/crossings.toml` in the same
+`.ci/run`, SIGNOFF PASS): hold settling 0.529 and 0.381 us, duty error 2.13 and 0.58 %, swing 101.5 and 102.4 %
+at ss_cold and ff_hot. The largest device voltage in the oscillator, 1.918 V at ff, is the band-0 switch when
+on, with its gate at the 1.89 V supply and a plate a few tens of mV below ground.
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
-(ideal 0, -1 with no DAC and no loop response), unbound: 0.187 in the settling run at tt with the DAC on (tune
-ripple 8.2 mV rms over a pattern), which now ends as soon as its pattern means have settled, and 0.068 in the
+(ideal 0, -1 with no DAC and no loop response), unbound: 0.179 in the settling run at tt with the DAC on (tune
+ripple 7.8 mV rms over a pattern), which now ends as soon as its pattern means have settled, and 0.068 in the
 transistor run. The DAC-off settling run is no longer part of
 the sign-off (`make fraction-settling`); its last figures, -0.522 and 26.5 mV rms, come from the sign-off run
 before this one and were not rerun.
 
-That `.ci/run` took 35.0 minutes and 175.6 CPU-minutes in all (`Elapsed 34:58.81`, user 174.2 and sys 1.4
-minutes, from `/usr/bin/time -v`). The set-up and `make test` took under half a minute (the packages were already on
-the machine), the spec group 1801 s and the faults 282 s after it; all three planted faults were caught. The fraction bench was the longest job, 1800 s
-of wall time, and set the spec group's time. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop
-19.8, 18.9 and 21.8, fraction 26.5 (tt only), model 3.9, 2.3 and 2.7. The block benches log ngspice's time: vco
-3.7, 3.5 and 4.2, divider 1.5, 1.4 and 1.7, pumpdac 5.9, 5.8 and 6.6, pump 1.7, 1.5 and 2.1 a corner run and
-20.4 for the 30 mismatch samples, filter 0.4 to 0.5, bias and outbuf under 0.1. The logic bench took 413 s
-(5.2 CPU-minutes in Icarus). doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and
-block-bench-run-time.md say where each bench's time went and what was cut.
+That `.ci/run` took 41.3 minutes and 222.0 CPU-minutes in all (`Elapsed 41:19.97`, user 220.3 and sys 1.7
+minutes, from `/usr/bin/time -v`). The set-up and `make test` took under a minute (the packages were already on
+the machine), the crossings configuration 12 s, the spec group 2089 s and the faults 361 s after it; all three
+planted faults were caught. The fraction bench was the longest job, 2088 s of wall time, and set the spec
+group's time. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop 25.8, 24.3 and 28.6, fraction
+33.1 (tt only), model 3.8, 1.8 and 2.4. The block benches log ngspice's time: vco 5.5, 5.1 and 5.1, divider
+2.2, 1.4 and 1.4, pumpdac 5.9, 5.8 and 6.1, pump 1.3, 1.1 and 3.3 a corner run and 31.5 for the 30 mismatch
+samples, filter 0.2 to 0.4, bias and outbuf under 0.1. The logic bench took 279 s (4.6 CPU-minutes in Icarus).
+The same decks ran 25 to 50 % faster in CPU time in a fresh clone of 46d5eec an hour earlier (loop 16.4 to
+19.6 CPU-minutes a corner, fraction 24.8), whose model bench at tt failed in the noise budget and which was
+therefore run again. Both runs' settling runs gave the same offsets, so the difference lies in the machine,
+not in the decks.
+doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and block-bench-run-time.md say where
+each bench's time went and what was cut.
 
 The divider's output reaches the detector and the logic through a kit buf_2, the cell that drives the
 reference, so the detector sees two edges of one shape. With the divider's own faster edge the transistor loop
