@@ -104,7 +104,7 @@ Runs
 ----
 
 The runs were made on the circuits of this revision with ``signoff sim benches/crossings.toml BENCH --corner
-CORNER -j 1`` (folders ``build/crossings-final/BENCH-CORNER``), one at a time on each core, and the bias,
+CORNER -j 1`` (folders under ``build/crossings-final``), one at a time on each core, and the bias,
 filter and output buffer through ``signoff run signoff/crossings.toml``, in the ``.ci/run`` of 35b2d41 and
 before it by hand with equal figures. CPU time of each, from ``/usr/bin/time`` around signoff:
 
