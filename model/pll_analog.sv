@@ -30,7 +30,7 @@ module pll_analog (
   // Parameters from the file
   real vdd;
   real r1, c1, c2, r3;
-  real up_unit, down_unit;
+  real up_bit [5], down_bit [5];
   real overlap;
   real dac_gain;
   real dwin_delay, dwin_periods;
@@ -72,6 +72,12 @@ module pll_analog (
 
   // Parameter file
 
+  function automatic logic comment(input logic [8*24-1:0] word);
+    for (int i = 23; i >= 0; i--)
+      if (word[8*i +: 8] != 8'd0) return word[8*i +: 8] == "#";
+    return 1'b0;
+  endfunction
+
   function automatic void require(input logic found, input string name);
     if (!found) $fatal(1, "pll_analog: parameter file has no %s", name);
   endfunction
@@ -84,6 +90,7 @@ module pll_analog (
     logic got_vdd, got_filter, got_pump, got_overlap, got_dac, got_dwin, got_wide;
     logic got_vset, got_window, got_divider, got_start, got_step;
     real values [11];
+    logic [8*1024-1:0] rest;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "pll_analog: no +params=FILE");
     fd = $fopen(path, "r");
@@ -98,15 +105,29 @@ module pll_analog (
       key = '0;
       status = $fscanf(fd, " %s", key);
       if (status != 1 || key == '0) break;
+      if (comment(key)) begin
+        status = $fgets(rest, fd);
+        continue;
+      end
       case (key)
         "vdd": begin status = $fscanf(fd, " %f", vdd); got_vdd = status == 1; end
         "filter": begin
           status = $fscanf(fd, " %f %f %f %f", r1, c1, c2, r3);
           got_filter = status == 4;
         end
+        // One unit for every code step, or each trim bit's own current
         "pump_units": begin
-          status = $fscanf(fd, " %f %f", up_unit, down_unit);
-          got_pump = status == 2;
+          status = $fscanf(fd, " %f %f", values[0], values[1]);
+          for (int i = 0; i < 5; i++) begin
+            up_bit[i] = values[0] * (1 << i);
+            down_bit[i] = values[1] * (1 << i);
+          end
+          got_pump = status == 2 && !got_pump;
+        end
+        "pump_bits": begin
+          status = $fscanf(fd, " %f %f %f %f %f %f %f %f %f %f", up_bit[0], up_bit[1], up_bit[2], up_bit[3],
+                           up_bit[4], down_bit[0], down_bit[1], down_bit[2], down_bit[3], down_bit[4]);
+          got_pump = status == 10 && !got_pump;
         end
         "overlap": begin status = $fscanf(fd, " %f", overlap); got_overlap = status == 1; end
         "dac_gain": begin status = $fscanf(fd, " %f", dac_gain); got_dac = status == 1; end
@@ -152,7 +173,7 @@ module pll_analog (
 
     require(got_vdd, "vdd");
     require(got_filter, "filter");
-    require(got_pump, "pump_units");
+    require(got_pump, "pump_units or pump_bits, once");
     require(got_overlap, "overlap");
     require(got_dac, "dac_gain");
     require(got_dwin, "dwin");
@@ -167,8 +188,10 @@ module pll_analog (
     // Ranges of the parameters
     assert (vdd > 1.0 && vdd < 2.5) else $fatal(1, "pll_analog: vdd %g out of range", vdd);
     assert (r1 > 0 && c1 > 0 && c2 > 0 && r3 > 0) else $fatal(1, "pll_analog: filter values must be positive");
-    assert (up_unit > 5e-6 && up_unit < 100e-6 && down_unit > 5e-6 && down_unit < 100e-6)
-      else $fatal(1, "pll_analog: pump units %g, %g A out of range", up_unit, down_unit);
+    for (int i = 0; i < 5; i++)
+      assert (up_bit[i] > 5e-6 * (1 << i) && up_bit[i] < 100e-6 * (1 << i) &&
+              down_bit[i] > 5e-6 * (1 << i) && down_bit[i] < 100e-6 * (1 << i))
+        else $fatal(1, "pll_analog: pump bit %0d currents %g, %g A out of range", i, up_bit[i], down_bit[i]);
     assert (overlap >= 0 && overlap < 1e-9) else $fatal(1, "pll_analog: overlap %g s out of range", overlap);
     assert (dac_gain > -3 && dac_gain < 3) else $fatal(1, "pll_analog: DAC gain %g out of range", dac_gain);
     assert (dwin_delay >= 0 && dwin_periods >= 1 && dwin_delay + dwin_periods < 16)
@@ -224,17 +247,32 @@ module pll_analog (
     return x;
   endfunction
 
+  // Branch currents at a trim code, the sum of its bits
+  function automatic real up_current(input logic [4:0] code);
+    real sum;
+    sum = 0.0;
+    for (int i = 0; i < 5; i++) if (code[i]) sum += up_bit[i];
+    return sum;
+  endfunction
+
+  function automatic real down_current(input logic [4:0] code);
+    real sum;
+    sum = 0.0;
+    for (int i = 0; i < 5; i++) if (code[i]) sum += down_bit[i];
+    return sum;
+  endfunction
+
   // Pump and DAC current into cp. The sources leave saturation near the rails, so each
   // branch and the DAC fade over their last 0.3 V.
   function automatic real pump_current(input real volts);
-    real current, unit, dac;
+    real current, icp, dac;
     current = 0.0;
     if (!en_q) return 0.0;
-    if (up) current += trim_q * up_unit * fade((vdd - volts) / 0.3);
-    if (dn) current -= trim_q * down_unit * fade(volts / 0.3);
+    if (up) current += up_current(trim_q) * fade((vdd - volts) / 0.3);
+    if (dn) current -= down_current(trim_q) * fade(volts / 0.3);
     if (dwin && !((^r_q) === 1'bx)) begin
-      unit = 0.5 * (up_unit + down_unit);
-      dac = dac_gain * (r_q / 16.0) * trim_q * unit / dwin_periods;
+      icp = 0.5 * (up_current(trim_q) + down_current(trim_q));
+      dac = dac_gain * (r_q / 16.0) * icp / dwin_periods;
       current += dac * (dac < 0 ? fade(volts / 0.3) : fade((vdd - volts) / 0.3));
     end
     return current;

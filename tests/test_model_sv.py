@@ -65,6 +65,39 @@ def test_swapped_mismatch_swaps_the_offset(step_bench):
     assert np.mean(offsets(trace)[-20:]) == pytest.approx(20e-12, abs=1.5e-12)
 
 
+def bit_currents(text, up, down):
+    line = "pump_bits " + " ".join(f"{value:.6e}" for value in up + down)
+    return "\n".join(line if row.startswith("pump_units ") else row for row in text.splitlines()) + "\n"
+
+
+def test_pump_bits_sum_at_the_code(step_bench):
+    # Code 18 is bits 1 and 4. Bit 4's down current 20 % weak: down 488.4 uA against up 594 uA, so
+    # div leads by 200 ps x 105.6 / 488.4, 43.2 ps. A weak bit 3, which code 18 leaves off, moves nothing.
+    up = [33e-6 * (1 << bit) for bit in range(5)]
+    down = list(up)
+    down[4] *= 0.8
+    text = bit_currents(parameters(start=(1.0, 1.0, 1.0, 5e-9)), up, down)
+    result, trace = run(step_bench, "# a comment line, skipped\n" + text)
+    assert result.returncode == 0 and "0 range failures" in result.stdout
+    assert np.mean(offsets(trace)[-20:]) == pytest.approx(-43.2e-12, abs=1.5e-12)
+    down = list(up)
+    down[3] *= 0.5
+    result, trace = run(step_bench, bit_currents(parameters(start=(1.0, 1.0, 1.0, 5e-9)), up, down))
+    assert abs(np.mean(offsets(trace)[-20:])) < 1.5e-12
+
+
+def test_pump_bits_garbled_or_doubled_are_fatal(step_bench):
+    text = parameters(start=(1.0, 1.0, 1.0, 5e-9))
+    up = [33e-6 * (1 << bit) for bit in range(5)]
+    nine = bit_currents(text, up, up[:4])
+    assert len(next(row for row in nine.splitlines() if row.startswith("pump_bits")).split()) == 10
+    result, _ = run(step_bench, nine, stop_ns=50.0)
+    assert "FATAL" in result.stdout + result.stderr
+    both = text + "pump_bits " + " ".join(f"{value:.6e}" for value in up + up) + "\n"
+    result, _ = run(step_bench, both, stop_ns=50.0)
+    assert "FATAL" in result.stdout + result.stderr
+
+
 def test_step_is_corrected(step_bench):
     result, trace = run(step_bench, parameters(up=33e-6, down=33e-6, start=(1.0, 1.0, 1.0, 5e-9)),
                         reference_ns=5.2, stop_ns=1000.0)

@@ -216,7 +216,7 @@ module logic_tb;
     ideal_difference = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
     check(control[5] || $abs(difference - ideal_difference) < 2.0,
           $sformatf("%s: gain count %.3f against %.2f", what, difference, ideal_difference));
-    bandwidth = trim * 0.5 * (analog.up_unit + analog.down_unit) * analog.r1 * secant_gain(band) /
+    bandwidth = 0.5 * (analog.up_current(trim) + analog.down_current(trim)) * analog.r1 * secant_gain(band) /
                 (2.0 * 3.141592653589793 * 30);
 
     // Locked ratio

@@ -12,7 +12,7 @@ writes from the blocks it has just measured at that corner.
 | oscillator | A phase accumulator. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V), straight between points and beyond the ends, with the band's tune-port capacitance. It starts `start_delay` after `en` rises. |
 | divider | N = 16 + p, taken at each rising edge of `clk_div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `clk_div` is high for 8 oscillator cycles (a square wave at N = 16). Edges are placed where the accumulated phase crosses the count, so no oscillator-rate events are made. |
 | detector | Tri-state. Up rises on `clk_ref`, down on `clk_div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than 1 ns. |
-| pump | Measured up and down currents for one trim unit, times the trim code. Each branch fades over its last 0.3 V to the rail. |
+| pump | Measured up and down currents of each trim bit, summed over the bits of the code. Each branch fades over its last 0.3 V to the rail. |
 | residue DAC | During `dwin`, which opens a whole number of oscillator periods after `clk_div` rises, it carries (gain) k/16 Icp Tvco with k = r. The gain is signed and measured (the DAC sources, so it is positive; a negative gain would sink). |
 | filter | C2 at cp, R1 in series with C1, R3 into the tune port. Solved exactly between events. `hold` ties cp and C1 to the selected vset. |
 | comparators | `tune_low` below 0.25 vdd, `tune_high` above 0.75 vdd. |
@@ -25,13 +25,14 @@ parameter file is fatal.
 
 ## Parameter file
 
-One key a line, values in SI units.
+One key a line, values in SI units. A line that starts with `#` is a comment.
 
 | key | values |
 |---|---|
 | `vdd` | supply (V) |
 | `filter` | R1, C1, C2, R3 |
-| `pump_units` | up and down current of one trim unit (A) |
+| `pump_units` | up and down current of one trim unit (A), every bit its binary weight of it |
+| `pump_bits` | instead of `pump_units`: the up current of each trim bit alone, bit 0 first, then the down currents (A) |
 | `overlap` | detector reset overlap (s) |
 | `dac_gain` | residue DAC charge over k/16 Icp Tvco, signed |
 | `dwin` | oscillator periods from `clk_div` rising to the window, and its width in periods |
