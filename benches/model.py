@@ -82,7 +82,10 @@ SETTLED_PS = 5
 
 FILTER_PARTS = {"r1": "xr1", "c1": "xc1", "r2": None, "c2": "xc2", "r3": "xr3"}
 
-SOURCES = ["model/model_tb.sv", "model/pll_model.sv", "model/pll_analog.sv"]
+# The analog cells' model, one file a cell under the top pll_analog
+MODEL_SOURCES = ["model/pll_analog.sv", "model/pll_bias.sv", "model/pll_pfd.sv", "model/pll_pump.sv",
+                 "model/pll_filter.sv", "model/pll_vco.sv", "model/pll_mmd.sv"]
+SOURCES = ["model/model_tb.sv", "model/pll_model.sv"] + MODEL_SOURCES
 
 
 class ModelError(RuntimeError):
@@ -777,7 +780,7 @@ def step_offsets(parameters, band, code, offset, step, cycles, workdir, log, fir
     its first divider edge at first_edge and the reference step later than the settled offset."""
     os.makedirs(workdir, exist_ok=True)
     binary = os.path.join(workdir, "step.vvp")
-    sources = [os.path.join(ROOT, "model", "step_tb.sv"), os.path.join(ROOT, "model", "pll_analog.sv")]
+    sources = [os.path.join(ROOT, name) for name in ["model/step_tb.sv"] + MODEL_SOURCES]
     result = subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", binary] + sources,
                             capture_output=True, text=True)
     if result.returncode != 0:

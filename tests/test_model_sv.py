@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -26,9 +27,8 @@ def parameters(up=33e-6, down=30e-6, overlap=200e-12, start=None):
 def step_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("step")
     binary = folder / "step.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", str(binary),
-                    os.path.join(ROOT, "model", "step_tb.sv"), os.path.join(ROOT, "model", "pll_analog.sv")],
-                   check=True)
+    sources = [os.path.join(ROOT, name) for name in ["model/step_tb.sv"] + model.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", str(binary)] + sources, check=True)
     return folder, binary
 
 
@@ -113,6 +113,44 @@ def test_garbled_or_missing_parameters_are_fatal(step_bench):
     missing = "\n".join(line for line in text.splitlines() if not line.startswith("band 3 ")) + "\n"
     result, _ = run(step_bench, missing, stop_ns=50.0)
     assert "FATAL" in result.stdout + result.stderr
+
+
+def test_doubled_keys_are_fatal(step_bench):
+    text = parameters(start=(1.0, 1.0, 1.0, 5e-9))
+    for line in ("overlap 2.0e-10", "band 3 " + next(row for row in text.splitlines() if row.startswith("band 3 "))[7:],
+                 "start 1.0 1.0 1.0 5e-9"):
+        result, _ = run(step_bench, text + line + "\n", stop_ns=50.0)
+        assert "FATAL" in result.stdout + result.stderr, line
+
+
+def test_block_range_fails_at_its_block(step_bench):
+    # The window's share above the supply, and an overlap of 1 ns
+    text = parameters(start=(1.0, 1.0, 1.0, 5e-9))
+    result, _ = run(step_bench, text.replace("window 0.250 0.750", "window 0.250 1.100"), stop_ns=50.0)
+    assert "pll_bias: window" in result.stdout + result.stderr
+    result, _ = run(step_bench, text.replace("overlap 2.000000e-10", "overlap 1.000000e-09"), stop_ns=50.0)
+    assert "pll_pfd: overlap" in result.stdout + result.stderr
+
+
+def range_failures(result):
+    found = re.findall(r"pll_analog: (\d+) range failures", result.stdout)
+    assert len(found) == 1
+    return int(found[0])
+
+
+def test_range_failures_of_the_blocks_are_summed(step_bench):
+    # tune starts above the supply: the filter counts it at every update until tune is back
+    result, _ = run(step_bench, parameters(start=(1.0, 1.0, 1.9, 5e-9)), stop_ns=200.0)
+    assert "pll_filter: tune" in result.stdout + result.stderr
+    filter_count = range_failures(result)
+    assert filter_count > 0
+    # an oscillator near 3 GHz against a divider limit of 2.5 GHz: the divider counts it as well
+    text = parameters(start=(1.0, 1.0, 1.9, 5e-9)).replace("divider_max 3.5000e+09", "divider_max 2.5000e+09")
+    result, _ = run(step_bench, text, stop_ns=200.0)
+    assert "pll_mmd: oscillator" in result.stdout + result.stderr
+    assert range_failures(result) > filter_count
+    result, _ = run(step_bench, parameters(start=(1.0, 1.0, 1.0, 5e-9)), stop_ns=200.0)
+    assert range_failures(result) == 0
 
 
 def test_step_response_from_its_own_settled_offset(tmp_path):

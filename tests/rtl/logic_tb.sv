@@ -130,12 +130,12 @@ module logic_tb;
 
   // Model figures
   function automatic real band_hz(input int band_index, input int point);
-    return analog.band_freqs[band_index][point];
+    return analog.vco.band_freqs[band_index][point];
   endfunction
 
   function automatic real secant_gain(input int band_index);
     return (band_hz(band_index, 3) - band_hz(band_index, 1)) /
-           (analog.tune_volts[band_index][3] - analog.tune_volts[band_index][1]);
+           (analog.vco.tune_volts[band_index][3] - analog.vco.tune_volts[band_index][1]);
   endfunction
 
   // The pump bench's rule, on the gain as the logic counted it at a nominal 1.8 V
@@ -169,9 +169,9 @@ module logic_tb;
   task automatic measure_ratio(input int cycles, output real ratio);
     real first;
     @(posedge clk_ref);
-    first = analog.total_cycles;
+    first = analog.vco.cycles;
     repeat (cycles) @(posedge clk_ref);
-    ratio = (analog.total_cycles - first) / cycles;
+    ratio = (analog.vco.cycles - first) / cycles;
   endtask
 
   // One calibration from the write of CTRL: lock in time, the band nearest the target,
@@ -216,7 +216,7 @@ module logic_tb;
     ideal_difference = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
     check(control[5] || $abs(difference - ideal_difference) < 2.0,
           $sformatf("%s: gain count %.3f against %.2f", what, difference, ideal_difference));
-    bandwidth = 0.5 * (analog.up_current(trim) + analog.down_current(trim)) * analog.r1 * secant_gain(band) /
+    bandwidth = 0.5 * (analog.pump.up_current(trim) + analog.pump.down_current(trim)) * analog.filter.r1 * secant_gain(band) /
                 (2.0 * 3.141592653589793 * 30);
 
     // Locked ratio
@@ -468,12 +468,12 @@ module logic_tb;
 
   task automatic save_curves();
     for (int b = 0; b < 16; b++)
-      for (int k = 0; k < 5; k++) saved[b][k] = analog.band_freqs[b][k];
+      for (int k = 0; k < 5; k++) saved[b][k] = analog.vco.band_freqs[b][k];
   endtask
 
   task automatic restore_curves();
     for (int b = 0; b < 16; b++)
-      for (int k = 0; k < 5; k++) analog.band_freqs[b][k] = saved[b][k];
+      for (int k = 0; k < 5; k++) analog.vco.band_freqs[b][k] = saved[b][k];
   endtask
 
   task automatic drift_cases();
@@ -491,7 +491,7 @@ module logic_tb;
     lock_rises = 0;
     for (int step = 0; step < 80; step++) begin
       for (int b = 0; b < 16; b++)
-        for (int k = 0; k < 5; k++) analog.band_freqs[b][k] += 1e6;
+        for (int k = 0; k < 5; k++) analog.vco.band_freqs[b][k] += 1e6;
       repeat (10) @(posedge clk_ref);
     end
     repeat (3000) begin
@@ -500,14 +500,14 @@ module logic_tb;
     end
     check(lock_rises > 0 && lock && band > first_band && !tune_low && !tune_high,
           $sformatf("re-banded from %0d to %0d and locked (%b) inside the window, tune %.3f V", first_band, band,
-                    lock, analog.vtune));
-    $display("shifted curve: band %0d to %0d, tune %.3f V", first_band, band, analog.vtune);
+                    lock, analog.filter.tune));
+    $display("shifted curve: band %0d to %0d, tune %.3f V", first_band, band, analog.filter.tune);
     restore_curves();
     end_case();
 
     begin_case("railed_loop");
     // Band 7 held 1667 ppm below 3.000 GHz at any tune
-    for (int k = 0; k < 5; k++) analog.band_freqs[7][k] = 3.0e9 * (1.0 - 1667e-6) + k * 50e3;
+    for (int k = 0; k < 5; k++) analog.vco.band_freqs[7][k] = 3.0e9 * (1.0 - 1667e-6) + k * 50e3;
     write_register(BAND, 16'd7);
     write_register(TRIM, 16'd14);
     write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
@@ -523,7 +523,7 @@ module logic_tb;
     calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 1008, "spread before the slip", lock_us);
     read_register(STATUS, value);
     // The locked band can't go below 2998.0 MHz, 11.7 MHz above the bottom of the spread
-    for (int k = 0; k < 5; k++) analog.band_freqs[band][k] = 2998.0e6 + k * 100e3;
+    for (int k = 0; k < 5; k++) analog.vco.band_freqs[band][k] = 2998.0e6 + k * 100e3;
     lock_drops = 0;
     repeat (4000) begin
       if (lock_drops > 0) break;
@@ -570,7 +570,7 @@ module logic_tb;
     for (int phase = 0; phase < 8; phase++) begin
       begin_case($sformatf("gain60_phase%0d", phase));
       rst_n = 1'b0;
-      analog.start_delay = 100e-9 + phase * 0.67e-9;
+      analog.vco.start_delay = 100e-9 + phase * 0.67e-9;
       release_reset();
       calibrate(ENABLE, 1008, $sformatf("60 MHz/V, start %.2f ns later", phase * 0.67), lock_us);
       read_register(GAIN, value);
@@ -597,7 +597,7 @@ module logic_tb;
   always @(posedge clk_ref_logic)
     if (dut.lock_detect.lock && dut.lock_detect.enable && (dut.lock_detect.fourth_wide || dut.lock_detect.slipped))
       $display("loss of lock at %0t ns: fourth wide cycle %b, count changed %b, tune %.3f V, div rose %0d ps and fell %0d ps before the reference edge",
-               $time / 1000, dut.lock_detect.fourth_wide, dut.lock_detect.slipped, analog.vtune, $time - div_rise,
+               $time / 1000, dut.lock_detect.fourth_wide, dut.lock_detect.slipped, analog.filter.tune, $time - div_rise,
                $time - div_fall);
 
   // Lock detector trace between +trace_from_ns and +trace_to_ns

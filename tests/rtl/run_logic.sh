@@ -14,6 +14,8 @@ IVERILOG=${IVERILOG:-iverilog}
 VVP=${VVP:-vvp}
 RTL="rtl/sync_bits.sv rtl/div_counter.sv rtl/gray_sample.sv rtl/count_window.sv rtl/band_search.sv
      rtl/pump_trim.sv rtl/lock_detect.sv rtl/registers.sv rtl/sequencer.sv rtl/modulator.sv rtl/pilotspread_logic.sv"
+MODEL="model/pll_analog.sv model/pll_bias.sv model/pll_pfd.sv model/pll_pump.sv model/pll_filter.sv model/pll_vco.sv
+       model/pll_mmd.sv"
 MISSES=tests/rtl/logic_misses.txt
 mkdir -p "$BUILD"
 started=$(date +%s)
@@ -21,7 +23,7 @@ started=$(date +%s)
 # Build
 "$IVERILOG" -g2012 -s logic_reset_tb -o "$BUILD/logic_reset_tb.vvp" tests/rtl/logic_reset_tb.sv $RTL \
   || { echo "logic bench: the reset test does not build"; exit 1; }
-"$IVERILOG" -g2012 -s logic_tb -o "$BUILD/logic_tb.vvp" tests/rtl/logic_tb.sv model/pll_analog.sv $RTL \
+"$IVERILOG" -g2012 -s logic_tb -o "$BUILD/logic_tb.vvp" tests/rtl/logic_tb.sv $MODEL $RTL \
   || { echo "logic bench: the bench does not build"; exit 1; }
 
 # A run that stops before its summary line is a crash, never a pass. The model prints

@@ -7,43 +7,74 @@ writes from the blocks it has just measured at that corner.
 
 ## Cells
 
-| cell | model |
-|---|---|
-| oscillator | A phase accumulator. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V), straight between points and beyond the ends, with the band's tune-port capacitance. It starts `start_delay` after `en` rises. |
-| divider | N = 16 + p, taken at each rising edge of `clk_div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `clk_div` is high for 8 oscillator cycles (a square wave at N = 16). Edges are placed where the accumulated phase crosses the count, so no oscillator-rate events are made. |
-| detector | Tri-state. Up rises on `clk_ref`, down on `clk_div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than 1 ns. |
-| pump | Measured up and down currents of each trim bit, summed over the bits of the code. Each branch fades over its last 0.3 V to the rail. |
-| residue DAC | During `dwin`, which opens a whole number of oscillator periods after `clk_div` rises, it carries (gain) k/16 Icp Tvco with k = r. The gain is signed and measured (the DAC sources, so it is positive; a negative gain would sink). |
-| filter | C2 at cp, R1 in series with C1, R3 into the tune port. Solved exactly between events. `hold` ties cp and C1 to the selected vset. |
-| comparators | `tune_low` below 0.25 vdd, `tune_high` above 0.75 vdd. |
+`pll_analog` holds one module a cell, named and wired as in the `pll` cell (instances `bias`, `pfd`,
+`pump`, `filter`, `vco` and `mmd`). It reads the parameter file once into each block's own parameters and
+then runs each block's range checks. The ports follow the cells' ports. A node that is analog in the cell
+is `real` (volts), vss is the zero of every real node and is left out, and a bus stands for a cell's
+numbered pins (`t` for t4 to t0).
 
-The model counts a range failure, and prints it as an error, when tune or cp leaves the supply, when the
-oscillator runs above the divider's 3.5 GHz, when the divider takes an unknown p, when a control is
-unknown after start, when the detector is enabled with a trim code below 8, and for vsel = 11. It prints
-`pll_analog: N range failures` at the end, and the benches fail on any N other than 0. A missing or garbled
-parameter file is fatal.
+The filter's state and the oscillator's phase are one exact solution, which `pll_analog.advance()` brings
+up to the present time in steps of at most `max_step`. Each block calls it before one of its own events
+changes what the solution depends on, and then triggers `pll_analog.replan`, on which the divider plans
+its next edge again. The ports carry the nodes as they were at the last event, and a real port follows its
+driver a delta cycle late, so between events a block asks the block that drives it through a function:
+
+| function | called by | gives |
+|---|---|---|
+| `pump.current(volts)` | filter | current into cp at a cp voltage, with the pump's inputs as at the last event |
+| `filter.look_ahead(h, ...)` | oscillator, `pll_analog` | cp and tune h seconds ahead and the integral of tune, without moving the state |
+| `vco.cycles_after(h, ...)` | divider, `pll_analog` | oscillator cycles over the next h seconds, and tune then |
+| `vco.load()` | filter | the tune port's capacitance at the present band (C3) |
+| `vco.frequency_now()` | divider | oscillator frequency at the present tune |
+
+| cell | module | ports | model |
+|---|---|---|---|
+| bias | `pll_bias` | in: `en`, `vsel`, `vdd`; out: `vset`, `vwlo`, `vwhi` (real), `ivco`, `idiv`, `ibuf`, `icp` | vset is the `vset` share of vdd picked by vsel (00, 01, 10; 11 gives the first). vwlo and vwhi are the `window` shares of vdd. The currents are part of the measured figures of the blocks they feed, so each output only says whether it flows (while `en` is high). |
+| pfd | `pll_pfd` | in: `clk_ref` (the cell's `ref`, a keyword in SystemVerilog), `div`, `en`; out: `up`, `upb`, `dn`, `dnb`, `wide` | Tri-state. Up rises on `clk_ref`, down on `div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than `wide_window`. `en` is `en_detect`. |
+| pump | `pll_pump` | in: `up`, `upb`, `dn`, `dnb`, `en`, `t`, `r`, `dwin`, `iref`, `cp` and `vdd` (real) | Measured up and down currents of each trim bit, summed over the bits of the code. Each branch fades over its last 0.3 V to the rail. During `dwin` the residue DAC carries (gain) k/16 Icp Tvco with k = r, spread evenly over the window. The gain is signed and measured (the DAC sources, so it is positive). The current is read through `current()`, and `cp` is the node's voltage. |
+| filter | `pll_filter` | in: `hold`, `vset`, `vwlo`, `vwhi`, `vdd` (real but for `hold`); out: `cp`, `tune` (real), `low`, `high` | C2 at cp, R1 in series with C1, R3 into the oscillator's tune port (C3). Solved exactly between events in its modes. `hold` ties cp and C1 to vset. The comparators set `low` below vwlo and `high` above vwhi (0.25 and 0.75 vdd) at every update. |
+| vco | `pll_vco` | in: `tune` (real), `b`, `en`, `ibias`, `vdd`; out: `cycles` (real) | A phase accumulator. `cycles` stands for outp and outn: it is the count of cycles since time zero, because no oscillator-rate events are made. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V), straight between points and beyond the ends, with the band's tune-port capacitance. It starts `start_delay` after `en` rises. |
+| mmd | `pll_mmd` | in: `cycles` (real, for inp and inn), `p`, `ibias`, `no_residue`, `vdd`; out: `div`, `dwin` | N = 16 + p, taken at each rising edge of `div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `div` is high for 8 oscillator cycles (a square wave at N = 16). Each edge is placed where the accumulated phase crosses the count, by Newton on the exact phase. `dwin` opens `dwin` periods after `div` rises. `no_residue` is the model's own input (r = 0): that window carries no charge, so it is skipped to save events. |
+
+Each block checks its own ranges. A parameter out of range is fatal at the start. A state or control out
+of range is printed as an error and counted.
+
+| module | fatal at the start | counted |
+|---|---|---|
+| `pll_analog` | vdd outside 1.0 to 2.5 V, `max_step` outside 1 ps to 5 ns; a missing, garbled or doubled key | a control unknown after start; a trim code below 8 when `en_detect` rises |
+| `pll_bias` | window shares not 0 < low < high < 1 | vsel = 11 |
+| `pll_pfd` | overlap outside 0 to 1 ns | |
+| `pll_pump` | a bit's current outside 5 to 100 µA times its weight; DAC gain outside ±3 | |
+| `pll_filter` | R1, C1, C2 or R3 not positive; modes not real | tune or cp more than 50 mV outside the supply |
+| `pll_vco` | a band's tune port outside 0 to 5 pF, a curve that does not rise, or frequencies outside 1 to 5 GHz | |
+| `pll_mmd` | `dwin` not within 16 periods | an unknown p at a wrap; the oscillator above `divider_max` (3.5 GHz) |
+
+`pll_analog` prints `pll_analog: N range failures` at the end, N summed over the blocks, and the benches
+fail on any N other than 0. The files are listed once for each language: `MODEL_SOURCES` in
+benches/model.py (the model bench, the loop bench's step run and tests/test_model_sv.py) and `MODEL` in
+tests/rtl/run_logic.sh.
 
 ## Parameter file
 
-One key a line, values in SI units. A line that starts with `#` is a comment.
+One key a line, values in SI units, each key once. A line that starts with `#` is a comment.
 
-| key | values |
-|---|---|
-| `vdd` | supply (V) |
-| `filter` | R1, C1, C2, R3 |
-| `pump_units` | up and down current of one trim unit (A), every bit its binary weight of it |
-| `pump_bits` | instead of `pump_units`: the up current of each trim bit alone, bit 0 first, then the down currents (A) |
-| `overlap` | detector reset overlap (s) |
-| `dac_gain` | residue DAC charge over k/16 Icp Tvco, signed |
-| `dwin` | oscillator periods from `clk_div` rising to the window, and its width in periods |
-| `wide_window` | detector's wide window (s) |
-| `vset` | vset for vsel 00, 01 and 10, as shares of vdd |
-| `window` | comparator thresholds as shares of vdd |
-| `divider_max` | highest oscillator frequency the divider must follow (Hz) |
-| `start_delay` | oscillator start after `en` (s) |
-| `max_step` | longest interval between state updates (s) |
-| `band` | band number, five tune voltages, five frequencies, tune-port capacitance (16 lines) |
-| `start` | optional: cp, C1 and tune voltages and the time of the first divider edge, for a run that starts in lock |
+| key | block | values |
+|---|---|---|
+| `vdd` | all | supply (V) |
+| `filter` | filter | R1, C1, C2, R3 |
+| `pump_units` | pump | up and down current of one trim unit (A), every bit its binary weight of it |
+| `pump_bits` | pump | instead of `pump_units`: the up current of each trim bit alone, bit 0 first, then the down currents (A) |
+| `overlap` | pfd | detector reset overlap (s) |
+| `dac_gain` | pump | residue DAC charge over k/16 Icp Tvco, signed |
+| `dwin` | mmd, pump | oscillator periods from `div` rising to the window, and its width in periods |
+| `wide_window` | pfd | detector's wide window (s) |
+| `vset` | bias | vset for vsel 00, 01 and 10, as shares of vdd |
+| `window` | bias | comparator thresholds as shares of vdd |
+| `divider_max` | mmd | highest oscillator frequency the divider must follow (Hz) |
+| `start_delay` | vco | oscillator start after `en` (s) |
+| `max_step` | `pll_analog` | longest interval between state updates (s) |
+| `band` | vco | band number, five tune voltages, five frequencies, tune-port capacitance (16 lines) |
+| `start` | filter, mmd | optional: cp, C1 and tune voltages and the time of the first divider edge, for a run that starts in lock |
 
 ## Benches
 
