@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import loop_equations  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import vco  # noqa: E402
@@ -405,47 +406,12 @@ def parameter_text(vdd, filter_parts, pump_parts, tunes, table, ports, start=Non
     return "\n".join(line for line in lines if not line.startswith("#")) + "\n"
 
 
-# Loop equations
-
-def tune_impedance(s, r1, c1, c2, r3, c3):
-    """Tune voltage over pump current."""
-    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + s * c3 / (1 + s * r3 * c3)
-    return 1 / admittance / (1 + s * r3 * c3)
-
-
-def open_loop(f, icp, kvco, modulus, r1, c1, c2, r3, c3, delay):
-    """Open-loop gain at frequencies f (Hz): detector Icp/2pi, filter, oscillator 2pi Kvco/s, 1/N,
-    and the detector's sampling delay."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    return icp * kvco * tune_impedance(s, r1, c1, c2, r3, c3) / (modulus * s) * np.exp(-s * delay)
-
+# Loop equations (benches/loop_equations.py, shared with the noise budget)
 
 def loop_figures(icp, kvco, modulus, r1, c1, c2, r3, c3, delay=0.5 * PERIOD):
-    """(unity-gain frequency in Hz, phase margin in degrees)."""
-    values = [icp, kvco, modulus, r1, c1]
-    if not all(math.isfinite(v) and v > 0 for v in values) or min(c2, r3, c3, delay) < 0:
-        raise ValueError("loop_figures: loop values must be positive")
-    f = np.logspace(3, 9, 6001)
-    gain = open_loop(f, icp, kvco, modulus, r1, c1, c2, r3, c3, delay)
-    magnitude = np.abs(gain)
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or magnitude[0] < 1:
-        raise ValueError("loop_figures: the open-loop gain does not cross unity between 1 kHz and 1 GHz")
-    index = below[0]
-    low, high = f[index - 1], f[index]
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if abs(open_loop(middle, icp, kvco, modulus, r1, c1, c2, r3, c3, delay)) > 1:
-            low = middle
-        else:
-            high = middle
-    crossing = math.sqrt(low * high)
-    phase = np.unwrap(np.angle(open_loop(np.append(f[:index], crossing), icp, kvco, modulus, r1, c1, c2, r3, c3,
-                                         delay)))
-    margin = 180 + math.degrees(phase[-1])
-    # the low-frequency phase of a type-II loop is -180 degrees, which fixes the branch
-    margin -= 360 * round((math.degrees(phase[0]) + 180) / 360)
-    return crossing, margin
+    """(unity-gain frequency in Hz, phase margin in degrees), with the detector's sampling delay of
+    half a reference period unless another is given."""
+    return loop_equations.loop_figures(icp, kvco, modulus, r1, c1, c2, r3, c3, delay)
 
 
 def worst_bandwidth(values, low=1.5e6, high=3.0e6):

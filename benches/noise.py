@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_equations  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
 from measure import defined_cells, header_vdd  # noqa: E402
@@ -86,27 +87,17 @@ def check_loop(loop):
         raise ValueError(f"loop: modulus {loop['modulus']} is not a divider ratio")
 
 
-def filter_impedance(loop, f):
-    """Tune voltage over pump current: C2 beside R1 + C1, then R3 into the tune port C3."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    branch_zero = loop["r1"] + 1 / (s * loop["c1"])
-    branch_pole = loop["r3"] + 1 / (s * loop["c3"])
-    z_cp = 1 / (s * loop["c2"] + 1 / branch_zero + 1 / branch_pole)
-    return z_cp / (1 + s * loop["r3"] * loop["c3"])
-
-
-def open_loop(loop, f):
-    """Loop gain with half a reference period of sampling delay."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    gain = loop["icp"] * loop["kvco"] * filter_impedance(loop, f) / (s * loop["modulus"])
-    return gain * np.exp(-s * 0.5 / loop["fref"])
+def loop_arguments(loop):
+    """Arguments of loop_equations for a loop dict, with half a reference period of sampling delay."""
+    return (loop["icp"], loop["kvco"], loop["modulus"], loop["r1"], loop["c1"], loop["c2"], loop["r3"], loop["c3"],
+            0.5 / loop["fref"])
 
 
 def transfers(loop, f):
     """Power transfers to the output phase: from detector-input phase, from the free oscillator's phase,
     from pump current (rad/A) and from tune voltage (rad/V)."""
     f = np.asarray(f, dtype=float)
-    gain = open_loop(loop, f)
+    gain = loop_equations.open_loop(f, *loop_arguments(loop))
     low = loop["modulus"] * gain / (1 + gain)
     high = 1 / (1 + gain)
     return {"detector": np.abs(low) ** 2,
@@ -116,17 +107,9 @@ def transfers(loop, f):
 
 
 def bandwidth(loop):
-    """Unity-gain frequency and phase margin of the open loop."""
-    f = np.logspace(4, 9, 5001)
-    gain = open_loop(loop, f)
-    above = np.nonzero(np.abs(gain) < 1)[0]
-    if above.size == 0:
-        raise ValueError("the open loop has no unity-gain crossing below 1 GHz")
-    index = above[0]
-    crossing = float(np.interp(0.0, [np.log(abs(gain[index])), np.log(abs(gain[index - 1]))],
-                               [f[index], f[index - 1]]))
-    margin = 180 + np.degrees(np.angle(open_loop(loop, crossing)))
-    return crossing, float(margin)
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the open loop."""
+    check_loop(loop)
+    return loop_equations.loop_figures(*loop_arguments(loop))
 
 
 # integration

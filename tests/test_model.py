@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
+import loop_equations  # noqa: E402
 import model  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -21,6 +22,24 @@ def second_order(icp, kvco, modulus, r, c):
     a = icp * kvco / modulus
     omega = math.sqrt((a * a * r * r + math.sqrt(a ** 4 * r ** 4 + 4 * a * a / (c * c))) / 2)
     return omega / (2 * math.pi), math.degrees(math.atan(omega * r * c))
+
+
+def test_tune_impedance_against_its_branches():
+    # C2 beside R1 + C1 and beside R3 + C3, the tune port taking C3's share of cp
+    s = 2j * math.pi * 1e6
+    r1, c1, c2, r3, c3 = 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12
+    cp = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3)))
+    want = cp * (1 / (s * c3)) / (r3 + 1 / (s * c3))
+    assert loop_equations.tune_impedance(s, r1, c1, c2, r3, c3) == pytest.approx(want, rel=1e-12)
+
+
+def test_single_pole_loop():
+    # C1 so large that the filter is R1 alone: A = Icp Kvco R1 / (N s), 90 degrees everywhere
+    fc, pm = model.loop_figures(300e-6, 100e6, 30, 7e3, 1.0, 0.0, 0.0, 0.0, delay=0.0)
+    assert fc == pytest.approx(300e-6 * 100e6 * 7e3 / (2 * math.pi * 30), rel=1e-6)
+    assert pm == pytest.approx(90.0, abs=0.01)
+    double, _ = model.loop_figures(600e-6, 100e6, 30, 7e3, 1.0, 0.0, 0.0, 0.0, delay=0.0)
+    assert double / fc == pytest.approx(2.0, rel=1e-6)
 
 
 def test_second_order_loop():
@@ -59,6 +78,22 @@ def test_loop_values_must_be_positive():
         model.loop_figures(-600e-6, 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12)
     with pytest.raises(ValueError):
         model.loop_figures(float("nan"), 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12)
+    with pytest.raises(ValueError):
+        model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, float("nan"), 4e3, 0.5e-12)
+    with pytest.raises(ValueError):
+        model.loop_figures(600e-6, 100e6, 30, 7e3, 0.0, 1.5e-12, 4e3, 0.5e-12)
+    with pytest.raises(ValueError):
+        model.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 1.5e-12, -4e3, 0.5e-12)
+    with pytest.raises(ValueError):
+        model.loop_figures(600e-6, 100e6, 30, 7e3, None, 1.5e-12, 4e3, 0.5e-12)
+    with pytest.raises(ValueError):
+        loop_equations.loop_figures(600e-6, 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12, -1e-9)
+
+
+def test_default_delay_is_half_a_reference_period():
+    values = (18 * 33e-6, 100e6, 30, 7e3, 48e-12, 1.5e-12, 4e3, 0.5e-12)
+    assert model.loop_figures(*values) == loop_equations.loop_figures(*values, 5e-9)
+    assert model.loop_figures(*values) != loop_equations.loop_figures(*values, 0.0)
 
 
 def test_worst_bandwidth_both_orders():

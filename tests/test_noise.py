@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import loop_equations  # noqa: E402
+import model  # noqa: E402
 import noise  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -163,7 +165,28 @@ def test_loop_without_its_small_poles_is_second_order():
     f = np.array([1e5, 1e6, 1e7])
     s = 2j * np.pi * f
     expected = loop["icp"] * loop["kvco"] * (1 + s * loop["r1"] * loop["c1"]) / (loop["modulus"] * s ** 2 * loop["c1"])
-    assert noise.open_loop(loop, f) == pytest.approx(expected, rel=1e-4)
+    assert loop_equations.open_loop(f, *noise.loop_arguments(loop)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_single_pole_loop_crossing_doubles_with_the_pump():
+    # C1 so large that the filter is R1 alone: A = Icp Kvco R1 / (N s), crossing at Icp Kvco R1 / (2 pi N)
+    loop = dict(LOOP, c1=1.0, c2=1e-18, r3=1e-3, c3=1e-18, fref=1e15)
+    unity, margin = noise.bandwidth(loop)
+    assert unity == pytest.approx(LOOP["icp"] * LOOP["kvco"] * LOOP["r1"] / (2 * np.pi * 30), rel=1e-6)
+    assert margin == pytest.approx(90.0, abs=0.01)
+    double, _ = noise.bandwidth(dict(loop, icp=2 * LOOP["icp"]))
+    assert double / unity == pytest.approx(2.0, rel=1e-6)
+    # the detector transfer is N inside the loop, and falls as 1/f^2 outside
+    shape = noise.transfers(loop, np.array([unity / 1e3, unity * 1e3]))
+    assert shape["detector"][0] == pytest.approx(30 ** 2, rel=1e-5)
+    assert shape["detector"][1] == pytest.approx(30 ** 2 / 1e6, rel=1e-5)
+
+
+def test_noise_and_model_bench_share_the_loop():
+    unity, margin = noise.bandwidth(LOOP)
+    want = model.loop_figures(LOOP["icp"], LOOP["kvco"], LOOP["modulus"], LOOP["r1"], LOOP["c1"], LOOP["c2"],
+                              LOOP["r3"], LOOP["c3"])
+    assert (unity, margin) == want
 
 
 def test_nominal_loop_bandwidth_and_margin():
@@ -202,6 +225,8 @@ def test_loop_refuses_a_garbled_or_missing_value(change):
             loop[key] = value
     with pytest.raises(ValueError):
         noise.check_loop(loop)
+    with pytest.raises(ValueError):
+        noise.bandwidth(loop)
 
 
 def test_budget_needs_the_locked_setting(tmp_path):
