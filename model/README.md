@@ -10,8 +10,8 @@ writes from the blocks it has just measured at that corner.
 `pll_analog` holds one module a cell, named and wired as in the `pll` cell (instances `bias`, `pfd`,
 `pump`, `filter`, `vco` and `mmd`). It reads the parameter file once into each block's own parameters and
 then runs each block's range checks. The ports follow the cells' ports. A node that is analog in the cell
-is `real` (volts), vss is the zero of every real node and is left out, and a bus stands for a cell's
-numbered pins (`t` for t4 to t0).
+is `real` (volts). vss is the zero of every real node and is left out, as is the detector's vdd, and a bus
+stands for a cell's numbered pins (`t` for t4 to t0).
 
 The filter's state and the oscillator's phase are one exact solution, which `pll_analog.advance()` brings
 up to the present time in steps of at most `max_step`. Each block calls it before one of its own events
@@ -29,7 +29,7 @@ driver a delta cycle late, so between events a block asks the block that drives 
 
 | cell | module | ports | model |
 |---|---|---|---|
-| bias | `pll_bias` | in: `en`, `vsel`, `vdd`; out: `vset`, `vwlo`, `vwhi` (real), `ivco`, `idiv`, `ibuf`, `icp` | vset is the `vset` share of vdd picked by vsel (00, 01, 10; 11 gives the first). vwlo and vwhi are the `window` shares of vdd. The currents are part of the measured figures of the blocks they feed, so each output only says whether it flows (while `en` is high). |
+| bias | `pll_bias` | in: `en`, `vsel`, `vdd`; out: `vset`, `vwlo`, `vwhi` (real), `ivco`, `idiv`, `ibuf`, `icp` | vset is the `vset` share of vdd picked by vsel (00, 01, 10; 11 gives the level of 00). vwlo and vwhi are the `window` shares of vdd. The currents are part of the measured figures of the blocks they feed, so each output only says whether it flows (while `en` is high). |
 | pfd | `pll_pfd` | in: `clk_ref` (the cell's `ref`, a keyword in SystemVerilog), `div`, `en`; out: `up`, `upb`, `dn`, `dnb`, `wide` | Tri-state. Up rises on `clk_ref`, down on `div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than `wide_window`. `en` is `en_detect`. |
 | pump | `pll_pump` | in: `up`, `upb`, `dn`, `dnb`, `en`, `t`, `r`, `dwin`, `iref`, `cp` and `vdd` (real) | Measured up and down currents of each trim bit, summed over the bits of the code. Each branch fades over its last 0.3 V to the rail. During `dwin` the residue DAC carries (gain) k/16 Icp Tvco with k = r, spread evenly over the window. The gain is signed and measured (the DAC sources, so it is positive). The current is read through `current()`, and `cp` is the node's voltage. |
 | filter | `pll_filter` | in: `hold`, `vset`, `vwlo`, `vwhi`, `vdd` (real but for `hold`); out: `cp`, `tune` (real), `low`, `high` | C2 at cp, R1 in series with C1, R3 into the oscillator's tune port (C3). Solved exactly between events in its modes. `hold` ties cp and C1 to vset. The comparators set `low` below vwlo and `high` above vwhi (0.25 and 0.75 vdd) at every update. |
