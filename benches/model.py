@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import divider  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import vco  # noqa: E402
@@ -37,18 +38,20 @@ INTEGER_RECORD = round(FREF / RBW)
 # After the lock flag no offset may exceed the detector's nominal wide window.
 MAX_OFFSET = 1e-9
 
-# The window comparators and the vset ladder are fixed ratios of vdd in the bias ladder.
-VSET = (0.50, 0.33, 0.67)
-WINDOW = (0.25, 0.75)
+# The bias cell's ladder as drawn: vset at 1/2, 1/3 and 2/3 of vdd, the window taps at 1/4 and
+# 3/4. The bench measures all of them, and these only stand in where a parameter file is written
+# without a measurement (the model's own tests).
+DESIGN_VSET = (0.5, 1 / 3, 2 / 3)
+DESIGN_WINDOW = (0.25, 0.75)
 # The divider must count above this at every corner (its own row), so the model flags an
 # oscillator above it.
 DIVIDER_MAX = 3.5e9
 # Bias and oscillator start, from the lock-time budget. The sequencer waits 1 us anyway.
 START_DELAY = 0.5e-6
 MAX_STEP = 2e-9
-# The residue DAC's window: the divider opens dwin about three periods after div rises and holds
-# it for four (its cell-3 clock period), which the divider bench measures as dwin_periods.
-DWIN = (3, 4)
+# The residue DAC's window as drawn: one period of the divider's cell-3 clock (four oscillator
+# periods) from about three periods after div rises. The bench measures it, as above.
+DESIGN_DWIN = (3.0, 4.0)
 
 # Detector and pump runs: cp held, pump code 18, div late or early by PUMP_LAG, whole cycles after
 # PUMP_SKIP. The up and down currents are the mean current while one branch is on alone, from
@@ -75,6 +78,26 @@ PUMP_MAX_STEP = 100e-12
 PUMP_TRTOL = 0.5
 TVCO = 1 / 3.0e9
 EDGE = 50e-12
+
+# Static deck. The trim bits are taken one at a time at DC with one switch pair held on, which has
+# no switching charge to leave out, and the codes the loop locks at are taken whole to show that the
+# bits add up. Tune is swept through the window comparators, and cp toward each rail at FADE_CODE,
+# near the top of the codes the loop locks at (14 to 17).
+CHECK_CODES = (14, 15, 16, 18)  # holds FADE_CODE and PUMP_CODE
+FADE_CODE = 16
+FADE_SHARES = (0.9, 0.5)
+FADE_SPAN = 0.5
+FADE_STEP = 10e-3
+WINDOW_SPAN = 60e-3
+WINDOW_STEP = 2e-3
+
+# Divider deck for the DAC window: p = 14 (N = 30, the integer lock) at 3 GHz, 50 steps an input
+# cycle as in the divider bench, 40 input cycles to settle and three whole divider cycles after.
+DWIN_FIN = 3.0e9
+DWIN_P = 14
+DWIN_STEP = 1 / (50 * DWIN_FIN)
+DWIN_SETTLE = 40 / DWIN_FIN
+DWIN_CYCLES = 3
 
 # In integer mode the phase error has settled when its offsets over the run's last microsecond
 # lie within this of each other. The static offset itself is the pump's mismatch times the overlap.
@@ -229,9 +252,9 @@ def _clock(name, delay, width):
             f"{1 / FREF:.6e})\nx{name}buf {name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2\n")
 
 
-def pump_deck(header, netlist, vdd, residue, lag, cycles, op_options=None):
+def pump_deck(header, netlist, vdd, residue, lag, cycles, dwin, op_options=None):
     """Bias, detector and pump with cp held at vdd/2; div late by lag, the DAC at residue, its
-    window dwin DWIN oscillator periods after div."""
+    window dwin = (delay, width) in oscillator periods after div."""
     stop = (cycles + 1.5) / FREF
     div_at = 1 / FREF + lag
     library = measure.cell_library_include(header)
@@ -239,7 +262,7 @@ def pump_deck(header, netlist, vdd, residue, lag, cycles, op_options=None):
             f'.include "{header}"\n' + (f"{library}\n" if library else "") +
             f'.include "{netlist}"\n\nvdd vdd 0 {{vdd}}\nvss vss 0 0\n')
     text += _clock("ref", 1 / FREF, 0.5 / FREF) + _clock("div", div_at, 0.5 / FREF)
-    text += _clock("dwin", div_at + DWIN[0] * TVCO, DWIN[1] * TVCO)
+    text += _clock("dwin", div_at + dwin[0] * TVCO, dwin[1] * TVCO)
     text += _driven("tiehigh", "tie_high", "{vdd}") + _driven("tielow", "tie_low", 0)
     text += "ren en tie_high 1\nrvsel0 vsel0 tie_low 1\nrvsel1 vsel1 tie_low 1\n"
     for index in range(5):
@@ -275,8 +298,9 @@ def charge_per_cycle(t, current, ref, vdd, skip=PUMP_SKIP):
     return (ends[1] - ends[0]) / (edges.size - 1)
 
 
-def measure_pump(header, netlist, workdir, vdd):
-    """Detector and pump with cp held at vdd/2: unit currents, overlap, DAC gain and wide window."""
+def measure_pump(header, netlist, workdir, vdd, dwin):
+    """Detector and pump with cp held at vdd/2: lone-pulse currents at PUMP_CODE, overlap, DAC gain
+    with the window dwin and the wide window."""
     saves = {"late": "v(up) v(xpfd.sb)", "early": "v(dn)", "k0": "v(up) v(dn)", "k15": ""}
     charges, lone = {}, {}
     overlap = window = None
@@ -285,7 +309,7 @@ def measure_pump(header, netlist, workdir, vdd):
         written = f"wrdata dac.txt i(vcp) v(ref) {saves[name]}".rstrip()
 
         def build(options, residue=residue, lag=lag, cycles=cycles, written=written):
-            deck = pump_deck(header, netlist, vdd, residue, lag, cycles, options)
+            deck = pump_deck(header, netlist, vdd, residue, lag, cycles, dwin, options)
             return deck.replace("wrdata dac.txt i(vcp) v(ref)", written)
 
         # At ss and -40 C the bias cell's operating point can need the oscillator bench's help options.
@@ -324,6 +348,321 @@ def wide_delay(t, up, set_bar, level):
     if not 0.3e-9 < delay < 3e-9:
         raise ValueError(f"wide_delay: {delay * 1e12:.0f} ps is implausible")
     return delay
+
+
+# Static levels: trim bits, vset, window comparators and the pump's rails
+# A DC sweep point costs about as much as an operating point here (each one goes through gmin
+# stepping), so the sweeps are kept to the few tens of millivolts around what they look for.
+
+def _deck_head(title, header, netlist, vdd, op_options):
+    library = measure.cell_library_include(header)
+    lines = [title, f'.include "{header}"'] + ([library] if library else [])
+    lines += [f'.include "{netlist}"', "", "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 {vdd}",
+              "vsel0 vsel0 0 0", "vsel1 vsel1 0 0",
+              "xbias en ivco idiv ibuf icp vsel0 vsel1 vset vwlo vwhi vdd vss bias"]
+    for net, width in (("ivco", 4), ("idiv", 2), ("ibuf", 2)):
+        lines.append(f"xload_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 w={width} l=1")
+    return lines + ([op_options] if op_options else [])
+
+
+def _result(name, expression):
+    return [f"let value = {expression}", f"echo result {name} $&value"]
+
+
+def levels_deck(header, netlist, vdd, op_options=None):
+    """Bias cell and filter at DC: vset at vsel 00, 01 and 10, the ladder's window taps, and tune
+    swept through each comparator around its tap."""
+    lines = _deck_head("* model bench: vset and the window comparators at DC", header, netlist, vdd, op_options)
+    lines += ["xload_icp icp icp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1", "vhold hold 0 0",
+              f"vtune tune 0 {vdd / 2:.4f}", "xfilter cp tune hold vset vwlo vwhi low high vdd vss filter",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for name, (sel0, sel1) in (("vset_mid", (0, 0)), ("vset_low", (1, 0)), ("vset_high", (0, 1))):
+        lines += [f"alter vsel0 dc = {sel0 * vdd}", f"alter vsel1 dc = {sel1 * vdd}", "op"]
+        lines += _result(name, "v(vset)")
+    lines += _result("tap_low", "v(vwlo)") + _result("tap_high", "v(vwhi)")
+    # each sweep runs in a plot of its own, so its ends are kept in shell variables
+    for name, tap in (("low", "vwlo"), ("high", "vwhi")):
+        lines += [f"let value = v({tap}) - {WINDOW_SPAN:.4g}", f"set from_{name} = $&value",
+                  f"let value = v({tap}) + {WINDOW_SPAN:.4g}", f"set to_{name} = $&value"]
+    for name in ("low", "high"):
+        lines += [f"dc vtune $from_{name} $to_{name} {WINDOW_STEP:.4g}", f"wrdata window_{name}.txt v({name})"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _code_levels(code, vdd):
+    return [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+
+
+def _branch_levels(branch, vdd):
+    """Switch gates for the up branch alone or the down branch alone."""
+    up, down = branch == "up", branch == "down"
+    return [f"alter vup dc = {vdd if up else 0}", f"alter vupb dc = {0 if up else vdd}",
+            f"alter vdn dc = {vdd if down else 0}", f"alter vdnb dc = {0 if down else vdd}"]
+
+
+def pump_static_deck(header, netlist, vdd, op_options=None):
+    """Bias cell and pump at DC with cp held at vdd/2 and one switch pair held on: each trim bit
+    alone and the CHECK_CODES whole, then cp swept over the last FADE_SPAN to each branch's rail at
+    FADE_CODE."""
+    lines = _deck_head("* model bench: pump currents by trim bit and at the rails, at DC", header, netlist, vdd,
+                       op_options)
+    lines += [f"vcp cp 0 {vdd / 2:.4f}", "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+              "vdwin dwin 0 0"]
+    lines += [f"vt{bit} t{bit} 0 0" for bit in range(5)] + [f"vr{bit} r{bit} 0 0" for bit in range(4)]
+    lines += ["xpump up upb dn dnb en t0 t1 t2 t3 t4 r0 r1 r2 r3 dwin icp cp vdd vss pump",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for code in [1 << bit for bit in range(5)] + [code for code in CHECK_CODES if code & (code - 1)]:
+        lines += _code_levels(code, vdd)
+        for branch in ("up", "down"):
+            lines += _branch_levels(branch, vdd) + ["op"] + _result(f"{branch}_{code}", "i(vcp)")
+    lines += _code_levels(FADE_CODE, vdd)
+    for branch, (low, high) in (("up", (vdd - FADE_SPAN, vdd)), ("down", (0.0, FADE_SPAN))):
+        lines += _branch_levels(branch, vdd) + [f"dc vcp {low:.4f} {high:.4f} {FADE_STEP:.4g}",
+                                                f"wrdata fade_{branch}.txt i(vcp)"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def static_results(text, names):
+    """{name: value} from a deck's 'result NAME VALUE' lines, every one of names exactly once."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("result"):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise ValueError(f"static_results: garbled line '{line}'")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise ValueError(f"static_results: unreadable value in '{line}'") from None
+        if words[1] in found or not math.isfinite(value):
+            raise ValueError(f"static_results: '{line}' repeats a name or is not finite")
+        found[words[1]] = value
+    missing = set(names) - set(found)
+    if missing:
+        raise ValueError(f"static_results: no {', '.join(sorted(missing))}")
+    return found
+
+
+def trim_bits(results):
+    """Up and down current of each trim bit alone (A, magnitudes). The up branch pushes current
+    into cp and the down branch draws it, so a swapped or dead branch fails here."""
+    up = [results[f"up_{1 << bit}"] for bit in range(5)]
+    down = [-results[f"down_{1 << bit}"] for bit in range(5)]
+    for name, bits in (("up", up), ("down", down)):
+        for bit, value in enumerate(bits):
+            if not 2e-6 * (1 << bit) < value < 200e-6 * (1 << bit):
+                raise ValueError(f"trim_bits: {name} current of bit {bit} is {value * 1e6:.2f} uA")
+    return up, down
+
+
+def code_current(bits, code):
+    """The model's current at a trim code: the sum of its bits."""
+    if not 0 <= code < 1 << len(bits):
+        raise ValueError(f"code_current: code {code} is out of range")
+    return float(sum(value for bit, value in enumerate(bits) if code >> bit & 1))
+
+
+def switch_level(sweep, output, vdd, edge):
+    """The swept voltage at which output crosses vdd/2 on the given edge ('rise' or 'fall'), which
+    must happen exactly once and with no crossing the other way."""
+    sweep = np.asarray(sweep, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if sweep.size < 3 or sweep.shape != output.shape or np.any(np.diff(sweep) <= 0):
+        raise ValueError("switch_level: needs a rising sweep and an output of the same length")
+    found = measure.crossings(sweep, output, vdd / 2, edge, none_ok=True)
+    other = measure.crossings(sweep, output, vdd / 2, "fall" if edge == "rise" else "rise", none_ok=True)
+    if found.size != 1 or other.size:
+        raise ValueError(f"switch_level: the output makes {found.size} {edge} and {other.size} other "
+                         "crossings of vdd/2, not one")
+    return float(found[0])
+
+
+def fade_headroom(cp, current, middle, vdd, branch, share):
+    """Distance from the branch's own rail (vdd for up, ground for down) at which its current has
+    fallen to share of middle, its current at vdd/2, searched from the far end of the sweep toward
+    the rail."""
+    cp = np.asarray(cp, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if cp.size < 3 or cp.shape != current.shape or np.any(np.diff(cp) <= 0):
+        raise ValueError("fade_headroom: needs a rising sweep of cp and a current of the same length")
+    if branch not in ("up", "down"):
+        raise ValueError(f"fade_headroom: no branch {branch!r}")
+    if not middle > 0:
+        raise ValueError("fade_headroom: no current at vdd/2")
+    headroom = vdd - cp if branch == "up" else cp
+    order = np.argsort(headroom)[::-1]
+    headroom, ratio = headroom[order], current[order] / middle
+    if ratio[0] < share:
+        raise ValueError(f"fade_headroom: the {branch} current is below {share:.0%} already "
+                         f"{headroom[0]:.3f} V from its rail")
+    below = np.nonzero(ratio < share)[0]
+    if below.size == 0:
+        raise ValueError(f"fade_headroom: the {branch} current stays above {share:.0%} up to its rail")
+    first = below[0]
+    return float(np.interp(share, ratio[[first, first - 1]], headroom[[first, first - 1]]))
+
+
+def measure_levels(header, netlist, workdir, vdd):
+    """vset and the comparator thresholds, as shares of vdd, and the ladder's taps."""
+    text = vco.run_deck(lambda options: levels_deck(header, netlist, vdd, options), workdir, "levels",
+                        ("window_low.txt", "window_high.txt"))
+    results = static_results(text, ("vset_mid", "vset_low", "vset_high", "tap_low", "tap_high"))
+    thresholds = []
+    for name, edge in (("low", "fall"), ("high", "rise")):
+        table = measure.read_table(os.path.join(workdir, f"window_{name}.txt"))
+        if "v-sweep" not in table or f"v({name})" not in table:
+            raise ValueError(f"measure_levels: window_{name}.txt lacks the sweep or the output")
+        thresholds.append(switch_level(table["v-sweep"], table[f"v({name})"], vdd, edge) / vdd)
+    levels = {"vset": tuple(results[name] / vdd for name in ("vset_mid", "vset_low", "vset_high")),
+              "window": tuple(thresholds), "taps": (results["tap_low"] / vdd, results["tap_high"] / vdd)}
+    if not 0.2 < levels["vset"][1] < levels["vset"][0] < levels["vset"][2] < 0.8:
+        raise ValueError("measure_levels: vset " + " ".join(f"{v:.3f}" for v in levels["vset"])
+                         + " of vdd is not in the ladder's order")
+    return levels
+
+
+def measure_pump_static(header, netlist, workdir, vdd):
+    """Each trim bit's up and down current, the CHECK_CODES whole, and the headroom to each rail at
+    which FADE_CODE's branch current falls to each of FADE_SHARES."""
+    text = vco.run_deck(lambda options: pump_static_deck(header, netlist, vdd, options), workdir, "static",
+                        ("fade_up.txt", "fade_down.txt"))
+    codes = [1 << bit for bit in range(5)] + list(CHECK_CODES)
+    results = static_results(text, [f"{branch}_{code}" for code in codes for branch in ("up", "down")])
+    up, down = trim_bits(results)
+    static = {"up_bits": up, "down_bits": down,
+              "whole": {code: (results[f"up_{code}"], -results[f"down_{code}"]) for code in CHECK_CODES}}
+    fades = {}
+    for branch, index in (("up", 0), ("down", 1)):
+        table = measure.read_table(os.path.join(workdir, f"fade_{branch}.txt"))
+        if "v-sweep" not in table or "i(vcp)" not in table:
+            raise ValueError(f"measure_pump_static: fade_{branch}.txt lacks the sweep or the current")
+        middle = static["whole"][FADE_CODE][index]
+        fades[branch] = tuple(fade_headroom(table["v-sweep"], table["i(vcp)"], middle, vdd, branch, share)
+                              for share in FADE_SHARES)
+    static["fade"] = fades
+    return static
+
+
+# The divider's DAC window
+
+def dwin_deck(header, netlist, stop):
+    """Bias cell and divider at N = 30 from a 3 GHz stand-in of the oscillator, as in the divider
+    bench, with div through the kit buffer that takes it to the detector in the loop."""
+    library = measure.cell_library_include(header)
+    lines = ["* model bench: the divider's DAC window at N = 30", f'.include "{header}"']
+    lines += [library] if library else []
+    lines += [f'.include "{netlist}"', ".option method=trap klu", "", "vdd vdd 0 {vdd}",
+              f"vsp sp 0 sin({{vdd}} 0.4 {DWIN_FIN:.6g} 0 0 0)", f"vsn sn 0 sin({{vdd}} 0.4 {DWIN_FIN:.6g} 0 0 180)",
+              "rsp sp inp 200", "rsn sn inn 200",
+              "vhigh high_src 0 {vdd}", "xhigh high_src 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2",
+              "xlow 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2",
+              "xbias hi ivco idiv ibuf icp lo lo vset vwlo vwhi vdd 0 bias",
+              "xivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xibuf ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "xmmd inp inn p0 p1 p2 p3 idiv divm dwin vdd 0 mmd"]
+    # p = 14, the modulus of the integer lock
+    for bit in range(4):
+        lines.append(f"xp{bit} {'hi' if DWIN_P >> bit & 1 else 'lo'} 0 0 vdd vdd p{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"cw_p{bit} p{bit} 0 5f")
+    lines += ["xdivbuf divm 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+              "xpfd lo div lo up upb dn dnb wide vdd 0 pfd",
+              "xdwload1 dwin 0 0 vdd vdd dwx1 sky130_fd_sc_hd__inv_2",
+              "xdwload2 dwin 0 0 vdd vdd dwx2 sky130_fd_sc_hd__inv_2",
+              "cw_divm divm 0 2f", "cw_div div 0 15f", "cw_dwin dwin 0 15f", "cw_idiv idiv 0 20f",
+              "cw_ivco ivco 0 20f", "cw_ibuf ibuf 0 20f", "cw_icp icp 0 20f",
+              "* the divider's state nodes start held, as in the loop's transistor decks",
+              ".ic v(xmmd.a1)=0 v(xmmd.b1n)=0 v(xmmd.m1n)={vdd} v(xmmd.a2)=0 v(xmmd.b2n)=0 v(xmmd.m2n)={vdd}",
+              "+ v(xmmd.a3)=0 v(xmmd.b3n)=0 v(xmmd.m3n)={vdd} v(xmmd.wd)=0 v(xmmd.wo)=0",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save v(div) v(dwin)", f"tran {DWIN_STEP:.4e} {stop:.6e} 0 {DWIN_STEP:.4e}",
+              "wrdata dwin.txt v(div) v(dwin)", "rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dwin_timing(t, div, dwin, vdd, fin=DWIN_FIN, settle=DWIN_SETTLE):
+    """(delay, width) of the DAC window in input periods: from div rising to dwin rising, and dwin's
+    width, the mean over the divider cycles after settle, each of which must count 16 + DWIN_P."""
+    t = np.asarray(t, dtype=float)
+    div = np.asarray(div, dtype=float)
+    rises = divider.rising_edges(t, div, vdd, settle)
+    if rises.size < 3:
+        raise ValueError(f"dwin_timing: {rises.size} divider edges after {settle * 1e9:.1f} ns, not three or more")
+    counts = np.diff(rises) * fin
+    if np.any(np.abs(counts - (16 + DWIN_P)) > 0.25):
+        raise ValueError("dwin_timing: the divider counted " + " ".join(f"{c:.2f}" for c in counts)
+                         + f", not {16 + DWIN_P}")
+    widths, starts = divider.window_widths(t, div, dwin, vdd, rises, fin)
+    if np.ptp(widths) > 0.05 or np.ptp(starts) > 0.05:
+        raise ValueError("dwin_timing: the window moves from cycle to cycle")
+    return float(np.mean(starts)), float(np.mean(widths))
+
+
+def measure_dwin(header, netlist, workdir, vdd):
+    stop = DWIN_SETTLE + (DWIN_CYCLES + 1) * (16 + DWIN_P) / DWIN_FIN
+    measure.run_ngspice(dwin_deck(header, netlist, stop), workdir, "dwin", ("dwin.txt",))
+    data = measure.read_table(os.path.join(workdir, "dwin.txt"))
+    if "v(div)" not in data or "v(dwin)" not in data:
+        raise ValueError("measure_dwin: dwin.txt lacks div or dwin")
+    return dwin_timing(data["time"], data["v(div)"], data["v(dwin)"], vdd)
+
+
+# All blocks but the oscillator
+
+def model_icp(pumped, code):
+    """The model's Icp at a trim code: the mean of its up and down bit sums."""
+    return 0.5 * (code_current(pumped["up_bits"], code) + code_current(pumped["down_bits"], code))
+
+
+def bits_sum_errors(pumped):
+    """{(branch, code): (sum of the bits - current of the code whole) / whole} over CHECK_CODES."""
+    errors = {}
+    for code, whole in pumped["whole"].items():
+        for index, branch in enumerate(("up", "down")):
+            errors[branch, code] = code_current(pumped[f"{branch}_bits"], code) / whole[index] - 1
+    return errors
+
+
+def measure_blocks(header, netlist, workdir, vdd, log):
+    """Filter, bias levels, the divider's window and the pump at the corner, each logged."""
+    parts = measure_filter(header, netlist, os.path.join(workdir, "filter"))
+    log("filter: R1 {:.0f} ohm, C1 {:.2f} pF, C2 {:.3f} pF, R3 {:.0f} ohm (kit devices at the corner)".format(
+        parts["r1"], parts["c1"] * 1e12, parts["c2"] * 1e12, parts["r3"]))
+
+    levels = measure_levels(header, netlist, os.path.join(workdir, "levels"), vdd)
+    log("vset at vsel 00, 01, 10: " + ", ".join(f"{v:.4f}" for v in levels["vset"]) + " of vdd; window "
+        f"comparators switch at {levels['window'][0]:.4f} and {levels['window'][1]:.4f} of vdd, their ladder "
+        f"taps at {levels['taps'][0]:.4f} and {levels['taps'][1]:.4f}")
+
+    dwin = measure_dwin(header, netlist, os.path.join(workdir, "dwin"), vdd)
+    log(f"dwin: opens {dwin[0]:.3f} and lasts {dwin[1]:.3f} oscillator periods after div at the detector "
+        f"(divider at N = {16 + DWIN_P}, {DWIN_FIN / 1e9:.1f} GHz)")
+
+    pumped = measure_pump(header, netlist, os.path.join(workdir, "pump"), vdd, dwin)
+    pumped.update(measure_pump_static(header, netlist, os.path.join(workdir, "pump_static"), vdd))
+    for branch in ("up", "down"):
+        log(f"pump {branch} by trim bit (DC, one bit alone): "
+            + " ".join(f"{v * 1e6:.2f}" for v in pumped[f"{branch}_bits"]) + " uA")
+    errors = bits_sum_errors(pumped)
+    for code, whole in pumped["whole"].items():
+        log(f"pump code {code}: up {code_current(pumped['up_bits'], code) * 1e6:.1f} uA as the sum of its bits, "
+            f"{whole[0] * 1e6:.1f} uA whole ({100 * errors['up', code]:+.2f} %); down "
+            f"{code_current(pumped['down_bits'], code) * 1e6:.1f} and {whole[1] * 1e6:.1f} uA "
+            f"({100 * errors['down', code]:+.2f} %)")
+    if PUMP_CODE in pumped["whole"]:
+        whole = pumped["whole"][PUMP_CODE]
+        log(f"pump code {PUMP_CODE} in lone pulses: up {pumped['up_unit'] * PUMP_CODE * 1e6:.1f} uA and down "
+            f"{pumped['down_unit'] * PUMP_CODE * 1e6:.1f} uA, against {whole[0] * 1e6:.1f} and {whole[1] * 1e6:.1f} uA at DC")
+    log(f"pump overlap {pumped['overlap'] * 1e12:.0f} ps, wide window {pumped['wide_window'] * 1e12:.0f} ps, "
+        f"DAC {pumped['dac_gain']:+.3f} of 15/16 Icp Tvco at k = 15 in the measured window")
+    log(f"pump rails at code {FADE_CODE}: " + "; ".join(
+        f"{branch} falls to " + " and ".join(f"{share:.0%} at {volts:.3f} V" for share, volts in
+                                            zip(FADE_SHARES, pumped["fade"][branch])) + " from its rail"
+        for branch in ("up", "down")) + " (the model's linear fade over 0.3 V: 0.270 and 0.150 V)")
+    return parts, pumped, levels, dwin
 
 
 # Oscillator table
@@ -380,26 +719,44 @@ def measure_oscillator(header, netlist, workdir, vdd, log):
 
 # Parameter file
 
-def parameter_text(vdd, filter_parts, pump_parts, tunes, table, ports, start=None, dac_gain=None):
+def parameter_text(vdd, filter_parts, pump_parts, tunes, table, ports, start=None, dac_gain=None, levels=None,
+                   dwin=None):
+    """The model's parameter file. pump_parts holds each trim bit's currents (up_bits, down_bits) or
+    one unit for every code step (up_unit, down_unit). levels (vset and window shares of vdd) and
+    dwin (delay and width in oscillator periods) are the measured ones where given, else the
+    design's."""
+    vset = levels["vset"] if levels else DESIGN_VSET
+    window = levels["window"] if levels else DESIGN_WINDOW
+    delay, width = dwin if dwin else DESIGN_DWIN
+    if "up_bits" in pump_parts:
+        pump = "pump_bits " + " ".join(f"{v:.6e}" for v in list(pump_parts["up_bits"]) + list(pump_parts["down_bits"]))
+    else:
+        pump = f"pump_units {pump_parts['up_unit']:.6e} {pump_parts['down_unit']:.6e}"
     lines = ["# pll_analog parameters, written by benches/model.py from the blocks measured at this corner",
              f"vdd {vdd:.6g}",
              f"filter {filter_parts['r1']:.6e} {filter_parts['c1']:.6e} {filter_parts['c2']:.6e} {filter_parts['r3']:.6e}",
-             f"pump_units {pump_parts['up_unit']:.6e} {pump_parts['down_unit']:.6e}",
+             pump,
              f"overlap {pump_parts['overlap']:.6e}",
              f"dac_gain {pump_parts['dac_gain'] if dac_gain is None else dac_gain:.6f}",
-             f"dwin {DWIN[0]} {DWIN[1]}",
+             f"dwin {delay:.4f} {width:.4f}",
              f"wide_window {pump_parts['wide_window']:.4e}",
-             "vset " + " ".join(f"{v:.3f}" for v in VSET),
-             "window " + " ".join(f"{v:.3f}" for v in WINDOW),
+             "vset " + " ".join(f"{v:.5f}" for v in vset),
+             "window " + " ".join(f"{v:.5f}" for v in window),
              f"divider_max {DIVIDER_MAX:.4e}",
              f"start_delay {START_DELAY:.3e}",
              f"max_step {MAX_STEP:.3e}"]
+    if "fade" in pump_parts:
+        lines.append(f"# rail fade at code {FADE_CODE}, not read by the model (a linear fade over 0.3 V): "
+                     + ", ".join(f"{branch} to {share:.0%} at {volts:.3f} V"
+                                 for branch in ("up", "down")
+                                 for share, volts in zip(FADE_SHARES, pump_parts["fade"][branch]))
+                     + " from its rail")
     for band in range(BANDS):
         lines.append(f"band {band} " + " ".join(f"{t:.6f}" for t in tunes) + " "
                      + " ".join(f"{f:.9e}" for f in table[band]) + f" {ports[band]:.6e}")
     if start is not None:
         lines.append("start " + " ".join(f"{v:.9e}" for v in start))
-    return "\n".join(line for line in lines if not line.startswith("#")) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 # Loop equations
@@ -672,20 +1029,25 @@ def bench(log, dac_off=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # blocks at this corner
-    parts = measure_filter(header, netlist, os.path.join(rundir, "filter"))
-    log("filter: R1 {:.0f} ohm, C1 {:.2f} pF, C2 {:.3f} pF, R3 {:.0f} ohm (kit devices at the corner)".format(
-        parts["r1"], parts["c1"] * 1e12, parts["c2"] * 1e12, parts["r3"]))
-    pumped = measure_pump(header, netlist, os.path.join(rundir, "pump"), vdd)
-    log(f"pump: up {pumped['up_unit'] * 1e6:.2f} uA and down {pumped['down_unit'] * 1e6:.2f} uA a code step, "
-        f"overlap {pumped['overlap'] * 1e12:.0f} ps, wide window {pumped['wide_window'] * 1e12:.0f} ps, "
-        f"DAC {pumped['dac_gain']:+.3f} of 15/16 Icp Tvco at k = 15")
+    parts, pumped, levels, dwin = measure_blocks(header, netlist, rundir, vdd, log)
     tunes, table, ports, measured = measure_oscillator(header, netlist, os.path.join(rundir, "vco"), vdd, log)
     log(f"bands measured: {measured}; the others interpolated in 1/f^2")
     print(f"dac_gain = {pumped['dac_gain']:.3f}")
     print(f"overlap_ps = {pumped['overlap'] * 1e12:.1f}")
     print(f"wide_window_ps = {pumped['wide_window'] * 1e12:.1f}")
+    for name, value in zip(("vset_mid", "vset_low", "vset_high"), levels["vset"]):
+        print(f"{name} = {value:.4f}")
+    print(f"window_low = {levels['window'][0]:.4f}")
+    print(f"window_high = {levels['window'][1]:.4f}")
+    print(f"dwin_delay_periods = {dwin[0]:.3f}")
+    print(f"dwin_periods = {dwin[1]:.3f}")
+    worst = max(bits_sum_errors(pumped).values(), key=abs)
+    print(f"pump_bits_sum_error_pct = {100 * worst:.2f}")
+    for branch in ("up", "down"):
+        for share, volts in zip(FADE_SHARES, pumped["fade"][branch]):
+            print(f"fade_{branch}_{round(100 * share)}_v = {volts:.3f}")
 
-    parameters = parameter_text(vdd, parts, pumped, tunes, table, ports)
+    parameters = parameter_text(vdd, parts, pumped, tunes, table, ports, levels=levels, dwin=dwin)
     with open(os.path.join(rundir, "model_params.txt"), "w") as handle:
         handle.write(parameters)
 
@@ -693,8 +1055,8 @@ def bench(log, dac_off=False):
     binary = compile_model(os.path.join(rundir, "model"))
     plan = {"integer": ("integer", parameters, INTEGER_RECORD), "spread": ("spread", parameters, SPREAD_RECORD)}
     if dac_off:
-        plan["spread_dac_off"] = ("spread", parameter_text(vdd, parts, pumped, tunes, table, ports, dac_gain=0.0),
-                                  SPREAD_RECORD)
+        plan["spread_dac_off"] = ("spread", parameter_text(vdd, parts, pumped, tunes, table, ports, dac_gain=0.0,
+                                                           levels=levels, dwin=dwin), SPREAD_RECORD)
     runs = {}
     for name, (mode, text, record) in plan.items():
         count = edges_after_lock(record)
@@ -713,7 +1075,7 @@ def bench(log, dac_off=False):
     for name in ("integer", "spread"):
         band, code, tune = locked_state(runs[name])
         kvco = local_gain(tunes, table[band], tune)
-        icp = code * 0.5 * (pumped["up_unit"] + pumped["down_unit"])
+        icp = model_icp(pumped, code)
         crossing, margin = loop_figures(icp, kvco, MODULUS, parts["r1"], parts["c1"], parts["c2"], parts["r3"],
                                         ports[band])
         log(f"{name}: band {band}, pump code {code} ({icp * 1e6:.0f} uA), tune {tune:.3f} V, "
@@ -727,7 +1089,7 @@ def bench(log, dac_off=False):
     # integrated jitter at the typical corner, an estimate from the schematic's noise
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         band, code, tune = locked_state(runs["integer"])
-        loop = {"fref": 1 / PERIOD, "modulus": MODULUS, "icp": code * 0.5 * (pumped["up_unit"] + pumped["down_unit"]),
+        loop = {"fref": 1 / PERIOD, "modulus": MODULUS, "icp": model_icp(pumped, code),
                 "kvco": local_gain(tunes, table[band], tune), "r1": parts["r1"], "c1": parts["c1"],
                 "c2": parts["c2"], "r3": parts["r3"], "c3": ports[band], "band": band, "tune": tune,
                 "overlap": pumped["overlap"], "trim_code": code}
@@ -836,16 +1198,13 @@ def agreement(model_offsets, transistor_offsets, step):
 
 
 def step_parameters(header, netlist, workdir, vdd, tunes, freqs, tune_farads, start, log):
-    """Parameter file for the step run: filter and pump measured here, and the loop bench's own
-    curve of the locked band in every band row, because that run never leaves its band."""
-    parts = measure_filter(header, netlist, os.path.join(workdir, "filter"))
-    pumped = measure_pump(header, netlist, os.path.join(workdir, "pump"), vdd)
-    log(f"model: filter R1 {parts['r1']:.0f} ohm, C1 {parts['c1'] * 1e12:.2f} pF, C2 {parts['c2'] * 1e12:.3f} pF, "
-        f"R3 {parts['r3']:.0f} ohm; pump up {pumped['up_unit'] * 1e6:.2f} and down {pumped['down_unit'] * 1e6:.2f} uA "
-        f"a code step, overlap {pumped['overlap'] * 1e12:.0f} ps")
+    """Parameter file for the step run: filter, bias levels, divider window and pump measured here,
+    and the loop bench's own curve of the locked band in every band row, because that run never
+    leaves its band."""
+    parts, pumped, levels, dwin = measure_blocks(header, netlist, workdir, vdd, lambda text: log(f"model: {text}"))
     table = {band: list(freqs) for band in range(BANDS)}
     ports = {band: tune_farads for band in range(BANDS)}
-    return parameter_text(vdd, parts, pumped, tunes, table, ports, start=start)
+    return parameter_text(vdd, parts, pumped, tunes, table, ports, start=start, levels=levels, dwin=dwin)
 
 
 def main():

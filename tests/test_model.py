@@ -324,7 +324,7 @@ def test_every_pump_run_holds_two_cycles_after_the_skip(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.include sky130_fd_sc_hd.spice\n")
     for name, (residue, lag, cycles) in model.PUMP_CASES.items():
-        deck = model.pump_deck(str(header), "cells.spice", 1.8, residue, lag, cycles)
+        deck = model.pump_deck(str(header), "cells.spice", 1.8, residue, lag, cycles, model.DESIGN_DWIN)
         step, stop, longest = (float(word) for word in re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", deck).groups())
         assert (step, longest) == pytest.approx((model.PUMP_STEP, model.PUMP_MAX_STEP))
         t = np.linspace(0, stop, int(stop / 5e-12) + 1)
@@ -361,3 +361,193 @@ def test_dac_off_entry_refuses_other_uses(tmp_path):
         result = subprocess.run([sys.executable, script] + arguments, capture_output=True, text=True,
                                 env=environment, cwd=tmp_path)
         assert result.returncode != 0, arguments
+
+
+# Static levels and the divider's window
+
+BITS_UP = [35e-6, 70e-6, 139e-6, 275e-6, 541e-6]
+BITS_DOWN = [35.1e-6, 70.1e-6, 69.5e-6, 276e-6, 544e-6]
+
+
+def static_text(up=BITS_UP, down=BITS_DOWN):
+    lines = ["Note: Starting dynamic gmin stepping"]
+    for bit in range(5):
+        lines += [f"result up_{1 << bit} {up[bit]:.6e}", f"result down_{1 << bit} {-down[bit]:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_static_results_and_trim_bits():
+    names = [f"{branch}_{1 << bit}" for bit in range(5) for branch in ("up", "down")]
+    results = model.static_results(static_text(), names)
+    up, down = model.trim_bits(results)
+    assert up == pytest.approx(BITS_UP)
+    assert down == pytest.approx(BITS_DOWN)
+
+
+def test_static_results_missing_repeated_or_garbled():
+    names = [f"{branch}_{1 << bit}" for bit in range(5) for branch in ("up", "down")]
+    with pytest.raises(ValueError):
+        model.static_results(static_text().replace("result up_4", "result up_x"), names)
+    with pytest.raises(ValueError):
+        model.static_results(static_text() + "result up_1 3.5e-05\n", names)
+    with pytest.raises(ValueError):
+        model.static_results(static_text().replace("result down_8 -2.760000e-04", "result down_8 -2.76e-04x"), names)
+    with pytest.raises(ValueError):
+        model.static_results(static_text().replace("result down_8 -2.760000e-04", "result down_8"), names)
+
+
+def test_trim_bits_reject_a_swapped_branch():
+    names = [f"{branch}_{1 << bit}" for bit in range(5) for branch in ("up", "down")]
+    swapped = model.static_results(static_text(up=[-v for v in BITS_UP]), names)
+    with pytest.raises(ValueError):
+        model.trim_bits(swapped)
+
+
+def test_code_current_sums_its_own_bits():
+    assert model.code_current(BITS_DOWN, 14) == pytest.approx(70.1e-6 + 69.5e-6 + 276e-6)
+    assert model.code_current(BITS_UP, 14) == pytest.approx(70e-6 + 139e-6 + 275e-6)
+    assert model.code_current(BITS_UP, 1) == pytest.approx(35e-6)
+    assert model.code_current(BITS_UP, 16) == pytest.approx(541e-6)
+    with pytest.raises(ValueError):
+        model.code_current(BITS_UP, 32)
+
+
+def test_bits_sum_errors_and_model_icp():
+    pumped = {"up_bits": BITS_UP, "down_bits": BITS_DOWN, "whole": {14: (484e-6, 415.6e-6 / 1.02)}}
+    errors = model.bits_sum_errors(pumped)
+    assert errors["up", 14] == pytest.approx(0.0, abs=1e-9)
+    assert errors["down", 14] == pytest.approx(0.02)
+    assert model.model_icp(pumped, 14) == pytest.approx(0.5 * (484e-6 + 415.6e-6))
+
+
+def comparator(sweep, threshold, falling):
+    high = np.where(sweep > threshold, 1.8, 0.0)
+    return 1.8 - high if falling else high
+
+
+def test_switch_level_both_edges():
+    sweep = np.arange(0.39, 0.51, 0.002)
+    assert model.switch_level(sweep, comparator(sweep, 0.4513, True), 1.8, "fall") == pytest.approx(0.4513, abs=1.5e-3)
+    sweep = np.arange(1.29, 1.41, 0.002)
+    assert model.switch_level(sweep, comparator(sweep, 1.3247, False), 1.8, "rise") == pytest.approx(1.3247, abs=1.5e-3)
+    with pytest.raises(ValueError):
+        model.switch_level(sweep, comparator(sweep, 1.3247, False), 1.8, "fall")
+
+
+def test_switch_level_refuses_no_or_two_switches_and_bad_sweeps():
+    sweep = np.arange(0.39, 0.51, 0.002)
+    with pytest.raises(ValueError):
+        model.switch_level(sweep, np.zeros_like(sweep), 1.8, "fall")
+    twice = np.where((sweep > 0.42) & (sweep < 0.47), 1.8, 0.0)
+    with pytest.raises(ValueError):
+        model.switch_level(sweep, twice, 1.8, "rise")
+    with pytest.raises(ValueError):
+        model.switch_level(sweep[::-1], comparator(sweep, 0.45, True)[::-1], 1.8, "fall")
+
+
+def linear_fade(cp, vdd, branch, width=0.3, current=540e-6):
+    headroom = vdd - cp if branch == "up" else cp
+    return current * np.clip(headroom / width, 0, 1) * (1 if branch == "up" else -1)
+
+
+def test_fade_headroom_of_a_linear_fade_both_rails():
+    vdd = 1.8
+    up = np.arange(vdd - 0.5, vdd + 1e-9, 0.01)
+    down = np.arange(0, 0.5 + 1e-9, 0.01)
+    for share, want in ((0.9, 0.27), (0.5, 0.15)):
+        assert model.fade_headroom(up, linear_fade(up, vdd, "up"), 540e-6, vdd, "up", share) == pytest.approx(want, abs=1e-6)
+        assert model.fade_headroom(down, linear_fade(down, vdd, "down", 0.15), 540e-6, vdd, "down", share) == \
+            pytest.approx(want / 2, abs=1e-6)
+
+
+def test_fade_headroom_refuses_the_wrong_rail_or_no_fade():
+    vdd = 1.8
+    up = np.arange(vdd - 0.5, vdd + 1e-9, 0.01)
+    with pytest.raises(ValueError):
+        model.fade_headroom(up, linear_fade(up, vdd, "up"), 540e-6, vdd, "down", 0.5)
+    with pytest.raises(ValueError):
+        model.fade_headroom(up, np.full_like(up, 540e-6), 540e-6, vdd, "up", 0.5)
+    with pytest.raises(ValueError):
+        model.fade_headroom(up, linear_fade(up, vdd, "up"), 0.0, vdd, "up", 0.5)
+
+
+def deck_levels(deck, marker):
+    """The trim levels altered before the line that echoes marker."""
+    levels = {}
+    for line in deck.splitlines():
+        found = re.match(r"alter vt(\d) dc = (\S+)", line)
+        if found:
+            levels[int(found.group(1))] = float(found.group(2))
+        if line.startswith(f"echo result {marker} "):
+            return [levels[bit] > 0 for bit in range(5)]
+    raise AssertionError(f"no result {marker}")
+
+
+def test_pump_static_deck_sets_each_code_and_branch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.include sky130_fd_sc_hd.spice\n")
+    deck = model.pump_static_deck(str(header), "cells.spice", 1.8)
+    assert deck_levels(deck, "up_1") == [True, False, False, False, False]
+    assert deck_levels(deck, "down_16") == [False, False, False, False, True]
+    assert deck_levels(deck, "up_14") == [False, True, True, True, False]
+    # the up branch alone before up_14: up high, upb low, dn low, dnb high
+    before = deck[:deck.index("echo result up_14")].splitlines()
+    gates = {name: float(value) for name, value in re.findall(r"alter (vup|vupb|vdn|vdnb) dc = (\S+)", "\n".join(before))}
+    assert gates == {"vup": 1.8, "vupb": 0.0, "vdn": 0.0, "vdnb": 1.8}
+    assert "dc vcp 1.3000 1.8000" in deck and "dc vcp 0.0000 0.5000" in deck
+
+
+def test_levels_deck_selects_each_vset(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.include sky130_fd_sc_hd.spice\n")
+    deck = model.levels_deck(str(header), "cells.spice", 1.8)
+    selects = re.findall(r"alter vsel0 dc = (\S+)\nalter vsel1 dc = (\S+)\nop\nlet value = v\(vset\)\necho result (\w+)", deck)
+    assert {name: (float(a), float(b)) for a, b, name in selects} == \
+        {"vset_mid": (0, 0), "vset_low": (1.8, 0), "vset_high": (0, 1.8)}
+
+
+def divider_run(delay=3.1, width=3.9, counts=(30, 30, 30, 30), fin=3e9):
+    t = np.arange(0, 60e-9, 1 / (50 * fin))
+    rises = 20e-9 + np.concatenate(([0.0], np.cumsum(counts))) / fin
+    div = np.zeros_like(t)
+    dwin = np.zeros_like(t)
+    for rise in rises:
+        div[(t >= rise) & (t < rise + 8 / fin)] = 1.8
+        dwin[(t >= rise + delay / fin) & (t < rise + (delay + width) / fin)] = 1.8
+    return t, div, dwin
+
+
+def test_dwin_timing_known_window():
+    delay, width = model.dwin_timing(*divider_run(), 1.8)
+    assert delay == pytest.approx(3.1, abs=0.03)
+    assert width == pytest.approx(3.9, abs=0.03)
+    delay, width = model.dwin_timing(*divider_run(delay=2.2, width=4.0), 1.8)
+    assert (delay, width) == pytest.approx((2.2, 4.0), abs=0.03)
+
+
+def test_dwin_timing_refuses_a_wrong_count_or_no_window():
+    with pytest.raises(ValueError):
+        model.dwin_timing(*divider_run(counts=(30, 29, 30, 30)), 1.8)
+    t, div, dwin = divider_run()
+    with pytest.raises(ValueError):
+        model.dwin_timing(t, div, np.zeros_like(dwin), 1.8)
+    with pytest.raises(ValueError):
+        model.dwin_timing(t[t < 35e-9], div[t < 35e-9], dwin[t < 35e-9], 1.8)
+
+
+def test_parameter_file_carries_the_measured_levels():
+    parts = {"r1": 7e3, "c1": 48e-12, "c2": 1.5e-12, "r3": 4e3}
+    pumped = {"up_bits": BITS_UP, "down_bits": BITS_DOWN, "overlap": 170e-12, "dac_gain": 1.03,
+              "wide_window": 1.3e-9, "fade": {"up": (0.2, 0.08), "down": (0.16, 0.06)}}
+    tunes = [0.4, 0.6, 0.9, 1.2, 1.4]
+    table = {band: [3.0e9 + 10e6 * k for k in range(5)] for band in range(16)}
+    text = model.parameter_text(1.8, parts, pumped, tunes, table, {band: 5e-13 for band in range(16)},
+                                levels={"vset": (0.499, 0.3329, 0.6648), "window": (0.2501, 0.7359)},
+                                dwin=(3.08, 3.91))
+    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if not line.startswith("#")}
+    assert [float(v) for v in rows["pump_bits"]] == pytest.approx(BITS_UP + BITS_DOWN)
+    assert "pump_units" not in rows
+    assert [float(v) for v in rows["vset"]] == pytest.approx([0.499, 0.3329, 0.6648])
+    assert [float(v) for v in rows["window"]] == pytest.approx([0.2501, 0.7359])
+    assert [float(v) for v in rows["dwin"]] == pytest.approx([3.08, 3.91])
+    assert text.startswith("# pll_analog parameters")

@@ -12,7 +12,7 @@ writes from the blocks it has just measured at that corner.
 | oscillator | A phase accumulator. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V), straight between points and beyond the ends, with the band's tune-port capacitance. It starts `start_delay` after `en` rises. |
 | divider | N = 16 + p, taken at each rising edge of `clk_div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `clk_div` is high for 8 oscillator cycles (a square wave at N = 16). Edges are placed where the accumulated phase crosses the count, so no oscillator-rate events are made. |
 | detector | Tri-state. Up rises on `clk_ref`, down on `clk_div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than 1 ns. |
-| pump | Measured up and down currents of each trim bit, summed over the bits of the code. Each branch fades over its last 0.3 V to the rail. |
+| pump | Measured up and down currents of each trim bit, summed over the bits of the code. Each branch fades linearly over its last 0.3 V to the rail, which is an assumption. At code 16 the transistor branches keep 90 % of their current to 0.14 to 0.21 V from their rail and half of it to 0.05 to 0.08 V (model bench at tt, ss and ff, schematic, runs build/model-tt, build/model-ss and build/model-ff), where the model's fade gives 0.27 and 0.15 V. The fade only acts with cp within 0.3 V of a rail, where the locked loop never is. |
 | residue DAC | During `dwin`, which opens a whole number of oscillator periods after `clk_div` rises, it carries (gain) k/16 Icp Tvco with k = r. The gain is signed and measured (the DAC sources, so it is positive; a negative gain would sink). |
 | filter | C2 at cp, R1 in series with C1, R3 into the tune port. Solved exactly between events. `hold` ties cp and C1 to the selected vset. |
 | comparators | `tune_low` below 0.25 vdd, `tune_high` above 0.75 vdd. |
@@ -51,15 +51,40 @@ One key a line, values in SI units. A line that starts with `#` is a comment.
 `$SIGNOFF_NETLIST`:
 
 - the filter's R1, C1, C2 and R3, each kit device alone with the geometry of its instance in the filter cell;
-- the bias cell, detector and pump on a deck of its own (code 18, cp held at vdd/2, `dwin` four oscillator
-  periods wide from three periods after div): div 2 ns late and 2 ns early for the up and down currents,
-  each the mean current while its branch is on alone (doc/notes/model-pump-currents.md), aligned for the
-  overlap at the switch gates, and k = 15 against k = 0 for the DAC's gain. Each run skips the first three
+- vset and the window comparators on a DC deck of the bias cell and the filter cell (hold low): vset at vsel
+  00, 01 and 10 and the ladder's window taps from operating points, then tune swept in 2 mV steps over 60 mV
+  either side of each tap. Each threshold is where `low` or `high` crosses vdd/2, so it carries the
+  comparator's own offset. A DC sweep point costs about as much as an operating point on these cells (each
+  one goes through gmin stepping), which is why the sweeps stay near the taps;
+- `dwin` on a deck of the divider cell at N = 30 (p = 14, the integer lock), driven as in the divider bench
+  by a 3 GHz stand-in of the oscillator through 200 Ω a side, its state nodes held at the start, with the
+  bias cell, the kit buffer that takes div to the detector, the detector and the divider bench's stand-in
+  for the DAC's load on dwin. After 40 input cycles it takes, over three divider cycles, the delay from div
+  at the detector rising to dwin rising and the width of dwin, both in input periods at vdd/2, and fails
+  unless every cycle counts 30 and holds one window;
+- the pump's trim bits on a DC deck of the bias cell and the pump, cp held at vdd/2 and one switch pair held
+  on by static gate levels: the up and the down current of each bit alone, and of codes 14, 15, 16 and 18
+  whole. The log shows each of these codes' bit sums against its whole current. At DC there is no switching
+  charge to leave out, which is what the lone-pulse method below is for. At code 18 the lone pulses read 0.0
+  to 1.1 % less than DC up and 1.0 to 1.8 % less down over tt, ss and ff. The same deck sweeps cp over the
+  last 0.5 V to each branch's rail at code 16, in 10 mV steps, for the rail fade;
+- the bias cell, detector and pump on a transient deck of their own (code 18, cp held at vdd/2, the pulse
+  that stands in for `dwin` placed and sized as measured above): div 2 ns late and 2 ns early for the
+  lone-pulse up and down currents, each the mean current while its branch is on alone (note "Model bench:
+  pump currents from a lone pulse"), aligned for the overlap at the switch gates, and k = 15 against k = 0
+  for the DAC's gain, which is referred to the lone-pulse Icp at code 18. Each run skips the first three
   reference cycles and measures two pulses or two cycles after them. Its step grows to 100 ps where nothing
   switches and is held short at the detector's edges by a tight truncation-error limit (trtol = 0.5);
 - the oscillator bench's curves for bands 0 and 15 and the band nearest 3.000 GHz and 2992.6 MHz, the other
   bands interpolated linearly in 1/f² at each tune point (the bank is binary), and the tune-port
   capacitance of the band nearest 3.000 GHz, used for every band.
+
+The parameter file takes `pump_bits`, `vset`, `window` and `dwin` from these decks, and the loop figures
+below take Icp at a code as the mean of its up and down bit sums, as the model does. The bench prints the
+measured levels as unbound figures: `vset_mid`, `vset_low`, `vset_high`, `window_low`, `window_high` (shares
+of vdd), `dwin_delay_periods`, `dwin_periods`, `pump_bits_sum_error_pct` (the largest difference of a bit
+sum from its whole code) and `fade_up_90_v`, `fade_up_50_v`, `fade_down_90_v`, `fade_down_50_v` (the
+distance from its rail at which a branch is down to 90 % and 50 % of its current at vdd/2).
 
 It then runs `model/model_tb.sv` twice from reset, in integer mode and spreading (CTRL = 7). The spreading
 run ends 6956 reference edges after the lock flag first rises (2 µs, two triangle periods and 1 µs more) and
@@ -75,8 +100,8 @@ if the flag has not risen by then. At tt the noise budget follows (benches/noise
 | `ssc_unlocks` | cycle slips of the phase error (divider count against reference count) and lock-flag drops over those two periods |
 | `pattern_jitter_ps` | rms of the divider-to-reference offsets over those two periods, unbound |
 
-`python3 benches/loop.py integer` (bench `loop`) goes on after its transistor run. It measures the filter
-and the pump as above, writes a parameter file whose every band holds the loop bench's own curve of the
+`python3 benches/loop.py integer` (bench `loop`) goes on after its transistor run. It measures the filter,
+vset, the window comparators, `dwin` and the pump as above, writes a parameter file whose every band holds the loop bench's own curve of the
 locked band, starts `model/step_tb.sv` from the settling run's filter state at its hand-off edge with the
 same 200 ps step, and prints `model_error_pct`, the largest difference of the two phase-error responses
 over the 50 cycles as a share of the step.
