@@ -551,3 +551,13 @@ def test_parameter_file_carries_the_measured_levels():
     assert [float(v) for v in rows["window"]] == pytest.approx([0.2501, 0.7359])
     assert [float(v) for v in rows["dwin"]] == pytest.approx([3.08, 3.91])
     assert text.startswith("# pll_analog parameters")
+
+
+def test_dwin_deck_counts_thirty(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.include sky130_fd_sc_hd.spice\n")
+    deck = model.dwin_deck(str(header), "cells.spice", 53e-9)
+    levels = dict(re.findall(r"(?m)^xp(\d) (hi|lo) 0 0 vdd vdd p\d sky130_fd_sc_hd__buf_2$", deck))
+    assert sum(1 << int(bit) for bit, level in levels.items() if level == "hi") == 14
+    assert re.search(r"(?m)^xdivbuf divm 0 0 vdd vdd div sky130_fd_sc_hd__buf_2$", deck)
+    assert "wrdata dwin.txt v(div) v(dwin)" in deck

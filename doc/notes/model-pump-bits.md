@@ -16,16 +16,19 @@ bench measures them on a DC deck of the bias cell and the pump, cp held at vdd/2
 by fixed gate levels and one trim bit high at a time. It also takes codes 14, 15, 16 and 18 whole, and logs
 each of them against the sum of its bits.
 
-DC suits the bits better than lone pulses. The lone-pulse method exists to leave out the switching charge
-of the pulse edges (note "Model bench: pump currents from a lone pulse"), and at DC there is none. Five lone-pulse decks, one a bit,
-would also have cost about two CPU minutes a corner, where the whole DC deck (ten bits, three more codes
-and the rail sweeps) takes 36 to 50 s. At code 18 the lone pulses read 0.0 to 1.1 % less than DC up and 1.0
-to 1.8 % less down over the corners. The DAC's gain is still referred to the lone-pulse Icp at code 18, so
-the model keeps the transistors' ratio of DAC charge to pump current.
+DC suits the bits better than lone pulses. The lone-pulse method exists to leave out the switching charge of
+the pulse edges (note "Model bench: pump currents from a lone pulse"), and at DC there is none. Five
+lone-pulse decks, one a bit, would also have cost one and a half to two CPU minutes a corner at the pace of
+the code-18 decks, where the whole DC deck (ten bits, three more codes and the rail sweeps) takes 36 to 50
+s. At code 18 the lone pulses read 0.0 to 1.1 % less than DC up and 1.0 to 1.8 % less down over the corners.
+Lone-pulse runs at tt outside the bench gave 35.05 and 35.03 uA for bit 0 alone (DC 35.09 and 35.12 uA) and
+473.6 and 471.7 uA at code 14 (DC 475.2 and 477.4 uA). The DAC's gain is still referred to the lone-pulse
+Icp at code 18, so the model keeps the transistors' ratio of DAC charge to pump current.
 
 ## Do the bits add up
 
-Sum of the bits alone against the code whole, schematic, model bench runs of this change:
+Sum of the bits alone against the code whole, schematic, model bench runs build/model-tt, build/model-ss and
+build/model-ff:
 
 | corner | code 14 up, down | code 15 up, down | code 18 up, down |
 |---|---|---|---|
@@ -39,12 +42,13 @@ source node, which sits lower as the code's current rises: at tt, with the down 
 code 14. At the codes the integer runs lock at (14 at tt and ff, 16 at ss) the model's Icp is now 0 to
 1.7 % above the DC current of the code whole (code 16 is one bit), where the scaled code-18 current had been
 1.1 to 2.1 % below it. At tt that raised Icp at code 14 from 469 to 484 uA and the bandwidth from 2.099 to
-2.162 MHz.
+2.162 MHz. The loop bench's step comparison at tt (build/loop1_tt) gave a `model_error_pct` of 6.35 %,
+against 7.52 % in the sign-off run of 35b2d41.
 
 ## The planted fault
 
-The same fault, applied to the worktree for one model bench run at tt (schematic), against the run
-without it:
+The same fault in one model bench run at tt (schematic, build/fault1_tt), against build/model-tt without
+it:
 
 | figure | without | with the fault |
 |---|---|---|
@@ -59,5 +63,6 @@ without it:
 | `jitter_ps` | 0.2436 | 0.2456 |
 | `static_error_ps` (unbound) | 0.35 | -65.19 |
 
-The bandwidth falls by 13 % and the static offset moves by 65 ps, which the model could not show before.
+The bandwidth falls by 13 % and the static offset moves by 65 ps. The bench as it was before, run with the
+same fault, read every model row as without it (2.099 MHz, 61.65 deg, 20.325 us, 16.75 dB, 96.0 ps).
 No model row fails with it, and the fault stays listed against the pump bench's static phase error.

@@ -30,7 +30,8 @@ take 12 to 17 s and 36 to 50 s of ngspice a corner, and the divider deck 24 to 2
 
 ## Results
 
-Schematic, model bench runs of this change at each corner (`signoff sim signoff/pilotspread.toml model`):
+Schematic, model bench runs build/model-tt, build/model-ss and build/model-ff
+(`signoff sim signoff/pilotspread.toml model --corner X -j 1 --samples 0`):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -42,20 +43,20 @@ Schematic, model bench runs of this change at each corner (`signoff sim signoff/
 | up branch at 90 % and 50 % (V from vdd, code 16) | 0.196, 0.078 | 0.209, 0.083 | 0.188, 0.076 |
 | down branch at 90 % and 50 % (V from ground) | 0.156, 0.061 | 0.186, 0.073 | 0.137, 0.053 |
 
-The vset span from vsel 01 to 10 is 0.3313 to 0.3320 of vdd, 2.4 to 2.6 % narrower than the 0.34 that was
+The vset span from vsel 01 to 10 is 0.3313 to 0.3320 of vdd, 2.3 to 2.6 % narrower than the 0.34 that was
 typed. The trim reads the oscillator's gain over that span, so it now sees a little less gain. At ss and ff
-the spreading run's trim came out one code higher than before (17 and 15). At ss the spreading run with the
-typed vset and every other parameter measured trimmed to 16 again, so the span is what moved it.
+the spreading run's trim came out one code higher than before (17 and 15). At ss a spreading run of the model
+with the typed vset and every other parameter as measured trimmed to 16 again, so the span is what moved it.
 
 The low comparator switches within 1 mV of its tap at every corner. The high one switches 23 mV below its
 tap at tt, 5 mV at ss and 41 mV at ff, so `tune_high` is flagged at 0.727 to 0.746 of vdd.
 
-`dwin`'s width agrees with the divider bench (3.910, 3.908 and 3.917 periods in the note "mmd: the residue DAC window"). Its start is
-taken from div at the detector, behind the kit buffer, where the divider bench takes it from the divider's
-own output, so it reads 0.28 to 0.44 periods later there. The narrower window takes about 2.4 % off the DAC's
-charge, which the measured gain now carries.
+`dwin`'s width agrees with the divider bench (3.910, 3.908 and 3.917 periods in the note "mmd: the residue
+DAC window"). Its start is taken from div at the detector, behind the kit buffer, where the divider bench
+takes it from the divider's own output, so ours reads 0.28 to 0.44 periods less, the delay of that buffer.
+The narrower window takes about 2.4 % off the DAC's charge, which the measured gain now carries.
 
-The rail fade is not in the parameter file, because the model has no key for it. The model's linear fade
-over 0.3 V reaches 90 % at 0.27 V and 50 % at 0.15 V, about twice as wide as the transistors. It only acts
-with cp within 0.3 V of a rail, and in the model's locked runs at these corners tune, and with it cp, sits
-between 0.76 and 1.05 V.
+The rail fade goes into the parameter file as a comment line only, because the model has no key for it. The
+model's linear fade over 0.3 V reaches 90 % at 0.27 V and 50 % at 0.15 V, about twice as wide as the
+transistors. It only acts with cp within 0.3 V of a rail, and in the model's locked runs at these corners
+tune, and with it cp, sits between 0.76 and 1.05 V.
