@@ -746,11 +746,10 @@ def parameter_text(vdd, filter_parts, pump_parts, tunes, table, ports, start=Non
              f"start_delay {START_DELAY:.3e}",
              f"max_step {MAX_STEP:.3e}"]
     if "fade" in pump_parts:
-        lines.append(f"# rail fade at code {FADE_CODE}, not read by the model (a linear fade over 0.3 V): "
-                     + ", ".join(f"{branch} to {share:.0%} at {volts:.3f} V"
-                                 for branch in ("up", "down")
-                                 for share, volts in zip(FADE_SHARES, pump_parts["fade"][branch]))
-                     + " from its rail")
+        lines.append(f"# rail fade at code {FADE_CODE}, not read by the model (it fades linearly over 0.3 V): "
+                     + ", ".join(f"{branch} branch " + " and ".join(
+                         f"{share:.0%} at {volts:.3f} V" for share, volts in zip(FADE_SHARES, pump_parts["fade"][branch]))
+                         for branch in ("up", "down")) + " from its rail")
     for band in range(BANDS):
         lines.append(f"band {band} " + " ".join(f"{t:.6f}" for t in tunes) + " "
                      + " ".join(f"{f:.9e}" for f in table[band]) + f" {ports[band]:.6e}")
