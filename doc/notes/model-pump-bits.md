@@ -39,11 +39,12 @@ build/model-ff:
 A bit carries a little less current in company than alone. The bank devices of a branch share one cascode
 source node, which sits lower as the code's current rises: at tt, with the down branch on, bank A's node
 `na` reads 0.261 V at code 2 and 0.181 V at code 14, so each device of bit 1 sees 80 mV less drain voltage at
-code 14. At the codes the integer runs lock at (14 at tt and ff, 16 at ss) the model's Icp is now 0 to
-1.7 % above the DC current of the code whole (code 16 is one bit), where the scaled code-18 current had been
-1.1 to 2.1 % below it. At tt that raised Icp at code 14 from 469 to 484 uA and the bandwidth from 2.099 to
-2.162 MHz. The loop bench's step comparison at tt (build/loop1_tt) gave a `model_error_pct` of 6.35 %,
-against 7.52 % in the sign-off run of 35b2d41.
+code 14. At the codes the integer runs lock at (14 at tt and ff, 16 at ss) the model's Icp is now 0 to 1.7 %
+above the DC current of the code whole (code 16 is one bit), where the scaled code-18 current had been 1.1
+to 2.1 % below it. At tt that raised Icp at code 14 from 469 to 484 uA and the bandwidth from 2.099 to 2.162
+MHz. The loop bench's step comparison (`model_error_pct`, runs build/loop1_tt, build/loop-ss and
+build/loop-ff) gave 6.35, 8.16 and 5.33 % at tt, ss and ff, against 7.52, 6.98 and 6.79 % in the sign-off
+run of 35b2d41.
 
 ## The planted fault
 
