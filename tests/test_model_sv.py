@@ -126,7 +126,8 @@ def test_doubled_keys_are_fatal(step_bench):
 def test_block_range_fails_at_its_block(step_bench):
     # The window's share above the supply, and an overlap of 1 ns
     text = parameters(start=(1.0, 1.0, 1.0, 5e-9))
-    result, _ = run(step_bench, text.replace("window 0.250 0.750", "window 0.250 1.100"), stop_ns=50.0)
+    window = next(line for line in text.splitlines() if line.startswith("window "))
+    result, _ = run(step_bench, text.replace(window, "window 0.250 1.100"), stop_ns=50.0)
     assert "pll_bias: window" in result.stdout + result.stderr
     result, _ = run(step_bench, text.replace("overlap 2.000000e-10", "overlap 1.000000e-09"), stop_ns=50.0)
     assert "pll_pfd: overlap" in result.stdout + result.stderr
