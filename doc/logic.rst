@@ -29,10 +29,10 @@ The top is ``pilotspread_logic`` (``rtl/pilotspread_logic.sv``), one module a fi
      - gain count at 0.33 and 0.67 vdd and the trim code
    * - ``count_window``
      - ref
-     - counts divider edges over 128 or 384 reference cycles
+     - counts both div edges over 128 or 384 reference cycles, averaged over half-window spans
    * - ``lock_detect``
      - ref
-     - lock and loss of lock from ``wide`` and the div-minus-ref count
+     - lock and loss of lock from ``wide``, the div-minus-ref count and the tune window
    * - ``div_counter``
      - div
      - Gray-coded running counts of rising and falling div edges
@@ -150,9 +150,11 @@ Registers
      - override on write, the code in use on read
    * - 5
      - STATUS
-     - 0 lock, 1 cal_done, 2 cal_fail, 3 lost since read, 4 bad setting, 5 tune low, 6 tune high
+     - 0 lock, 1 cal_done, 2 cal_fail, 3 lost since read, 4 bad setting, 5 tune low, 6 tune high, 7 trim out
+       of range
      - 0
-     - read only; bits 3 and 4 clear when STATUS is read
+     - read only; bits 3 and 4 clear when STATUS is read, bit 7 is set with cal_fail when the trim failed on
+       its range and clears with it
    * - 6
      - GAIN
      - 15:0
@@ -222,7 +224,7 @@ Sequencer
      - 0
      - 1
      - 00
-     - loss of lock, or a tune-window exit with CTRL bit 6 set; both go to park
+     - loss of lock, or a tune-window exit with CTRL bit 6 set; both go to park, the fourth in a row to failed
    * - failed
      - 1
      - 1
@@ -242,19 +244,36 @@ cal_done is high in start, acquire and locked, that is once the band and the tri
 failed, with the loop parked, and only a recalibration or a new enable leaves it, so a failure never turns
 into a hang or an endless retry. Loss of lock sets lost since read and starts a new search from park.
 
+The sequencer retries by itself only a few times. Every return from locked to park that the registers did
+not ask for, a loss of lock or a window exit with re-band on, counts as a loss. The fourth loss in a row goes
+to failed instead of park. Losses are in a row when lock was never held for 16384 reference cycles (164 us,
+about eight lock times) between them, so a loop that locks and loses lock again within a few tens of
+microseconds gives up after three new searches, about 80 us. A lock held that long starts the count again,
+so a loop that is disturbed now and then keeps recovering. Enable and a recalibration clear the count as
+well. For example, a loop that loses lock 2 us after every lock ends in cal_fail at its fourth loss, while
+one that holds lock for 170 us between losses re-locks every time.
+
 The lock time budget from enable is 1 us of bias wait, 7.9 us of band search (5 x (30 + 128) cycles), 9.3 us of
 gain count (2 x (80 + 384) cycles) and the acquisition with its 128 clean cycles. The logic bench measured
-19.4 to 20.5 us from the write of CTRL to lock at tt.
+19.5 to 20.5 us from the write of CTRL to lock at tt.
 
 Band search
 -----------
 
 The filter is held at 0.50 vdd and the divider counts at N = 16. Band 0 is the fastest, so a higher code is
 slower. The search tries band 1000 first and for each bit from the top keeps it while the count over 128
-reference cycles is still above the target, 30 cycles after each band change. The last band counted then
-has its neighbour on the target's side counted as well (one band up if the count was high, one down
-otherwise), and the nearer of the two is kept, the step's band on a tie. When the last band counted is 15 and
-still fast, it has no slower neighbour and is kept.
+reference cycles is still above the target, 30 cycles after each band change. A count is the mean of the
+both-edge counts over the 64 spans of 64 cycles that start in the first half of the window, in the same way as
+the trim's count below. It has the scale of a falling-edge count over the whole window, 16 oscillator periods
+in 1.28 us, and is held in 1/64 of an edge. The last band counted then has its neighbour on the target's side
+counted as well (one band up if the count was high, one down otherwise), and the nearer of the two is kept,
+the step's band on a tie. When the last band counted is 15 and still fast, it has no slower neighbour and is
+kept.
+
+A plain count of the window would be off by up to one edge, so the two counts of the last comparison could
+together be off by two, 25 MHz, and keep a band that far from the nearer one. The averaged count is off by
+at most a quarter of an edge near the target (see the pump trim below), so the band kept is the nearest
+band at 0.50 vdd or one within about 6 MHz of being as near (a quarter of an edge on each count).
 
 The target count is 8 times the configured mean ratio, because 128 reference cycles count the oscillator over
 16: 240 in integer mode, 8 (29 + F/1024) in fractional mode and 8 (29 + (F - 60)/1024) with spreading, where
@@ -276,8 +295,8 @@ The trim therefore averages within the window. The sampled both-edge count enter
 a minus sign in the first half of the window and a plus sign in the second, so the sum holds the counts over
 the 192 spans of 192 cycles that start at each cycle of the first half. The spans start at 192 different
 phases of div and their errors average out. The difference of the two sums is 96 times the gain count, and
-GAIN holds it. For example, at tt in band 6 the model's secant gives 37.13 counts and the logic bench read a
-GAIN of 3554, that is 37.02.
+GAIN holds it. For example, at tt in band 6 the model's secant gives 35.98 counts and the logic bench read a
+GAIN of 3451, that is 35.95.
 
 The trim picks the code c from 8 to 31 that minimises
 
@@ -288,6 +307,17 @@ N = 30. The search runs over the codes one a cycle and keeps the lower code on a
 ``trim_code`` in the pump bench and the loop bench, applied to the gain as counted at a nominal 1.8 V. The
 pump's unit current follows vdd through its vdd/R reference, so the product of current and counted gain does
 not depend on the supply. A difference of zero or less, or a window without a divider edge, ends in cal_fail.
+
+The codes reach only a factor of four, so a gain far from the design value leaves even the best code far from
+2.1 MHz. The trim then fails. The bandwidth that the logic estimates for its best code, 2.1 MHz x c x GAIN /
+(96 x 503.386), must lie between 1.6 and 2.8 MHz, or the trim ends in cal_fail with STATUS bit 7 set. The
+count is within about 6 % of the secant gain, so an estimate inside 1.6 to 2.8 MHz keeps the loop inside 1.5
+to 3.0 MHz. Between codes the estimate moves by at most 1/16, so it falls outside only when the best code is 8
+or 31. The trim therefore fails below about 42 MHz/V of counted gain (a count of 12.4) and above about 286
+MHz/V (a count of 83.9). For example, every band at 30 MHz/V gives a gain count of 8.8, code 31 and an
+estimate of 1.14 MHz, and every band at 400 MHz/V a count of 117.5, code 8 and 3.92 MHz. The check does not
+cover the difference between the secant and the local gain at the locked tune, which the model bench's
+bandwidth row judges.
 
 The averaging needs the spans to start at different phases. Where a counted frequency puts a whole number of
 div edges in a reference period (3.2 GHz) every span has the same phase, and that count keeps an error of up
@@ -304,24 +334,50 @@ takes each count through two flops on ``clk_ref`` and decodes it. Since one bit 
 taken during a change reads either the old or the new value.
 
 ``count_window`` serves both the search and the trim. After its start it waits for the sampled count to move,
-which shows a divider edge, and then opens the window on that reference edge. It gives the plain count of
-the window for the search and the sum over half-window spans for the trim. If nothing moves within two
-windows (256 or 768 cycles) it reports a missing count, read as zero, and the search or the trim fails.
+which shows a divider edge, and then opens the window on that reference edge. It gives the sum of the
+both-edge counts over the half-window spans, 64 spans of 64 cycles for the search and 192 of 192 for the trim.
+If nothing moves within two windows (256 or 768 cycles) it reports a missing count, read as zero, and the
+search or the trim fails.
 
 Lock detection
 --------------
 
-Lock is declared after 128 reference cycles in a row with ``wide`` low and the div-minus-ref count unchanged.
-The count is the sampled falling-edge count of div less a reference-cycle count, so in lock it is constant.
-Once locked, a fourth ``wide`` cycle within 128, or any change of the count, drops lock and reports loss to
-the sequencer. Each ``wide`` cycle is remembered by its age, and the fourth counts when the third before it is
+Lock is declared after 128 reference cycles in a row with ``wide`` low, the div-minus-ref count unchanged and
+tune inside the comparators' window (``tune_low`` and ``tune_high`` low, after their synchroniser). The count
+is the sampled falling-edge count of div less a reference-cycle count, so in lock it is constant. Once
+locked, a fourth ``wide`` cycle within 128, or any change of the count, drops lock and reports loss to the
+sequencer. Each ``wide`` cycle is remembered by its age, and the fourth counts when the third before it is
 at most 127 cycles old.
+
+``wide`` and the count alone cannot see a small frequency error. A loop railed 400 ppm off slips one cycle
+every 2500 reference cycles, so most runs of 128 cycles see no slip, and with the wide window of 1.31 ns and a
+reset overlap of 167 ps at tt the phase error must pass about 1.1 ns before ``wide`` rises. Such a loop has
+tune at a rail, outside the window, most of the time. As its phase wraps, though, tune sweeps across the
+window. With the window gating the clean cycles alone, a 400 ppm loop in the logic bench read lock once in
+such a sweep, after 811 cycles in a row with a flag up. A flag held for 128 cycles in a row therefore bars
+lock until the next acquisition. The kick that closing the loop gives tune is no such flag. With C2 = 1.5 pF a
+phase error of a few nanoseconds moves cp by about a volt for a few cycles, and in the calibrations of the
+logic bench's corner, settings and drift groups the flags were up for at most 41 cycles in a row before lock
+(a run with a counter added to the bench). A railed loop never locks and meets the 10 us acquire timeout,
+which ends in cal_fail. A locked loop keeps tune well inside the window: spreading moves it by about 0.1 V
+peak to peak (0.85 to 0.96 V at tt in the logic bench) against a window of 0.45 to 1.35 V.
+
+A loop that is off by a few hundred ppm can still read lock in its first 128 cycles, before its tune reaches a
+rail, if its phase happens to start within a nanosecond or so. It then loses lock within a few hundred cycles,
+and the limit of four losses in a row ends it in cal_fail. The logic bench's railed cases at 400 ppm from
+four start phases did not lock at all.
+
+Once locked, a window exit alone does not drop lock. The loop still holds its phase, and lock says so. With
+re-band on (CTRL bit 6) the sequencer leaves locked on the exit and searches again. With re-band off the loop
+stays locked, STATUS bits 5 and 6 show the exit, and the software decides when to recalibrate. This is what
+the bit is for, because a new search interrupts the clock. If the oscillator drifts beyond the band's reach
+the loop slips, loses lock on the count, and does not lock again while tune sits outside the window.
 
 The falling edge lies away from the reference edge in lock, where the divider's rising edge lines up with it
 (2.7 ns after it at N = 30 in the model, where div is high for 8 oscillator periods), so the reference domain
 never samples the Gray count while it changes. The flow, which is not built yet, must bound the delay of the
-Gray bits across the crossing well below half a divider cycle. The logic bench sweeps the skew between the two clocks by 1 ns either way with 100 ps of jitter and must see no
-loss of lock.
+Gray bits across the crossing well below half a divider cycle. The logic bench sweeps the skew between the two
+clocks by 1 ns either way with 100 ps of jitter and must see no loss of lock.
 
 Modulator
 ---------
@@ -358,28 +414,46 @@ Verification
 ------------
 
 ``make rtl-test`` lints every module with ``verilator --lint-only -Wall``, reads the whole logic into Yosys
-(``read_slang``, ``synth -top pilotspread_logic``, ``check -assert``) and runs the modulator's testbenches and
-``tests/rtl/run_logic.sh``. That script is also the sign-off's command bench (``make logic-bench``). It builds
-the reset test and the logic bench in Icarus, runs them one group after another and prints
+(``read_slang``, ``synth -top pilotspread_logic``, ``check -assert``) and runs the modulator's testbenches.
+``tests/rtl/run_logic.sh`` is the sign-off's command bench for the logic (``make logic-bench``, and
+``make logic-bench-check``, which also fails on any failed check that is not a listed miss). It builds the
+reset test, the trim's own bench and the logic bench in Icarus, runs them one after another and prints
 ``unknown_outputs`` and ``failures``, which the sign-off reads as ``logic.unknown_outputs`` and
-``logic.failures``. It exits non-zero when a simulation does not build or does
-not reach its summary line.
+``logic.failures``. ``failures`` is the sum of the failed checks of the reset test, the trim's bench and every
+group of the logic bench. The script exits non-zero when a simulation does not build, a parameter file is
+missing or a simulation does not reach its summary line. Listed misses are in ``tests/rtl/logic_misses.txt``.
 
 The reset test (``tests/rtl/logic_reset_tb.sv``) checks every output bit every half reference period in
 reset with both clocks stopped and every input unknown, in reset with the clocks running, after release with
 the divider stopped, through a calibration without a divider (which must end in cal_fail), through a reset
 in the middle of a calibration, and through a second release with the divider stopped.
 
+The trim's bench (``tests/rtl/pump_trim_tb.sv``) feeds ``pump_trim`` its two window sums directly. It checks
+the code, GAIN and the failure at the tt gain, at half and four times it, on both sides of the 1.6 MHz edge at
+code 31 (GAIN 1187 and 1188) and of the 2.8 MHz edge at code 8 (8054 and 8055), for a negative gain, and that
+a new start clears the failure.
+
 The logic bench (``tests/rtl/logic_tb.sv``) closes the logic's loops around the model of the analog cells
-(``model/pll_analog.sv``), whose parameter files ``tests/rtl/logic_params.py`` writes into ``tests/cases/``.
-The bands there are a straight band plan between the band ends of the last sign-off run's vco bench at each
-corner (2.749 to 3.204 GHz at tt, 2.620 to 3.055 at ss, 2.896 to 3.357 at ff), with the secant gain running
-from band 0 to band 15 over the range the vco bench gave. Between the model and the logic the bench puts the
-detector's clock-to-output on ``wide`` (200 ps) and, in the skew cases, a delay on either clock and jitter on
-div. A calibration passes when lock comes within 30 us, the band is the one nearest the target at 0.50 vdd or
-within one count of it, the trim is the rule's code for the counted gain, the gain count is within two of the
-model's secant, and the oscillator runs within 0.005 of the configured ratio (the triangle's range with
-spreading) over the 1024 reference cycles after lock.
+(``model/pll_analog.sv``). Its corner files ``tests/rtl/params/logic_tt.params``, ``logic_ss.params`` and
+``logic_ff.params`` are generated by ``tests/rtl/logic_params.py`` from the ``model_params.txt`` that the
+model bench of a sign-off run wrote at each corner, unchanged, with a first line naming the run and the
+corner. The bands there are the vco bench's measured bands (0, 15 and those nearest the two targets) with the
+others interpolated in 1/f². The same script writes the variants in ``tests/cases/`` from the tt file: every
+band 260 MHz lower (unreachable), and every band scaled about its 0.50 vdd point to a secant gain of 60, 30
+or 400 MHz/V. To remake them from a run::
+
+    python3 tests/rtl/logic_params.py RUN/build/signoff/pilotspread/spec/model "sign-off run of 35b2d41"
+
+Between the model and the logic the bench puts the detector's clock-to-output on ``wide`` (200 ps) and, in
+the skew cases, a delay on either clock and jitter on div. A calibration passes when lock comes within 30 us,
+STATUS shows neither a window flag nor bit 7, the band is the one nearest the target at 0.50 vdd or within
+one count of it, the trim is the rule's code for the counted gain, the gain count is within two of the
+model's secant, the bandwidth is 1.5 to 3.0 MHz, and the oscillator runs within 0.005 of the configured
+ratio (the triangle's range with spreading) over the 1024 reference cycles after lock. The bandwidth is the
+model's up and down currents at the trim code, their mean through R1, on the band's secant from 0.33 to
+0.67 vdd, over 2 pi N. A calibration with the trim overridden prints its bandwidth with "not checked". Lock
+must then hold with neither window flag up, over 1024 cycles in integer and fractional mode and over a whole
+triangle period (3400 cycles) with spreading.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +461,9 @@ spreading) over the 1024 reference cycles after lock.
    * - Group
      - Model
      - Cases
+   * - trim_unit
+     - none
+     - ``pump_trim`` alone, at the edges of its range
    * - corner
      - tt, ss, ff
      - calibration and lock in integer mode, with spreading (F = 1008) and fractional (F = 1008)
@@ -397,33 +474,40 @@ spreading) over the 1024 reference cycles after lock.
        one band step (F = 768 to 1008 in steps of 30), band and trim overrides
    * - stops
      - tt
-     - div stopped in the band search, in a gain window, in lock, and across a reset
+     - div stopped in the band search, in a gain window, in lock, and across a reset; lock interrupted by 20
+       cycles of stopped div 200 cycles after each lock, which must re-lock after three losses and end in
+       cal_fail at the fourth (``repeated_loss``), and three losses, a lock held for 16500 cycles and three
+       more losses, which must still re-lock (``loss_after_held_lock``)
    * - skew
      - tt
      - clk_ref against clk_div at -1, -0.5, 0, 0.5 and 1 ns with 100 ps of jitter, one triangle period each,
        no loss of lock
    * - drift
      - tt
-     - tuning curves shifted up by 80 MHz in 8 us with re-band on; a loop railed 1667 ppm below its target,
-       which must never lock; a loop that slips 0.5 cycles a window at the bottom of the spread, which must
-       lose lock
+     - tuning curves shifted up by 80 MHz in 8 us with re-band on; band 7 held 1667 ppm (``railed_loop``) and
+       400 ppm (``railed_loop_400ppm``, and from reset with the oscillator started at four phases 2.5 ns apart,
+       ``railed_loop_400ppm_phase0`` to ``phase3``) below 3.000 GHz at any tune with band and trim
+       overridden, which must never lock and must end in cal_fail with no retry; a loop that slips 0.5 cycles
+       a window at the bottom of the spread, which must lose lock
    * - unreachable
-     - tt shifted down by 260 MHz
+     - tt, every band 260 MHz lower
      - a target no band reaches, in integer mode and with spreading, ending in cal_fail
    * - phase
-     - tt at 60 MHz/V in every band
+     - tt, 60 MHz/V in every band
      - gain count at eight start phases of the oscillator, against the 6 % of the bandwidth budget
+   * - trim_gain30, trim_gain400
+     - tt, 30 and 400 MHz/V in every band
+     - calibration in integer mode, which must end in cal_fail with STATUS bit 7, no lock and no retry, with
+       the best code's estimate outside 1.6 to 2.8 MHz; a recalibration clears bit 7 until the trim fails
+       again (``trim_out_of_range``)
 
 Results
 -------
 
-Figures from the logic bench of the sign-off run recorded in README.md (Icarus, the RTL, the bench and the
-model ``model/pll_analog.sv`` as committed, parameter files from ``tests/rtl/logic_params.py`` with the
-sourcing residue DAC and the 160 ps reset overlap). They come from the model, not from transistors. The bench
-took 7.5 CPU minutes and gave ``logic.unknown_outputs = 0`` and ``logic.failures = 0``, 331 checks in all.
-The rows below were written from an earlier run of ``make logic-bench`` with the sinking DAC's parameters;
-the sign-off run's log gives the same bands and trim codes at tt, ss and ff and lock 19.5 to 20.3 us after
-the CTRL write.
+Figures from a run of ``sh tests/rtl/run_logic.sh`` on the sources committed with this table (Icarus, the
+RTL, the benches and ``model/pll_analog.sv``, with the corner files generated from the model bench of the
+sign-off run of 35b2d41). They come from the model, not from transistors. The run took 330 s and 5.5 CPU
+minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 558 checks in all.
 
 .. list-table::
    :header-rows: 1
@@ -432,32 +516,42 @@ the CTRL write.
      - Result
    * - reset test
      - 11 checks passed, no unknown output bit
+   * - trim_unit
+     - codes and failures as expected on both sides of both edges
    * - corner, tt
-     - integer, spreading and fractional F = 1008 lock 19.9 to 20.6 us after the CTRL write, band 6 (0.9, 8.3
-       and 2.4 MHz from the three targets), gain count 37.06 to 37.21 against the model's 37.13, trim 14,
-       2.21 MHz on the model's secant
+     - integer, spreading and fractional F = 1008 lock 19.5 to 20.4 us after the CTRL write, band 6 (7.2,
+       0.3 and 5.6 MHz from the three targets), gain count 35.95 to 35.98 against the model's 35.98, trim 14,
+       2.13 MHz, tune 0.85 to 0.96 V over a triangle period with spreading
    * - corner, ss
-     - the three modes lock in 19.6 to 20.3 us, band 0 or 1, gain counts within 0.04 of the model, trim 15 or
-       16, 2.11 to 2.20 MHz
+     - the three modes lock in 19.5 to 20.3 us, band 1 or 2, gain counts within 0.02 of the model, trim 16,
+       2.18 to 2.23 MHz, tune 0.93 to 1.05 V with spreading
    * - corner, ff
-     - the three modes lock in 20.0 to 20.5 us, band 13, trim 14, 2.13 MHz
+     - the three modes lock in 19.9 to 20.4 us, band 11 or 12, trim 14, 2.00 to 2.04 MHz, tune 0.97 to 1.08 V
+       with spreading
    * - settings
      - every refusal and its accepted neighbour as expected with the loop held in lock, F = 512 and F = 632
-       lock at ratios 29.500 and 29.564, the sweep from F = 768 to 1008 locks in bands 7 and 6 within 11.2 MHz
-       of the target, overrides taken
+       lock at ratios 29.500 and 29.570, the sweep from F = 768 to 1008 locks in the nearest band, 7 or 6,
+       within 12.1 MHz of the target, overrides taken
    * - stops
-     - cal_fail 3.2 us after div stopped in the band search and 2.7 us after it stopped in a gain window, lock
-       dropped within 10 cycles of a stop in lock, cal_fail and p = 0000 after a reset without div, and lock
-       again after every restart
+     - cal_fail 3.17 us after div stopped in the band search and 2.68 us after it stopped in a gain window,
+       lock dropped within 10 cycles of a stop in lock, cal_fail and p = 0000 after a reset without div, lock
+       again after every restart; cal_fail at the fourth loss in a row, and lock again after three losses
+       that followed a lock held for 16500 cycles
    * - skew
-     - lock held over a whole triangle period at -1, -0.5, 0, 0.5 and 1 ns with 100 ps of jitter
+     - lock held with tune inside the window over a whole triangle period at -1, -0.5, 0, 0.5 and 1 ns with
+       100 ps of jitter
    * - drift
-     - 80 MHz of shift re-banded from 6 to 9 and locked inside the window, the railed loop never locked and
-       ended in cal_fail, the slipping loop lost lock by its fourth wide cycle
+     - 80 MHz of shift re-banded from 6 to 9 and locked inside the window at 0.952 V; the loops railed
+       1667 ppm and 400 ppm low (tune 0.01 to 1.80 V in acquisition) never locked and ended in cal_fail,
+       also from four start phases; the slipping loop lost lock
    * - unreachable
-     - cal_fail in integer mode (band 0, final count 230 against 240) and with spreading, loop parked, no
+     - cal_fail in integer mode (band 0, final count 232.72 against 240) and with spreading, loop parked, no
        retry
    * - phase
-     - gain counts 17.57 to 17.62 against 17.63 at all eight start phases, worst -0.3 %, trim 29, 2.18 MHz
+     - gain counts 17.615 to 17.646 against 17.626 at all eight start phases, worst 0.1 %, trim 29, 2.16 MHz
+   * - trim_gain30, trim_gain400
+     - cal_fail with STATUS bit 7 and no lock; gain counts 8.833 and 117.542, codes 31 and 8, estimates 1.14
+       and 3.92 MHz (1.16 and 3.98 MHz on the model)
 
-Over the 36 calibrations of the run the gain count was within 0.21 of the model's secant.
+Over the 38 calibrations of the run the gain count was within 0.054 of the model's secant and every bandwidth
+was 2.00 to 2.23 MHz.

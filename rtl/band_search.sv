@@ -1,11 +1,15 @@
 `timescale 1ps / 1ps
 
 // Band search with tune held at 0.50 vdd and the divider at N = 16. Four binary steps
-// set the band bits from the top, keeping a bit while the count of div over 128
-// reference cycles stays above the target, where a higher band is slower. The last band
-// counted is then compared with its neighbour on the target's side, one count more,
-// and the nearer of the two is kept. The target is 8 times the configured mean ratio,
-// held here with 7 fraction bits, and a final count more than 4 from it is a failure.
+// set the band bits from the top, keeping a bit while the count of div stays above the
+// target, where a higher band is slower. The last band counted is then compared with its
+// neighbour on the target's side, one count more, and the nearer of the two is kept.
+// A count is the mean both-edge count over the 64 spans of 64 reference cycles in a
+// window of 128, held in 1/64 of an edge, which is 16 oscillator periods in 1.28 us like
+// a falling-edge count over the whole window. A plain count would be off by up to one
+// edge, and the two counts of the last comparison by up to two together. The target is
+// 8 times the configured mean ratio, held with 7 fraction bits, and a final count more
+// than 4 from it is a failure.
 
 module band_search (
     input  logic        clk_ref,
@@ -17,7 +21,7 @@ module band_search (
     output logic        window_start,
     input  logic        window_done,
     input  logic        window_missing,
-    input  logic [12:0] window_count,
+    input  logic [20:0] window_sum,
     output logic [3:0]  band,
     output logic        done,
     output logic        fail
@@ -34,8 +38,8 @@ module band_search (
   logic [3:0]  kept;
   logic        stepping;
   logic [3:0]  step_band;
-  logic [12:0] step_count;
-  logic [12:0] count;
+  logic [20:0] step_count;
+  logic [20:0] count;
 
   // Target in counts, times 128
   logic [15:0] target;
@@ -46,14 +50,15 @@ module band_search (
     else              target = 16'd29696 + {6'd0, frac} - 16'd60;
   end
 
-  function automatic logic [20:0] distance(input logic [12:0] counted, input logic [15:0] aim);
-    logic [20:0] scaled;
-    scaled = {1'b0, counted, 7'd0};
-    return scaled > {5'd0, aim} ? scaled - {5'd0, aim} : {5'd0, aim} - scaled;
+  // Counts in 1/64 of an edge against the target in 1/128
+  function automatic logic [21:0] distance(input logic [20:0] counted, input logic [15:0] aim);
+    logic [21:0] scaled;
+    scaled = {counted, 1'b0};
+    return scaled > {6'd0, aim} ? scaled - {6'd0, aim} : {6'd0, aim} - scaled;
   endfunction
 
   logic fast;
-  assign fast = {1'b0, window_count, 7'd0} > {5'd0, target};
+  assign fast = {window_sum, 1'b0} > {6'd0, target};
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -110,11 +115,11 @@ module band_search (
               bit_index <= bit_index - 2'd1;
             end else begin
               step_band  <= band;
-              step_count <= window_count;
+              step_count <= window_sum;
               stepping   <= 1'b0;
               if (fast && band == 4'd15) begin
                 state <= FINISH;
-                count <= window_count;
+                count <= window_sum;
               end else begin
                 state <= SETTLE;
                 band  <= fast ? band + 4'd1 : band - 4'd1;
@@ -122,7 +127,7 @@ module band_search (
             end
           end else if (window_done) begin
             state <= NEIGHBOUR;
-            count <= window_count;
+            count <= window_sum;
           end
         end
 
@@ -138,7 +143,7 @@ module band_search (
         FINISH: begin
           state <= IDLE;
           done  <= 1'b1;
-          fail  <= distance(count, target) > 21'(REACH);
+          fail  <= distance(count, target) > 22'(REACH);
         end
 
         default: state <= IDLE;

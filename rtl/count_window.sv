@@ -1,12 +1,11 @@
 `timescale 1ps / 1ps
 
-// Counts divider edges over a window of a fixed number of reference cycles. The window
-// opens on the first reference edge that sees the divider's count move, so a stopped
-// divider is caught before the window starts, and count is the difference of the sampled
-// running counts at its two ends, of falling edges only or of both edges. For the gain
-// count, sum also adds up the both-edge counts over the half-window spans that start at
-// each cycle of the first half, which averages out the phase of the window against div.
-// Without a divider edge within two windows both read as zero and missing is set.
+// Counts both edges of div over a window of a fixed number of reference cycles. The
+// window opens on the first reference edge that sees the divider's count move, so a
+// stopped divider is caught before the window starts. sum adds up the both-edge counts
+// over the half-window spans that start at each cycle of the first half, which averages
+// out the phase of the window against div. Without a divider edge within two windows
+// sum reads as zero and missing is set.
 
 module count_window #(
     parameter int WIDTH = 12
@@ -14,13 +13,11 @@ module count_window #(
     input  logic             clk_ref,
     input  logic             rst_n,
     input  logic             start,
-    input  logic             both_edges,
     input  logic [9:0]       length,
     input  logic [WIDTH-1:0] rise_count,
     input  logic [WIDTH-1:0] fall_count,
     output logic             done,
     output logic             missing,
-    output logic [WIDTH:0]   count,
     output logic [20:0]      sum
 );
 
@@ -36,7 +33,7 @@ module count_window #(
   assign moved      = rise_count != rise_first || fall_count != fall_first;
   assign rise_delta = rise_count - rise_first;
   assign fall_delta = fall_count - fall_first;
-  assign delta      = both_edges ? {1'b0, rise_delta} + {1'b0, fall_delta} : {1'b0, fall_delta};
+  assign delta      = {1'b0, rise_delta} + {1'b0, fall_delta};
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -46,7 +43,6 @@ module count_window #(
       fall_first <= '0;
       done       <= 1'b0;
       missing    <= 1'b0;
-      count      <= '0;
       sum        <= '0;
     end else begin
       done <= 1'b0;
@@ -73,7 +69,6 @@ module count_window #(
             state   <= IDLE;
             done    <= 1'b1;
             missing <= 1'b1;
-            count   <= '0;
             sum     <= '0;
           end else begin
             timer <= timer + 11'd1;
@@ -87,7 +82,6 @@ module count_window #(
           if (timer == {1'b0, length}) begin
             state <= IDLE;
             done  <= 1'b1;
-            count <= delta;
           end else begin
             timer <= timer + 11'd1;
             if (timer < {2'b00, length[9:1]}) sum <= sum - 21'(delta);

@@ -38,7 +38,7 @@ module pilotspread_logic (
   logic [7:0] mod;
   logic [3:0] band_set;
   logic [4:0] trim_set;
-  logic       lost, tune_low_ref, tune_high_ref;
+  logic       lost, trim_range, tune_low_ref, tune_high_ref;
   logic [15:0] gain;
 
   registers registers (
@@ -64,6 +64,7 @@ module pilotspread_logic (
       .cal_done     (cal_done),
       .cal_fail     (cal_fail),
       .lost         (lost),
+      .trim_range   (trim_range),
       .tune_low     (tune_low_ref),
       .tune_high    (tune_high_ref),
       .band         (band),
@@ -106,7 +107,6 @@ module pilotspread_logic (
   // Count windows, shared by the search and the trim
   logic        search_window, trim_window;
   logic        window_done, window_missing;
-  logic [12:0] window_count;
   logic [20:0] window_sum;
   logic [1:0]  trim_vsel;
 
@@ -114,13 +114,11 @@ module pilotspread_logic (
       .clk_ref   (clk_ref),
       .rst_n     (rst_n),
       .start     (search_window || trim_window),
-      .both_edges(trim_vsel != 2'b00),
       .length    (trim_vsel != 2'b00 ? 10'd384 : 10'd128),
       .rise_count(rise_count),
       .fall_count(fall_count),
       .done      (window_done),
       .missing   (window_missing),
-      .count     (window_count),
       .sum       (window_sum)
   );
 
@@ -141,14 +139,14 @@ module pilotspread_logic (
       .window_start  (search_window),
       .window_done   (window_done),
       .window_missing(window_missing),
-      .window_count  (window_count),
+      .window_sum    (window_sum),
       .band          (search_band),
       .done          (search_done),
       .fail          (search_fail)
   );
 
   // Pump trim
-  logic       trim_start, trim_done, trim_fail;
+  logic       trim_start, trim_done, trim_fail, trim_out_of_range;
   logic [4:0] trim_code;
 
   pump_trim pump_trim (
@@ -163,7 +161,8 @@ module pilotspread_logic (
       .code          (trim_code),
       .gain          (gain),
       .done          (trim_done),
-      .fail          (trim_fail)
+      .fail          (trim_fail),
+      .out_of_range  (trim_out_of_range)
   );
 
   // Lock detection
@@ -174,6 +173,8 @@ module pilotspread_logic (
       .rst_n    (rst_n),
       .enable   (lock_enable),
       .wide     (wide),
+      .tune_low (tune_low_ref),
+      .tune_high(tune_high_ref),
       .div_count(fall_count),
       .lock     (detected_lock),
       .loss     (loss)
@@ -205,6 +206,7 @@ module pilotspread_logic (
       .trim_start    (trim_start),
       .trim_done     (trim_done),
       .trim_fail     (trim_fail),
+      .trim_out_of_range(trim_out_of_range),
       .trim_vsel     (trim_vsel),
       .trim_code     (trim_code),
       .detected_lock (detected_lock),
@@ -224,6 +226,7 @@ module pilotspread_logic (
       .lock          (lock),
       .cal_done      (cal_done),
       .cal_fail      (cal_fail),
+      .trim_range    (trim_range),
       .lost          (lost)
   );
 

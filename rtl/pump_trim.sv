@@ -7,7 +7,9 @@
 // count, in which one count is 8 oscillator periods in 3.84 us over 0.34 x 1.8 V, about
 // 3.40 MHz/V. The code c from 8 to 31 that minimises |c x difference - 96 x 503.386|
 // sets 33 uA x c x 7 kohm x gain / (2 pi 30) nearest to 2.1 MHz, keeping the lower code
-// on a tie, and the search runs over the codes one a cycle.
+// on a tie, and the search runs over the codes one a cycle. The trim fails, with
+// out_of_range set, when that code leaves the estimate outside 1.6 to 2.8 MHz, which
+// keeps the loop inside 1.5 to 3.0 MHz with the count 6 % off either way.
 
 module pump_trim (
     input  logic        clk_ref,
@@ -21,10 +23,15 @@ module pump_trim (
     output logic [4:0]  code,
     output logic [15:0] gain,
     output logic        done,
-    output logic        fail
+    output logic        fail,
+    output logic        out_of_range
 );
 
   localparam int SETTLE_CYCLES = 80;
+
+  // Estimates of 1.6 and 2.8 MHz, scaled as PRODUCT_TARGET
+  localparam logic [31:0] PRODUCT_LOW  = 32'd9425687;
+  localparam logic [31:0] PRODUCT_HIGH = 32'd16494952;
 
   // 96 x 503.386 x 256
   localparam logic [31:0] PRODUCT_TARGET = 32'd12371213;
@@ -40,7 +47,7 @@ module pump_trim (
   logic [20:0] low_sum;
   logic [21:0] difference;
   logic [4:0]  trial;
-  logic [31:0] best_error;
+  logic [31:0] best_error, best_product, final_product;
 
   assign difference = {window_sum[20], window_sum} - {low_sum[20], low_sum};
 
@@ -50,6 +57,9 @@ module pump_trim (
   assign product = 32'(trial * gain[15:0]) << 8;
   assign error   = product > PRODUCT_TARGET ? product - PRODUCT_TARGET : PRODUCT_TARGET - product;
 
+  // Product of the code kept after the last trial
+  assign final_product = error < best_error ? product : best_product;
+
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state        <= IDLE;
@@ -57,12 +67,14 @@ module pump_trim (
       low_sum      <= '0;
       trial        <= '0;
       best_error   <= '0;
+      best_product <= '0;
       vsel         <= VSEL_MIDDLE;
       code         <= 5'd18;
       gain         <= '0;
       window_start <= 1'b0;
       done         <= 1'b0;
       fail         <= 1'b0;
+      out_of_range <= 1'b0;
     end else begin
       window_start <= 1'b0;
       done         <= 1'b0;
@@ -73,6 +85,7 @@ module pump_trim (
             settle_timer <= '0;
             vsel         <= VSEL_LOW;
             fail         <= 1'b0;
+            out_of_range <= 1'b0;
           end
         end
 
@@ -115,12 +128,17 @@ module pump_trim (
 
         SEARCH: begin
           if (error < best_error) begin
-            best_error <= error;
-            code       <= trial;
+            best_error   <= error;
+            best_product <= product;
+            code         <= trial;
           end
           if (trial == 5'd31) begin
             state <= IDLE;
             done  <= 1'b1;
+            if (final_product < PRODUCT_LOW || final_product > PRODUCT_HIGH) begin
+              fail         <= 1'b1;
+              out_of_range <= 1'b1;
+            end
           end else begin
             trial <= trial + 5'd1;
           end

@@ -31,6 +31,7 @@ module registers (
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        lost,
+    input  logic        trim_range,
     input  logic        tune_low,
     input  logic        tune_high,
     input  logic [3:0]  band,
@@ -136,7 +137,8 @@ module registers (
         MOD:     bus_rdata <= {8'd0, mod};
         BAND:    bus_rdata <= {12'd0, band};
         TRIM:    bus_rdata <= {11'd0, trim};
-        STATUS:  bus_rdata <= {9'd0, tune_high, tune_low, bad_setting, lost_since_read, cal_fail, cal_done, lock};
+        STATUS:  bus_rdata <= {8'd0, trim_range, tune_high, tune_low, bad_setting, lost_since_read, cal_fail,
+                               cal_done, lock};
         GAIN:    bus_rdata <= gain;
         default: bus_rdata <= '0;
       endcase

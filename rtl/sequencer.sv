@@ -5,8 +5,9 @@
 // held at vset and the divider at N = 16, unless their registers override them. The
 // modulator is started 8 cycles before the detector, so the detector never sees the
 // divider at N = 16, and lock must then come within 10 us.
-// Loss of lock, a recalibration, or a tune-window exit with re-band on parks the loop
-// and starts the search again, and every failure parks it with cal_fail set.
+// Loss of lock, or a tune-window exit with re-band on, parks the loop and starts the
+// search again. The fourth such return in a row, with no lock held for 16384 cycles
+// between them, ends in FAILED, and every failure parks the loop with cal_fail set.
 
 module sequencer (
     input  logic        clk_ref,
@@ -31,6 +32,7 @@ module sequencer (
     output logic        trim_start,
     input  logic        trim_done,
     input  logic        trim_fail,
+    input  logic        trim_out_of_range,
     input  logic [1:0]  trim_vsel,
     input  logic [4:0]  trim_code,
     input  logic        detected_lock,
@@ -50,6 +52,7 @@ module sequencer (
     output logic        lock,
     output logic        cal_done,
     output logic        cal_fail,
+    output logic        trim_range,
     output logic        lost
 );
 
@@ -57,6 +60,8 @@ module sequencer (
   localparam int PARK_CYCLES    = 30;
   localparam int START_CYCLES   = 8;
   localparam int ACQUIRE_CYCLES = 1000;
+  localparam int LOSS_LIMIT     = 4;
+  localparam int HELD_CYCLES    = 16384;
 
   typedef enum logic [2:0] {OFF, PARK, SEARCH, TRIM, START, ACQUIRE, LOCKED, FAILED} state_t;
 
@@ -64,6 +69,9 @@ module sequencer (
   logic [9:0] timer;
   logic [3:0] band_found;
   logic [4:0] trim_found;
+  logic [1:0] losses;
+  logic [13:0] held;
+  logic       range_failed;
 
   // Trim, then acquire, unless overridden
   task automatic after_band();
@@ -90,10 +98,19 @@ module sequencer (
       frac_run       <= 10'd1008;
       mod_run        <= 8'd104;
       lost           <= 1'b0;
+      losses         <= '0;
+      held           <= '0;
+      range_failed   <= 1'b0;
     end else begin
       search_start <= 1'b0;
       trim_start   <= 1'b0;
       lost         <= 1'b0;
+
+      // A new start from the registers clears the losses and the failure's reason
+      if (!enable || recalibrate) begin
+        losses       <= '0;
+        range_failed <= 1'b0;
+      end
 
       if (!enable) begin
         state <= OFF;
@@ -137,7 +154,8 @@ module sequencer (
           TRIM: begin
             if (trim_done) begin
               if (trim_fail) begin
-                state <= FAILED;
+                state        <= FAILED;
+                range_failed <= trim_out_of_range;
               end else begin
                 trim_found <= trim_code;
                 state      <= START;
@@ -157,16 +175,25 @@ module sequencer (
           end
 
           ACQUIRE: begin
+            held <= '0;
             if (detected_lock) state <= LOCKED;
             else if (timer == 10'(ACQUIRE_CYCLES - 1)) state <= FAILED;
             else timer <= timer + 10'd1;
           end
 
+          // A lock held for HELD_CYCLES clears the count of losses in a row
           LOCKED: begin
+            if (held == 14'(HELD_CYCLES - 1)) losses <= '0;
+            else held <= held + 14'd1;
             if (loss || (reband && (tune_low || tune_high))) begin
-              state <= PARK;
-              timer <= 10'(PARK_CYCLES);
-              lost  <= loss;
+              lost <= loss;
+              if (losses == 2'(LOSS_LIMIT - 1) && held != 14'(HELD_CYCLES - 1)) begin
+                state <= FAILED;
+              end else begin
+                state  <= PARK;
+                timer  <= 10'(PARK_CYCLES);
+                losses <= held == 14'(HELD_CYCLES - 1) ? 2'd1 : losses + 2'd1;
+              end
             end
           end
 
@@ -192,6 +219,7 @@ module sequencer (
       lock        <= 1'b0;
       cal_done    <= 1'b0;
       cal_fail    <= 1'b0;
+      trim_range  <= 1'b0;
     end else begin
       en          <= state != OFF;
       en_detect   <= state == ACQUIRE || state == LOCKED;
@@ -204,6 +232,7 @@ module sequencer (
       lock        <= state == LOCKED;
       cal_done    <= state == START || state == ACQUIRE || state == LOCKED;
       cal_fail    <= state == FAILED;
+      trim_range  <= state == FAILED && range_failed;
     end
   end
 

@@ -1,98 +1,189 @@
 #!/usr/bin/env python3
-"""Writes the model parameter files of the logic bench, tests/cases/logic_*.params.
+"""Model parameter files of the logic bench, from the model bench of a named sign-off run.
 
-The oscillator's 16 bands are a straight band plan between the ends that the last sign-off run's
-vco bench gave (band 15 at 0.4 V, band 0 at vdd - 0.4 V), with the secant gain from 0.33 to 0.67 vdd
-running linearly from band 0 to band 15 and 0.9 of it on the outer segments. Filter, pump, DAC and
-comparator figures are the block notes' figures at each corner. The residue DAC sources its charge
-during the divider's dwin, so its gain is positive in the model's convention (net charge into cp over
-15/16 Icp Tvco at k = 15); the gains and the overlaps are the pumpdac and pump benches' figures at each
-corner. The detector's wide window at ss and ff is the model bench's measurement
-(doc/notes/model-wide-window.md). The model reads no comments, so the files carry none: run
-this script to remake them.
+    python3 tests/rtl/logic_params.py RUN_FOLDER "sign-off run of 35b2d41"
+
+RUN_FOLDER holds tt/, ss/ and ff/, each with the model_params.txt that the model bench wrote there.
 """
 
+import math
 import os
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+CORNER_FOLDER = os.path.join(ROOT, "tests", "rtl", "params")
+VARIANT_FOLDER = os.path.join(ROOT, "tests", "cases")
+SCRIPT = "tests/rtl/logic_params.py"
+
+CORNERS = ("tt", "ss", "ff")
 BANDS = 16
-OUTER_GAIN = 0.9
+POINTS = 5
 
-# corner: vdd, lowest and highest frequency (Hz), secant gain of band 0 and band 15 (Hz/V),
-# tune-port capacitance (F), filter resistor and capacitor scale, pump units up and down (A),
-# reset overlap (s), residue DAC gain, divider's highest input (Hz), wide window (s)
-CORNERS = {
-    "tt": (1.80, 2.749e9, 3.204e9, 142e6, 103e6, 0.547e-12, 1.00, 1.00, 33.6e-6, 33.8e-6, 160.5e-12, 1.024, 5.0e9,
-           1.05e-9),
-    "ss": (1.71, 2.620e9, 3.055e9, 118e6, 85e6, 0.424e-12, 1.20, 1.12, 26.6e-6, 26.8e-6, 210.3e-12, 1.002, 4.9e9,
-           1.923e-9),
-    "ff": (1.89, 2.896e9, 3.357e9, 148e6, 111e6, 0.679e-12, 0.836, 0.884, 42.2e-6, 42.4e-6, 115.6e-12, 1.054, 5.0e9,
-           0.953e-9),
+# Value counts of the model's keys (model/README.md)
+KEYS = {
+    "vdd": 1,
+    "filter": 4,
+    "pump_units": 2,
+    "pump_bits": 10,
+    "overlap": 1,
+    "dac_gain": 1,
+    "dwin": 2,
+    "wide_window": 1,
+    "vset": 3,
+    "window": 2,
+    "divider_max": 1,
+    "start_delay": 1,
+    "max_step": 1,
+    "band": 1 + 2 * POINTS + 1,
+    "start": 4,
 }
+REQUIRED = ("vdd", "filter", "overlap", "dac_gain", "dwin", "wide_window", "vset", "window", "divider_max",
+            "start_delay", "max_step")
 
-# variants on the tt figures: (name, frequency shift of every band in Hz, secant gain of every band or None)
-VARIANTS = [
-    ("logic_unreachable", -260e6, None),
-    ("logic_gain60", 0.0, 60e6),
-]
+# The bench keeps the run's own start_delay; None leaves it unchanged.
+START_DELAY = None
 
-
-def tune_points(vdd):
-    return [0.4, 0.33 * vdd, 0.5 * vdd, 0.67 * vdd, vdd - 0.4]
-
-
-def band_table(vdd, low, high, gain_first, gain_last, shift=0.0, gain_all=None):
-    tunes = tune_points(vdd)
-    gains = [gain_first + (gain_last - gain_first) * band / (BANDS - 1) for band in range(BANDS)]
-    if gain_all is not None:
-        gains = [gain_all] * BANDS
-
-    def curve(centre, gain):
-        return [centre + (gain if 0.33 * vdd <= tune <= 0.67 * vdd else OUTER_GAIN * gain) * (tune - 0.5 * vdd)
-                - (OUTER_GAIN - 1) * gain * (0.17 * vdd) * (1 if tune > 0.67 * vdd else -1 if tune < 0.33 * vdd else 0)
-                for tune in tunes]
-
-    first_centre = high - (curve(0.0, gains[0])[-1])
-    last_centre = low - (curve(0.0, gains[-1])[0])
-    step = (first_centre - last_centre) / (BANDS - 1)
-    return tunes, [[f + shift for f in curve(first_centre - band * step, gains[band])] for band in range(BANDS)]
+# Synthetic variants of the tt file: name, shift of every band (Hz), secant gain of every band (Hz/V), purpose
+VARIANTS = (
+    ("logic_unreachable", -260e6, None, "so that no band reaches 3.000 GHz or 2992.6 MHz"),
+    ("logic_gain60", 0.0, 60e6, "for the gain count at the lowest gain of the budget"),
+    ("logic_gain30", 0.0, 30e6, "so that no trim code reaches 1.5 MHz"),
+    ("logic_gain400", 0.0, 400e6, "so that every trim code is above 3.0 MHz"),
+)
 
 
-def write(name, corner, shift=0.0, gain_all=None):
-    vdd, low, high, gain_first, gain_last, port, r_scale, c_scale, up, down, overlap, dac, top, window = CORNERS[corner]
-    tunes, table = band_table(vdd, low, high, gain_first, gain_last, shift, gain_all)
-    lines = [
-        f"vdd {vdd}",
-        f"filter {7000 * r_scale:.1f} {48e-12 * c_scale:.4e} {1.5e-12 * c_scale:.4e} {4000 * r_scale:.1f}",
-        f"pump_units {up:.4e} {down:.4e}",
-        f"overlap {overlap:.4e}",
-        f"dac_gain {dac}",
-        "dwin 3 4",
-        f"wide_window {window:.3e}",
-        "vset 0.5 0.33 0.67",
-        "window 0.25 0.75",
-        f"divider_max {top:.4e}",
-        "start_delay 100e-9",
-        "max_step 1e-9",
-    ]
-    for band in range(BANDS):
-        volts = " ".join(f"{tune:.4f}" for tune in tunes)
-        freqs = " ".join(f"{f:.6e}" for f in table[band])
-        lines.append(f"band {band} {volts} {freqs} {port:.4e}")
-    with open(os.path.join(ROOT, "tests", "cases", f"{name}.params"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return tunes, table
+class ParameterError(Exception):
+    pass
 
 
-def main():
-    for corner in CORNERS:
-        tunes, table = write(f"logic_{corner}", corner)
-        overlap = min(max(table[band + 1]) - min(table[band]) for band in range(BANDS - 1))
-        print(f"{corner}: band 0 {table[0][-1] / 1e9:.4f} GHz, band 15 {table[-1][0] / 1e9:.4f} GHz, "
-              f"smallest overlap {overlap / 1e6:.1f} MHz, step {(table[0][2] - table[1][2]) / 1e6:.1f} MHz")
-    for name, shift, gain in VARIANTS:
-        write(name, "tt", shift, gain)
+def parse(text, where):
+    """Lines of a parameter file as (key, values, line); a garbled or incomplete file raises ParameterError."""
+    entries = []
+    seen = {}
+    bands = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            entries.append((None, None, line))
+            continue
+        key, rest = words[0], words[1:]
+        if key not in KEYS:
+            raise ParameterError(f"{where}:{number}: unknown key '{key}'")
+        if len(rest) != KEYS[key]:
+            raise ParameterError(f"{where}:{number}: '{key}' needs {KEYS[key]} values, has {len(rest)}")
+        try:
+            values = [float(word) for word in rest]
+        except ValueError:
+            raise ParameterError(f"{where}:{number}: '{key}' has a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ParameterError(f"{where}:{number}: '{key}' has a value that is not finite")
+        if key == "band":
+            index = values[0]
+            if index != int(index) or not 0 <= index < BANDS or int(index) in bands:
+                raise ParameterError(f"{where}:{number}: band number {rest[0]} is out of range or repeated")
+            bands.add(int(index))
+            tunes, freqs = values[1:1 + POINTS], values[1 + POINTS:1 + 2 * POINTS]
+            if any(b <= a for a, b in zip(tunes, tunes[1:])) or any(b <= a for a, b in zip(freqs, freqs[1:])):
+                raise ParameterError(f"{where}:{number}: band {int(index)} does not rise with tune")
+        elif key in seen:
+            raise ParameterError(f"{where}:{number}: '{key}' given twice")
+        seen[key] = True
+        entries.append((key, values, line))
+    missing = [key for key in REQUIRED if key not in seen]
+    if missing:
+        raise ParameterError(f"{where}: no {', '.join(missing)}")
+    if ("pump_units" in seen) == ("pump_bits" in seen):
+        raise ParameterError(f"{where}: needs exactly one of pump_units and pump_bits")
+    if len(bands) != BANDS:
+        raise ParameterError(f"{where}: bands {sorted(set(range(BANDS)) - bands)} missing")
+    return entries
+
+
+def read(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error.strerror}") from None
+    return parse(text, path)
+
+
+def body(entries):
+    lines = []
+    for key, values, line in entries:
+        if key == "start_delay" and START_DELAY is not None:
+            line = f"start_delay {START_DELAY:.3e}"
+        lines.append(line)
+    return lines
+
+
+def write(path, header, lines):
+    with open(path, "w") as handle:
+        handle.write("\n".join([header] + lines) + "\n")
+
+
+def write_corners(run_folder, run_name, out_folder=CORNER_FOLDER):
+    # Every corner is read before anything is written, so a bad run leaves the old files
+    corners = {corner: read(os.path.join(run_folder, corner, "model_params.txt")) for corner in CORNERS}
+    os.makedirs(out_folder, exist_ok=True)
+    paths = {}
+    for corner, entries in corners.items():
+        paths[corner] = os.path.join(out_folder, f"logic_{corner}.params")
+        write(paths[corner], f"# Generated by {SCRIPT} from model_params.txt at {corner} of the {run_name}",
+              body(entries))
+    return paths
+
+
+def band_line(entry, shift, gain):
+    values = entry[1]
+    index = int(values[0])
+    tunes, freqs, port = values[1:1 + POINTS], values[1 + POINTS:1 + 2 * POINTS], values[-1]
+    if gain is not None:
+        # Scaled about the band's 0.50 vdd point, so the band plan and the curve's shape stay
+        secant = (freqs[3] - freqs[1]) / (tunes[3] - tunes[1])
+        freqs = [freqs[2] + (f - freqs[2]) * gain / secant for f in freqs]
+    freqs = [f + shift for f in freqs]
+    return "band {} {} {} {:.6e}".format(index, " ".join(f"{t:.6f}" for t in tunes),
+                                         " ".join(f"{f:.9e}" for f in freqs), port)
+
+
+def variant_lines(entries, shift, gain):
+    return [band_line((key, values, line), shift, gain) if key == "band" else line
+            for key, values, line in entries if key is not None]
+
+
+def write_variants(tt_path, out_folder=VARIANT_FOLDER):
+    entries = read(tt_path)
+    source = os.path.relpath(tt_path, ROOT) if tt_path.startswith(ROOT) else tt_path
+    origin = next((line[len("# Generated by " + SCRIPT + " from "):] for key, _, line in entries
+                   if key is None and line.startswith("# Generated by ")), "an unnamed run")
+    paths = {}
+    for name, shift, gain, purpose in VARIANTS:
+        if gain is None:
+            what = f"every band {-shift / 1e6:.0f} MHz lower"
+        else:
+            what = f"every band at a secant gain of {gain / 1e6:.0f} MHz/V from 0.33 to 0.67 vdd"
+        header = f"# Generated by {SCRIPT} from {source} ({origin}): {what}, {purpose}"
+        paths[name] = os.path.join(out_folder, f"{name}.params")
+        write(paths[name], header, variant_lines(entries, shift, gain))
+    return paths
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    run_folder, run_name = argv
+    try:
+        corners = write_corners(run_folder, run_name)
+        variants = write_variants(corners["tt"])
+    except ParameterError as error:
+        print(f"logic_params: {error}", file=sys.stderr)
+        return 1
+    for path in list(corners.values()) + list(variants.values()):
+        print(f"wrote {os.path.relpath(path, ROOT)}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv[1:]))

@@ -9,6 +9,7 @@ module logic_tb;
   localparam real REF_PS = 10_000.0;
   localparam real COUNT_HZ = 100e6 / 8.0;
   localparam real TARGET_BANDWIDTH = 2.1e6;
+  localparam real LOWEST_BANDWIDTH = 1.5e6, HIGHEST_BANDWIDTH = 3.0e6;
 
   // Clocks, with the skew and jitter between the model and the logic
   logic clk_ref = 1'b0;
@@ -158,12 +159,45 @@ module logic_tb;
     return difference * 8.0 / (3.84e-6 * 0.34 * 1.8);
   endfunction
 
+  // The logic's own estimate at a code, from the nominal 33 uA unit and 7 kohm
+  function automatic real estimated_bandwidth(input int code, input real difference);
+    return code * 33e-6 * 7e3 * counted_gain(difference) / (2.0 * 3.141592653589793 * 30);
+  endfunction
+
+  // The model's bandwidth at a code in a band, its pump currents through R1 on the band's secant
+  function automatic real model_bandwidth(input int code, input int band_index);
+    return 0.5 * (analog.up_current(code[4:0]) + analog.down_current(code[4:0])) * analog.r1 *
+           secant_gain(band_index) / (2.0 * 3.141592653589793 * 30);
+  endfunction
+
   // Mean ratio of the configured mode, and its range over the triangle
   function automatic real mean_ratio(input bit fractional_mode, input bit spread_mode, input int word);
     if (!fractional_mode) return 30.0;
     if (!spread_mode) return 29.0 + word / 1024.0;
     return 29.0 + (word - 60) / 1024.0;
   endfunction
+
+  // Lock drops seen since the count was last cleared
+  int lock_drops = 0;
+  int lock_rises = 0;
+  always @(negedge lock) if (rst_n === 1'b1) lock_drops++;
+  always @(posedge lock) if (rst_n === 1'b1) lock_rises++;
+
+  // Reference cycles locked with a window flag up, and the tune range while locked
+  int  window_touches = 0;
+  real locked_tune_low = 9.0, locked_tune_high = -9.0;
+  always @(posedge clk_ref)
+    if (lock === 1'b1) begin
+      if (tune_low || tune_high) window_touches++;
+      if (analog.vtune < locked_tune_low) locked_tune_low = analog.vtune;
+      if (analog.vtune > locked_tune_high) locked_tune_high = analog.vtune;
+    end
+
+  task automatic clear_locked_watch();
+    window_touches = 0;
+    locked_tune_low = 9.0;
+    locked_tune_high = -9.0;
+  endtask
 
   // Oscillator cycles a reference cycle over a span
   task automatic measure_ratio(input int cycles, output real ratio);
@@ -175,7 +209,8 @@ module logic_tb;
   endtask
 
   // One calibration from the write of CTRL: lock in time, the band nearest the target,
-  // the trim code of the counted gain, and the locked ratio
+  // the trim code of the counted gain, the bandwidth, and the locked ratio with tune inside
+  // the window
   task automatic calibrate(input logic [15:0] control, input int word, input string what,
                            output real lock_us);
     bit came, fractional_mode, spread_mode;
@@ -194,9 +229,13 @@ module logic_tb;
     repeat (5) @(posedge clk_ref);
     wait_high(LOCK, 3000, came);
     lock_us = ($time - started) / 1e6;
+    clear_locked_watch();
     check(came, $sformatf("%s: lock within 30 us (cal_done %b, cal_fail %b)", what, cal_done, cal_fail));
     if (!came) return;
     check(!cal_fail && cal_done, $sformatf("%s: cal_done without cal_fail", what));
+    read_register(STATUS, value);
+    check(value[7:5] == 3'b000, $sformatf("%s: STATUS %b, trim in range and tune inside the window", what,
+                                          value[7:0]));
 
     // Band: the nearest at 0.50 vdd, or one count from it
     best_hz = 1e12;
@@ -216,8 +255,13 @@ module logic_tb;
     ideal_difference = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
     check(control[5] || $abs(difference - ideal_difference) < 2.0,
           $sformatf("%s: gain count %.3f against %.2f", what, difference, ideal_difference));
-    bandwidth = 0.5 * (analog.up_current(trim) + analog.down_current(trim)) * analog.r1 * secant_gain(band) /
-                (2.0 * 3.141592653589793 * 30);
+    bandwidth = model_bandwidth(trim, band);
+    if (control[5])
+      $display("%s: bandwidth %.2f MHz not checked, the trim is overridden", what, bandwidth / 1e6);
+    else
+      check(bandwidth >= LOWEST_BANDWIDTH && bandwidth <= HIGHEST_BANDWIDTH,
+            $sformatf("%s: bandwidth %.2f MHz at trim %0d in band %0d, 1.5 to 3.0 MHz", what, bandwidth / 1e6,
+                      trim, band));
 
     // Locked ratio
     measure_ratio(1024, ratio);
@@ -227,9 +271,12 @@ module logic_tb;
     check(ratio > low_ratio - 0.005 && ratio < high_ratio + 0.005,
           $sformatf("%s: locked ratio %.5f, expected %.5f to %.5f", what, ratio, low_ratio, high_ratio));
     check(lock === 1'b1, $sformatf("%s: still locked after 10 us", what));
-    $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %.3f (%.3f), trim %0d, bandwidth %.2f MHz, ratio %.5f",
+    check(lock === 1'b1 && window_touches == 0,
+          $sformatf("%s: locked (%b) with tune inside the window, %0d cycles with a flag up, tune %.3f to %.3f V", what,
+                    lock, window_touches, locked_tune_low, locked_tune_high));
+    $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %.3f (%.3f), trim %0d, bandwidth %.2f MHz, ratio %.5f, locked tune %.3f to %.3f V",
              what, lock_us, band, (chosen_hz - target_hz) / 1e6, difference, ideal_difference, trim,
-             bandwidth / 1e6, ratio);
+             bandwidth / 1e6, ratio, locked_tune_low, locked_tune_high);
   endtask
 
   task automatic release_reset();
@@ -241,6 +288,15 @@ module logic_tb;
 
   // Cases
 
+  // Lock held with tune inside the window over the rest of a triangle period after calibrate
+  task automatic hold_triangle(input string what);
+    repeat (3400 - 1024) @(posedge clk_ref);
+    check(lock === 1'b1 && lock_drops == 0 && window_touches == 0,
+          $sformatf("%s: locked (%b, %0d drops) over a triangle period, %0d cycles with a flag up, tune %.3f to %.3f V",
+                    what, lock, lock_drops, window_touches, locked_tune_low, locked_tune_high));
+    $display("%s: locked tune %.3f to %.3f V over a triangle period", what, locked_tune_low, locked_tune_high);
+  endtask
+
   task automatic corner_cases();
     real lock_us;
     begin_case("corner_integer");
@@ -250,6 +306,8 @@ module logic_tb;
 
     begin_case("corner_spread");
     calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 1008, "spread, F = 1008", lock_us);
+    lock_drops = 0;
+    hold_triangle("spread, F = 1008");
     end_case();
 
     begin_case("corner_fractional");
@@ -284,11 +342,6 @@ module logic_tb;
     if (address == FRAC || address == MOD) expect_register(address, data, what);
   endtask
 
-  // Lock drops seen since the count was last cleared
-  int lock_drops = 0;
-  int lock_rises = 0;
-  always @(negedge lock) if (rst_n === 1'b1) lock_drops++;
-  always @(posedge lock) if (rst_n === 1'b1) lock_rises++;
 
   // Outputs known
   logic [40:0] outputs;
@@ -344,6 +397,8 @@ module logic_tb;
     begin_case("lowest_f_spread");
     write_register(FRAC, 16'd632);
     calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 632, "spread, F = 632", lock_us);
+    lock_drops = 0;
+    hold_triangle("spread, F = 632");
     end_case();
 
     // About 23 MHz of target, one band step
@@ -364,6 +419,8 @@ module logic_tb;
           $sformatf("locked (%b) in band %0d with trim %0d, overrides 7 and 9", came, band, trim));
     expect_register(BAND, 16'd7, "BAND with the override");
     expect_register(TRIM, 16'd9, "TRIM with the override");
+    $display("overrides: bandwidth %.2f MHz at trim %0d in band %0d not checked, the trim is overridden",
+             model_bandwidth(trim, band) / 1e6, trim, band);
     end_case();
   endtask
 
@@ -432,6 +489,72 @@ module logic_tb;
     div_on = 1'b1;
     calibrate(ENABLE | RECALIBRATE, 1008, "integer after the reset without div", lock_us);
     end_case();
+
+    loss_limit_cases();
+  endtask
+
+  // Lock, then div stopped for 20 cycles after 200 cycles of lock, as often as asked;
+  // the number of lock rises seen
+  task automatic interrupt_lock(input int times, input int held, output int rises);
+    bit came;
+    rises = 0;
+    for (int index = 0; index < times; index++) begin
+      wait_high(LOCK, 3000, came);
+      if (!came) return;
+      rises++;
+      repeat (held) @(posedge clk_ref);
+      div_on = 1'b0;
+      repeat (20) @(posedge clk_ref);
+      div_on = 1'b1;
+    end
+  endtask
+
+  // The fourth loss in a row ends in cal_fail. A lock held for 16384 cycles starts the count again.
+  task automatic loss_limit_cases();
+    real lock_us;
+    bit came;
+    int rises;
+    logic [15:0] value;
+
+    begin_case("repeated_loss");
+    calibrate(ENABLE | RECALIBRATE, 1008, "integer before the losses", lock_us);
+    interrupt_lock(3, 200, rises);
+    wait_high(LOCK, 3000, came);
+    check(rises == 3 && came && !cal_fail, $sformatf("locked again after each of three losses (%0d, %b)", rises + came,
+                                                     came));
+    repeat (200) @(posedge clk_ref);
+    div_on = 1'b0;
+    repeat (20) @(posedge clk_ref);
+    div_on = 1'b1;
+    lock_rises = 0;
+    wait_high(CAL_FAIL, 100, came);
+    repeat (3000) @(posedge clk_ref);
+    read_register(STATUS, value);
+    check(came && lock_rises == 0 && hold && !en_detect && value[3:0] == 4'b1100,
+          $sformatf("fourth loss: cal_fail (%b), parked, no lock since (%0d), STATUS %b", came, lock_rises,
+                    value[7:0]));
+    end_case();
+
+    // Band and trim of the last calibration held, so that each loss goes straight back to acquisition
+    begin_case("loss_after_held_lock");
+    calibrate(ENABLE | RECALIBRATE, 1008, "integer before the held lock", lock_us);
+    write_register(BAND, {12'd0, band});
+    write_register(TRIM, {11'd0, trim});
+    write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
+    repeat (5) @(posedge clk_ref);
+    $display("held lock: bandwidth %.2f MHz at trim %0d not checked again, the trim is overridden",
+             model_bandwidth(trim, band) / 1e6, trim);
+    interrupt_lock(3, 200, rises);
+    wait_high(LOCK, 3000, came);
+    check(rises == 3 && came, $sformatf("locked again after each of three losses (%0d, %b)", rises + came, came));
+    // Held past 16384 cycles, then lost: a new count
+    repeat (16500) @(posedge clk_ref);
+    interrupt_lock(3, 200, rises);
+    wait_high(LOCK, 3000, came);
+    check(rises == 3 && came && !cal_fail,
+          $sformatf("after a held lock, three more losses and lock again (%0d, %b), cal_fail %b", rises + came, came,
+                    cal_fail));
+    end_case();
   endtask
 
   // Skew between the logic's clocks, with jitter on div, through whole triangle periods
@@ -452,10 +575,12 @@ module logic_tb;
       div_delay = 100.0 + (skews[index] > 0 ? skews[index] : 0);
       jitter = 100.0;
       lock_drops = 0;
+      clear_locked_watch();
       repeat (3400) @(posedge clk_ref);
       read_register(STATUS, value);
-      check(lock === 1'b1 && lock_drops == 0 && !value[3],
-            $sformatf("lock held over a triangle period (%0d drops, lost flag %b)", lock_drops, value[3]));
+      check(lock === 1'b1 && lock_drops == 0 && !value[3] && window_touches == 0,
+            $sformatf("lock held over a triangle period (%0d drops, lost flag %b), %0d cycles with a flag up",
+                      lock_drops, value[3], window_touches));
       end_case();
     end
     jitter = 0.0;
@@ -476,13 +601,50 @@ module logic_tb;
       for (int k = 0; k < 5; k++) analog.band_freqs[b][k] = saved[b][k];
   endtask
 
+  // Band 7 held a given error below 3.000 GHz at any tune, band and trim overridden: the loop
+  // rails and must never lock, and the acquire timeout must end it in cal_fail
+  task automatic railed_case(input string name, input real ppm);
+    bit came;
+    logic [15:0] value;
+    real lowest, highest;
+
+    begin_case(name);
+    for (int k = 0; k < 5; k++) analog.band_freqs[7][k] = 3.0e9 * (1.0 - ppm * 1e-6) + k * 50e3;
+    write_register(BAND, 16'd7);
+    write_register(TRIM, 16'd14);
+    write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
+    repeat (5) @(posedge clk_ref);
+    lock_rises = 0;
+    lowest = 9.0;
+    highest = -9.0;
+    came = 1'b0;
+    for (int cycle = 0; cycle < 1500 && !came; cycle++) begin
+      @(posedge clk_ref);
+      came = cal_fail === 1'b1;
+      if (en_detect && analog.vtune < lowest) lowest = analog.vtune;
+      if (en_detect && analog.vtune > highest) highest = analog.vtune;
+    end
+    check(came && lock_rises == 0 && hold && !en_detect,
+          $sformatf("railed %.0f ppm low: never locked (%0d lock rises), cal_fail (%b), parked", ppm, lock_rises,
+                    came));
+    repeat (500) @(posedge clk_ref);
+    read_register(STATUS, value);
+    check(value[2:0] == 3'b100 && lock_rises == 0 && hold,
+          $sformatf("railed %.0f ppm low: STATUS %b, cal_fail held, no retry", ppm, value[7:0]));
+    $display("railed %.0f ppm low: tune %.3f to %.3f V in acquisition, %0d lock rises", ppm, lowest, highest,
+             lock_rises);
+    restore_curves();
+    end_case();
+  endtask
+
   task automatic drift_cases();
-    real lock_us;
+    real lock_us, start_delay;
     bit came;
     int first_band;
     logic [15:0] value;
 
     save_curves();
+    start_delay = analog.start_delay;
 
     begin_case("shifted_curve_reband");
     release_reset();
@@ -505,19 +667,17 @@ module logic_tb;
     restore_curves();
     end_case();
 
-    begin_case("railed_loop");
-    // Band 7 held 1667 ppm below 3.000 GHz at any tune
-    for (int k = 0; k < 5; k++) analog.band_freqs[7][k] = 3.0e9 * (1.0 - 1667e-6) + k * 50e3;
-    write_register(BAND, 16'd7);
-    write_register(TRIM, 16'd14);
-    write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
-    repeat (5) @(posedge clk_ref);
-    lock_rises = 0;
-    wait_high(CAL_FAIL, 1500, came);
-    check(came && lock_rises == 0 && hold && !en_detect,
-          $sformatf("railed loop never locked (%0d lock rises) and ended in cal_fail (%b), parked", lock_rises, came));
-    restore_curves();
-    end_case();
+    railed_case("railed_loop", 1667.0);
+    railed_case("railed_loop_400ppm", 400.0);
+
+    // The same from reset, the oscillator started at four phases 2.5 ns apart
+    for (int phase = 0; phase < 4; phase++) begin
+      rst_n = 1'b0;
+      analog.start_delay = start_delay + phase * 2.5e-9;
+      release_reset();
+      railed_case($sformatf("railed_loop_400ppm_phase%0d", phase), 400.0);
+    end
+    analog.start_delay = start_delay;
 
     begin_case("slipping_loop");
     calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 1008, "spread before the slip", lock_us);
@@ -549,7 +709,8 @@ module logic_tb;
     repeat (500) @(posedge clk_ref);
     read_register(STATUS, value);
     check(value[2:0] == 3'b100 && hold, $sformatf("STATUS %b: cal_fail held, no retry", value[6:0]));
-    $display("unreachable: band %0d, final count %0d", band, dut.band_search.count);
+    $display("unreachable: band %0d, final count %.2f against %.2f", band, dut.band_search.count / 64.0,
+             dut.band_search.target / 128.0);
     end_case();
 
     begin_case("unreachable_spread");
@@ -558,6 +719,48 @@ module logic_tb;
     repeat (5) @(posedge clk_ref);
     wait_high(CAL_FAIL, 2500, came);
     check(came && lock_rises == 0 && hold && !en_detect, "no band reaches 2992.6 MHz: cal_fail, parked, no lock");
+    end_case();
+  endtask
+
+  // Every band at a secant gain that no trim code brings to 1.5 to 3.0 MHz: the trim must end in
+  // cal_fail with STATUS bit 7 and no lock, and a recalibration clears the bit until it fails again
+  task automatic trim_range_cases();
+    bit came;
+    logic [15:0] value;
+    real difference;
+    int code;
+
+    begin_case("trim_out_of_range");
+    release_reset();
+    lock_rises = 0;
+    write_register(CTRL, ENABLE);
+    wait_high(CAL_FAIL, 3000, came);
+    read_register(STATUS, value);
+    check(came && value[7] && value[2:0] == 3'b100 && lock_rises == 0 && hold && !en_detect,
+          $sformatf("cal_fail (%b) with STATUS %b, bit 7 and no lock (%0d rises), parked", came, value[7:0],
+                    lock_rises));
+    read_register(GAIN, value);
+    difference = $signed(value) / 96.0;
+    code = trim_rule(counted_gain(difference));
+    check($abs(difference - (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6) < 2.0,
+          $sformatf("gain count %.3f against the model's %.3f", difference,
+                    (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6));
+    check(estimated_bandwidth(code, difference) < 1.6e6 || estimated_bandwidth(code, difference) > 2.8e6,
+          $sformatf("best code %0d gives an estimate of %.2f MHz, outside 1.6 to 2.8 MHz", code,
+                    estimated_bandwidth(code, difference) / 1e6));
+    $display("trim out of range: band %0d, gain count %.3f, best code %0d, estimate %.2f MHz, model %.2f MHz", band,
+             difference, code, estimated_bandwidth(code, difference) / 1e6, model_bandwidth(code, band) / 1e6);
+    repeat (500) @(posedge clk_ref);
+    read_register(STATUS, value);
+    check(value[7] && value[2:0] == 3'b100 && lock_rises == 0, $sformatf("STATUS %b: held, no retry", value[7:0]));
+    write_register(CTRL, ENABLE | RECALIBRATE);
+    repeat (50) @(posedge clk_ref);
+    read_register(STATUS, value);
+    check(!value[7] && !value[2], $sformatf("STATUS %b after the recalibration: bit 7 and cal_fail clear", value[7:0]));
+    wait_high(CAL_FAIL, 3000, came);
+    read_register(STATUS, value);
+    check(came && value[7] && lock_rises == 0, $sformatf("STATUS %b after the second trim: bit 7 again, no lock",
+                                                         value[7:0]));
     end_case();
   endtask
 
@@ -616,8 +819,8 @@ module logic_tb;
   // Sequencer trace with +debug
   always @(dut.sequencer.state or dut.band_search.count)
     if ($test$plusargs("debug"))
-      $display("%0t ns: state %0d band %0d vsel %b trim %0d lock %b fail %b count %0d gain %0d", $time / 1000,
-               dut.sequencer.state, band, vsel, trim, lock, cal_fail, dut.band_search.count, dut.gain);
+      $display("%0t ns: state %0d band %0d vsel %b trim %0d lock %b fail %b count %.2f gain %0d", $time / 1000,
+               dut.sequencer.state, band, vsel, trim, lock, cal_fail, dut.band_search.count / 64.0, dut.gain);
 
   initial begin
     if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_tb: no +case=NAME");
@@ -630,6 +833,7 @@ module logic_tb;
     else if (name == "drift") drift_cases();
     else if (name == "unreachable") unreachable_cases();
     else if (name == "phase") phase_cases();
+    else if (name == "trim_range") trim_range_cases();
     else if (name == "single") begin : single
       int control, word;
       real lock_us;

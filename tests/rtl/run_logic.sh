@@ -1,10 +1,13 @@
 #!/bin/sh
 # Logic bench and reset test: builds both in Icarus, runs every case group one after another,
 # and prints failures and unknown_outputs (the sign-off names them after the bench, logic.*).
+# failures counts the failed checks of the reset test and of every case group.
 # Exits non-zero only when a simulation fails to build or to run to its summary line.
 #
 # A case named in tests/rtl/logic_misses.txt (run, case, reason) is a listed miss: it still counts in
 # failures, but not in the closing "N passed, M failed" line that make test checks.
+# The corner files in tests/rtl/params/ and the variants in tests/cases/ come from
+# tests/rtl/logic_params.py.
 
 set -u
 cd "$(dirname "$0")/../.." || exit 2
@@ -23,6 +26,8 @@ started=$(date +%s)
   || { echo "logic bench: the reset test does not build"; exit 1; }
 "$IVERILOG" -g2012 -s logic_tb -o "$BUILD/logic_tb.vvp" tests/rtl/logic_tb.sv model/pll_analog.sv $RTL \
   || { echo "logic bench: the bench does not build"; exit 1; }
+"$IVERILOG" -g2012 -s pump_trim_tb -o "$BUILD/pump_trim_tb.vvp" tests/rtl/pump_trim_tb.sv rtl/pump_trim.sv \
+  || { echo "logic bench: the trim's bench does not build"; exit 1; }
 
 # A run that stops before its summary line is a crash, never a pass. The model prints
 # its own count of range failures after it, from a final block.
@@ -34,26 +39,41 @@ summary() {
 "$VVP" -N "$BUILD/logic_reset_tb.vvp" > "$BUILD/logic_reset.log" 2>&1
 status=$?
 sed 's/^/reset: /' "$BUILD/logic_reset.log"
-if [ $status -ne 0 ] && ! summary "$BUILD/logic_reset.log" > /dev/null; then
-  echo "logic bench: the reset test did not run to its end"
+# The reset test stops with a non-zero status on a failed check, so only a missing summary line is a crash
+reset_line=$(summary "$BUILD/logic_reset.log")
+if [ -z "$reset_line" ]; then
+  echo "logic bench: the reset test did not run to its end (status $status)"
   exit 1
 fi
 unknown=$(sed -n 's/^logic\.unknown_outputs = \([0-9]*\)$/\1/p' "$BUILD/logic_reset.log")
 [ -n "$unknown" ] || { echo "logic bench: the reset test printed no unknown_outputs"; exit 1; }
-reset_failed=$(summary "$BUILD/logic_reset.log" | sed 's/.*passed, \([0-9]*\) failed/\1/')
+reset_passed=$(echo "$reset_line" | cut -d' ' -f1)
+reset_failed=$(echo "$reset_line" | cut -d' ' -f3)
 
-# Case groups: name, case, model parameters
-passed=0
-failures=0
+# Case groups: name, case, model parameters; the trim's own bench takes neither
+passed=$reset_passed
+failures=$reset_failed
 unlisted=0
-for run in "corner_tt corner logic_tt" "corner_ss corner logic_ss" "corner_ff corner logic_ff" \
-           "settings settings logic_tt" "stops stops logic_tt" "skew skew logic_tt" "drift drift logic_tt" \
-           "unreachable unreachable logic_unreachable" "phase phase logic_gain60"; do
+for run in "trim_unit - -" \
+           "corner_tt corner tests/rtl/params/logic_tt" "corner_ss corner tests/rtl/params/logic_ss" \
+           "corner_ff corner tests/rtl/params/logic_ff" "settings settings tests/rtl/params/logic_tt" \
+           "stops stops tests/rtl/params/logic_tt" "skew skew tests/rtl/params/logic_tt" \
+           "drift drift tests/rtl/params/logic_tt" "unreachable unreachable tests/cases/logic_unreachable" \
+           "phase phase tests/cases/logic_gain60" "trim_gain30 trim_range tests/cases/logic_gain30" \
+           "trim_gain400 trim_range tests/cases/logic_gain400"; do
   set -- $run
   log="$BUILD/logic_$1.log"
-  "$VVP" -N "$BUILD/logic_tb.vvp" +case="$2" +params="tests/cases/$3.params" > "$log" 2>&1
+  run_started=$(date +%s)
+  if [ "$2" = "-" ]; then
+    "$VVP" -N "$BUILD/pump_trim_tb.vvp" > "$log" 2>&1
+  else
+    [ -f "$3.params" ] || { echo "logic bench: no parameter file $3.params"; exit 1; }
+    "$VVP" -N "$BUILD/logic_tb.vvp" +case="$2" +params="$3.params" > "$log" 2>&1
+  fi
   status=$?
-  grep -E '^(case |FAIL|missed:)|: lock [0-9.]+ us' "$log" | sed "s/^/$1: /"
+  grep -E '^(case |FAIL|missed:)|: lock [0-9.]+ us|not checked|triangle period$|^railed|^trim out' "$log" \
+    | sed "s/^/$1: /"
+  echo "$1: $(($(date +%s) - run_started)) s"
   line=$(summary "$log")
   if [ $status -ne 0 ] || [ -z "$line" ]; then
     tail -n 20 "$log"
