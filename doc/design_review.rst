@@ -60,7 +60,8 @@ Findings on the plan
      - ``wide`` from the pfd when up or dn outlasts 1 ns, lock after 128 clean cycles, loss after 4 wide
        cycles in 128 or a change of one in a Gray-coded div-minus-ref count.
      - ``wide`` is built into the pfd; ``spread_tracking`` and ``lock_time`` (model bench) and the railed
-       and slipping cases of the logic bench's drift group.
+       and slipping cases of the logic bench's drift group. Lock is also gated on the tune window flags, with
+       a limit on losses in a row (row 25).
    * - 6
      - The oscillator reaches about 3.45 GHz at ff with tune at vdd, above the planned 3.3 GHz divider row.
        A divider that drops edges makes div look slow and the loop latches in runaway.
@@ -69,7 +70,7 @@ Findings on the plan
        8, loss of lock parks tune and searches again.
      - ``divider_speed`` (divider bench), ``divider_follows_vco`` (vco bench); at the crossings
        (doc/crossings.rst) the divider counts to 3.7 GHz at ss_cold and 5.0 GHz at ff_hot, and the vco
-       bench found no operating point at ss_cold (*pending*).
+       bench's divider follows the oscillator at both crossings (``make crossings``).
    * - 7
      - The modulator changed p on the divider edge after which the divider takes it. Routed delay exceeds the
        capture window and 29 to 30 flips two bits, so a split take gives 28 or 31.
@@ -110,8 +111,8 @@ Findings on the plan
        sequencer searches again.
      - comparators built into the filter; the logic bench's drift group shifts the tuning
        curves by 80 MHz with re-band on, and at the crossings
-       (doc/crossings.rst) the oscillator at ff_hot reaches 2.593 to 3.035 GHz and the vco bench found no
-       operating point at ss_cold (*pending*).
+       (doc/crossings.rst) both ends of the oscillator's range keep at least 25 MHz of margin at ss_cold
+       and ff_hot (``make crossings``).
 
 Second review of the plan
 -------------------------
@@ -227,8 +228,8 @@ Review of the landed loop, logic and model
 
 The loop, logic and model on main were read again as a designer reads them, with short runs of the oscillator
 at the crossings and of the logic in Icarus. The CI time came first, then the band switches' voltages and the
-output buffer, oscillator and bias at ss, 1.71 V and -40 °C (findings 20 to 23). Findings 24 to 28, the logic
-and model repairs, are not mended yet.
+output buffer, oscillator and bias at ss, 1.71 V and -40 °C (findings 20 to 23), and then the logic's
+calibration and lock rules and the model against the blocks it stands for (findings 24 to 28).
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +286,63 @@ and model repairs, are not mended yet.
        4 mV low at ss_cold (doc/notes/bias-vset-cold.md).
      - ``filter_hold_settling`` and the bias rows at ss_cold and ff_hot in CI (``signoff/crossings.toml``)
        and at tt, ss and ff
+   * - 24
+     - ``pump_trim`` failed only on a gain that was not positive or overflowed, and clamped the code to 8 or
+       31. With every band at 30 MHz/V calibration ended with trim 31 and 1.16 MHz, at 400 MHz/V with trim 8
+       and 4.00 MHz, both in ``cal_done`` and lock with 0 bench failures, because the bench printed the
+       bandwidth without checking it.
+     - misses a row
+     - The trim fails, with ``cal_fail`` and STATUS bit 7, when its best code puts the estimated bandwidth
+       outside 1.6 to 2.8 MHz, which is 1.5 to 3.0 MHz less the gain count's 6 % at each end
+       (doc/notes/logic-trim-range.md). The bench checks 1.5 to 3.0 MHz on every calibration that runs the
+       trim.
+     - logic bench groups ``trim_gain30`` and ``trim_gain400`` (every band at 30 or 400 MHz/V ends in
+       ``cal_fail`` with STATUS bit 7 and no lock), the bandwidth check on every calibrating case, and the
+       trim's own bench at both edges of the range
+   * - 25
+     - Lock after 128 cycles with ``wide`` low and no whole-cycle slip passed any error under about 780 ppm.
+       A loop railed 400 ppm off read lock four times in 50 us and about 80 % of the time, ``cal_fail`` never
+       rose, and the sequencer re-acquired without limit.
+     - blocks the product
+     - Lock needs 128 clean cycles with the tune window flags low, a flag held for 128 cycles bars lock
+       until the next acquisition, and the fourth loss in a row ends in ``cal_fail`` (losses count as in a
+       row unless lock held 16384 cycles between them; a re-band exit counts as a loss). With re-band off a
+       window exit while locked keeps lock and shows in STATUS (doc/notes/logic-false-lock.md, doc/logic.rst).
+     - logic bench drift group ``railed_loop_400ppm`` and its four start phases, with ``railed_loop`` at 1667
+       ppm (never locks, ``cal_fail``, no retry); stops group ``repeated_loss`` and ``loss_after_held_lock``;
+       a locked spreading loop checked over a whole triangle period for no flag at tt, ss and ff
+   * - 26
+     - The reset test's own failures (enable without a divider not ending in ``cal_fail``, a reset not
+       clearing calibration) reached only its closing "passed, failed" line, which the sign-off does not
+       read, so both logic rows passed with them.
+     - hides a failure
+     - tests/rtl/run_logic.sh adds the reset test's failed checks to ``failures``
+       (doc/notes/logic-reset-failures.md).
+     - ``logic_bench`` (logic bench). A copy with one reset check reversed printed ``failures = 1``, where the
+       same change under the old script printed 0 (a run while mending, not a case in CI).
+   * - 27
+     - The model bench measured the pump at code 18 (bits 1 and 4) and scaled it by the code, while the loop
+       runs at 14 to 16 on bits 1 to 4. With the planted bank fault the down current at code 14 is about 71 %
+       of the up current, the model's stayed balanced, and no model row could move.
+     - hides a failure
+     - The model takes the up and down current of each trim bit (``pump_bits``) and sums the bits of its
+       code. The model bench measures them on a DC deck of the bias cell and the pump and logs the sum against
+       codes 14, 15, 16 and 18 whole, within 2.4 % at tt, ss and ff (doc/notes/model-pump-bits.md).
+     - the model rows at tt, ss and ff. With the planted bank fault one model bench run at tt read 1.879 MHz
+       against 2.162 MHz and a static offset of -65 ps against +0.35 ps. No model row fails with it, so the
+       fault stays listed against ``static_phase_error_corners``.
+   * - 28
+     - vset (0.33 and 0.67 against the ladder's 1/3 and 2/3), the window levels and ``dwin`` were typed into
+       the model bench, and the logic bench's corner parameters were copied from notes (wide window 1.05 ns
+       against 1.307 ns measured at tt, DAC gain 1.024 against 1.062).
+     - degrades agreement
+     - The model bench measures vset and the levels where the window comparators switch on a DC deck of the
+       bias and filter cells, and ``dwin`` on a deck of the divider at N = 30 and 3 GHz, writes them into the
+       parameter file and prints them (doc/notes/model-static-levels.md). The logic bench's corner files are
+       written by tests/rtl/logic_params.py from the ``model_params.txt`` of a named model bench run. The pump's
+       fade near the rails stays a stated assumption in model/README.md, with the measured figures beside it.
+     - model bench figures ``vset_*``, ``window_*`` and ``dwin_*`` at tt, ss and ff; the logic bench's corner
+       files and their first lines
    * - 29
      - ``.ci/run`` took 76 minutes and 389 CPU-minutes on this machine and 119 minutes on a slower one of the
        same kind, within a minute of the 120 after which a run is not taken. The fraction bench started 34

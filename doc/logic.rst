@@ -96,7 +96,7 @@ Ports
    * - vsel
      - 2
      - out
-     - vset: 00 0.50 vdd, 01 0.33 vdd, 10 0.67 vdd
+     - vset: 00 vdd/2, 01 vdd/3, 10 2/3 vdd (the bias ladder)
    * - band, trim
      - 4, 5
      - out
@@ -285,9 +285,10 @@ cal_fail, and so does a count window with no divider edge.
 Pump trim
 ---------
 
-The filter is held at 0.33 vdd and then at 0.67 vdd. After 80 cycles of settling each time, both edges of
-div are counted at N = 16 over 384 reference cycles. One count is 8 oscillator periods in 3.84 us over a step
-of 0.34 x 1.8 V, about 3.40 MHz/V, so at 60 MHz/V the two counts differ by only 17.6. A plain count of edges
+The filter is held at the bias ladder's vset of vdd/3 and then at 2/3 vdd. After 80 cycles of settling each
+time, both edges of div are counted at N = 16 over 384 reference cycles. One count is 8 oscillator periods in
+3.84 us over a step of vdd/3 (0.6 V at 1.8 V), about 3.47 MHz/V, so at 60 MHz/V the two counts differ by only
+17.3. A plain count of edges
 in a fixed span is off by up to one edge depending on where the window falls against div, and the difference
 of two such counts by up to two, 11 % at 60 MHz/V.
 
@@ -295,12 +296,12 @@ The trim therefore averages within the window. The sampled both-edge count enter
 a minus sign in the first half of the window and a plus sign in the second, so the sum holds the counts over
 the 192 spans of 192 cycles that start at each cycle of the first half. The spans start at 192 different
 phases of div and their errors average out. The difference of the two sums is 96 times the gain count, and
-GAIN holds it. For example, at tt in band 6 the model's secant gives 35.98 counts and the logic bench read a
-GAIN of 3451, that is 35.95.
+GAIN holds it. For example, at tt in band 6 the model, between its two measured vset levels, gives 35.120
+counts and the logic bench read a GAIN of 3373, that is 35.135.
 
 The trim picks the code c from 8 to 31 that minimises
 
-    | c x GAIN - 96 x 503.386 |
+    | c x GAIN - 96 x 493.516 |
 
 which is the code whose current (33 uA a unit) times the counted gain gives 2.1 MHz through R1 = 7 kohm at
 N = 30. The search runs over the codes one a cycle and keeps the lower code on a tie. It is the rule of
@@ -310,12 +311,12 @@ not depend on the supply. A difference of zero or less, or a window without a di
 
 The codes reach only a factor of four, so a gain far from the design value leaves even the best code far from
 2.1 MHz. The trim then fails. The bandwidth that the logic estimates for its best code, 2.1 MHz x c x GAIN /
-(96 x 503.386), must lie between 1.6 and 2.8 MHz, or the trim ends in cal_fail with STATUS bit 7 set. The
+(96 x 493.516), must lie between 1.6 and 2.8 MHz, or the trim ends in cal_fail with STATUS bit 7 set. The
 count is within about 6 % of the secant gain, so an estimate inside 1.6 to 2.8 MHz keeps the loop inside 1.5
 to 3.0 MHz. Between codes the estimate moves by at most 1/16, so it falls outside only when the best code is 8
-or 31. The trim therefore fails below about 42 MHz/V of counted gain (a count of 12.4) and above about 286
-MHz/V (a count of 83.9). For example, every band at 30 MHz/V gives a gain count of 8.8, code 31 and an
-estimate of 1.14 MHz, and every band at 400 MHz/V a count of 117.5, code 8 and 3.92 MHz. The check does not
+or 31. The trim therefore fails below about 42 MHz/V of counted gain (a count of 12.1) and above about 286
+MHz/V (a count of 82.3). For example, every band at 30 MHz/V gives a gain count of 8.6, code 31 and an
+estimate of 1.13 MHz, and every band at 400 MHz/V a count of 114.7, code 8 and 3.91 MHz. The check does not
 cover the difference between the secant and the local gain at the locked tune, which the model bench's
 bandwidth row judges.
 
@@ -505,9 +506,9 @@ Results
 -------
 
 Figures from a run of ``sh tests/rtl/run_logic.sh`` on the sources committed with this table (Icarus, the
-RTL, the benches and the model (``model/pll_analog.sv`` and its blocks), with the corner files generated from the model bench of the
-sign-off run of 35b2d41). They come from the model, not from transistors. The run took 330 s and 5.5 CPU
-minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 558 checks in all.
+RTL, the benches and the model (``model/pll_analog.sv`` and its blocks), with the corner files generated from
+the model bench of commit b0b0fad). They come from the model, not from transistors. The run took 354 s and 5.9
+CPU minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 558 checks in all.
 
 .. list-table::
    :header-rows: 1
@@ -519,14 +520,14 @@ minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 558 c
    * - trim_unit
      - codes and failures as expected on both sides of both edges
    * - corner, tt
-     - integer, spreading and fractional F = 1008 lock 19.5 to 20.4 us after the CTRL write, band 6 (7.2,
-       0.3 and 5.6 MHz from the three targets), gain count 35.95 to 35.98 against the model's 35.98, trim 14,
-       2.13 MHz, tune 0.85 to 0.96 V over a triangle period with spreading
+     - integer, spreading and fractional F = 1008 lock 19.6 to 20.3 us after the CTRL write, band 6 (7.2,
+       0.3 and 5.6 MHz from the three targets), gain count 35.125 to 35.135 against the model's 35.120, trim
+       14, 2.20 MHz, tune 0.85 to 0.96 V over a triangle period with spreading
    * - corner, ss
-     - the three modes lock in 19.5 to 20.3 us, band 1 or 2, gain counts within 0.02 of the model, trim 16,
-       2.18 to 2.23 MHz, tune 0.93 to 1.05 V with spreading
+     - the three modes lock in 19.4 to 20.3 us, band 1 or 2, gain counts within 0.09 of the model, trim 16,
+       2.20 to 2.25 MHz, tune 0.93 to 1.05 V with spreading
    * - corner, ff
-     - the three modes lock in 19.9 to 20.4 us, band 11 or 12, trim 14, 2.00 to 2.04 MHz, tune 0.97 to 1.08 V
+     - the three modes lock in 19.6 to 20.3 us, band 11 or 12, trim 14, 2.08 to 2.12 MHz, tune 0.97 to 1.08 V
        with spreading
    * - settings
      - every refusal and its accepted neighbour as expected with the loop held in lock, F = 512 and F = 632
@@ -542,16 +543,16 @@ minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 558 c
        100 ps of jitter
    * - drift
      - 80 MHz of shift re-banded from 6 to 9 and locked inside the window at 0.952 V; the loops railed
-       1667 ppm and 400 ppm low (tune 0.01 to 1.80 V in acquisition) never locked and ended in cal_fail,
+       1667 ppm and 400 ppm low (tune 0.01 to 1.80 V in acquisition, up or down by the start phase) never locked and ended in cal_fail,
        also from four start phases; the slipping loop lost lock
    * - unreachable
-     - cal_fail in integer mode (band 0, final count 232.72 against 240) and with spreading, loop parked, no
+     - cal_fail in integer mode (band 0, final count 232.78 against 240) and with spreading, loop parked, no
        retry
    * - phase
-     - gain counts 17.615 to 17.646 against 17.626 at all eight start phases, worst 0.1 %, trim 29, 2.16 MHz
+     - gain counts 17.198 to 17.208 against 17.206 at all eight start phases, worst 0.05 %, trim 29, 2.21 MHz
    * - trim_gain30, trim_gain400
-     - cal_fail with STATUS bit 7 and no lock; gain counts 8.833 and 117.542, codes 31 and 8, estimates 1.14
-       and 3.92 MHz (1.16 and 3.98 MHz on the model)
+     - cal_fail with STATUS bit 7 and no lock; gain counts 8.604 and 114.719, codes 31 and 8, estimates 1.13
+       and 3.91 MHz (1.18 and 4.09 MHz on the model)
 
-Over the 38 calibrations of the run the gain count was within 0.054 of the model's secant and every bandwidth
-was 2.00 to 2.23 MHz.
+Over the 38 calibrations of the run the gain count was within 0.09 of the model's and every bandwidth was 2.08
+to 2.25 MHz.

@@ -1,11 +1,13 @@
 `timescale 1ps / 1ps
 
-// Pump trim from the counted oscillator gain. Tune is held at 0.33 vdd and then at
-// 0.67 vdd, and after each step settles both edges of div (N = 16) are counted over 384
+// Pump trim from the counted oscillator gain. Tune is held at vdd / 3 and then at
+// 2/3 vdd, and after each step settles both edges of div (N = 16) are counted over 384
 // reference cycles, as the sum of the counts over the 192 spans of 192 cycles that start
 // in the first half of the window. The difference of the two sums is 96 times the gain
-// count, in which one count is 8 oscillator periods in 3.84 us over 0.34 x 1.8 V, about
-// 3.40 MHz/V. The code c from 8 to 31 that minimises |c x difference - 96 x 503.386|
+// count, in which one count is 8 oscillator periods in 3.84 us over the ladder's step of
+// vdd / 3, about 3.47 MHz/V at 1.8 V. Icp R1 tracks vdd in the bias cell, so the code that
+// sets the bandwidth does not depend on vdd. The code c from 8 to 31 that minimises
+// |c x difference - 96 x 493.516|
 // sets 33 uA x c x 7 kohm x gain / (2 pi 30) nearest to 2.1 MHz, keeping the lower code
 // on a tie, and the search runs over the codes one a cycle. The trim fails, with
 // out_of_range set, when that code leaves the estimate outside 1.6 to 2.8 MHz, which
@@ -30,11 +32,11 @@ module pump_trim (
   localparam int SETTLE_CYCLES = 80;
 
   // Estimates of 1.6 and 2.8 MHz, scaled as PRODUCT_TARGET
-  localparam logic [31:0] PRODUCT_LOW  = 32'd9425687;
-  localparam logic [31:0] PRODUCT_HIGH = 32'd16494952;
+  localparam logic [31:0] PRODUCT_LOW  = 32'd9240869;
+  localparam logic [31:0] PRODUCT_HIGH = 32'd16171520;
 
-  // 96 x 503.386 x 256
-  localparam logic [31:0] PRODUCT_TARGET = 32'd12371213;
+  // 96 x 493.516 x 256
+  localparam logic [31:0] PRODUCT_TARGET = 32'd12128641;
 
   localparam logic [1:0] VSEL_MIDDLE = 2'b00;
   localparam logic [1:0] VSEL_LOW    = 2'b01;

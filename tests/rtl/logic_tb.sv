@@ -156,7 +156,23 @@ module logic_tb;
 
   // GAIN holds 96 times the difference of the two both-edge counts over 384 cycles
   function automatic real counted_gain(input real difference);
-    return difference * 8.0 / (3.84e-6 * 0.34 * 1.8);
+    return difference * 8.0 / (3.84e-6 * 1.8 / 3.0);
+  endfunction
+
+  // The count the model should give in a band: its frequencies at the bias model's two vset
+  // levels, 8 oscillator periods a count over 3.84 us
+  function automatic real band_at(input int band_index, input real volts);
+    int k;
+    k = 0;
+    while (k < 3 && volts > analog.vco.tune_volts[band_index][k+1]) k++;
+    return band_hz(band_index, k) + (volts - analog.vco.tune_volts[band_index][k]) *
+           (band_hz(band_index, k + 1) - band_hz(band_index, k)) /
+           (analog.vco.tune_volts[band_index][k+1] - analog.vco.tune_volts[band_index][k]);
+  endfunction
+
+  function automatic real model_count(input int band_index);
+    return (band_at(band_index, analog.bias.vset_high * analog.vdd) -
+            band_at(band_index, analog.bias.vset_low * analog.vdd)) * 0.48e-6;
   endfunction
 
   // The logic's own estimate at a code, from the nominal 33 uA unit and 7 kohm
@@ -252,7 +268,7 @@ module logic_tb;
     expected_code = trim_rule(counted_gain(difference));
     check(!control[5] && trim == expected_code || control[5],
           $sformatf("%s: trim %0d for a gain count of %.3f, rule gives %0d", what, trim, difference, expected_code));
-    ideal_difference = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
+    ideal_difference = model_count(band);
     check(control[5] || $abs(difference - ideal_difference) < 2.0,
           $sformatf("%s: gain count %.3f against %.2f", what, difference, ideal_difference));
     bandwidth = model_bandwidth(trim, band);
@@ -742,9 +758,9 @@ module logic_tb;
     read_register(GAIN, value);
     difference = $signed(value) / 96.0;
     code = trim_rule(counted_gain(difference));
-    check($abs(difference - (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6) < 2.0,
+    check($abs(difference - model_count(band)) < 2.0,
           $sformatf("gain count %.3f against the model's %.3f", difference,
-                    (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6));
+                    model_count(band)));
     check(estimated_bandwidth(code, difference) < 1.6e6 || estimated_bandwidth(code, difference) > 2.8e6,
           $sformatf("best code %0d gives an estimate of %.2f MHz, outside 1.6 to 2.8 MHz", code,
                     estimated_bandwidth(code, difference) / 1e6));
@@ -777,7 +793,7 @@ module logic_tb;
       release_reset();
       calibrate(ENABLE, 1008, $sformatf("60 MHz/V, start %.2f ns later", phase * 0.67), lock_us);
       read_register(GAIN, value);
-      ideal = (band_hz(band, 3) - band_hz(band, 1)) * 0.48e-6;
+      ideal = model_count(band);
       error = ($signed(value) / 96.0 - ideal) / ideal;
       if ($abs(error) > $abs(worst)) worst = error;
       check($abs(error) <= 0.06, $sformatf("gain count %.3f against %.3f, %.1f %% off, budget 6 %%",

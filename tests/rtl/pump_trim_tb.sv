@@ -70,18 +70,18 @@ module pump_trim_tb;
     rst_n = 1'b1;
     @(negedge clk_ref);
 
-    // Mid-range: a count of 37.02 gives code 14 (2.16 MHz estimated)
-    expect_trim("trim_tt_gain", 3554, 14, 1'b0);
+    // Mid-range: a count of 37.02 gives code 13 (2.05 MHz estimated)
+    expect_trim("trim_tt_gain", 3554, 13, 1'b0);
 
-    // Code 31 at the low edge: 1.6 MHz is 31 x 1187.7, so 1188 passes and 1187 fails
-    expect_trim("trim_low_edge_inside", 1188, 31, 1'b0);
-    expect_trim("trim_low_edge_outside", 1187, 31, 1'b1);
+    // Code 31 at the low edge: 1.6 MHz is 31 x 1164.4, so 1165 passes and 1164 fails
+    expect_trim("trim_low_edge_inside", 1165, 31, 1'b0);
+    expect_trim("trim_low_edge_outside", 1164, 31, 1'b1);
 
-    // Code 8 at the high edge: 2.8 MHz is 8 x 8054.2, so 8054 passes and 8055 fails
-    expect_trim("trim_high_edge_inside", 8054, 8, 1'b0);
-    expect_trim("trim_high_edge_outside", 8055, 8, 1'b1);
+    // Code 8 at the high edge: 2.8 MHz is 8 x 7896.3, so 7896 passes and 7897 fails
+    expect_trim("trim_high_edge_inside", 7896, 8, 1'b0);
+    expect_trim("trim_high_edge_outside", 7897, 8, 1'b1);
 
-    // Half and four times the tt gain: code 27 at 2.08 MHz, code 8 at 4.94 MHz
+    // Half and four times the tt gain: code 27 at 2.13 MHz, code 8 at 5.04 MHz
     expect_trim("trim_half_gain", 1777, 27, 1'b0);
     expect_trim("trim_fourfold_gain", 14216, 8, 1'b1);
 
@@ -93,7 +93,7 @@ module pump_trim_tb;
 
     // A new start clears the failure
     case_failed = 0;
-    trim_with(50000, 50000 + 1187, ended);
+    trim_with(50000, 50000 + 1164, ended);
     start = 1'b1;
     @(negedge clk_ref);
     start = 1'b0;

@@ -10,4 +10,4 @@ With every band of the model at a secant gain of 30 MHz/V, the logic bench's cal
 
 ## Fix
 
-The trim now fails, with cal_fail and STATUS bit 7, when the best code leaves the bandwidth that the logic estimates from its own count (2.1 MHz x c x GAIN / (96 x 503.386)) outside 1.6 to 2.8 MHz. That is 1.5 and 3.0 MHz with 6 % of count error taken off each end. It happens below a counted gain of about 42 MHz/V and above about 286 MHz/V. The logic bench checks the model's bandwidth of every calibration that runs the trim against 1.5 to 3.0 MHz, and its trim groups at 30 and 400 MHz/V in every band end in cal_fail with bit 7 (gain counts 8.83 and 117.54, estimates 1.14 and 3.92 MHz). The trim's own bench feeds gains on both sides of each edge (1187 and 1188, 8054 and 8055 in 1/96 of a count).
+The trim now fails, with cal_fail and STATUS bit 7, when the best code leaves the bandwidth that the logic estimates from its own count (2.1 MHz x c x GAIN / (96 x 493.516)) outside 1.6 to 2.8 MHz. That is 1.5 and 3.0 MHz with 6 % of count error taken off each end. It happens below a counted gain of about 42 MHz/V and above about 286 MHz/V. The logic bench checks the model's bandwidth of every calibration that runs the trim against 1.5 to 3.0 MHz, and its trim groups at 30 and 400 MHz/V in every band end in cal_fail with bit 7 (gain counts 8.60 and 114.72, estimates 1.13 and 3.91 MHz, on the corner files of the model bench of b0b0fad). The trim's own bench feeds gains on both sides of each edge (1164 and 1165, 7896 and 7897 in 1/96 of a count, after the step was taken as vdd/3; see the note on the trim's vset step).
