@@ -26,10 +26,12 @@ a pull range of about 45 MHz, and the loop would rail without a `cal_fail` (desi
 ## Results
 
 Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
-one sign-off run of `.ci/run` in a fresh clone of commit 35b2d41 (`signoff run signoff/pilotspread.toml`, 8 cores,
+one sign-off run of `.ci/run` in a fresh clone of commit c9390ca (`signoff run signoff/pilotspread.toml`, 8 cores,
 empty HOME). Its spec group printed OPEN, 32 of 36 items passed: bringup and the three flow rows failed, and
 every one of them is on the pending list. Model figures come from the real-number model with its parameters measured on the schematic at
-that corner by the same bench. The loop rows come from two runs: the settling run has a behavioural
+that corner by the same bench: the filter's devices, each pump trim bit's up and down current, the detector's
+overlap and wide window, the DAC's gain, vset, the window comparators' switching levels, `dwin` and the
+oscillator's bands (model/README.md). The loop rows come from two runs: the settling run has a behavioural
 oscillator and divider with every other block on transistors, and the transistor runs have every block on
 transistors. `signoff/pending` lists every row not met and every part not yet built.
 
@@ -43,19 +45,19 @@ transistors. `signoff/pending` lists every row not met and every part not yet bu
 | reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.6 | -81.1 | pump |
 | static_phase_error_corners (ps) | ±40 | +7.4 | -7.0 | -11.5 | pump |
 | static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean -2.2, sigma 11.1, +31.2 / -35.7 | | | pump, trim code 14 |
-| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.10 | 1.92 | 1.85 | model |
-| phase_margin (deg) | ≥ 55 | 61.7 | 61.8 | 58.7 | model |
+| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.16 | 1.94 | 1.91 | model |
+| phase_margin (deg) | ≥ 55 | 61.5 | 61.7 | 58.9 | model |
 | jitter_integer (ps rms) | ≤ 1.5 at tt | 0.24, estimate | | | model with noise estimates |
-| spectral_reduction (dB) | ≥ 15 | 16.75 | 16.87 | 16.65 | model |
+| spectral_reduction (dB) | ≥ 15 | 16.74 | 16.86 | 16.64 | model |
 | spread_tracking (events) | 0 | 0 | 0 | 0 | model |
-| lock_time (us) | ≤ 30 | 20.3 | 20.3 | 20.7 | model |
-| pattern_jitter (ps rms) | not bound | 96.0 | 96.3 | 95.9 | model |
+| lock_time (us) | ≤ 30 | 20.3 | 20.2 | 20.3 | model |
+| pattern_jitter (ps rms) | not bound | 96.0 | 96.4 | 95.8 | model |
 | settling (ps) | ≤ 50 | 9.7 | 17.6 | 5.0 | loop, settling run |
 | lock_corners (ps) | ≤ 50 | 26.3 | 29.6 | 25.1 | loop, transistor run, 200 ps step |
-| model_agreement (%) | ≤ 20 | 7.52 | 6.98 | 6.79 | loop, model against transistors |
+| model_agreement (%) | ≤ 20 | 6.35 | 8.16 | 5.33 | loop, model against transistors |
 | power (mW) | ≤ 35 at tt | 16.6 | 15.0 | 19.4 | loop, transistor run |
 | lock_typical (ppm) | ≤ 30 at tt | +9.5 (2998.4661 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
-| logic_bench (failures) | 0 | 0 of 331 checks | | | logic (RTL around the model) |
+| logic_bench (failures) | 0 | 0 of 558 checks | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
 The static phase error under mismatch is the pump bench's charge balance over the 30 fixed-seed samples at tt,
@@ -95,18 +97,17 @@ transistor run. The DAC-off settling run is no longer part of
 the sign-off (`make fraction-settling`); its last figures, -0.522 and 26.5 mV rms, come from the sign-off run
 before this one and were not rerun.
 
-That `.ci/run` took 41.3 minutes and 222.0 CPU-minutes in all (`Elapsed 41:19.97`, user 220.3 and sys 1.7
+That `.ci/run` took 30.7 minutes and 162.9 CPU-minutes in all (`Elapsed 30:40.58`, user 161.6 and sys 1.3
 minutes, from `/usr/bin/time -v`). The set-up and `make test` took under a minute (the packages were already on
-the machine), the crossings configuration 12 s, the spec group 2089 s and the faults 361 s after it; all three
-planted faults were caught. The fraction bench was the longest job, 2088 s of wall time, and set the spec
-group's time. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop 25.8, 24.3 and 28.6, fraction
-33.1 (tt only), model 3.8, 1.8 and 2.4. The block benches log ngspice's time: vco 5.5, 5.1 and 5.1, divider
-2.2, 1.4 and 1.4, pumpdac 5.9, 5.8 and 6.1, pump 1.3, 1.1 and 3.3 a corner run and 31.5 for the 30 mismatch
-samples, filter 0.2 to 0.4, bias and outbuf under 0.1. The logic bench took 279 s (4.6 CPU-minutes in Icarus).
-The same decks ran 25 to 50 % faster in CPU time in a fresh clone of 46d5eec an hour earlier (loop 16.4 to
-19.6 CPU-minutes a corner, fraction 24.8), whose model bench at tt failed in the noise budget and which was
-therefore run again. Both runs' settling runs gave the same offsets, so the difference lies in the machine,
-not in the decks.
+the machine), the crossings configuration 12 s, the spec group 1250 s and the faults 560 s after it; all three
+planted faults were caught. The fraction bench was the longest job, 1249 s of wall time, and set the spec
+group's time. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop 17.3, 16.2 and 19.1, fraction
+20.8 (tt only), model 4.1, 3.2 and 3.9. The block benches log ngspice's time: vco 2.6, 2.4 and 2.8, divider
+1.0, 0.9 and 1.0, pumpdac 3.4, 3.3 and 3.4, pump 1.0, 0.9 and 1.6 a corner run and 16.2 for the 30 mismatch
+samples, filter 0.2, bias and outbuf under 0.1. The logic bench took 359 s (5.9 CPU-minutes in Icarus). The
+same decks took 25 to 50 % more CPU time in the sign-off run of 35b2d41 a day earlier (loop 24.3 to 28.6
+CPU-minutes a corner, fraction 33.1) with equal settling offsets, so most of the difference lies in the
+machine's load, not in the decks.
 doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and block-bench-run-time.md say where
 each bench's time went and what was cut.
 

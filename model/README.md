@@ -139,30 +139,41 @@ over the 50 cycles as a share of the step.
 
 ## Results
 
-From the sign-off run recorded in README.md (`signoff run`, schematic with estimated wire loads; model
-figures with the parameters measured on transistors at that corner by the same bench).
+From the sign-off run of commit c9390ca recorded in README.md (`.ci/run`, `signoff run`, schematic with
+estimated wire loads; model figures with the parameters measured on transistors at that corner by the same
+bench).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth after trim (MHz) | 1.5 to 3.0 | 2.074 | 1.974 | 1.864 |
-| phase margin (deg) | ≥ 55 | 61.6 | 63.0 | 58.7 |
-| lock time (µs) | ≤ 30 | 20.3 | 20.1 | 20.7 |
-| spectral reduction (dB) | ≥ 15 | 16.72 | 16.84 | 16.67 |
-| spectral reduction, DAC off (dB) | unbound | 8.52 | 8.93 | 9.16 |
+| bandwidth after trim (MHz) | 1.5 to 3.0 | 2.162 | 1.936 | 1.914 |
+| phase margin (deg) | ≥ 55 | 61.54 | 61.66 | 58.85 |
+| lock time (µs) | ≤ 30 | 20.285 | 20.245 | 20.275 |
+| spectral reduction (dB) | ≥ 15 | 16.74 | 16.86 | 16.64 |
 | slips and lock drops, two triangle periods | 0 | 0 | 0 | 0 |
-| pattern jitter (ps rms) | unbound | 96.0 | 96.3 | 96.1 |
-| static offset, integer mode (ps) | unbound | -0.5 | -1.3 | -0.1 |
-| band and trim code, integer mode | | 5, 14 | 1, 16 | 12, 14 |
-| DAC gain at k = 15 | | 1.062 | 1.042 | 1.077 |
-| detector overlap, wide window (ps) | | 167, 1307 | 217, 1910 | 119, 947 |
-| integrated jitter, 100 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 | 0.25 | | |
-| model_error_pct, loop bench (%) | ≤ 20 | 17.18 | 20.14 | 13.27 |
-| CPU minutes, model bench | | 10.9 | 7.4 | 7.8 |
+| pattern jitter (ps rms) | unbound | 96.0 | 96.42 | 95.8 |
+| static offset, integer mode (ps) | unbound | +0.35 | +0.82 | +0.33 |
+| band and trim code, integer mode | | 6, 14 | 1, 16 | 11, 14 |
+| band and trim code, spreading | | 6, 14 | 2, 16 | 12, 14 |
+| DAC gain at k = 15 | | 1.036 | 1.016 | 1.052 |
+| detector overlap, wide window (ps) | | 167, 1308 | 217, 1916 | 118, 946 |
+| vset at vsel 01 and 10 (share of vdd) | | 0.3329, 0.6648 | 0.3330, 0.6643 | 0.3329, 0.6649 |
+| window comparators switch at (share of vdd) | | 0.2501, 0.7359 | 0.2491, 0.7456 | 0.2500, 0.7271 |
+| `dwin` after div, and its width (oscillator periods) | | 3.082, 3.911 | 2.771, 3.910 | 3.275, 3.917 |
+| largest bit sum against its code whole (%) | | +2.15 | +2.41 | +2.08 |
+| integrated jitter, 100 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 | 0.2436 | | |
+| model_error_pct, loop bench (%) | ≤ 20 | 6.35 | 8.16 | 5.33 |
+| CPU minutes, model bench | | 4.1 | 3.2 | 3.9 |
 
-At ss the model's step response overshoots less than the transistors', and model_agreement misses by
-0.14 % (doc/notes/loop-lock-corners-ss.md). The model also builds in Verilator 5 (`--binary --timing`),
-where `step_tb` gave the same trace as Icarus in an earlier run.
+The same rows before the pump was taken by trim bit and vset, the window levels and `dwin` were measured
+(sign-off run of 35b2d41): bandwidth 2.099, 1.918 and 1.850 MHz, margin 61.65, 61.76 and 58.68 deg, lock time
+20.325, 20.255 and 20.655 µs, spectral reduction 16.75, 16.87 and 16.65 dB, pattern jitter 96.0, 96.32 and
+95.85 ps, jitter 0.2441 ps, model_error_pct 7.52, 6.98 and 6.79 %. The bandwidth rose because the bits alone
+add up to a little more than their code measured whole (doc/notes/model-pump-bits.md). The model builds in
+Verilator 5 (`--binary --timing`), where `step_tb` gave the same trace as Icarus and `model_tb` the same
+divider edges.
 
 The planted fault `tests/faults/model_pump_unit_halved.patch` halves every trim unit's current, which the
-model bench measures, so the bandwidth after trim falls below 1.5 MHz (1.148 MHz at tt in a run on an
-earlier pump).
+model bench measures, so the bandwidth after trim falls below 1.5 MHz (1.279 MHz at tt in a model bench run
+of eebe006 with the patch applied, and the sign-off's fault run catches it). The planted pump-bank fault moves
+the model's bandwidth at tt from 2.162 to 1.879 MHz and its static offset by 65 ps, and fails no model row
+(doc/notes/model-pump-bits.md).
