@@ -357,7 +357,8 @@ calibration and lock rules and the model against the blocks it stands for (findi
        DAC-off run left the sign-off for make targets.
      - CI time in each closing note. ``.ci/run`` on a fresh clone of d9db89c with an empty HOME: 35.0
        minutes and 175.6 CPU-minutes, the fraction bench 1800 s of it; of 35b2d41, with the crossings
-       configuration and the mended blocks: 41.3 minutes and 222.0 CPU-minutes (README, Results).
+       configuration and the mended blocks: 41.3 minutes and 222.0 CPU-minutes; of c9390ca, with the logic and
+       model repairs: 30.7 minutes and 162.9 CPU-minutes (README, Results).
 
 Repairs that came with the revision
 -----------------------------------
