@@ -62,11 +62,11 @@ Figures at tt
 The model bench runs the budget at tt in every sign-off run, with the loop it has just locked, and prints
 the total as ``jitter_ps``. ``make phase-noise`` reruns the same budget from the last sign-off run's model
 bench at tt (its header, cells and locked loop) and draws ``doc/plots/phase_noise_tt.png``. The figures below
-come from the sign-off run of commit 35b2d41 (``.ci/run`` in a fresh clone): band 6, tune 0.957 V for
-3.000 GHz, 124.7 MHz/V, pump code 14 at 469 µA, tune port 543 fF, the detector's measured overlap of 167 ps,
-and the filter's kit devices at the corner (R1 = 7.0 kohm, C1 = 48.0 pF, C2 = 1.50 pF, R3 = 4.0 kohm). The
-loop's equations give 2.10 MHz and 61.6° for that setting. The budget took 2.0 CPU minutes of ngspice in that
-run. Every figure is an estimate from the schematic.
+come from the model bench of the sign-off run of commit c9390ca (``.ci/run`` in a fresh clone), rerun by
+``benches/plot_phase_noise.py`` on that run's folder: band 6, tune 0.957 V for 3.000 GHz, 124.7 MHz/V, pump
+code 14 at 484 µA (the sum of its trim bits), tune port 543 fF, the detector's measured overlap of 167 ps, and
+the filter's kit devices at the corner (R1 = 7.0 kohm, C1 = 48.0 pF, C2 = 1.50 pF, R3 = 4.0 kohm). The loop's
+equations give 2.16 MHz and 61.5° for that setting. The budget took 1.0 CPU minute of ngspice in the rerun. Every figure is an estimate from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -76,33 +76,33 @@ run. Every figure is an estimate from the schematic.
      - Estimate (ps rms)
    * - oscillator
      - 0.15
-     - 0.122
+     - 0.121
    * - pump and bias, flicker included (167 ps overlap)
      - 0.25
-     - 0.113
+     - 0.111
    * - filter resistors
      - 0.15
-     - 0.082
+     - 0.081
    * - detector and divider (assumed floor)
      - 0.10
-     - 0.048
+     - 0.049
    * - reference (assumed floor)
      - 0.05
-     - 0.151
+     - 0.154
    * - total, against 1.5
      - 0.35
-     - 0.244
+     - 0.244 (0.2436)
 
 .. image:: plots/phase_noise_tt.png
 
 The free-running oscillator comes to -115.1 dBc/Hz at 1 MHz, against the -115 dBc/Hz the plan assumed. Its
-parts at 1 MHz are the tail current at -117.9 dBc/Hz, the pair at -122.3, the varactor bias network at -122.5
+parts at 1 MHz are the tail current at -117.8 dBc/Hz, the pair at -122.3, the varactor bias network at -122.5
 and the coil at -125.2. The tail reaches the phase through its slow noise (flicker, and the bias cell's noise
 mirrored 35 times), which the mean of the tail's ISF turns into phase noise. That mean is small beside the
-ISF's rms (+0.0038 against 0.26 rad/pC), and the kicks leave a phase drift for a few nanoseconds while the
+ISF's rms (+0.0039 against 0.26 rad/pC), and the kicks leave a phase drift for a few nanoseconds while the
 amplitude and the varactor gates settle, so it carries the largest error of the budget. The budget therefore
 checks it with a pushing run, two copies of the oscillator with 2 % more tail current in one. A slow tail
-current moves the frequency by 2π times the mean of the tail's ISF, and the run gives +0.066 MHz/mA, a mean
+current moves the frequency by 2π times the mean of the tail's ISF, and the run gives +0.071 MHz/mA, a mean
 of -0.0004 rad/pC. The two disagree in sign and both are small. The budget takes the larger, the kicks'
 figure, so the tail's part is more likely high than low.
 
@@ -111,7 +111,7 @@ An earlier issue of this page gave 0.389 ps in all. That budget assumed the dete
 fixed capacitor were resized.
 
 The reference floor sits 29.5 dB higher at the output (N = 30) and inside the 2 MHz bandwidth, which is why
-it takes 0.15 ps and not the 0.05 ps of the plan.
+it takes 0.154 ps and not the 0.05 ps of the plan.
 
 What the estimate leaves out
 ----------------------------
