@@ -656,10 +656,9 @@ def measure_blocks(header, netlist, workdir, vdd, log):
             f"{whole[0] * 1e6:.1f} uA whole ({100 * errors['up', code]:+.2f} %); down "
             f"{code_current(pumped['down_bits'], code) * 1e6:.1f} and {whole[1] * 1e6:.1f} uA "
             f"({100 * errors['down', code]:+.2f} %)")
-    if PUMP_CODE in pumped["whole"]:
-        whole = pumped["whole"][PUMP_CODE]
-        log(f"pump code {PUMP_CODE} in lone pulses: up {pumped['up_unit'] * PUMP_CODE * 1e6:.1f} uA and down "
-            f"{pumped['down_unit'] * PUMP_CODE * 1e6:.1f} uA, against {whole[0] * 1e6:.1f} and {whole[1] * 1e6:.1f} uA at DC")
+    whole = pumped["whole"][PUMP_CODE]
+    log(f"pump code {PUMP_CODE} in lone pulses: up {pumped['up_unit'] * PUMP_CODE * 1e6:.1f} uA and down "
+        f"{pumped['down_unit'] * PUMP_CODE * 1e6:.1f} uA, against {whole[0] * 1e6:.1f} and {whole[1] * 1e6:.1f} uA at DC")
     log(f"pump overlap {pumped['overlap'] * 1e12:.0f} ps, wide window {pumped['wide_window'] * 1e12:.0f} ps, "
         f"DAC {pumped['dac_gain']:+.3f} of 15/16 Icp Tvco at k = 15 in the measured window")
     log(f"pump rails at code {FADE_CODE}: " + "; ".join(

@@ -68,19 +68,28 @@ module pll_vco (
     return port_farads[b_q];
   endfunction
 
-  // Frequency on the present band's table
-  function automatic int segment(input real volts);
+  // Frequency on a band's table, straight between points and beyond the ends
+  function automatic int band_segment(input int b, input real volts);
     int k;
     k = 0;
-    while (k < POINTS - 2 && volts > tune_volts[b_q][k+1]) k++;
+    while (k < POINTS - 2 && volts > tune_volts[b][k+1]) k++;
     return k;
   endfunction
 
-  function automatic real frequency(input real volts);
+  function automatic real band_frequency(input int b, input real volts);
     int k;
-    k = segment(volts);
-    return band_freqs[b_q][k] + (volts - tune_volts[b_q][k]) *
-           (band_freqs[b_q][k+1] - band_freqs[b_q][k]) / (tune_volts[b_q][k+1] - tune_volts[b_q][k]);
+    k = band_segment(b, volts);
+    return band_freqs[b][k] + (volts - tune_volts[b][k]) *
+           (band_freqs[b][k+1] - band_freqs[b][k]) / (tune_volts[b][k+1] - tune_volts[b][k]);
+  endfunction
+
+  // The same on the present band
+  function automatic int segment(input real volts);
+    return band_segment(int'(b_q), volts);
+  endfunction
+
+  function automatic real frequency(input real volts);
+    return band_frequency(int'(b_q), volts);
   endfunction
 
   // The tune port follows the filter's variable a delta late, so the present frequency is

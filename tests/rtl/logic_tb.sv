@@ -161,18 +161,9 @@ module logic_tb;
 
   // The count the model should give in a band: its frequencies at the bias model's two vset
   // levels, 8 oscillator periods a count over 3.84 us
-  function automatic real band_at(input int band_index, input real volts);
-    int k;
-    k = 0;
-    while (k < 3 && volts > analog.vco.tune_volts[band_index][k+1]) k++;
-    return band_hz(band_index, k) + (volts - analog.vco.tune_volts[band_index][k]) *
-           (band_hz(band_index, k + 1) - band_hz(band_index, k)) /
-           (analog.vco.tune_volts[band_index][k+1] - analog.vco.tune_volts[band_index][k]);
-  endfunction
-
   function automatic real model_count(input int band_index);
-    return (band_at(band_index, analog.bias.vset_high * analog.vdd) -
-            band_at(band_index, analog.bias.vset_low * analog.vdd)) * 0.48e-6;
+    return (analog.vco.band_frequency(band_index, analog.bias.vset_high * analog.vdd) -
+            analog.vco.band_frequency(band_index, analog.bias.vset_low * analog.vdd)) * 0.48e-6;
   endfunction
 
   // The logic's own estimate at a code, from the nominal 33 uA unit and 7 kohm
