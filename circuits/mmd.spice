@@ -11,8 +11,8 @@ xcb_r1 vdd vcb vss sky130_fd_pr__res_high_po w=0.35 l=20   ; 0.6 vdd divider, ab
 xcb_r2 vcb cb_m vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcb_r3 cb_m vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcb_c vcb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; vcb decoupling
-xin_cp inp ckp sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; about 0.3 pF, 8x the clock gate load
-xin_cn inn ckn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xin_cp ckp inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; about 0.3 pF, 8x the clock gate load; bottom plate on the oscillator side
+xin_cn ckn inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xin_rp vcb ckp vss sky130_fd_pr__res_high_po w=0.35 l=20   ; 21 kohm, high-pass near 25 MHz
 xin_rn vcb ckn vss sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -63,18 +63,22 @@ xbs_cs bs_s ckp bs_t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 
 xbs_ch bs_h ckn bs_t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbs_t bs_t ibias vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* CML to CMOS: an AC-coupled inverter biased from a replica, then a driver; ck1 = not b
-* The replica's NMOS is 1.8x stronger, so the bias sits a little under the trip point and ck1
-* settles low at DC. Bias at the trip point leaves ck1 half-way and the TSPC loops then stall the op.
+* CML to CMOS: an AC-coupled inverter biased from a replica, then three inverters tapering up to
+* the second cell's clock; ck1 = not b. The replica's NMOS is 1.05x stronger, so the bias sits just
+* under the trip point: ck1 settles low at DC, and the duty stays near half when the edges slow down.
 xcv_rp cv_b cv_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; replica at a third of the inverter's size
-xcv_rn cv_b cv_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcv_rn cv_b cv_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=2.18 ps=2.18
 xcv_cb cv_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcv_r cv_b cv_i vss sky130_fd_pr__res_high_po w=0.35 l=12   ; 12 kohm: 1.2 ns with the coupling capacitor, so the bias recovers from start-up within a few cycles
 xcv_c b_n cv_i sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 100 fF, 10x the inverter's gate
 xcv_p1 cv_x cv_i vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; gain near 6 at the trip point
 xcv_n1 cv_x cv_i vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcv_p2 ck1 cv_x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; drives the 12 clock gates of the second cell
-xcv_n2 ck1 cv_x vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcv_p2 cv_y cv_x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small, keeps the gain stage's load light
+xcv_n2 cv_y cv_x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcv_p3 cv_z cv_y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcv_n3 cv_z cv_y vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcv_p4 ck1 cv_z vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; 12 clock gates of the second cell and about 25 fF of drawn wire
+xcv_n4 ck1 cv_z vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cell 2, TSPC on ck1
 * swallow term g = b1 and mo2 and p1
@@ -265,130 +269,5 @@ xdw_n1 dwinb wo vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0
 xdw_p2 dwin dwinb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; about 25 fF of wire and the DAC's four NAND inputs
 xdw_n2 dwin dwinb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* est. wire
-cw0 ckp vss 5f   ; est. wire
-cw1 ckn vss 5f   ; est. wire
-cw2 vcb vss 2f   ; est. wire
-cw3 cb_m vss 1f   ; est. wire
-cw4 am_p vss 3f   ; est. wire
-cw5 am_n vss 3f   ; est. wire
-cw6 am_s vss 1f   ; est. wire
-cw7 am_h vss 1f   ; est. wire
-cw8 am_t vss 1f   ; est. wire
-cw9 sw_s vss 1f   ; est. wire
-cw10 sw_t vss 1f   ; est. wire
-cw11 a_p vss 3f   ; est. wire
-cw12 a_n vss 3f   ; est. wire
-cw13 as_s vss 1f   ; est. wire
-cw14 as_h vss 1f   ; est. wire
-cw15 as_t vss 1f   ; est. wire
-cw16 bm_p vss 3f   ; est. wire
-cw17 bm_n vss 3f   ; est. wire
-cw18 bm_s vss 1f   ; est. wire
-cw19 bm_h vss 1f   ; est. wire
-cw20 bm_t vss 1f   ; est. wire
-cw21 b_p vss 3f   ; est. wire
-cw22 b_n vss 3f   ; est. wire
-cw23 bs_s vss 1f   ; est. wire
-cw24 bs_h vss 1f   ; est. wire
-cw25 bs_t vss 1f   ; est. wire
-cw26 cv_b vss 1f   ; est. wire
-cw27 cv_i vss 1f   ; est. wire
-cw28 cv_x vss 1f   ; est. wire
-cw29 ck1 vss 4f   ; est. wire
-cw30 g1_s0 vss 1f   ; est. wire
-cw31 g1_s1 vss 1f   ; est. wire
-cw32 g1n vss 1f   ; est. wire
-cw33 g1 vss 1f   ; est. wire
-cw34 a1_v vss 1f   ; est. wire
-cw35 a1_u vss 1f   ; est. wire
-cw36 a1_x vss 1f   ; est. wire
-cw37 a1_y vss 1f   ; est. wire
-cw38 a1_e vss 1f   ; est. wire
-cw39 a1_f vss 1f   ; est. wire
-cw40 a1 vss 1f   ; est. wire
-cw41 b1_u vss 1f   ; est. wire
-cw42 b1_x vss 1f   ; est. wire
-cw43 b1_y vss 1f   ; est. wire
-cw44 b1_e vss 1f   ; est. wire
-cw45 b1_f vss 1f   ; est. wire
-cw46 b1n vss 1f   ; est. wire
-cw47 b1 vss 2f   ; est. wire
-cw48 m1_s0 vss 1f   ; est. wire
-cw49 m1_s1 vss 1f   ; est. wire
-cw50 m1_u vss 1f   ; est. wire
-cw51 m1_x vss 1f   ; est. wire
-cw52 m1_y vss 1f   ; est. wire
-cw53 m1_e vss 1f   ; est. wire
-cw54 m1_f vss 1f   ; est. wire
-cw55 m1n vss 1f   ; est. wire
-cw56 mc vss 3f   ; est. wire
-cw57 ck2 vss 3f   ; est. wire
-cw58 g2_s0 vss 1f   ; est. wire
-cw59 g2_s1 vss 1f   ; est. wire
-cw60 g2n vss 1f   ; est. wire
-cw61 g2 vss 1f   ; est. wire
-cw62 a2_v vss 1f   ; est. wire
-cw63 a2_u vss 1f   ; est. wire
-cw64 a2_x vss 1f   ; est. wire
-cw65 a2_y vss 1f   ; est. wire
-cw66 a2_e vss 1f   ; est. wire
-cw67 a2_f vss 1f   ; est. wire
-cw68 a2 vss 1f   ; est. wire
-cw69 b2_u vss 1f   ; est. wire
-cw70 b2_x vss 1f   ; est. wire
-cw71 b2_y vss 1f   ; est. wire
-cw72 b2_e vss 1f   ; est. wire
-cw73 b2_f vss 1f   ; est. wire
-cw74 b2n vss 1f   ; est. wire
-cw75 b2 vss 2f   ; est. wire
-cw76 m2_s0 vss 1f   ; est. wire
-cw77 m2_u vss 1f   ; est. wire
-cw78 m2_x vss 1f   ; est. wire
-cw79 m2_y vss 1f   ; est. wire
-cw80 m2_e vss 1f   ; est. wire
-cw81 m2_f vss 1f   ; est. wire
-cw82 m2n vss 1f   ; est. wire
-cw83 mo2 vss 3f   ; est. wire
-cw84 ck3 vss 3f   ; est. wire
-cw85 g3_s0 vss 1f   ; est. wire
-cw86 g3n vss 1f   ; est. wire
-cw87 g3 vss 1f   ; est. wire
-cw88 a3_v vss 1f   ; est. wire
-cw89 a3_u vss 1f   ; est. wire
-cw90 a3_x vss 1f   ; est. wire
-cw91 a3_y vss 1f   ; est. wire
-cw92 a3_e vss 1f   ; est. wire
-cw93 a3_f vss 1f   ; est. wire
-cw94 a3 vss 1f   ; est. wire
-cw95 b3_u vss 1f   ; est. wire
-cw96 b3_x vss 1f   ; est. wire
-cw97 b3_y vss 1f   ; est. wire
-cw98 b3_e vss 1f   ; est. wire
-cw99 b3_f vss 1f   ; est. wire
-cw100 b3n vss 1f   ; est. wire
-cw101 b3 vss 2f   ; est. wire
-cw102 m3_u vss 1f   ; est. wire
-cw103 m3_x vss 1f   ; est. wire
-cw104 m3_y vss 1f   ; est. wire
-cw105 m3_e vss 1f   ; est. wire
-cw106 m3_f vss 1f   ; est. wire
-cw107 m3n vss 1f   ; est. wire
-cw108 mo3 vss 3f   ; est. wire
-cw109 ckw vss 2f   ; est. wire
-cw110 wd_u vss 1f   ; est. wire
-cw111 wd_x vss 1f   ; est. wire
-cw112 wd_y vss 1f   ; est. wire
-cw113 wd_e vss 1f   ; est. wire
-cw114 wd_f vss 1f   ; est. wire
-cw115 wd vss 1f   ; est. wire
-cw116 wo_u vss 1f   ; est. wire
-cw117 wo_v vss 1f   ; est. wire
-cw118 wo_x vss 1f   ; est. wire
-cw119 wo_y vss 1f   ; est. wire
-cw120 wo_e vss 1f   ; est. wire
-cw121 wo_f vss 1f   ; est. wire
-cw122 wo vss 1f   ; est. wire
-cw123 dwinb vss 1f   ; est. wire
 
 .ends mmd

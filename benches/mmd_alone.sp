@@ -1,0 +1,104 @@
+* drawn divider bench: the extracted mmd alone counting 16 and 29, 30 at 3.5 GHz
+
+* As the divider bench, but the divider's tail reference comes from a bench source through a kit
+* p mirror, so the bench holds no other cell; the loop's benches keep the bias cell.
+.param fin=3e9 sweep=0
+.csparam sweep={sweep}
+.option method=trap klu
+
+* supplies: each divider has its own, measured
+vdd vdd 0 {vdd}
+vdiv_a vdd_a 0 {vdd}
+vdiv_b vdd_b 0 {vdd}
+
+* oscillator stand-in: 0.4 V a side around vdd, through about the tank's resistance to each divider
+vsp sp 0 sin({vdd} 0.4 {fin} 0 0 0)
+vsn sn 0 sin({vdd} 0.4 {fin} 0 0 180)
+rsp_a sp inp_a 200
+rsn_a sn inn_a 200
+rsp_b sp inp_b 200
+rsn_b sn inn_b 200
+
+* static levels
+vhigh high_src 0 {vdd}
+xhigh high_src 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
+xlow 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
+
+* 50 uA tail references: a bench source into a kit p diode, mirrored to each divider's ibias
+iref ref 0 50u
+xref_d ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_a idiv_a ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref_b idiv_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_idiv_a idiv_a 0 20f
+cw_idiv_b idiv_b 0 20f
+
+* case a: p = 0000, N = 16
+xdut_a inp_a inn_a p0_a p1_a p2_a p3_a idiv_a div_a dwin_a vdd_a 0 mmd
+xp0_a lo 0 0 vdd vdd p0_a sky130_fd_sc_hd__buf_2
+xp1_a lo 0 0 vdd vdd p1_a sky130_fd_sc_hd__buf_2
+xp2_a lo 0 0 vdd vdd p2_a sky130_fd_sc_hd__buf_2
+xp3_a lo 0 0 vdd vdd p3_a sky130_fd_sc_hd__buf_2
+
+* case b: a toggle on the falling edge of div sets p0 = q, p1 = not q, p2 = p3 = 1, so N = 29, 30, 29, ...
+xdut_b inp_b inn_b p0_b p1_b p2_b p3_b idiv_b div_b dwin_b vdd_b 0 mmd
+xtoggle_b divb_b qn_b 0 0 vdd vdd q_b qn_b sky130_fd_sc_hd__dfxbp_1
+xp0_b q_b 0 0 vdd vdd p0_b sky130_fd_sc_hd__buf_2
+xp1_b qn_b 0 0 vdd vdd p1_b sky130_fd_sc_hd__buf_2
+xp2_b hi 0 0 vdd vdd p2_b sky130_fd_sc_hd__buf_2
+xp3_b hi 0 0 vdd vdd p3_b sky130_fd_sc_hd__buf_2
+
+* loads as in the loop
+* div: the pfd's flip-flop and the modulator's clock inverter
+xpfd_a div_a hi 0 0 vdd vdd pfdq_a sky130_fd_sc_hd__dfxtp_1
+xmodclk_a div_a 0 0 vdd vdd divb_a sky130_fd_sc_hd__clkinv_1
+cw_div_a div_a 0 15f
+xpfd_b div_b hi 0 0 vdd vdd pfdq_b sky130_fd_sc_hd__dfxtp_1
+xmodclk_b div_b 0 0 vdd vdd divb_b sky130_fd_sc_hd__clkinv_1
+cw_div_b div_b 0 15f
+* dwin: the residue DAC's four NAND inputs, about two inv_2 gates
+xdwload1_a dwin_a 0 0 vdd vdd dwx1_a sky130_fd_sc_hd__inv_2
+xdwload2_a dwin_a 0 0 vdd vdd dwx2_a sky130_fd_sc_hd__inv_2
+cw_dwin_a dwin_a 0 15f
+xdwload1_b dwin_b 0 0 vdd vdd dwx1_b sky130_fd_sc_hd__inv_2
+xdwload2_b dwin_b 0 0 vdd vdd dwx2_b sky130_fd_sc_hd__inv_2
+cw_dwin_b dwin_b 0 15f
+* p wires
+cw_p0_a p0_a 0 5f
+cw_p1_a p1_a 0 5f
+cw_p2_a p2_a 0 5f
+cw_p3_a p3_a 0 5f
+cw_p0_b p0_b 0 5f
+cw_p1_b p1_b 0 5f
+cw_p2_b p2_b 0 5f
+cw_p3_b p3_b 0 5f
+
+* each divider's state nodes start held, as in the loop's transistor decks
+.ic v(xdut_a.a1)=0 v(xdut_a.b1n)=0 v(xdut_a.m1n)={vdd} v(xdut_a.a2)=0 v(xdut_a.b2n)=0 v(xdut_a.m2n)={vdd}
++ v(xdut_a.a3)=0 v(xdut_a.b3n)=0 v(xdut_a.m3n)={vdd} v(xdut_a.wd)=0 v(xdut_a.wo)=0
+.ic v(xdut_b.a1)=0 v(xdut_b.b1n)=0 v(xdut_b.m1n)={vdd} v(xdut_b.a2)=0 v(xdut_b.b2n)=0 v(xdut_b.m2n)={vdd}
++ v(xdut_b.a3)=0 v(xdut_b.b3n)=0 v(xdut_b.m3n)={vdd} v(xdut_b.wd)=0 v(xdut_b.wo)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(div_a) v(dwin_a) v(div_b) v(dwin_b) i(vdiv_b)
+let vsup = @vdd[dc]
+if sweep > 0
+  set frequencies = ( "3.0e9" "3.5e9" "4.0e9" "5.0e9" )
+else
+  set frequencies = ( "3.5e9" )
+end
+foreach fin $frequencies
+  alter @vsp[sin] = [ $&vsup 0.4 $fin 0 0 0 ]
+  alter @vsn[sin] = [ $&vsup 0.4 $fin 0 0 180 ]
+  let stop = 195 / $fin
+  tran 6.667p $&stop 0 6.667p
+  wrdata divider_$fin v(div_a) v(dwin_a) v(div_b) v(dwin_b) i(vdiv_b)
+  echo "run at $fin Hz done"
+end
+rusage time
+.endc
+
+.end
