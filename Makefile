@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lock loop-corners fraction-settling model-dac-off phase-noise tune-ripple tuning-curves crossings test unit bench signoff pending clean
+.PHONY: all setup layout layout-plot lock loop-corners fraction-settling model-dac-off phase-noise tune-ripple tuning-curves crossings test unit bench signoff pending clean
 
 all: rtl
 
@@ -15,23 +15,35 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+# the divider drawn: build/layout/mmd.gds, which the benches simulate extracted
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/mmd.gds
+
+build/layout/mmd.gds: layout/mmd.py circuits/mmd.spice
+	$(LAYOUT_PYTHON) layout/mmd.py
+
+# doc/plots/mmd_layout.png, the drawn divider by layer
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/mmd.gds doc/plots/mmd_layout.png
+
 # typical-corner lock: the fractional loop bench at tt
-lock: setup rtl
+lock: setup rtl layout
 	signoff sim $(CONFIG) fraction --corner tt
 
 # the integer loop at every corner
-loop-corners: setup rtl
+loop-corners: setup rtl layout
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) loop --corner ss
 	signoff sim $(CONFIG) loop --corner ff
 
 # fractional settling runs at tt with the residue DAC on and off: the DAC-off charge slope, outside CI
-fraction-settling: setup rtl
+fraction-settling: setup rtl layout
 	signoff sim benches/settling.toml fraction_settling --corner tt -j 1 --out build/settling
 
 # the model bench with a third run, spreading with the residue DAC's gain at 0, outside CI:
 # ssc_reduction_dac_off_db at one corner (make model-dac-off CORNER=ss)
-model-dac-off: setup rtl
+model-dac-off: setup rtl layout
 	signoff sim benches/model_dac_off.toml model_dac_off --corner $(CORNER) -j 1 --out build/model-dac-off
 
 # phase noise by source at tt, from the loop of the last sign-off run: doc/plots/phase_noise_tt.png
@@ -43,7 +55,7 @@ tune-ripple: setup
 	$(PYTHON) benches/tune_ripple.py
 
 # five-point tuning curves of every band at tt and their plot, outside CI
-tuning-curves: setup
+tuning-curves: setup layout
 	signoff sim benches/tuning.toml tuning --corner tt -j 1 --out build/tuning
 	$(PYTHON) benches/plot_tuning.py build/tuning/spec/tuning/tt/tuning.csv doc/plots/tuning_tt.png
 
@@ -53,7 +65,7 @@ tuning-curves: setup
 CROSSING_BENCHES := vco divider pumpdac loop
 CROSSING_CORNERS := ss_cold ff_hot
 
-crossings: setup
+crossings: setup layout
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench-$$corner \
@@ -66,7 +78,7 @@ crossings: setup
 DIVIDER_SWEEP_CORNERS := tt ss ff
 
 .PHONY: divider-sweep
-divider-sweep: setup
+divider-sweep: setup layout
 	@failed=""; \
 	for corner in $(DIVIDER_SWEEP_CORNERS); do \
 	  signoff sim $(CONFIG) divider --corner $$corner -j 1 --samples 0 --at sweep=1 --out build/divider-sweep/$$corner \
@@ -80,10 +92,10 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner: make bench BENCH=vco CORNER=ss
-bench: setup rtl
+bench: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run $(CONFIG)
 
 pending:

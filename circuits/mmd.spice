@@ -64,16 +64,19 @@ xbs_ch bs_h ckn bs_t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 
 xbs_t bs_t ibias vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * CML to CMOS: an AC-coupled inverter biased from a replica, then three inverters tapering up to
-* the second cell's clock; ck1 = not b. The replica's NMOS is 1.05x stronger, so the bias sits just
-* under the trip point: ck1 settles low at DC, and the duty stays near half when the edges slow down.
-xcv_rp cv_b cv_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; replica at a third of the inverter's size
-xcv_rn cv_b cv_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 ad=0.203 as=0.203 pd=2.18 ps=2.18
+* the second cell's clock; ck1 = not b. The replica has the inverter's widths with its NMOS 1.1x
+* stronger, so the bias sits 7 to 13 mV under the trip point over the corners and crossings: ck1
+* settles low at DC, and the duty stays near half when the edges slow down. The first two stages
+* see less than rail-to-rail swing and have lvt PMOS: a standard one at its trip point is nearly off
+* at ss, 1.71 V and -40 C, where the chain then lost its swing stage by stage.
+xcv_rp cv_b cv_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; replica of the inverter's own widths: a narrower lvt NMOS has a higher threshold; 56 to 210 uA
+xcv_rn cv_b cv_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xcv_cb cv_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcv_r cv_b cv_i vss sky130_fd_pr__res_high_po w=0.35 l=12   ; 12 kohm: 1.2 ns with the coupling capacitor, so the bias recovers from start-up within a few cycles
 xcv_c b_n cv_i sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; 100 fF, 10x the inverter's gate
-xcv_p1 cv_x cv_i vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; gain near 6 at the trip point
+xcv_p1 cv_x cv_i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; shortest lvt PMOS
 xcv_n1 cv_x cv_i vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcv_p2 cv_y cv_x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small, keeps the gain stage's load light
+xcv_p2 cv_y cv_x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small, keeps the gain stage's load light
 xcv_n2 cv_y cv_x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xcv_p3 cv_z cv_y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcv_n3 cv_z cv_y vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -82,18 +85,18 @@ xcv_n4 ck1 cv_z vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 p
 
 * cell 2, TSPC on ck1
 * swallow term g = b1 and mo2 and p1
-xg1_p0 g1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg1_n0 g1n b1 g1_s0 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; series stack, 1.5x
-xg1_p1 g1n mo2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg1_n1 g1_s0 mo2 g1_s1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1_p2 g1n p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg1_n2 g1_s1 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1_pi g1 g1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1_ni g1 g1n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1_p0 g1n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xg1_n0 g1n b1 g1_s0 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36   ; series stack, 1.5x; the swallow term has one clock cycle less its flops
+xg1_p1 g1n mo2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xg1_n1 g1_s0 mo2 g1_s1 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+xg1_p2 g1n p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xg1_n2 g1_s1 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+xg1_pi g1 g1n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xg1_ni g1 g1n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * flop A: a = nor(a, g) at the edge, a /2 that holds one more cycle when g is high
-xa1_pc a1_x ck1 a1_u vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; clock next to x, so a data change cannot share charge onto it
-xa1_pa a1_v a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xa1_pg a1_u g1 a1_v vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xa1_pc a1_x ck1 a1_u vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; clock next to x, so a data change cannot share charge onto it
+xa1_pa a1_v a1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa1_pg a1_u g1 a1_v vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; x recharges in the low phase after g1 falls: twice the other flops' stack, for ss
 xa1_na a1_x a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa1_ng a1_x g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xa1_pp a1_y ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; precharge
@@ -112,8 +115,8 @@ xb1_nc b1_e ck1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0
 xb1_po b1n b1_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xb1_no b1n ck1 b1_f vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xb1_nf b1_f b1_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xb1_pi b1 b1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xb1_ni b1 b1n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xb1_pi b1 b1n vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14   ; b1 drives ck2, the window clock, g1 and flop M across the drawn cell
+xb1_ni b1 b1n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * flop M: mc = b1 and mo2 and p0 at the edge, to the cell before
 xm1_pc m1_x ck1 m1_u vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm1_p0 m1_u b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -128,8 +131,8 @@ xm1_nc m1_e ck1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0
 xm1_po m1n m1_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm1_no m1n ck1 m1_f vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1_nf m1_f m1_y vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1_pi mc m1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xm1_ni mc m1n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm1_pi mc m1n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62   ; mc crosses to the first cell
+xm1_ni mc m1n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * clock of the third cell
 xk2_p ck2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62   ; 12 clock gates
 xk2_n ck2 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

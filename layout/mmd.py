@@ -172,9 +172,11 @@ class Mos(Element):
             d.box("met1", min(strip_x, column_x) - 145, pad_y - 145, max(strip_x, column_x) + 145, pad_y + 145)
             pins.append(Pin(net, column_x, pad_y))
         if self.local_tap:
-            # a well tap beside the device, where the rail is too far for latch-up
+            # a well tap beside the device, where the rail is too far for latch-up; its li overlaps
+            # the source strip on the rail side by 75 nm, and it keeps 380 nm of nsdm spacing to the
+            # next device's tap, at any gate length
             tap_y = far - s * 550
-            tap_strip(d, "n", x_left + 250, x_left + 1000, tap_y, contacts=False)
+            tap_strip(d, "n", x0 - half_l - 135, x0 - half_l + 615, tap_y, contacts=False)
         return pins
 
 
