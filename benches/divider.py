@@ -165,6 +165,7 @@ def cpu_minutes(log_text):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    print("# " + measure.netlist_origin(measure.bench_netlist(folder), ["mmd"]))
     runs = frequencies(os.environ)
     passed = {case: {} for case in CASES}
     lines = []

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
-from measure import (child_cpu_seconds, clock_misses, crossings, edge_offsets, ngspice_error, read_table,  # noqa: E402
+from measure import (child_cpu_seconds, clock_misses, crossings, edge_offsets, netlist_origin, ngspice_error, read_table,  # noqa: E402
                      run_ngspice, wire_loads, write_spiceinit)
 import model  # noqa: E402
 import vco  # noqa: E402
@@ -1153,6 +1153,7 @@ def prepare(target_hz, log):
     vdd = bench["vdd"]
     with open(bench["netlist"]) as handle:
         netlist_text = handle.read()
+    log(netlist_origin(bench["netlist"], ["pfd", "pump", "filter", "vco", "mmd", "bias", "outbuf"]))
     bench["filter_nodes"] = capacitor_nodes(netlist_text, "filter")
     bench["preset_nodes"] = preset_nodes(netlist_text)
     if bench["filter_nodes"] != ["cz"]:

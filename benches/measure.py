@@ -37,6 +37,31 @@ def defined_cells(netlist):
         return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read())}
 
 
+def bench_netlist(folder):
+    """The cells that a deck ran: signoff's netlist where it names one, else the run folder's own."""
+    return os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.spice")
+
+
+def netlist_origin(netlist, cells):
+    """One line naming which of the cells come from a layout's extraction and which from their schematics,
+    read from the comment that the sign-off writes before each cell of the netlist it hands a bench."""
+    with open(netlist) as handle:
+        text = handle.read()
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    missing = [cell for cell in cells if cell.lower() not in defined]
+    if missing:
+        raise ValueError(f"{netlist}: no subcircuit {', '.join(missing)}")
+    extracted = {name.lower() for name in re.findall(r"(?im)^\*\s*(\S+), extracted by ", text)}
+    drawn = [cell for cell in cells if cell.lower() in extracted]
+    others = [cell for cell in cells if cell.lower() not in extracted]
+    parts = []
+    if drawn:
+        parts.append(f"{', '.join(drawn)} extracted from the layout")
+    if others:
+        parts.append(f"{', '.join(others)} from the schematic")
+    return "netlists: " + "; ".join(parts)
+
+
 def wire_loads(nets):
     """The top level's estimated wire loads on the given nets, to ground."""
     lines = []

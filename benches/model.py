@@ -994,6 +994,7 @@ def bench(log, dac_off=False):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    log(measure.netlist_origin(netlist, ["pfd", "pump", "filter", "vco", "mmd", "bias", "outbuf"]))
 
     # blocks at this corner
     parts, pumped, levels, dwin = measure_blocks(header, netlist, rundir, vdd, log)

@@ -74,6 +74,7 @@ def window_after_reference(data, vdd, start):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    print("# " + measure.netlist_origin(measure.bench_netlist(folder), ["pfd", "pump", "mmd", "bias"]))
     data = measure.read_table(os.path.join(folder, "pumpdac.txt"))
     start = read_start(folder)
     widths, starts = check_divider(data, vdd, start)

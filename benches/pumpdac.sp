@@ -107,10 +107,16 @@ cw_r1 r1 0 5f
 cw_r2 r2 0 5f
 cw_r3 r3 0 5f
 
-* The divider's latches have no operating point of their own at ss and -40 C, so its state nodes
-* start held, as in the loop's transistor decks.
-.ic v(xmmd.a1)=0 v(xmmd.b1n)=0 v(xmmd.m1n)={vdd} v(xmmd.a2)=0 v(xmmd.b2n)=0 v(xmmd.m2n)={vdd}
-+ v(xmmd.a3)=0 v(xmmd.b3n)=0 v(xmmd.m3n)={vdd} v(xmmd.wd)=0 v(xmmd.wo)=0
+* The divider's latches have no operating point of their own at ss and -40 C, so each flop starts
+* in one state that holds with its clock at the DC level, as in the oscillator bench: with only the
+* outputs held, the drawn divider's operating point failed there.
+.ic v(xmmd.a1_x)=0 v(xmmd.a1_y)={vdd} v(xmmd.a1)={vdd} v(xmmd.b1_x)=0 v(xmmd.b1_y)={vdd} v(xmmd.b1n)={vdd}
+.ic v(xmmd.m1_x)={vdd} v(xmmd.m1_y)={vdd} v(xmmd.m1n)={vdd}
+.ic v(xmmd.a2_x)=0 v(xmmd.a2_y)={vdd} v(xmmd.a2)=0 v(xmmd.b2_x)={vdd} v(xmmd.b2_y)=0 v(xmmd.b2n)={vdd}
+.ic v(xmmd.m2_x)={vdd} v(xmmd.m2_y)=0 v(xmmd.m2n)={vdd}
+.ic v(xmmd.a3_x)=0 v(xmmd.a3_y)={vdd} v(xmmd.a3)=0 v(xmmd.b3_x)={vdd} v(xmmd.b3_y)=0 v(xmmd.b3n)={vdd}
+.ic v(xmmd.m3_x)={vdd} v(xmmd.m3_y)=0 v(xmmd.m3n)={vdd}
+.ic v(xmmd.wd_x)={vdd} v(xmmd.wd_y)=0 v(xmmd.wd)={vdd} v(xmmd.wo_x)=0 v(xmmd.wo_y)={vdd} v(xmmd.wo)=0
 
 .control
 set num_threads=1

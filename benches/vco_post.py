@@ -132,11 +132,6 @@ def worst_stress(entries):
     return max(entries, key=lambda entry: entry[0])
 
 
-def netlist_path(folder):
-    """The cells that the deck ran: signoff's netlist where it names one, else the run folder's own."""
-    return os.environ.get("SIGNOFF_NETLIST") or os.path.join(folder, "cells.spice")
-
-
 def read_text(path):
     with open(path) as handle:
         return handle.read()
@@ -175,9 +170,10 @@ def main():
 
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    print("# " + measure.netlist_origin(measure.bench_netlist(folder), ["vco", "mmd", "bias", "outbuf"]))
 
     # band ends at both ends of the control window
-    devices = stress_nodes(read_text(netlist_path(folder)), read_text(os.path.join(folder, BAND_CIRCUIT)))
+    devices = stress_nodes(read_text(measure.bench_netlist(folder)), read_text(os.path.join(folder, BAND_CIRCUIT)))
     curves, swings, stresses = {}, [], []
     for band in vco.BANDS:
         ends = []

@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -6,6 +7,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import divider  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 VDD = 1.8
 FIN = 3.5e9
@@ -279,6 +282,8 @@ def write_run(folder, name, n29_30=(29, 30)):
 
 
 def run_main(folder, monkeypatch, capsys, sweep=None):
+    shutil.copy(os.path.join(CASES, "netlist_extracted.spice"), os.path.join(folder, "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     if sweep is None:
@@ -286,7 +291,9 @@ def run_main(folder, monkeypatch, capsys, sweep=None):
     else:
         monkeypatch.setenv("SIGNOFF_SWEEP", sweep)
     status = divider.main()
-    return status, dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    out = capsys.readouterr().out
+    assert "# netlists: mmd extracted from the layout" in out.splitlines()
+    return status, dict(line.split(" = ") for line in out.splitlines() if " = " in line)
 
 
 def test_sign_off_prints_the_limit_as_fmax(tmp_path, monkeypatch, capsys):

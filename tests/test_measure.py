@@ -280,3 +280,19 @@ def test_ngspice_error_lines():
 def test_spiceinit_sets_one_thread(tmp_path):
     measure.write_spiceinit(str(tmp_path))
     assert (tmp_path / ".spiceinit").read_text().splitlines() == ["set num_threads=1", "set ngbehavior=hsa"]
+
+
+def test_netlist_origin_names_the_extracted_cell_and_the_schematic_one():
+    netlist = os.path.join(CASES, "netlist_extracted.spice")
+    assert measure.netlist_origin(netlist, ["mmd", "bias"]) == \
+        "netlists: mmd extracted from the layout; bias from the schematic"
+    assert measure.netlist_origin(netlist, ["bias"]) == "netlists: bias from the schematic"
+    assert measure.netlist_origin(netlist, ["mmd"]) == "netlists: mmd extracted from the layout"
+
+
+def test_netlist_origin_refuses_a_missing_cell_or_file(tmp_path):
+    netlist = os.path.join(CASES, "netlist_extracted.spice")
+    with pytest.raises(ValueError, match="no subcircuit vco"):
+        measure.netlist_origin(netlist, ["mmd", "vco"])
+    with pytest.raises(OSError):
+        measure.netlist_origin(str(tmp_path / "none.spice"), ["mmd"])
