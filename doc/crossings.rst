@@ -26,8 +26,9 @@ suits each. The specification's ranges allow two more crossings, and every block
 The bias, filter and output buffer benches take under a minute, so CI runs them at both crossings through
 ``signoff/crossings.toml``, with the same rows of the project's own as at the sign-off corners
 (``signoff/blocks.part.toml``). The oscillator, divider, pumpdac and integer loop benches run at the crossings
-with ``make crossings`` (``benches/crossings.toml``), outside CI, one simulation at a time. Every figure here
-is from the schematic with estimated wire loads.
+with ``make crossings`` (``benches/crossings.toml``), outside CI, one simulation at a time. The divider in
+the oscillator, divider, pumpdac and loop rows is the extracted netlist of its layout (capacitance only); every
+other block is its schematic with estimated wire loads.
 
 Results
 -------
@@ -54,26 +55,28 @@ The rows are the locked ones and the project's own, held to the same limits as a
      - met; duty error 0.58 %, swing 102.4 % of vdd
      - CI
    * - vco, ``vco``
-     - met; f_low 2.9163 GHz, f_high 3.4039 GHz, overlap 69.2 MHz, no divider slips, stress 1.747 V
-     - met; f_low 2.5737 GHz, f_high 3.0673 GHz, overlap 56.35 MHz, no divider slips, stress 1.733 V
+     - met; f_low 2.9072 GHz, f_high 3.3899 GHz, overlap 68.56 MHz, no divider slips, stress 1.748 V
+     - met; f_low 2.5672 GHz, f_high 3.0566 GHz, overlap 55.94 MHz, no divider slips, stress 1.733 V
      - ``make crossings``
    * - mmd, ``divider``
      - met; both cases count right at 3.5 GHz
      - met; both cases count right at 3.5 GHz
      - ``make crossings``
    * - pfd and pump, ``pumpdac``
-     - met; residue DAC gain 0.997, 0.981 and 0.987 at k = 1, 8 and 15, code 18 gives 698.7 uA
-     - met; gain 0.998, 0.991 and 1.008, code 18 gives 467.6 uA
+     - met; residue DAC gain 1.010, 0.994 and 1.001 at k = 1, 8 and 15, code 18 gives 698.7 uA, dwin 3.916
+       periods
+     - met; gain 1.001, 0.995 and 1.011, code 18 gives 467.6 uA, dwin 3.930 periods
      - ``make crossings``
    * - whole loop, ``loop``
-     - met; settling 11.7 ps, lock 27.6 ps, model agreement 5.86 %, power 15.699 mW, clk_out follows every
-       one of the oscillator's cycles
-     - met; settling 6.29 ps, lock 15.49 ps, model agreement 9.31 %, power 15.288 mW, clk_out follows every
-       one of the oscillator's cycles
+     - not measured: the transistor run stopped at 527 ns with ngspice's timestep too small and the varactor
+       model's cosh out of range; its pre-runs had lined up (see below)
+     - met; settling 3.08 ps, lock 10.06 ps, model agreement 8.71 %, power 16.31 mW, clk_out follows every
+       one of the oscillator's 1508 cycles
      - ``make crossings``
 
 The oscillator's ends keep at least 25 MHz inside ``vco_low_end`` and ``vco_high_end`` at both crossings
-(33.7 MHz at ss_cold, 37.3 MHz at ff_hot), as at the sign-off corners.
+(42.8 MHz at ss_cold, 26.6 MHz at ff_hot); with the schematic's divider they were 33.7 and 37.3 MHz. The drawn
+divider's input loads the tank by 51.1 and 53.0 fF at ss_cold and ff_hot (the vco bench's ``mmd_input_ff``).
 
 What failed, and what changed
 -----------------------------
@@ -100,13 +103,33 @@ the first pre-run had used, and the bench gave up; it now tries the other rshunt
 does. Then the model's pump deck at residue 15 found no operating point; the model bench's pump decks now
 retry with the oscillator bench's operating-point options, and this one converged on the first of them.
 
+The drawn divider
+-----------------
+
+With the divider drawn and its extracted netlist in every bench, three more failures came up at ss_cold:
+
+* The divider did not count at all: its CML-to-CMOS converter lost its swing stage by stage, because a
+  standard PMOS at an inverter's trip point is nearly off there. The first two converter stages and their
+  replica now have lvt PMOS (doc/notes/mmd-layout-converter.md), and both divider cases count right at both
+  crossings.
+* The pumpdac deck found no operating point with only the divider's outputs held. It now starts every flop's
+  inner nodes held, as the oscillator bench does.
+* The integer loop bench lined its transistor run up (four pre-runs, the last 0 ppm from the behavioural
+  oscillator) and ran the closed loop to 527 ns, where ngspice stopped with its timestep too small and the kit
+  varactor model's cosh out of range (``build/crossings/loop-ss_cold/spec/loop/ss_cold/lock/lock.log``).
+  The run writes its table only at its stops, so what the loop did before that is not known. This crossing
+  also failed before the divider was drawn, later in the same bench (the model's level deck), and stays
+  open.
+
 Runs
 ----
 
-The runs were made on the circuits of this revision with ``signoff sim benches/crossings.toml BENCH --corner
-CORNER -j 1`` (folders under ``build/crossings-final``), one at a time on each core, and the bias,
-filter and output buffer through ``signoff run signoff/crossings.toml``, in the ``.ci/run`` of 35b2d41 and
-before it by hand with equal figures. CPU time of each, from ``/usr/bin/time`` around signoff:
+The oscillator, divider, pumpdac and loop runs were made on the circuits of commit 2f7ca48 (the pumpdac run
+at ss_cold with the deck of 02e6d85) with ``signoff sim benches/crossings.toml BENCH --corner CORNER -j 1``
+(folders under ``build/crossings``), nine at a time on the 8 cores, so their CPU times read high against the
+earlier runs (vco 364 and 263 s, pumpdac 400 and 343 s, loop 1164 and 1286 s). The bias, filter and output
+buffer run through ``signoff run signoff/crossings.toml`` in every ``.ci/run``. CPU time of each, from
+``/usr/bin/time`` around signoff:
 
 .. list-table::
    :header-rows: 1
@@ -114,18 +137,15 @@ before it by hand with equal figures. CPU time of each, from ``/usr/bin/time`` a
    * - bench
      - ss_cold (s)
      - ff_hot (s)
-   * - bias, filter and outbuf together
-     - 44 for both crossings
-     -
    * - vco
-     - 364
-     - 263
+     - 868
+     - 707
    * - divider
-     - 70
-     - 62 (ngspice time, from its log)
+     - 150
+     - 151 (ngspice time, from its log)
    * - pumpdac
-     - 400
-     - 343
+     - 737
+     - 847
    * - loop
-     - 1164
-     - 1286
+     - 2411, to its failure
+     - 2368

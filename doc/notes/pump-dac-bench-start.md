@@ -39,3 +39,12 @@ Schematic, one `signoff sim` run each, residue DAC gain of ideal at k = 1, 8 and
 
 The sign-off corners agree with the last sign-off run within 0.3 %, so that run's dwin happened to fall near
 the loop's place. Every gain lies inside the 0.8 to 1.2 of the DAC's rows, at the crossings too.
+
+## The drawn divider at ss_cold
+
+With the divider's extracted netlist in the deck (commit 2f7ca48), the operating point at ss_cold failed:
+gmin and source stepping and the transient fallback all gave up (`signoff sim benches/crossings.toml pumpdac
+--corner ss_cold -j 1`). A copy of the run's deck with only its start changed, operating point alone, with
+the sign-off's own ngspice settings: with the outputs a, b and m of each flop held, as before, it failed;
+with every flop's inner nodes held too, as the oscillator bench does, source stepping found it. The deck now
+holds the full start, and the crossing run gives gains of 1.010, 0.994 and 1.001 at k = 1, 8 and 15.
