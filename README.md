@@ -25,40 +25,55 @@ a pull range of about 45 MHz, and the loop would rail without a `cal_fail` (desi
 
 ## Results
 
-Figures are from the schematic with estimated wire loads; nothing is drawn yet. Every figure below comes from
-one sign-off run of `.ci/run` in a fresh clone of commit c9390ca (`signoff run signoff/pilotspread.toml`, 8 cores,
-empty HOME). Its spec group printed OPEN, 32 of 36 items passed: bringup and the three flow rows failed, and
-every one of them is on the pending list. Model figures come from the real-number model with its parameters measured on the schematic at
-that corner by the same bench: the filter's devices, each pump trim bit's up and down current, the detector's
-overlap and wide window, the DAC's gain, vset, the window comparators' switching levels, `dwin` and the
-oscillator's bands (model/README.md). The loop rows come from two runs: the settling run has a behavioural
-oscillator and divider with every other block on transistors, and the transistor runs have every block on
-transistors. `signoff/pending` lists every row not met and every part not yet built.
+The divider is drawn (`layout/mmd.py`) and every bench that holds it simulates its extracted netlist
+(Magic, capacitance only); the other blocks are schematics with estimated wire loads. Every figure below
+comes from one sign-off run of `.ci/run` in a fresh clone of commit 02e6d85 (`signoff run
+signoff/pilotspread.toml`, 8 cores, empty HOME). Its spec group printed OPEN, 32 of 36 items passed:
+bringup and the three flow rows failed, and every one of them is on the pending list. Model figures come
+from the real-number model with its parameters measured on transistors at that corner by the same bench (the
+extracted divider among them): the filter's devices, each pump trim bit's up and down current, the
+detector's overlap and wide window, the DAC's gain, vset, the window comparators' switching levels, `dwin`
+and the oscillator's bands (model/README.md). The loop rows come from two runs: the settling run has a
+behavioural oscillator and divider with every other block on transistors, and the transistor runs have every
+block on transistors, the divider extracted. `signoff/pending` lists every row not met and every part not yet
+built.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| vco_low_end, lowest frequency (GHz) | ≤ 2.95 | 2.730 | 2.601 | 2.876 | vco |
-| vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.234 | 3.085 | 3.386 | vco |
-| vco_band_overlap (MHz) | ≥ 40 | 70.1 | 48.5 | 83.4 | vco |
-| divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco |
-| divider_speed (GHz) | ≥ 3.5 | 3.5, the run's top (5.0 in `make divider-sweep`) | 3.5 (4.0) | 3.5 (5.0) | divider |
+| vco_low_end, lowest frequency (GHz) | ≤ 2.95 | 2.723 | 2.594 | 2.868 | vco, divider extracted |
+| vco_high_end, highest frequency (GHz) | ≥ 3.03 | 3.222 | 3.074 | 3.373 | vco, divider extracted |
+| vco_band_overlap (MHz) | ≥ 40 | 69.5 | 48.2 | 82.6 | vco, divider extracted |
+| divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco, divider extracted |
+| divider_speed (GHz) | ≥ 3.5 | 3.5, the run's top (4.0 in `make divider-sweep`) | 3.5 (3.5) | 3.5 (5.0) | divider, extracted |
 | reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.6 | -81.1 | pump |
 | static_phase_error_corners (ps) | ±40 | +7.4 | -7.0 | -11.5 | pump |
 | static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean -2.2, sigma 11.1, +31.2 / -35.7 | | | pump, trim code 14 |
-| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.16 | 1.94 | 1.91 | model |
-| phase_margin (deg) | ≥ 55 | 61.5 | 61.7 | 58.9 | model |
-| jitter_integer (ps rms) | ≤ 1.5 at tt | 0.24, estimate | | | model with noise estimates |
-| spectral_reduction (dB) | ≥ 15 | 16.74 | 16.86 | 16.64 | model |
+| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.12 | 2.29 | 1.90 | model |
+| phase_margin (deg) | ≥ 55 | 61.6 | 61.8 | 58.8 | model |
+| jitter_integer (ps rms) | ≤ 1.5 at tt | 0.26, estimate | | | model with noise estimates |
+| spectral_reduction (dB) | ≥ 15 | 16.73 | 16.78 | 16.65 | model |
 | spread_tracking (events) | 0 | 0 | 0 | 0 | model |
-| lock_time (us) | ≤ 30 | 20.3 | 20.2 | 20.3 | model |
-| pattern_jitter (ps rms) | not bound | 96.0 | 96.4 | 95.8 | model |
-| settling (ps) | ≤ 50 | 9.7 | 17.6 | 5.0 | loop, settling run |
-| lock_corners (ps) | ≤ 50 | 26.3 | 29.6 | 25.1 | loop, transistor run, 200 ps step |
-| model_agreement (%) | ≤ 20 | 6.35 | 8.16 | 5.33 | loop, model against transistors |
-| power (mW) | ≤ 35 at tt | 16.6 | 15.0 | 19.4 | loop, transistor run |
-| lock_typical (ppm) | ≤ 30 at tt | +9.5 (2998.4661 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008 |
-| logic_bench (failures) | 0 | 0 of 558 checks | | | logic (RTL around the model) |
+| lock_time (us) | ≤ 30 | 20.4 | 20.4 | 20.7 | model |
+| pattern_jitter (ps rms) | not bound | 96.0 | 96.2 | 96.1 | model |
+| settling (ps) | ≤ 50 | 7.0 | 17.3 | 8.0 | loop, settling run |
+| lock_corners (ps) | ≤ 50 | 22.7 | 30.1 | 20.9 | loop, transistor run, 200 ps step, divider extracted |
+| model_agreement (%) | ≤ 20 | 5.85 | 7.72 | 5.15 | loop, model against transistors |
+| power (mW) | ≤ 35 at tt | 17.7 | | | loop, transistor run, divider extracted |
+| lock_typical (ppm) | ≤ 30 at tt | +8.5 (2998.4631 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008, divider extracted |
+| logic_bench (failures) | 0 | 0 | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
+
+The drawn divider (`make layout`, `doc/plots/mmd_layout.png`) is 11,988 µm² (132 by 91 µm) with 799 fF of
+extracted wiring. Alone (`signoff/mmd.toml`, SIGNOFF PASS in the same `.ci/run`) it is DRC-clean in KLayout
+and Magic, LVS matches 222 devices and 11 ports, and it counts 16 and the 29/30 pattern right at 3.5 GHz at tt,
+ss and ff; a planted missing via in its clock wiring is caught by LVS. `make divider-sweep` on commit 2f7ca48
+(extracted) counts right up to 4.0, 3.5 and 5.0 GHz at tt, ss and ff (the schematic with estimated wire loads
+reached 5.0, 4.0 and 5.0), with `dwin` 3.935, 3.954 and 3.938 input cycles wide at 3 GHz (3.910, 3.908 and
+3.917 before) and the divider's power at 3 GHz 3.84, 3.46 and 4.48 mW (2.76, 2.57 and 3.15 before): the
+converter now drives the drawn clock wire through a taper of four stages with lvt PMOS in its first two
+(doc/notes/mmd-layout-converter.md, mmd-layout-swallow-ss.md). The loop's power rose from 16.6 to 17.7 mW.
+
+![drawn divider](doc/plots/mmd_layout.png)
 
 The static phase error under mismatch is the pump bench's charge balance over the 30 fixed-seed samples at tt,
 the worst of three tune voltages in each. A sample runs the detector and pump at trim code 14, the code the
@@ -69,13 +84,13 @@ points and the oscillator's impulse sensitivity (30 charge kicks in one transien
 on, from the model, and is not bound.
 
 The residue DAC sources k/16 Icp Tvco into cp with k = acc[9:6] during the divider's window `dwin`, four
-oscillator periods counted by the divider's own clock (3.91 periods measured at the pump, tt, ss and ff). The
+oscillator periods counted by the divider's own clock (3.94, 3.96 and 3.94 periods measured at the pump at tt, ss and ff, divider extracted). The
 project's own rows hold its charge within 20 % of ideal with an mmd's own `dwin` timing the pump, and the
 bias, filter, output buffer, oscillator and integer loop benches have rows of the project's own too:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.017, 1.007, 1.020 | 0.967, 0.962, 0.987 | 1.051, 1.042, 1.048 | pumpdac |
+| dac_gain_k1, k8, k15 (of ideal) | 0.8 to 1.2 | 1.023, 1.014, 1.027 | 0.978, 0.974, 0.999 | 1.056, 1.047, 1.053 | pumpdac, divider extracted |
 | bias_oscillator_tail (uA) | 90 to 110 | 101.3 | 104.5 | 104.0 | bias |
 | bias_pump_unit (uA) | 19.4 to 75 | 32.9 | 26.8 | 40.3 | bias |
 | bias_pump_tracking (Icp R1 / vdd) | 0.1091 to 0.1476 | 0.1280 | 0.1311 | 0.1248 | bias |
@@ -83,7 +98,7 @@ bias, filter, output buffer, oscillator and integer loop benches have rows of th
 | outbuf_duty (% from 50) | ≤ 5 | 0.93 | 3.62 | 3.06 | outbuf |
 | outbuf_swing (% of vdd) | ≥ 80 | 103.8 | 99.8 | 104.1 | outbuf |
 | vco_stress, largest Vgs, Vgd or Vds in the oscillator (V) | ≤ 1.95 | 1.829 | 1.740 | 1.918 | vco, every band at both ends of tune |
-| clk_out_follows (cycles missed) | 0 | 0 of 1501 | 0 of 1506 | 0 of 1501 | loop, transistor run |
+| clk_out_follows (cycles missed) | 0 | 0 of 1506 | 0 of 1513 | 0 of 1509 | loop, transistor run, divider extracted |
 
 The bias, filter and output buffer rows hold at the corner crossings too (`signoff/crossings.toml` in the same
 `.ci/run`, SIGNOFF PASS): hold settling 0.529 and 0.381 us, duty error 2.13 and 0.58 %, swing 101.5 and 102.4 %
@@ -97,17 +112,17 @@ transistor run. The DAC-off settling run is no longer part of
 the sign-off (`make fraction-settling`); its last figures, -0.522 and 26.5 mV rms, come from the sign-off run
 before this one and were not rerun.
 
-That `.ci/run` took 30.7 minutes and 162.9 CPU-minutes in all (`Elapsed 30:40.58`, user 161.6 and sys 1.3
-minutes, from `/usr/bin/time -v`). The set-up and `make test` took under a minute (the packages were already on
-the machine), the crossings configuration 12 s, the spec group 1250 s and the faults 560 s after it; all three
-planted faults were caught. The fraction bench was the longest job, 1249 s of wall time, and set the spec
-group's time. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop 17.3, 16.2 and 19.1, fraction
-20.8 (tt only), model 4.1, 3.2 and 3.9. The block benches log ngspice's time: vco 2.6, 2.4 and 2.8, divider
-1.0, 0.9 and 1.0, pumpdac 3.4, 3.3 and 3.4, pump 1.0, 0.9 and 1.6 a corner run and 16.2 for the 30 mismatch
-samples, filter 0.2, bias and outbuf under 0.1. The logic bench took 359 s (5.9 CPU-minutes in Icarus). The
-same decks took 25 to 50 % more CPU time in the sign-off run of 35b2d41 a day earlier (loop 24.3 to 28.6
-CPU-minutes a corner, fraction 33.1) with equal settling offsets, so most of the difference lies in the
-machine's load, not in the decks.
+That `.ci/run` passed in 79.9 minutes and 438 CPU-minutes (`Elapsed 1:19:57`, user 434.5 and sys 3.5 minutes,
+from `/usr/bin/time -v`), on a machine that ran four other simulations beside it (a mismatch study of the
+pump) for most of that time, so both figures read high. Its spec group took 3602 s and the faults 989 s; all
+three planted faults of `pilotspread.toml` and the layout fault of `mmd.toml` were caught, and `crossings.toml`
+and `mmd.toml` took under 3 minutes. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop 47.4,
+45.8 and 50.3, fraction 51.8 (tt only), model 12.9, 9.6 and 11.6; ngspice's time of the block benches: divider
+3.0, 2.8 and 3.3, pumpdac 11.7, 11.0 and 12.2, pump 1.6, 1.3 and 2.3 a corner. In the run of c9390ca they were
+loop 17.3 to 19.1, fraction 20.8, model 3.2 to 4.1, divider 0.9 to 1.0, pumpdac 3.3 to 3.4 and pump 0.9 to 1.6.
+The pump bench, which holds no divider, took about 1.5 times as long, which is the machine's load; the benches
+that hold the divider took about three times as long, so the extracted divider (1,216 capacitors, 1,080 of
+them between two signal nets, where the schematic had 124 to ground) roughly doubles their simulation time.
 doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and block-bench-run-time.md say where
 each bench's time went and what was cut.
 
@@ -142,8 +157,8 @@ bench at tt, ss and ff, about 23 minutes a corner. `make fraction-settling` runs
 every band at tt and redraws `doc/plots/tuning_tt.png`, and `make crossings` runs the oscillator, divider,
 pumpdac and integer loop benches at the corner crossings of `benches/crossings.toml`, about 35 CPU minutes a
 crossing (doc/crossings.rst has the last results). `.ci/run` is what CI runs: it installs the packages, builds
-the logic and the model from source, runs `make test` and then `signoff run` on every configuration in `signoff/` (`pilotspread.toml` and
-`crossings.toml`, which share the block rows of `blocks.part.toml`), and prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
+the logic and the model from source, runs `make test` and `make layout` and then `signoff run` on every configuration in `signoff/` (`pilotspread.toml` and
+`crossings.toml`, which share the block rows of `blocks.part.toml`, and `mmd.toml`, the drawn divider alone), and prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
 and samples over the cores.
 
 The loop is shown in two runs. The settling run has the oscillator and divider behavioural, fitted to the
@@ -163,6 +178,7 @@ and fast corners and holds each figure to the specification. Its last line is th
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, the coil model and the loop's top level `pll.spice` |
+| `layout/` | the divider's layout script (`make layout` writes `build/layout/mmd.gds`) and a plot of a drawn cell |
 | `rtl/` | the logic in SystemVerilog: sequencer, band search, pump trim, lock detection, registers and the modulator |
 | `model/` | the loop's real-number model around the logic, in SystemVerilog |
 | `benches/` | ngspice benches and their Python drivers and measurements |
