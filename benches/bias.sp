@@ -107,8 +107,8 @@ let vset_11_err_mv = 1e3 * (vset_11_v - 0.5 * supply)
 print vset_00_err_mv vset_01_err_mv vset_10_err_mv vset_11_err_mv
 meas tran vwlo_v find v(vwlo) at=3.8u
 meas tran vwhi_v find v(vwhi) at=3.8u
-let vwlo_err_mv = 1e3 * (vwlo_v - 0.25 * supply)
-let vwhi_err_mv = 1e3 * (vwhi_v - 0.75 * supply)
+let vwlo_err_mv = 1e3 * (vwlo_v - 0.35 * supply)
+let vwhi_err_mv = 1e3 * (vwhi_v - 2 * supply / 3)
 print vwlo_err_mv vwhi_err_mv
 meas tran cell_a avg i(vcell) from=3.3u to=3.8u
 let power_mw = -supply * cell_a * 1e3

@@ -10,8 +10,8 @@ vsup vdd 0 {vdd}
 * small-signal copy: v(tune) for a unit current into cp, vset and the taps ideal
 vfac vdda 0 {vdd}
 xac cpa tunea holda vseta vwloa vwhia lowa higha vdda 0 filter
-vwloa vwloa 0 {0.25*vdd}
-vwhia vwhia 0 {0.75*vdd}
+vwloa vwloa 0 {0.35*vdd}
+vwhia vwhia 0 {2*vdd/3}
 vseta vseta 0 {0.5*vdd}
 vholda holda 0 0
 * a DC path for the floating capacitor node, 3 Hz with 50 pF

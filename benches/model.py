@@ -39,11 +39,11 @@ INTEGER_RECORD = round(FREF / RBW)
 # After the lock flag no offset may exceed the detector's nominal wide window.
 MAX_OFFSET = 1e-9
 
-# The bias cell's ladder as drawn: vset at 1/2, 1/3 and 2/3 of vdd, the window taps at 1/4 and
-# 3/4. The bench measures all of them, and these only stand in where a parameter file is written
+# The bias cell's ladder as drawn: vset at 1/2, 1/3 and 2/3 of vdd, the window taps at 0.35 and
+# 2/3. The bench measures all of them, and these only stand in where a parameter file is written
 # without a measurement (the model's own tests).
 DESIGN_VSET = (0.5, 1 / 3, 2 / 3)
-DESIGN_WINDOW = (0.25, 0.75)
+DESIGN_WINDOW = (0.35, 2 / 3)
 # The divider must count above this at every corner (its own row), so the model flags an
 # oscillator above it.
 DIVIDER_MAX = 3.5e9
@@ -89,8 +89,14 @@ FADE_CODE = 16
 FADE_SHARES = (0.9, 0.5)
 FADE_SPAN = 0.5
 FADE_STEP = 10e-3
-WINDOW_SPAN = 60e-3
-WINDOW_STEP = 2e-3
+# Tune is swept over the whole range for the window comparators, wherever they switch.
+WINDOW_STEP = 10e-3
+
+# The oscillator's table holds a point EDGE_SPAN either side of each comparator's level as well as
+# the five standard points, so the slope of the piece that holds a level is the local gain there.
+# A point within EDGE_MERGE of another is left out.
+EDGE_SPAN = 25e-3
+EDGE_MERGE = 10e-3
 
 # Divider deck for the DAC window: p = 14 (N = 30, the integer lock) at 3 GHz, 50 steps an input
 # cycle as in the divider bench, 40 input cycles to settle and three whole divider cycles after.
@@ -375,7 +381,7 @@ def _result(name, expression):
 
 def levels_deck(header, netlist, vdd, op_options=None):
     """Bias cell and filter at DC: vset at vsel 00, 01 and 10, the ladder's window taps, and tune
-    swept through each comparator around its tap."""
+    swept from ground to vdd through both comparators."""
     lines = _deck_head("* model bench: vset and the window comparators at DC", header, netlist, vdd, op_options)
     lines += ["xload_icp icp icp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1", "vhold hold 0 0",
               f"vtune tune 0 {vdd / 2:.4f}", "xfilter cp tune hold vset vwlo vwhi low high vdd vss filter",
@@ -384,12 +390,7 @@ def levels_deck(header, netlist, vdd, op_options=None):
         lines += [f"alter vsel0 dc = {sel0 * vdd}", f"alter vsel1 dc = {sel1 * vdd}", "op"]
         lines += _result(name, "v(vset)")
     lines += _result("tap_low", "v(vwlo)") + _result("tap_high", "v(vwhi)")
-    # each sweep runs in a plot of its own, so its ends are kept in shell variables
-    for name, tap in (("low", "vwlo"), ("high", "vwhi")):
-        lines += [f"let value = v({tap}) - {WINDOW_SPAN:.4g}", f"set from_{name} = $&value",
-                  f"let value = v({tap}) + {WINDOW_SPAN:.4g}", f"set to_{name} = $&value"]
-    for name in ("low", "high"):
-        lines += [f"dc vtune $from_{name} $to_{name} {WINDOW_STEP:.4g}", f"wrdata window_{name}.txt v({name})"]
+    lines += [f"dc vtune 0 {vdd:.4f} {WINDOW_STEP:.4g}", "wrdata window.txt v(low) v(high)"]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -512,19 +513,21 @@ def fade_headroom(cp, current, middle, vdd, branch, share):
 def measure_levels(header, netlist, workdir, vdd):
     """vset and the comparator thresholds, as shares of vdd, and the ladder's taps."""
     text = vco.run_deck(lambda options: levels_deck(header, netlist, vdd, options), workdir, "levels",
-                        ("window_low.txt", "window_high.txt"))
+                        ("window.txt",))
     results = static_results(text, ("vset_mid", "vset_low", "vset_high", "tap_low", "tap_high"))
-    thresholds = []
-    for name, edge in (("low", "fall"), ("high", "rise")):
-        table = measure.read_table(os.path.join(workdir, f"window_{name}.txt"))
-        if "v-sweep" not in table or f"v({name})" not in table:
-            raise ValueError(f"measure_levels: window_{name}.txt lacks the sweep or the output")
-        thresholds.append(switch_level(table["v-sweep"], table[f"v({name})"], vdd, edge) / vdd)
+    table = measure.read_table(os.path.join(workdir, "window.txt"))
+    if "v-sweep" not in table or "v(low)" not in table or "v(high)" not in table:
+        raise ValueError("measure_levels: window.txt lacks the sweep or an output")
+    thresholds = [switch_level(table["v-sweep"], table[f"v({name})"], vdd, edge) / vdd
+                  for name, edge in (("low", "fall"), ("high", "rise"))]
     levels = {"vset": tuple(results[name] / vdd for name in ("vset_mid", "vset_low", "vset_high")),
               "window": tuple(thresholds), "taps": (results["tap_low"] / vdd, results["tap_high"] / vdd)}
     if not 0.2 < levels["vset"][1] < levels["vset"][0] < levels["vset"][2] < 0.8:
         raise ValueError("measure_levels: vset " + " ".join(f"{v:.3f}" for v in levels["vset"])
                          + " of vdd is not in the ladder's order")
+    if not 0.2 < levels["window"][0] < levels["vset"][0] < levels["window"][1] < 0.8:
+        raise ValueError("measure_levels: the comparators switch at " + " and ".join(
+            f"{v:.3f}" for v in levels["window"]) + " of vdd, not either side of the middle")
     return levels
 
 
@@ -693,15 +696,28 @@ def fill_bands(measured, tunes, bands=BANDS):
     return table
 
 
-def measure_oscillator(header, netlist, workdir, vdd, log):
-    """Band curves at the five tune points for the end bands and the band nearest each target, and
-    the tune-port capacitance of the band that holds 3.0 GHz. At tt, bands 4 to 7 interpolated from
-    the end bands alone came within 2 MHz of their own runs."""
-    tunes = vco.standard_tunes(vdd)
+def table_tunes(vdd, window_volts, span=EDGE_SPAN, merge=EDGE_MERGE):
+    """The five standard tune points and a point span either side of each comparator level, rising,
+    with any point within merge of one already taken left out."""
+    tunes = list(vco.standard_tunes(vdd))
+    for level in window_volts:
+        if not tunes[0] < level < tunes[-1]:
+            raise ValueError(f"table_tunes: a comparator level of {level:.3f} V lies outside the tune points")
+        for point in (level - span, level + span):
+            if min(abs(point - tune) for tune in tunes) >= merge:
+                tunes.append(point)
+    return sorted(tunes)
+
+
+def measure_oscillator(header, netlist, workdir, vdd, log, window_volts):
+    """Band curves at the table's tune points for the end bands and the band nearest each target,
+    and the tune-port capacitance of the band that holds 3.0 GHz. At tt, bands 4 to 7 interpolated
+    from the end bands alone came within 2 MHz of their own runs."""
+    tunes = table_tunes(vdd, window_volts)
     middle = 0.5 * vdd
     ends = vco.measure_curves(header, netlist, os.path.join(workdir, "ends"), [0, BANDS - 1], tunes)
     measured = {band: [ends[band, tune] for tune in tunes] for band in (0, BANDS - 1)}
-    fastest, slowest = measured[0][2], measured[BANDS - 1][2]
+    fastest, slowest = np.interp(middle, tunes, measured[0]), np.interp(middle, tunes, measured[BANDS - 1])
     wanted = set()
     for target in (TARGET_HZ, SPREAD_CENTRE_HZ):
         guess = (BANDS - 1) * (fastest ** -2 - target ** -2) / (fastest ** -2 - slowest ** -2)
@@ -747,7 +763,8 @@ def parameter_text(vdd, filter_parts, pump_parts, tunes, table, ports, start=Non
              "window " + " ".join(f"{v:.5f}" for v in window),
              f"divider_max {DIVIDER_MAX:.4e}",
              f"start_delay {START_DELAY:.3e}",
-             f"max_step {MAX_STEP:.3e}"]
+             f"max_step {MAX_STEP:.3e}",
+             f"points {len(tunes)}"]
     if "fade" in pump_parts:
         lines.append(f"# rail fade at code {FADE_CODE}, not read by the model (it fades linearly over 0.3 V): "
                      + ", ".join(f"{branch} branch " + " and ".join(
@@ -998,7 +1015,9 @@ def bench(log, dac_off=False):
 
     # blocks at this corner
     parts, pumped, levels, dwin = measure_blocks(header, netlist, rundir, vdd, log)
-    tunes, table, ports, measured = measure_oscillator(header, netlist, os.path.join(rundir, "vco"), vdd, log)
+    window_volts = [share * vdd for share in levels["window"]]
+    tunes, table, ports, measured = measure_oscillator(header, netlist, os.path.join(rundir, "vco"), vdd, log,
+                                                       window_volts)
     log(f"bands measured: {measured}; the others interpolated in 1/f^2")
     print(f"dac_gain = {pumped['dac_gain']:.3f}")
     print(f"overlap_ps = {pumped['overlap'] * 1e12:.1f}")
@@ -1038,21 +1057,28 @@ def bench(log, dac_off=False):
     for name, value in times.items():
         log(f"lock time, {name}: {value * 1e6:.2f} us")
 
-    # bandwidth and margin at the locked state of each mode
+    # bandwidth and margin at the locked state of each mode, and at each comparator's level in the
+    # same band and code, where the logic still holds lock
     bandwidths, margins = [], []
+    edges = {"low": ([], []), "high": ([], [])}
     for name in ("integer", "spread"):
         band, code, tune = locked_state(runs[name])
-        kvco = local_gain(tunes, table[band], tune)
         icp = model_icp(pumped, code)
-        crossing, margin = loop_figures(icp, kvco, MODULUS, parts["r1"], parts["c1"], parts["c2"], parts["r3"],
-                                        ports[band])
-        log(f"{name}: band {band}, pump code {code} ({icp * 1e6:.0f} uA), tune {tune:.3f} V, "
-            f"Kvco {kvco / 1e6:.1f} MHz/V, bandwidth {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
-        bandwidths.append(crossing)
-        margins.append(margin)
+        for where, volts in [("locked", tune)] + list(zip(("low", "high"), window_volts)):
+            kvco = local_gain(tunes, table[band], volts)
+            crossing, margin = loop_figures(icp, kvco, MODULUS, parts["r1"], parts["c1"], parts["c2"], parts["r3"],
+                                            ports[band])
+            log(f"{name}, {where}: band {band}, pump code {code} ({icp * 1e6:.0f} uA), tune {volts:.3f} V, "
+                f"Kvco {kvco / 1e6:.1f} MHz/V, bandwidth {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
+            if where == "locked":
+                bandwidths.append(crossing)
+                margins.append(margin)
+                print(f"{name}_kvco_mhz_v = {kvco / 1e6:.2f}")
+            else:
+                edges[where][0].append(crossing)
+                edges[where][1].append(margin)
         print(f"{name}_band = {band}")
         print(f"{name}_trim = {code}")
-        print(f"{name}_kvco_mhz_v = {kvco / 1e6:.2f}")
 
     # integrated jitter at the typical corner, an estimate from the schematic's noise
     if os.environ.get("SIGNOFF_CORNER") == "tt":
@@ -1089,6 +1115,9 @@ def bench(log, dac_off=False):
 
     print(f"bandwidth_mhz = {worst_bandwidth(bandwidths) / 1e6:.3f}")
     print(f"phase_margin_deg = {min(margins):.2f}")
+    for where, (crossings, edge_margins) in edges.items():
+        print(f"bandwidth_window_{where}_mhz = {worst_bandwidth(crossings) / 1e6:.3f}")
+        print(f"margin_window_{where}_deg = {min(edge_margins):.2f}")
     print(f"lock_time_us = {max(times.values()) * 1e6:.3f}")
     last = runs["integer"]["ref"] > runs["integer"]["ref"][-1] - 1e-6
     print(f"static_error_ps = {np.mean(measure.edge_offsets(runs['integer']['ref'][last], runs['integer']['div'])) * 1e12:.2f}")

@@ -38,14 +38,15 @@ xmodc idiv pcas od vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=5 ad=2.32 as=2.32 pd=
 xmob ob pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 50 uA
 xmobc ibuf pcas ob vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ladder, 12 units of 15 kohm, 10 uA
+* ladder, 180 kohm in units of 3 kohm, 10 uA
+* The window comparators switch at 0.35 and 2/3 of vdd, inside the band where the oscillator's gain
+* stays within about 70 % of its vset secant at every corner; the high one shares the vset tap.
 xmlh lt enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; 0.1 % of the ladder
-xrl6 lt vwhi vss sky130_fd_pr__res_high_po w=0.35 l=44.26   ; 3 units
-xrl5 vwhi t67 vss sky130_fd_pr__res_high_po w=0.35 l=14.11  ; 1 unit
-xrl4 t67 t50 vss sky130_fd_pr__res_high_po w=0.35 l=29.18   ; 2 units
-xrl3 t50 t33 vss sky130_fd_pr__res_high_po w=0.35 l=29.18   ; 2 units
-xrl2 t33 vwlo vss sky130_fd_pr__res_high_po w=0.35 l=14.11  ; 1 unit
-xrl1 vwlo vss vss sky130_fd_pr__res_high_po w=0.35 l=44.26  ; 3 units
+xrl5 lt vwhi vss sky130_fd_pr__res_high_po w=0.35 l=59.32   ; 20 units
+xrl4 vwhi t50 vss sky130_fd_pr__res_high_po w=0.35 l=29.18  ; 10 units
+xrl3 t50 vwlo vss sky130_fd_pr__res_high_po w=0.35 l=26.17  ; 9 units
+xrl2 vwlo t33 vss sky130_fd_pr__res_high_po w=0.35 l=2.05   ; 1 unit
+xrl1 t33 vss vss sky130_fd_pr__res_high_po w=0.35 l=59.32   ; 20 units
 * t50 is also the pump reference: 1 pF takes the mux switching charge, so icp holds when the code changes
 xct50 t50 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
@@ -75,8 +76,8 @@ xmg33n t33 sel33 vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmg33p t33 sel33b vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmg50n t50 sel50 vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmg50p t50 sel50b vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmg67n t67 sel67 vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmg67p t67 sel67b vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmg67n vwhi sel67 vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg67p vwhi sel67b vin vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vset buffer: symmetrical OTA in unity gain, output mirrors x16 for 160 uA of slew into the 48 pF
 * lvt input pair because vset reaches 0.33 x 1.71 V at ss
@@ -126,7 +127,7 @@ cwov ov vss 2f   ; est. wire
 cwod od vss 2f   ; est. wire
 cwob ob vss 2f   ; est. wire
 cwlt lt vss 2f   ; est. wire
-cwt67 t67 vss 3f   ; est. wire
+cwvwhi vwhi vss 3f   ; est. wire
 cwt50 t50 vss 5f   ; est. wire
 cwt33 t33 vss 3f   ; est. wire
 cwit it vss 1f   ; est. wire

@@ -27,7 +27,6 @@ module pll_analog (
 );
 
   localparam int BANDS = 16;
-  localparam int POINTS = 5;
 
   // Cells
   real  vdd;
@@ -77,7 +76,7 @@ module pll_analog (
     int fd, status, index;
     logic [BANDS-1:0] seen;
     logic got_vdd, got_filter, got_pump, got_overlap, got_dac, got_dwin, got_wide;
-    logic got_vset, got_window, got_divider, got_start, got_step;
+    logic got_vset, got_window, got_divider, got_start, got_step, got_points;
     logic doubled;
     real values [11];
     logic [8*1024-1:0] rest;
@@ -88,7 +87,7 @@ module pll_analog (
 
     seen = '0;
     {got_vdd, got_filter, got_pump, got_overlap, got_dac, got_dwin, got_wide} = '0;
-    {got_vset, got_window, got_divider, got_start, got_step} = '0;
+    {got_vset, got_window, got_divider, got_start, got_step, got_points} = '0;
     start_given = 1'b0;
 
     while (!$feof(fd)) begin
@@ -194,17 +193,26 @@ module pll_analog (
           doubled = got_step;
           got_step = status == 1;
         end
+        // Tune points of every band line, five unless given before the first band line
+        "points": begin
+          status = $fscanf(fd, " %d", index);
+          if (status != 1 || index < 2 || index > vco.MAX_POINTS || seen != '0)
+            $fatal(1, "pll_analog: 'points' must come before the band lines and lie in 2 to %0d in %s",
+                   vco.MAX_POINTS, path);
+          vco.points = index;
+          doubled = got_points;
+          got_points = 1'b1;
+        end
         "band": begin
-          status = $fscanf(fd, " %d %f %f %f %f %f %f %f %f %f %f %f", index,
-                           values[0], values[1], values[2], values[3], values[4],
-                           values[5], values[6], values[7], values[8], values[9], values[10]);
-          if (status != 12 || index < 0 || index >= BANDS)
+          status = $fscanf(fd, " %d", index);
+          if (status != 1 || index < 0 || index >= BANDS)
             $fatal(1, "pll_analog: garbled band line in %s", path);
-          for (int k = 0; k < POINTS; k++) begin
-            vco.tune_volts[index][k] = values[k];
-            vco.band_freqs[index][k] = values[POINTS + k];
+          for (int k = 0; k < 2 * vco.points + 1; k++) begin
+            if ($fscanf(fd, " %f", values[0]) != 1) $fatal(1, "pll_analog: garbled band line in %s", path);
+            if (k < vco.points) vco.tune_volts[index][k] = values[0];
+            else if (k < 2 * vco.points) vco.band_freqs[index][k - vco.points] = values[0];
+            else vco.port_farads[index] = values[0];
           end
-          vco.port_farads[index] = values[2 * POINTS];
           doubled = seen[index];
           seen[index] = 1'b1;
         end

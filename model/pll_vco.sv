@@ -1,7 +1,7 @@
 `timescale 1ns / 1fs
 
 // Banded LC oscillator as a phase accumulator. Each band is a table of frequency against
-// tune at five points, straight between points and beyond the ends. It starts start_delay
+// tune at five or more points, straight between points and beyond the ends. It starts start_delay
 // after en rises.
 
 module pll_vco (
@@ -15,11 +15,12 @@ module pll_vco (
 );
 
   localparam int BANDS = 16;
-  localparam int POINTS = 5;
+  localparam int MAX_POINTS = 12;
 
   // Parameters, written by pll_analog from its parameter file
-  real tune_volts [BANDS][POINTS];
-  real band_freqs [BANDS][POINTS];
+  int  points = 5;
+  real tune_volts [BANDS][MAX_POINTS];
+  real band_freqs [BANDS][MAX_POINTS];
   real port_farads [BANDS];   // tune port, the filter's C3
   real start_delay;
 
@@ -31,10 +32,10 @@ module pll_vco (
     for (int i = 0; i < BANDS; i++) begin
       assert (port_farads[i] > 0 && port_farads[i] < 5e-12)
         else $fatal(1, "pll_vco: band %0d tune port %g F out of range", i, port_farads[i]);
-      for (int k = 1; k < POINTS; k++)
+      for (int k = 1; k < points; k++)
         assert (tune_volts[i][k] > tune_volts[i][k-1] && band_freqs[i][k] > band_freqs[i][k-1])
           else $fatal(1, "pll_vco: band %0d does not rise with tune", i);
-      assert (band_freqs[i][0] > 1e9 && band_freqs[i][POINTS-1] < 5e9)
+      assert (band_freqs[i][0] > 1e9 && band_freqs[i][points-1] < 5e9)
         else $fatal(1, "pll_vco: band %0d frequencies out of range", i);
     end
   endtask
@@ -72,7 +73,7 @@ module pll_vco (
   function automatic int band_segment(input int b, input real volts);
     int k;
     k = 0;
-    while (k < POINTS - 2 && volts > tune_volts[b][k+1]) k++;
+    while (k < points - 2 && volts > tune_volts[b][k+1]) k++;
     return k;
   endfunction
 
