@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup layout layout-plot lock loop-corners fraction-settling model-dac-off phase-noise tune-ripple tuning-curves crossings test unit bench signoff pending clean
+.PHONY: all setup layout layout-plot lock loop-corners fraction-settling model-dac-off phase-noise tune-ripple tuning-curves vco-drift crossings test unit bench signoff pending clean
 
 all: rtl
 
@@ -58,6 +58,13 @@ tune-ripple: setup
 tuning-curves: setup layout
 	signoff sim benches/tuning.toml tuning --corner tt -j 1 --out build/tuning
 	$(PYTHON) benches/plot_tuning.py build/tuning/spec/tuning/tt/tuning.csv doc/plots/tuning_tt.png
+
+# every band at both tune ends at -40 and 125 degC, tt, and the drift between them: build/vco-drift/drift.txt,
+# outside CI
+vco-drift: setup layout
+	signoff sim $(CONFIG) vco --corner tt -j 1 --at temp=-40,125 --out build/vco-drift
+	$(PYTHON) benches/vco_drift.py build/vco-drift/spec/vco > build/vco-drift/drift.txt
+	cat build/vco-drift/drift.txt
 
 # the longer benches at the corner crossings, one simulation at a time, outside CI (bias, filter and
 # outbuf run there in CI, signoff/crossings.toml); every run is made, and the target fails at the end
