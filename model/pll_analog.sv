@@ -60,7 +60,7 @@ module pll_analog (
   int failures;
   int trace;
 
-  assign failures = own_failures + bias.failures + filter.failures + mmd.failures;
+  assign failures = own_failures + bias.failures + filter.failures + vco.failures + mmd.failures;
 
   // Parameter file
 
@@ -74,7 +74,7 @@ module pll_analog (
     string path;
     logic [8*24-1:0] key;
     int fd, status, index;
-    logic [BANDS-1:0] seen;
+    logic [BANDS-1:0] seen, drifts;
     logic got_vdd, got_filter, got_pump, got_overlap, got_dac, got_dwin, got_wide;
     logic got_vset, got_window, got_divider, got_start, got_step, got_points;
     logic doubled;
@@ -86,6 +86,7 @@ module pll_analog (
     if (fd == 0) $fatal(1, "pll_analog: cannot open %s", path);
 
     seen = '0;
+    drifts = '0;
     {got_vdd, got_filter, got_pump, got_overlap, got_dac, got_dwin, got_wide} = '0;
     {got_vset, got_window, got_divider, got_start, got_step, got_points} = '0;
     start_given = 1'b0;
@@ -216,6 +217,15 @@ module pll_analog (
           doubled = seen[index];
           seen[index] = 1'b1;
         end
+        // Optional, every band or none: the offsets at the table's lowest and highest tune points
+        "drift": begin
+          status = $fscanf(fd, " %d %f %f", index, values[0], values[1]);
+          if (status != 3 || index < 0 || index >= BANDS) $fatal(1, "pll_analog: garbled drift line in %s", path);
+          vco.drift_low[index] = values[0];
+          vco.drift_high[index] = values[1];
+          doubled = drifts[index];
+          drifts[index] = 1'b1;
+        end
         "start": begin
           status = $fscanf(fd, " %f %f %f %f", start_cp, start_cz, start_tune, first_edge);
           if (status != 4) $fatal(1, "pll_analog: garbled start line in %s", path);
@@ -242,6 +252,7 @@ module pll_analog (
     require(got_start, "start_delay");
     require(got_step, "max_step");
     if (seen != '1) $fatal(1, "pll_analog: bands missing from %s (seen %b)", path, seen);
+    if (drifts != '0 && drifts != '1) $fatal(1, "pll_analog: drift lines missing from %s (seen %b)", path, drifts);
 
     // Ranges
     assert (vdd > 1.0 && vdd < 2.5) else $fatal(1, "pll_analog: vdd %g out of range", vdd);

@@ -1,8 +1,8 @@
 `timescale 1ns / 1fs
 
 // Banded LC oscillator as a phase accumulator. Each band is a table of frequency against
-// tune at five or more points, straight between points and beyond the ends. It starts start_delay
-// after en rises.
+// tune at five or more points, straight between points and beyond the ends, plus an optional
+// drift that a bench moves after lock. It starts start_delay after en rises.
 
 module pll_vco (
     input  real        tune,     // the node at the last event; between events see cycles_after()
@@ -23,6 +23,13 @@ module pll_vco (
   real band_freqs [BANDS][MAX_POINTS];
   real port_farads [BANDS];   // tune port, the filter's C3
   real start_delay;
+
+  // Drift of every band's curve, an offset straight in tune from drift_low at the table's lowest
+  // point to drift_high at its highest, scaled by drift_share (0 until a bench sets it)
+  real drift_low [BANDS];
+  real drift_high [BANDS];
+  real drift_share = 0.0;
+  int  failures = 0;
 
   logic       en_q;
   logic [3:0] b_q;
@@ -69,7 +76,7 @@ module pll_vco (
     return port_farads[b_q];
   endfunction
 
-  // Frequency on a band's table, straight between points and beyond the ends
+  // Frequency on a band's table with its drift, straight between points and beyond the ends
   function automatic int band_segment(input int b, input real volts);
     int k;
     k = 0;
@@ -77,12 +84,43 @@ module pll_vco (
     return k;
   endfunction
 
+  function automatic real drift_slope(input int b);
+    return drift_share * (drift_high[b] - drift_low[b]) / (tune_volts[b][points-1] - tune_volts[b][0]);
+  endfunction
+
+  // Slope (Hz/V) of piece k of a band, its frequency at the piece's first point, and its
+  // frequency at zero tune
+  function automatic real piece_slope(input int b, input int k);
+    return (band_freqs[b][k+1] - band_freqs[b][k]) / (tune_volts[b][k+1] - tune_volts[b][k]) + drift_slope(b);
+  endfunction
+
+  function automatic real piece_start(input int b, input int k);
+    return band_freqs[b][k] + drift_share * drift_low[b] + drift_slope(b) * (tune_volts[b][k] - tune_volts[b][0]);
+  endfunction
+
+  function automatic real piece_intercept(input int b, input int k);
+    return piece_start(b, k) - piece_slope(b, k) * tune_volts[b][k];
+  endfunction
+
   function automatic real band_frequency(input int b, input real volts);
     int k;
     k = band_segment(b, volts);
-    return band_freqs[b][k] + (volts - tune_volts[b][k]) *
-           (band_freqs[b][k+1] - band_freqs[b][k]) / (tune_volts[b][k+1] - tune_volts[b][k]);
+    return piece_start(b, k) + (volts - tune_volts[b][k]) * piece_slope(b, k);
   endfunction
+
+  // A bench moves the drift between events, so the solution is brought up to now first. A
+  // drifted piece that no longer rises is counted.
+  task automatic set_drift(input real share);
+    pll_analog.advance();
+    drift_share = share;
+    for (int i = 0; i < BANDS; i++)
+      for (int k = 0; k < points - 1; k++)
+        if (!(piece_slope(i, k) > 0.0)) begin
+          failures++;
+          $error("pll_vco: band %0d falls with tune at drift share %g", i, share);
+        end
+    -> pll_analog.replan;
+  endtask
 
   // The same on the present band
   function automatic int segment(input real volts);
@@ -110,8 +148,8 @@ module pll_vco (
     k0 = segment(filter.tune);
     k1 = segment(tune_end);
     if (k0 == k1) begin
-      slope = (band_freqs[b_q][k0+1] - band_freqs[b_q][k0]) / (tune_volts[b_q][k0+1] - tune_volts[b_q][k0]);
-      count = (band_freqs[b_q][k0] - slope * tune_volts[b_q][k0]) * h + slope * area;
+      slope = piece_slope(b_q, k0);
+      count = piece_intercept(b_q, k0) * h + slope * area;
     end else begin
       for (int s = 0; s < 5; s++) begin
         filter.look_ahead(h * s / 4.0, cp_end, tune_v, area);

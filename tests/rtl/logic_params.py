@@ -17,7 +17,9 @@ SCRIPT = "tests/rtl/logic_params.py"
 
 CORNERS = ("tt", "ss", "ff")
 BANDS = 16
+# Tune points of a band line: five unless a points line comes first, at most pll_vco's MAX_POINTS
 POINTS = 5
+MAX_POINTS = 12
 
 # Value counts of the model's keys (model/README.md)
 KEYS = {
@@ -34,7 +36,8 @@ KEYS = {
     "divider_max": 1,
     "start_delay": 1,
     "max_step": 1,
-    "band": 1 + 2 * POINTS + 1,
+    "points": 1,
+    "band": None,
     "start": 4,
 }
 REQUIRED = ("vdd", "filter", "overlap", "dac_gain", "dwin", "wide_window", "vset", "window", "divider_max",
@@ -61,6 +64,7 @@ def parse(text, where):
     entries = []
     seen = {}
     bands = set()
+    points = POINTS
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -69,20 +73,26 @@ def parse(text, where):
         key, rest = words[0], words[1:]
         if key not in KEYS:
             raise ParameterError(f"{where}:{number}: unknown key '{key}'")
-        if len(rest) != KEYS[key]:
-            raise ParameterError(f"{where}:{number}: '{key}' needs {KEYS[key]} values, has {len(rest)}")
+        count = 1 + 2 * points + 1 if key == "band" else KEYS[key]
+        if len(rest) != count:
+            raise ParameterError(f"{where}:{number}: '{key}' needs {count} values, has {len(rest)}")
         try:
             values = [float(word) for word in rest]
         except ValueError:
             raise ParameterError(f"{where}:{number}: '{key}' has a value that is not a number") from None
         if not all(math.isfinite(value) for value in values):
             raise ParameterError(f"{where}:{number}: '{key}' has a value that is not finite")
+        if key == "points":
+            if values[0] != int(values[0]) or not 2 <= values[0] <= MAX_POINTS or bands:
+                raise ParameterError(f"{where}:{number}: 'points' must come before the band lines and lie in "
+                                     f"2 to {MAX_POINTS}")
+            points = int(values[0])
         if key == "band":
             index = values[0]
             if index != int(index) or not 0 <= index < BANDS or int(index) in bands:
                 raise ParameterError(f"{where}:{number}: band number {rest[0]} is out of range or repeated")
             bands.add(int(index))
-            tunes, freqs = values[1:1 + POINTS], values[1 + POINTS:1 + 2 * POINTS]
+            tunes, freqs = values[1:1 + points], values[1 + points:1 + 2 * points]
             if any(b <= a for a, b in zip(tunes, tunes[1:])) or any(b <= a for a, b in zip(freqs, freqs[1:])):
                 raise ParameterError(f"{where}:{number}: band {int(index)} does not rise with tune")
         elif key in seen:
@@ -134,21 +144,33 @@ def write_corners(run_folder, run_name, out_folder=CORNER_FOLDER):
     return paths
 
 
-def band_line(entry, shift, gain):
+def table_frequency(tunes, freqs, volts):
+    """A band's frequency at volts, straight between points and beyond the ends, as pll_vco has it."""
+    piece = 0
+    while piece < len(tunes) - 2 and volts > tunes[piece + 1]:
+        piece += 1
+    slope = (freqs[piece + 1] - freqs[piece]) / (tunes[piece + 1] - tunes[piece])
+    return freqs[piece] + (volts - tunes[piece]) * slope
+
+
+def band_line(entry, shift, gain, vdd):
     values = entry[1]
     index = int(values[0])
-    tunes, freqs, port = values[1:1 + POINTS], values[1 + POINTS:1 + 2 * POINTS], values[-1]
+    points = (len(values) - 2) // 2
+    tunes, freqs, port = values[1:1 + points], values[1 + points:1 + 2 * points], values[-1]
     if gain is not None:
         # Scaled about the band's 0.50 vdd point, so the band plan and the curve's shape stay
-        secant = (freqs[3] - freqs[1]) / (tunes[3] - tunes[1])
-        freqs = [freqs[2] + (f - freqs[2]) * gain / secant for f in freqs]
+        low, middle, high = (table_frequency(tunes, freqs, share * vdd) for share in (0.33, 0.5, 0.67))
+        secant = (high - low) / (0.34 * vdd)
+        freqs = [middle + (f - middle) * gain / secant for f in freqs]
     freqs = [f + shift for f in freqs]
     return "band {} {} {} {:.6e}".format(index, " ".join(f"{t:.6f}" for t in tunes),
                                          " ".join(f"{f:.9e}" for f in freqs), port)
 
 
 def variant_lines(entries, shift, gain):
-    return [band_line((key, values, line), shift, gain) if key == "band" else line
+    vdd = next(values[0] for key, values, _ in entries if key == "vdd")
+    return [band_line((key, values, line), shift, gain, vdd) if key == "band" else line
             for key, values, line in entries if key is not None]
 
 

@@ -10,6 +10,8 @@ module logic_tb;
   localparam real COUNT_HZ = 100e6 / 8.0;
   localparam real TARGET_BANDWIDTH = 2.1e6;
   localparam real LOWEST_BANDWIDTH = 1.5e6, HIGHEST_BANDWIDTH = 3.0e6;
+  localparam real LEAST_MARGIN = 55.0;
+  localparam real PI = 3.141592653589793;
 
   // Clocks, with the skew and jitter between the model and the logic
   logic clk_ref = 1'b0;
@@ -130,13 +132,13 @@ module logic_tb;
   endtask
 
   // Model figures
-  function automatic real band_hz(input int band_index, input int point);
-    return analog.vco.band_freqs[band_index][point];
+  function automatic real band_mid_hz(input int band_index);
+    return analog.vco.band_frequency(band_index, 0.5 * analog.vdd);
   endfunction
 
-  function automatic real secant_gain(input int band_index);
-    return (band_hz(band_index, 3) - band_hz(band_index, 1)) /
-           (analog.vco.tune_volts[band_index][3] - analog.vco.tune_volts[band_index][1]);
+  // Local gain of a band: the slope of its table piece that holds the tune
+  function automatic real local_gain(input int band_index, input real volts);
+    return analog.vco.piece_slope(band_index, analog.vco.band_segment(band_index, volts));
   endfunction
 
   // The pump bench's rule, on the gain as the logic counted it at a nominal 1.8 V
@@ -171,10 +173,91 @@ module logic_tb;
     return code * 33e-6 * 7e3 * counted_gain(difference) / (2.0 * 3.141592653589793 * 30);
   endfunction
 
-  // The model's bandwidth at a code in a band, its pump currents through R1 on the band's secant
-  function automatic real model_bandwidth(input int code, input int band_index);
-    return 0.5 * (analog.pump.up_current(code[4:0]) + analog.pump.down_current(code[4:0])) * analog.filter.r1 *
-           secant_gain(band_index) / (2.0 * 3.141592653589793 * 30);
+  // Open-loop gain of the model's loop at f: Icp/2pi, the filter's tune impedance (C2 beside R1 + C1
+  // and beside R3 + C3, then R3 and C3 as a divider), 2pi Kvco/s, 1/N and half a reference period of
+  // sampling delay, as the model bench's loop equations have it. Icarus takes no output arguments of
+  // a function, so the magnitude and the phase (degrees) are two functions.
+  function automatic real admittance_re(input real f, input real c3);
+    real w, a, b, rc;
+    w = 2.0 * PI * f;
+    rc = w * analog.filter.r3 * c3;
+    a = analog.filter.r1;
+    b = -1.0 / (w * analog.filter.c1);
+    return a / (a * a + b * b) + w * c3 * rc / (1.0 + rc * rc);
+  endfunction
+
+  function automatic real admittance_im(input real f, input real c3);
+    real w, a, b, rc;
+    w = 2.0 * PI * f;
+    rc = w * analog.filter.r3 * c3;
+    a = analog.filter.r1;
+    b = -1.0 / (w * analog.filter.c1);
+    return -b / (a * a + b * b) + w * analog.filter.c2 + w * c3 / (1.0 + rc * rc);
+  endfunction
+
+  // Z = 1 / (Y (1 + s R3 C3)), as P = Y (1 + s R3 C3)
+  function automatic real open_loop_magnitude(input real f, input real gain, input real modulus, input real c3);
+    real rc, p_re, p_im;
+    rc = 2.0 * PI * f * analog.filter.r3 * c3;
+    p_re = admittance_re(f, c3) - admittance_im(f, c3) * rc;
+    p_im = admittance_im(f, c3) + admittance_re(f, c3) * rc;
+    return gain / (modulus * 2.0 * PI * f * $sqrt(p_re * p_re + p_im * p_im));
+  endfunction
+
+  function automatic real open_loop_phase(input real f, input real c3);
+    real rc, p_re, p_im;
+    rc = 2.0 * PI * f * analog.filter.r3 * c3;
+    p_re = admittance_re(f, c3) - admittance_im(f, c3) * rc;
+    p_im = admittance_im(f, c3) + admittance_re(f, c3) * rc;
+    return (-$atan2(p_im, p_re) - 0.5 * PI - 2.0 * PI * f * 0.5 * REF_PS * 1e-12) * 180.0 / PI;
+  endfunction
+
+  // Icp Kvco of the model's loop at a trim code in a band with tune at volts
+  function automatic real loop_gain(input int code, input int band_index, input real volts);
+    return 0.5 * (analog.pump.up_current(code[4:0]) + analog.pump.down_current(code[4:0])) *
+           local_gain(band_index, volts);
+  endfunction
+
+  // Unity-gain frequency of the model's loop: the first grid point below unity from 1 kHz, then
+  // bisection in log f; 0 where it does not cross below 1 GHz
+  function automatic real model_bandwidth(input int code, input int band_index, input real volts,
+                                          input real modulus = 30.0);
+    real gain, c3, low, high, middle;
+    bit crossed;
+    gain = loop_gain(code, band_index, volts);
+    c3 = analog.vco.port_farads[band_index];
+    if (!(gain > 0.0) || open_loop_magnitude(1e3, gain, modulus, c3) < 1.0) return 0.0;
+    low = 1e3;
+    high = 1e3;
+    crossed = 1'b0;
+    for (int step = 1; step <= 600 && !crossed; step++) begin
+      high = 1e3 * 10.0 ** (step / 100.0);
+      crossed = open_loop_magnitude(high, gain, modulus, c3) < 1.0;
+      if (!crossed) low = high;
+    end
+    if (!crossed) return 0.0;
+    for (int step = 0; step < 60; step++) begin
+      middle = $sqrt(low * high);
+      if (open_loop_magnitude(middle, gain, modulus, c3) > 1.0) low = middle;
+      else high = middle;
+    end
+    return $sqrt(low * high);
+  endfunction
+
+  function automatic real model_margin(input int code, input int band_index, input real volts,
+                                       input real modulus = 30.0);
+    real crossing;
+    crossing = model_bandwidth(code, band_index, volts, modulus);
+    if (crossing == 0.0) return 0.0;
+    return 180.0 + open_loop_phase(crossing, analog.vco.port_farads[band_index]);
+  endfunction
+
+  // Of two bandwidths, the one nearer to (or further beyond) an end of the range
+  function automatic real worse_bandwidth(input real first, input real second);
+    real first_room, second_room;
+    first_room = first - LOWEST_BANDWIDTH < HIGHEST_BANDWIDTH - first ? first - LOWEST_BANDWIDTH : HIGHEST_BANDWIDTH - first;
+    second_room = second - LOWEST_BANDWIDTH < HIGHEST_BANDWIDTH - second ? second - LOWEST_BANDWIDTH : HIGHEST_BANDWIDTH - second;
+    return first_room <= second_room ? first : second;
   endfunction
 
   // Mean ratio of the configured mode, and its range over the triangle
@@ -216,13 +299,13 @@ module logic_tb;
   endtask
 
   // One calibration from the write of CTRL: lock in time, the band nearest the target,
-  // the trim code of the counted gain, the bandwidth, and the locked ratio with tune inside
-  // the window
+  // the trim code of the counted gain, the locked ratio with tune inside the window, and the
+  // bandwidth and margin over the tune range seen in lock
   task automatic calibrate(input logic [15:0] control, input int word, input string what,
                            output real lock_us);
     bit came, fractional_mode, spread_mode;
     real target_hz, best_hz, chosen_hz, ideal_difference, ratio, low_ratio, high_ratio, bandwidth;
-    real difference;
+    real difference, low_bandwidth, high_bandwidth, low_margin, high_margin, margin;
     int expected_code;
     time started;
     logic [15:0] value;
@@ -247,8 +330,8 @@ module logic_tb;
     // Band: the nearest at 0.50 vdd, or one count from it
     best_hz = 1e12;
     for (int b = 0; b < 16; b++)
-      if ($abs(band_hz(b, 2) - target_hz) < best_hz) best_hz = $abs(band_hz(b, 2) - target_hz);
-    chosen_hz = band_hz(band, 2);
+      if ($abs(band_mid_hz(b) - target_hz) < best_hz) best_hz = $abs(band_mid_hz(b) - target_hz);
+    chosen_hz = band_mid_hz(band);
     check($abs(chosen_hz - target_hz) <= best_hz + COUNT_HZ,
           $sformatf("%s: band %0d at %.1f MHz, %.1f MHz from the target, nearest band %.1f MHz", what, band,
                     chosen_hz / 1e6, (chosen_hz - target_hz) / 1e6, best_hz / 1e6));
@@ -262,13 +345,6 @@ module logic_tb;
     ideal_difference = model_count(band);
     check(control[5] || $abs(difference - ideal_difference) < 2.0,
           $sformatf("%s: gain count %.3f against %.2f", what, difference, ideal_difference));
-    bandwidth = model_bandwidth(trim, band);
-    if (control[5])
-      $display("%s: bandwidth %.2f MHz not checked, the trim is overridden", what, bandwidth / 1e6);
-    else
-      check(bandwidth >= LOWEST_BANDWIDTH && bandwidth <= HIGHEST_BANDWIDTH,
-            $sformatf("%s: bandwidth %.2f MHz at trim %0d in band %0d, 1.5 to 3.0 MHz", what, bandwidth / 1e6,
-                      trim, band));
 
     // Locked ratio
     measure_ratio(1024, ratio);
@@ -281,9 +357,29 @@ module logic_tb;
     check(lock === 1'b1 && window_touches == 0,
           $sformatf("%s: locked (%b) with tune inside the window, %0d cycles with a flag up, tune %.3f to %.3f V", what,
                     lock, window_touches, locked_tune_low, locked_tune_high));
-    $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %.3f (%.3f), trim %0d, bandwidth %.2f MHz, ratio %.5f, locked tune %.3f to %.3f V",
+
+    // Bandwidth and margin at both ends of the tune seen in lock, each on the local gain there
+    low_bandwidth = model_bandwidth(trim, band, locked_tune_low, target_hz / 100e6);
+    high_bandwidth = model_bandwidth(trim, band, locked_tune_high, target_hz / 100e6);
+    low_margin = model_margin(trim, band, locked_tune_low, target_hz / 100e6);
+    high_margin = model_margin(trim, band, locked_tune_high, target_hz / 100e6);
+    bandwidth = worse_bandwidth(low_bandwidth, high_bandwidth);
+    margin = low_margin < high_margin ? low_margin : high_margin;
+    if (control[5])
+      $display("%s: bandwidth %.2f MHz, margin %.1f deg not checked, the trim is overridden", what, bandwidth / 1e6,
+               margin);
+    else begin
+      check(bandwidth >= LOWEST_BANDWIDTH && bandwidth <= HIGHEST_BANDWIDTH,
+            $sformatf("%s: bandwidth %.2f and %.2f MHz at tune %.3f and %.3f V, trim %0d in band %0d, 1.5 to 3.0 MHz",
+                      what, low_bandwidth / 1e6, high_bandwidth / 1e6, locked_tune_low, locked_tune_high, trim, band));
+      check(margin >= LEAST_MARGIN,
+            $sformatf("%s: margin %.1f and %.1f deg at tune %.3f and %.3f V, trim %0d in band %0d, at least 55 deg",
+                      what, low_margin, high_margin, locked_tune_low, locked_tune_high, trim, band));
+    end
+    $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %.3f (%.3f), trim %0d, bandwidth %.2f MHz, margin %.1f deg, Kvco %.1f to %.1f MHz/V, ratio %.5f, locked tune %.3f to %.3f V",
              what, lock_us, band, (chosen_hz - target_hz) / 1e6, difference, ideal_difference, trim,
-             bandwidth / 1e6, ratio, locked_tune_low, locked_tune_high);
+             bandwidth / 1e6, margin, local_gain(band, locked_tune_low) / 1e6, local_gain(band, locked_tune_high) / 1e6,
+             ratio, locked_tune_low, locked_tune_high);
   endtask
 
   task automatic release_reset();
@@ -427,7 +523,7 @@ module logic_tb;
     expect_register(BAND, 16'd7, "BAND with the override");
     expect_register(TRIM, 16'd9, "TRIM with the override");
     $display("overrides: bandwidth %.2f MHz at trim %0d in band %0d not checked, the trim is overridden",
-             model_bandwidth(trim, band) / 1e6, trim, band);
+             model_bandwidth(trim, band, analog.filter.tune) / 1e6, trim, band);
     end_case();
   endtask
 
@@ -550,7 +646,7 @@ module logic_tb;
     write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
     repeat (5) @(posedge clk_ref);
     $display("held lock: bandwidth %.2f MHz at trim %0d not checked again, the trim is overridden",
-             model_bandwidth(trim, band) / 1e6, trim);
+             model_bandwidth(trim, band, analog.filter.tune) / 1e6, trim);
     interrupt_lock(3, 200, rises);
     wait_high(LOCK, 3000, came);
     check(rises == 3 && came, $sformatf("locked again after each of three losses (%0d, %b)", rises + came, came));
@@ -595,17 +691,19 @@ module logic_tb;
     div_delay = 0.0;
   endtask
 
-  // Tuning curves, saved and restored around the cases that bend them
-  real saved [16][5];
+  // Tuning curves, saved and restored around the cases that bend them (pll_vco holds up to 12 points)
+  real saved [16][12];
 
   task automatic save_curves();
+    if (analog.vco.points > $size(saved, 2)) $fatal(1, "logic_tb: %0d table points, room for %0d",
+                                                    analog.vco.points, $size(saved, 2));
     for (int b = 0; b < 16; b++)
-      for (int k = 0; k < 5; k++) saved[b][k] = analog.vco.band_freqs[b][k];
+      for (int k = 0; k < analog.vco.points; k++) saved[b][k] = analog.vco.band_freqs[b][k];
   endtask
 
   task automatic restore_curves();
     for (int b = 0; b < 16; b++)
-      for (int k = 0; k < 5; k++) analog.vco.band_freqs[b][k] = saved[b][k];
+      for (int k = 0; k < analog.vco.points; k++) analog.vco.band_freqs[b][k] = saved[b][k];
   endtask
 
   // Band 7 held a given error below 3.000 GHz at any tune, band and trim overridden: the loop
@@ -616,7 +714,7 @@ module logic_tb;
     real lowest, highest;
 
     begin_case(name);
-    for (int k = 0; k < 5; k++) analog.vco.band_freqs[7][k] = 3.0e9 * (1.0 - ppm * 1e-6) + k * 50e3;
+    for (int k = 0; k < analog.vco.points; k++) analog.vco.band_freqs[7][k] = 3.0e9 * (1.0 - ppm * 1e-6) + k * 50e3;
     write_register(BAND, 16'd7);
     write_register(TRIM, 16'd14);
     write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
@@ -660,7 +758,7 @@ module logic_tb;
     lock_rises = 0;
     for (int step = 0; step < 80; step++) begin
       for (int b = 0; b < 16; b++)
-        for (int k = 0; k < 5; k++) analog.vco.band_freqs[b][k] += 1e6;
+        for (int k = 0; k < analog.vco.points; k++) analog.vco.band_freqs[b][k] += 1e6;
       repeat (10) @(posedge clk_ref);
     end
     repeat (3000) begin
@@ -690,7 +788,7 @@ module logic_tb;
     calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 1008, "spread before the slip", lock_us);
     read_register(STATUS, value);
     // The locked band can't go below 2998.0 MHz, 11.7 MHz above the bottom of the spread
-    for (int k = 0; k < 5; k++) analog.vco.band_freqs[band][k] = 2998.0e6 + k * 100e3;
+    for (int k = 0; k < analog.vco.points; k++) analog.vco.band_freqs[band][k] = 2998.0e6 + k * 100e3;
     lock_drops = 0;
     repeat (4000) begin
       if (lock_drops > 0) break;
@@ -756,7 +854,8 @@ module logic_tb;
           $sformatf("best code %0d gives an estimate of %.2f MHz, outside 1.6 to 2.8 MHz", code,
                     estimated_bandwidth(code, difference) / 1e6));
     $display("trim out of range: band %0d, gain count %.3f, best code %0d, estimate %.2f MHz, model %.2f MHz", band,
-             difference, code, estimated_bandwidth(code, difference) / 1e6, model_bandwidth(code, band) / 1e6);
+             difference, code, estimated_bandwidth(code, difference) / 1e6,
+             model_bandwidth(code, band, 0.5 * analog.vdd) / 1e6);
     repeat (500) @(posedge clk_ref);
     read_register(STATUS, value);
     check(value[7] && value[2:0] == 3'b100 && lock_rises == 0, $sformatf("STATUS %b: held, no retry", value[7:0]));
