@@ -84,22 +84,24 @@ module pll_vco (
     return k;
   endfunction
 
-  function automatic real drift_slope(input int b);
-    return drift_share * (drift_high[b] - drift_low[b]) / (tune_volts[b][points-1] - tune_volts[b][0]);
+  function automatic real drift_slope(input int band);
+    return drift_share * (drift_high[band] - drift_low[band]) / (tune_volts[band][points-1] - tune_volts[band][0]);
   endfunction
 
   // Slope (Hz/V) of piece k of a band, its frequency at the piece's first point, and its
   // frequency at zero tune
-  function automatic real piece_slope(input int b, input int k);
-    return (band_freqs[b][k+1] - band_freqs[b][k]) / (tune_volts[b][k+1] - tune_volts[b][k]) + drift_slope(b);
+  function automatic real piece_slope(input int band, input int k);
+    return (band_freqs[band][k+1] - band_freqs[band][k]) / (tune_volts[band][k+1] - tune_volts[band][k])
+           + drift_slope(band);
   endfunction
 
-  function automatic real piece_start(input int b, input int k);
-    return band_freqs[b][k] + drift_share * drift_low[b] + drift_slope(b) * (tune_volts[b][k] - tune_volts[b][0]);
+  function automatic real piece_start(input int band, input int k);
+    return band_freqs[band][k] + drift_share * drift_low[band]
+           + drift_slope(band) * (tune_volts[band][k] - tune_volts[band][0]);
   endfunction
 
-  function automatic real piece_intercept(input int b, input int k);
-    return piece_start(b, k) - piece_slope(b, k) * tune_volts[b][k];
+  function automatic real piece_intercept(input int band, input int k);
+    return piece_start(band, k) - piece_slope(band, k) * tune_volts[band][k];
   endfunction
 
   function automatic real band_frequency(input int b, input real volts);
