@@ -1126,6 +1126,10 @@ def bench(log, dac_off=False):
         print(f"ssc_reduction_dac_off_db = {10 * math.log10(peaks['integer'] / peaks['spread_dac_off']):.2f}")
     print(f"ssc_unlocks = {unlocks}")
     print(f"pattern_jitter_ps = {jitter * 1e12:.2f}")
+
+    # the oscillator drifting after lock, with re-band on
+    import drift
+    drift.bench(binary, rundir, parameters, log)
     print(f"cpu_minutes = {measure.child_cpu_seconds() / 60:.2f}")
 
 

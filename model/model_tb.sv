@@ -5,6 +5,11 @@
 // +after_lock reference edges have passed since the lock flag first rose if that comes
 // sooner. Every flag change goes to the event file (+events=FILE) and the oscillator's
 // phase at each reference edge to the trace (+trace=FILE, written by pll_analog).
+//
+// With +drift_steps=N the oscillator drifts after lock instead: each time the lock flag has
+// been high for +drift_hold reference edges in a row, the drift of the parameter file's drift
+// lines grows by 1/N of its whole, and the run ends once the flag has again been high that
+// long after the last step (or at +stop_us). +reband sets CTRL's re-band bit as well.
 
 module model_tb;
 
@@ -49,10 +54,20 @@ module model_tb;
     return now * 1e-9;
   endfunction
 
+  // Returns once the lock flag has been high for the given reference edges in a row
+  task automatic held_edges(input int edges);
+    int held;
+    held = 0;
+    while (held < edges) begin
+      @(posedge clk_ref);
+      held = lock === 1'b1 ? held + 1 : 0;
+    end
+  endtask
+
   int events;
   string mode, path;
   real stop_us;
-  int after_lock;
+  int after_lock, drift_steps, drift_hold;
 
   always @(lock or cal_done or cal_fail)
     if (events != 0) $fdisplay(events, "F %.15e %0d %0d %0d", seconds(), lock, cal_done, cal_fail);
@@ -65,6 +80,10 @@ module model_tb;
     if (!$value$plusargs("events=%s", path)) $fatal(1, "model_tb: no +events=FILE");
     if (!$value$plusargs("after_lock=%d", after_lock)) after_lock = 0;
     if (after_lock < 0) $fatal(1, "model_tb: +after_lock=%0d is negative", after_lock);
+    if (!$value$plusargs("drift_steps=%d", drift_steps)) drift_steps = 0;
+    if (!$value$plusargs("drift_hold=%d", drift_hold)) drift_hold = 0;
+    if (drift_steps < 0 || (drift_steps > 0 && drift_hold < 1))
+      $fatal(1, "model_tb: +drift_steps=%0d needs +drift_hold of one edge or more", drift_steps);
     events = $fopen(path, "w");
     if (events == 0) $fatal(1, "model_tb: cannot write %s", path);
 
@@ -73,11 +92,16 @@ module model_tb;
     #(RELEASE_NS - 1.0);
     rst_n = 1'b1;
     $fdisplay(events, "X %.15e", seconds());
-    write_register(3'd0, mode == "spread" ? 16'h0007 : 16'h0001);
+    write_register(3'd0, (mode == "spread" ? 16'h0007 : 16'h0001) | ($test$plusargs("reband") ? 16'h0040 : 16'h0000));
 
     fork : running
       #(stop_us * 1000.0 - (RELEASE_NS + 20.0));
-      if (after_lock > 0) begin
+      if (drift_steps > 0) begin
+        for (int step = 1; step <= drift_steps + 1; step++) begin
+          held_edges(drift_hold);
+          if (step <= drift_steps) model.analog.vco.set_drift(step * 1.0 / drift_steps);
+        end
+      end else if (after_lock > 0) begin
         wait (lock === 1'b1);
         repeat (after_lock) @(posedge clk_ref);
       end else begin
