@@ -28,8 +28,8 @@ MEASURED_DRIFT_MHZ = (
 # wide window.
 DRIFT_STEPS = 8
 DRIFT_HOLD = 100
-# The large drift adds a shift of every band, the same at every tune, of this much more than the
-# furthest that tune can have to travel from lock to the comparator's level
+# The large drift adds a shift of every band, the same at every tune, so that the drift at the
+# comparator's level is this much more than what takes the locked tune there
 LARGE_MARGIN = 1.25
 # Time allowed for the first lock and for three re-bands
 FIRST_LOCK_US = 40
@@ -109,29 +109,31 @@ def measured_drift():
     return {band: (low * 1e6, high * 1e6) for band, (low, high) in enumerate(MEASURED_DRIFT_MHZ)}
 
 
-def large_shift(params, toward, margin=LARGE_MARGIN):
-    """The shift (Hz, signed) that carries tune past the comparator toward 'high' or 'low' in any band: the
-    largest frequency span of a band from the search's tune (vset) to that comparator's level, plus half
-    the largest step between bands there (lock may lie that far from vset), times margin."""
-    vdd = params["vdd"]
-    middle = params["vset_mid"] * vdd
-    level = params["window"][1 if toward == "high" else 0] * vdd
-    centres = [band_frequency(*params["bands"][band][:2], middle) for band in range(BANDS)]
-    half_step = 0.5 * max(abs(a - b) for a, b in zip(centres, centres[1:]))
-    span = max(abs(band_frequency(*params["bands"][band][:2], level) - centres[band]) for band in range(BANDS))
-    # tune rises toward the high comparator when the bands fall
-    return (-1 if toward == "high" else 1) * margin * (span + half_step)
+def search_band(params, target=model.TARGET_HZ):
+    """The band nearest the target at the search's tune (vset), which the band search picks."""
+    middle = params["vset_mid"] * params["vdd"]
+    return min(range(BANDS), key=lambda band: abs(band_frequency(*params["bands"][band][:2], middle) - target))
+
+
+def offset_at(offsets, tunes, volts):
+    low, high = offsets
+    return low + (high - low) * (volts - tunes[0]) / (tunes[-1] - tunes[0])
+
+
+def large_shift(params, offsets, toward, margin=LARGE_MARGIN, target=model.TARGET_HZ):
+    """The shift (Hz, signed, the same at every tune) that, added to offsets, carries tune past the comparator
+    toward 'high' or 'low': in the band the search picks, the drift at the comparator's level comes to margin
+    times what moves the target there."""
+    band = search_band(params, target)
+    tunes, freqs, _ = params["bands"][band]
+    level = params["window"][1 if toward == "high" else 0] * params["vdd"]
+    return margin * (target - band_frequency(tunes, freqs, level)) - offset_at(offsets[band], tunes, level)
 
 
 def mean_offset(params, offsets):
     """Mean drift over the bands at the search's tune (vset)."""
     middle = params["vset_mid"] * params["vdd"]
-    values = []
-    for band in range(BANDS):
-        tunes = params["bands"][band][0]
-        low, high = offsets[band]
-        values.append(low + (high - low) * (middle - tunes[0]) / (tunes[-1] - tunes[0]))
-    return float(np.mean(values))
+    return float(np.mean([offset_at(offsets[band], params["bands"][band][0], middle) for band in range(BANDS)]))
 
 
 def cases(params, measured):
@@ -142,7 +144,7 @@ def cases(params, measured):
     found = {"hot": heating, "cold": cooling}
     for name, offsets in (("hot", heating), ("cold", cooling)):
         toward = "high" if mean_offset(params, offsets) < 0 else "low"
-        shift = large_shift(params, toward)
+        shift = large_shift(params, offsets, toward)
         found[f"past_{toward}"] = {band: (low + shift, high + shift) for band, (low, high) in offsets.items()}
     if set(found) != {"hot", "cold", "past_high", "past_low"}:
         raise ValueError("cases: the measured drift moves tune the same way both ways")
