@@ -317,8 +317,8 @@ to 3.0 MHz. Between codes the estimate moves by at most 1/16, so it falls outsid
 or 31. The trim therefore fails below about 42 MHz/V of counted gain (a count of 12.1) and above about 286
 MHz/V (a count of 82.3). For example, every band at 30 MHz/V gives a gain count of 8.6, code 31 and an
 estimate of 1.13 MHz, and every band at 400 MHz/V a count of 114.7, code 8 and 3.91 MHz. The check does not
-cover the difference between the secant and the local gain at the locked tune, which the model bench's
-bandwidth row judges.
+cover the difference between the secant and the local gain at the locked tune. The logic bench and the model
+bench's bandwidth row judge the loop at the local gain.
 
 The averaging needs the spans to start at different phases. Where a counted frequency puts a whole number of
 div edges in a reference period (3.2 GHz) every span has the same phase, and that count keeps an error of up
@@ -449,12 +449,17 @@ Between the model and the logic the bench puts the detector's clock-to-output on
 the skew cases, a delay on either clock and jitter on div. A calibration passes when lock comes within 30 us,
 STATUS shows neither a window flag nor bit 7, the band is the one nearest the target at 0.50 vdd or within
 one count of it, the trim is the rule's code for the counted gain, the gain count is within two of the
-model's secant, the bandwidth is 1.5 to 3.0 MHz, and the oscillator runs within 0.005 of the configured
-ratio (the triangle's range with spreading) over the 1024 reference cycles after lock. The bandwidth is the
-model's up and down currents at the trim code, their mean through R1, on the band's secant from 0.33 to
-0.67 vdd, over 2 pi N. A calibration with the trim overridden prints its bandwidth with "not checked". Lock
-must then hold with neither window flag up, over 1024 cycles in integer and fractional mode and over a whole
-triangle period (3400 cycles) with spreading.
+model's count, the oscillator runs within 0.005 of the configured ratio (the triangle's range with
+spreading) over the 1024 reference cycles after lock, and the bandwidth is 1.5 to 3.0 MHz with a phase
+margin of at least 55 deg at both ends of the tune seen in lock over those cycles. The bandwidth and margin
+come from the loop's linear equations as in the model bench: the mean of the model's up and down currents at
+the trim code, the filter's R1, C1, C2 and R3, the band's tune port as C3, the configured mean ratio as N,
+half a reference period of sampling delay, and the local gain of the band at that tune, which is the slope
+of the table piece that holds it. The model's table holds points 25 mV either side of each comparator's
+level, so near a comparator that slope is the gain there and not the secant's. A calibration with the trim
+overridden prints its bandwidth and margin with "not checked". Lock must then hold with neither window flag
+up, over 1024 cycles in integer and fractional mode and over a whole triangle period (3400 cycles) with
+spreading.
 
 .. list-table::
    :header-rows: 1

@@ -24,6 +24,7 @@ driver a delta cycle late, so between events a block asks the block that drives 
 | `pump.current(volts)` | filter | current into cp at a cp voltage, with the pump's inputs as at the last event |
 | `filter.look_ahead(h, ...)` | oscillator, `pll_analog` | cp and tune h seconds ahead and the integral of tune, without moving the state |
 | `vco.cycles_after(h, ...)` | divider, `pll_analog` | oscillator cycles over the next h seconds, and tune then |
+| `vco.set_drift(share)` | `model_tb` | moves the drift of every band to `share` of the parameter file's drift lines |
 | `vco.load()` | filter | the tune port's capacitance at the present band (C3) |
 | `vco.frequency_now()` | divider | oscillator frequency at the present tune |
 
@@ -33,7 +34,7 @@ driver a delta cycle late, so between events a block asks the block that drives 
 | pfd | `pll_pfd` | in: `clk_ref` (the cell's `ref`, a keyword in SystemVerilog), `div`, `en`; out: `up`, `upb`, `dn`, `dnb`, `wide` | Tri-state. Up rises on `clk_ref`, down on `div`, and both fall the measured reset overlap after the later one. `wide` is set for the next reference cycle when up or down stays high longer than `wide_window`. `en` is `en_detect`. |
 | pump | `pll_pump` | in: `up`, `upb`, `dn`, `dnb`, `en`, `t`, `r`, `dwin`, `iref`, `cp` and `vdd` (real) | Measured up and down currents of each trim bit, summed over the bits of the code. Each branch fades linearly over its last 0.3 V to the rail, which is an assumption: at code 16 the transistor branches keep 90 % of their current to 0.14 to 0.21 V from their rail and half of it to 0.05 to 0.08 V (model bench at tt, ss and ff, schematic), where the model's fade gives 0.27 and 0.15 V. The fade only acts with cp within 0.3 V of a rail, where the locked loop never is. During `dwin` the residue DAC carries (gain) k/16 Icp Tvco with k = r, spread evenly over the window. The gain is signed and measured (the DAC sources, so it is positive). The current is read through `current()`, and `cp` is the node's voltage. |
 | filter | `pll_filter` | in: `hold`, `vset`, `vwlo`, `vwhi`, `vdd` (real but for `hold`); out: `cp`, `tune` (real), `low`, `high` | C2 at cp, R1 in series with C1, R3 into the oscillator's tune port (C3). Solved exactly between events in its modes. `hold` ties cp and C1 to vset. The comparators set `low` below vwlo and `high` above vwhi at every update, the levels where the transistor comparators switch as the model bench measures them. |
-| vco | `pll_vco` | in: `tune` (real), `b`, `en`, `ibias`, `vdd`; out: `cycles` (real) | A phase accumulator. `cycles` stands for outp and outn: it is the count of cycles since time zero, because no oscillator-rate events are made. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V), straight between points and beyond the ends, with the band's tune-port capacitance. It starts `start_delay` after `en` rises. |
+| vco | `pll_vco` | in: `tune` (real), `b`, `en`, `ibias`, `vdd`; out: `cycles` (real) | A phase accumulator. `cycles` stands for outp and outn: it is the count of cycles since time zero, because no oscillator-rate events are made. Each band is a table of frequency against tune at five points (0.4 V, 0.33, 0.5 and 0.67 vdd, vdd - 0.4 V) or at the `points` given (up to 12), straight between points and beyond the ends, with the band's tune-port capacitance. A drift adds to each band an offset straight in tune between its values at the table's lowest and highest points, times a share that a bench moves (0 unless it does). Within a piece the frequency stays straight in tune, so the phase is still integrated exactly. It starts `start_delay` after `en` rises. |
 | mmd | `pll_mmd` | in: `cycles` (real, for inp and inn), `p`, `ibias`, `no_residue`, `vdd`; out: `div`, `dwin` | N = 16 + p, taken at each rising edge of `div` and counted from there, so the modulus launched by the modulator on a falling edge takes effect one count later, as in the transistor divider. `div` is high for 8 oscillator cycles (a square wave at N = 16). Each edge is placed where the accumulated phase crosses the count, by Newton on the exact phase. `dwin` opens `dwin` periods after `div` rises. `no_residue` is the model's own input (r = 0): that window carries no charge, so it is skipped to save events. |
 
 Each block checks its own ranges. A parameter out of range is fatal at the start. A state or control out
@@ -46,7 +47,7 @@ of range is printed as an error and counted.
 | `pll_pfd` | overlap outside 0 to 1 ns | |
 | `pll_pump` | a bit's current outside 5 to 100 µA times its weight; DAC gain outside ±3 | |
 | `pll_filter` | R1, C1, C2 or R3 not positive; modes not real | tune or cp more than 50 mV outside the supply |
-| `pll_vco` | a band's tune port outside 0 to 5 pF, a curve that does not rise, or frequencies outside 1 to 5 GHz | |
+| `pll_vco` | a band's tune port outside 0 to 5 pF, a curve that does not rise, or frequencies outside 1 to 5 GHz | a drifted piece that does not rise |
 | `pll_mmd` | `dwin` not within 16 periods | an unknown p at a wrap; the oscillator above `divider_max` (3.5 GHz) |
 
 `pll_analog` prints `pll_analog: N range failures` at the end, N summed over the blocks, and the benches
@@ -73,7 +74,9 @@ One key a line, values in SI units, each key once. A line that starts with `#` i
 | `divider_max` | mmd | highest oscillator frequency the divider must follow (Hz) |
 | `start_delay` | vco | oscillator start after `en` (s) |
 | `max_step` | `pll_analog` | longest interval between state updates (s) |
-| `band` | vco | band number, five tune voltages, five frequencies, tune-port capacitance (16 lines) |
+| `points` | vco | optional, before the band lines: tune points of every band line (2 to 12, default 5) |
+| `band` | vco | band number, the tune voltages, the frequencies at them, tune-port capacitance (16 lines) |
+| `drift` | vco | optional, all 16 bands or none: band number, the drift's offsets (Hz) at the band's lowest and highest tune point |
 | `start` | filter, mmd | optional: cp, C1 and tune voltages and the time of the first divider edge, for a run that starts in lock |
 
 ## Benches
@@ -130,6 +133,27 @@ if the flag has not risen by then. At tt the noise budget follows (benches/noise
 | `ssc_reduction_dac_off_db` | the same with the DAC's gain set to 0 in a third run, unbound; printed by `make model-dac-off` only |
 | `ssc_unlocks` | cycle slips of the phase error (divider count against reference count) and lock-flag drops over those two periods |
 | `pattern_jitter_ps` | rms of the divider-to-reference offsets over those two periods, unbound |
+
+Last, the bench runs the drift cases of `benches/drift.py` on the same build and parameter file. Each
+locks from reset in integer mode with re-band on (CTRL = 0x41) and then lets the oscillator drift in eight
+steps, the next each time lock has held for 100 reference edges in a row (`model_tb`'s `+drift_steps`,
+`+drift_hold` and `+reband`). The run ends once lock has held that long after the last step, or at 124 µs.
+The drift is the vco bench's measured one at tt from -40 to 125 degC (note "Oscillator drift over
+temperature"), which every band keeps at 0.4 V and vdd - 0.4 V of tune, so that tune moves toward one
+comparator:
+
+| case | drift |
+|---|---|
+| `hot` | locked at -40 degC, warmed to 125 degC: the measured drift |
+| `cold` | locked at 125 degC, cooled to -40 degC: the measured drift, sign reversed |
+| `past_high`, `past_low` | the case that moves tune toward that comparator, plus one shift of every band at every tune, sized so that in the band the search picks (nearest 3.0 GHz at vset) the drift at the comparator's level is 1.25 times what takes the locked frequency there |
+
+For each case it prints `drift_CASE_locked` (lock held for the last 100 edges without cal_fail, before the
+time limit), `drift_CASE_rebands` (lock flag falls after the first lock), `drift_CASE_band`,
+`drift_CASE_tune_v` (mean of the last 20 edges), and `drift_CASE_bandwidth_mhz` and `drift_CASE_margin_deg`
+from the loop's equations at the final band, code and tune with the local gain of the drifted table there.
+`drift_failures` counts the cases that did not end in lock within 1.5 to 3.0 MHz and 55 deg, and the two
+large cases that ended in lock without a re-band, because they did not carry tune past the comparator.
 
 `python3 benches/loop.py integer` (bench `loop`) goes on after its transistor run. It measures the filter,
 vset, the window comparators, `dwin` and the pump as above, writes a parameter file whose every band holds the loop bench's own curve of the
