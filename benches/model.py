@@ -700,8 +700,9 @@ def table_tunes(vdd, window_volts, span=EDGE_SPAN, merge=EDGE_MERGE):
     """The five standard tune points and a point span either side of each comparator level, rising,
     with any point within merge of one already taken left out."""
     tunes = list(vco.standard_tunes(vdd))
+    lowest, highest = tunes[0], tunes[-1]
     for level in window_volts:
-        if not tunes[0] < level < tunes[-1]:
+        if not lowest < level < highest:
             raise ValueError(f"table_tunes: a comparator level of {level:.3f} V lies outside the tune points")
         for point in (level - span, level + span):
             if min(abs(point - tune) for tune in tunes) >= merge:

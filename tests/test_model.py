@@ -596,3 +596,34 @@ def test_dwin_deck_counts_thirty(tmp_path):
     assert sum(1 << int(bit) for bit, level in levels.items() if level == "hi") == 14
     assert re.search(r"(?m)^xdivbuf divm 0 0 vdd vdd div sky130_fd_sc_hd__buf_2$", deck)
     assert "wrdata dwin.txt v(div) v(dwin)" in deck
+
+
+def test_levels_deck_sweeps_whole_tune_range(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.include sky130_fd_sc_hd.spice\n")
+    deck = model.levels_deck(str(header), "cells.spice", 1.71)
+    sweeps = re.findall(r"(?m)^dc vtune (\S+) (\S+) (\S+)$", deck)
+    assert [(float(a), float(b)) for a, b, _ in sweeps] == [(0.0, 1.71)]
+    assert "wrdata window.txt v(low) v(high)" in deck
+
+
+def test_table_tunes_adds_points_either_side_of_each_level():
+    tunes = model.table_tunes(1.8, [0.63, 1.2])
+    assert tunes == pytest.approx([0.4, 0.594, 0.605, 0.655, 0.9, 1.175, 1.206, 1.225, 1.4])
+    # the piece that holds each level is the one either side of it
+    freqs = [3e9 + 1e8 * t * t for t in tunes]
+    assert model.local_gain(tunes, freqs, 0.63) == pytest.approx(2e8 * 0.63, rel=1e-9)
+
+
+def test_table_tunes_leaves_out_a_point_next_to_another():
+    # 0.61 - 0.025 lies 9 mV from the 0.33 vdd point
+    tunes = model.table_tunes(1.8, [0.61, 1.2])
+    assert 0.585 not in [round(t, 4) for t in tunes]
+    assert tunes == sorted(tunes) and len(tunes) == 8
+
+
+def test_table_tunes_refuses_a_level_outside_the_points():
+    with pytest.raises(ValueError):
+        model.table_tunes(1.8, [0.39, 1.2])
+    with pytest.raises(ValueError):
+        model.table_tunes(1.8, [0.63, 1.45])
