@@ -1,4 +1,4 @@
-* vco bench: divider at the top band, band ends at both ends of the control window
+* vco bench: divider at the top band, band ends at both ends of the control window, gain at the window's edges
 
 .include ../circuits/coil.spice
 
@@ -109,8 +109,9 @@ set mmd_farads = $&mmd_farads
 set mmd_siemens = $&mmd_siemens
 rusage time
 
-* band runs: every band at 0.4 V and vdd - 0.4 V, each from its own operating point. The band
-* circuit also saves every terminal of the oscillator's MOS devices for the stress figure.
+* band runs: every band at 0.4 V and vdd - 0.4 V, each from its own operating point, and 25 mV either
+* side of each window comparator's tap (0.35 and 2/3 vdd). The band circuit also saves every terminal
+* of the oscillator's MOS devices for the stress figure.
 shell sh $ROOT/benches/vco_circuit.sh $ROOT/benches/vco_bands.cir bands.cir stress
 source bands.cir
 alter cmmdp = $mmd_farads
@@ -137,6 +138,23 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtune dc = top
   tran 8p 10n 0 8p
   wrdata high_$band all
+* local gain at each window comparator's tap, from points 25 mV either side
+  let level = 0.35 * $supply - 0.025
+  alter vtune dc = level
+  tran 8p 10n 0 8p
+  wrdata window_low_minus_$band v(outp) v(outn)
+  let level = 0.35 * $supply + 0.025
+  alter vtune dc = level
+  tran 8p 10n 0 8p
+  wrdata window_low_plus_$band v(outp) v(outn)
+  let level = 2 * $supply / 3 - 0.025
+  alter vtune dc = level
+  tran 8p 10n 0 8p
+  wrdata window_high_minus_$band v(outp) v(outn)
+  let level = 2 * $supply / 3 + 0.025
+  alter vtune dc = level
+  tran 8p 10n 0 8p
+  wrdata window_high_plus_$band v(outp) v(outn)
 end
 rusage time
 .endc

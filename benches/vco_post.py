@@ -13,6 +13,8 @@ import measure  # noqa: E402
 import vco  # noqa: E402
 
 DIVIDER_SETTLE_TIME = 7e-9
+# the deck's runs either side of each window comparator's tap, 25 mV off it
+WINDOW_SPAN = 50e-3
 # the deck's divider runs hold four checked periods down to 3.0 GHz
 CHECKED_PERIODS = 4
 
@@ -26,6 +28,20 @@ PAIRS = (("gate", "drain"), ("gate", "source"), ("drain", "source"))
 def band_table(folder, band, end):
     data = measure.read_table(os.path.join(folder, f"{end}_{band}"))
     return data, vco.oscillation(data["time"], data["outp"], data["outn"])
+
+
+def window_frequency(folder, band, edge, side):
+    data = measure.read_table(os.path.join(folder, f"window_{edge}_{side}_{band}"))
+    if "v(outp)" not in data or "v(outn)" not in data:
+        raise ValueError(f"window_{edge}_{side}_{band} lacks v(outp) or v(outn)")
+    return vco.oscillation(data["time"], data["v(outp)"], data["v(outn)"])[0]
+
+
+def window_gain(below_hz, above_hz, span=WINDOW_SPAN):
+    """Local gain (Hz/V) from the frequencies span apart around a tap, which must rise with tune."""
+    if not span > 0 or not above_hz > below_hz > 0:
+        raise ValueError(f"window_gain: {below_hz:.6g} and {above_hz:.6g} Hz do not rise over the span")
+    return (above_hz - below_hz) / span
 
 
 # device stress
@@ -186,6 +202,16 @@ def main():
         curves[band] = [low, high]
         print(f"f_b{band:02d}_low_ghz = {low / 1e9:.5f}")
         print(f"f_b{band:02d}_high_ghz = {high / 1e9:.5f}")
+    # local gain at the window comparators' taps
+    gains = {"low": [], "high": []}
+    for band in vco.BANDS:
+        for edge in ("low", "high"):
+            gain = window_gain(window_frequency(folder, band, edge, "minus"), window_frequency(folder, band, edge, "plus"))
+            gains[edge].append(gain)
+            print(f"kvco_window_{edge}_mhz_v_b{band:02d} = {gain / 1e6:.2f}")
+    for edge, values in gains.items():
+        print(f"kvco_window_{edge}_min_mhz_v = {min(values) / 1e6:.2f}")
+
     low, high, overlap = vco.coverage(curves)
     print(f"f_low_ghz = {low / 1e9:.4f}")
     print(f"f_high_ghz = {high / 1e9:.4f}")

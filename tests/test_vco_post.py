@@ -195,3 +195,26 @@ def test_saves_line_from_the_command_line(monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["vco_post.py", "--saves", cells])
     with pytest.raises(ValueError):
         vco_post.main()
+
+
+def test_window_gain_known_answer():
+    # 5 MHz over 50 mV is 100 MHz/V
+    assert vco_post.window_gain(3.000e9, 3.005e9) == pytest.approx(100e6)
+    assert vco_post.window_gain(3.000e9, 3.005e9, span=0.1) == pytest.approx(50e6)
+
+
+def test_window_gain_refuses_a_falling_or_missing_pair():
+    with pytest.raises(ValueError):
+        vco_post.window_gain(3.005e9, 3.000e9)
+    with pytest.raises(ValueError):
+        vco_post.window_gain(0.0, 3.0e9)
+
+
+def test_window_frequency_reads_the_deck_table(tmp_path):
+    t = np.arange(0, 10e-9, 8e-12)
+    vd = 0.3 * np.sin(2 * np.pi * 3.0e9 * t)
+    lines = ["time v(outp) time v(outn)"] + [f"{a:.6e} {0.9 + v / 2:.6e} {a:.6e} {0.9 - v / 2:.6e}" for a, v in zip(t, vd)]
+    (tmp_path / "window_low_minus_3").write_text("\n".join(lines) + "\n")
+    assert vco_post.window_frequency(str(tmp_path), 3, "low", "minus") == pytest.approx(3.0e9, rel=1e-3)
+    with pytest.raises((ValueError, OSError)):
+        vco_post.window_frequency(str(tmp_path), 3, "high", "minus")
