@@ -15,6 +15,7 @@ from behavioural import vcodiv_model  # noqa: E402
 from behavioural_fraction import vcodiv_fraction_model  # noqa: E402
 from measure import (child_cpu_seconds, clock_misses, crossings, edge_offsets, netlist_origin, ngspice_error, read_table,  # noqa: E402
                      run_ngspice, wire_loads, write_spiceinit)
+import measure  # noqa: E402
 import model  # noqa: E402
 import vco  # noqa: E402
 
@@ -307,19 +308,10 @@ def cycle_slope(ref_times, div_times, updates, times, volts, farads, icp, cycles
 
 def capacitor_nodes(netlist_text, cell):
     """Inner nodes of a cell that touch a MIM capacitor (the filter's capacitor tops)."""
-    body = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*?)^\s*\.ends", netlist_text,
-                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise ValueError(f"capacitor_nodes: no subckt {cell}")
-    lines = body.group(0).strip().replace("\n+", " ").splitlines()
-    ports = [name.lower() for name in lines[0].split()[2:] if "=" not in name]
+    ports, body = measure.subcircuit(netlist_text, cell)
     nodes = []
-    for line in lines[1:]:
-        words = re.split(r";|\s\$", line)[0].split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        plain = [word.lower() for word in words[1:] if "=" not in word]
-        if plain and plain[-1] == "sky130_fd_pr__cap_mim_m3_1":
+    for _, plain, _ in measure.devices(body):
+        if plain[-1] == "sky130_fd_pr__cap_mim_m3_1":
             for node in plain[:-1]:
                 if node not in ports and node not in ("0", "vss") and node not in nodes:
                     nodes.append(node)
@@ -706,13 +698,6 @@ def filter_columns(bench, prefix):
 # into the operating point, so the oscillation starts at about its full amplitude.
 KICK = 0.03
 
-# Divider start state, in units of vdd. While its clock is low a TSPC flop holds its output on the
-# node's own capacitance, so at DC only leakage and gmin set it. At ff and -40 C that left ngspice
-# without an operating point, so the .ic holds these outputs. The levels put ck2 and ck3 low like
-# ck1, which leaves exactly these nodes floating.
-DIVIDER_START = {"a1": 0, "b1n": 0, "m1n": 1, "a2": 0, "b2n": 0, "m2n": 1, "a3": 0, "b3n": 0, "m3n": 1,
-                 "wd": 0, "wo": 0}
-
 # The transistor runs take the oscillator bench's step and method (trap, 8 ps), so the behavioural
 # oscillator, fitted to that bench's curves, runs where the transistor tank does.
 TRANSISTOR_STEP = vco.STEP
@@ -808,9 +793,9 @@ def transistor_deck(bench, band, code, state, delay, stop, mode, workdir, dac_on
     ic = [f"v(xpll.cp)={state['cp']:.6f}", f"v(xpll.tune)={state['tune']:.6f}",
           f"v(xpll.outp)={vdd + KICK:.4f}", f"v(xpll.outn)={vdd - KICK:.4f}"]
     ic += [f"v(xpll.xfilter.{node})={state[node]:.6f}" for node in bench["filter_nodes"]]
-    ic += [f"v(xpll.xmmd.{node})={level * vdd:.4f}" for node, level in DIVIDER_START.items()]
     ic += [f"v({node})={value:.6f}" for node, value in sorted((presets or {}).items())]
     lines.append(".ic " + " ".join(ic))
+    lines += measure.divider_start_lines("xpll.xmmd", vdd)
     lines.append(session_end() if session else tran(stop, TRANSISTOR_STEP, transistor_outputs(bench, mode), "lock.txt"))
     return "\n".join(lines)
 

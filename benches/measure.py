@@ -34,7 +34,7 @@ def cell_library_include(header):
 
 def defined_cells(netlist):
     with open(netlist) as handle:
-        return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", handle.read())}
+        return subcircuit_names(handle.read())
 
 
 def bench_netlist(folder):
@@ -47,7 +47,7 @@ def netlist_origin(netlist, cells):
     read from the comment that the sign-off writes before each cell of the netlist it hands a bench."""
     with open(netlist) as handle:
         text = handle.read()
-    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    defined = subcircuit_names(text)
     missing = [cell for cell in cells if cell.lower() not in defined]
     if missing:
         raise ValueError(f"{netlist}: no subcircuit {', '.join(missing)}")
@@ -60,6 +60,155 @@ def netlist_origin(netlist, cells):
     if others:
         parts.append(f"{', '.join(others)} from the schematic")
     return "netlists: " + "; ".join(parts)
+
+
+# netlist reading
+
+def spice_lines(text):
+    """Logical lines of a netlist in lower case: continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a netlist continues a line that is not there")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit_names(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {words[1] for words in map(str.split, spice_lines(text)) if words[0] == ".subckt" and len(words) > 1}
+
+
+def subcircuit(text, name):
+    """Ports and body lines of one .subckt, as logical lines in lower case."""
+    name = name.lower()
+    lines = spice_lines(text)
+    for start, line in enumerate(lines):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            for end in range(start + 1, len(lines)):
+                if lines[end].split()[0] == ".ends":
+                    return ports, lines[start + 1:end]
+            raise ValueError(f"subcircuit {name} has no .ends")
+    raise ValueError(f"the netlist defines no subcircuit {name}")
+
+
+def subcircuit_text(text, name):
+    """One .subckt as written, from its .subckt line to the end of its .ends line."""
+    found = re.search(rf"(?ims)^[ \t]*\.subckt[ \t]+{re.escape(name)}\s.*?^[ \t]*\.ends\b[^\n]*", text)
+    if not found:
+        raise ValueError(f"the netlist defines no subcircuit {name}")
+    return found.group(0)
+
+
+def device(line):
+    """Name, nodes and parameters of one device line. The nodes are the words ahead of the first
+    name=value, so an instance's model or cell comes last among them."""
+    line = re.sub(r"\{[^}]*\}", lambda braces: braces.group(0).replace(" ", ""), line)
+    words = re.sub(r"\s*=\s*", "=", line.strip()).split()
+    if not words or words[0].startswith((".", "+", "*")):
+        raise ValueError(f"not a device line: {line!r}")
+    nodes = [word for word in words[1:] if "=" not in word]
+    parameters = [word.split("=", 1) for word in words[1:] if "=" in word]
+    if not nodes or words[1:len(nodes) + 1] != nodes or any(not key or not value for key, value in parameters):
+        raise ValueError(f"garbled device line: {line!r}")
+    return words[0], nodes, dict(parameters)
+
+
+def devices(lines):
+    """device() of every line that is not a dot line (.param, .include, ...)."""
+    return [device(line) for line in lines if not line.startswith(".")]
+
+
+# Divider start, in units of vdd: each flop's first-stage node, second-stage node and output. The
+# dynamic nodes float at DC, and at the cold corners the operating point had no solution to find, so
+# every deck with a divider holds this state. Each level holds with its flop's clock at the DC level:
+# the second cell clocked low with a = 1, the other cells and the window flops clocked high with a = 0
+# and div high.
+DIVIDER_START = {
+    "a1_x": 0, "a1_y": 1, "a1": 1,
+    "b1_x": 0, "b1_y": 1, "b1n": 1,
+    "m1_x": 1, "m1_y": 1, "m1n": 1,
+    "a2_x": 0, "a2_y": 1, "a2": 0,
+    "b2_x": 1, "b2_y": 0, "b2n": 1,
+    "m2_x": 1, "m2_y": 0, "m2n": 1,
+    "a3_x": 0, "a3_y": 1, "a3": 0,
+    "b3_x": 1, "b3_y": 0, "b3n": 1,
+    "m3_x": 1, "m3_y": 0, "m3n": 1,
+    "wd_x": 1, "wd_y": 0, "wd": 1,
+    "wo_x": 0, "wo_y": 1, "wo": 0,
+}
+
+
+def divider_start_lines(instance, vdd="{vdd}"):
+    """.ic lines holding the divider start on one instance, a flop a line. vdd is a number or a deck
+    expression such as {vdd}."""
+    if isinstance(vdd, str):
+        high, low = vdd, "0"
+    else:
+        high, low = f"{vdd:.4f}", f"{0:.4f}"
+    nodes = list(DIVIDER_START.items())
+    return [".ic " + " ".join(f"v({instance}.{node})={high if level else low}" for node, level in nodes[first:first + 3])
+            for first in range(0, len(nodes), 3)]
+
+
+# res_high_po of the kit at its typical values: one head and the body, with the model's width and
+# length offsets
+HEAD_OHM_UM = 345.8312
+SHEET_OHM = 325.0
+
+
+def res_high_po_ohms(width, length):
+    effective = width - 0.001
+    return HEAD_OHM_UM / (effective + 0.1558) + SHEET_OHM * (length + 0.247) / effective
+
+
+def varactor_taps(netlist_text):
+    """Bias of each varactor group (vb0, vb1, ...) as a share of vdd, from the oscillator's ladder
+    xlad0, xlad1, ... between vdd and vss at the typical sheet values."""
+    _, body = subcircuit(netlist_text, "vco")
+    ladder = []
+    for name, nodes, parameters in devices(body):
+        if not name.startswith("xlad"):
+            continue
+        if len(nodes) != 4 or nodes[3] != "sky130_fd_pr__res_high_po":
+            raise ValueError(f"varactor_taps: {name} is not a kit res_high_po")
+        try:
+            ohms = res_high_po_ohms(float(parameters["w"]), float(parameters["l"]))
+        except (KeyError, ValueError):
+            raise ValueError(f"varactor_taps: {name} has no plain w and l") from None
+        ladder.append((nodes[0], nodes[1], ohms))
+    if not ladder:
+        raise ValueError("varactor_taps: the vco cell has no ladder xlad")
+
+    # walk down from vdd
+    node, drops, left = "vdd", [], list(ladder)
+    while node != "vss":
+        step = [resistor for resistor in left if node in resistor[:2]]
+        if len(step) != 1:
+            raise ValueError(f"varactor_taps: the ladder does not run from vdd to vss (at {node})")
+        left.remove(step[0])
+        top, bottom, ohms = step[0]
+        node = bottom if node == top else top
+        drops.append((node, ohms))
+    if left:
+        raise ValueError(f"varactor_taps: {len(left)} ladder resistors off the chain from vdd to vss")
+    total = sum(ohms for _, ohms in drops)
+    shares, below = {}, total
+    for tap, ohms in drops[:-1]:
+        below -= ohms
+        shares[tap] = below / total
+    names = [f"vb{group}" for group in range(len(shares))]
+    if sorted(shares) != sorted(names):
+        raise ValueError(f"varactor_taps: the ladder's taps are {', '.join(shares)}, not vb0 to vb{len(shares) - 1}")
+    return tuple(shares[name] for name in names)
 
 
 def wire_loads(nets):

@@ -72,11 +72,30 @@ cw_p1_b p1_b 0 5f
 cw_p2_b p2_b 0 5f
 cw_p3_b p3_b 0 5f
 
-* each divider's state nodes start held, as in the loop's transistor decks
-.ic v(xdut_a.a1)=0 v(xdut_a.b1n)=0 v(xdut_a.m1n)={vdd} v(xdut_a.a2)=0 v(xdut_a.b2n)=0 v(xdut_a.m2n)={vdd}
-+ v(xdut_a.a3)=0 v(xdut_a.b3n)=0 v(xdut_a.m3n)={vdd} v(xdut_a.wd)=0 v(xdut_a.wo)=0
-.ic v(xdut_b.a1)=0 v(xdut_b.b1n)=0 v(xdut_b.m1n)={vdd} v(xdut_b.a2)=0 v(xdut_b.b2n)=0 v(xdut_b.m2n)={vdd}
-+ v(xdut_b.a3)=0 v(xdut_b.b3n)=0 v(xdut_b.m3n)={vdd} v(xdut_b.wd)=0 v(xdut_b.wo)=0
+* each divider starts in the held state of every deck with a divider (DIVIDER_START of
+* benches/measure.py, which a unit test holds this copy to)
+.ic v(xdut_a.a1_x)=0 v(xdut_a.a1_y)={vdd} v(xdut_a.a1)={vdd}
+.ic v(xdut_a.b1_x)=0 v(xdut_a.b1_y)={vdd} v(xdut_a.b1n)={vdd}
+.ic v(xdut_a.m1_x)={vdd} v(xdut_a.m1_y)={vdd} v(xdut_a.m1n)={vdd}
+.ic v(xdut_a.a2_x)=0 v(xdut_a.a2_y)={vdd} v(xdut_a.a2)=0
+.ic v(xdut_a.b2_x)={vdd} v(xdut_a.b2_y)=0 v(xdut_a.b2n)={vdd}
+.ic v(xdut_a.m2_x)={vdd} v(xdut_a.m2_y)=0 v(xdut_a.m2n)={vdd}
+.ic v(xdut_a.a3_x)=0 v(xdut_a.a3_y)={vdd} v(xdut_a.a3)=0
+.ic v(xdut_a.b3_x)={vdd} v(xdut_a.b3_y)=0 v(xdut_a.b3n)={vdd}
+.ic v(xdut_a.m3_x)={vdd} v(xdut_a.m3_y)=0 v(xdut_a.m3n)={vdd}
+.ic v(xdut_a.wd_x)={vdd} v(xdut_a.wd_y)=0 v(xdut_a.wd)={vdd}
+.ic v(xdut_a.wo_x)=0 v(xdut_a.wo_y)={vdd} v(xdut_a.wo)=0
+.ic v(xdut_b.a1_x)=0 v(xdut_b.a1_y)={vdd} v(xdut_b.a1)={vdd}
+.ic v(xdut_b.b1_x)=0 v(xdut_b.b1_y)={vdd} v(xdut_b.b1n)={vdd}
+.ic v(xdut_b.m1_x)={vdd} v(xdut_b.m1_y)={vdd} v(xdut_b.m1n)={vdd}
+.ic v(xdut_b.a2_x)=0 v(xdut_b.a2_y)={vdd} v(xdut_b.a2)=0
+.ic v(xdut_b.b2_x)={vdd} v(xdut_b.b2_y)=0 v(xdut_b.b2n)={vdd}
+.ic v(xdut_b.m2_x)={vdd} v(xdut_b.m2_y)=0 v(xdut_b.m2n)={vdd}
+.ic v(xdut_b.a3_x)=0 v(xdut_b.a3_y)={vdd} v(xdut_b.a3)=0
+.ic v(xdut_b.b3_x)={vdd} v(xdut_b.b3_y)=0 v(xdut_b.b3n)={vdd}
+.ic v(xdut_b.m3_x)={vdd} v(xdut_b.m3_y)=0 v(xdut_b.m3n)={vdd}
+.ic v(xdut_b.wd_x)={vdd} v(xdut_b.wd_y)=0 v(xdut_b.wd)={vdd}
+.ic v(xdut_b.wo_x)=0 v(xdut_b.wo_y)={vdd} v(xdut_b.wo)=0
 
 .control
 set num_threads=1

@@ -120,22 +120,14 @@ class ModelError(RuntimeError):
 
 def filter_devices(netlist_text):
     """{name: (model, parameter text)} of the filter's R1, C1, C2 and R3, by instance name."""
-    body = re.search(r"^\s*\.subckt\s+filter\s+(.*?)^\s*\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not body:
-        raise ValueError("filter_devices: no subckt filter")
+    _, body = measure.subcircuit(netlist_text, "filter")
     found = {}
-    for line in body.group(0).replace("\n+", " ").splitlines():
-        words = re.split(r";|\s\$", line)[0].split()
-        if not words:
-            continue
-        name = words[0].lower()
+    for name, nodes, parameters in measure.devices(body):
         for part, instance in (("r1", "xr1"), ("c1", "xc1"), ("c2", "xc2"), ("r3", "xr3")):
             if name == instance:
-                models = [word for word in words[1:] if "=" not in word]
-                parameters = " ".join(word for word in words[1:] if "=" in word)
-                if not models or not re.fullmatch(r"sky130_fd_pr__(res_high_po|cap_mim_m3_1)", models[-1]):
+                if not re.fullmatch(r"sky130_fd_pr__(res_high_po|cap_mim_m3_1)", nodes[-1]):
                     raise ValueError(f"filter_devices: {instance} is not a kit resistor or MIM capacitor")
-                found[part] = (models[-1], parameters)
+                found[part] = (nodes[-1], " ".join(f"{key}={value}" for key, value in parameters.items()))
     missing = {"r1", "c1", "c2", "r3"} - set(found)
     if missing:
         raise ValueError(f"filter_devices: the filter has no {', '.join(sorted(missing))}")
@@ -579,8 +571,7 @@ def dwin_deck(header, netlist, stop):
               "cw_divm divm 0 2f", "cw_div div 0 15f", "cw_dwin dwin 0 15f", "cw_idiv idiv 0 20f",
               "cw_ivco ivco 0 20f", "cw_ibuf ibuf 0 20f", "cw_icp icp 0 20f",
               "* the divider's state nodes start held, as in the loop's transistor decks",
-              ".ic v(xmmd.a1)=0 v(xmmd.b1n)=0 v(xmmd.m1n)={vdd} v(xmmd.a2)=0 v(xmmd.b2n)=0 v(xmmd.m2n)={vdd}",
-              "+ v(xmmd.a3)=0 v(xmmd.b3n)=0 v(xmmd.m3n)={vdd} v(xmmd.wd)=0 v(xmmd.wo)=0",
+              *measure.divider_start_lines("xmmd"),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save v(div) v(dwin)", f"tran {DWIN_STEP:.4e} {stop:.6e} 0 {DWIN_STEP:.4e}",
               "wrdata dwin.txt v(div) v(dwin)", "rusage time", ".endc", ".end", ""]

@@ -35,9 +35,6 @@ OVERLAP_S = 460e-12
 PUMP_UNIT_A = 33e-6
 ALIAS_HARMONICS = 100
 
-# the varactor groups' bias taps on the oscillator's ladder, as shares of vdd
-VARACTOR_TAPS = (0.45, 0.6, 0.75, 0.9)
-
 # impulse sensitivity: charge kicks into one copy of the oscillator, a kick-free copy beside it
 KICK_NODES = ("outp", "outn", "tail")
 KICKS_PER_NODE = 10
@@ -63,7 +60,6 @@ HARMONICS = 3
 
 # Accumulation varactors swing their capacitance over about 0.3 V either side of zero bias, so the
 # groups whose ladder tap lies within that of the tune voltage carry the gain, in equal shares.
-LADDER_TAPS = (0.45, 0.6, 0.75, 0.9)
 VARACTOR_REACH_V = 0.3
 
 # The noise decks keep the sparse solver, because ngspice 45 refuses a noise analysis under KLU.
@@ -259,16 +255,9 @@ def gated_psd(on_psd, frequencies, duty, fref, offsets, harmonics=ALIAS_HARMONIC
 
 # deck pieces
 
-def subckt_ports(netlist_text, cell):
-    found = re.search(rf"(?im)^\s*\.subckt\s+{cell}\s+(.*)$", netlist_text)
-    if not found:
-        raise ValueError(f"the netlist holds no {cell} cell")
-    return found.group(1).split()
-
-
 def instance(netlist_text, cell, name, nets):
     """An instance of cell with its ports connected by name; every port must be given."""
-    ports = subckt_ports(netlist_text, cell)
+    ports, _ = measure.subcircuit(netlist_text, cell)
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ValueError(f"{cell}: no net given for port {', '.join(missing)}")
@@ -277,22 +266,16 @@ def instance(netlist_text, cell, name, nets):
 
 def device_line(netlist_text, cell, device):
     """Model and parameters of one device of a cell, as the netlist gives them."""
-    body = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\s.*?^\s*\.ends", netlist_text)
-    if not body:
-        raise ValueError(f"the netlist holds no {cell} cell")
-    found = re.search(rf"(?im)^\s*{device}\s+(.*)$", body.group(0))
-    if not found:
-        raise ValueError(f"{cell} holds no device {device}")
-    words = found.group(1).split("$")[0].split(";")[0].split()
-    return words[4:]
+    _, body = measure.subcircuit(netlist_text, cell)
+    for line in body:
+        if line.split()[0] == device:
+            return line.split()[5:]
+    raise ValueError(f"{cell} holds no device {device}")
 
 
 def with_tail_port(netlist_text):
     """The vco cell again as vco_tail, with its tail node brought out as a last port for the kicks."""
-    body = re.search(rf"(?ims)^\s*\.subckt\s+vco\s.*?^\s*\.ends[^\n]*", netlist_text)
-    if not body:
-        raise ValueError("the netlist holds no vco cell")
-    text = body.group(0)
+    text = measure.subcircuit_text(netlist_text, "vco")
     lines = text.split("\n")
     lines[0] = re.sub(r"(?i)^\s*\.subckt\s+vco\s", ".subckt vco_tail ", lines[0]) + " tail"
     if not re.search(r"(?im)^\s*xtail\s+tail\s", text):
@@ -320,7 +303,7 @@ def static_levels(levels, suffix=""):
 
 def bias_block(netlist_text, suffix="", keep=()):
     """The bias cell with diode loads on the currents that no block of the deck takes."""
-    nets = {port: f"{port}{suffix}" for port in subckt_ports(netlist_text, "bias")}
+    nets = {port: f"{port}{suffix}" for port in measure.subcircuit(netlist_text, "bias")[0]}
     nets.update(vdd="vdd", vss="0")
     lines = ties(suffix) + static_levels({"en": True, "vsel0": False, "vsel1": False}, suffix)
     lines.append(instance(netlist_text, "bias", f"bias{suffix}", nets))
@@ -364,7 +347,7 @@ def filter_block(netlist_text, suffix, tune_volts, loads=True, cell="filter"):
     """The filter with hold low and cp held at the locked voltage through a noiseless 10 Mohm, so it
     starts settled and the loop's pump, an open current source, is not replaced by a low impedance.
     Not higher, because the operating-point help's gmin of 1e-10 would then pull cp down."""
-    nets = {port: f"{port}{suffix}" for port in subckt_ports(netlist_text, cell)}
+    nets = {port: f"{port}{suffix}" for port in measure.subcircuit(netlist_text, cell)[0]}
     nets.update(vdd="vdd", vss="0")
     lines = static_levels({"hold": False}, suffix)
     lines += [f"vcp{suffix} cpsrc{suffix} 0 {tune_volts:.6g}",
@@ -386,7 +369,7 @@ def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, filter_cell="fi
     lines += static_levels({f"b{bit}": level for bit, level in enumerate(band_levels(loop["band"]).values())},
                            suffix)
     lines += filter_block(netlist_text, suffix, loop["tune"], cell=filter_cell)
-    nets = {port: f"{port}{suffix}" for port in subckt_ports(netlist_text, "vco") + ["tail"]}
+    nets = {port: f"{port}{suffix}" for port in measure.subcircuit(netlist_text, "vco")[0] + ["tail"]}
     nets.update(vdd="vdd", vss="0", ibias=f"ivco{suffix}")
     lines.append(instance(netlist_text + "\n" + with_tail_port(netlist_text), "vco_tail", f"osc{suffix}", nets))
     lines.append(f"xcoil{suffix} outp{suffix} outn{suffix} {tap} coil")
@@ -412,7 +395,7 @@ def oscillator_copy(netlist_text, suffix, loop, mmd_load, cells, filter_cell="fi
     # levels they settle to anyway, so the transient starts where it would have.
     if hold_start:
         gates = " ".join(f"v(xosc{suffix}.g{side}{group})={{{share}*vdd}}"
-                         for group, share in enumerate(VARACTOR_TAPS) for side in "pn")
+                         for group, share in enumerate(measure.varactor_taps(netlist_text)) for side in "pn")
         lines += [f".ic v(cp{suffix})={loop['tune']:.6g} v(tune{suffix})={loop['tune']:.6g}", f".ic {gates}"]
     return lines
 
@@ -525,11 +508,11 @@ def device_deck(header, netlist, netlist_text, loop, vdd):
     lines.append("* oscillator with its tank held")
     lines += bias_block(netlist_text, "t", keep=("ivco",))
     lines += static_levels({f"b{bit}": level for bit, level in enumerate(band_levels(loop["band"]).values())}, "t")
-    nets = {port: f"{port}t" for port in subckt_ports(netlist_text, "vco")}
+    nets = {port: f"{port}t" for port in measure.subcircuit(netlist_text, "vco")[0]}
     nets.update(vdd="vdd", vss="0", ibias="ivcot", outp="tank", outn="tank", tune="tunet")
     lines += [f"vtunet tunet 0 dc {loop['tune']:.6g}", "vtank tank 0 dc {vdd}",
               instance(netlist_text, "vco", "osct", nets), "htail tailout 0 vtank 1"]
-    taps = [index for index, share in enumerate(LADDER_TAPS) if abs(share * vdd - loop["tune"]) <= VARACTOR_REACH_V]
+    taps = [index for index, share in enumerate(measure.varactor_taps(netlist_text)) if abs(share * vdd - loop["tune"]) <= VARACTOR_REACH_V]
     if not taps:
         raise ValueError(f"no varactor group is biased within {VARACTOR_REACH_V} V of tune {loop['tune']:.3f} V")
     gates = " + ".join(f"v(xosct.g{side}{index})" for index in taps for side in "pn")
@@ -541,7 +524,7 @@ def device_deck(header, netlist, netlist_text, loop, vdd):
     code = int(loop.get("trim_code", round(loop["icp"] / PUMP_UNIT_A)))
     if not 8 <= code <= 31:
         raise ValueError(f"pump code {code} for {loop['icp'] * 1e6:.0f} uA is outside 8 to 31")
-    ports = subckt_ports(netlist_text, "pump")
+    ports, _ = measure.subcircuit(netlist_text, "pump")
     levels = {"up": True, "upb": False, "dn": True, "dnb": False}
     levels.update({f"t{bit}": bool((code >> bit) & 1) for bit in range(5)})
     levels.update({port: False for port in ports if re.fullmatch(r"r\d|dwin", port)})

@@ -369,7 +369,22 @@ def run_seconds(log):
     return float(found[-1])
 
 
+def tail_diode(netlist_text):
+    """The oscillator's tail diode (xdiode of the vco cell) as a device of the charge run, on ivco."""
+    _, body = measure.subcircuit(netlist_text, "vco")
+    for name, nodes, parameters in measure.devices(body):
+        if name == "xdiode":
+            return " ".join(["xivco", "ivco", "ivco", "vss", "vss", *nodes[4:], *(f"{key}={value}" for key, value in parameters.items())])
+    raise ValueError("no xdiode in the vco cell")
+
+
 def main():
+    if sys.argv[1:2] == ["--tail-diode"]:
+        # the charge run's diode line, for pump_charge.sh in the run folder
+        with open(sys.argv[2]) as handle:
+            print(tail_diode(handle.read()))
+        return
+
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     kind = run_kind(os.environ.get("SIGNOFF_SEED"))

@@ -5,21 +5,11 @@
 # last, so every other device keeps its mismatch draw. OUT is only written whole.
 set -e
 rm -f "$1"
-awk '
+diode=$(python3 "$(dirname "$0")/pump.py" --tail-diode cells.spice)
+awk -v diode="$diode" '
 function oscillator_net(name) {
     name = tolower(name)
     return name == "outp" || name == "outn" || name == "tunevco" || name == "tunevco_src"
-}
-
-# the tail diode of the vco cell
-FILENAME == ARGV[1] {
-    if (tolower($1) == ".subckt") cell = tolower($2)
-    else if (tolower($1) == ".ends") cell = ""
-    else if (cell == "vco" && tolower($1) == "xdiode") {
-        $1 = "xivco"; $2 = "ivco"; $3 = "ivco"; $4 = "vss"; $5 = "vss"
-        diode = $0
-    }
-    next
 }
 
 tolower($1) == ".control" { print diode; placed = 1; control = 1; next }
@@ -43,9 +33,8 @@ $1 ~ /^[A-Za-z]/ {
 { dropped = 0; print }
 
 END {
-    if (diode == "") { print "pump_charge.sh: no xdiode in the vco cell" > "/dev/stderr"; exit 1 }
     if (!placed) { print "pump_charge.sh: run.sp has no control section" > "/dev/stderr"; exit 1 }
     if (left_out == 0) { print "pump_charge.sh: no oscillator in run.sp" > "/dev/stderr"; exit 1 }
 }
-' cells.spice run.sp > "$1.part"
+' run.sp > "$1.part"
 mv "$1.part" "$1"

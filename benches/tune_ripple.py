@@ -32,10 +32,7 @@ BEAT_HZ = 250e6
 
 def filter_variant(netlist_text, side_um, r3_ohm):
     """The filter cell as filter_variant, with a decoupling MIM at tune and R3 at r3_ohm."""
-    body = re.search(r"(?ims)^\s*\.subckt\s+filter\s.*?^\s*\.ends[^\n]*", netlist_text)
-    if not body:
-        raise ValueError("the netlist holds no filter cell")
-    body = body.group(0)
+    body = measure.subcircuit_text(netlist_text, "filter")
     found = re.search(r"(?im)^(\s*xr3\s+cp\s+tune\s+\S+\s+sky130_fd_pr__res_high_po\s+w=)([0-9.]+)(\s+l=)([0-9.]+)",
                       body)
     if not found:

@@ -30,45 +30,12 @@ def band_table(folder, band, end):
 
 # device stress
 
-def spice_lines(text):
-    """Logical lines of a netlist in lower case: continuations joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("a netlist continues a line that is not there")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuit(text, name):
-    """Ports and body lines of one .subckt."""
-    lines = spice_lines(text)
-    for start, line in enumerate(lines):
-        words = line.split()
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            for end in range(start + 1, len(lines)):
-                if lines[end].split()[0] == ".ends":
-                    return ports, lines[start + 1:end]
-            raise ValueError(f"subcircuit {name} has no .ends")
-    raise ValueError(f"the netlist defines no subcircuit {name}")
-
-
 def mos_devices(body):
     """Drain, gate and source of every MOS device in a subcircuit body, by device name."""
     devices = {}
-    for line in body:
-        words = line.split()
-        if words[0][0] == "x" and len(words) > 5 and re.search(r"__[np]fet", words[5]):
-            devices[words[0]] = dict(zip(("drain", "gate", "source"), words[1:4]))
-        elif words[0][0] == "m" and len(words) > 5:
-            devices[words[0]] = dict(zip(("drain", "gate", "source"), words[1:4]))
+    for name, nodes, _ in measure.devices(body):
+        if len(nodes) >= 5 and (name[0] == "m" or name[0] == "x" and re.search(r"__[np]fet", nodes[4])):
+            devices[name] = dict(zip(("drain", "gate", "source"), nodes[:3]))
     if not devices:
         raise ValueError("the oscillator subcircuit holds no MOS device")
     return devices
@@ -76,10 +43,9 @@ def mos_devices(body):
 
 def instance_nets(text, instance, cell, ports):
     """Vector name in the band runs of every port of one instance, and the prefix of its inner nodes."""
-    for line in spice_lines(text):
-        words = line.split()
-        if words[0] == instance:
-            nets = [word for word in words[1:] if "=" not in word]
+    for line in measure.spice_lines(text):
+        if line.split()[0] == instance:
+            _, nets, _ = measure.device(line)
             if nets[-1] != cell or len(nets) - 1 != len(ports):
                 raise ValueError(f"{instance} is not a {cell} with {len(ports)} ports")
             return dict(zip(ports, nets[:-1]))
@@ -94,7 +60,7 @@ def node_vector(node, ports):
 
 def stress_nodes(netlist_text, circuit_text):
     """Every device of the oscillator cell with the vector names of its drain, gate and source."""
-    ports, body = subcircuit(netlist_text, "vco")
+    ports, body = measure.subcircuit(netlist_text, "vco")
     nets = instance_nets(circuit_text, INSTANCE, "vco", ports)
     return {name: {terminal: node_vector(node, nets) for terminal, node in terminals.items()}
             for name, terminals in mos_devices(body).items()}

@@ -218,7 +218,7 @@ def test_capacitor_nodes_finds_the_filter_inner_nodes():
 
 
 def test_capacitor_nodes_of_a_missing_cell():
-    with pytest.raises(ValueError, match="no subckt pump"):
+    with pytest.raises(ValueError, match="no subcircuit pump"):
         loop.capacitor_nodes("* nothing\n", "pump")
 
 
@@ -292,7 +292,7 @@ xc inp ga sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 .ends outbuf
 """
     assert loop.preset_nodes(text, ("vco", "outbuf")) == ["xpll.xvco.gp", "xpll.xoutbuf.ga"]
-    with pytest.raises(ValueError, match="no subckt mmd"):
+    with pytest.raises(ValueError, match="no subcircuit mmd"):
         loop.preset_nodes(text, ("vco", "mmd"))
 
 

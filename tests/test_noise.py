@@ -245,8 +245,8 @@ def test_noise_sweep_files_must_be_whole(tmp_path):
 
 
 def test_netlist_pieces_fail_on_a_missing_cell():
-    with pytest.raises(ValueError):
-        noise.subckt_ports(".subckt pump a b\n.ends\n", "nokit_vco")
+    with pytest.raises(ValueError, match="no subcircuit nokit_vco"):
+        noise.instance(".subckt pump a b\n.ends\n", "nokit_vco", "osc", {"a": "a", "b": "b"})
     with pytest.raises(ValueError, match="port"):
         noise.instance(".subckt vco tune outp outn\n.ends\n", "vco", "osc", {"tune": "t", "outp": "p"})
     with pytest.raises(ValueError):

@@ -1,7 +1,13 @@
 import os
 import subprocess
+import sys
+
+import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import pump  # noqa: E402
+
 SCRIPT = os.path.join(ROOT, "benches", "pump_charge.sh")
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -78,3 +84,14 @@ def test_missing_run_deck_fails(tmp_path):
     result = subprocess.run(["sh", SCRIPT, "charge.cir"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode != 0
     assert not os.path.exists(tmp_path / "charge.cir")
+
+
+def test_tail_diode_line_known_answer():
+    with open(os.path.join(CASES, "pump_charge_cells.spice")) as handle:
+        assert pump.tail_diode(handle.read()) == "xivco ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 m=2"
+    continued = ".subckt vco ibias vss\nxdiode ibias ibias vss vss nfet w=2\n+ l=1\n.ends\n"
+    assert pump.tail_diode(continued) == "xivco ivco ivco vss vss nfet w=2 l=1"
+    with pytest.raises(ValueError, match="xdiode"):
+        pump.tail_diode(".subckt vco ibias vss\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit vco"):
+        pump.tail_diode(".subckt bias ibias vss\nxdiode ibias ibias vss vss nfet\n.ends\n")
