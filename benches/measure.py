@@ -215,10 +215,10 @@ def wire_loads(nets):
     """The top level's estimated wire loads on the given nets, to ground."""
     lines = []
     with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "circuits", "pll.spice")) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 4 and words[0].lower().startswith("cw_") and words[1] in nets:
-                lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+        _, body = subcircuit(handle.read(), "pll")
+    for name, nodes, _ in devices(body):
+        if len(nodes) == 3 and name.startswith("cw_") and nodes[0] in nets:
+            lines.append(f"{name} {nodes[0]} 0 {nodes[2]}")
     missing = set(nets) - {line.split()[1] for line in lines}
     if missing:
         raise ValueError(f"pll.spice gives no wire load for {', '.join(sorted(missing))}")

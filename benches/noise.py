@@ -560,9 +560,10 @@ def header_temperature(header):
 def coil_series(path=COIL):
     """Series resistance and inductance of one half of the coil."""
     with open(path) as handle:
-        text = handle.read()
-    inductance = re.search(r"(?im)^\s*lp\s+\S+\s+\S+\s+([0-9.]+)n\b", text)
-    resistance = re.search(r"(?im)^\s*rp\s+\S+\s+\S+\s+([0-9.]+)\s*$", text)
+        _, body = measure.subcircuit(handle.read(), "coil")
+    values = {name: nodes[2] for name, nodes, _ in measure.devices(body) if len(nodes) == 3}
+    inductance = re.fullmatch(r"([0-9.]+)n", values.get("lp", ""))
+    resistance = re.fullmatch(r"([0-9.]+)", values.get("rp", ""))
     if not inductance or not resistance:
         raise ValueError(f"{path}: no lp and rp halves found")
     return float(resistance.group(1)), float(inductance.group(1)) * 1e-9

@@ -259,6 +259,16 @@ def test_coil_halves_are_read():
     assert inductance == pytest.approx(1e-9)
 
 
+def test_coil_without_its_halves_fails(tmp_path):
+    coil = tmp_path / "coil.spice"
+    coil.write_text(".subckt coil outp outn ct\nlp outp xp 1u\nrp xp ct 1.885\n.ends\n")
+    with pytest.raises(ValueError, match="no lp and rp"):
+        noise.coil_series(str(coil))
+    coil.write_text(".subckt tank outp outn ct\nlp outp xp 1n\nrp xp ct 1.885\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit coil"):
+        noise.coil_series(str(coil))
+
+
 def test_pushing_takes_frequency_over_current_with_its_sign():
     t = np.arange(0, 20e-9, 1e-12)
     fast = np.sin(2 * np.pi * 3.0003e9 * t)
