@@ -512,7 +512,8 @@ def device_deck(header, netlist, netlist_text, loop, vdd):
     nets.update(vdd="vdd", vss="0", ibias="ivcot", outp="tank", outn="tank", tune="tunet")
     lines += [f"vtunet tunet 0 dc {loop['tune']:.6g}", "vtank tank 0 dc {vdd}",
               instance(netlist_text, "vco", "osct", nets), "htail tailout 0 vtank 1"]
-    taps = [index for index, share in enumerate(measure.varactor_taps(netlist_text)) if abs(share * vdd - loop["tune"]) <= VARACTOR_REACH_V]
+    taps = [index for index, share in enumerate(measure.varactor_taps(netlist_text))
+            if abs(share * vdd - loop["tune"]) <= VARACTOR_REACH_V]
     if not taps:
         raise ValueError(f"no varactor group is biased within {VARACTOR_REACH_V} V of tune {loop['tune']:.3f} V")
     gates = " + ".join(f"v(xosct.g{side}{index})" for index in taps for side in "pn")

@@ -374,7 +374,8 @@ def tail_diode(netlist_text):
     _, body = measure.subcircuit(netlist_text, "vco")
     for name, nodes, parameters in measure.devices(body):
         if name == "xdiode":
-            return " ".join(["xivco", "ivco", "ivco", "vss", "vss", *nodes[4:], *(f"{key}={value}" for key, value in parameters.items())])
+            values = [f"{key}={value}" for key, value in parameters.items()]
+            return " ".join(["xivco", "ivco", "ivco", "vss", "vss", *nodes[4:], *values])
     raise ValueError("no xdiode in the vco cell")
 
 
