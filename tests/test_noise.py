@@ -245,8 +245,8 @@ def test_noise_sweep_files_must_be_whole(tmp_path):
 
 
 def test_netlist_pieces_fail_on_a_missing_cell():
-    with pytest.raises(ValueError):
-        noise.subckt_ports(".subckt pump a b\n.ends\n", "nokit_vco")
+    with pytest.raises(ValueError, match="no subcircuit nokit_vco"):
+        noise.instance(".subckt pump a b\n.ends\n", "nokit_vco", "osc", {"a": "a", "b": "b"})
     with pytest.raises(ValueError, match="port"):
         noise.instance(".subckt vco tune outp outn\n.ends\n", "vco", "osc", {"tune": "t", "outp": "p"})
     with pytest.raises(ValueError):
@@ -257,6 +257,16 @@ def test_coil_halves_are_read():
     series, inductance = noise.coil_series()
     assert series == pytest.approx(1.885)
     assert inductance == pytest.approx(1e-9)
+
+
+def test_coil_without_its_halves_fails(tmp_path):
+    coil = tmp_path / "coil.spice"
+    coil.write_text(".subckt coil outp outn ct\nlp outp xp 1u\nrp xp ct 1.885\n.ends\n")
+    with pytest.raises(ValueError, match="no lp and rp"):
+        noise.coil_series(str(coil))
+    coil.write_text(".subckt tank outp outn ct\nlp outp xp 1n\nrp xp ct 1.885\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit coil"):
+        noise.coil_series(str(coil))
 
 
 def test_pushing_takes_frequency_over_current_with_its_sign():
