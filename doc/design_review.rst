@@ -360,6 +360,45 @@ calibration and lock rules and the model against the blocks it stands for (findi
        configuration and the mended blocks: 41.3 minutes and 222.0 CPU-minutes; of c9390ca, with the logic and
        model repairs: 30.7 minutes and 162.9 CPU-minutes (README, Results).
 
+Review of the closed corners
+----------------------------
+
+With the corners closed, the loop's rows were read again where the logic holds lock rather than only where
+calibration puts tune, the pump's mismatch margin was read from its 30 samples, and the loop bench was run at
+the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The oscillator's gain falls to about half its 1/3 to 2/3 vdd secant between those points and the window
+       comparators at 0.25 and 0.75 vdd, where lock is still held: 1.09 MHz at ss's high comparator and 0.92 MHz
+       with 49 deg at ff's low one. The bandwidth and margin rows were taken only at the locked tune.
+     - degrades margin
+     - Window comparators moved in to 0.35 and 2/3 vdd. With re-band on (CTRL bit 6) a window exit in lock
+       parks the loop and calibrates again; with it off lock is kept and STATUS bits 5 and 6 show the exit,
+       as finding 25 left it. The model's band table holds points 25 mV either side of each comparator's
+       measured level, so the model sees the gain there (doc/notes/loop-gain-window.md).
+     - project rows ``loop_bandwidth_window_low`` and ``_high``, ``phase_margin_window_low`` and ``_high``
+       (model bench, tt, ss and ff) and their crossing rows; ``vco.kvco_window_*`` (vco bench, every band)
+   * - 32
+     - At ss_cold the loop bench stopped after its transistor runs: the model's level deck swept tune only
+       60 mV either side of each ladder tap, and the high comparator switched 69 mV under its tap. The
+       crossings configuration held no model bench, so nothing in CI showed it.
+     - blocks a bench at a crossing
+     - The level deck sweeps tune from ground to vdd in 10 mV steps and finds each comparator wherever it
+       switches. The model bench runs in ``signoff/crossings.toml`` at ss_cold and ff_hot (about 4 to 9 CPU
+       minutes a crossing) with rows of the project's own on its bandwidth, margin, lock time, spectral
+       reduction and the four window figures.
+     - ``signoff run signoff/crossings.toml`` in every ``.ci/run``; ``make crossings`` for the loop bench
+       (doc/crossings.rst)
+
 Repairs that came with the revision
 -----------------------------------
 
