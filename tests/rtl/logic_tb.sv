@@ -305,7 +305,7 @@ module logic_tb;
                            output real lock_us);
     bit came, fractional_mode, spread_mode;
     real target_hz, best_hz, chosen_hz, ideal_difference, ratio, low_ratio, high_ratio, bandwidth;
-    real difference, low_bandwidth, high_bandwidth, low_margin, high_margin, margin;
+    real difference, margin;
     int expected_code;
     time started;
     logic [15:0] value;
@@ -357,29 +357,35 @@ module logic_tb;
     check(lock === 1'b1 && window_touches == 0,
           $sformatf("%s: locked (%b) with tune inside the window, %0d cycles with a flag up, tune %.3f to %.3f V", what,
                     lock, window_touches, locked_tune_low, locked_tune_high));
-
-    // Bandwidth and margin at both ends of the tune seen in lock, each on the local gain there
-    low_bandwidth = model_bandwidth(trim, band, locked_tune_low, target_hz / 100e6);
-    high_bandwidth = model_bandwidth(trim, band, locked_tune_high, target_hz / 100e6);
-    low_margin = model_margin(trim, band, locked_tune_low, target_hz / 100e6);
-    high_margin = model_margin(trim, band, locked_tune_high, target_hz / 100e6);
-    bandwidth = worse_bandwidth(low_bandwidth, high_bandwidth);
-    margin = low_margin < high_margin ? low_margin : high_margin;
-    if (control[5])
-      $display("%s: bandwidth %.2f MHz, margin %.1f deg not checked, the trim is overridden", what, bandwidth / 1e6,
-               margin);
-    else begin
-      check(bandwidth >= LOWEST_BANDWIDTH && bandwidth <= HIGHEST_BANDWIDTH,
-            $sformatf("%s: bandwidth %.2f and %.2f MHz at tune %.3f and %.3f V, trim %0d in band %0d, 1.5 to 3.0 MHz",
-                      what, low_bandwidth / 1e6, high_bandwidth / 1e6, locked_tune_low, locked_tune_high, trim, band));
-      check(margin >= LEAST_MARGIN,
-            $sformatf("%s: margin %.1f and %.1f deg at tune %.3f and %.3f V, trim %0d in band %0d, at least 55 deg",
-                      what, low_margin, high_margin, locked_tune_low, locked_tune_high, trim, band));
-    end
+    check_loop(what, target_hz / 100e6, control[5], bandwidth, margin);
     $display("%s: lock %.2f us, band %0d (%.1f MHz off), gain count %.3f (%.3f), trim %0d, bandwidth %.2f MHz, margin %.1f deg, Kvco %.1f to %.1f MHz/V, ratio %.5f, locked tune %.3f to %.3f V",
              what, lock_us, band, (chosen_hz - target_hz) / 1e6, difference, ideal_difference, trim,
              bandwidth / 1e6, margin, local_gain(band, locked_tune_low) / 1e6, local_gain(band, locked_tune_high) / 1e6,
              ratio, locked_tune_low, locked_tune_high);
+  endtask
+
+  // Bandwidth and margin at both ends of the tune seen in lock since the watch was cleared, each on
+  // the local gain there; the worse of each
+  task automatic check_loop(input string what, input real modulus, input bit overridden, output real bandwidth,
+                            output real margin);
+    real low_bandwidth, high_bandwidth, low_margin, high_margin;
+    low_bandwidth = model_bandwidth(trim, band, locked_tune_low, modulus);
+    high_bandwidth = model_bandwidth(trim, band, locked_tune_high, modulus);
+    low_margin = model_margin(trim, band, locked_tune_low, modulus);
+    high_margin = model_margin(trim, band, locked_tune_high, modulus);
+    bandwidth = worse_bandwidth(low_bandwidth, high_bandwidth);
+    margin = low_margin < high_margin ? low_margin : high_margin;
+    if (overridden) begin
+      $display("%s: bandwidth %.2f MHz, margin %.1f deg not checked, the trim is overridden", what, bandwidth / 1e6,
+               margin);
+      return;
+    end
+    check(bandwidth >= LOWEST_BANDWIDTH && bandwidth <= HIGHEST_BANDWIDTH,
+          $sformatf("%s: bandwidth %.2f and %.2f MHz at tune %.3f and %.3f V, trim %0d in band %0d, 1.5 to 3.0 MHz",
+                    what, low_bandwidth / 1e6, high_bandwidth / 1e6, locked_tune_low, locked_tune_high, trim, band));
+    check(margin >= LEAST_MARGIN,
+          $sformatf("%s: margin %.1f and %.1f deg at tune %.3f and %.3f V, trim %0d in band %0d, at least 55 deg",
+                    what, low_margin, high_margin, locked_tune_low, locked_tune_high, trim, band));
   endtask
 
   task automatic release_reset();
@@ -391,13 +397,17 @@ module logic_tb;
 
   // Cases
 
-  // Lock held with tune inside the window over the rest of a triangle period after calibrate
-  task automatic hold_triangle(input string what);
+  // Lock held with tune inside the window over the rest of a triangle period after calibrate, and
+  // the bandwidth and margin over the tune seen
+  task automatic hold_triangle(input string what, input int word);
+    real bandwidth, margin;
     repeat (3400 - 1024) @(posedge clk_ref);
     check(lock === 1'b1 && lock_drops == 0 && window_touches == 0,
           $sformatf("%s: locked (%b, %0d drops) over a triangle period, %0d cycles with a flag up, tune %.3f to %.3f V",
                     what, lock, lock_drops, window_touches, locked_tune_low, locked_tune_high));
-    $display("%s: locked tune %.3f to %.3f V over a triangle period", what, locked_tune_low, locked_tune_high);
+    check_loop($sformatf("%s, triangle period", what), mean_ratio(1'b1, 1'b1, word), 1'b0, bandwidth, margin);
+    $display("%s: bandwidth %.2f MHz, margin %.1f deg, locked tune %.3f to %.3f V over a triangle period", what,
+             bandwidth / 1e6, margin, locked_tune_low, locked_tune_high);
   endtask
 
   task automatic corner_cases();
@@ -410,7 +420,7 @@ module logic_tb;
     begin_case("corner_spread");
     calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 1008, "spread, F = 1008", lock_us);
     lock_drops = 0;
-    hold_triangle("spread, F = 1008");
+    hold_triangle("spread, F = 1008", 1008);
     end_case();
 
     begin_case("corner_fractional");
@@ -501,7 +511,7 @@ module logic_tb;
     write_register(FRAC, 16'd632);
     calibrate(ENABLE | FRACTIONAL | SPREAD | RECALIBRATE, 632, "spread, F = 632", lock_us);
     lock_drops = 0;
-    hold_triangle("spread, F = 632");
+    hold_triangle("spread, F = 632", 632);
     end_case();
 
     // About 23 MHz of target, one band step
