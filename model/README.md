@@ -201,3 +201,29 @@ model bench measures, so the bandwidth after trim falls below 1.5 MHz (1.279 MHz
 of eebe006 with the patch applied, and the sign-off's fault run catches it). The planted pump-bank fault moves
 the model's bandwidth at tt from 2.162 to 1.879 MHz and its static offset by 65 ps, and fails no model row
 (doc/notes/model-pump-bits.md).
+
+The drift cases were not part of that run. At tt they come from the model bench on this branch
+(`signoff sim signoff/pilotspread.toml model --corner tt -j 1`, commit 05c06b0, parameters measured on the
+schematic). At ss and ff they come from `benches/drift.py` run on its own, with the model built from the same
+sources, on the parameter files that the model bench of commit 616e66e wrote at those corners. In every case
+the loop ended in lock, and `drift_failures` was 0 at each corner.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| `hot`: re-bands, band, tune | 0, 5, 0.876 V | 0, 1, 0.970 V | 0, 11, 0.996 V |
+| `hot`: bandwidth, margin | 1.981 MHz, 61.79 deg | 1.720 MHz, 63.7 deg | 2.143 MHz, 59.2 deg |
+| `cold`: re-bands, band, tune | 0, 5, 0.767 V | 0, 1, 0.769 V | 0, 11, 0.925 V |
+| `cold`: bandwidth, margin | 2.335 MHz, 61.18 deg | 2.569 MHz, 60.4 deg | 2.093 MHz, 59.2 deg |
+| `past_high`: re-bands, band, tune | 1, 4, 1.059 V | 1, 0, 0.871 V | 1, 9, 0.942 V |
+| `past_high`: bandwidth, margin | 2.197 MHz, 61.48 deg | 1.942 MHz, 63.1 deg | 2.063 MHz, 59.1 deg |
+| `past_low`: re-bands, band, tune | 1, 6, 0.788 V | 1, 2, 0.771 V | 1, 12, 0.801 V |
+| `past_low`: bandwidth, margin | 2.124 MHz, 61.61 deg | 2.403 MHz, 61.2 deg | 2.050 MHz, 59.1 deg |
+| CPU seconds of the four runs | 30.4 | 28 | 32 |
+
+The loop locked in band 5 at tt, 1 at ss and 11 at ff before the drift. The lowest bandwidth is the `hot` case
+at ss (1.720 MHz), where the measured drift both moves tune up and lowers the band's local gain by about
+15 MHz/V. The large shifts were -53.0 and +29.2 MHz at tt on top of the measured drift (band 0's offsets at
+0.4 V in the bench's log). A first sizing of the large shifts, from the largest span of any band rather than
+from the band that the search picks, asked for about 80 MHz at ss. No band reaches 3.0 GHz after such a shift
+at ss, so that case ended in cal_fail. It was a case out of proportion to the drift, not a failure of the
+design, and the sizing was changed before any of the runs above.
