@@ -222,8 +222,9 @@ the loop ended in lock, and `drift_failures` was 0 at each corner.
 
 The loop locked in band 5 at tt, 1 at ss and 11 at ff before the drift. The lowest bandwidth is the `hot` case
 at ss (1.720 MHz), where the measured drift both moves tune up and lowers the band's local gain by about
-15 MHz/V. The large shifts were -53.0 and +29.2 MHz at tt on top of the measured drift (band 0's offsets at
-0.4 V in the bench's log). A first sizing of the large shifts, from the largest span of any band rather than
-from the band that the search picks, asked for about 80 MHz at ss. No band reaches 3.0 GHz after such a shift
-at ss, so that case ended in cal_fail. It was a case out of proportion to the drift, not a failure of the
-design, and the sizing was changed before any of the runs above.
+15 MHz/V. At tt the large shifts were -48.7 MHz (`past_high`) and +24.8 MHz (`past_low`) on top of the measured
+drift, so band 0, for example, moved by -53.0 and -68.5 MHz at 0.4 and 1.4 V in `past_high`. A first sizing
+of the large shifts, from the largest span of any band rather than from the band that the search picks, asked
+for about -75 MHz at ss. Band 0 at ss makes at most 3.074 GHz (at vdd - 0.4 V), so after such a shift no band
+reaches 3.0 GHz and that case did not end in lock. It was a case out of proportion to the drift, not a
+failure of the design, and the sizing was changed before any of the runs above.
