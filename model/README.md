@@ -225,6 +225,6 @@ at ss (1.720 MHz), where the measured drift both moves tune up and lowers the ba
 15 MHz/V. At tt the large shifts were -48.7 MHz (`past_high`) and +24.8 MHz (`past_low`) on top of the measured
 drift, so band 0, for example, moved by -53.0 and -68.5 MHz at 0.4 and 1.4 V in `past_high`. A first sizing
 of the large shifts, from the largest span of any band rather than from the band that the search picks, asked
-for about -75 MHz at ss. Band 0 at ss makes at most 3.074 GHz (at vdd - 0.4 V), so after such a shift no band
-reaches 3.0 GHz and that case did not end in lock. It was a case out of proportion to the drift, not a
+for -57.2 MHz at ss, which with the measured drift moved band 0 by -77.0 MHz at vdd - 0.4 V. Band 0 at ss
+makes at most 3.074 GHz there, so no band reached 3.0 GHz any more and that case did not end in lock. It was a case out of proportion to the drift, not a
 failure of the design, and the sizing was changed before any of the runs above.
