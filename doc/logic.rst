@@ -510,10 +510,12 @@ spreading.
 Results
 -------
 
-Figures from a run of ``sh tests/rtl/run_logic.sh`` on the sources committed with this table (Icarus, the
-RTL, the benches and the model (``model/pll_analog.sv`` and its blocks), with the corner files generated from
-the model bench of commit b0b0fad). They come from the model, not from transistors. The run took 354 s and 5.9
-CPU minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 558 checks in all.
+Figures from a run of the logic bench on this branch (``signoff sim signoff/pilotspread.toml logic -j 1``,
+commit e84a387: Icarus, the RTL, the benches and the model (``model/pll_analog.sv`` and its blocks), with the
+corner files generated from the model bench of commit 616e66e, whose tables hold eight tune points). They come
+from the model, not from transistors. The run took 548 s and 9.0 CPU minutes on one core and gave
+``unknown_outputs = 0`` and ``failures = 1``, 604 checks in all. The one failure is the ``overrides`` case, a
+listed miss (note "Logic bench: the override case's band outside the new window").
 
 .. list-table::
    :header-rows: 1
@@ -525,19 +527,22 @@ CPU minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 5
    * - trim_unit
      - codes and failures as expected on both sides of both edges
    * - corner, tt
-     - integer, spreading and fractional F = 1008 lock 19.6 to 20.3 us after the CTRL write, band 6 (7.2,
-       0.3 and 5.6 MHz from the three targets), gain count 35.125 to 35.135 against the model's 35.120, trim
-       14, 2.20 MHz, tune 0.85 to 0.96 V over a triangle period with spreading
-   * - corner, ss
-     - the three modes lock in 19.4 to 20.3 us, band 1 or 2, gain counts within 0.09 of the model, trim 16,
-       2.20 to 2.25 MHz, tune 0.93 to 1.05 V with spreading
-   * - corner, ff
-     - the three modes lock in 19.6 to 20.3 us, band 11 or 12, trim 14, 2.08 to 2.12 MHz, tune 0.97 to 1.08 V
+     - integer, spreading and fractional F = 1008 lock 19.5 to 20.5 us after the CTRL write, band 5, 6 and 5
+       (10.3, -9.6 and 11.9 MHz from the three targets), gain count 34.844 to 35.688 against the model's 34.854
+       and 35.664, trim 14, 2.16 MHz and 61.6 deg at 124.5 MHz/V, tune 0.929 to 1.036 V over a triangle period
        with spreading
+   * - corner, ss
+     - the three modes lock in 19.7 to 20.3 us, band 1, gain counts within 0.01 of the model, trim 16, 2.30 MHz
+       and 61.7 deg, tune 0.740 to 0.845 V over a triangle period with spreading
+   * - corner, ff
+     - the three modes lock in 19.6 to 20.7 us, band 11, trim 14, 2.25 MHz and 59.3 deg in integer and
+       fractional mode; with spreading 1.99 MHz and 59.0 deg, set by the local gain of 109.0 MHz/V below the
+       0.658 V table point, tune 0.838 to 0.962 V over a triangle period
    * - settings
      - every refusal and its accepted neighbour as expected with the loop held in lock, F = 512 and F = 632
-       lock at ratios 29.500 and 29.570, the sweep from F = 768 to 1008 locks in the nearest band, 7 or 6,
-       within 12.1 MHz of the target, overrides taken
+       lock at ratios 29.500 and 29.571, the sweep from F = 768 to 1008 locks in band 6 or 5 within 12.5 MHz
+       of the target; ``overrides`` fails (listed miss): band 7 with trim 9 never locks, because it makes 3.000
+       GHz only above the high comparator
    * - stops
      - cal_fail 3.17 us after div stopped in the band search and 2.68 us after it stopped in a gain window,
        lock dropped within 10 cycles of a stop in lock, cal_fail and p = 0000 after a reset without div, lock
@@ -547,17 +552,17 @@ CPU minutes on one core and gave ``unknown_outputs = 0`` and ``failures = 0``, 5
      - lock held with tune inside the window over a whole triangle period at -1, -0.5, 0, 0.5 and 1 ns with
        100 ps of jitter
    * - drift
-     - 80 MHz of shift re-banded from 6 to 9 and locked inside the window at 0.952 V; the loops railed
-       1667 ppm and 400 ppm low (tune 0.01 to 1.80 V in acquisition, up or down by the start phase) never locked and ended in cal_fail,
-       also from four start phases; the slipping loop lost lock
+     - 80 MHz of shift re-banded from 5 to 8 and locked inside the window at 0.812 V; the loops railed
+       1667 ppm and 400 ppm low (tune 0.01 to 1.80 V in acquisition, up or down by the start phase) never
+       locked and ended in cal_fail, also from four start phases; the slipping loop lost lock
    * - unreachable
-     - cal_fail in integer mode (band 0, final count 232.78 against 240) and with spreading, loop parked, no
+     - cal_fail in integer mode (band 0, final count 231.81 against 240) and with spreading, loop parked, no
        retry
    * - phase
-     - gain counts 17.198 to 17.208 against 17.206 at all eight start phases, worst 0.05 %, trim 29, 2.21 MHz
+     - gain counts 17.188 to 17.292 against 17.238 at all eight start phases, worst 0.3 %, trim 29, 2.14 MHz
    * - trim_gain30, trim_gain400
-     - cal_fail with STATUS bit 7 and no lock; gain counts 8.604 and 114.719, codes 31 and 8, estimates 1.13
-       and 3.91 MHz (1.18 and 4.09 MHz on the model)
+     - cal_fail with STATUS bit 7 and no lock; gain counts 8.531 and 114.917, codes 31 and 8, estimates 1.13
+       and 3.91 MHz (1.21 and 3.76 MHz on the model at 0.50 vdd)
 
-Over the 38 calibrations of the run the gain count was within 0.09 of the model's and every bandwidth was 2.08
-to 2.25 MHz.
+Over the 38 calibrations of the run the gain count was within 0.06 of the model's, and every checked
+bandwidth was 1.99 to 2.30 MHz with a margin of 59.0 to 61.7 deg.
