@@ -512,7 +512,8 @@ Results
 
 Figures from a run of the logic bench on this branch (``signoff sim signoff/pilotspread.toml logic -j 1``,
 commit e84a387: Icarus, the RTL, the benches and the model (``model/pll_analog.sv`` and its blocks), with the
-corner files generated from the model bench of commit 616e66e, whose tables hold eight tune points). They come
+corner files generated from the model bench of commit 616e66e, whose tables hold eight tune points at tt
+and ss and nine at ff). They come
 from the model, not from transistors. The run took 548 s and 9.0 CPU minutes on one core and gave
 ``unknown_outputs = 0`` and ``failures = 1``, 604 checks in all. The one failure is the ``overrides`` case, a
 listed miss (note "Logic bench: the override case's band outside the new window").
@@ -536,8 +537,8 @@ listed miss (note "Logic bench: the override case's band outside the new window"
        and 61.7 deg, tune 0.740 to 0.845 V over a triangle period with spreading
    * - corner, ff
      - the three modes lock in 19.6 to 20.7 us, band 11, trim 14, 2.25 MHz and 59.3 deg in integer and
-       fractional mode; with spreading 1.99 MHz and 59.0 deg, set by the local gain of 109.0 MHz/V below the
-       0.658 V table point, tune 0.838 to 0.962 V over a triangle period
+       fractional mode; with spreading 1.99 MHz and 59.0 deg, set by the local gain of 109.0 MHz/V on the
+       table piece from 0.690 to 0.945 V (125.0 MHz/V above it), tune 0.838 to 0.962 V over a triangle period
    * - settings
      - every refusal and its accepted neighbour as expected with the loop held in lock, F = 512 and F = 632
        lock at ratios 29.500 and 29.571, the sweep from F = 768 to 1008 locks in band 6 or 5 within 12.5 MHz
