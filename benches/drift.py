@@ -24,7 +24,7 @@ MEASURED_DRIFT_MHZ = (
 )
 
 # The drift grows in steps, each once lock has held for DRIFT_HOLD reference edges in a row. A step of
-# the large drift moves a band by about 8 MHz, which the loop follows well inside the detector's
+# the large drift moves a band by up to about 9 MHz, which the loop follows well inside the detector's
 # wide window.
 DRIFT_STEPS = 8
 DRIFT_HOLD = 100
@@ -74,6 +74,8 @@ def read_parameters(text):
             if np.any(np.diff(tunes) <= 0) or np.any(np.diff(freqs) <= 0):
                 raise ValueError(f"read_parameters: line {number}: band {band} does not rise with tune")
             bands[band] = (tunes, freqs, numbers[-1])
+        elif key == "drift":
+            continue
         elif key in values:
             raise ValueError(f"read_parameters: line {number}: '{key}' given twice")
         else:
