@@ -203,3 +203,9 @@ def test_garbled_drift_lines_are_fatal(loop_binary, tmp_path, extra, message):
     text = parameters() + "\n".join(extra) + "\n"
     with pytest.raises(model.ModelError, match="FATAL.*" + message):
         drift.run_drift(loop_binary, str(tmp_path), "garbled", text, 1, lambda line: None, steps=2, hold=50)
+
+
+def test_a_files_own_drift_lines_are_passed_over():
+    lines = drift.drift_lines({band: (-1e6, -2e6) for band in range(16)})
+    params = drift.read_parameters(parameters() + "\n".join(lines) + "\n")
+    assert sorted(params["bands"]) == list(range(16))
