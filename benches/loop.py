@@ -43,6 +43,12 @@ SYNC_EDGES = 4
 # than this from the window before. The behavioural divider's edges carry a few ps of step noise.
 SETTLED_PS = 5
 
+# ngspice's solver: KLU is the faster, but at ss_cold it once lost a closed transistor run at one of
+# its stops (the kit varactor's cosh out of range, then the time step too small) where the default
+# solver ran through. transistor_loop() repeats such a run once with the default solver.
+SOLVER = "klu"
+SOLVER_FAILURES = ("out of range", "timestep too small")
+
 # The settling runs' time step, and the run that finds the behavioural divider's first edge: two
 # reference periods hold it at any corner.
 SETTLING_STEP = 100e-12
@@ -433,7 +439,7 @@ xmod clk_mod rst_n hi hi lo lo {' '.join(moduli)} {' '.join(residues)} vddb 0 mo
 
 def tran(stop, step, outputs, file, uic=False):
     return f"""\
-.options method=trap xtrtol=7 klu
+.options method=trap xtrtol=7 {SOLVER}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -448,7 +454,7 @@ rusage all
 
 def session_end():
     """Options and end of a deck that a Session runs."""
-    return ".options method=trap xtrtol=7 klu\n.end\n"
+    return f".options method=trap xtrtol=7 {SOLVER}\n.end\n"
 
 
 class Session:
@@ -1114,6 +1120,30 @@ def run_transistors(bench, mode, band, code, settling, step, cycles, workdir, lo
             "stop": float(table["time"][-1])}
 
 
+def solver_failure(error):
+    """True for an ngspice failure that the other solver may run through."""
+    text = str(error).lower()
+    return any(words in text for words in SOLVER_FAILURES)
+
+
+def transistor_loop(bench, mode, band, code, settling, step, cycles, rundir, log):
+    """run_transistors with KLU, and once more with ngspice's default solver if KLU's run fails on a
+    device model's range or its time step; any other failure, or a second one, stands."""
+    global SOLVER
+    try:
+        return run_transistors(bench, mode, band, code, settling, step, cycles, os.path.join(rundir, "lock"), log)
+    except RuntimeError as error:
+        if SOLVER != "klu" or not solver_failure(error):
+            raise
+        log(f"note: the transistor run failed with KLU ({error}); it is made again with the default solver")
+    SOLVER = ""
+    try:
+        return run_transistors(bench, mode, band, code, settling, step, cycles,
+                               os.path.join(rundir, "lock_default_solver"), log)
+    finally:
+        SOLVER = "klu"
+
+
 # Bench
 
 def write_trace(path, run, tune="v(tune)"):
@@ -1185,7 +1215,7 @@ def integer(log):
     log("settling run offsets (ps): " + " ".join(f"{v * 1e12:.1f}" for v in offsets))
 
     # transistor run from lock, the reference 200 ps late
-    lock = run_transistors(bench, "integer", band, code, settling, 200e-12, 50, os.path.join(rundir, "lock"), log)
+    lock = transistor_loop(bench, "integer", band, code, settling, 200e-12, 50, rundir, log)
     offsets = lock["offsets"]
     if offsets.size < 50:
         raise BenchError(f"the transistor run holds {offsets.size} reference edges, not 50")
@@ -1299,7 +1329,7 @@ def fraction(log, settling_only=False):
 
     # transistor run over one pattern, DAC on, continuing the settling run's pattern
     cycles = LEAD_CYCLES + PATTERN
-    lock = run_transistors(bench, "fraction", band, code, settling["on"], 0.0, cycles, os.path.join(rundir, "lock"), log)
+    lock = transistor_loop(bench, "fraction", band, code, settling["on"], 0.0, cycles, rundir, log)
     div_times = lock["div"]
     if div_times.size < cycles + 1:
         raise BenchError(f"the transistor run holds {div_times.size} divider edges, not {cycles + 1}")

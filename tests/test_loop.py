@@ -631,3 +631,42 @@ def test_cycle_slope_needs_a_divider_edge_at_each_reference_edge():
         loop.cycle_slope(ref, div + 0.4 * loop.PERIOD, updates, t, volts, farads, icp, 128)
     with pytest.raises(ValueError, match="reference edges"):
         loop.cycle_slope(ref[:50], div, updates, t, volts, farads, icp, 128)
+
+
+def test_solver_failure_picks_range_and_step_errors():
+    assert loop.solver_failure(RuntimeError("ngspice lock: 'Error: 773.81 out of range for cosh'; see lock.log"))
+    assert loop.solver_failure(RuntimeError("doAnalyses: TRAN:  Timestep too small; time = 5.27e-07"))
+    assert not loop.solver_failure(loop.BenchError("no run could be lined up in 6 pre-runs"))
+
+
+def test_transistor_loop_repeats_once_with_the_default_solver(monkeypatch, tmp_path):
+    calls = []
+
+    def run(bench, mode, band, code, settling, step, cycles, workdir, log):
+        calls.append((loop.SOLVER, os.path.basename(workdir)))
+        if loop.SOLVER == "klu":
+            raise RuntimeError("ngspice lock: 'Error: 773.81 out of range for cosh'")
+        return {"cpu": 1.0}
+
+    monkeypatch.setattr(loop, "run_transistors", run)
+    notes = []
+    assert loop.transistor_loop({}, "integer", 5, 14, {}, 2e-10, 50, str(tmp_path), notes.append) == {"cpu": 1.0}
+    assert calls == [("klu", "lock"), ("", "lock_default_solver")]
+    assert loop.SOLVER == "klu" and len(notes) == 1
+
+
+def test_transistor_loop_lets_other_and_second_failures_stand(monkeypatch, tmp_path):
+    def other(*args):
+        raise loop.BenchError("the divider makes no edge")
+
+    monkeypatch.setattr(loop, "run_transistors", other)
+    with pytest.raises(loop.BenchError):
+        loop.transistor_loop({}, "integer", 5, 14, {}, 2e-10, 50, str(tmp_path), lambda text: None)
+
+    def always(*args):
+        raise RuntimeError("Timestep too small")
+
+    monkeypatch.setattr(loop, "run_transistors", always)
+    with pytest.raises(RuntimeError):
+        loop.transistor_loop({}, "integer", 5, 14, {}, 2e-10, 50, str(tmp_path), lambda text: None)
+    assert loop.SOLVER == "klu"

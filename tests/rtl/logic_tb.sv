@@ -463,7 +463,8 @@ module logic_tb;
   task automatic settings_cases();
     real lock_us;
     logic [15:0] value;
-    bit came;
+    bit came, locked_once;
+    int chosen;
 
     begin_case("reset_values");
     release_reset();
@@ -534,6 +535,49 @@ module logic_tb;
     expect_register(TRIM, 16'd9, "TRIM with the override");
     $display("overrides: bandwidth %.2f MHz at trim %0d in band %0d not checked, the trim is overridden",
              model_bandwidth(trim, band, analog.filter.tune) / 1e6, trim, band);
+    end_case();
+
+    // The same overrides with the band that holds 3.000 GHz nearest the middle of tune, which locks
+    // inside the window at every corner file
+    begin_case("overrides_inside_window");
+    chosen = 0;
+    for (int b = 1; b < 16; b++)
+      if ($abs(analog.vco.band_frequency(b, 0.5 * analog.vdd) - 3.0e9) <
+          $abs(analog.vco.band_frequency(chosen, 0.5 * analog.vdd) - 3.0e9)) chosen = b;
+    write_register(BAND, 16'(chosen));
+    write_register(TRIM, 16'd9);
+    write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
+    repeat (5) @(posedge clk_ref);
+    wait_high(LOCK, 3000, came);
+    check(came && band == 4'(chosen) && trim == 5'd9,
+          $sformatf("locked (%b) in band %0d with trim %0d, overrides %0d and 9", came, band, trim, chosen));
+    expect_register(BAND, 16'(chosen), "BAND with the override");
+    expect_register(TRIM, 16'd9, "TRIM with the override");
+    $display("overrides_inside_window: band %0d, tune %.3f V in lock", chosen, analog.filter.tune);
+    end_case();
+
+    // A forced band whose 3.000 GHz lies above the high comparator: lock is never declared there, and
+    // the acquire timeout ends it in cal_fail with STATUS showing the window flag
+    begin_case("override_outside_window");
+    chosen = 15;
+    for (int b = 14; b >= 0; b--)
+      if (analog.vco.band_frequency(b, analog.bias.window_high * analog.vdd + 0.05) < 3.0e9) chosen = b;
+    write_register(BAND, 16'(chosen));
+    write_register(TRIM, 16'd14);
+    write_register(CTRL, ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | RECALIBRATE);
+    repeat (5) @(posedge clk_ref);
+    came = 1'b0;
+    locked_once = 1'b0;
+    for (int cycle = 0; cycle < 3000 && !came; cycle++) begin
+      locked_once |= lock === 1'b1;
+      came = cal_fail === 1'b1;
+      @(posedge clk_ref);
+    end
+    read_register(STATUS, value);
+    check(came && !locked_once && !value[7],
+          $sformatf("band %0d forced: cal_fail (%b) with no lock (%b), STATUS %b", chosen, came, locked_once, value));
+    $display("override_outside_window: band %0d, tune %.3f V against the high comparator at %.3f V", chosen,
+             analog.filter.tune, analog.bias.window_high * analog.vdd);
     end_case();
   endtask
 
