@@ -28,3 +28,7 @@ Schematic, one `signoff sim` run each, both cases at 3.5 GHz:
 
 Every case counted right at 3.5 GHz, the limit of `divider_speed`. The full sweep to 5 GHz (`make
 divider-sweep`) was not run again.
+
+The divider deck now starts from the full state of `measure.DIVIDER_START`, which a unit test holds equal in every
+plain deck that types it. At ss_cold the operating point of the divider deck needed source stepping with it (97 s
+of ngspice against 60 s with the short state), and both cases still counted right at 3.5 GHz.

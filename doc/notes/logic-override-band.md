@@ -7,3 +7,9 @@ Band 7 of the tt file runs 2.989 GHz at 1.17 V, 2.995 GHz at 1.22 V and 3.012 GH
 Found in the logic bench run on this branch (`signoff sim signoff/pilotspread.toml logic -j 1 --out build/logic`, model, corner files of 616e66e): `failures = 1`, `unknown_outputs = 0`, 595 checks passed, the one failure being `overrides`.
 
 The case stays in as a listed miss (tests/rtl/logic_misses.txt). The fix is to force a band that locks inside the window at every corner file, for example the band that the search picks at that corner, or band 6 at tt (3.000 GHz at about 1.04 V), and to keep a separate case for an override band outside the window that must end in cal_fail. Neither change was made here.
+
+The case itself stays as written. Two cases beside it now test what it was written for: `overrides_inside_window`
+forces the band whose 3.000 GHz lies nearest the middle of tune in the corner file, with trim 9, and must lock
+with both overrides read back; `override_outside_window` forces the fastest band whose 3.000 GHz lies more than
+50 mV above the high comparator and must end in cal_fail without lock ever rising. Both passed in the logic bench
+run of 68dd4aa.

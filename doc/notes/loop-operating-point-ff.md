@@ -19,3 +19,11 @@ The transistor decks hold the nine TSPC flop outputs with `.ic` through the oper
 | ss | true gmin stepping | 2995.8 MHz | 1.32 V pp |
 
 These are hand runs of the pre-run deck with rshunt at 10 Tohm. In the whole 36 ns ff pre-run every divider cycle after the first held 30 oscillator cycles. At tt the operating point with and without the start state agrees within 3 uV at every node outside the divider and the detector's div input.
+
+## One start for every deck
+
+The divider's held start is now one list, `measure.DIVIDER_START`, the full state of every flop's inner nodes
+that the pumpdac and oscillator decks already used, and the loop's transistor decks write it through
+`measure.divider_start_lines`. The short state described above is gone. The loop bench at ff with the full start
+(`signoff sim signoff/pilotspread.toml loop --corner ff`, 36e98ee, divider extracted) found its operating points
+and met its rows: settling 8.02 ps, lock_corners 20.97 ps, model_agreement 5.01 %.
