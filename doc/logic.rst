@@ -72,7 +72,7 @@ Ports
    * - tune_low, tune_high
      - 1
      - in
-     - filter comparators, tune below 0.25 vdd or above 0.75 vdd, synchronised inside
+     - filter comparators, tune below 0.35 vdd or above 2/3 vdd, synchronised inside
    * - bus_write, bus_read, bus_addr, bus_wdata
      - 1, 1, 3, 16
      - in

@@ -13,7 +13,7 @@ The ladder is 12 units of 15 kohm from a PMOS header to vss. The vset multiplexe
 | icp | out | 33 uA at tt, 1.5 vdd / Rref, into the pump's NMOS diode |
 | vsel1, vsel0 | in | 00 and 11 give vset = 0.50 vdd, 01 gives 0.33 vdd, 10 gives 0.67 vdd |
 | vset | out | buffered ladder tap |
-| vwlo, vwhi | out | 0.25 vdd and 0.75 vdd, unbuffered ladder taps for the comparator gates only |
+| vwlo, vwhi | out | 0.35 vdd and 2/3 vdd (vwhi is also the vset tap at 2/3), unbuffered ladder taps for the comparator gates only |
 
 With en low the core, the reference loop and the buffer are off, the ladder header opens so vwlo and vwhi fall to vss, and an NMOS pulls vset to vss. If hold is high at that time, the filter is discharged to vss with it.
 
@@ -28,9 +28,12 @@ Bench `bias` (`benches/bias.sp`, with `benches/blocks.py bias` as its post scrip
 | icp (uA) | 32.9 | 26.8 | 40.3 |
 | Icp x R1 / vdd | 0.128 | 0.131 | 0.125 |
 | vset 00 / 01 / 10 error (mV) | -1.9 / -0.8 / -3.3 | -1.8 / -0.7 / -4.0 | -2.0 / -0.9 / -3.3 |
-| vwlo / vwhi error (mV) | -0.8 / -2.4 | -0.6 / -2.5 | -1.0 / -2.3 |
+| vwlo / vwhi error (mV), taps then at 0.25 and 0.75 vdd | -0.8 / -2.4 | -0.6 / -2.5 | -1.0 / -2.3 |
 | output change from 0.5 V to 0.9 V load (%) | 0.04 | 0.03 | 0.06 |
 | start-up to 2 % (us) | 1.10 | 1.26 | 0.94 |
 | supply power, output currents included (mW) | 0.71 | 0.67 | 0.78 |
+
+The window taps later moved to 0.35 and 2/3 of vdd (doc/notes/loop-gain-window.md). The bias bench at tt on
+616e66e read them 1.2 mV and 2.1 mV low, with every other figure in the table's tt column unchanged.
 
 Three rows of the sign-off hold these figures at every corner: ivco within 10 % of 100 uA (bias_oscillator_tail), icp inside the 19.4 to 75 uA over which the trim codes 8 to 31 still reach 600 uA (bias_pump_unit), and Icp x R1 / vdd within 15 % of its design value of 0.128 (bias_pump_tracking).
