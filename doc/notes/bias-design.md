@@ -34,6 +34,6 @@ Bench `bias` (`benches/bias.sp`, with `benches/blocks.py bias` as its post scrip
 | supply power, output currents included (mW) | 0.71 | 0.67 | 0.78 |
 
 The window taps later moved to 0.35 and 2/3 of vdd (doc/notes/loop-gain-window.md). The bias bench at tt on
-616e66e read them 1.2 mV and 2.1 mV low, with every other figure in the table's tt column unchanged.
+616e66e read them 1.2 mV and 2.1 mV low, the currents as in the table and vset within 0.1 mV of it.
 
 Three rows of the sign-off hold these figures at every corner: ivco within 10 % of 100 uA (bias_oscillator_tail), icp inside the 19.4 to 75 uA over which the trim codes 8 to 31 still reach 600 uA (bias_pump_unit), and Icp x R1 / vdd within 15 % of its design value of 0.128 (bias_pump_tracking).
