@@ -86,6 +86,14 @@ divider-sweep: setup layout
 	done; \
 	if [ -n "$$failed" ]; then echo "divider sweep failed:$$failed"; exit 1; fi
 
+# the divider bench's sweep at tt on a netlist with the small coupling caps of Magic's extraction
+# moved to ground (layout/ground_coupling.py), outside CI; the sign-off simulates Magic's netlist
+.PHONY: divider-grounded
+divider-grounded: setup layout
+	signoff extract $(CONFIG) mmd
+	$(PYTHON) layout/ground_coupling.py build/extracted/mmd.spice build/extracted/mmd_grounded.spice
+	signoff sim benches/divider_grounded.toml divider --corner tt -j 1 --samples 0 --at sweep=1 --out build/divider-grounded
+
 test: setup unit rtl-test
 
 unit: setup
