@@ -120,9 +120,11 @@ and `mmd.toml` took under 3 minutes. CPU minutes of ngspice and the model a corn
 45.8 and 50.3, fraction 51.8 (tt only), model 12.9, 9.6 and 11.6; ngspice's time of the block benches: divider
 3.0, 2.8 and 3.3, pumpdac 11.7, 11.0 and 12.2, pump 1.6, 1.3 and 2.3 a corner. In the run of c9390ca they were
 loop 17.3 to 19.1, fraction 20.8, model 3.2 to 4.1, divider 0.9 to 1.0, pumpdac 3.3 to 3.4 and pump 0.9 to 1.6.
-The pump bench, which holds no divider, took about 1.5 times as long, which is the machine's load; the benches
-that hold the divider took about three times as long, so the extracted divider (1,216 capacitors, 1,080 of
-them between two signal nets, where the schematic had 124 to ground) roughly doubles their simulation time.
+The pump bench, which holds no divider, took about 1.5 times as long and the benches that hold the divider about
+three times as long. Rerun at tt on the same design, beside other jobs, the loop and fraction benches took 16.3
+and 18.7 CPU minutes with the divider extracted, and side by side with the schematic the extracted divider cost 4
+to 20 % more in the block benches, so most of that rise came from the machine's load (the note on the run time of
+the benches with the extracted divider).
 doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and block-bench-run-time.md say where
 each bench's time went and what was cut.
 
