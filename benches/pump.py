@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Post script of the pump bench (benches/pump.sp): trim check, charge balance, spur and reset overlap."""
+"""Post script of the pump bench (benches/pump.sp): trim check, charge balance, spur, reset overlap and the
+detector's device stress."""
 
 import math
 import os
@@ -10,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import vco_post  # noqa: E402  (device stress, as the oscillator bench measures it)
 
 FREF = 100e6
 MODULUS = 30
@@ -44,6 +46,12 @@ SLOPE_RANGE = (0.2, 2.5)
 # balance drags the detector's inputs from cycle to cycle.
 AGREE_PS = 0.5
 AGREE_FC = 0.2
+
+# device stress: the detector instance of the charge-run circuit, whose every MOS terminal the runs save
+PFD_INSTANCE = "xpfd"
+PFD_CELL = "pfd"
+CHARGE_CIRCUIT = "charge.cir"
+GROUND = {"0", "gnd"}
 
 
 def trim_code(kvco_hz_per_v):
@@ -357,6 +365,38 @@ def overlap(t, upb, dn, bounds, vdd):
     return float(np.mean(widths)), float(max(lows)), float(min(highs))
 
 
+# device stress in the detector
+
+def pfd_stress_nodes(netlist_text, circuit_text):
+    """Every MOS device of the detector cell with the vector names of its drain, gate and source in the
+    charge runs: a port by the net it meets at PFD_INSTANCE, an inner node under the instance's name."""
+    ports, body = vco_post.subcircuit(netlist_text, PFD_CELL)
+    nets = vco_post.instance_nets(circuit_text, PFD_INSTANCE, PFD_CELL, ports)
+
+    def vector(node):
+        node = nets.get(node, f"{PFD_INSTANCE}.{node}")
+        return None if node in GROUND else node
+
+    return {name: {terminal: vector(node) for terminal, node in terminals.items()}
+            for name, terminals in vco_post.mos_devices(body).items()}
+
+
+def add_stress_saves(circuit_path, netlist_path):
+    """Write into the charge-run circuit, before its .end, a .save of every terminal of the detector's MOS
+    devices. The circuit is only replaced whole."""
+    with open(circuit_path) as handle:
+        text = handle.read()
+    with open(netlist_path) as handle:
+        netlist = handle.read()
+    lines = text.rstrip("\n").split("\n")
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise ValueError(f"{circuit_path}: does not end in .end")
+    lines.insert(len(lines) - 1, vco_post.save_line(pfd_stress_nodes(netlist, text)))
+    with open(circuit_path + ".part", "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    os.replace(circuit_path + ".part", circuit_path)
+
+
 def run_seconds(log):
     """ngspice's elapsed time from the rusage report at the end of its log. The run has one thread and
     never waits, so this is its CPU time."""
@@ -370,6 +410,13 @@ def run_seconds(log):
 
 
 def main():
+    if sys.argv[1:2] == ["--saves"]:
+        # called by the deck in its run folder once the charge-run circuit is written
+        if len(sys.argv) != 3:
+            raise ValueError("usage: pump.py --saves CIRCUIT")
+        add_stress_saves(sys.argv[2], measure.bench_netlist(os.getcwd()))
+        return
+
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     kind = run_kind(os.environ.get("SIGNOFF_SEED"))
@@ -382,8 +429,10 @@ def main():
         code = checked_sample(chosen, folder)
     icp = code * UNIT
     listed = read_balance(os.path.join(folder, "balance.txt"))
+    with open(measure.bench_netlist(folder)) as netlist, open(os.path.join(folder, CHARGE_CIRCUIT)) as circuit:
+        devices = pfd_stress_nodes(netlist.read(), circuit.read())
 
-    errors, spurs, overlaps, lows, highs = {}, {}, [], [], []
+    errors, spurs, overlaps, lows, highs, stresses = {}, {}, [], [], [], []
     for point, name in enumerate(TUNES):
         offsets, charges, phasors = [], [], []
         for run, (listed_offset, listed_charge) in enumerate(listed[point]):
@@ -403,6 +452,8 @@ def main():
             overlaps.append(width)
             lows.append(low)
             highs.append(high)
+            stressed = measure.read_table(os.path.join(folder, f"stress{point}{run}.txt"))
+            stresses.append((*vco_post.stress(stressed, devices), f"tune {name}, run {run}"))
         errors[name], slope = balance_offset(offsets, charges, icp)
         if kind == "corner":
             pair = nearest_pair(offsets, charges)
@@ -423,12 +474,15 @@ def main():
     print(f"overlap_ps = {np.mean(overlaps) * 1e12:.1f}")
     print(f"upb_low_v = {max(lows):.3f}")
     print(f"dn_high_v = {min(highs):.3f}")
+    stress = vco_post.worst_stress(stresses)
+    print(f"pfd_stress_v = {stress[0]:.3f}")
+    print(f"# pfd_stress_v set by {stress[1]} {stress[2]}, {stress[3]}")
     print(f"bench_cpu_min = {run_seconds(os.path.join(folder, 'run.log')) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ValueError, KeyError) as error:
+    except (ValueError, KeyError, OSError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -268,6 +268,8 @@ end
 * the oscillator's enable and the first ref edge are set by altering their sources, since a reset
 * would expand the netlist once more for nothing.
 shell sh $ROOT/benches/pump_charge.sh charge.cir
+* every terminal of the detector's MOS devices is saved too, for its device stress (pump.pfd_stress_v)
+shell python3 $ROOT/benches/pump.py --saves charge.cir
 source charge.cir
 save v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
 let bit = code - 2 * floor(code / 2)
@@ -308,6 +310,7 @@ while point < 3
     alter @vdiv[pulse] = [ 0 $&vsup $&divdelay 50p 50p 4.95n 10n ]
     tran 0.5n 44n 0 0.5n
     wrdata balance{$&point}{$&run}.txt v(ref) v(div) v(tune) i(vmeter) v(upb) v(dn)
+    wrdata stress{$&point}{$&run}.txt all
     meas tran ref_third when v(ref)=$&half rise=3
     meas tran div_third when v(div)=$&half rise=3
     let opening = ref_third - 2e-9

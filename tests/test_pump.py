@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import pump  # noqa: E402
+import vco_post  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 FREF = 100e6
@@ -356,6 +357,97 @@ def test_run_seconds_from_the_log(tmp_path):
         pump.run_seconds(str(tmp_path / "none.log"))
 
 
+# device stress in the detector
+
+def case_text(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def pfd_devices():
+    return pump.pfd_stress_nodes(case_text("pump_stress_cells.spice"), case_text("pump_stress_charge.cir"))
+
+
+STRESS_UNDERSHOOT = 0.29
+
+
+def stress_table(undershoot=STRESS_UNDERSHOOT):
+    """A reset of the test detector: up and dn high together, the NAND's output rb0 low while both are,
+    and its inner node rn pulled below ground by undershoot once both fall."""
+    t = np.linspace(0, 10e-9, 1001)
+    both = (t > 2e-9) & (t < 2.2e-9)
+    up = np.where((t > 1.9e-9) & (t < 2.2e-9), VDD, 0.0)
+    dn = np.where(both, VDD, 0.0)
+    rb0 = np.where(both, 0.0, VDD)
+    rn = np.where(t >= 2.2e-9, -undershoot * np.exp(-(t - 2.2e-9) / 5e-9), 0.0)
+    return {"time": t, "xpfd.rb0": rb0, "xpfd.rn": rn, "up": up, "dn": dn,
+            "vdd": np.full_like(t, VDD), "vss": np.zeros_like(t)}
+
+
+def write_stress(path, undershoot=STRESS_UNDERSHOOT, leave_out=None):
+    table = stress_table(undershoot)
+    names = [name for name in table if name != leave_out]
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
+
+
+def test_pfd_stress_nodes_follow_the_netlist():
+    devices = pfd_devices()
+    # the kit's nor2 and the capacitor are no MOS devices of the cell
+    assert set(devices) == {"xmr1p", "xmr1n", "xmr2n"}
+    assert devices["xmr1n"] == {"drain": "xpfd.rb0", "gate": "up", "source": "xpfd.rn"}
+    assert devices["xmr2n"] == {"drain": "xpfd.rn", "gate": "dn", "source": "vss"}
+    assert devices["xmr1p"]["source"] == "vdd"
+    line = vco_post.save_line(devices)
+    assert set(line.split()[1:]) == {f"v({node})" for node in ("xpfd.rb0", "xpfd.rn", "up", "dn", "vdd", "vss")}
+
+
+def test_pfd_stress_known_answer():
+    # rb0 back at 1.8 V over an inner node 0.29 V below ground: 2.09 V across xmr1n. The supply alone, half
+    # or the signed value would read 1.8, 1.045 or -2.09.
+    volts, name, pair = vco_post.stress(stress_table(), pfd_devices())
+    assert volts == pytest.approx(1.8 + STRESS_UNDERSHOOT, abs=2e-3)
+    assert (name, pair) == ("xmr1n", "drain-source")
+    volts, _, _ = vco_post.stress(stress_table(undershoot=0.0), pfd_devices())
+    assert volts == pytest.approx(1.8, abs=2e-3)
+
+
+def test_pfd_stress_nodes_refuse_broken_netlists():
+    charge = case_text("pump_stress_charge.cir")
+    with pytest.raises(ValueError, match="no subcircuit pfd"):
+        pump.pfd_stress_nodes(case_text("pump_stress_cells.spice").replace(" pfd ", " detector "), charge)
+    with pytest.raises(ValueError, match="no xpfd"):
+        pump.pfd_stress_nodes(case_text("pump_stress_cells.spice"), "* empty\n.end\n")
+    with pytest.raises(ValueError, match="ports"):
+        pump.pfd_stress_nodes(case_text("pump_stress_cells.spice"), charge.replace(" wide ", " "))
+
+
+def test_stress_saves_go_before_the_end(tmp_path):
+    circuit = tmp_path / "charge.cir"
+    circuit.write_text(case_text("pump_stress_charge.cir"))
+    netlist = os.path.join(CASES, "pump_stress_cells.spice")
+    pump.add_stress_saves(str(circuit), netlist)
+    lines = circuit.read_text().splitlines()
+    assert lines[-1] == ".end"
+    assert lines[-2] == vco_post.save_line(pfd_devices())
+    assert lines[:-2] == case_text("pump_stress_charge.cir").splitlines()[:-1]
+    circuit.write_text("* no end\nxpfd ref div enpfd up upb dn dnb wide vdd vss pfd\n")
+    with pytest.raises(ValueError, match="does not end"):
+        pump.add_stress_saves(str(circuit), netlist)
+
+
+def test_stress_saves_from_the_command_line(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(case_text("pump_stress_cells.spice"))
+    (tmp_path / "charge.cir").write_text(case_text("pump_stress_charge.cir"))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(sys, "argv", ["pump.py", "--saves", "charge.cir"])
+    pump.main()
+    assert (tmp_path / "charge.cir").read_text().splitlines()[-2].startswith(".save ")
+    monkeypatch.setattr(sys, "argv", ["pump.py", "--saves"])
+    with pytest.raises(ValueError, match="usage"):
+        pump.main()
+
+
 # the post script on a whole synthetic run folder
 
 ZEROS_PS = {0: -6.0, 1: 3.5, 2: -9.0}
@@ -380,9 +472,15 @@ def write_folder(folder, zeros_ps=ZEROS_PS, slope=SLOPE, kind="corner"):
             np.savetxt(folder / f"balance{point}{run}.txt", rows, header=" ".join(names), comments="")
             lines.append(f"{point} {run} {offset_ps:.3f} {charge * 1e15:.5f}")
     (folder / "balance.txt").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text(case_text("pump_stress_cells.spice"))
+    (folder / "charge.cir").write_text(case_text("pump_stress_charge.cir"))
+    for point in zeros_ps:
+        for run in range(2):
+            write_stress(folder / f"stress{point}{run}.txt", undershoot=STRESS_UNDERSHOOT if (point, run) == (1, 0) else 0.0)
 
 
 def run_post(folder, monkeypatch, seed=""):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_SEED", seed)
@@ -390,7 +488,7 @@ def run_post(folder, monkeypatch, seed=""):
     with redirect_stdout(printed):
         pump.main()
     return {name: float(value) for name, value in
-            (line.split(" = ") for line in printed.getvalue().splitlines())}
+            (line.split(" = ") for line in printed.getvalue().splitlines() if not line.startswith("#"))}
 
 
 def test_post_finds_the_known_zero_crossings_and_the_worst(tmp_path, monkeypatch):
@@ -404,6 +502,31 @@ def test_post_finds_the_known_zero_crossings_and_the_worst(tmp_path, monkeypatch
     # largest ripple at hi: 0.3 mV with 123.14 MHz/V
     assert figures["spur_dbc"] == pytest.approx(20 * math.log10(123.14e6 * 3e-4 / 2e8), abs=0.1)
     assert figures["bench_cpu_min"] == pytest.approx(2.0)
+
+
+def test_post_gives_the_detectors_largest_device_voltage(tmp_path, monkeypatch):
+    write_folder(tmp_path)
+    figures = run_post(tmp_path, monkeypatch)
+    assert figures["pfd_stress_v"] == pytest.approx(1.8 + STRESS_UNDERSHOOT, abs=2e-3)
+    printed = io.StringIO()
+    with redirect_stdout(printed):
+        pump.main()
+    assert "# pfd_stress_v set by xmr1n drain-source, tune mid, run 0" in printed.getvalue().splitlines()
+
+
+def test_post_fails_without_the_stress_of_a_run(tmp_path, monkeypatch):
+    write_folder(tmp_path)
+    os.remove(tmp_path / "stress21.txt")
+    with pytest.raises(ValueError, match="stress21.txt: no such table"):
+        run_post(tmp_path, monkeypatch)
+    write_folder(tmp_path)
+    write_stress(tmp_path / "stress10.txt", leave_out="xpfd.rn")
+    with pytest.raises(ValueError, match="xpfd.rn"):
+        run_post(tmp_path, monkeypatch)
+    write_folder(tmp_path)
+    os.remove(tmp_path / "charge.cir")
+    with pytest.raises(OSError):
+        run_post(tmp_path, monkeypatch)
 
 
 def test_post_of_a_sample_gives_the_balance_without_search_or_spur(tmp_path, monkeypatch):
