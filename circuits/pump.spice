@@ -150,24 +150,29 @@ xmdk dk vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=15 ad=0.58 as=0.58 pd=4.5
 xmdkc vb vbnc dk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off-branch buffer: rail-to-rail folded cascode and PMOS output, in unity gain
-xmtn tn iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 33 uA tail
-xmi1n f2 cp tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmi2n f1 vb tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Its offset (vb - cp) sets a charge on the switch nodes each cycle, so it is sized for matching: the PMOS
+* loads and the NMOS mirror, which carry two to four times an input device's current, are long and drawn as
+* arrays with their own mismatch (mult = m), the NMOS pair is 40/2 and its tail two units. The offset went
+* from 5.6 to 1.0 mV at 1 sigma at vdd/2 (doc/notes/pump-mismatch.md); Cc and the nulling resistor keep the
+* phase margin above 60 degrees with the larger gates (pump-buffer-stability.md).
+xmtn tn iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 66 uA tail, two units
+xmi1n f2 cp tn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmi2n f1 vb tn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmtp tp vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 33 uA tail
 xmi1p e2 cp tp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmi2p e1 vb tp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmf1 f1 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmf2 f2 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmf1 f1 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmf2 f2 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfc1 o1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfc2 o2 vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmec1 o1 vbnc e1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmec2 o2 vbnc e2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xme1 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xme2 e2 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xme1 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xme2 e2 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmo vb o2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; sources the DAC's off current, up to 1 mA
 xmos vb iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcc o2 ccr sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-xrz ccr vb vss sky130_fd_pr__res_high_po w=1.41 l=2.5   ; nulling zero near 1/gm of the output device
+xcc o2 ccr sky130_fd_pr__cap_mim_m3_1 w=50 l=50   ; 5 pF
+xrz ccr vb vss sky130_fd_pr__res_high_po w=1.41 l=5   ; nulling zero, twice the length for the larger Cc
 xcdec vb vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62   ; holds vb through the steering steps
 
 * est. wire

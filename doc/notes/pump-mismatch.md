@@ -29,3 +29,39 @@ The bank units also went from 8/1 to 16/2 um, four times the area at the same W/
 In every sample the three tune voltages move together, by up to about 10 ps either way, so what remains is an offset per sample rather than the parting of the currents. At 160 ps of overlap the sources' share should be near 1 ps, so the detector's own timing mismatch (its small evaluation and reset devices) is the likely cause; it has not been separated yet. The worst of three tune voltages takes the sign of that offset, which makes the spread two-humped and sigma larger than at any one tune voltage. The trim code ranged from 12 to 15 over the samples, because the oscillator's gain moves with mismatch too.
 
 The samples now skip the band search and run the charge balance at code 14, the code the loop picks at tt, so the trim code no longer moves with the sample and the row measures the detector and pump under mismatch at a stated code. Of samples 1 to 3 at tt only sample 3 had trimmed to another code (13); its worst offset moved from -13.48 to -12.00 ps, and samples 1 and 2 gave the same figures as before.
+
+## Try 3 onwards: the buffer's offset, the detector, then the spread between tune voltages
+
+The row's 3-sigma edge on main was -35.7 ps (mean -2.2 ps, sigma 11.1 ps). The aim here is ±30 ps. Every run
+below is `signoff sim signoff/pilotspread.toml pump --corner tt -j 2 or 3 --samples 30` on the schematic; the
+statistic is signoff's (sigma with n - 1), and the per-point figures are the means and sigmas over the 30 samples
+of phase_error_ps_lo, _mid and _hi.
+
+The buffer's offset (vb - cp) was measured on its own first: an operating point of the bias and pump at code 14
+with both switches steering into vb, cp held by a source, 30 to 40 mismatch seeds (the deck is in
+pump-buffer-offset.md). On main it is 5.6 to 5.9 mV at 1 sigma at cp = 0.4, 0.9 and 1.4 V. Giving one device
+group at a time a mismatch-free draw (mult = 10000) showed where it comes from at vdd/2: without the PMOS loads'
+mismatch sigma fell to 3.8 mV, without the NMOS mirror's to 3.8 mV, without either input pair's or the
+cascodes' it hardly moved. The loads (20/1, m = 2) and the mirror (16/1, m = 2) each drew one threshold for both
+of their devices (mult left at 1), and each carries two to four times the input pair's current, so its threshold
+counts several times over. At 0.9 V the PMOS input pair hardly conducts.
+
+| try | change | run | mean | sigma | 3-sigma edges | lo / mid / hi (mean, sigma) |
+|---|---|---|---|---|---|---|
+| 3 | buffer: NMOS input pair 20/1 to 40/2, PMOS loads 20/1 m = 2 to 20/4 m = 8 with mult = 8, NMOS mirror 16/1 m = 2 to 16/2 m = 4 with mult = 4, NMOS tail two units (66 uA); buffer offset 1.0 mV at 1 sigma at 0.9 and 1.4 V, 1.9 mV at 0.4 V | tt, 30 samples | +2.76 ps | 7.82 ps | +26.22 / -20.70 ps | +3.55 (3.52), +6.78 (2.78), -3.63 (3.19) |
+| 4 | try 3 with Cc 2 to 5 pF and the nulling resistor 2.5 to 5 um long (try 3 left the buffer at 25 degrees of phase margin at ss), and the detector's evaluate stacks xmu5/xmu6, xmd5/xmd6 from 3 to 8 um | tt, 30 samples | +9.93 ps | 3.66 ps | +20.90 / -1.05 ps | +6.67 (2.95), +10.32 (2.23), -1.47 (2.40) |
+
+Try 3 cut each tune voltage's sigma from 5 to 7 ps to about 3 ps, but the row's sigma only from 11.1 to 7.8 ps.
+The row takes the worst of the three tune voltages, and their means lie apart (+3.6, +6.8 and -3.6 ps): the
+samples split between a hump near +8 ps (mid worst) and one near -7 ps (hi worst). What remains is no longer
+mismatch but the spread of the error over the control range, about 11 ps from mid to hi. The phase margin of
+try 3's buffer fell to 35 degrees at tt and 25 at ss (the mirror's and loads' larger gates), so it was not kept.
+
+Try 4 repeats what an earlier study found, whose files are lost: +9.8 ps, 3.8 ps, +21.1 / -1.5 ps there. The
+wider evaluate stacks halve the detector's timing mismatch, and they also move every tune voltage by +2.3 to
++2.7 ps (the corner run at tt: +6.0, +9.9, -0.8 ps against +4.4, +7.9, -2.7 ps with try 3's buffer and 3 um
+stacks). The shift comes from the reset: n1 now carries the 8 um gate of the evaluate device, and up's reset
+discharge is the narrower (4 against 6 um), so up's reset slows more than dn's and up stays on longer; with the
+stacks at 8 um a wider xmu3 moves the error by about +5.5 ps a micron (5 um: +12.4, +16.0, +6.3 ps). Try 4's
+edges are inside ±30 ps only because that shift puts all three tune voltages on the positive side, where the
+worst of three is mid with one sign: the mean of +9.9 ps is a static phase error the loop would carry.
