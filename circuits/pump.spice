@@ -74,26 +74,29 @@ xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=8 mult=8 ad=23.2 as=23.2 
 xmpsc pu vbpc ps vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=8 mult=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * steering switches, off branch to the buffer
-xmsu cp upb pu vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; about 60 mV at 600 uA
-xmsub vb up pu vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* The PMOS pair's width sets how the static phase error moves over the control range (through its switching
+* charge, we think, since the DC currents match within 1 % at 0.4 to 1.4 V whatever the width). At 80 um the error at vdd - 0.4 V lay 11 ps below
+* that at vdd/2, at 40 um 11 ps above; 65 um brings the two within 1 ps (doc/notes/pump-mismatch.md, try 5).
+xmsu cp upb pu vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6   ; about 75 mV at 600 uA
+xmsub vb up pu vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6
 xmsd cp dn nd vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; lvt: at cp = vdd - 0.4 V it turns on nearer mid-swing
 xmsdb vb dnb nd vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * dummy gates: up, upb, dn and dnb each see one PMOS and one NMOS switch gate, so their delays match
 xmxu vb up vb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmxub vb upb vb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmxd vb dn vb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmxdb vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmxd vb dn vb vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6
+xmxdb vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6
 * Half-size dummies on the complementary line take back the gate charge that each switch puts on cp and vb.
 * Without them cp dipped 20 mV as the switches turned on, and the loop settled at -33 ps with cp at 1.4 V.
-xmcu cp up cp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcu cp up cp vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
 xmcdb cp dnb cp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmcub vb upb vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcub vb upb vb vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
 xmcd vb dn vb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * and even out the four lines again
 xmcn1 vb up vb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmcn2 vb upb vb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmcp1 vb dn vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmcp2 vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcp1 vb dn vb vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
+xmcp2 vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
 
 * Residue DAC. During dwin, four oscillator periods counted by the divider, it steers k units of
 * Icp/64 into cp, so each reference cycle it sources k/16 Icp Tvco. The units mirror the up source's

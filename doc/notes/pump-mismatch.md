@@ -65,3 +65,34 @@ discharge is the narrower (4 against 6 um), so up's reset slows more than dn's a
 stacks at 8 um a wider xmu3 moves the error by about +5.5 ps a micron (5 um: +12.4, +16.0, +6.3 ps). Try 4's
 edges are inside ±30 ps only because that shift puts all three tune voltages on the positive side, where the
 worst of three is mid with one sign: the mean of +9.9 ps is a static phase error the loop would carry.
+
+| try | change | run | mean | sigma | 3-sigma edges | lo / mid / hi (mean, sigma) |
+|---|---|---|---|---|---|---|
+| 5 | try 4 with the up steering switches and their PMOS dummies 80 to 65 um (half-size ones 40 to 32.5 um), and dn's reset discharge xmd3 6 to 9 um | tt, 30 samples | +3.69 ps | 4.46 ps | +17.07 / -9.68 ps | -1.11 (2.62), +4.97 (2.03), +3.49 (2.53) |
+
+Try 5 goes after the spread over the control range instead, with corner runs at tt (no mismatch) for each
+step, lo / mid / hi:
+
+| step from try 4 | lo | mid | hi |
+|---|---|---|---|
+| try 4 itself | +6.0 ps | +9.9 ps | -0.8 ps |
+| down switches and their NMOS dummies 24 to 48 um | +7.4 ps | +7.1 ps | -9.9 ps |
+| down switches and their NMOS dummies 24 to 16 um | +9.4 ps | +11.5 ps | -0.1 ps |
+| up switches and their PMOS dummies 80 to 40 um | +7.2 ps | +14.3 ps | +24.8 ps |
+| up switches and their PMOS dummies 80 to 60 um | +6.8 ps | +12.8 ps | +13.9 ps |
+| up switches 65 um, xmd3 7.5 um | +2.1 ps | +8.0 ps | +7.3 ps |
+| up switches 65 um, xmd3 9 um (try 5) | -1.3 ps | +5.2 ps | +4.6 ps |
+
+(The 48 and 16 um rows were run with try 3's buffer and Cc 2 pF; with that buffer try 4's detector gave +6.7,
++10.6 and -0.6 ps, so the compensation moves the figures by under 1 ps.) The up switch's width tilts the error
+over the control range: hi moves by 0.55 to 0.75 ps per micron, mid by about 0.1 and lo hardly. The DC currents do not explain it: up and down
+agree within 0.15 %, 0.5 % and 0.9 % at 0.4, 0.9 and 1.4 V for 80 and for 40 um alike (operating points of
+the pump at code 14 with cp held), so it is the switching charge. At 65 um mid and hi lie within 1 ps. A wider
+dn reset discharge then moves every tune voltage down by about 2 to 3 ps a micron (6 to 7.5 um: -4 ps; 7.5 to
+9 um: -3 ps), which centres the three between -1 and +5 ps. lo stays some 6 ps below the other two whatever
+the switches; nothing tried here moved it alone.
+
+With the three tune voltages within 6 ps of each other, the worst of three is mid or hi at +3 to +9 ps in 24
+samples and lo at -2.5 to -6.7 ps in 6, so the row's sigma (4.5 ps) is still above a single voltage's (2.0 to 2.6
+ps), and the edges, +17.1 / -9.7 ps, are set by that split. Centring further (mid and lo equal and opposite,
+about 2 ps lower) would even the two humps rather than remove them.
