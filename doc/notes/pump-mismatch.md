@@ -96,3 +96,34 @@ With the three tune voltages within 6 ps of each other, the worst of three is mi
 samples and lo at -2.5 to -6.7 ps in 6, so the row's sigma (4.5 ps) is still above a single voltage's (2.0 to 2.6
 ps), and the edges, +17.1 / -9.7 ps, are set by that split. Centring further (mid and lo equal and opposite,
 about 2 ps lower) would even the two humps rather than remove them.
+
+### Try 5 at the corners
+
+Pump bench without samples (`signoff sim signoff/pilotspread.toml pump --corner ss,ff --samples 0`; tt from the
+sample run's corner), pumpdac at tt (`signoff sim signoff/pilotspread.toml pumpdac --corner tt`, divider
+extracted), and the pump bench at the corner crossings (`signoff sim benches/crossings.toml pump --corner
+ss_cold,ff_hot --samples 0`), all on the schematic:
+
+| corner | lo / mid / hi | static_phase_error_corners | spur | overlap | lowest upb, highest dn |
+|---|---|---|---|---|---|
+| tt | -1.26 / +5.17 / +4.60 ps | +5.17 ps | -78.85 dBc | 169.3 ps | -0.020 V, 1.836 V |
+| ss | -1.74 / +5.73 / +2.33 ps | +5.73 ps | -79.68 dBc | 218.6 ps | -0.016 V, 1.745 V |
+| ff | +0.51 / +3.68 / -2.05 ps | +3.68 ps | -79.84 dBc | 120.5 ps | -0.018 V, 1.910 V |
+| ss_cold | -4.96 / +1.13 / +15.87 ps | (+15.87 ps) | -77.29 dBc | 209.2 ps | -0.024 V, 1.763 V |
+| ff_hot | -9.48 / +5.31 / -17.58 ps | (-17.58 ps) | -80.44 dBc | 169.9 ps | +0.001 V, 1.728 V |
+
+On main: +7.4, -7.0 and -11.5 ps; spur -77.3, -76.6 and -81.1 dBc; overlap 160, 210 and 116 ps. The overlap stays
+inside design review finding 18's bounds (150 to 200 ps at tt: 169.3 ps; at most 300 ps at any corner: 218.6
+ps at ss). Finding 18 sets no lower bound away from tt; the ff figure, 120.5 ps, is the shortest and is near
+main's 116 ps, and upb and dn still reach the rails there (-0.018 and 1.910 V of 1.89 V), so the switch gates
+settle within the overlap and there is no dead zone. The residue DAC's gains at tt are 1.024, 1.016 and 1.029
+(k = 1, 8, 15; main 1.023, 1.014, 1.027), dwin 3.936 periods. The buffer's loop gain keeps 61 degrees or more
+at tt, ss and ff (pump-buffer-stability.md).
+
+The crossings are no rows for this bench (static_phase_error_corners binds tt, ss and ff). They are listed
+because the error's spread over the control range opens up there: at ss_cold hi is 21 ps above lo, at ff_hot
+mid and hi are 23 ps apart. The tuning of try 5 levels the spread at tt only.
+
+What try 5 leaves for the lead: the row's mean moves from -2.2 ps (main) to +3.7 ps and the three corners'
+worst from +7.4 / -7.0 / -11.5 ps to +5.2 / +5.7 / +3.7 ps. The loop benches (settling, lock_corners,
+model_agreement) see the detector and pump's static offset, and they were not run here.
