@@ -29,6 +29,8 @@ benches/crossings.toml):
 | main (496f25d) | 2.106 V, xmr1n | | 2.220 V, xmr1n | | |
 | try 5 of pump-mismatch.md (this branch) | 2.071 V, xmr1n | 1.943 V, xmr1n | 2.176 V, xmr1n | 2.034 V, xmr1n | 1.905 V |
 
+Over the 30 mismatch samples at tt the figure reads 2.057 to 2.088 V (xmr1n).
+
 Devices over 1.95 V with try 5: at tt xmr1n (2.071), xmu5 (1.962) and xmd5 (1.956); at ss none; at ss_cold xmr1n;
 at ff fifteen: xmr1n 2.176, xmu5 2.088, xmd5 2.078, xmd4 2.019, xmr3n and xmr3p 1.991, xmr1p and xmr2p 1.988,
 xmu4 1.975, xmrin2n 1.960, and the x3 and output stages of both drivers (xmui2n, xmui3n, xmdi2n, xmdi3n,

@@ -26,5 +26,6 @@ low passives).
 | try 4 on (Cc 5 pF, Rz 5 um) | ss | 5.4 MHz, 65 deg | 7.2 MHz, 61 deg | 5.9 MHz, 70 deg |
 | try 4 on (Cc 5 pF, Rz 5 um) | ff | 9.8 MHz, 83 deg | 16.2 MHz, 79 deg | 17.1 MHz, 79 deg |
 
-DC gain of try 4's buffer: 58 to 82 dB (50 to 62 dB on main). The figures for main differ from the 77 to 79
+DC gain of try 4's buffer: 58 to 82 dB (50 to 62 dB on main). Try 5's pump (narrower up switches on vb) gives
+the same margins within 0.5 degrees: 61.4 degrees at ss and vdd/2 is the lowest. The figures for main differ from the 77 to 79
 degrees above, which were taken before the residue DAC and its return sink were on vb.

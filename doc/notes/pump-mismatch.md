@@ -60,9 +60,13 @@ try 3's buffer fell to 35 degrees at tt and 25 at ss (the mirror's and loads' la
 Try 4 repeats what an earlier study found, whose files are lost: +9.8 ps, 3.8 ps, +21.1 / -1.5 ps there. The
 wider evaluate stacks halve the detector's timing mismatch, and they also move every tune voltage by +2.3 to
 +2.7 ps (the corner run at tt: +6.0, +9.9, -0.8 ps against +4.4, +7.9, -2.7 ps with try 3's buffer and 3 um
-stacks). The shift comes from the reset: n1 now carries the 8 um gate of the evaluate device, and up's reset
-discharge is the narrower (4 against 6 um), so up's reset slows more than dn's and up stays on longer; with the
-stacks at 8 um a wider xmu3 moves the error by about +5.5 ps a micron (5 um: +12.4, +16.0, +6.3 ps). Try 4's
+stacks). The shift is the detector's clock-to-output skew. In the mid run nearest balance (div 2.6 ps before ref, tt,
+times at the switch gates, upb falling and dn rising through vdd/2), up's switch turned on 234.5 ps after ref
+and dn's 244.3 ps after div with 3 um stacks; the 8 um stacks take 18 % off both (192.7 and 200.5 ps), so dn's
+lag behind up falls from 9.8 to 7.8 ps, while the two switches still turn off 2.4 ps apart. dn's pulse thus
+grows by 2 ps against up's (widths 171.6 and 166.9 ps before, 175.7 and 172.9 ps after), and the balance moves
+by that much. A wider xmu3 ends up's pulse earlier instead (5 um: up off 3.5 ps sooner) and moves the error by
+about +5.5 ps a micron (5 um: +12.4, +16.0, +6.3 ps). Try 4's
 edges are inside ±30 ps only because that shift puts all three tune voltages on the positive side, where the
 worst of three is mid with one sign: the mean of +9.9 ps is a static phase error the loop would carry.
 
@@ -96,6 +100,10 @@ With the three tune voltages within 6 ps of each other, the worst of three is mi
 samples and lo at -2.5 to -6.7 ps in 6, so the row's sigma (4.5 ps) is still above a single voltage's (2.0 to 2.6
 ps), and the edges, +17.1 / -9.7 ps, are set by that split. Centring further (mid and lo equal and opposite,
 about 2 ps lower) would even the two humps rather than remove them.
+
+Run again from the committed tree (`signoff sim signoff/pilotspread.toml pump --corner tt -j 3 --samples 30
+--out build/pump-mc`), try 5 gave the same figures to the last digit: static_phase_error +17.07 / -9.68 ps at 3
+sigma, overlap 167.7 to 172.5 ps over the samples.
 
 ### Try 5 at the corners
 
