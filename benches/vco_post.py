@@ -53,7 +53,7 @@ def mos_devices(body):
         if len(nodes) >= 5 and (name[0] == "m" or name[0] == "x" and re.search(r"__[np]fet", nodes[4])):
             devices[name] = dict(zip(("drain", "gate", "source"), nodes[:3]))
     if not devices:
-        raise ValueError("the oscillator subcircuit holds no MOS device")
+        raise ValueError("the subcircuit holds no MOS device")
     return devices
 
 
@@ -65,7 +65,7 @@ def instance_nets(text, instance, cell, ports):
             if nets[-1] != cell or len(nets) - 1 != len(ports):
                 raise ValueError(f"{instance} is not a {cell} with {len(ports)} ports")
             return dict(zip(ports, nets[:-1]))
-    raise ValueError(f"the band circuit holds no {instance}")
+    raise ValueError(f"the circuit holds no {instance}")
 
 
 def node_vector(node, ports):
