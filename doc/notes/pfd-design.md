@@ -14,7 +14,7 @@ Both pump branches are on together for about 160 ps every cycle at tt (210 ps at
 
 The static phase error depends on the two halves being alike, so ref and div each drive exactly one flip-flop and one small inverter. Only the ref copy feeds the flag logic, and the div copy is a dummy. The pump puts the same gate load on all four outputs (see pump-design.md).
 
-The up flip-flop's reset discharge is narrower than dn's (4 against 6 um), which holds up high a few picoseconds longer than dn. That width centres the static phase error over the control range. In the pump bench at tt (code 14, schematic) the charge balances at -6.1, +3.5 and -6.8 ps with tune at 0.4, 0.9 and 1.4 V.
+The up flip-flop's reset discharge is narrower than dn's (4 against 9 um), which holds up high a few picoseconds longer than dn. That width, with the up switches' width, centres the static phase error over the control range. In the pump bench at tt (code 14, schematic) the charge balances at -1.26, +5.17 and +4.60 ps with tune at 0.4, 0.9 and 1.4 V (pump-mismatch.md, try 5; it was -6.1, +3.5 and -6.8 ps with dn's at 6 um, 80 um up switches and 3 um evaluate stacks).
 
 ## Wide flag
 

@@ -24,7 +24,7 @@ The DAC sources k/16 x Icp x Tvco into cp each reference cycle, with k = r = acc
 
 ## Switches and load symmetry
 
-The dn switches are lvt NMOS of 24 um, the up switches 80 um PMOS. Every switch on cp and on vb has a half-size dummy with both ends on that node, driven by the complementary line, so the gate charge of a switch edge is taken back on the same edge (see pump-switch-charge.md). Every line from the detector (up, upb, dn and dnb) drives the same gates, one 80 um and one 40 um PMOS and one 24 um and one 12 um lvt NMOS, partly as switches and partly as dummies with their channels at vb or cp. Without the load dummies up ran 35 ps behind dn.
+The dn switches are lvt NMOS of 24 um, the up switches 65 um PMOS (80 um until the mismatch work of pump-mismatch.md, try 5, whose width levels the error over the control range). Every switch on cp and on vb has a half-size dummy with both ends on that node, driven by the complementary line, so the gate charge of a switch edge is taken back on the same edge (see pump-switch-charge.md). Every line from the detector (up, upb, dn and dnb) drives the same gates, one switch-width and one half-width PMOS and one 24 um and one 12 um lvt NMOS, partly as switches and partly as dummies with their channels at vb or cp. Without the load dummies up ran 35 ps behind dn.
 
 ## Bench
 
