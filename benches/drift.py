@@ -153,6 +153,18 @@ def cases(params, measured):
     return found
 
 
+def reachable(params, offsets, target=model.TARGET_HZ):
+    """True when some band, drifted by its offsets, makes the target between the window comparators' levels,
+    where the logic can hold lock."""
+    low, high = (share * params["vdd"] for share in params["window"])
+    for band in range(BANDS):
+        tunes, freqs, _ = params["bands"][band]
+        curve = drifted(tunes, freqs, offsets[band])
+        if band_frequency(tunes, curve, low) <= target <= band_frequency(tunes, curve, high):
+            return True
+    return False
+
+
 def drift_lines(offsets):
     return [f"drift {band} {offsets[band][0]:.6e} {offsets[band][1]:.6e}" for band in range(BANDS)]
 
@@ -166,10 +178,10 @@ def outcome(run, params, offsets, limit_us, hold=DRIFT_HOLD):
     limit), the re-bands it took (lock falls after the first lock), and the band, trim code and tune it
     ended at with the loop's bandwidth and margin there on the drifted band."""
     rises, falls = model.lock_rises(run["flags"])
+    last = run["flags"][-1] if run["flags"] else (0.0, 0, 0, 0)
     if not rises:
-        return {"locked": False, "rebands": 0, "band": None, "trim": None, "tune": None, "bandwidth": None,
-                "margin": None}
-    last = run["flags"][-1]
+        return {"locked": False, "cal_fail": last[3] == 1, "rebands": 0, "band": None, "trim": None, "tune": None,
+                "bandwidth": None, "margin": None}
     locked = (last[1] == 1 and last[3] == 0 and run["end"] < limit_us * 1e-6 - 0.05e-6
               and rises[-1] <= run["end"] - hold * model.PERIOD)
     band, code, tune = model.locked_state(run)
@@ -178,13 +190,18 @@ def outcome(run, params, offsets, limit_us, hold=DRIFT_HOLD):
     icp = 0.5 * (model.code_current(params["up_bits"], code) + model.code_current(params["down_bits"], code))
     bandwidth, margin = model.loop_figures(icp, kvco, model.MODULUS, params["r1"], params["c1"], params["c2"],
                                            params["r3"], port)
-    return {"locked": locked, "rebands": len([fall for fall in falls if fall > rises[0]]), "band": band,
+    return {"locked": locked, "cal_fail": last[3] == 1, "rebands": len([fall for fall in falls if fall > rises[0]]),
+            "band": band,
             "trim": code, "tune": tune, "kvco": kvco, "bandwidth": bandwidth, "margin": margin}
 
 
-def failed(result, must_reband):
+def failed(result, must_reband, reach=True):
     """A case fails unless it ended in lock within the bandwidth and margin rows; a large drift must also
-    have taken a re-band, or it has not carried tune past the comparator."""
+    have taken a re-band, or it has not carried tune past the comparator. Where no band can hold the target
+    inside the window after the drift (reach false, the oscillator's range left behind), the case must end
+    in cal_fail without lock instead."""
+    if not reach:
+        return result["locked"] or not result["cal_fail"]
     if not result["locked"] or (must_reband and result["rebands"] == 0):
         return True
     return not (LOWEST_BANDWIDTH <= result["bandwidth"] <= HIGHEST_BANDWIDTH and result["margin"] >= LEAST_MARGIN)
@@ -224,6 +241,7 @@ def run_cases(binary, workdir, parameters, log):
         started = measure.child_cpu_seconds()
         run = run_drift(binary, workdir, f"drift_{name}", text, limit, log)
         results[name] = outcome(run, params, offsets, limit)
+        results[name]["reach"] = reachable(params, offsets)
         log(f"drift {name}: {DRIFT_STEPS} steps to {offsets[0][0] / 1e6:+.2f} MHz at {params['bands'][0][0][0]:.3f} V "
             f"and {offsets[0][1] / 1e6:+.2f} MHz at {params['bands'][0][0][-1]:.3f} V in band 0, "
             f"{measure.child_cpu_seconds() - started:.1f} s of CPU")
@@ -235,13 +253,14 @@ def report(results):
     lines = []
     for name, result in results.items():
         lines.append(f"drift_{name}_locked = {int(result['locked'])}")
+        lines.append(f"drift_{name}_reachable = {int(result.get('reach', True))}")
         lines.append(f"drift_{name}_rebands = {result['rebands']}")
         if result["band"] is not None:
             lines.append(f"drift_{name}_band = {result['band']}")
             lines.append(f"drift_{name}_tune_v = {result['tune']:.3f}")
             lines.append(f"drift_{name}_bandwidth_mhz = {result['bandwidth'] / 1e6:.3f}")
             lines.append(f"drift_{name}_margin_deg = {result['margin']:.2f}")
-    count = sum(failed(result, name.startswith("past_")) for name, result in results.items())
+    count = sum(failed(result, name.startswith("past_"), result.get("reach", True)) for name, result in results.items())
     lines.append(f"drift_failures = {count}")
     return lines
 
@@ -250,6 +269,9 @@ def bench(binary, workdir, parameters, log):
     """The drift cases on the model bench's own build and parameter file, printed."""
     results = run_cases(binary, workdir, parameters, log)
     for name, result in results.items():
+        if not result.get("reach", True):
+            log(f"drift {name}: no band holds the target inside the window after this drift; "
+                f"{'cal_fail' if result['cal_fail'] else 'no cal_fail'}, {'lock' if result['locked'] else 'no lock'} at the end")
         if result["band"] is None:
             log(f"drift {name}: never locked")
             continue

@@ -25,8 +25,11 @@ suits each. The specification's ranges allow two more crossings, and every block
 
 The bias, filter and output buffer benches take under a minute, so CI runs them at both crossings through
 ``signoff/crossings.toml``, with the same rows of the project's own as at the sign-off corners
-(``signoff/blocks.part.toml``). The oscillator, divider, pumpdac and integer loop benches run at the crossings
-with ``make crossings`` (``benches/crossings.toml``), outside CI, one simulation at a time. The divider in
+(``signoff/blocks.part.toml``). The model bench runs there too (about 4 to 9 CPU minutes a crossing), with rows
+of the project's own on the loop's bandwidth, margin, lock time and spectral reduction, the bandwidth and
+margin at both window comparators, and the drift cases. The oscillator, divider, pumpdac and integer loop
+benches run at the crossings with ``make crossings`` (``benches/crossings.toml``), outside CI, one simulation
+at a time. The divider in
 the oscillator, divider, pumpdac and loop rows is the extracted netlist of its layout (capacitance only); every
 other block is its schematic with estimated wire loads.
 
@@ -55,8 +58,10 @@ The rows are the locked ones and the project's own, held to the same limits as a
      - met; duty error 0.58 %, swing 102.4 % of vdd
      - CI
    * - vco, ``vco``
-     - met; f_low 2.9072 GHz, f_high 3.3899 GHz, overlap 68.56 MHz, no divider slips, stress 1.748 V
-     - met; f_low 2.5672 GHz, f_high 3.0566 GHz, overlap 55.94 MHz, no divider slips, stress 1.733 V
+     - met; f_low 2.9072 GHz, f_high 3.3899 GHz, overlap 68.56 MHz, no divider slips, stress 1.748 V; lowest
+       gain at the window taps 106.7 and 83.7 MHz/V
+     - met; f_low 2.5672 GHz, f_high 3.0566 GHz, overlap 55.94 MHz, no divider slips, stress 1.733 V; lowest
+       gain at the window taps 77.1 and 92.5 MHz/V
      - ``make crossings``
    * - mmd, ``divider``
      - met; both cases count right at 3.5 GHz
@@ -68,11 +73,17 @@ The rows are the locked ones and the project's own, held to the same limits as a
      - met; gain 1.001, 0.995 and 1.011, code 18 gives 467.6 uA, dwin 3.930 periods
      - ``make crossings``
    * - whole loop, ``loop``
-     - not measured: the transistor run stopped at 527 ns with ngspice's timestep too small and the varactor
-       model's cosh out of range; its pre-runs had lined up (see below)
-     - met; settling 3.08 ps, lock 10.06 ps, model agreement 8.71 %, power 16.31 mW, clk_out follows every
-       one of the oscillator's 1508 cycles
+     - not measured: with KLU the closed transistor run stopped at its last stop, 527 ns (see below); the
+       bench now makes such a run again with the default solver, and that rerun has not been made
+     - met; settling 3.29 ps, lock 10.12 ps, model agreement 8.53 %, power 16.31 mW, clk_out follows every
+       oscillator cycle
      - ``make crossings``
+   * - the loop's model, ``model``
+     - met; bandwidth 2.087 MHz, margin 60.71 deg, lock 20.47 us, spectral reduction 16.65 dB; at the low and
+       high comparators 2.122 and 1.746 MHz, 60.78 and 59.53 deg
+     - met; bandwidth 2.119 MHz, margin 59.59 deg, lock 20.28 us, spectral reduction 16.80 dB; at the low and
+       high comparators 1.834 and 2.096 MHz, 61.43 and 60.27 deg
+     - CI (``signoff/crossings.toml``)
 
 The oscillator's ends keep at least 25 MHz inside ``vco_low_end`` and ``vco_high_end`` at both crossings
 (42.8 MHz at ss_cold, 26.6 MHz at ff_hot); with the schematic's divider they were 33.7 and 37.3 MHz. The drawn
@@ -121,8 +132,32 @@ With the divider drawn and its extracted netlist in every bench, three more fail
   also failed before the divider was drawn, later in the same bench (the model's level deck), and stays
   open.
 
+The tune window
+---------------
+
+The model's level deck used to sweep tune only 60 mV either side of each window tap, and at ss_cold the high
+comparator switched 64 to 69 mV under its tap, so the loop bench exited in its model part after its transistor
+runs. The deck now sweeps tune from ground to vdd in 10 mV steps. With the comparators moved in to 0.35 and 2/3
+vdd (doc/notes/loop-gain-window.md) they switch at 0.348 and 0.664 of vdd at ss_cold, within 5 mV of their
+taps.
+
+The integer loop at ss_cold failed again at 527 ns: ``Error: 773.81 out of range for cosh`` in the kit
+varactor model, then ngspice's time step too small. 527.137 ns is the run's own last stop (``stop when``), and
+replaying the same commands with that stop moved to 530 ns ran through it, as did the same commands with
+ngspice's default solver in place of KLU (both by hand, on copies of the run's deck). The loop bench now
+repeats a transistor run once with the default solver when KLU's run fails on a device model's range or on its
+time step, and logs it; any other failure, or a second one, still fails the bench.
+
 Runs
 ----
+
+The runs of the revision that moved the window comparators: the oscillator at both crossings on 68dd4aa, the
+integer loop at ff_hot on f2cd627, and the model bench at both crossings on 616e66e (``signoff sim
+signoff/crossings.toml model``), all with ``signoff sim ... -j 1`` beside other work on the machine. CPU minutes:
+vco 7.6 (ss_cold) and 6.2 (ff_hot), loop 15.6 (ff_hot), model 8.5 and 3.5. The oscillator bench now also runs
+each band 25 mV either side of both window taps, about twice its earlier time. The figures below are from the
+earlier runs.
+
 
 The oscillator, divider, pumpdac and loop runs were made on the circuits of commit 2f7ca48 (the pumpdac run
 at ss_cold with the deck of 02e6d85) with ``signoff sim benches/crossings.toml BENCH --corner CORNER -j 1``

@@ -209,3 +209,21 @@ def test_a_files_own_drift_lines_are_passed_over():
     lines = drift.drift_lines({band: (-1e6, -2e6) for band in range(16)})
     params = drift.read_parameters(parameters() + "\n".join(lines) + "\n")
     assert sorted(params["bands"]) == list(range(16))
+
+
+def test_reachable_inside_the_window_only():
+    params = drift.read_parameters(parameters())
+    none = {band: (0.0, 0.0) for band in range(16)}
+    assert drift.reachable(params, none)
+    # every band 250 MHz slower: band 0 makes 3.0 GHz only near 1.45 V, above the high comparator at 1.2 V
+    slower = {band: (-250e6, -250e6) for band in range(16)}
+    assert not drift.reachable(params, slower)
+    # 300 MHz faster: band 15 (2.75 GHz at 0.9 V) makes 3.0 GHz only near 0.4 V, under the low one at 0.63 V
+    faster = {band: (300e6, 300e6) for band in range(16)}
+    assert not drift.reachable(params, faster)
+
+
+@pytest.mark.parametrize("locked, cal_fail, fails", [(False, True, False), (False, False, True), (True, False, True)])
+def test_failed_out_of_reach_needs_cal_fail(locked, cal_fail, fails):
+    result = {"locked": locked, "cal_fail": cal_fail, "rebands": 1, "bandwidth": 2.0e6, "margin": 60.0}
+    assert drift.failed(result, True, reach=False) == fails
