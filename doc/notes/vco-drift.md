@@ -24,3 +24,16 @@ Every band runs slower when hot. The drift is largest in band 0 (-4.34 MHz at 0.
 The vco bench's rows held at both temperatures in the same run: the lowest band end 2.7221 GHz (at most 2.95), the highest 3.2084 GHz at 125 degC (at least 3.03), overlap 66.06 MHz at 125 degC (at least 40), no divider slips and a largest device voltage of 1.83 V (at most 1.95).
 
 The model bench takes these figures for every corner (the table in `benches/drift.py`), since the vco bench was not run over temperature at ss or ff.
+
+## A drift past the oscillator's range
+
+The model bench's drift cases also carry tune past each window comparator with a shift of every band. In the
+crossings configuration's first CI run (110b47b, ff_hot) the case toward the high comparator did not end in
+lock, and the row crossing_drift_relock failed. At ff_hot the search picks band 0, the fastest, because the
+oscillator is at its slowest there. A further 33 to 49 MHz of slowing leaves no band that makes 3.0 GHz
+between the comparators, so the re-band searched again, found band 0, could not lock inside the window and
+ended in cal_fail, as the logic should. A part at 125 degC cannot be slowed further by temperature, so the
+case asks more than the product meets, but it is kept: where no band holds the target inside the window after
+the drift (`drift.reachable`), the case now passes only if it ends in cal_fail without lock, and
+`drift_NAME_reachable` is printed. On the same run's ff_hot parameter file the four cases then gave
+drift_failures = 0 (hot and cold held lock in band 0 without a re-band, past_low re-banded to band 1 and locked).
