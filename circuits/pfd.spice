@@ -5,14 +5,12 @@
 * reference flip-flop, dynamic with D tied high
 xmu1 pcu ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; precharge while the clock is low
 xmu2 n1u rst pcu vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Up's reset discharge is narrower than dn's (4 against 9 um), so up resets a few ps later and makes up for
-* the net charge that the pump switches sink. 9 um for dn centres the offset over the control range with the
-* 8 um evaluate stacks and the 65 um up switches (doc/notes/pump-mismatch.md, try 5).
+* Up's reset discharge is narrower than dn's (4 against 6 um), so up resets a few ps later and makes up for
+* the net charge that the pump switches sink. 4 um centres the offset over the control range.
 xmu3 n1u rst vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; reset discharge, must beat the precharge
 xmu4 n2u n1u vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58   ; restores n2 within the reset loop
-* The evaluate stacks are 8 um rather than 3 for matching between the two flops (doc/notes/pump-mismatch.md).
-xmu5 n2u n1u bu vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmu6 bu ref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; evaluate on the rising edge
+xmu5 n2u n1u bu vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmu6 bu ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; evaluate on the rising edge
 * keeper: n2u floats low for whole cycles during acquisition
 xmuk1 n2u x1u vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak, overdriven by m4 and m5-m6
 xmuk2 n2u x1u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -31,10 +29,10 @@ xmuibn upb x2u vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 * divider flip-flop, dynamic with D tied high
 xmd1 pcd div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; precharge while the clock is low
 xmd2 n1d rst pcd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd3 n1d rst vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58   ; reset discharge, must beat the precharge
+xmd3 n1d rst vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; reset discharge, must beat the precharge
 xmd4 n2d n1d vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmd5 n2d n1d bd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd6 bd div vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; evaluate on the rising edge
+xmd5 n2d n1d bd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmd6 bd div vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; evaluate on the rising edge
 * keeper: n2d floats low for whole cycles during acquisition
 xmdk1 n2d x1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak, overdriven by m4 and m5-m6
 xmdk2 n2d x1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -74,29 +74,26 @@ xmps ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 m=8 mult=8 ad=23.2 as=23.2 
 xmpsc pu vbpc ps vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=8 mult=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * steering switches, off branch to the buffer
-* The PMOS pair's width sets how the static phase error moves over the control range (through its switching
-* charge, we think, since the DC currents match within 1 % at 0.4 to 1.4 V whatever the width). At 80 um the error at vdd - 0.4 V lay 11 ps below
-* that at vdd/2, at 40 um 11 ps above; 65 um brings the two within 1 ps (doc/notes/pump-mismatch.md, try 5).
-xmsu cp upb pu vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6   ; about 75 mV at 600 uA
-xmsub vb up pu vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6
+xmsu cp upb pu vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58   ; about 60 mV at 600 uA
+xmsub vb up pu vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmsd cp dn nd vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; lvt: at cp = vdd - 0.4 V it turns on nearer mid-swing
 xmsdb vb dnb nd vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * dummy gates: up, upb, dn and dnb each see one PMOS and one NMOS switch gate, so their delays match
 xmxu vb up vb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmxub vb upb vb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmxd vb dn vb vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6
-xmxdb vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=65 l=0.15 ad=18.85 as=18.85 pd=130.6 ps=130.6
+xmxd vb dn vb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmxdb vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * Half-size dummies on the complementary line take back the gate charge that each switch puts on cp and vb.
 * Without them cp dipped 20 mV as the switches turned on, and the loop settled at -33 ps with cp at 1.4 V.
-xmcu cp up cp vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
+xmcu cp up cp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmcdb cp dnb cp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmcub vb upb vb vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
+xmcub vb upb vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmcd vb dn vb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * and even out the four lines again
 xmcn1 vb up vb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmcn2 vb upb vb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmcp1 vb dn vb vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
-xmcp2 vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=32.5 l=0.15 ad=9.425 as=9.425 pd=65.58 ps=65.58
+xmcp1 vb dn vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcp2 vb dnb vb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Residue DAC. During dwin, four oscillator periods counted by the divider, it steers k units of
 * Icp/64 into cp, so each reference cycle it sources k/16 Icp Tvco. The units mirror the up source's
@@ -153,29 +150,24 @@ xmdk dk vdac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=15 ad=0.58 as=0.58 pd=4.5
 xmdkc vb vbnc dk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off-branch buffer: rail-to-rail folded cascode and PMOS output, in unity gain
-* Its offset (vb - cp) sets a charge on the switch nodes each cycle, so it is sized for matching: the PMOS
-* loads and the NMOS mirror, which carry two to four times an input device's current, are long and drawn as
-* arrays with their own mismatch (mult = m), the NMOS pair is 40/2 and its tail two units. The offset went
-* from 5.6 to 1.0 mV at 1 sigma at vdd/2 (doc/notes/pump-mismatch.md); Cc and the nulling resistor keep the
-* phase margin above 60 degrees with the larger gates (pump-buffer-stability.md).
-xmtn tn iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 66 uA tail, two units
-xmi1n f2 cp tn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmi2n f1 vb tn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmtn tn iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 33 uA tail
+xmi1n f2 cp tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmi2n f1 vb tn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmtp tp vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 33 uA tail
 xmi1p e2 cp tp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmi2p e1 vb tp vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmf1 f1 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmf2 f2 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 m=8 mult=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmf1 f1 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmf2 f2 vbpa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfc1 o1 vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmfc2 o2 vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmec1 o1 vbnc e1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmec2 o2 vbnc e2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xme1 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xme2 e2 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xme1 e1 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xme2 e2 o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmo vb o2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; sources the DAC's off current, up to 1 mA
 xmos vb iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcc o2 ccr sky130_fd_pr__cap_mim_m3_1 w=50 l=50   ; 5 pF
-xrz ccr vb vss sky130_fd_pr__res_high_po w=1.41 l=5   ; nulling zero, twice the length for the larger Cc
+xcc o2 ccr sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xrz ccr vb vss sky130_fd_pr__res_high_po w=1.41 l=2.5   ; nulling zero near 1/gm of the output device
 xcdec vb vss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62   ; holds vb through the steering steps
 
 * est. wire

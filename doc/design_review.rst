@@ -392,13 +392,14 @@ the crossings.
        11.1 ps, so its 3 sigma edge was -35.7 ps against ±40 ps. Most of it was the offset of the pump's
        off-branch buffer (5.6 mV at 1 sigma), whose PMOS loads and NMOS mirror each drew one mismatch value.
      - degrades margin
-     - The buffer's loads and mirror are arrays with a mismatch draw per device (20/4 m = 8 and 16/2 m = 4),
-       its input pair 40/2, Cc 5 pF with the nulling resistor twice as long, the detector's evaluate stacks
-       8 um, and the up switches 65 um with dn's reset discharge 9 um to level the error over the control
-       range (doc/notes/pump-mismatch.md, tries 3 to 5; pump-buffer-offset.md). The row stays ±40 ps.
-     - ``static_phase_error`` (pump bench, 30 samples at tt, schematic): mean +3.69 ps, sigma 4.46 ps,
-       +17.07 / -9.68 ps at 3 sigma; ``static_phase_error_corners`` +5.2, +5.7 and +3.7 ps, spur -78.9, -79.7
-       and -79.8 dBc, overlap 169, 219 and 120 ps at tt, ss and ff
+     - *Open.* Three recorded tries (doc/notes/pump-mismatch.md, tries 3 to 5; pump-buffer-offset.md) sized
+       the buffer's loads and mirror as arrays with a draw per device, its pair 40/2 with Cc 5 pF, the
+       detector's evaluate stacks 8 um, the up switches 65 um and dn's reset discharge 9 um. Try 5 gave mean
+       +3.69 ps, sigma 4.46 ps, +17.07 / -9.68 ps at 3 sigma with the corner, spur and overlap rows kept, but
+       with it the loop bench could not line up its transistor runs at tt and ff, so the detector and pump
+       went back to their earlier sizes. The row stays ±40 ps and is met with the earlier margin.
+     - ``static_phase_error`` (pump bench, 30 samples at tt, schematic); pending item
+       ``review_pump_mismatch_margin``
    * - 32
      - At ss_cold the loop bench stopped after its transistor runs: the model's level deck swept tune only
        60 mV either side of each ladder tap, and the high comparator switched 69 mV under its tap. The

@@ -27,7 +27,7 @@ benches/crossings.toml):
 | detector and pump | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | main (496f25d) | 2.106 V, xmr1n | | 2.220 V, xmr1n | | |
-| try 5 of pump-mismatch.md (this branch) | 2.071 V, xmr1n | 1.943 V, xmr1n | 2.176 V, xmr1n | 2.034 V, xmr1n | 1.905 V |
+| try 5 of pump-mismatch.md, since taken back | 2.071 V, xmr1n | 1.943 V, xmr1n | 2.176 V, xmr1n | 2.034 V, xmr1n | 1.905 V |
 
 Over the 30 mismatch samples at tt the figure reads 2.057 to 2.088 V (xmr1n).
 
@@ -83,3 +83,6 @@ bu and bd, n1 after the reset) need a path to their rail or much more capacitanc
 nodes' Miller overshoot has to come down (slower edges or more load on rb0, x3, refi), all of which lengthens
 the reset loop that sets the overlap (150 to 200 ps at tt, design review finding 18) and the error that
 pump-mismatch.md centred. That was not done here.
+
+Try 5 of pump-mismatch.md was taken back (the loop bench could not line up with it), so the detector is again
+as in 496f25d and the figure is the first row's.

@@ -135,3 +135,20 @@ mid and hi are 23 ps apart. The tuning of try 5 levels the spread at tt only.
 What try 5 leaves for the lead: the row's mean moves from -2.2 ps (main) to +3.7 ps and the three corners'
 worst from +7.4 / -7.0 / -11.5 ps to +5.2 / +5.7 / +3.7 ps. The loop benches (settling, lock_corners,
 model_agreement) see the detector and pump's static offset, and they were not run here.
+
+## Try 5 taken back: the loop bench could not line up with it
+
+In the first `.ci/run` with try 5 (fresh clone of 110b47b, empty HOME) the loop bench failed at tt and ff and the
+fraction bench at tt, while the pump rows were met as above. At tt the operating point of the second pre-run
+stopped on `Error: -1540.13 out of range for cosh` in the kit varactor model, with KLU and again with ngspice's
+default solver. At ff the closed run's first divider edge came 3.7 ps from the pre-run's prediction and in the
+fraction bench at tt 2.4 ps, over the bench's tolerance, so enabling the detector at the release moved the
+oscillator's phase more than before. Which of try 5's changes does it (the buffer, the 8 um evaluate stacks or
+the 65 um up switches) was not separated.
+
+The detector and pump went back to their earlier sizes (circuits/pump.spice and circuits/pfd.spice as in
+496f25d). With them, on the rest of the tree unchanged, the loop bench at tt and ff and the fraction bench at tt
+lined up within 0.6 to 1.1 ps again (`signoff sim signoff/pilotspread.toml loop|fraction`, schematic, divider
+extracted). The row's margin is therefore the earlier one, mean -2.2 ps and sigma 11.1 ps, -35.7 ps at 3 sigma
+against the specification's ±40 ps, and the ±30 ps aimed at stays open. Tries 3 to 5 are the three recorded
+attempts at it; the next one should change one group of devices at a time and run the loop bench with each.
