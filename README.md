@@ -135,8 +135,8 @@ balanced about 20 ps later than the settling run and lock_corners read 53.1 ps a
 
 The specification's ranges also allow two corners that the sign-off corners leave out: slow transistors
 at -40 °C with low-valued passives (ss_cold) and fast ones at 125 °C with high-valued passives (ff_hot), both at
-1.71 V. CI runs the bias, filter and output buffer rows there (`signoff/crossings.toml`), and `make crossings`
-runs the oscillator, divider, pumpdac and integer loop benches there. doc/crossings.rst has the last results
+1.71 V. CI runs the bias, filter and output buffer rows and the model bench there (`signoff/crossings.toml`),
+and `make crossings` runs the oscillator, divider, pumpdac and integer loop benches there. doc/crossings.rst has the last results
 and what failed there before it was mended.
 
 ## Use
@@ -155,12 +155,14 @@ SKY130 kit under `$PDK_ROOT`):
 (band, pre-runs, the settling run and the transistor run), and prints the figures at the end.
 
 `make bench BENCH=vco CORNER=ss` runs one bench at one corner, and `make loop-corners` runs the integer loop
-bench at tt, ss and ff, about 23 minutes a corner. `make fraction-settling` runs the fractional settling runs at tt with the residue DAC on and off, and prints the DAC-off charge slope that the sign-off no longer runs. `make divider-sweep` runs the divider at 3.0, 3.5, 4.0 and 5.0 GHz at tt, ss and ff (the sign-off runs 3.5 GHz only), and `make model-dac-off CORNER=ss` runs the model bench with a third, DAC-off spreading run. `make tuning-curves` runs the five-point tuning curves of
+bench at tt, ss and ff, about 23 minutes a corner. `make fraction-settling` runs the fractional settling runs at tt with the residue DAC on and off, and prints the DAC-off charge slope that the sign-off no longer runs. `make divider-sweep` runs the divider at 3.0, 3.5, 4.0 and 5.0 GHz at tt, ss and ff (the sign-off runs 3.5 GHz only), and `make model-dac-off CORNER=ss` runs the model bench with a third, DAC-off spreading run. `make vco-drift` runs the oscillator bench at tt at -40 and 125 °C and prints every band's drift at both ends of
+tune (doc/notes/vco-drift.md), and `make divider-grounded` runs the divider sweep at tt on a netlist with the
+extraction's small coupling capacitors moved to ground, for comparison only. `make tuning-curves` runs the five-point tuning curves of
 every band at tt and redraws `doc/plots/tuning_tt.png`, and `make crossings` runs the oscillator, divider,
 pumpdac and integer loop benches at the corner crossings of `benches/crossings.toml`, about 35 CPU minutes a
 crossing (doc/crossings.rst has the last results). `.ci/run` is what CI runs: it installs the packages, builds
 the logic and the model from source, runs `make test` and `make layout` and then `signoff run` on every configuration in `signoff/` (`pilotspread.toml` and
-`crossings.toml`, which share the block rows of `blocks.part.toml`, and `mmd.toml`, the drawn divider alone), and prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
+`crossings.toml`, which share the block rows of `blocks.part.toml` and the model bench of `model.part.toml`, and `mmd.toml`, the drawn divider alone), side by side, and prints `signoff/pending`. Every bench runs its simulations one after another, and signoff spreads the corners
 and samples over the cores.
 
 The loop is shown in two runs. The settling run has the oscillator and divider behavioural, fitted to the
