@@ -27,9 +27,11 @@ a pull range of about 45 MHz, and the loop would rail without a `cal_fail` (desi
 
 The divider is drawn (`layout/mmd.py`) and every bench that holds it simulates its extracted netlist
 (Magic, capacitance only); the other blocks are schematics with estimated wire loads. Every figure below
-comes from one sign-off run of `.ci/run` in a fresh clone of commit 02e6d85 (`signoff run
-signoff/pilotspread.toml`, 8 cores, empty HOME). Its spec group printed OPEN, 32 of 36 items passed:
-bringup and the three flow rows failed, and every one of them is on the pending list. Model figures come
+comes from one sign-off run of `.ci/run` in a fresh clone of commit 279a28e (`signoff run
+signoff/pilotspread.toml`, 8 cores, empty HOME). Its spec group printed OPEN, 36 of 42 items passed:
+bringup, the three flow rows, logic_bench (one listed miss) and pfd_stress failed, and every one of them is on
+the pending list. That run's faults group failed on one item, the logic fault that logic_bench's listed miss
+leaves unjudged; with that item added to the pending list, the same design passed `.ci/run` again at a8dbace. Model figures come
 from the real-number model with its parameters measured on transistors at that corner by the same bench (the
 extracted divider among them): the filter's devices, each pump trim bit's up and down current, the
 detector's overlap and wide window, the DAC's gain, vset, the window comparators' switching levels, `dwin`
@@ -46,21 +48,21 @@ built.
 | divider_follows_vco (cycles) | 0 | 0 | 0 | 0 | vco, divider extracted |
 | divider_speed (GHz) | ≥ 3.5 | 3.5, the run's top (4.0 in `make divider-sweep`) | 3.5 (3.5) | 3.5 (5.0) | divider, extracted |
 | reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.6 | -81.1 | pump |
-| static_phase_error_corners (ps) | ±40 | +7.4 | -7.0 | -11.5 | pump |
-| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean -2.2, sigma 11.1, +31.2 / -35.7 | | | pump, trim code 14 |
-| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.12 | 2.29 | 1.90 | model |
-| phase_margin (deg) | ≥ 55 | 61.6 | 61.8 | 58.8 | model |
+| static_phase_error_corners (ps) | ±40 | +7.4 | -7.1 | -11.5 | pump |
+| static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +2.2, sigma 10.4, +33.5 / -29.0 | | | pump, trim code 14 |
+| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.16 | 2.30 | 1.99 | model |
+| phase_margin (deg) | ≥ 55 | 61.6 | 61.7 | 59.0 | model |
 | jitter_integer (ps rms) | ≤ 1.5 at tt | 0.26, estimate | | | model with noise estimates |
-| spectral_reduction (dB) | ≥ 15 | 16.73 | 16.78 | 16.65 | model |
+| spectral_reduction (dB) | ≥ 15 | 16.73 | 16.78 | 16.64 | model |
 | spread_tracking (events) | 0 | 0 | 0 | 0 | model |
-| lock_time (us) | ≤ 30 | 20.4 | 20.4 | 20.7 | model |
-| pattern_jitter (ps rms) | not bound | 96.0 | 96.2 | 96.1 | model |
+| lock_time (us) | ≤ 30 | 20.5 | 20.4 | 20.7 | model |
+| pattern_jitter (ps rms) | not bound | 96.0 | 96.2 | 96.0 | model |
 | settling (ps) | ≤ 50 | 7.0 | 17.3 | 8.0 | loop, settling run |
-| lock_corners (ps) | ≤ 50 | 22.7 | 30.1 | 20.9 | loop, transistor run, 200 ps step, divider extracted |
-| model_agreement (%) | ≤ 20 | 5.85 | 7.72 | 5.15 | loop, model against transistors |
+| lock_corners (ps) | ≤ 50 | 22.7 | 30.2 | 21.0 | loop, transistor run, 200 ps step, divider extracted |
+| model_agreement (%) | ≤ 20 | 5.91 | 7.64 | 5.01 | loop, model against transistors |
 | power (mW) | ≤ 35 at tt | 17.7 | | | loop, transistor run, divider extracted |
-| lock_typical (ppm) | ≤ 30 at tt | +8.5 (2998.4631 MHz), every cycle 29 or 30 | | | fraction, transistor run, F = 1008, divider extracted |
-| logic_bench (failures) | 0 | 0 | | | logic (RTL around the model) |
+| lock_typical (ppm) | ≤ 30 at tt | +6.5, every cycle 29 or 30 | | | fraction, transistor run, F = 1008, divider extracted |
+| logic_bench (failures) | 0 | 1, the listed miss `settings overrides` (pending) | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
 
 The drawn divider (`make layout`, `doc/plots/mmd_layout.png`) is 11,988 µm² (132 by 91 µm) with 799 fF of
@@ -94,15 +96,29 @@ bias, filter, output buffer, oscillator and integer loop benches have rows of th
 | bias_oscillator_tail (uA) | 90 to 110 | 101.3 | 104.5 | 104.0 | bias |
 | bias_pump_unit (uA) | 19.4 to 75 | 32.9 | 26.8 | 40.3 | bias |
 | bias_pump_tracking (Icp R1 / vdd) | 0.1091 to 0.1476 | 0.1280 | 0.1311 | 0.1248 | bias |
-| filter_hold_settling (us) | ≤ 0.8 | 0.349 | 0.406 | 0.285 | filter |
+| filter_hold_settling (us) | ≤ 0.8 | 0.349 | 0.406 | 0.286 | filter |
 | outbuf_duty (% from 50) | ≤ 5 | 0.93 | 3.62 | 3.06 | outbuf |
 | outbuf_swing (% of vdd) | ≥ 80 | 103.8 | 99.8 | 104.1 | outbuf |
 | vco_stress, largest Vgs, Vgd or Vds in the oscillator (V) | ≤ 1.95 | 1.829 | 1.740 | 1.918 | vco, every band at both ends of tune |
-| clk_out_follows (cycles missed) | 0 | 0 of 1506 | 0 of 1513 | 0 of 1509 | loop, transistor run, divider extracted |
+| clk_out_follows (cycles missed) | 0 | 0 | 0 | 0 | loop, transistor run, divider extracted |
+| pfd_stress, largest Vgs, Vgd or Vds in the phase detector (V) | ≤ 1.95 | 2.106 | 1.968 | 2.220 | pump, every charge run; **not met, pending** |
+| loop_bandwidth_window_low, at the low window comparator (MHz) | 1.5 to 3.0 | 1.900 | 2.253 | 1.592 | model, the locked band and code |
+| loop_bandwidth_window_high, at the high window comparator (MHz) | 1.5 to 3.0 | 2.042 | 1.577 | 2.245 | model |
+| phase_margin_window_low (deg) | ≥ 55 | 61.8 | 61.9 | 57.6 | model |
+| phase_margin_window_high (deg) | ≥ 55 | 61.7 | 63.9 | 59.3 | model |
+| drift_relock, drift cases not ending in lock with the rows met | 0 of 4 | 0 | 0 | 0 | model, re-band on |
 
-The bias, filter and output buffer rows hold at the corner crossings too (`signoff/crossings.toml` in the same
-`.ci/run`, SIGNOFF PASS): hold settling 0.529 and 0.381 us, duty error 2.13 and 0.58 %, swing 101.5 and 102.4 %
-at ss_cold and ff_hot. The largest device voltage in the oscillator, 1.918 V at ff, is the band-0 switch when
+Lock is held only while tune lies between the window comparators, at 0.35 and 2/3 of vdd, where the
+oscillator's local gain keeps the loop's bandwidth and margin in their rows; the window rows take the loop at
+each comparator's measured level in the band and at the pump code the loop locked at (doc/notes/loop-gain-window.md).
+With CTRL bit 6 set a tune that leaves the window re-bands; the drift cases move every band by the oscillator's
+measured drift from -40 to 125 °C each way after lock (`make vco-drift`: up to 4.3 MHz at 0.4 V and 19.8 MHz at
+vdd - 0.4 V in band 0, slower when hot), and by enough to carry tune past each comparator, and each must end in
+lock with the rows met, or in cal_fail where no band can hold 3.0 GHz inside the window.
+
+The bias, filter and output buffer rows and the model's rows hold at the corner crossings too
+(`signoff/crossings.toml` in the same `.ci/run`, SIGNOFF PASS): hold settling 0.527 and 0.381 us, duty error 2.13
+and 0.58 %, swing 101.5 and 102.4 % at ss_cold and ff_hot. The largest device voltage in the oscillator, 1.918 V at ff, is the band-0 switch when
 on, with its gate at the 1.89 V supply and a plate a few tens of mV below ground.
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
@@ -112,19 +128,17 @@ transistor run. The DAC-off settling run is no longer part of
 the sign-off (`make fraction-settling`); its last figures, -0.522 and 26.5 mV rms, come from the sign-off run
 before this one and were not rerun.
 
-That `.ci/run` passed in 79.9 minutes and 438 CPU-minutes (`Elapsed 1:19:57`, user 434.5 and sys 3.5 minutes,
-from `/usr/bin/time -v`), on a machine that ran four other simulations beside it (a mismatch study of the
-pump) for most of that time, so both figures read high. Its spec group took 3602 s and the faults 989 s; all
-three planted faults of `pilotspread.toml` and the layout fault of `mmd.toml` were caught, and `crossings.toml`
-and `mmd.toml` took under 3 minutes. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop 47.4,
-45.8 and 50.3, fraction 51.8 (tt only), model 12.9, 9.6 and 11.6; ngspice's time of the block benches: divider
-3.0, 2.8 and 3.3, pumpdac 11.7, 11.0 and 12.2, pump 1.6, 1.3 and 2.3 a corner. In the run of c9390ca they were
-loop 17.3 to 19.1, fraction 20.8, model 3.2 to 4.1, divider 0.9 to 1.0, pumpdac 3.3 to 3.4 and pump 0.9 to 1.6.
-The pump bench, which holds no divider, took about 1.5 times as long and the benches that hold the divider about
-three times as long. Rerun at tt on the same design, beside other jobs, the loop and fraction benches took 16.3
-and 18.7 CPU minutes with the divider extracted, and side by side with the schematic the extracted divider cost 4
-to 20 % more in the block benches, so most of that rise came from the machine's load (the note on the run time of
-the benches with the extracted divider).
+That `.ci/run` took 34.6 minutes and 188 CPU-minutes (`Elapsed 34:35`, user 186.1 and sys 2.3 minutes, from
+`/usr/bin/time -v`, nothing else on the machine) with the three configurations running side by side; its spec
+group took 1415 s and its faults 630 s, and the two other planted faults of `pilotspread.toml` and the layout
+fault of `mmd.toml` were caught. `crossings.toml` took 657 s beside it (the model bench 8.8 and 4.0 CPU minutes
+at ss_cold and ff_hot) and `mmd.toml` 90 s. CPU minutes of ngspice and the model a corner (tt, ss, ff): loop 15.7,
+14.8 and 18.0, fraction 18.4 (tt only), model 6.0, 4.3 and 5.7, vco 6.6, 5.6 and 6.4, pumpdac 3.6, 3.3 and 4.1,
+divider 1.1, 0.9 and 1.0, pump 0.9, 0.8 and 1.4 and about 0.5 a mismatch sample, logic 8.8; bias, filter and
+output buffer under 0.3 each. The earlier run of 02e6d85 read 79.9 minutes and 438 CPU-minutes beside four
+other simulations; rerun at tt on the same design the loop and fraction benches took 16.3 and 18.7 CPU minutes,
+so the machine's load, not the extracted divider, made most of that (the note on the run time of the benches
+with the extracted divider).
 doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and block-bench-run-time.md say where
 each bench's time went and what was cut.
 

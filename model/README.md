@@ -181,12 +181,17 @@ bench).
 | DAC gain at k = 15 | | 1.036 | 1.016 | 1.052 |
 | detector overlap, wide window (ps) | | 167, 1308 | 217, 1916 | 118, 946 |
 | vset at vsel 01 and 10 (share of vdd) | | 0.3329, 0.6648 | 0.3330, 0.6643 | 0.3329, 0.6649 |
-| window comparators switch at (share of vdd) | | 0.2501, 0.7359 | 0.2491, 0.7456 | 0.2500, 0.7271 |
+| window comparators switch at (share of vdd), taps then at 0.25 and 0.75 | | 0.2501, 0.7359 | 0.2491, 0.7456 | 0.2500, 0.7271 |
 | `dwin` after div, and its width (oscillator periods) | | 3.082, 3.911 | 2.771, 3.910 | 3.275, 3.917 |
 | largest bit sum against its code whole (%) | | +2.15 | +2.41 | +2.08 |
 | integrated jitter, 100 kHz to 50 MHz (ps rms, estimate) | ≤ 1.5 | 0.2436 | | |
 | model_error_pct, loop bench (%) | ≤ 20 | 6.35 | 8.16 | 5.33 |
 | CPU minutes, model bench | | 4.1 | 3.2 | 3.9 |
+
+With the taps moved to 0.35 and 2/3 of vdd the comparators switch at 0.3472 and 0.6639, 0.3480 and 0.6637, and
+0.3519 and 0.6640 of vdd at tt, ss and ff (sign-off run of 279a28e), and the loop at those levels in the locked
+band and code keeps 1.900 and 2.042, 2.253 and 1.577, and 1.592 and 2.245 MHz, with at least 57.6 deg
+(README, Results).
 
 The same rows before the pump was taken by trim bit and vset, the window levels and `dwin` were measured
 (sign-off run of 35b2d41): bandwidth 2.099, 1.918 and 1.850 MHz, margin 61.65, 61.76 and 58.68 deg, lock time
