@@ -73,9 +73,10 @@ The rows are the locked ones and the project's own, held to the same limits as a
      - met; gain 1.001, 0.995 and 1.011, code 18 gives 467.6 uA, dwin 3.930 periods
      - ``make crossings``
    * - whole loop, ``loop``
-     - not measured: with KLU the closed transistor run stopped at its last stop, 527 ns (see below); the
-       bench now makes such a run again with the default solver, and that rerun has not been made
-     - met; settling 3.29 ps, lock 10.12 ps, model agreement 8.53 %, power 16.31 mW, clk_out follows every
+     - met; settling 11.58 ps, lock 24.78 ps, model agreement 4.63 %, power 16.56 mW, clk_out follows every
+       oscillator cycle; the transistor run with KLU failed (see below) and its repeat with the default solver
+       ran through
+     - met; settling 3.29 ps, lock 9.51 ps, model agreement 9.68 %, power 16.31 mW, clk_out follows every
        oscillator cycle
      - ``make crossings``
    * - the loop's model, ``model``
@@ -146,15 +147,18 @@ varactor model, then ngspice's time step too small. 527.137 ns is the run's own 
 replaying the same commands with that stop moved to 530 ns ran through it, as did the same commands with
 ngspice's default solver in place of KLU (both by hand, on copies of the run's deck). The loop bench now
 repeats a transistor run once with the default solver when KLU's run fails on a device model's range or on its
-time step, and logs it; any other failure, or a second one, still fails the bench.
+time step, and logs it; any other failure, or a second one, still fails the bench. On a8dbace the KLU run at ss_cold failed
+again, this time in a pre-run's operating point (``-723.217 out of range for cosh``), and the repeat with the
+default solver met every row of the bench.
 
 Runs
 ----
 
-The runs of the revision that moved the window comparators: the oscillator at both crossings on 68dd4aa, the
-integer loop at ff_hot on f2cd627, and the model bench at both crossings on 616e66e (``signoff sim
-signoff/crossings.toml model``), all with ``signoff sim ... -j 1`` beside other work on the machine. CPU minutes:
-vco 7.6 (ss_cold) and 6.2 (ff_hot), loop 15.6 (ff_hot), model 8.5 and 3.5. The oscillator bench now also runs
+The runs of the revision that moved the window comparators: the oscillator at both crossings on 68dd4aa (its
+circuits as in the sign-off run of 279a28e), the integer loop at both crossings on a8dbace, and the model bench
+at both crossings in the ``.ci/run`` of 279a28e, all with ``-j 1`` and, but for the model bench, beside other work
+on the machine. CPU minutes: vco 7.6 (ss_cold) and 6.2 (ff_hot), loop 37.2 (ss_cold, both solvers) and 18.0 (ff_hot), beside a ``.ci/run``, model
+8.8 and 4.0. The oscillator bench now also runs
 each band 25 mV either side of both window taps, about twice its earlier time. The figures below are from the
 earlier runs.
 

@@ -138,7 +138,8 @@ divider 1.1, 0.9 and 1.0, pump 0.9, 0.8 and 1.4 and about 0.5 a mismatch sample,
 output buffer under 0.3 each. The earlier run of 02e6d85 read 79.9 minutes and 438 CPU-minutes beside four
 other simulations; rerun at tt on the same design the loop and fraction benches took 16.3 and 18.7 CPU minutes,
 so the machine's load, not the extracted divider, made most of that (the note on the run time of the benches
-with the extracted divider).
+with the extracted divider). The `.ci/run` of a8dbace, whose design is the same, passed with exit 0 (pilotspread
+OPEN, crossings and mmd PASS) in 43.8 minutes and 222 CPU-minutes beside two loop runs at the crossings.
 doc/notes/loop-run-time.md, model-run-time.md, pump-bench-run-time.md and block-bench-run-time.md say where
 each bench's time went and what was cut.
 
