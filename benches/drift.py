@@ -2,9 +2,6 @@
 and a drift large enough to carry tune past each window comparator."""
 
 import math
-import os
-import re
-import subprocess
 
 import numpy as np
 
@@ -208,27 +205,9 @@ def failed(result, must_reband, reach=True):
 
 
 def run_drift(binary, workdir, name, parameters, limit_us, log, steps=DRIFT_STEPS, hold=DRIFT_HOLD):
-    """One drift run of model_tb in integer mode with re-band on, read as the model bench reads its runs."""
-    folder = os.path.join(workdir, name)
-    os.makedirs(folder, exist_ok=True)
-    params = os.path.join(folder, "params.txt")
-    with open(params, "w") as handle:
-        handle.write(parameters)
-    trace, events = os.path.join(folder, "trace.txt"), os.path.join(folder, "events.txt")
-    result = subprocess.run(["vvp", "-N", binary, f"+params={params}", f"+trace={trace}", f"+events={events}",
-                             "+mode=integer", "+reband", f"+stop_us={limit_us}", f"+drift_steps={steps}",
-                             f"+drift_hold={hold}"], capture_output=True, text=True, cwd=folder)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "vvp.log"), "w") as handle:
-        handle.write(output)
-    problems = [line for line in output.splitlines() if re.match(r"\s*(ERROR|FATAL|Error|Fatal)", line)]
-    summary = re.findall(r"pll_analog: (\d+) range failures", result.stdout)
-    if result.returncode != 0 or problems or summary != ["0"]:
-        raise model.ModelError(f"drift run {name} failed (exit {result.returncode}): "
-                               + "; ".join(problems[:5] or summary))
-    run = model.read_run(trace, events)
-    log(f"drift run {name}: ended at {run['end'] * 1e6:.2f} us of {limit_us} us")
-    return run
+    """One drift run of model_tb in integer mode with re-band on, through the model bench's own runner."""
+    return model.run_model(binary, workdir, name, parameters, "integer", limit_us, log,
+                           plusargs=("+reband", f"+drift_steps={steps}", f"+drift_hold={hold}"))
 
 
 def run_cases(binary, workdir, parameters, log):

@@ -800,8 +800,9 @@ def compile_model(workdir):
     return binary
 
 
-def run_model(binary, workdir, name, parameters, mode, stop_us, log, after_lock=0):
-    """One run of model_tb until stop_us, or after_lock reference edges past the first lock flag."""
+def run_model(binary, workdir, name, parameters, mode, stop_us, log, after_lock=0, plusargs=()):
+    """One run of model_tb until stop_us, or after_lock reference edges past the first lock flag, with any
+    further plusargs (the drift cases' own)."""
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
     params = os.path.join(folder, "params.txt")
@@ -809,7 +810,7 @@ def run_model(binary, workdir, name, parameters, mode, stop_us, log, after_lock=
         handle.write(parameters)
     trace, events = os.path.join(folder, "trace.txt"), os.path.join(folder, "events.txt")
     result = subprocess.run(["vvp", "-N", binary, f"+params={params}", f"+trace={trace}", f"+events={events}",
-                             f"+mode={mode}", f"+stop_us={stop_us}", f"+after_lock={after_lock}"],
+                             f"+mode={mode}", f"+stop_us={stop_us}", f"+after_lock={after_lock}", *plusargs],
                             capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "vvp.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
