@@ -51,7 +51,6 @@ AGREE_FC = 0.2
 PFD_INSTANCE = "xpfd"
 PFD_CELL = "pfd"
 CHARGE_CIRCUIT = "charge.cir"
-GROUND = {"0", "gnd"}
 
 
 def trim_code(kvco_hz_per_v):
@@ -370,15 +369,7 @@ def overlap(t, upb, dn, bounds, vdd):
 def pfd_stress_nodes(netlist_text, circuit_text):
     """Every MOS device of the detector cell with the vector names of its drain, gate and source in the
     charge runs: a port by the net it meets at PFD_INSTANCE, an inner node under the instance's name."""
-    ports, body = measure.subcircuit(netlist_text, PFD_CELL)
-    nets = vco_post.instance_nets(circuit_text, PFD_INSTANCE, PFD_CELL, ports)
-
-    def vector(node):
-        node = nets.get(node, f"{PFD_INSTANCE}.{node}")
-        return None if node in GROUND else node
-
-    return {name: {terminal: vector(node) for terminal, node in terminals.items()}
-            for name, terminals in vco_post.mos_devices(body).items()}
+    return vco_post.stress_nodes(netlist_text, circuit_text, PFD_CELL, PFD_INSTANCE)
 
 
 def add_stress_saves(circuit_path, netlist_path):

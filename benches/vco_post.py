@@ -68,17 +68,18 @@ def instance_nets(text, instance, cell, ports):
     raise ValueError(f"the circuit holds no {instance}")
 
 
-def node_vector(node, ports):
+def node_vector(node, ports, instance=INSTANCE):
     """Vector name of a subcircuit node, or None for ground."""
-    node = ports.get(node, f"{INSTANCE}.{node}")
+    node = ports.get(node, f"{instance}.{node}")
     return None if node in GROUND else node
 
 
-def stress_nodes(netlist_text, circuit_text):
-    """Every device of the oscillator cell with the vector names of its drain, gate and source."""
-    ports, body = measure.subcircuit(netlist_text, "vco")
-    nets = instance_nets(circuit_text, INSTANCE, "vco", ports)
-    return {name: {terminal: node_vector(node, nets) for terminal, node in terminals.items()}
+def stress_nodes(netlist_text, circuit_text, cell="vco", instance=INSTANCE):
+    """Every MOS device of a cell (the oscillator unless named) with the vector names of its drain, gate and
+    source in the circuit that holds it as instance."""
+    ports, body = measure.subcircuit(netlist_text, cell)
+    nets = instance_nets(circuit_text, instance, cell, ports)
+    return {name: {terminal: node_vector(node, nets, instance) for terminal, node in terminals.items()}
             for name, terminals in mos_devices(body).items()}
 
 
