@@ -411,6 +411,12 @@ the crossings.
        reduction and the four window figures.
      - ``signoff run signoff/crossings.toml`` in every ``.ci/run``; ``make crossings`` for the loop bench
        (doc/crossings.rst)
+   * - 33
+     - At ff the band switches exceed 1.95 V as the top level wires the oscillator, inside the lock window
+       too. The README quoted the vco bench alone.
+     - degrades the part
+     - *Open.* The README names the bench.
+     - no row yet
 
 Repairs that came with the revision
 -----------------------------------

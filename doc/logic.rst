@@ -310,15 +310,15 @@ pump's unit current follows vdd through its vdd/R reference, so the product of c
 not depend on the supply. A difference of zero or less, or a window without a divider edge, ends in cal_fail.
 
 The codes reach only a factor of four, so a gain far from the design value leaves even the best code far from
-2.1 MHz. The trim then fails. The bandwidth that the logic estimates for its best code, 2.1 MHz x c x GAIN /
-(96 x 493.516), must lie between 1.6 and 2.8 MHz, or the trim ends in cal_fail with STATUS bit 7 set. The
-count is within about 6 % of the secant gain, so an estimate inside 1.6 to 2.8 MHz keeps the loop inside 1.5
-to 3.0 MHz. Between codes the estimate moves by at most 1/16, so it falls outside only when the best code is 8
-or 31. The trim therefore fails below about 42 MHz/V of counted gain (a count of 12.1) and above about 286
-MHz/V (a count of 82.3). For example, every band at 30 MHz/V gives a gain count of 8.6, code 31 and an
-estimate of 1.13 MHz, and every band at 400 MHz/V a count of 114.7, code 8 and 3.91 MHz. The check does not
-cover the difference between the secant and the local gain at the locked tune. The logic bench and the model
-bench's bandwidth row judge the loop at the local gain.
+2.1 MHz. The trim then fails. The bandwidth (the open-loop unity-gain frequency) that the logic estimates for
+its best code, 2.1 MHz x c x GAIN / (96 x 493.516), must lie between 1.6 and 2.8 MHz, or the trim ends in
+cal_fail with STATUS bit 7 set. The count is within about 6 % of the secant gain, so an estimate inside 1.6 to
+2.8 MHz keeps the loop inside 1.5 to 3.0 MHz. Between codes the estimate moves by at most 1/16, so it falls
+outside only when the best code is 8 or 31. The trim therefore fails below about 42 MHz/V of counted gain (a
+count of 12.1) and above about 286 MHz/V (a count of 82.3). For example, every band at 30 MHz/V gives a gain
+count of 8.6, code 31 and an estimate of 1.13 MHz, and every band at 400 MHz/V a count of 114.7, code 8 and
+3.91 MHz. The check does not cover the difference between the secant and the local gain at the locked tune.
+The logic bench and the model bench's bandwidth row judge the loop at the local gain.
 
 The averaging needs the spans to start at different phases. Where a counted frequency puts a whole number of
 div edges in a reference period (3.2 GHz) every span has the same phase, and that count keeps an error of up

@@ -50,7 +50,7 @@ built.
 | reference_spur (dBc) | ≤ -40, stretch -45 at tt | -77.3 | -76.6 | -81.1 | pump |
 | static_phase_error_corners (ps) | ±40 | +7.4 | -7.1 | -11.5 | pump |
 | static_phase_error, 30 samples at tt (ps) | mean ± 3 sigma within ±40 | mean +2.2, sigma 10.4, +33.5 / -29.0 | | | pump, trim code 14 |
-| loop_bandwidth (MHz) | 1.5 to 3.0 | 2.16 | 2.30 | 1.99 | model |
+| loop_bandwidth, open-loop unity-gain frequency (MHz) | 1.5 to 3.0 | 2.16 | 2.30 | 1.99 | model |
 | phase_margin (deg) | ≥ 55 | 61.6 | 61.7 | 59.0 | model |
 | jitter_integer (ps rms) | ≤ 1.5 at tt | 0.26, estimate | | | model with noise estimates |
 | spectral_reduction (dB) | ≥ 15 | 16.73 | 16.78 | 16.64 | model |
@@ -64,6 +64,9 @@ built.
 | lock_typical (ppm) | ≤ 30 at tt | +6.5, every cycle 29 or 30 | | | fraction, transistor run, F = 1008, divider extracted |
 | logic_bench (failures) | 0 | 1, the listed miss `settings overrides` (pending) | | | logic (RTL around the model) |
 | logic_reset (unknown outputs) | 0 | 0 | | | logic (RTL, Icarus) |
+
+The bandwidth rows give the open-loop unity-gain frequency; the closed-loop -3 dB bandwidth, which sets jitter
+transfer, is higher and is not given here.
 
 The drawn divider (`make layout`, `doc/plots/mmd_layout.png`) is 11,988 µm² (132 by 91 µm) with 799 fF of
 extracted wiring. Alone (`signoff/mmd.toml`, SIGNOFF PASS in the same `.ci/run`) it is DRC-clean in KLayout
@@ -99,11 +102,11 @@ bias, filter, output buffer, oscillator and integer loop benches have rows of th
 | filter_hold_settling (us) | ≤ 0.8 | 0.349 | 0.406 | 0.286 | filter |
 | outbuf_duty (% from 50) | ≤ 5 | 0.93 | 3.62 | 3.06 | outbuf |
 | outbuf_swing (% of vdd) | ≥ 80 | 103.8 | 99.8 | 104.1 | outbuf |
-| vco_stress, largest Vgs, Vgd or Vds in the oscillator (V) | ≤ 1.95 | 1.829 | 1.740 | 1.918 | vco, every band at both ends of tune |
+| vco_stress, largest Vgs, Vgd or Vds in the oscillator (V) | ≤ 1.95 | 1.829 | 1.740 | 1.918 | vco bench, every band at tune 0.4 V and vdd - 0.4 V |
 | clk_out_follows (cycles missed) | 0 | 0 | 0 | 0 | loop, transistor run, divider extracted |
 | pfd_stress, largest Vgs, Vgd or Vds in the phase detector (V) | ≤ 1.95 | 2.106 | 1.968 | 2.220 | pump, every charge run; **not met, pending** |
-| loop_bandwidth_window_low, at the low window comparator (MHz) | 1.5 to 3.0 | 1.900 | 2.253 | 1.592 | model, the locked band and code |
-| loop_bandwidth_window_high, at the high window comparator (MHz) | 1.5 to 3.0 | 2.042 | 1.577 | 2.245 | model |
+| loop_bandwidth_window_low, open-loop unity-gain frequency at the low window comparator (MHz) | 1.5 to 3.0 | 1.900 | 2.253 | 1.592 | model, the locked band and code |
+| loop_bandwidth_window_high, open-loop unity-gain frequency at the high window comparator (MHz) | 1.5 to 3.0 | 2.042 | 1.577 | 2.245 | model |
 | phase_margin_window_low (deg) | ≥ 55 | 61.8 | 61.9 | 57.6 | model |
 | phase_margin_window_high (deg) | ≥ 55 | 61.7 | 63.9 | 59.3 | model |
 | drift_relock, drift cases not ending in lock with the rows met | 0 of 4 | 0 | 0 | 0 | model, re-band on |
@@ -117,9 +120,12 @@ vdd - 0.4 V in band 0, slower when hot), and by enough to carry tune past each c
 lock with the rows met, or in cal_fail where no band can hold 3.0 GHz inside the window.
 
 The bias, filter and output buffer rows and the model's rows hold at the corner crossings too
-(`signoff/crossings.toml` in the same `.ci/run`, SIGNOFF PASS): hold settling 0.527 and 0.381 us, duty error 2.13
-and 0.58 %, swing 101.5 and 102.4 % at ss_cold and ff_hot. The largest device voltage in the oscillator, 1.918 V at ff, is the band-0 switch when
-on, with its gate at the 1.89 V supply and a plate a few tens of mV below ground.
+(`signoff/crossings.toml` in the same `.ci/run`, SIGNOFF PASS): hold settling 0.527 and 0.381 us, duty error
+2.13 and 0.58 %, swing 101.5 and 102.4 % at ss_cold and ff_hot. In the vco bench the largest device voltage,
+1.918 V at ff, is the band-0 switch when on, with its gate at the 1.89 V supply and a plate a few tens of mV
+below ground. As the top level wires the oscillator, its band switches exceed 1.95 V at ff, inside the lock
+window as well. There an on switch's plate swings further below ground than in the bench while its gate stays at
+the supply, and no row of the project measures the oscillator in that setting.
 
 The fraction bench prints the slope of each cycle's net pump charge against the residue it should cancel
 (ideal 0, -1 with no DAC and no loop response), unbound: 0.179 in the settling run at tt with the DAC on (tune
